@@ -26,7 +26,7 @@ xosc vcc vdd vss ep en vtune coarse[3] coarse[2] coarse[1] coarse[0]
 + mid_n[27] mid_n[26] mid_n[25] mid_n[24] mid_n[23] mid_n[22] mid_n[21] mid_n[20] mid_n[19]
 + mid_n[18] mid_n[17] mid_n[16] mid_n[15] mid_n[14] mid_n[13] mid_n[12] mid_n[11] mid_n[10] mid_n[9]
 + mid_n[8] mid_n[7] mid_n[6] mid_n[5] mid_n[4] mid_n[3] mid_n[2] mid_n[1] mid_n[0] v_amp v_half
-+ vb_tail
++ vb_tail osc
 
 * sampling loop
 xref ref trk trkb pulse strobe clk_logic ref_ok vdd vss ref_buffer

@@ -1,0 +1,421 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -200 -760 0 0 {name=p1 lab=vcc}
+C {iopin.sym} -200 -720 0 0 {name=p2 lab=vss}
+C {iopin.sym} -200 -680 0 0 {name=p3 lab=bp}
+C {iopin.sym} -200 -640 0 0 {name=p4 lab=bn}
+C {opin.sym} -200 -600 0 0 {name=p5 lab=ep}
+C {opin.sym} -200 -560 0 0 {name=p6 lab=en}
+C {iopin.sym} -200 -520 0 0 {name=p7 lab=ct}
+C {ipin.sym} -200 -480 0 0 {name=p8 lab=v_amp}
+C {ipin.sym} -200 -440 0 0 {name=p9 lab=vb_tail}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1
+model=npn13G2
+spiceprefix=X
+Nx=10}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=ep}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
+T {nx 10 keeps rb and re low} 30 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=Q2
+model=npn13G2
+spiceprefix=X
+Nx=10}
+C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=en}
+C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {nx 10 keeps rb and re low} 330 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C1
+model=cap_cmim
+w=23.09e-6
+l=23.09e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 600 -30 0 0 {name=l9 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 600 30 0 0 {name=l10 sig_type=std_logic lab=ep}
+T {c1 near 3 c2, sets tank tap} 630 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C2
+model=cap_cmim
+w=23.09e-6
+l=23.09e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 900 -30 0 0 {name=l11 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 900 30 0 0 {name=l12 sig_type=std_logic lab=en}
+T {c1 near 3 c2, sets tank tap} 930 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C3
+model=cap_cmim
+w=3.65e-6
+l=3.65e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1200 -30 0 0 {name=l13 sig_type=std_logic lab=ep}
+C {lab_pin.sym} 1200 30 0 0 {name=l14 sig_type=std_logic lab=vss}
+T {small fixed c2, banks fill the rest} 1230 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=C4
+model=cap_cmim
+w=3.65e-6
+l=3.65e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1500 -30 0 0 {name=l15 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1500 30 0 0 {name=l16 sig_type=std_logic lab=vss}
+T {small fixed c2, banks fill the rest} 1530 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=C5
+model=cap_cmim
+w=8.37e-6
+l=8.37e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1800 -30 0 0 {name=l17 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 1800 30 0 0 {name=l18 sig_type=std_logic lab=bn}
+T {fixed c3 for 12.8 ghz at coarse 8} 1830 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=C6
+model=cparasitic
+C=4f
+spiceprefix=X}
+C {lab_pin.sym} 2100 -30 0 0 {name=l19 sig_type=std_logic lab=ep}
+C {lab_pin.sym} 2100 30 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {emitter wire, 20 um metal estimated} 2130 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 260 0 0 {name=C7
+model=cparasitic
+C=4f
+spiceprefix=X}
+C {lab_pin.sym} 0 230 0 0 {name=l21 sig_type=std_logic lab=en}
+C {lab_pin.sym} 0 290 0 0 {name=l22 sig_type=std_logic lab=vss}
+T {emitter wire, 20 um metal estimated} 30 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 260 0 0 {name=C8
+model=cparasitic
+C=3f
+spiceprefix=X}
+C {lab_pin.sym} 300 230 0 0 {name=l23 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 300 290 0 0 {name=l24 sig_type=std_logic lab=vss}
+T {base wire to coil, 15 um metal estimated} 330 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 260 0 0 {name=C9
+model=cparasitic
+C=3f
+spiceprefix=X}
+C {lab_pin.sym} 600 230 0 0 {name=l25 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 600 290 0 0 {name=l26 sig_type=std_logic lab=vss}
+T {base wire to coil, 15 um metal estimated} 630 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 900 260 0 0 {name=Q3[1:0]
+model=npn13G2
+spiceprefix=X
+Nx=8}
+C {lab_pin.sym} 920 230 0 0 {name=l27 sig_type=std_logic lab=ep}
+C {lab_pin.sym} 880 260 0 0 {name=l28 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 920 290 0 0 {name=l29 sig_type=std_logic lab=tep[1:0]}
+C {lab_pin.sym} 920 260 0 0 {name=l30 sig_type=std_logic lab=vss}
+T {two nx=8 halves, nx stays within 1 to 10, 3.2 ma} 930 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1200 260 0 0 {name=Q4[1:0]
+model=npn13G2
+spiceprefix=X
+Nx=8}
+C {lab_pin.sym} 1220 230 0 0 {name=l31 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1180 260 0 0 {name=l32 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 1220 290 0 0 {name=l33 sig_type=std_logic lab=ten[1:0]}
+C {lab_pin.sym} 1220 260 0 0 {name=l34 sig_type=std_logic lab=vss}
+T {two nx=8 halves, nx stays within 1 to 10, 3.2 ma} 1230 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 260 0 0 {name=R1[1:0]
+w=3e-6
+l=0.4e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1500 230 0 0 {name=l35 sig_type=std_logic lab=tep[1:0]}
+C {lab_pin.sym} 1500 290 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {degeneration 500 ohm over 8 units each} 1530 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 260 0 0 {name=R2[1:0]
+w=3e-6
+l=0.4e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1800 230 0 0 {name=l37 sig_type=std_logic lab=ten[1:0]}
+C {lab_pin.sym} 1800 290 0 0 {name=l38 sig_type=std_logic lab=vss}
+T {degeneration 500 ohm over 8 units each} 1830 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2100 260 0 0 {name=Q5
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 2120 230 0 0 {name=l39 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 2080 260 0 0 {name=l40 sig_type=std_logic lab=vb_tail}
+C {lab_pin.sym} 2120 290 0 0 {name=l41 sig_type=std_logic lab=ta}
+C {lab_pin.sym} 2120 260 0 0 {name=l42 sig_type=std_logic lab=vss}
+T {copies the 200 ua bias branch} 2130 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=R3
+w=0.5e-6
+l=0.7e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 0 490 0 0 {name=l43 sig_type=std_logic lab=ta}
+C {lab_pin.sym} 0 550 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {500 ohm as in the bias branch} 30 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 520 0 0 {name=M1
+l=1u
+w=20u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 320 550 0 0 {name=l45 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 280 520 0 0 {name=l46 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 320 490 0 0 {name=l47 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 320 520 0 0 {name=l48 sig_type=std_logic lab=vcc}
+T {mirror, 0.4 v overdrive at 200 ua} 330 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 520 0 0 {name=M2
+l=1u
+w=20u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 620 550 0 0 {name=l49 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 580 520 0 0 {name=l50 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 620 490 0 0 {name=l51 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 620 520 0 0 {name=l52 sig_type=std_logic lab=vcc}
+T {mirror, 0.4 v overdrive at 200 ua} 630 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 900 520 0 0 {name=Q6
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 920 490 0 0 {name=l53 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 880 520 0 0 {name=l54 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 920 550 0 0 {name=l55 sig_type=std_logic lab=td}
+C {lab_pin.sym} 920 520 0 0 {name=l56 sig_type=std_logic lab=vss}
+T {tail reference diode} 930 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 520 0 0 {name=R4
+w=0.5e-6
+l=0.7e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1200 490 0 0 {name=l57 sig_type=std_logic lab=td}
+C {lab_pin.sym} 1200 550 0 0 {name=l58 sig_type=std_logic lab=vss}
+T {500 ohm as in the bias branch} 1230 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 520 0 0 {name=C10
+model=cap_cmim
+w=25.82e-6
+l=25.82e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1500 490 0 0 {name=l59 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 1500 550 0 0 {name=l60 sig_type=std_logic lab=vss}
+T {tail base filter, loop pole} 1530 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 520 0 0 {name=C11
+model=cap_cmim
+w=3.65e-6
+l=3.65e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1800 490 0 0 {name=l61 sig_type=std_logic lab=ep}
+C {lab_pin.sym} 1800 550 0 0 {name=l62 sig_type=std_logic lab=dp}
+T {detector coupling, small tank load} 1830 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 520 0 0 {name=C12
+model=cap_cmim
+w=3.65e-6
+l=3.65e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2100 490 0 0 {name=l63 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2100 550 0 0 {name=l64 sig_type=std_logic lab=dn}
+T {detector coupling, small tank load} 2130 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 780 0 0 {name=R5
+w=0.5e-6
+l=16.8e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 0 750 0 0 {name=l65 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 0 810 0 0 {name=l66 sig_type=std_logic lab=db}
+T {detector input bias, far above tank} 30 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 300 780 0 0 {name=R6
+w=0.5e-6
+l=16.8e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 300 750 0 0 {name=l67 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 300 810 0 0 {name=l68 sig_type=std_logic lab=db}
+T {detector input bias, far above tank} 330 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 600 780 0 0 {name=Q7
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 620 750 0 0 {name=l69 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 580 780 0 0 {name=l70 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 620 810 0 0 {name=l71 sig_type=std_logic lab=pk}
+C {lab_pin.sym} 620 780 0 0 {name=l72 sig_type=std_logic lab=vss}
+T {peak rectifier, low input capacitance} 630 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 900 780 0 0 {name=Q8
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 920 750 0 0 {name=l73 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 880 780 0 0 {name=l74 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 920 810 0 0 {name=l75 sig_type=std_logic lab=pk}
+C {lab_pin.sym} 920 780 0 0 {name=l76 sig_type=std_logic lab=vss}
+T {peak rectifier, low input capacitance} 930 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 780 0 0 {name=C13
+model=cap_cmim
+w=14.14e-6
+l=14.14e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1200 750 0 0 {name=l77 sig_type=std_logic lab=pk}
+C {lab_pin.sym} 1200 810 0 0 {name=l78 sig_type=std_logic lab=vss}
+T {peak hold, few mv droop per cycle} 1230 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1500 780 0 0 {name=R7
+w=0.5e-6
+l=8.35e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1500 750 0 0 {name=l79 sig_type=std_logic lab=pk}
+C {lab_pin.sym} 1500 810 0 0 {name=l80 sig_type=std_logic lab=vss}
+T {peak bleed about 20 ua} 1530 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1800 780 0 0 {name=Q9
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 1820 750 0 0 {name=l81 sig_type=std_logic lab=db}
+C {lab_pin.sym} 1780 780 0 0 {name=l82 sig_type=std_logic lab=db}
+C {lab_pin.sym} 1820 810 0 0 {name=l83 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 780 0 0 {name=l84 sig_type=std_logic lab=vss}
+T {vbe offset, cancels rectifier vbe} 1830 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2100 780 0 0 {name=R8
+w=0.5e-6
+l=29.32e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 2100 750 0 0 {name=l85 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 2100 810 0 0 {name=l86 sig_type=std_logic lab=db}
+T {offset diode near 20 ua} 2130 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1040 0 0 {name=C14
+model=cap_cmim
+w=18.26e-6
+l=18.26e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 0 1010 0 0 {name=l87 sig_type=std_logic lab=db}
+C {lab_pin.sym} 0 1070 0 0 {name=l88 sig_type=std_logic lab=vss}
+T {quiet detector bias} 30 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1040 0 0 {name=M3
+l=1u
+w=20u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 320 1070 0 0 {name=l89 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 1040 0 0 {name=l90 sig_type=std_logic lab=pk}
+C {lab_pin.sym} 320 1010 0 0 {name=l91 sig_type=std_logic lab=es}
+C {lab_pin.sym} 320 1040 0 0 {name=l92 sig_type=std_logic lab=es}
+T {error pair, long for matching} 330 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1040 0 0 {name=M4
+l=1u
+w=20u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 620 1070 0 0 {name=l93 sig_type=std_logic lab=tr}
+C {lab_pin.sym} 580 1040 0 0 {name=l94 sig_type=std_logic lab=v_amp}
+C {lab_pin.sym} 620 1010 0 0 {name=l95 sig_type=std_logic lab=es}
+C {lab_pin.sym} 620 1040 0 0 {name=l96 sig_type=std_logic lab=es}
+T {error pair, long for matching} 630 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 1040 0 0 {name=R9
+w=1e-6
+l=12.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 900 1010 0 0 {name=l97 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 900 1070 0 0 {name=l98 sig_type=std_logic lab=es}
+T {error pair tail near 250 ua} 930 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1200 1040 0 0 {name=Q10
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 1220 1010 0 0 {name=l99 sig_type=std_logic lab=tr}
+C {lab_pin.sym} 1180 1040 0 0 {name=l100 sig_type=std_logic lab=tr}
+C {lab_pin.sym} 1220 1070 0 0 {name=l101 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1040 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {trim mirror input} 1230 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1500 1040 0 0 {name=Q11
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 1520 1010 0 0 {name=l103 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 1480 1040 0 0 {name=l104 sig_type=std_logic lab=tr}
+C {lab_pin.sym} 1520 1070 0 0 {name=l105 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 1040 0 0 {name=l106 sig_type=std_logic lab=vss}
+T {trim mirror, steals tail reference} 1530 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 1040 0 0 {name=R10
+w=1e-6
+l=19.08e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1800 1010 0 0 {name=l107 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1800 1070 0 0 {name=l108 sig_type=std_logic lab=ctf}
+T {ct at 0.80 of vcc} 1830 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 1040 0 0 {name=R11
+w=1e-6
+l=77.11e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 2100 1010 0 0 {name=l109 sig_type=std_logic lab=ctf}
+C {lab_pin.sym} 2100 1070 0 0 {name=l110 sig_type=std_logic lab=vss}
+T {divider near 100 ua, base current small} 2130 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=C15
+model=cap_cmim
+w=36.51e-6
+l=36.51e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 0 1270 0 0 {name=l111 sig_type=std_logic lab=ctf}
+C {lab_pin.sym} 0 1330 0 0 {name=l112 sig_type=std_logic lab=vss}
+T {centre tap decoupling, 2 pf} 30 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 1300 0 0 {name=R12
+w=1e-6
+l=1.66e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 300 1270 0 0 {name=l113 sig_type=std_logic lab=ctf}
+C {lab_pin.sym} 300 1330 0 0 {name=l114 sig_type=std_logic lab=ct}
+T {500 ohm damps the 21 ghz common mode} 330 1240 0 0 0.2 0.2 {}

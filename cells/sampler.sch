@@ -1,0 +1,194 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {coupling, 0.7 of swing held} 160 -650 0 0 0.2 0.2 {}
+T {10 kohm bias, far above 200 ohm} 420 -650 0 0 0.2 0.2 {}
+T {ron 450 ohm, 4 ps track constant} 680 -650 0 0 0.2 0.2 {}
+T {7.3 fF hold, kt/c 0.75 mv} 940 -650 0 0 0.2 0.2 {}
+T {antiphase dummy, same as main} 1200 -650 0 0 0.2 0.2 {}
+T {hold plus pump and monitor gates} 1460 -650 0 0 0.2 0.2 {}
+T {emitter wire, 10 um of metal} 160 -470 0 0 0.2 0.2 {}
+T {hold wire to pump, 10 um} 420 -470 0 0 0.2 0.2 {}
+T {coupling, 0.7 of swing held} 680 -470 0 0 0.2 0.2 {}
+T {10 kohm bias, far above 200 ohm} 940 -470 0 0 0.2 0.2 {}
+T {ron 450 ohm, 4 ps track constant} 1200 -470 0 0 0.2 0.2 {}
+T {7.3 fF hold, kt/c 0.75 mv} 1460 -470 0 0 0.2 0.2 {}
+T {antiphase dummy, same as main} 160 -290 0 0 0.2 0.2 {}
+T {hold plus pump and monitor gates} 420 -290 0 0 0.2 0.2 {}
+T {emitter wire, 10 um of metal} 680 -290 0 0 0.2 0.2 {}
+T {hold wire to pump, 10 um} 940 -290 0 0 0.2 0.2 {}
+T {36.4 kohm, vcm at 0.35 v} 1200 -290 0 0 0.2 0.2 {}
+T {15 kohm, 23 ua divider} 1460 -290 0 0 0.2 0.2 {}
+T {150 fF, splits the two bias paths} 160 -110 0 0 0.2 0.2 {}
+C {ipin.sym} 0 -1000 0 0 {name=p1 lab=ep}
+C {ipin.sym} 0 -960 0 0 {name=p2 lab=en}
+C {ipin.sym} 0 -920 0 0 {name=p3 lab=trk}
+C {ipin.sym} 0 -880 0 0 {name=p4 lab=trkb}
+C {opin.sym} 0 -840 0 0 {name=p5 lab=hp}
+C {opin.sym} 0 -800 0 0 {name=p6 lab=hn}
+C {ipin.sym} 0 -760 0 0 {name=p7 lab=v_half}
+C {iopin.sym} 0 -720 0 0 {name=p8 lab=vdd}
+C {iopin.sym} 0 -680 0 0 {name=p9 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 200 -700 0 0 {name=CCP
+model=cap_cmim
+w=6.2e-6
+l=6.2e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 200 -730 0 0 {name=l1 sig_type=std_logic lab=ep}
+C {lab_pin.sym} 200 -670 0 0 {name=l2 sig_type=std_logic lab=sp}
+C {sg13g2_pr/rppd.sym} 460 -700 0 0 {name=RBP
+w=0.5e-6
+l=20e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 460 -730 0 0 {name=l3 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 460 -670 0 0 {name=l4 sig_type=std_logic lab=vcm}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -700 0 0 {name=MSP
+l=0.13e-6
+w=4e-6
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 740 -730 0 1 {name=l5 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 700 -700 0 0 {name=l6 sig_type=std_logic lab=trk}
+C {lab_pin.sym} 740 -670 0 1 {name=l7 sig_type=std_logic lab=hp}
+C {lab_pin.sym} 740 -700 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 980 -700 0 0 {name=CHP
+model=cap_cmim
+w=2.2e-6
+l=2.2e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 980 -730 0 0 {name=l9 sig_type=std_logic lab=hp}
+C {lab_pin.sym} 980 -670 0 0 {name=l10 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -700 0 0 {name=MDP
+l=0.13e-6
+w=4e-6
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 -730 0 1 {name=l11 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 1220 -700 0 0 {name=l12 sig_type=std_logic lab=trkb}
+C {lab_pin.sym} 1260 -670 0 1 {name=l13 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 1260 -700 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1500 -700 0 0 {name=CDP
+model=cap_cmim
+w=2.9e-6
+l=2.9e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1500 -730 0 0 {name=l15 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 1500 -670 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 -520 0 0 {name=CWP model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 200 -550 0 0 {name=l17 sig_type=std_logic lab=ep}
+C {lab_pin.sym} 200 -490 0 0 {name=l18 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 460 -520 0 0 {name=CXP model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 460 -550 0 0 {name=l19 sig_type=std_logic lab=hp}
+C {lab_pin.sym} 460 -490 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 720 -520 0 0 {name=CCN
+model=cap_cmim
+w=6.2e-6
+l=6.2e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 720 -550 0 0 {name=l21 sig_type=std_logic lab=en}
+C {lab_pin.sym} 720 -490 0 0 {name=l22 sig_type=std_logic lab=sn}
+C {sg13g2_pr/rppd.sym} 980 -520 0 0 {name=RBN
+w=0.5e-6
+l=20e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 980 -550 0 0 {name=l23 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 980 -490 0 0 {name=l24 sig_type=std_logic lab=vcm}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -520 0 0 {name=MSN
+l=0.13e-6
+w=4e-6
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 -550 0 1 {name=l25 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 1220 -520 0 0 {name=l26 sig_type=std_logic lab=trk}
+C {lab_pin.sym} 1260 -490 0 1 {name=l27 sig_type=std_logic lab=hn}
+C {lab_pin.sym} 1260 -520 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1500 -520 0 0 {name=CHN
+model=cap_cmim
+w=2.2e-6
+l=2.2e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1500 -550 0 0 {name=l29 sig_type=std_logic lab=hn}
+C {lab_pin.sym} 1500 -490 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -340 0 0 {name=MDN
+l=0.13e-6
+w=4e-6
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -370 0 1 {name=l31 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 180 -340 0 0 {name=l32 sig_type=std_logic lab=trkb}
+C {lab_pin.sym} 220 -310 0 1 {name=l33 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 220 -340 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 460 -340 0 0 {name=CDN
+model=cap_cmim
+w=2.9e-6
+l=2.9e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 460 -370 0 0 {name=l35 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 460 -310 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 720 -340 0 0 {name=CWN model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 720 -370 0 0 {name=l37 sig_type=std_logic lab=en}
+C {lab_pin.sym} 720 -310 0 0 {name=l38 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 980 -340 0 0 {name=CXN model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 980 -370 0 0 {name=l39 sig_type=std_logic lab=hn}
+C {lab_pin.sym} 980 -310 0 0 {name=l40 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 1240 -340 0 0 {name=RT
+w=0.5e-6
+l=12.21e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1240 -370 0 0 {name=l41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1240 -310 0 0 {name=l42 sig_type=std_logic lab=vcm}
+C {sg13g2_pr/rhigh.sym} 1500 -340 0 0 {name=RL
+w=0.5e-6
+l=4.97e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1500 -370 0 0 {name=l43 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1500 -310 0 0 {name=l44 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 200 -160 0 0 {name=CV
+model=cap_cmim
+w=10e-6
+l=10e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 200 -190 0 0 {name=l45 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 200 -130 0 0 {name=l46 sig_type=std_logic lab=vss}
