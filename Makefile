@@ -3,11 +3,18 @@ CONFIG := signoff/ilmsubsampler.toml
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists loop test signoff clean
+.PHONY: all setup netlists loop test signoff clean
 
 all: netlists
 
-netlists: $(NETLISTS)
+# tclsh with tcltest is the only piece a fresh machine may lack; the EDA tools and the PDK are part of the machine
+setup:
+	@echo 'package require tcltest; exit 0' | tclsh >/dev/null 2>&1 || \
+	    (apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl tcllib >/dev/null)
+	@for tool in xschem ngspice signoff tclsh; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@mkdir -p $(HOME)/.xschem
+
+netlists: setup $(NETLISTS)
 
 build/netlist/%.spice: cells/%.sch tools/netlist_fix.tcl
 	@mkdir -p $(HOME)/.xschem build/netlist/raw
@@ -17,7 +24,7 @@ build/netlist/%.spice: cells/%.sch tools/netlist_fix.tcl
 loop: netlists
 	signoff sim $(CONFIG) loop --corner typical
 
-test:
+test: setup
 	tclsh tests/all.tcl
 
 signoff: netlists

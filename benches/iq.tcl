@@ -84,7 +84,7 @@ proc deck {name pd} {
         [spine] \
         "" \
         "* the coil is a short at DC, so only a small kick around the centre-tap level starts the tank" \
-        [format ".ic v(xosc.bp)=%.4f v(xosc.bn)=%.4f" [expr {$centre + 0.03}] [expr {$centre - 0.03}]] \
+        [format ".ic v(xosc.bp)=%.4f v(xosc.bn)=%.4f" [expr {$centre + 0.01}] [expr {$centre - 0.01}]] \
         ".tran $step $stop 0 $step" \
         "" \
         ".control" \

@@ -107,7 +107,7 @@ proc top {} {
 # the bases sit at the centre-tap level that osc_core sets, 0.793 of vcc
 proc kick {instance} {
     set centre [expr {0.793 * $::env(SIGNOFF_VCC)}]
-    return [format ".ic v(%s.bp)=%.4f v(%s.bn)=%.4f\n" $instance [expr {$centre + 0.03}] $instance [expr {$centre - 0.03}]]
+    return [format ".ic v(%s.bp)=%.4f v(%s.bn)=%.4f\n" $instance [expr {$centre + 0.01}] $instance [expr {$centre - 0.01}]]
 }
 
 proc run_deck {name text} {

@@ -114,13 +114,13 @@ l=1u
 w=1u
 ng=1
 m=1
-model="sg13_lv_nmos rfmode=1"
+model="sg13_lv_nmos rfmode=0"
 spiceprefix=X}
 C {lab_pin.sym} 620 230 0 0 {name=l21 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 580 260 0 0 {name=l22 sig_type=std_logic lab=gp0}
 C {lab_pin.sym} 620 290 0 0 {name=l23 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 620 260 0 0 {name=l24 sig_type=std_logic lab=vtune}
-T {slice centred near vtune 0.70 v} 630 200 0 0 0.2 0.2 {}
+T {slice centred near vtune 0.70 v, plain model since the rf form stops the first step at the fast corner} 630 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 260 0 0 {name=Rp0
 w=0.5e-6
 l=19.19e-6
@@ -146,7 +146,7 @@ l=1u
 w=1u
 ng=1
 m=1
-model="sg13_lv_nmos rfmode=1"
+model="sg13_lv_nmos rfmode=0"
 spiceprefix=X}
 C {lab_pin.sym} 1520 230 0 0 {name=l29 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 1480 260 0 0 {name=l30 sig_type=std_logic lab=gn0}
@@ -178,7 +178,7 @@ l=1u
 w=1u
 ng=1
 m=1
-model="sg13_lv_nmos rfmode=1"
+model="sg13_lv_nmos rfmode=0"
 spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l37 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} -20 520 0 0 {name=l38 sig_type=std_logic lab=gp1}
@@ -210,7 +210,7 @@ l=1u
 w=1u
 ng=1
 m=1
-model="sg13_lv_nmos rfmode=1"
+model="sg13_lv_nmos rfmode=0"
 spiceprefix=X}
 C {lab_pin.sym} 920 490 0 0 {name=l45 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 880 520 0 0 {name=l46 sig_type=std_logic lab=gn1}
@@ -242,7 +242,7 @@ l=1u
 w=1u
 ng=1
 m=1
-model="sg13_lv_nmos rfmode=1"
+model="sg13_lv_nmos rfmode=0"
 spiceprefix=X}
 C {lab_pin.sym} 1820 490 0 0 {name=l53 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 1780 520 0 0 {name=l54 sig_type=std_logic lab=gp2}
@@ -274,7 +274,7 @@ l=1u
 w=1u
 ng=1
 m=1
-model="sg13_lv_nmos rfmode=1"
+model="sg13_lv_nmos rfmode=0"
 spiceprefix=X}
 C {lab_pin.sym} 320 750 0 0 {name=l61 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 280 780 0 0 {name=l62 sig_type=std_logic lab=gn2}
@@ -306,7 +306,7 @@ l=1u
 w=1u
 ng=1
 m=1
-model="sg13_lv_nmos rfmode=1"
+model="sg13_lv_nmos rfmode=0"
 spiceprefix=X}
 C {lab_pin.sym} 1220 750 0 0 {name=l69 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 1180 780 0 0 {name=l70 sig_type=std_logic lab=gp3}
@@ -338,7 +338,7 @@ l=1u
 w=1u
 ng=1
 m=1
-model="sg13_lv_nmos rfmode=1"
+model="sg13_lv_nmos rfmode=0"
 spiceprefix=X}
 C {lab_pin.sym} 2120 750 0 0 {name=l77 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 2080 780 0 0 {name=l78 sig_type=std_logic lab=gn3}

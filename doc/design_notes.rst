@@ -42,7 +42,7 @@ Oscillator
      - The unit is 6.6 fF with a 2.4 um switch, and C3 was raised to keep 12.8 GHz at coarse 8.
    * - With the sampler, the I/Q divider and the bias cell on the emitters, the differential oscillation died within 25 ns and a 21 GHz common-mode oscillation took its place.
      - In common mode each half of the coil runs to the decoupled centre tap, and the followers form a second Colpitts at about 21 GHz. The peak detector read the common-mode swing as amplitude and cut the tails.
-     - DAMPING_FIX
+     - The bias divider reaches the centre tap through 500 ohm of rppd, which damps the common mode and leaves the differential mode alone. The tails were raised to 3.2 mA a side (two Nx=8 devices each, since the model covers Nx of 1 to 10 only), which brought the swing with the real loads from 0.12 V to 0.27 V a side.
 
 Phase detector
 --------------
@@ -125,6 +125,8 @@ CML divider, buffers and helper
 Whole loop
 ----------
 
+The loop was first closed on the behavioural stand-ins of ``benches/standins.spice`` (bench ``standin_loop``). From a 1 MHz offset it locks at 12.8 GHz on the rising crossing of ep-en. The transistor cells were then put into the loop together, not one at a time, so no swap-by-swap record exists. The failures below were met at that step.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 35 35
@@ -138,3 +140,19 @@ Whole loop
    * - The band step read from the first two points of the preset search changed by 30 MHz with the measurement window.
      - The oscillator was kicked on its emitters, which started a common-mode ringing that modulated the period by several hundred MHz.
      - The bench kicks the bases by 30 mV around the centre-tap level, as the oscillator benches do.
+   * - The frequency read from a 24-cycle window after start-up drifted by 15 MHz, and in a 30 ns run the differential oscillation died.
+     - The common-mode oscillation of the core (see Oscillator).
+     - Fixed in the core. The preset search also counts its cycles from 4 ns, after the swing has settled.
+   * - The settling run on the fitted oscillator never settled within 1 ps in 100 reference cycles, and its error ended 25 ps from the sampling edge.
+     - The lock point lies about 20 ps before the 50% crossing of trk (switch turn-off and track lag), so a run started 5 ps from that crossing really started 25 ps from lock, and the slow tail of the filter zero (165 ns) outlasted the run.
+     - A first fitted run finds the lock point, and the settling run starts 5 ps from it. Lock is judged on the settling of the error and the cycle count, not on its distance from the trk edge.
+   * - In the ten transistor cycles the error walked 0.8 ps a reference period.
+     - The whole deck ran 4.5 MHz below the frequency that the preset search had measured with only the oscillator's direct loads.
+     - A probe of the whole deck before the first sample measures the open-loop frequency, and the preset vtune is moved by it.
+
+   * - At the fast corner the first open-loop run stopped at its first step with "timestep too small" on the vtune source.
+     - The 60 mV differential start on the bases sets a large coil current through the DC short of the coil, and at the fast corner the first step could not follow it.
+     - Every bench starts the tank with 20 mV (10 mV a side), which at the fast corner still reaches 0.4 V of differential swing within 2 ns.
+   * - At the fast corner and at -40 C the first time step failed on the coupling node of the varactor, with or without the start kick.
+     - The rf form of the sg13_lv_nmos model (rfmode=1) in the varactor slices, which the fast and cold runs could not start from their operating point.
+     - The varactor slices use the plain model (rfmode=0), which starts at every corner. Its Q leaves out the gate resistance of the rf form. The mid bank keeps the rf form, which starts.

@@ -105,7 +105,7 @@ proc bands::unit_step {f_first f_second units} {
 namespace eval bands {
     variable settings [dict create \
         dir . header {} netlist {} osc {} vcc 2.5 vdd 1.2 \
-        cycles 11 skip 3 kick 0.03 bias standin]
+        cycles 11 skip 3 kick 0.01 bias standin]
     variable last {}
 }
 

@@ -121,23 +121,4 @@ Both cores have a start-up circuit. A weak long-channel PMOS pulls a node up, wh
 
 At the typical process the tail current is 160, 201 and 271 uA at -40, 27 and 125 C, which is close to PTAT. preset_ns is the time for vtune to come within 5% of v_preset through a 4 um sg13_lv_nmos switch and the loop filter. It is dominated by the filter's own 3.3 kohm and 50 pF, not by the divider.
 
-Design failures
----------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - What broke
-     - Cause and fix
-   * - Bias start-up left the PTAT core off in the supply-ramp transient at typical.
-     - The start-up device sourced current into the Vbe node and lifted it to 0.26 V, which half-enabled the release device and stalled. It now pulls the mirror gate to vss.
-   * - At the fast corner (-40 C) the operating point settled with the PTAT core off.
-     - Leakage held Vbe at 0.47 V, which was enough to release the start-up through an NMOS gated by Vbe. The release is now a current comparator fed by a copy of the core current.
-   * - The vb_tail replica loop rang after a 20 uA load step (30 mV undershoot).
-     - Its compensation capacitor of 5.4 pF left too little phase margin against the vb_tail pole. It was raised to 10.8 pF.
-   * - The first delay chain (l = 0.3 um) gave 83 ps a stage, a 790 ps pulse and a strobe that overlapped it.
-     - Stage delay was estimated, not simulated. The chain now uses l = 0.14 um (about 36 ps a stage), with taps 1, 8 and 11.
-   * - The strobe fell 4 ps after trk rose at typical.
-     - The strobe NOR pulled down too slowly. Its NMOS were widened to 2 um, which gives 22 to 40 ps of margin.
-   * - The start-up check of bias_op printed no value.
-     - In an ngspice control block, < and > are read as redirection, and vectors from the operating point are not visible after the transient. The check uses gt and lt, and keeps the operating-point currents in variables.
+The design failures met on this block are in the design notes.

@@ -1,29 +1,12 @@
 CML divider, output buffers and frequency helper
 ================================================
 
-Design failures
----------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - What broke
-     - Cause
-     - Fix
-   * - Far-end swing of the output buffer was 335 mVppd at the slow corner (125 C), below the 400 mV row.
-     - The emitter followers were slew-limited. A 1.2 mA sink cannot discharge the 300 fF spine load at 6.4 GHz when the tails run low.
-     - Each follower sink base is AC coupled (cap_cmim) from the opposite collector and fed from vb_tail through 2 kohm, so the sink current rises on the falling edge. The buffer tail went from 1.2 to 1.4 mA. The slow corner now gives 466 mVppd.
-   * - At the fast corner (-40 C) the divider clock pair saw 0.53 V and the buffer input pair 0.46 V of base-collector forward bias, above the 0.4 V limit.
-     - The clock base bias at 1.65 V was too high, and the divider outputs reached vcc while the buffer collectors swung 0.35 V below it.
-     - The clock bias was moved to 1.42 V and the coupling capacitor was reduced. The divider loads now hang from a shared 31 ohm rppd, which puts the outputs 0.1 V below vcc, and the divider swing was cut to 0.29 V. The worst case at fast is now 0.39 V on the clock pair and 0.36 V on the tail.
-   * - The first illegal start state in helper_div (f0 high) was in fact legal Johnson state 1000, so the recovery case tested nothing.
-     - f0 and f2 hold the complements of j0 and j2, because the TSPC flip-flops invert.
-     - The .ic was set to f3 = 1, f2 = 1, f1 = 0, f0 = 0, which is state 1001 (five clocks from the ring). The bench prints start_state so that the case can be checked.
+The I/Q divider is a CML master-slave divide-by-2 of two latches with 1.6 mA tails, clocked from the oscillator emitters through its own cap_cmim coupling with the clock bases biased at about 1.42 V. Its loads hang from a shared 31 ohm rppd, so the outputs sit 0.1 V below vcc. Each output buffer is a 1.4 mA CML stage with emitter followers whose sinks are kicked from the opposite collector through cap_cmim, which keeps the far-end swing up at the slow corner. The frequency helper divides I by 8 in three CML stages, with an identical coupling and clock pair on Q as the dummy, converts to CMOS and divides by 8 again in a self-correcting TSPC Johnson ring (d0 = ~j3 & (j1 | ~j2)), which leaves any illegal state within five clocks. With pd high every tail is off and johnson[3:0] are held low.
 
 Results
 -------
 
-Schematic, with the vb_tail stand-in (npn13G2 diode with 500 ohm, fed from vcc through rppd). The helper is powered up in the iq figures unless noted.
+The figures below come from an earlier form of the iq bench, a deck driven by a 12.8 GHz sine through 50 ohm with a kit-device tail reference, and from helper_div. They are schematic figures. The iq figures of the current bench, which is driven by the oscillator and the bias cell, are in the README. The helper is powered up in the iq figures unless noted.
 
 .. list-table::
    :header-rows: 1
@@ -63,3 +46,5 @@ Schematic, with the vb_tail stand-in (npn13G2 diode with 500 ohm, fed from vcc t
 
 The divider loads each oscillator emitter with about 12 fF (peak 12.8 GHz current at 0.5 V), not the 20 fF that was planned.
 The 10-sample mismatch run of iq and the slow and fast runs of helper_div were not made.
+
+The design failures met on this block are in the design notes.

@@ -22,11 +22,11 @@ Design values
      - 800 fF, 20 fF, 105 fF
      - C1 near three times the total C2, so the emitter swing takes most of the base swing
    * - Tails
-     - Nx=12 with 42 ohm, 2.4 mA a side at most
-     - amplitude loop trims them down from there
+     - two npn13G2 Nx=8 a side, each with 58 ohm, 3.2 mA a side at most
+     - amplitude loop trims them down from there; Nx stays in the model's range of 1 to 10
    * - Base bias
-     - rppd divider, ct at 0.79 vcc, 2 pF decoupling
-     - DC VCE below 1.5 V and base-collector junction below 0.4 V forward at the swing peak
+     - rppd divider at 0.79 vcc with 2 pF decoupling, fed to ct through 500 ohm
+     - DC VCE below 1.5 V; the 500 ohm damps the common mode, which would otherwise oscillate near 21 GHz
    * - Coarse unit (LSB)
      - 6.6 fF cap_cmim each side, 2.4 um switch, per position
      - about 120 MHz a step
@@ -53,91 +53,11 @@ The deck of one band point comes from ``bands::deck`` in ``benches/lib/bands.tcl
 Results
 -------
 
-All figures are from the schematic with the bias stand-in and the 35 fF emitter loads. osc_bands ran outside signoff with the same decks, at the corner settings of the limits file, one simulation at a time.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Typical (27 C)
-     - Slow (125 C)
-     - Fast (-40 C)
-   * - osc_tran frequency at coarse 8, mid 32, vtune 0.6 V
-     - 12.774 GHz
-     - not run
-     - not run
-   * - osc_tran emitter swing, peak per side
-     - 0.438 V
-     - not run
-     - not run
-   * - osc_tran supply current (vcc, vdd)
-     - 4.35 mA, 0.22 mA
-     - not run
-     - not run
-   * - fmin_ghz, fmax_ghz
-     - 12.112, 14.090
-     - 11.673, 13.490
-     - 12.610, 14.679 (one point failed)
-   * - overlap_steps
-     - 1.51
-     - 0.88
-     - not printed
-   * - mid_step_mhz (coarse 0)
-     - 5.3
-     - 4.3
-     - not printed
-   * - peak_lv_v, peak_bc_fwd_v, peak_vce_v (DC)
-     - 1.20, 0.17, 1.28
-     - 1.06, -0.16, 1.21
-     - not printed
-   * - swing in the band runs
-     - 0.36 to 0.49 V
-     - 0.15 to 0.25 V
-     - 0.69 to 0.81 V
+The figures of osc_bands at every corner are in the README, from the sign-off run named there. Earlier figures, taken with a stand-in bias before the tail and centre-tap changes, are not repeated here.
 
 Open items
 ----------
 
-* The fast corner misses the low end of the range (12.610 GHz against 12.55 GHz). Raising C3 by about 6 fF moves every band down by about 150 MHz, which still leaves the slow corner above 13.05 GHz. It has not been run.
-* At the fast corner the run at coarse 0, mid 0, vtune 0.6 V stopped at its first step with "timestep too small" on a varactor coupling node, so the bench exited with an error and printed no figures.
-* The swing spread is too wide for the 0.4 to 0.6 V window. At the slow corner the 2.4 mA tail limit holds it near 0.2 V, and at the fast corner the band runs are too short for the amplitude loop to pull the swing down from about 0.75 V. osc_tran was run at typical only.
-* The small-signal loop gain at maximum C2 and minimum gm has not been measured. Coarse 15, mid 64 and vtune 0.30 V oscillate at both slow and fast from a 30 mV kick.
-* osc_bands takes about 6 to 7.5 CPU minutes a corner (370 s typical, 448 s slow), above the 5 minutes it was sized for.
-* osc_tran needs about 13 s of CPU per 1000 time steps (341.6 s for 40 ns at a 1.5625 ps maximum step).
-
-Design failures
----------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - What broke
-     - Cause
-     - Fix
-   * - The tail mirror held only 166 uA and its npn saturated.
-     - An sg13_hv_pmos of 4 um by 1 um cannot carry 200 uA from a 2.5 V supply.
-     - The mirror pair is 20 um wide.
-   * - The core never reached a swing above 0.15 V with Nx=2 followers.
-     - The tail current limits the swing to about twice the tail current times the tank resistance seen at the emitter, and C1 was only 1.5 times C2.
-     - C1 was raised to about three times C2, with a 0.6 nH coil.
-   * - With C1 at 1.2 pF the oscillation died out.
-     - The base and emitter resistance of an Nx=2 device (about 56 ohm and 14 ohm) took up most of the negative resistance.
-     - The followers are Nx=10 and C1 is 0.8 pF.
-   * - The transient stopped at its first step with "timestep too small" on a varactor coupling capacitor.
-     - A varactor gate resistor tied straight to vdd gave a stiff node at the start of the run.
-     - Every varactor tap comes from the rppd ladder and the top tap is 1.15 V.
-   * - A kick of 0.25 V or more on the bases drove the emitters below vss, and the oscillation died out in one run.
-     - The coil is a short at DC, so a differential .ic on the bases sets a coil current of about 100 mA.
-     - The kick is 30 mV, which puts the tank close to its final swing.
-   * - An on coarse switch saw 1.32 V from gate to drain at typical, which would pass the limit at the fast corner's 1.26 V supply.
-     - The on switch node sat at vss and still swung about 0.12 V below it.
-     - On switch nodes sit at vlow (about 0.15 V), so the gate overdrive falls by the same amount.
-   * - The largest mid unit step was 6.8 MHz at coarse 0 (typical).
-     - The step grows with the cube of the frequency, and the 2.5 fF coupling capacitor had been sized at coarse 8.
-     - The coupling capacitor is 2.0 fF.
-   * - The on-state bias node (vlow) rose to about 0.7 V when four bits were on, and the bands moved up by up to 460 MHz.
-     - Each 25 kohm bias divider fed current into a 10 kohm vlow divider through its pull-down.
-     - The bias dividers are 200 kohm rhigh and vlow comes from a 2 kohm divider.
-   * - The first band step was about 180 MHz.
-     - The coarse unit was 11 fF.
-     - The unit is 6.6 fF with a 2.4 um switch, and C3 was raised to keep 12.8 GHz at coarse 8.
+* osc_bands loads each emitter with 35 fF of cap_cmim for the sampler and the divider input, not with those cells. The loop bench and the iq bench load the oscillator with the real cells.
+* The small-signal loop gain at maximum C2 and minimum gm has not been measured.
+* osc_tran needs about 13 s of CPU per 1000 time steps at typical.

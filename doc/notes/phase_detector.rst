@@ -172,31 +172,6 @@ The emitter swing was 0.5 V in these runs. At the 0.6 V end of the emitter range
 
 The window taps are fractions of ``vdd``, so at the fast corner they sit 5% higher. The monitor and window benches were not run at the slow corner.
 
-Design failures
----------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - What broke
-     - Cause and fix
-   * - The sampling switch could not track 12.8 GHz at the 0.6 V common mode (14 ps with a 12 um nmos).
-     - Body effect leaves about 0.1 V of overdrive at 0.6 V. The sampling nodes were moved to 0.35 V from a divider inside the sampler.
-   * - At a 0.25 V common mode the sampling node fell to -0.1 V, so the switch gate saw up to 1.35 V from trk at the fast supply.
-     - The swing below ground adds to the gate drive. The common mode was raised to 0.35 V, which costs about 2 ps of track constant.
-   * - The held amplitude fitted over the whole circle was 0.22 V against 0.28 V small signal.
-     - The nmos switch turns off near the positive peak and clips it. Kd only depends on the slope at the zero crossing, so a_v is fitted there, and the fundamental is printed as a_fund_v.
-   * - A pump with its tail switched by pulse lost most of its gain.
-     - Its mirror nodes discharged between pulses and needed about 0.5 ns to restart. The core now runs all the time and only the outputs are steered.
-   * - With the outputs dumped to the rails, the effective gm was half the static gm.
-     - Each pulse spent its first part charging the output nodes from the rail to vtune. A dump node near mid-rail, held by a diode pair, keeps them close.
-   * - With switches in the sources of the output devices, about 300 nA kept flowing into vtune after the pulse.
-     - The floating source nodes discharged through the output devices. The source switches were replaced by transmission gates at the drains.
-   * - The nmos dump switch of the pmos output let its node collapse to the rail.
-     - An nmos from 0.85 V down to 0.55 V has too little overdrive. The dump switches were swapped (pmos for the sourcing side, nmos for the sinking side).
-   * - The phase monitor threshold read 0.20 V with 0.175 V across the ladder taps.
-     - The input pair compresses at 0.2 V of input. The tap difference was reduced to 0.155 V.
-
 Notes for other blocks
 ----------------------
 
@@ -206,3 +181,5 @@ Notes for other blocks
 - The pump's mean output with the phase walking is -50 nA at typical. This shifts the lock point by about 10 mrad and causes no ripple of its own.
 - The strobe must rise after pulse has fallen, because the monitor kickback moves the hold nodes by about 0.1 V.
 - The benches use pulse sources for trk, trkb, pulse and strobe, and do not include ``ref_buffer``.
+
+The design failures met on this block are in the design notes.
