@@ -156,3 +156,9 @@ The loop was first closed on the behavioural stand-ins of ``benches/standins.spi
    * - At the fast corner and at -40 C the first time step failed on the coupling node of the varactor, with or without the start kick.
      - The rf form of the sg13_lv_nmos model (rfmode=1) in the varactor slices, which the fast and cold runs could not start from their operating point.
      - The varactor slices use the plain model (rfmode=0), which starts at every corner. Its Q leaves out the gate resistance of the rf form. The mid bank keeps the rf form, which starts.
+   * - In the CI run the loop bench was stopped by its 40-minute limit at every corner.
+     - With all benches sharing the eight cores, the preset search, two probes, two fitted settling runs and the transistor run take about 50 minutes a corner.
+     - The limit is 100 minutes. Shortening the bench is listed as open.
+   * - At slow the fitted settling run stopped at 112 ns with "timestep too small" on a transistor of the bias cell, and at slow and 125 C one osc_bands point failed its operating point in the bias cell.
+     - Not found yet. The bias cell's PTAT core and replica loop are the suspects, since three mismatch samples of the iq bench also fail their operating point.
+     - Open, and listed.
