@@ -115,23 +115,12 @@ proc iqcheck::delay_degrees {i_edges q_edges period} {
         fail delay_degrees "period must be positive, got $period"
     }
     set q_sorted [lsort -real $q_edges]
-    set last [expr {[llength $q_sorted] - 1}]
 
     # each delay is unwrapped against the first, so a spread across +-180 does not average to zero
     set sum 0.0
     set first {}
     foreach edge $i_edges {
-        set below [lsearch -sorted -real -bisect $q_sorted $edge]
-        set nearest {}
-        foreach index [list $below [expr {$below + 1}]] {
-            if {$index < 0 || $index > $last} {
-                continue
-            }
-            set offset [expr {[lindex $q_sorted $index] - $edge}]
-            if {$nearest eq {} || abs($offset) < abs($nearest)} {
-                set nearest $offset
-            }
-        }
+        set nearest [measure::nearest_offset $q_sorted $edge]
         if {abs($nearest) > $period} {
             fail delay_degrees "no Q edge within one period of the I edge at $edge"
         }

@@ -199,6 +199,23 @@ proc measure::count_between {crossings ta tb} {
 
 # phase and lock
 
+# offset from a time to the nearest entry of a sorted, non-empty list of times
+proc measure::nearest_offset {sorted time} {
+    set below [lsearch -sorted -real -bisect $sorted $time]
+    set last [expr {[llength $sorted] - 1}]
+    set nearest {}
+    foreach index [list $below [expr {$below + 1}]] {
+        if {$index < 0 || $index > $last} {
+            continue
+        }
+        set offset [expr {[lindex $sorted $index] - $time}]
+        if {$nearest eq {} || abs($offset) < abs($nearest)} {
+            set nearest $offset
+        }
+    }
+    return $nearest
+}
+
 proc measure::phase_errors {osc_crossings ref_edges period} {
     numbers phase_errors "oscillator crossings" $osc_crossings
     numbers phase_errors "reference edges" $ref_edges
@@ -207,21 +224,10 @@ proc measure::phase_errors {osc_crossings ref_edges period} {
         fail phase_errors "period must be positive, got $period"
     }
     set sorted [lsort -real $osc_crossings]
-    set last [expr {[llength $sorted] - 1}]
 
     set result {}
     foreach edge $ref_edges {
-        set below [lsearch -sorted -real -bisect $sorted $edge]
-        set nearest {}
-        foreach index [list $below [expr {$below + 1}]] {
-            if {$index < 0 || $index > $last} {
-                continue
-            }
-            set offset [expr {[lindex $sorted $index] - $edge}]
-            if {$nearest eq {} || abs($offset) < abs($nearest)} {
-                set nearest $offset
-            }
-        }
+        set nearest [nearest_offset $sorted $edge]
         if {abs($nearest) > $period} {
             fail phase_errors "no oscillator crossing within $period s of the reference edge at $edge"
         }
