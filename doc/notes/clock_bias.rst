@@ -12,6 +12,8 @@ clk_logic is the Q output of a two-stage Johnson counter of kit flip-flops (sg13
 
 ref_ok is an activity detector. Each pump pulse recharges a 0.58 pF cap_cmim (det) through a PMOS, and a 100 kohm rhigh discharges it. A long-channel inverter and a buffer follow. The drop time is set by passive parts, so it varies with the R and C corners only.
 
+The figures in this file are schematic figures from `signoff sim` runs of the named benches, made while the block was designed and before commit 619634f. CI does not rerun these block benches, since no row uses them.
+
 .. list-table:: ref_clock bench (schematic)
    :header-rows: 1
 

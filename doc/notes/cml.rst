@@ -6,6 +6,8 @@ The I/Q divider is a CML master-slave divide-by-2 of two latches with 1.6 mA tai
 Results
 -------
 
+The figures in this file are schematic figures from `signoff sim` runs of the named benches, made while the block was designed and before commit 619634f. CI does not rerun these block benches, since no row uses them.
+
 The figures below come from an earlier form of the iq bench, a deck driven by a 12.8 GHz sine through 50 ohm with a kit-device tail reference, and from helper_div. They are schematic figures. The iq figures of the current bench, which is driven by the oscillator and the bias cell, are in the README. The helper is powered up in the iq figures unless noted.
 
 .. list-table::

@@ -74,6 +74,8 @@ Pins
 Results
 -------
 
+The figures in this file are schematic figures from `signoff sim` runs of the named benches, made while the block was designed and before commit 619634f. CI does not rerun these block benches, since no row uses them.
+
 ``benches/sampler_pump.sp`` drives the emitters with 0.5 V peak per side at 1.0 V through 50 ohm, at 12.8 GHz plus 400 MHz/64, so the sampled phase walks once around the circle in 64 reference cycles. The reference clocks are pulse sources with 30 ps edges behind 100 ohm (Ts = 150 ps), and the phase monitor is connected to the hold nodes. The held voltage is read during the pump pulse, and the pump charge of each cycle is taken through a 0 V probe into the loop filter. a_v and kd_a_per_rad come from a fit over the samples within 0.3 rad of the zero crossings, and a_fund_v is the fundamental of all 64 samples. The emitter load comes from an AC analysis of two static copies of sampler, pump and monitor, one held in track and one in hold.
 
 .. list-table::
