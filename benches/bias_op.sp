@@ -17,6 +17,9 @@ xqload4 collector vb_tail eload4 0 npn13G2 Nx=10
 xrload4 eload4 0 0 rppd w=20e-6 l=3.6e-6 b=0
 xcwire vb_tail 0 cap_cmim w=26e-6 l=26e-6
 
+* amplitude reference into the osc_core detector divider
+xampload v_amp 0 0 rhigh w=0.5e-6 l=190e-6 m=1 b=0
+
 * test branches
 vtail_test tail_c 0 dc 1.2
 xqtest tail_c vb_tail tail_e 0 npn13G2 Nx=1
@@ -51,11 +54,14 @@ let power = ($&icc*$&v(vcc) + $&idd*$&v(vdd))
 echo "power_mw = $&power"
 set itail_op = $&itail
 set ipump_op = $&ipump
+let vamp = v(v_amp)
+set vamp_op = $&vamp
 
 tran 2n 6u
 let itail_end = -i(vtail_test)[length(time)-1]*1e6
 let ipump_end = -i(vpump_test)[length(time)-1]*1e6
-let ok = (itail_end gt 0.9*$itail_op) * (itail_end lt 1.1*$itail_op) * (ipump_end gt 0.9*$ipump_op) * (ipump_end lt 1.1*$ipump_op)
+let vamp_end = v(v_amp)[length(time)-1]
+let ok = (itail_end gt 0.9*$itail_op) * (itail_end lt 1.1*$itail_op) * (ipump_end gt 0.9*$ipump_op) * (ipump_end lt 1.1*$ipump_op) * (vamp_end gt 0.98*$vamp_op) * (vamp_end lt 1.02*$vamp_op)
 echo "started = $&ok"
 let vfinal = v(vtune)[length(time)-1]
 let settled = v(vtune) gt 0.95*vfinal

@@ -1,6 +1,5 @@
 frequency helper from a 6.4 GHz CML source, started in an illegal Johnson state
 
-.param vcc=2.5 vdd=1.2
 .option method=trap
 
 vcc vcc 0 {vcc}
@@ -29,11 +28,43 @@ rpd pd_s pd 1k
 xhelp ip in qp qn pd j3 j2 j1 j0 vb_tail vcc vdd 0 freq_helper
 cj3 j3 0 5f
 
+* static copies, helper on and off, for the load that I and Q each see, on their own supply and tail reference
+vccs vccs 0 {vcc}
+vdds vdds 0 {vdd}
+xrrefs vccs vb_tails 0 rppd w=0.5u l=15u b=0
+xqrefs vb_tails vb_tails vrefs_e 0 npn13G2 Nx=1
+xrrefes vrefs_e 0 0 rppd w=0.5u l=0.7u b=0
+vonip onip 0 dc 2.35 ac 1
+vonin onin 0 2.35
+vonqp onqp 0 dc 2.35 ac 1
+vonqn onqn 0 2.35
+voffip offip 0 dc 2.35 ac 1
+voffin offin 0 2.35
+voffqp offqp 0 dc 2.35 ac 1
+voffqn offqn 0 2.35
+vpdoff pdoff 0 {vdd}
+xhon onip onin onqp onqn 0 k3 k2 k1 k0 vb_tails vccs vdds 0 freq_helper
+xhoff offip offin offqp offqn pdoff m3 m2 m1 m0 vb_tails vccs vdds 0 freq_helper
+
 * johnson 1001 (f3 = j3, f2 = not j2, f1 = j1, f0 = not j0) is five clocks from the legal ring
 .ic v(xhelp.f3)=1.2 v(xhelp.f2)=1.2 v(xhelp.f1)=0 v(xhelp.f0)=0
 
 .control
 set num_threads=1
+ac lin 1 6.4e9 6.4e9
+let omega = 2*pi*6.4e9
+let load_i = abs(imag(i(vonip)))/omega*1e15
+let load_q = abs(imag(i(vonqp)))/omega*1e15
+let load_i_off = abs(imag(i(voffip)))/omega*1e15
+let load_q_off = abs(imag(i(voffqp)))/omega*1e15
+let load_diff = load_i - load_q
+let load_diff_off = load_i_off - load_q_off
+echo helper_load_i_ff = $&load_i
+echo helper_load_q_ff = $&load_q
+echo helper_load_iq_diff_ff = $&load_diff
+echo helper_load_i_off_ff = $&load_i_off
+echo helper_load_q_off_ff = $&load_q_off
+echo helper_load_iq_diff_off_ff = $&load_diff_off
 tran 3.125p 34n 0 3.125p
 
 let b0 = v(j0) gt 0.6
@@ -59,14 +90,11 @@ else
   echo recovered = 0
 end
 
-let t_first = -1
-let t_second = -1
-meas tran t_first when v(j3)=0.6 rise=1 from=12n
-meas tran t_second when v(j3)=0.6 rise=2 from=12n
-if (t_first > 0) & (t_second > t_first)
-  let f_helper = 1e-6 / (t_second - t_first)
-  echo f_helper_mhz = $&f_helper
-end
+* johnson bits run at 50% duty, so two successive crossings of j3 give half a period
+meas tran t_first when v(j3)=0.6 cross=1 from=12n
+meas tran t_second when v(j3)=0.6 cross=2 from=12n
+let f_helper = 0.5e-6 / (t_second - t_first)
+echo f_helper_mhz = $&f_helper
 
 meas tran icc_on avg i(vcc) from=12n to=29n
 meas tran idd_on avg i(vdd) from=12n to=29n

@@ -1,8 +1,18 @@
 set root [pwd]
+
+# the model and loop benches share this script; the model bench stops after the behavioural model
+set mode [lindex [concat $argv loop] 0]
+if {$mode eq "model"} {
+    source [file join $root benches lib model.tcl]
+    exit [model::main]
+}
+
 source [file join $root benches lib lockcheck.tcl]
 
 set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
+set vcc $env(SIGNOFF_VCC)
+set wall_start [clock milliseconds]
 
 # loop constants
 set f_ref 400e6
@@ -11,16 +21,14 @@ set f_target [expr {32 * $f_ref}]
 set t_osc [expr {1.0 / $f_target}]
 set step [expr {$t_osc / 50.0}]
 set fit_step [expr {$t_osc / 25.0}]
-set start_error 5e-12
-set first_edge 4.0e-9
-set frequency_cycles 24
-set settle_cycles 100
-set judge_cycles 20
-set settle_tolerance 1e-12
-set transistor_cycles 10.2
-
-# a whole transistor settling run is allowed up to this many ngspice iterations, about 15 minutes here
-set full_run_limit 150000
+set first_edge 2.5e-9
+set start_error 5.5e-12
+set start_offset 2e6
+set settle_limit 24
+set judge_cycles 10
+set tolerance 1e-12
+set transistor_cycles 10
+set jobs 2
 
 # the pump sinks current from vtune while hp is above hn, so the loop settles on the rising crossing of ep-en
 set lock_edge rise
@@ -30,28 +38,110 @@ proc fail {message} {
     exit 1
 }
 
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# pins of a .subckt line, continuation lines joined
+proc subckt_pins {path cell} {
+    set text [string map [list "\n+" " "] [read_text $path]]
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $fields 0]] eq ".subckt" && [lindex $fields 1] eq $cell} {
+            return [lrange $fields 2 end]
+        }
+    }
+    fail "no .subckt $cell in $path"
+}
+
+set netlist [read_text $env(SIGNOFF_NETLIST)]
+
+# a cell of the top that the bench's cell list leaves out is taken from its own netlist, with a note
+set extra_cells {}
+foreach cell {preset_dac} {
+    if {![regexp -line -nocase "^\\.subckt $cell\\M" $netlist] && [regexp -line "^x\\S+\\s.*\\s$cell\\s*\$" [read_text $root/spice/ilmsubsampler.spice]]} {
+        set path $root/build/netlist/$cell.spice
+        if {![file exists $path]} { fail "the top uses $cell, which is neither in the bench's netlist nor built" }
+        puts stderr "loop: note: $cell is not in the bench's cell list, so $path is included"
+        lappend extra_cells $path
+        append netlist \n [read_text $path]
+    }
+}
+set top_pins [subckt_pins $root/spice/ilmsubsampler.spice ilmsubsampler]
+set osc_pins [subckt_pins $root/spice/osc.spice osc]
+set has_preset [expr {"preset\[0\]" in $top_pins}]
+
+# runs, at most jobs at once, one thread each
+set cpu_total 0.0
+
+proc write_deck {name text} {
+    set handle [open [file join $::dir $name.sp] w]
+    puts $handle $text
+    puts $handle ".end"
+    close $handle
+}
+
+proc check_log {name} {
+    set log [read_text [file join $::dir $name.log]]
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\M|aborted|timestep too small|no such vector} $line]} {
+            fail "$name: $line"
+        }
+    }
+    if {![regexp {Transient iterations = (\d+)} $log - iterations]
+        || ![regexp {Total elapsed time \(seconds\) = (\S+)} $log - seconds]} {
+        fail "$name: no iteration count or elapsed time in the log"
+    }
+    set ::cpu_total [expr {$::cpu_total + $seconds}]
+    return [list $iterations $seconds]
+}
+
+proc run_all {names} {
+    set results {}
+    for {set first 0} {$first < [llength $names]} {incr first $::jobs} {
+        set running {}
+        foreach name [lrange $names $first [expr {$first + $::jobs - 1}]] {
+            set path [file join $::dir $name]
+            lappend running $name [open [list |ngspice -b $path.sp >& $path.log] w]
+        }
+        # wait for every run of the batch before failing, so that none is left behind
+        set failures {}
+        foreach {name pipe} $running {
+            if {[catch {close $pipe} message]} {
+                lappend failures "ngspice failed on $name: $message"
+            }
+        }
+        if {[llength $failures]} { fail [join $failures "; "] }
+        foreach {name pipe} $running {
+            dict set results $name [check_log $name]
+        }
+    }
+    return $results
+}
+
 proc control {name saves} {
     return ".control\nset num_threads=1\nrun\nrusage all\nwrdata [file join $::dir $name.txt] $saves\n.endc\n"
 }
 
 # decks
-proc deck_head {title {standins ""}} {
+proc deck_head {title {netlist_text ""}} {
     global env root
     set lines [list $title ".include $env(SIGNOFF_HEADER)"]
-    if {$standins ne ""} {
-        lappend lines $standins
-    }
-    lappend lines ".include $env(SIGNOFF_NETLIST)"
-    if {$standins eq ""} {
-        lappend lines ".include $root/spice/osc.spice"
+    if {$netlist_text eq ""} {
+        lappend lines ".include $env(SIGNOFF_NETLIST)" ".include $root/spice/osc.spice"
+        foreach path $::extra_cells { lappend lines ".include $path" }
+    } else {
+        lappend lines $netlist_text
     }
     lappend lines ".include $root/spice/ilmsubsampler.spice" ".option method=trap klu" ""
     return [join $lines \n]
 }
 
 proc supplies {} {
-    global env
-    return "vvcc vcc 0 $env(SIGNOFF_VCC)\nvvdd vdd 0 $env(SIGNOFF_VDD)\n"
+    return "vvcc vcc 0 $::vcc\nvvdd vdd 0 $::vdd\n"
 }
 
 proc bus {name width} {
@@ -62,22 +152,30 @@ proc bus {name width} {
     return $pins
 }
 
-proc controls {coarse mid} {
-    global vdd trim
+# control pins of the top: codes, trim, helper down, preset off
+proc controls {coarse mid {preset ""}} {
+    global vdd trim top_pins
     set lines {}
-    for {set bit 0} {$bit < 4} {incr bit} {
-        set level [expr {($coarse >> $bit) & 1 ? $vdd : 0}]
-        lappend lines "vcoarse$bit coarse\[$bit\] 0 $level"
+    set code 0
+    set release ""
+    if {$preset ne ""} { lassign $preset code release }
+    foreach pin $top_pins {
+        if {[regexp {^coarse\[(\d+)\]$} $pin - bit]} {
+            lappend lines "vcoarse$bit $pin 0 [expr {($coarse >> $bit) & 1 ? $vdd : 0}]"
+        } elseif {[regexp {^mid_n\[(\d+)\]$} $pin - unit]} {
+            lappend lines "vmid$unit $pin 0 [expr {$unit < $mid ? 0 : $vdd}]"
+        } elseif {[regexp {^trim\[(\d+)\]$} $pin - bit]} {
+            lappend lines "vtrim$bit $pin 0 [expr {($trim >> $bit) & 1 ? $vdd : 0}]"
+        } elseif {[regexp {^preset\[(\d+)\]$} $pin - bit]} {
+            lappend lines "vpreset$bit $pin 0 [expr {($code >> $bit) & 1 ? $vdd : 0}]"
+        } elseif {$pin eq "preset_en" && $release ne ""} {
+            lappend lines "vpreset_en preset_en 0 pwl(0 $vdd $release $vdd [expr {$release + 100e-12}] 0)"
+        } elseif {$pin eq "preset_en"} {
+            lappend lines "vpreset_en preset_en 0 0"
+        } elseif {$pin eq "pd_helper"} {
+            lappend lines "vpd pd_helper 0 $vdd"
+        }
     }
-    for {set unit 0} {$unit < 64} {incr unit} {
-        set level [expr {$unit < $mid ? 0 : $vdd}]
-        lappend lines "vmid$unit mid_n\[$unit\] 0 $level"
-    }
-    for {set bit 0} {$bit < 3} {incr bit} {
-        set level [expr {($trim >> $bit) & 1 ? $vdd : 0}]
-        lappend lines "vtrim$bit trim\[$bit\] 0 $level"
-    }
-    lappend lines "vpd pd_helper 0 $vdd" "vpreset preset_en 0 0"
     return "[join $lines \n]\n"
 }
 
@@ -97,276 +195,484 @@ proc spine {} {
 }
 
 proc top {} {
-    set pins [list ref outi_p outi_n outq_p outq_n vcc vdd 0 {*}[bus coarse 4] {*}[bus mid_n 64]]
-    lappend pins {*}[bus trim 3] preset_en pd_helper clk_logic ref_ok beat_hi beat_lo
-    lappend pins out_lo in_lo in_hi out_hi {*}[bus johnson 4] vtune
-    return "xdut [join $pins] ilmsubsampler\n[spine]"
+    set nets [lmap pin $::top_pins {expr {$pin eq "vss" ? 0 : $pin}}]
+    return "xdut [join $nets] ilmsubsampler\n[spine]"
 }
 
 # the coil is a short at DC, so a small differential step on the bases starts the tank near its final swing;
 # the bases sit at the centre-tap level that osc_core sets, 0.793 of vcc
 proc kick {instance} {
-    set centre [expr {0.793 * $::env(SIGNOFF_VCC)}]
+    set centre [expr {0.793 * $::vcc}]
     return [format ".ic v(%s.bp)=%.4f v(%s.bn)=%.4f\n" $instance [expr {$centre + 0.01}] $instance [expr {$centre - 0.01}]]
 }
 
-proc run_deck {name text} {
-    global dir
-    set path [file join $dir $name.sp]
-    set handle [open $path w]
-    puts $handle $text
-    puts $handle ".end"
-    close $handle
-    if {[catch {exec ngspice -b $path > [file join $dir $name.log] 2>@1} message]} {
-        fail "ngspice failed on $name: $message"
-    }
-    set handle [open [file join $dir $name.log]]
-    set log [read $handle]
-    close $handle
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\M|aborted|timestep too small|no such vector} $line]} {
-            fail "$name: $line"
+# device lines of one cell as name, nets and the rest
+proc cell_devices {cell} {
+    set text [string map [list "\n+" " "] $::netlist]
+    set inside 0
+    set devices {}
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        set head [string tolower [lindex $fields 0]]
+        if {$head eq ".subckt"} {
+            set inside [expr {[lindex $fields 1] eq $cell}]
+            continue
+        }
+        if {$head eq ".ends"} {
+            if {$inside} break
+            continue
+        }
+        if {$inside && [string match x* $head]} {
+            set model [lsearch -regexp $fields {^(npn13G2|cap_cmim|rppd|rsil|rhigh|cparasitic|sg13_\w+)$}]
+            if {$model > 1} {
+                lappend devices [list [lindex $fields 0] [lrange $fields 1 [expr {$model - 1}]] [lrange $fields $model end]]
+            }
         }
     }
-    if {![regexp {Transient iterations = (\d+)} $log - iterations]
-        || ![regexp {Total analysis time \(seconds\) = (\S+)} $log - seconds]} {
-        fail "$name: no iteration count or analysis time in the log"
+    if {[llength $devices] == 0} { fail "no devices of $cell in the netlist" }
+    return $devices
+}
+
+# the tail transistors that a cell hangs on vb_tail, with their emitter resistors, so that the bias cell
+# keeps its load; collectors go to the nets given in order, then to vcc
+proc tail_load {cell prefix collectors} {
+    set devices [cell_devices $cell]
+    set lines {}
+    set index 0
+    foreach device $devices {
+        lassign $device name nets rest
+        if {[lindex $rest 0] ne "npn13G2" || [lindex $nets 1] ne "vb_tail"} continue
+        set collector [expr {$index < [llength $collectors] ? [lindex $collectors $index] : "vcc"}]
+        set emitter [lindex $nets 2]
+        lappend lines "X${prefix}$name $collector vb_tail ${prefix}$emitter vss [lrange $rest 0 end]"
+        foreach other $devices {
+            lassign $other other_name other_nets other_rest
+            set ends [lrange $other_nets 0 1]
+            if {[lindex $other_rest 0] ni {rppd rsil rhigh} || $emitter ni $ends || "vss" ni $ends} continue
+            lappend lines "X${prefix}$other_name ${prefix}$emitter vss vss [lrange $other_rest 0 end]"
+        }
+        incr index
     }
-    set ::cpu_total [expr {$::cpu_total + $seconds}]
-    return [list $iterations $seconds]
+    if {$index == 0} { fail "$cell has no tail transistor on vb_tail" }
+    return $lines
+}
+
+# fitted oscillator and a static divider in place of osc and iq_divider; the buffers, helper and bias
+# stay as they are, and the divider and oscillator tails still load vb_tail
+proc fitted_netlist {f_centre kvco v_centre amplitude level} {
+    global root f_target osc_pins
+    set text [regsub -line -nocase {^\.subckt iq_divider\M} $::netlist ".subckt iq_divider_unused"]
+    lappend lines $text ".include $root/benches/standins.spice"
+    lappend lines ".subckt osc [join $osc_pins]"
+    lappend lines "xfit ep en vtune vss osc_fit f0=$f_centre kvco=$kvco vt0=$v_centre amp=$amplitude vdc=$level rout=20 fnom=$f_target"
+    lappend lines {*}[tail_load osc_core core_ {}]
+    lappend lines ".ends osc"
+
+    # a divider at rest holds one latch state, so its tails pull ip and qp down and the buffers
+    # behind them see a real input level
+    lappend lines ".subckt iq_divider [join [subckt_pins_text $::netlist iq_divider]]"
+    lappend lines {*}[tail_load iq_divider divider_ {ip qp}]
+    set outputs {ip in qp qn}
+    set loads {}
+    foreach device [cell_devices iq_divider] {
+        lassign $device name nets rest
+        set model [lindex $rest 0]
+        if {$model in {rppd rsil rhigh} && "vcc" in $nets} {
+            lappend loads [lindex [lsearch -inline -not -all [lrange $nets 0 1] vcc] 0]
+        }
+    }
+    foreach device [cell_devices iq_divider] {
+        lassign $device name nets rest
+        set model [lindex $rest 0]
+        set ends [lrange $nets 0 1]
+        if {$model in {rppd rsil rhigh}} {
+            set known [expr {[llength [lsearch -all -inline -not -regexp $ends "^([join [concat $outputs $loads vcc vss] |])\$"]] == 0}]
+            if {$known} { lappend lines "$name [join $nets] [join $rest]" }
+        } elseif {$model eq "cap_cmim" && ([lindex $nets 0] in {ep en})} {
+            lappend lines "$name [lindex $nets 0] vss [join $rest]"
+        } elseif {$model eq "cparasitic" && [lindex $nets 0] in $outputs} {
+            lappend lines "$name [join $nets] [join $rest]"
+        }
+    }
+    lappend lines ".ends iq_divider"
+    return [join $lines \n]
+}
+
+# whole deck with vtune held, the reference running from first_edge
+proc fit_deck {name coarse mid vtune delay} {
+    global step first_edge t_ref
+    set stop [expr {$first_edge + 3.5 * $t_ref}]
+    set text [deck_head "whole deck, vtune held"]
+    append text [supplies] [controls $coarse $mid] [reference $delay] [top]
+    append text "vhold vtune 0 $vtune\n"
+    append text [kick xdut.xosc]
+    append text ".tran $step $stop 0 $step\n"
+    append text [control $name "v(xdut.ep,xdut.en) v(xdut.trk) v(xdut.ep) i(vhold)"]
+    write_deck $name $text
+}
+
+# frequency, swing and level over two reference periods after the first sample, and the error of the first sample
+proc fit_figures {name delay} {
+    global t_osc t_ref first_edge lock_edge vdd
+    set run [lockcheck::read_run [file join $::dir $name.txt] $t_osc $lock_edge [expr {$vdd / 2.0}]]
+    set samples [dict get $run samples]
+    if {[llength $samples] < 4} { fail "$name: [llength $samples] samples, needs 4" }
+    set from [lindex $samples 1]
+    set to [lindex $samples 3]
+    set frequency [measure::frequency [dict get $run oscillator] $from $to]
+    set wave [dict get $run wave]
+    set times [dict get $wave time]
+    lassign [dict get $wave values] difference - emitter current
+
+    # charge over 32 oscillator cycles from the crossing before each sample, so that the varactor's
+    # carrier current through the vtune source cancels and only the pump pulse remains
+    set oscillator [dict get $run oscillator]
+    set charges {}
+    foreach sample [lrange $samples 0 2] {
+        set index [lsearch -sorted -real -bisect $oscillator $sample]
+        if {$index < 0 || $index + 32 >= [llength $oscillator]} { fail "$name: no whole window after $sample" }
+        lappend charges [lockcheck::charge $times $current [lindex $oscillator $index] [lindex $oscillator [expr {$index + 32}]]]
+    }
+    foreach {window start end} [list early $from [lindex $samples 2] late [lindex $samples 2] $to] {
+        set peak 0.0
+        foreach time $times value $difference {
+            if {$time >= $start && $time <= $end} { set peak [expr {max($peak, abs($value))}] }
+        }
+        set swing($window) [expr {$peak / 2.0}]
+    }
+    set level [lockcheck::mean_over $times $emitter $from $to]
+    return [dict create frequency $frequency amplitude $swing(late) drift [expr {$swing(late) / $swing(early) - 1}] \
+        level $level first [expr {[lindex [dict get $run phase] 0] + $delay - $first_edge}] \
+        sample [expr {[lindex $samples 0] - $delay + $first_edge}] \
+        errors [lrange [dict get $run phase] 0 2] charges $charges]
+}
+
+# closed loop from vtune, the reference delayed to set the start error
+proc closed_deck {name coarse mid vtune delay cycles {fit ""} {preset ""}} {
+    global step fit_step t_ref sampler_nets
+    set stop [expr {$delay + ($cycles + 0.2) * $t_ref}]
+    set text [deck_head "closed loop from presets" $fit]
+    append text [supplies] [controls $coarse $mid $preset] [reference $delay] [top]
+    append text ".ic v(vtune)=$vtune v(xdut.xfilter.zero)=$vtune\n"
+    set save "v(xdut.ep,xdut.en) v(xdut.trk) v(vtune)"
+    if {$fit eq ""} {
+        append text [kick xdut.xosc]
+        set tmax $step
+        append save " v(vcc) i(vvcc) v(vdd) i(vvdd) [join [lmap net $sampler_nets {string cat v( $net )}]]"
+    } else {
+        # the phase node integrates a frequency offset, so at DC it would sit at the offset times its
+        # 1e15 ohm leak and leave the carrier phase without precision; hold it at zero for the start
+        append text ".ic v(xdut.xosc.xfit.xph)=0\n"
+        set tmax $fit_step
+    }
+    append text ".tran $tmax $stop 0 $tmax\n"
+    append text [control $name $save]
+    write_deck $name $text
+}
+
+# sampler nets as the top deck names them
+proc sampler_map {} {
+    global top_pins
+    set top_text [read_text $::root/spice/ilmsubsampler.spice]
+    set text [string map [list "\n+" " "] $top_text]
+    set line [lindex [regexp -all -inline -line {^x\S+\s.*\ssampler\s*$} $text] 0]
+    if {$line eq ""} { fail "no sampler instance in the top" }
+    set fields [regexp -all -inline {\S+} $line]
+    set outer [lrange $fields 1 end-1]
+    set inner [subckt_pins_text $::netlist sampler]
+    if {[llength $outer] != [llength $inner]} { fail "sampler instance and subcircuit pins differ" }
+    set map {}
+    foreach pin $inner net $outer {
+        dict set map [string tolower $pin] [expr {$net in $top_pins ? ($net eq "vss" ? "0" : $net) : "xdut.$net"}]
+    }
+    return [list [lindex $fields 0] $map]
+}
+
+proc subckt_pins_text {text cell} {
+    set text [string map [list "\n+" " "] $text]
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $fields 0]] eq ".subckt" && [lindex $fields 1] eq $cell} {
+            return [lrange $fields 2 end]
+        }
+    }
+    fail "no .subckt $cell in the netlist"
+}
+
+lassign [sampler_map] sampler_instance sampler_pin_map
+set lv_devices [lmap device [lockcheck::lv_devices $netlist sampler] {
+    lmap net $device {
+        expr {[dict exists $sampler_pin_map $net] ? [dict get $sampler_pin_map $net] : "xdut.$sampler_instance.$net"}
+    }
+}]
+set sampler_nets [lsort -unique [lsearch -all -inline -not -exact [concat {*}$lv_devices] 0]]
+
+# preset DAC output at codes 0 and 63 on its own, enabled
+proc preset_levels {} {
+    global vdd
+    set pins [subckt_pins_text $::netlist preset_dac]
+    set text [deck_head "preset DAC levels"]
+    append text [supplies]
+    foreach code {0 63} {
+        set nets {}
+        foreach pin $pins {
+            if {[regexp {^preset\[(\d+)\]$} $pin - bit]} {
+                lappend nets [expr {($code >> $bit) & 1 ? "vdd" : "0"}]
+            } else {
+                switch -- $pin {
+                    preset_en { lappend nets vdd }
+                    v_preset { lappend nets level_$code }
+                    vdd { lappend nets vdd }
+                    vss { lappend nets 0 }
+                    default { fail "preset_dac pin $pin is not known to the bench" }
+                }
+            }
+        }
+        append text "xdac$code [join $nets] preset_dac
+"
+    }
+    append text ".control
+set num_threads=1
+op
+rusage all
+print v(level_0) v(level_63)
+.endc
+"
+    write_deck preset_levels $text
+    set handle [open [list |ngspice -b [file join $::dir preset_levels.sp] 2>@1] r]
+    set log [read $handle]
+    if {[catch {close $handle} message]} { fail "ngspice failed on preset_levels: $message" }
+    if {![regexp {v\(level_0\) = (\S+)} $log - low] || ![regexp {v\(level_63\) = (\S+)} $log - high]} {
+        fail "preset_levels: no DAC levels in the log"
+    }
+    set step [expr {($high - $low) / 63.0}]
+    if {$step <= 0} { fail "preset DAC falls with its code" }
+    return [list $low $step]
+}
+
+# reference delay that puts the first sample at the wanted error from the lock point
+proc aligned_delay {first wanted} {
+    return [lockcheck::aligned_delay $first $::first_edge $wanted $::t_osc]
+}
+
+proc run_figures {name} {
+    global t_osc lock_edge vdd
+    return [lockcheck::read_run [file join $::dir $name.txt] $t_osc $lock_edge [expr {$vdd / 2.0}]]
 }
 
 # open-loop frequency at fixed codes and vtune, the oscillator with every block that hangs on its emitters
-proc frequency {coarse mid vtune} {
-    global step t_osc first_edge frequency_cycles
-    set name "freq_${coarse}_${mid}_[format %.3f $vtune]"
-    set stop [expr {$first_edge + $frequency_cycles * $t_osc}]
+proc search_deck {coarse mid vtune} {
+    global step t_osc first_edge
+    set name "search_${coarse}_${mid}_[format %.3f $vtune]"
+    set stop [expr {$first_edge + 24 * $t_osc}]
     set text [deck_head "open-loop frequency"]
     append text [supplies] [controls $coarse $mid] [reference $first_edge]
     append text "xbias vb_tail vb_pump v_half v_preset v_amp vcc vdd 0 bias\n"
-    append text "xosc vcc vdd 0 ep en vtune [join [bus coarse 4]] [join [bus mid_n 64]] v_amp v_half vb_tail osc\n"
+    append text "xosc [join [lmap pin $::osc_pins {expr {$pin eq {vss} ? 0 : $pin}}]] osc\n"
     append text "xref ref trk trkb pulse strobe clk_logic ref_ok vdd 0 ref_buffer\n"
     append text "xsampler ep en trk trkb hp hn v_half vdd 0 sampler\n"
     append text "xdivider ep en ip in qp qn vb_tail vcc 0 iq_divider\n"
     append text "vtune vtune 0 $vtune\n"
     append text [kick xosc]
     append text ".tran $step $stop 0 $step\n"
-    append text [control $name "v(ep,en) v(ep)"]
-    run_deck $name $text
-    set wave [measure::read_wrdata [file join $::dir $name.txt]]
-    set times [dict get $wave time]
-    lassign [dict get $wave values] values emitter
-    set rising [measure::crossings $times $values 0 rise]
-
-    # swing and level over the last ten cycles, for the fitted oscillator
-    set from [expr {$stop - 10 * $t_osc}]
-    set swing {}
-    set sum 0.0
-    set count 0
-    foreach time $times value $values level $emitter {
-        if {$time < $from} continue
-        lappend swing [expr {abs($value)}]
-        set sum [expr {$sum + $level}]
-        incr count
-    }
-    set ::osc_amplitude [expr {[measure::worst $swing max] / 2.0}]
-    set ::osc_level [expr {$sum / $count}]
-    return [measure::frequency $rising $first_edge $stop]
+    append text [control $name "v(ep,en)"]
+    write_deck $name $text
+    return $name
 }
 
-# fitted oscillator and load-only dividers with the pins of the cells they stand for
-proc osc_fit_lines {f_centre kvco} {
-    global root f_target
-    set pins [list vcc vdd vss ep en vtune {*}[bus coarse 4] {*}[bus mid_n 64] v_amp v_half vb_tail]
-    set amplitude [format %.4f $::osc_amplitude]
-    set level [format %.4f $::osc_level]
-    return [join [list \
-        ".include $root/benches/standins.spice" \
-        ".subckt osc [join $pins]" \
-        "xfit ep en vtune vss osc_fit f0=$f_centre kvco=$kvco vt0=0.6 amp=$amplitude vdc=$level rout=20 fnom=$f_target" \
-        ".ends osc" \
-        ".subckt iq_divider ep en ip in qp qn vb_tail vcc vss" \
-        "cloadp ep vss 12f" "cloadn en vss 12f" \
-        "rip ip vcc 1k" "rin in vcc 1k" "rqp qp vcc 1k" "rqn qn vcc 1k" \
-        ".ends iq_divider" \
-        ".subckt out_buffer inp inn outp outn vb_tail vcc vss" \
-        "routp outp vcc 1k" "routn outn vcc 1k" \
-        ".ends out_buffer" \
-        ".subckt freq_helper ip in qp qn pd [join [bus johnson 4]] vb_tail vcc vdd vss" \
-        "rj3 johnson\[3\] vss 1meg" "rj2 johnson\[2\] vss 1meg" "rj1 johnson\[1\] vss 1meg" "rj0 johnson\[0\] vss 1meg" \
-        ".ends freq_helper" \
-        ""] \n]
-}
-
-# closed loop from preset codes and vtune, started with the oscillator kicked at t = 0
-proc closed_loop {name coarse mid vtune delay cycles {fit ""}} {
-    global step fit_step t_ref
-    set stop [expr {$delay + $cycles * $t_ref}]
-    set text [deck_head "closed loop from presets" $fit]
-    append text [supplies] [controls $coarse $mid] [reference $delay] [top]
-    append text ".ic v(vtune)=$vtune v(xdut.xfilter.zero)=$vtune\n"
-    if {$fit eq ""} { append text [kick xdut.xosc] }
-    set tmax [expr {$fit eq "" ? $step : $fit_step}]
-    append text ".tran $tmax $stop 0 $tmax\n"
-    set save "v(xdut.ep,xdut.en) v(xdut.trk) v(vtune) v(xdut.pulse) v(vcc) i(vvcc) v(vdd) i(vvdd)"
-    append text [control $name $save]
-    return [run_deck $name $text]
-}
-
-# oscillator crossings, sampling instants (trk falling) and the phase error at each sample
-proc errors {name} {
-    global t_osc lock_edge vdd
-    set wave [measure::read_wrdata [file join $::dir $name.txt]]
-    set times [dict get $wave time]
-    set columns [dict get $wave values]
-    set oscillator [measure::crossings $times [lindex $columns 0] 0 $lock_edge]
-    set samples [measure::crossings $times [lindex $columns 1] [expr {$vdd / 2.0}] fall]
-    return [dict create oscillator $oscillator samples $samples \
-        phase [measure::phase_errors $oscillator $samples $t_osc] wave $wave]
-}
-
-proc power_mw {wave from to} {
-    set columns [dict get $wave values]
-    return [lockcheck::power_mw [dict get $wave time] [lrange $columns 4 7] $from $to]
-}
-
-# vtune step across the first pump pulse, as the change of oscillator phase it makes over one reference period
-proc first_correction {result error kvco} {
-    global vdd t_ref f_target
-    set wave [dict get $result wave]
-    set times [dict get $wave time]
-    set columns [dict get $wave values]
-    set rise [lindex [measure::crossings $times [lindex $columns 3] [expr {$vdd / 2.0}] rise] 0]
-    set fall [lindex [measure::crossings $times [lindex $columns 3] [expr {$vdd / 2.0}] fall] 0]
-    if {$rise eq "" || $fall eq "" || $fall <= $rise} { fail "no whole first pump pulse" }
-    set before [lockcheck::value_at $times [lindex $columns 2] [expr {$rise - 20e-12}]]
-    set after [lockcheck::value_at $times [lindex $columns 2] [expr {$fall + 100e-12}]]
-    puts "first_pulse_dvtune_mv = [format %.4f [expr {($after - $before) * 1e3}]]"
-    set next [lockcheck::predicted_error $error [expr {$after - $before}] $kvco $t_ref $f_target]
-    return [measure::first_correction [list $error $next]]
-}
-
-# reference delay that puts the first sample at the given error from the locking crossing
-proc aligned_delay {probe wanted} {
+proc search_frequency {name} {
     global first_edge t_osc
-    set first [lindex [dict get [errors $probe] phase] 0]
-    return [lockcheck::aligned_delay $first $first_edge $wanted $t_osc]
+    set wave [measure::read_wrdata [file join $::dir $name.txt]]
+    set rising [measure::crossings [dict get $wave time] [lindex [dict get $wave values] 0] 0 rise]
+    return [measure::frequency $rising $first_edge [expr {$first_edge + 24 * $t_osc}]]
 }
 
-# lock judged on the last judge_cycles samples against their own mean
-proc judge {name} {
-    global judge_cycles settle_tolerance t_osc
-    set result [errors $name]
-    set verdict [lockcheck::verdict [dict get $result phase] [dict get $result samples] \
-        [dict get $result oscillator] $judge_cycles $settle_tolerance $t_osc]
-    return [dict merge $result $verdict]
-}
-
-# preset search from measured frequencies
-set cpu_total 0.0
+# preset search: each round measures the band and a mid step together
 set trim 4
 set coarse 8
 set mid 32
-set band_step 110e6
-set measured [frequency $coarse $mid 0.6]
-for {set round 0} {$round < 3} {incr round} {
-    set move [expr {round(($measured - $f_target) / $band_step)}]
-    if {$move == 0} break
-    set coarse [expr {min(15, max(0, $coarse + $move))}]
-    set previous $measured
-    set measured [frequency $coarse $mid 0.6]
-    if {abs($measured - $previous) > 0} {
-        set band_step [expr {abs($measured - $previous) / abs($move)}]
-    }
-}
 set probe_mid 40
-set f_mid [frequency $coarse $probe_mid 0.6]
-set mid_step [expr {($measured - $f_mid) / ($probe_mid - $mid)}]
-if {$mid_step <= 0} { fail "mid bank moves the wrong way: [expr {$mid_step / 1e6}] MHz a unit" }
+for {set round 0} {$round < 4} {incr round} {
+    set names [list [search_deck $coarse $mid 0.6] [search_deck $coarse $probe_mid 0.6]]
+    run_all $names
+    set measured [search_frequency [lindex $names 0]]
+    set mid_step [expr {($measured - [search_frequency [lindex $names 1]]) / ($probe_mid - $mid)}]
+    if {$mid_step <= 0} { fail "mid bank moves the wrong way: [expr {$mid_step / 1e6}] MHz a unit" }
+    set move [expr {round(($measured - $f_target) / 110e6)}]
+    if {$move == 0 || ($coarse + $move) < 0 || ($coarse + $move) > 15} break
+    set coarse [expr {$coarse + $move}]
+}
 set mid [expr {min(63, max(1, $mid + round(($measured - $f_target) / $mid_step)))}]
-set f_centre [frequency $coarse $mid 0.6]
-set f_upper [frequency $coarse $mid 0.7]
-set kvco [expr {($f_upper - $f_centre) / 0.1}]
-if {$kvco <= 0} { fail "varactor tunes the wrong way: [expr {$kvco / 1e6}] MHz/V" }
-set vtune [expr {min(0.85, max(0.35, 0.6 + ($f_target - $f_centre) / $kvco))}]
-
-# pump trim from the measured Kvco, as FINE sets it: code 4 is seven units for 200 MHz/V, one unit a code
-set trim [expr {min(7, max(0, round(7 * 200e6 / $kvco) - 3))}]
-puts "trim = $trim"
-puts "preset: coarse $coarse, mid $mid, vtune [format %.4f $vtune]"
-puts "band_step_mhz = [format %.2f [expr {$band_step / 1e6}]]"
+puts "preset_coarse = $coarse"
+puts "preset_mid = $mid"
 puts "mid_step_mhz = [format %.3f [expr {$mid_step / 1e6}]]"
-puts "kvco_mhz_per_v = [format %.2f [expr {$kvco / 1e6}]]"
-puts "preset_frequency_ghz = [format %.6f [expr {$f_centre / 1e9}]]"
 
-# probe: the whole transistor deck up to its first sample, for run size and alignment. The open-loop
-# frequency before the first sample moves the preset, since the whole deck loads the divider more
-# than the preset search does; a second probe at the moved preset gives the phase for alignment.
-set probe_cycles 1.2
-lassign [closed_loop probe_search $coarse $mid $vtune $first_edge $probe_cycles] probe_iterations probe_seconds
-set probe_stop [expr {$first_edge + $probe_cycles * $t_ref}]
-set scale [expr {($first_edge + $settle_cycles * $t_ref) / $probe_stop}]
-set projected [expr {round($probe_iterations * $scale)}]
-puts "probe: $probe_iterations iterations in [format %.1f $probe_seconds] s, settling run projected at $projected iterations"
-set early [dict get [errors probe_search] oscillator]
-set f_whole [measure::frequency $early 1.5e-9 [expr {$first_edge - 0.1e-9}]]
-set f_centre [expr {$f_centre + $f_whole - ($f_centre + $kvco * ($vtune - 0.6))}]
-set vtune [expr {min(0.85, max(0.35, 0.6 + ($f_target - $f_centre) / $kvco))}]
-puts "whole_deck_offset_mhz = [format %.3f [expr {($f_whole - $f_target) / 1e6}]]"
-puts "preset vtune moved to [format %.4f $vtune]"
-closed_loop probe $coarse $mid $vtune $first_edge $probe_cycles
-set form [expr {$projected > $full_run_limit ? "two_run" : "full"}]
-puts "form: $form"
-
-if {$form eq "full"} {
-    closed_loop settle $coarse $mid $vtune [aligned_delay probe $start_error] $settle_cycles
-    set result [judge settle]
-    set error [expr {[lindex [dict get $result phase] 0] - [dict get $result final]}]
-    set correction [first_correction $result $error $kvco]
-    set count_error [dict get $result count_error]
-    set samples [dict get $result samples]
-    set power [power_mw [dict get $result wave] [lindex $samples end-4] [lindex $samples end]]
-    set locked [expr {[dict get $result settled] && $count_error == 0 && $correction == 1}]
-    puts "start_error_ps = [format %.3f [expr {$error * 1e12}]]"
-    puts "static_error_ps = [format %.3f [expr {[dict get $result final] * 1e12}]]"
-} else {
-    # settling run on the fitted oscillator, twice: the first finds the lock point, the second starts
-    # start_error from it, so that the slow tail of the filter zero has only that error to settle
-    set fit [osc_fit_lines $f_centre $kvco]
-    closed_loop fit_probe $coarse $mid $vtune $first_edge $probe_cycles $fit
-    closed_loop find_fit $coarse $mid $vtune [aligned_delay fit_probe $start_error] $settle_cycles $fit
-    set found [judge find_fit]
-    set lock_point [dict get $found final]
-    closed_loop settle_fit $coarse $mid $vtune [aligned_delay fit_probe [expr {$lock_point + $start_error}]] $settle_cycles $fit
-    set result [judge settle_fit]
-    set final [dict get $result final]
-    set samples [dict get $result samples]
-    set wave [dict get $result wave]
-    set settled_vtune [lockcheck::mean_over [dict get $wave time] [lindex [dict get $wave values] 2] [lindex $samples end-4] [lindex $samples end]]
-    set fit_locked [expr {[dict get $result settled] && [dict get $result count_error] == 0}]
-    puts "fit_locked = $fit_locked"
-    puts "fit_start_error_ps = [format %.3f [expr {([lindex [dict get $result phase] 0] - $final) * 1e12}]]"
-    puts "fit_static_error_ps = [format %.3f [expr {$final * 1e12}]]"
-    puts "fit_settled_vtune_v = [format %.4f $settled_vtune]"
-
-    # ten reference cycles on transistors, started in lock with the starting error
-    closed_loop transistor $coarse $mid $settled_vtune [aligned_delay probe [expr {$final + $start_error}]] $transistor_cycles
-    set result [errors transistor]
-    set samples [dict get $result samples]
-    if {[llength $samples] != 11} { fail "transistor run: [llength $samples] samples, not 11" }
-    set phase [dict get $result phase]
-    set error [expr {[lindex $phase 0] - $final}]
-    set correction [first_correction $result $error $kvco]
-    set count_error [expr {[measure::count_between [dict get $result oscillator] [lindex $samples 0] [lindex $samples end]] - 320}]
-    set power [power_mw [dict get $result wave] [lindex $samples end-4] [lindex $samples end]]
-    set locked [expr {$fit_locked && $count_error == 0 && $correction == 1}]
-    puts "start_error_ps = [format %.3f [expr {$error * 1e12}]]"
-    puts "end_error_ps = [format %.3f [expr {([lindex $phase end] - $final) * 1e12}]]"
+# fit on the whole deck at two vtune levels, the second with its reference half a cycle later so
+# that the two runs sample opposite halves of the detector
+set shift [expr {$t_osc / 2.0}]
+fit_deck fit_0.55 $coarse $mid 0.55 $first_edge
+fit_deck fit_0.65 $coarse $mid 0.65 [expr {$first_edge + $shift}]
+run_all {fit_0.55 fit_0.65}
+set low [fit_figures fit_0.55 $first_edge]
+set high [fit_figures fit_0.65 [expr {$first_edge + $shift}]]
+set kvco [expr {([dict get $high frequency] - [dict get $low frequency]) / 0.1}]
+if {$kvco <= 0} { fail "varactor tunes the wrong way: [expr {$kvco / 1e6}] MHz/V" }
+set f_centre [expr {([dict get $high frequency] + [dict get $low frequency]) / 2.0}]
+set amplitude [expr {([dict get $high amplitude] + [dict get $low amplitude]) / 2.0}]
+set level [expr {([dict get $high level] + [dict get $low level]) / 2.0}]
+set lock_vtune [expr {0.6 + ($f_target - $f_centre) / $kvco}]
+if {$lock_vtune < 0.3 || $lock_vtune > 0.9} {
+    fail "lock point at vtune [format %.3f $lock_vtune] V is outside the tuning window"
 }
 
-puts "two_run = [expr {$form eq {two_run}}]"
+set start_vtune [expr {$lock_vtune + $start_offset / $kvco}]
+puts "kvco_mhz_per_v = [format %.2f [expr {$kvco / 1e6}]]"
+puts "fit_frequency_ghz = [format %.6f [expr {$f_centre / 1e9}]]"
+puts "fit_amplitude_v = [format %.4f $amplitude]"
+puts "fit_level_v = [format %.4f $level]"
+puts "fit_swing_drift_pct = [format %.2f [expr {100 * max(abs([dict get $low drift]), abs([dict get $high drift]))}]]"
+puts "lock_vtune_v = [format %.4f $lock_vtune]"
+
+# lock point and Kd from the pump charge against the sampled error in both fit runs
+set detector [lockcheck::lock_point [concat [dict get $low errors] [dict get $high errors]] \
+    [concat [dict get $low charges] [dict get $high charges]] $t_osc]
+set lock_estimate [dict get $detector lock_point]
+set kd [expr {[dict get $detector slope] / $t_ref}]
+puts "lock_point_estimate_ps = [format %.3f [expr {$lock_estimate * 1e12}]]"
+puts "kd_trim4_ua_per_rad = [format %.3f [expr {$kd * 1e6}]]"
+
+# pump trim from the measured loop gain against the planned 5.6 uA/rad and 200 MHz/V; the pump has
+# 3 + trim units, seven at trim 4
+set trim [expr {min(7, max(0, round(7 * 5.6e-6 * 200e6 / ($kd * $kvco)) - 3))}]
+set kd_trimmed [expr {$kd * ($trim + 3) / 7.0}]
+puts "trim = $trim"
+puts "kd_kvco_ratio = [format %.3f [expr {$kd_trimmed * $kvco / (5.6e-6 * 200e6)}]]"
+
+# settling run sized from the slowest pole of the loop that was measured, on the filter's planned
+# 3.3 kohm and 52.5 pF, so that the gap between the two runs falls from 2e to a quarter of the tolerance
+set gain [expr {$kd_trimmed * 2 * acos(-1) * $kvco}]
+set damping [expr {$gain * 3.3e3}]
+set natural [expr {$gain / 52.5e-12}]
+set discriminant [expr {$damping ** 2 - 4 * $natural}]
+set decay [expr {$discriminant >= 0 ? ($damping - sqrt($discriminant)) / 2.0 : $damping / 2.0}]
+set settle_cycles [expr {$judge_cycles + int(ceil(log(8 * $start_error / $tolerance) / ($decay * $t_ref)))}]
+puts "loop_decay_ns = [format %.1f [expr {1e9 / $decay}]]"
+if {$settle_cycles > $settle_limit} {
+    puts "settle_cycles_needed = $settle_cycles"
+    set settle_cycles $settle_limit
+}
+puts "settle_cycles = $settle_cycles"
+
+# first-sample error of the whole deck at a vtune, between the two fit runs
+proc first_error_at {vtune} {
+    global low high t_osc
+    set change [expr {[dict get $high first] - [dict get $low first]}]
+    set change [expr {$change - $t_osc * round($change / $t_osc)}]
+    return [expr {[dict get $low first] + $change * ($vtune - 0.55) / 0.1}]
+}
+
+# the fitted oscillator crosses zero rising at every whole cycle of its own frequency from t = 0,
+# and the reference buffer delays the sample as it does in the whole deck
+proc fitted_first_error {vtune} {
+    global low f_centre kvco first_edge
+    set frequency [expr {$f_centre + $kvco * ($vtune - 0.6)}]
+    set sample [dict get $low sample]
+    set error [expr {round($sample * $frequency) / $frequency - $sample}]
+    return $error
+}
+
+# preset through the preset DAC where the top has one: its two end codes give the step, and the
+# first code at or above the start vtune is held until handoff, half a reference period before the
+# first edge, so that the frequency error is never less than start_offset
+set preset ""
+if {$has_preset} {
+    lassign [preset_levels] preset_v0 preset_step
+    set code [expr {min(63, max(0, int(ceil(($start_vtune - $preset_v0) / $preset_step - 1e-9))))}]
+    set start_vtune [expr {$preset_v0 + $code * $preset_step}]
+    set preset [list $code [expr {$first_edge - 0.5 * $t_ref}]]
+    puts "preset_code = $code"
+    puts "preset_step_mv = [format %.3f [expr {$preset_step * 1e3}]]"
+}
+puts "start_offset_mhz = [format %.3f [expr {$kvco * ($start_vtune - $lock_vtune) / 1e6}]]"
+
+# settling runs on the fitted oscillator, and ten reference cycles on the whole transistor deck
+# started in lock, each from +e and -e about the lock point; the four runs are independent
+set fit [fitted_netlist $f_centre $kvco 0.6 [format %.4f $amplitude] [format %.4f $level]]
+set fitted_first [fitted_first_error $start_vtune]
+set whole_first [first_error_at $lock_vtune]
+foreach side {plus minus} sign {1 -1} {
+    set wanted [expr {$lock_estimate + $sign * $start_error}]
+    closed_deck transistor_$side $coarse $mid $lock_vtune [aligned_delay $whole_first $wanted] $transistor_cycles
+    closed_deck settle_$side $coarse $mid $start_vtune [aligned_delay $fitted_first $wanted] $settle_cycles $fit $preset
+}
+run_all {transistor_plus transistor_minus}
+
+# transistor runs
+set plus [run_figures transistor_plus]
+set minus [run_figures transistor_minus]
+set correction [lockcheck::correction $plus $minus $transistor_cycles]
+set correction_sign [dict get $correction correction_sign]
+set count_error [dict get $correction count_error]
+foreach side {plus minus} run [list $plus $minus] {
+    set phase [dict get $run phase]
+    set start($side) [expr {[lindex $phase 0] - $lock_estimate}]
+    set end($side) [expr {[lindex $phase $transistor_cycles] - $lock_estimate}]
+    set single($side) [measure::first_correction [list $start($side) [expr {[lindex $phase 1] - $lock_estimate}]]]
+}
+
+# whole deck against the fit: mean frequency over the ten cycles against the fit at the mean vtune
+set offsets {}
+set peak_lv 0.0
+foreach side {plus minus} run [list $plus $minus] {
+    set wave [dict get $run wave]
+    set times [dict get $wave time]
+    set columns [dict get $wave values]
+    set samples [dict get $run samples]
+    set from [lindex $samples 0]
+    set to [lindex $samples $transistor_cycles]
+    set frequency [measure::frequency [dict get $run oscillator] $from $to]
+    set mean_vtune [lockcheck::mean_over $times [lindex $columns 2] $from $to]
+    lappend offsets [expr {$frequency - ($f_centre + $kvco * ($mean_vtune - 0.6))}]
+    set power($side) [lockcheck::power_mw $times [lrange $columns 3 6] $from $to]
+    set nodes [dict create 0 [lrepeat [llength $times] 0.0]]
+    foreach net $sampler_nets column [lrange $columns 7 end] {
+        dict set nodes $net $column
+    }
+    set peak_lv [expr {max($peak_lv, [lockcheck::peak_terminal_v $lv_devices $nodes])}]
+}
+set offset [lindex $offsets 0]
+foreach value $offsets {
+    if {abs($value) > abs($offset)} { set offset $value }
+}
+
+puts "transistor_gap_start_ps = [format %.3f [expr {[dict get $correction gap_start] * 1e12}]]"
+puts "transistor_gap_end_ps = [format %.3f [expr {[dict get $correction gap_end] * 1e12}]]"
+puts "whole_deck_offset_mhz = [format %.3f [expr {$offset / 1e6}]]"
+
+# settling runs
+run_all {settle_plus settle_minus}
+set settling [lockcheck::settling [run_figures settle_plus] [run_figures settle_minus] $start_error $tolerance $judge_cycles]
+puts "fit_locked = [dict get $settling locked]"
+puts "fit_start_plus_ps = [format %.3f [expr {[dict get $settling start_plus] * 1e12}]]"
+puts "fit_start_minus_ps = [format %.3f [expr {[dict get $settling start_minus] * 1e12}]]"
+puts "fit_final_gap_ps = [format %.3f [expr {[dict get $settling gap] * 1e12}]]"
+puts "fit_final_spread_ps = [format %.3f [expr {[dict get $settling spread] * 1e12}]]"
+puts "fit_count_error = [dict get $settling count_error]"
+puts "fit_lock_point_ps = [format %.3f [expr {[dict get $settling lock_point] * 1e12}]]"
+set locked [expr {[dict get $settling locked] && $count_error == 0 && $correction_sign == 1}]
+
+puts "transistor_start_plus_ps = [format %.3f [expr {$start(plus) * 1e12}]]"
+puts "transistor_end_plus_ps = [format %.3f [expr {$end(plus) * 1e12}]]"
+puts "transistor_start_minus_ps = [format %.3f [expr {$start(minus) * 1e12}]]"
+puts "transistor_end_minus_ps = [format %.3f [expr {$end(minus) * 1e12}]]"
+puts "first_correction_plus = $single(plus)"
+puts "first_correction_minus = $single(minus)"
+puts "form = 2"
 puts "cpu_s = [format %.0f $cpu_total]"
+puts "wall_s = [format %.0f [expr {([clock milliseconds] - $wall_start) / 1000.0}]]"
 puts "locked = $locked"
 puts "count_error = $count_error"
-puts "correction_sign = $correction"
-puts "power_mw = [format %.2f $power]"
+puts "correction_sign = $correction_sign"
+puts "power_mw = [format %.2f [expr {($power(plus) + $power(minus)) / 2.0}]]"
+puts "peak_lv_v = [format %.3f $peak_lv]"

@@ -12,11 +12,6 @@ T {cascode keeps qb vce near vbe} 1180 50 0 0 0.2 0.2 {}
 T {eight emitters, vt ln8 across rp} 1440 50 0 0 0.2 0.2 {}
 T {sets 20 ua ptat core current} 1700 50 0 0 0.2 0.2 {}
 T {mirror gate decoupling} 1960 50 0 0 0.2 0.2 {}
-T {weak pull-up, long channel} 140 350 0 0 0.2 0.2 {}
-T {copies the core current} 400 350 0 0 0.2 0.2 {}
-T {diode for the current comparator} 660 350 0 0 0.2 0.2 {}
-T {sinks 4x core current, beats pull-up} 920 350 0 0 0.2 0.2 {}
-T {pulls mirror gate low at power-up} 1180 350 0 0 0.2 0.2 {}
 T {ten units give 200 ua} 1440 350 0 0 0.2 0.2 {}
 T {cascode, ten units match mn1 density} 1700 350 0 0 0.2 0.2 {}
 T {replica of one tail unit} 1960 350 0 0 0.2 0.2 {}
@@ -31,17 +26,12 @@ T {replica of the pump unit} 1960 650 0 0 0.2 0.2 {}
 T {k = 4 for gm = 1/rg} 140 950 0 0 0.2 0.2 {}
 T {sets gm of the pump unit} 400 950 0 0 0.2 0.2 {}
 T {pump bias decoupling} 660 950 0 0 0.2 0.2 {}
-T {weak pull-up, long channel} 920 950 0 0 0.2 0.2 {}
-T {turns start-up off once running} 1180 950 0 0 0.2 0.2 {}
-T {pulls mirror gate low at power-up} 1440 950 0 0 0.2 0.2 {}
 T {half of 80 kohm, 15 ua} 1700 950 0 0 0.2 0.2 {}
 T {matches rh1} 1960 950 0 0 0.2 0.2 {}
 T {v_half decoupling} 140 1250 0 0 0.2 0.2 {}
 T {1 kohm thevenin for 50 pf preset} 400 1250 0 0 0.2 0.2 {}
 T {matches rs1} 660 1250 0 0 0.2 0.2 {}
 T {holds v_preset at switch closure} 920 1250 0 0 0.2 0.2 {}
-T {seven units, v_amp = 5/12 vdd} 1180 1250 0 0 0.2 0.2 {}
-T {five units} 1440 1250 0 0 0.2 0.2 {}
 T {v_amp decoupling} 1700 1250 0 0 0.2 0.2 {}
 T {vb_tail wire, 500 um estimated} 1960 1250 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -520 0 0 {name=p1 lab=vb_tail}
@@ -120,7 +110,7 @@ C {lab_pin.sym} 1520 30 0 1 {name=l23 sig_type=std_logic lab=eb}
 C {lab_pin.sym} 1520 0 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1760 0 0 0 {name=RP
 w=1e-6
-l=10.5e-6
+l=11.6e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -137,66 +127,6 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l27 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 2020 30 0 0 {name=l28 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=MS1
-l=4u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 220 270 0 1 {name=l29 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 180 300 0 0 {name=l30 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 330 0 1 {name=l31 sig_type=std_logic lab=su1}
-C {lab_pin.sym} 220 300 0 1 {name=l32 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 300 0 0 {name=MS7
-l=2u
-w=10u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 480 270 0 1 {name=l33 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 440 300 0 0 {name=l34 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 480 330 0 1 {name=l35 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 480 300 0 1 {name=l36 sig_type=std_logic lab=vcc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 300 0 0 {name=MS8
-l=1u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 740 270 0 1 {name=l37 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 700 300 0 0 {name=l38 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 740 330 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 300 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 300 0 0 {name=MS2
-l=1u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1000 270 0 1 {name=l41 sig_type=std_logic lab=su1}
-C {lab_pin.sym} 960 300 0 0 {name=l42 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 1000 330 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1000 300 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1240 300 0 0 {name=MS3
-l=1u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1260 270 0 1 {name=l45 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 1220 300 0 0 {name=l46 sig_type=std_logic lab=su1}
-C {lab_pin.sym} 1260 330 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1260 300 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 300 0 0 {name=MP3[9:0]
 l=2u
 w=10u
@@ -330,7 +260,7 @@ C {lab_pin.sym} 220 930 0 1 {name=l87 sig_type=std_logic lab=sr}
 C {lab_pin.sym} 220 900 0 1 {name=l88 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 460 900 0 0 {name=RG
 w=0.5e-6
-l=24e-6
+l=25.6e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -347,42 +277,6 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 720 870 0 0 {name=l91 sig_type=std_logic lab=vb_pump}
 C {lab_pin.sym} 720 930 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 900 0 0 {name=MS4
-l=4u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1000 870 0 1 {name=l93 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 960 900 0 0 {name=l94 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1000 930 0 1 {name=l95 sig_type=std_logic lab=su2}
-C {lab_pin.sym} 1000 900 0 1 {name=l96 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 900 0 0 {name=MS5
-l=0.5u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1260 870 0 1 {name=l97 sig_type=std_logic lab=su2}
-C {lab_pin.sym} 1220 900 0 0 {name=l98 sig_type=std_logic lab=vb_pump}
-C {lab_pin.sym} 1260 930 0 1 {name=l99 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1260 900 0 1 {name=l100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 900 0 0 {name=MS6
-l=1u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 870 0 1 {name=l101 sig_type=std_logic lab=pgm}
-C {lab_pin.sym} 1480 900 0 0 {name=l102 sig_type=std_logic lab=su2}
-C {lab_pin.sym} 1520 930 0 1 {name=l103 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1520 900 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1760 900 0 0 {name=RH1
 w=0.5e-6
 l=76e-6
@@ -443,28 +337,6 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 980 1170 0 0 {name=l115 sig_type=std_logic lab=v_preset}
 C {lab_pin.sym} 980 1230 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1240 1200 0 0 {name=RA1
-w=0.5e-6
-l=66.4e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 1240 1170 0 0 {name=l117 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1240 1230 0 0 {name=l118 sig_type=std_logic lab=v_amp}
-C {sg13g2_pr/rppd.sym} 1500 1200 0 0 {name=RA2
-w=0.5e-6
-l=47.4e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 1500 1170 0 0 {name=l119 sig_type=std_logic lab=v_amp}
-C {lab_pin.sym} 1500 1230 0 0 {name=l120 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1760 1200 0 0 {name=CA
 model=cap_cmim
 w=30e-6
@@ -476,3 +348,57 @@ C {lab_pin.sym} 1760 1230 0 0 {name=l122 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2020 1200 0 0 {name=CW1 model=cparasitic C=100f spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 0 {name=l123 sig_type=std_logic lab=vb_tail}
 C {lab_pin.sym} 2020 1230 0 0 {name=l124 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 200 300 0 0 {name=RL1
+w=0.5e-6
+l=300e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 200 270 0 0 {name=l125 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 200 330 0 0 {name=l126 sig_type=std_logic lab=vss}
+T {1 mohm leak, about 1 ua through mp1 so the core cannot rest at zero} 230 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 460 300 0 0 {name=RL2
+w=0.5e-6
+l=300e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 460 270 0 0 {name=l127 sig_type=std_logic lab=pgm}
+C {lab_pin.sym} 460 330 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {1 mohm leak, starts the constant-gm core} 490 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 1200 0 0 {name=MBG
+l=2u
+w=10u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1260 1230 0 1 {name=l129 sig_type=std_logic lab=v_amp}
+C {lab_pin.sym} 1220 1200 0 0 {name=l130 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1260 1170 0 1 {name=l131 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1260 1200 0 1 {name=l132 sig_type=std_logic lab=vcc}
+T {ptat copy, matches mp1} 1270 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 1200 0 0 {name=RBG
+w=0.5e-6
+l=17e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1500 1170 0 0 {name=l133 sig_type=std_logic lab=v_amp}
+C {lab_pin.sym} 1500 1230 0 0 {name=l134 sig_type=std_logic lab=vq}
+T {8.8 kohm, ptat part, v_amp falls 0.5 mv/k} 1530 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 720 300 0 0 {name=QBG
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 740 270 0 1 {name=l135 sig_type=std_logic lab=vq}
+C {lab_pin.sym} 700 300 0 0 {name=l136 sig_type=std_logic lab=vq}
+C {lab_pin.sym} 740 330 0 1 {name=l137 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 300 0 1 {name=l138 sig_type=std_logic lab=vss}
+T {vbe part of v_amp} 750 240 0 0 0.2 0.2 {}

@@ -17,19 +17,19 @@ C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1
 model=npn13G2
 spiceprefix=X
 Nx=10}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=bp}
-C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=ep}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=ep}
+C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {nx 10 keeps rb and re low} 30 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=Q2
 model=npn13G2
 spiceprefix=X
 Nx=10}
-C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=bn}
-C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=en}
-C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 30 0 1 {name=l7 sig_type=std_logic lab=en}
+C {lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {nx 10 keeps rb and re low} 330 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C1
 model=cap_cmim
@@ -108,20 +108,20 @@ C {sg13g2_pr/npn13G2.sym} 900 260 0 0 {name=Q3[1:0]
 model=npn13G2
 spiceprefix=X
 Nx=8}
-C {lab_pin.sym} 920 230 0 0 {name=l27 sig_type=std_logic lab=ep}
+C {lab_pin.sym} 920 230 0 1 {name=l27 sig_type=std_logic lab=ep}
 C {lab_pin.sym} 880 260 0 0 {name=l28 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 920 290 0 0 {name=l29 sig_type=std_logic lab=tep[1:0]}
-C {lab_pin.sym} 920 260 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {two nx=8 halves, nx stays within 1 to 10, 3.2 ma} 930 200 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 290 0 1 {name=l29 sig_type=std_logic lab=tep[1:0]}
+C {lab_pin.sym} 920 260 0 1 {name=l30 sig_type=std_logic lab=vss}
+T {two nx=8 halves, 16 times the reference at most} 930 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1200 260 0 0 {name=Q4[1:0]
 model=npn13G2
 spiceprefix=X
 Nx=8}
-C {lab_pin.sym} 1220 230 0 0 {name=l31 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1220 230 0 1 {name=l31 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1180 260 0 0 {name=l32 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 1220 290 0 0 {name=l33 sig_type=std_logic lab=ten[1:0]}
-C {lab_pin.sym} 1220 260 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {two nx=8 halves, nx stays within 1 to 10, 3.2 ma} 1230 200 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 290 0 1 {name=l33 sig_type=std_logic lab=ten[1:0]}
+C {lab_pin.sym} 1220 260 0 1 {name=l34 sig_type=std_logic lab=vss}
+T {two nx=8 halves, 16 times the reference at most} 1230 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 260 0 0 {name=R1[1:0]
 w=3e-6
 l=0.4e-6
@@ -132,7 +132,7 @@ b=0
 m=1}
 C {lab_pin.sym} 1500 230 0 0 {name=l35 sig_type=std_logic lab=tep[1:0]}
 C {lab_pin.sym} 1500 290 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {degeneration 500 ohm over 8 units each} 1530 200 0 0 0.2 0.2 {}
+T {degeneration, 1/8 of r4 per half} 1530 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 260 0 0 {name=R2[1:0]
 w=3e-6
 l=0.4e-6
@@ -143,15 +143,15 @@ b=0
 m=1}
 C {lab_pin.sym} 1800 230 0 0 {name=l37 sig_type=std_logic lab=ten[1:0]}
 C {lab_pin.sym} 1800 290 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {degeneration 500 ohm over 8 units each} 1830 200 0 0 0.2 0.2 {}
+T {degeneration, 1/8 of r4 per half} 1830 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 2100 260 0 0 {name=Q5
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 2120 230 0 0 {name=l39 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 2120 230 0 1 {name=l39 sig_type=std_logic lab=tm}
 C {lab_pin.sym} 2080 260 0 0 {name=l40 sig_type=std_logic lab=vb_tail}
-C {lab_pin.sym} 2120 290 0 0 {name=l41 sig_type=std_logic lab=ta}
-C {lab_pin.sym} 2120 260 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 290 0 1 {name=l41 sig_type=std_logic lab=ta}
+C {lab_pin.sym} 2120 260 0 1 {name=l42 sig_type=std_logic lab=vss}
 T {copies the 200 ua bias branch} 2130 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=R3
 w=0.5e-6
@@ -171,31 +171,31 @@ ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 320 550 0 0 {name=l45 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 320 550 0 1 {name=l45 sig_type=std_logic lab=tm}
 C {lab_pin.sym} 280 520 0 0 {name=l46 sig_type=std_logic lab=tm}
-C {lab_pin.sym} 320 490 0 0 {name=l47 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 320 520 0 0 {name=l48 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 320 490 0 1 {name=l47 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 320 520 0 1 {name=l48 sig_type=std_logic lab=vcc}
 T {mirror, 0.4 v overdrive at 200 ua} 330 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 520 0 0 {name=M2
 l=1u
-w=20u
-ng=2
+w=60u
+ng=6
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 620 550 0 0 {name=l49 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 620 550 0 1 {name=l49 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 580 520 0 0 {name=l50 sig_type=std_logic lab=tm}
-C {lab_pin.sym} 620 490 0 0 {name=l51 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 620 520 0 0 {name=l52 sig_type=std_logic lab=vcc}
-T {mirror, 0.4 v overdrive at 200 ua} 630 460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 490 0 1 {name=l51 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 620 520 0 1 {name=l52 sig_type=std_logic lab=vcc}
+T {three times m1, start-up gain of 2 at slow and 125 c} 630 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 900 520 0 0 {name=Q6
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 920 490 0 0 {name=l53 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 920 490 0 1 {name=l53 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 880 520 0 0 {name=l54 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 920 550 0 0 {name=l55 sig_type=std_logic lab=td}
-C {lab_pin.sym} 920 520 0 0 {name=l56 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 550 0 1 {name=l55 sig_type=std_logic lab=td}
+C {lab_pin.sym} 920 520 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {tail reference diode} 930 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 520 0 0 {name=R4
 w=0.5e-6
@@ -216,28 +216,28 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 1500 490 0 0 {name=l59 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 1500 550 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {tail base filter, loop pole} 1530 460 0 0 0.2 0.2 {}
+T {1 pf, keeps tail noise low, pole near 200 mhz} 1530 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 520 0 0 {name=C11
 model=cap_cmim
-w=3.65e-6
-l=3.65e-6
+w=6.3e-6
+l=6.3e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1800 490 0 0 {name=l61 sig_type=std_logic lab=ep}
 C {lab_pin.sym} 1800 550 0 0 {name=l62 sig_type=std_logic lab=dp}
-T {detector coupling, small tank load} 1830 460 0 0 0.2 0.2 {}
+T {60 ff, several times the detector input} 1830 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 520 0 0 {name=C12
 model=cap_cmim
-w=3.65e-6
-l=3.65e-6
+w=6.3e-6
+l=6.3e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 2100 490 0 0 {name=l63 sig_type=std_logic lab=en}
 C {lab_pin.sym} 2100 550 0 0 {name=l64 sig_type=std_logic lab=dn}
-T {detector coupling, small tank load} 2130 460 0 0 0.2 0.2 {}
+T {60 ff, several times the detector input} 2130 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 780 0 0 {name=R5
 w=0.5e-6
-l=16.8e-6
+l=14e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -245,10 +245,10 @@ b=0
 m=1}
 C {lab_pin.sym} 0 750 0 0 {name=l65 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 0 810 0 0 {name=l66 sig_type=std_logic lab=db}
-T {detector input bias, far above tank} 30 720 0 0 0.2 0.2 {}
+T {45 kohm, corner far below 12.8 ghz} 30 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 780 0 0 {name=R6
 w=0.5e-6
-l=16.8e-6
+l=14e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -256,37 +256,37 @@ b=0
 m=1}
 C {lab_pin.sym} 300 750 0 0 {name=l67 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 300 810 0 0 {name=l68 sig_type=std_logic lab=db}
-T {detector input bias, far above tank} 330 720 0 0 0.2 0.2 {}
+T {45 kohm, corner far below 12.8 ghz} 330 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 600 780 0 0 {name=Q7
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 620 750 0 0 {name=l69 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 620 750 0 1 {name=l69 sig_type=std_logic lab=dcol}
 C {lab_pin.sym} 580 780 0 0 {name=l70 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 620 810 0 0 {name=l71 sig_type=std_logic lab=pk}
-C {lab_pin.sym} 620 780 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {peak rectifier, low input capacitance} 630 720 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 810 0 1 {name=l71 sig_type=std_logic lab=pk}
+C {lab_pin.sym} 620 780 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {peak rectifier, collector off vcc} 630 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 900 780 0 0 {name=Q8
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 920 750 0 0 {name=l73 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 920 750 0 1 {name=l73 sig_type=std_logic lab=dcol}
 C {lab_pin.sym} 880 780 0 0 {name=l74 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 920 810 0 0 {name=l75 sig_type=std_logic lab=pk}
-C {lab_pin.sym} 920 780 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {peak rectifier, low input capacitance} 930 720 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 810 0 1 {name=l75 sig_type=std_logic lab=pk}
+C {lab_pin.sym} 920 780 0 1 {name=l76 sig_type=std_logic lab=vss}
+T {peak rectifier, collector off vcc} 930 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 780 0 0 {name=C13
 model=cap_cmim
-w=14.14e-6
-l=14.14e-6
+w=5.8e-6
+l=5.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1200 750 0 0 {name=l77 sig_type=std_logic lab=pk}
 C {lab_pin.sym} 1200 810 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {peak hold, few mv droop per cycle} 1230 720 0 0 0.2 0.2 {}
+T {50 ff hold, 1 ns decay with r7} 1230 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1500 780 0 0 {name=R7
 w=0.5e-6
-l=8.35e-6
+l=6.25e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -294,90 +294,225 @@ b=0
 m=1}
 C {lab_pin.sym} 1500 750 0 0 {name=l79 sig_type=std_logic lab=pk}
 C {lab_pin.sym} 1500 810 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {peak bleed about 20 ua} 1530 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1800 780 0 0 {name=Q9
+T {20 kohm bleed} 1530 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1800 780 0 0 {name=Q9[1:0]
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 1820 750 0 0 {name=l81 sig_type=std_logic lab=db}
-C {lab_pin.sym} 1780 780 0 0 {name=l82 sig_type=std_logic lab=db}
-C {lab_pin.sym} 1820 810 0 0 {name=l83 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 780 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {vbe offset, cancels rectifier vbe} 1830 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2100 780 0 0 {name=R8
+C {lab_pin.sym} 1820 750 0 1 {name=l81 sig_type=std_logic lab=dcol}
+C {lab_pin.sym} 1780 780 0 0 {name=l82 sig_type=std_logic lab=v_amp}
+C {lab_pin.sym} 1820 810 0 1 {name=l83 sig_type=std_logic lab=pkr}
+C {lab_pin.sym} 1820 780 0 1 {name=l84 sig_type=std_logic lab=vss}
+T {replica of q7 and q8 at no swing} 1830 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 780 0 0 {name=C14
+model=cap_cmim
+w=5.8e-6
+l=5.8e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2100 750 0 0 {name=l85 sig_type=std_logic lab=pkr}
+C {lab_pin.sym} 2100 810 0 0 {name=l86 sig_type=std_logic lab=vss}
+T {same hold as c13} 2130 720 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1040 0 0 {name=R8
 w=0.5e-6
-l=29.32e-6
+l=6.25e-6
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 2100 750 0 0 {name=l85 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 2100 810 0 0 {name=l86 sig_type=std_logic lab=db}
-T {offset diode near 20 ua} 2130 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1040 0 0 {name=C14
-model=cap_cmim
-w=18.26e-6
-l=18.26e-6
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 0 1010 0 0 {name=l87 sig_type=std_logic lab=db}
+C {lab_pin.sym} 0 1010 0 0 {name=l87 sig_type=std_logic lab=pkr}
 C {lab_pin.sym} 0 1070 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {quiet detector bias} 30 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1040 0 0 {name=M3
-l=1u
-w=20u
-ng=2
+T {same bleed as r7} 30 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 300 1040 0 0 {name=R9
+w=0.5e-6
+l=49.4e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 300 1010 0 0 {name=l89 sig_type=std_logic lab=v_amp}
+C {lab_pin.sym} 300 1070 0 0 {name=l90 sig_type=std_logic lab=db}
+T {detector bias below v_amp, sets the target} 330 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 1040 0 0 {name=R10
+w=0.5e-6
+l=140.6e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 600 1010 0 0 {name=l91 sig_type=std_logic lab=db}
+C {lab_pin.sym} 600 1070 0 0 {name=l92 sig_type=std_logic lab=vss}
+T {ratio to r9 gives 0.45 v a side} 630 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 1040 0 0 {name=C15
+model=cap_cmim
+w=16e-6
+l=16e-6
 m=1
-model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 320 1070 0 0 {name=l89 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 280 1040 0 0 {name=l90 sig_type=std_logic lab=pk}
-C {lab_pin.sym} 320 1010 0 0 {name=l91 sig_type=std_logic lab=es}
-C {lab_pin.sym} 320 1040 0 0 {name=l92 sig_type=std_logic lab=es}
-T {error pair, long for matching} 330 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1040 0 0 {name=M4
-l=1u
-w=20u
-ng=2
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 620 1070 0 0 {name=l93 sig_type=std_logic lab=tr}
-C {lab_pin.sym} 580 1040 0 0 {name=l94 sig_type=std_logic lab=v_amp}
-C {lab_pin.sym} 620 1010 0 0 {name=l95 sig_type=std_logic lab=es}
-C {lab_pin.sym} 620 1040 0 0 {name=l96 sig_type=std_logic lab=es}
-T {error pair, long for matching} 630 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 1040 0 0 {name=R9
-w=1e-6
-l=12.5e-6
+C {lab_pin.sym} 900 1010 0 0 {name=l93 sig_type=std_logic lab=db}
+C {lab_pin.sym} 900 1070 0 0 {name=l94 sig_type=std_logic lab=vss}
+T {quiet detector bias} 930 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1040 0 0 {name=R11
+w=0.5e-6
+l=17.3e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 900 1010 0 0 {name=l97 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 900 1070 0 0 {name=l98 sig_type=std_logic lab=es}
-T {error pair tail near 250 ua} 930 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1200 1040 0 0 {name=Q10
+C {lab_pin.sym} 1200 1010 0 0 {name=l95 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1200 1070 0 0 {name=l96 sig_type=std_logic lab=dcol}
+T {9 kohm, detector collectors near 0.55 vcc} 1230 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 1040 0 0 {name=R12
+w=0.5e-6
+l=28.8e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1500 1010 0 0 {name=l97 sig_type=std_logic lab=dcol}
+C {lab_pin.sym} 1500 1070 0 0 {name=l98 sig_type=std_logic lab=vss}
+T {15 kohm, detector collectors near 0.55 vcc} 1530 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 1040 0 0 {name=C16
+model=cap_cmim
+w=16e-6
+l=16e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1800 1010 0 0 {name=l99 sig_type=std_logic lab=dcol}
+C {lab_pin.sym} 1800 1070 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {carries the rectifier pulses} 1830 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2100 1040 0 0 {name=R13
+w=0.5e-6
+l=8.5e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 2100 1010 0 0 {name=l101 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 2100 1070 0 0 {name=l102 sig_type=std_logic lab=es}
+T {error pair tail near 30 ua} 2130 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1300 0 0 {name=R20
+w=0.5e-6
+l=3.1e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 0 1270 0 0 {name=l103 sig_type=std_logic lab=es}
+C {lab_pin.sym} 0 1330 0 0 {name=l104 sig_type=std_logic lab=s3}
+T {10 kohm degeneration sets the loop crossover} 30 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1300 0 0 {name=M3
+l=1u
+w=10u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 320 1330 0 1 {name=l105 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 280 1300 0 0 {name=l106 sig_type=std_logic lab=pk}
+C {lab_pin.sym} 320 1270 0 1 {name=l107 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 320 1300 0 1 {name=l108 sig_type=std_logic lab=s3}
+T {error pair} 330 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 1300 0 0 {name=R21
+w=0.5e-6
+l=3.1e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 600 1270 0 0 {name=l109 sig_type=std_logic lab=es}
+C {lab_pin.sym} 600 1330 0 0 {name=l110 sig_type=std_logic lab=s4}
+T {10 kohm degeneration sets the loop crossover} 630 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1300 0 0 {name=M4
+l=1u
+w=10u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 920 1330 0 1 {name=l111 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 880 1300 0 0 {name=l112 sig_type=std_logic lab=pkr}
+C {lab_pin.sym} 920 1270 0 1 {name=l113 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 920 1300 0 1 {name=l114 sig_type=std_logic lab=s4}
+T {error pair} 930 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1200 1300 0 0 {name=Q10
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 1220 1010 0 0 {name=l99 sig_type=std_logic lab=tr}
-C {lab_pin.sym} 1180 1040 0 0 {name=l100 sig_type=std_logic lab=tr}
-C {lab_pin.sym} 1220 1070 0 0 {name=l101 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 1040 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {trim mirror input} 1230 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1500 1040 0 0 {name=Q11
+C {lab_pin.sym} 1220 1270 0 1 {name=l115 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 1180 1300 0 0 {name=l116 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 1220 1330 0 1 {name=l117 sig_type=std_logic lab=m3}
+C {lab_pin.sym} 1220 1300 0 1 {name=l118 sig_type=std_logic lab=vss}
+T {pair load} 1230 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 1300 0 0 {name=R14
+w=0.5e-6
+l=3.6e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1500 1270 0 0 {name=l119 sig_type=std_logic lab=m3}
+C {lab_pin.sym} 1500 1330 0 0 {name=l120 sig_type=std_logic lab=vss}
+T {2 kohm, keeps the pair drains low} 1530 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1800 1300 0 0 {name=Q11
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 1520 1010 0 0 {name=l103 sig_type=std_logic lab=tb}
-C {lab_pin.sym} 1480 1040 0 0 {name=l104 sig_type=std_logic lab=tr}
-C {lab_pin.sym} 1520 1070 0 0 {name=l105 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1520 1040 0 0 {name=l106 sig_type=std_logic lab=vss}
-T {trim mirror, steals tail reference} 1530 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 1040 0 0 {name=R10
+C {lab_pin.sym} 1820 1270 0 1 {name=l121 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 1780 1300 0 0 {name=l122 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 1820 1330 0 1 {name=l123 sig_type=std_logic lab=m4}
+C {lab_pin.sym} 1820 1300 0 1 {name=l124 sig_type=std_logic lab=vss}
+T {pair load} 1830 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 1300 0 0 {name=R15
+w=0.5e-6
+l=3.6e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 2100 1270 0 0 {name=l125 sig_type=std_logic lab=m4}
+C {lab_pin.sym} 2100 1330 0 0 {name=l126 sig_type=std_logic lab=vss}
+T {2 kohm, keeps the pair drains low} 2130 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1560 0 0 {name=C17
+model=cap_cmim
+w=18.3e-6
+l=18.3e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 0 1530 0 0 {name=l127 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 0 1590 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {0.5 pf, dominant pole of the loop} 30 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 300 1560 0 0 {name=Q12
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 320 1530 0 1 {name=l129 sig_type=std_logic lab=tb}
+C {lab_pin.sym} 280 1560 0 0 {name=l130 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 320 1590 0 1 {name=l131 sig_type=std_logic lab=es2}
+C {lab_pin.sym} 320 1560 0 1 {name=l132 sig_type=std_logic lab=vss}
+T {trim, steals the tail reference} 330 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 1560 0 0 {name=R16
+w=0.5e-6
+l=1.8e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 600 1530 0 0 {name=l133 sig_type=std_logic lab=es2}
+C {lab_pin.sym} 600 1590 0 0 {name=l134 sig_type=std_logic lab=vss}
+T {1 kohm, trim can take the whole reference hot} 630 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 1560 0 0 {name=R17
 w=1e-6
 l=19.08e-6
 model=rppd
@@ -385,10 +520,10 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 1800 1010 0 0 {name=l107 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 1800 1070 0 0 {name=l108 sig_type=std_logic lab=ctf}
-T {ct at 0.80 of vcc} 1830 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 1040 0 0 {name=R11
+C {lab_pin.sym} 900 1530 0 0 {name=l135 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 900 1590 0 0 {name=l136 sig_type=std_logic lab=ctf}
+T {ct at 0.80 of vcc} 930 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1560 0 0 {name=R18
 w=1e-6
 l=77.11e-6
 model=rppd
@@ -396,19 +531,19 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 2100 1010 0 0 {name=l109 sig_type=std_logic lab=ctf}
-C {lab_pin.sym} 2100 1070 0 0 {name=l110 sig_type=std_logic lab=vss}
-T {divider near 100 ua, base current small} 2130 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=C15
+C {lab_pin.sym} 1200 1530 0 0 {name=l137 sig_type=std_logic lab=ctf}
+C {lab_pin.sym} 1200 1590 0 0 {name=l138 sig_type=std_logic lab=vss}
+T {divider near 100 ua, base current small} 1230 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 1560 0 0 {name=C18
 model=cap_cmim
 w=36.51e-6
 l=36.51e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 0 1270 0 0 {name=l111 sig_type=std_logic lab=ctf}
-C {lab_pin.sym} 0 1330 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {centre tap decoupling, 2 pf} 30 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 1300 0 0 {name=R12
+C {lab_pin.sym} 1500 1530 0 0 {name=l139 sig_type=std_logic lab=ctf}
+C {lab_pin.sym} 1500 1590 0 0 {name=l140 sig_type=std_logic lab=vss}
+T {centre tap decoupling, 2 pf} 1530 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 1560 0 0 {name=R19
 w=1e-6
 l=1.66e-6
 model=rppd
@@ -416,6 +551,6 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 300 1270 0 0 {name=l113 sig_type=std_logic lab=ctf}
-C {lab_pin.sym} 300 1330 0 0 {name=l114 sig_type=std_logic lab=ct}
-T {500 ohm damps the 21 ghz common mode} 330 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1800 1530 0 0 {name=l141 sig_type=std_logic lab=ctf}
+C {lab_pin.sym} 1800 1590 0 0 {name=l142 sig_type=std_logic lab=ct}
+T {500 ohm damps the 21 ghz common mode} 1830 1500 0 0 0.2 0.2 {}

@@ -23,15 +23,9 @@ T {mirror, short for speed} 940 -290 0 0 0.2 0.2 {}
 T {sink of hn side current} 1200 -290 0 0 0.2 0.2 {}
 T {pulse inverter} 1460 -290 0 0 0.2 0.2 {}
 T {pulse inverter} 160 -110 0 0 0.2 0.2 {}
-T {output gate, works below 0.6 v} 420 -110 0 0 0.2 0.2 {}
-T {output gate, works above 0.6 v} 680 -110 0 0 0.2 0.2 {}
-T {output gate, works below 0.6 v} 940 -110 0 0 0.2 0.2 {}
-T {output gate, works above 0.6 v} 1200 -110 0 0 0.2 0.2 {}
-T {dump while pulse is low} 1460 -110 0 0 0.2 0.2 {}
-T {dump while pulse is low} 160 70 0 0 0.2 0.2 {}
-T {holds dump near mid-rail} 420 70 0 0 0.2 0.2 {}
-T {holds dump near mid-rail} 680 70 0 0 0.2 0.2 {}
-T {2 kohm, 0.1 us on the filter} 940 70 0 0 0.2 0.2 {}
+T {sink switch in the source, drain stays on vtune} 420 -110 0 0 0.2 0.2 {}
+T {source switch in the source, drain stays on vtune} 680 -110 0 0 0.2 0.2 {}
+T {nmos half of the preset gate} 940 70 0 0 0.2 0.2 {}
 C {ipin.sym} 0 -1000 0 0 {name=p1 lab=hp}
 C {ipin.sym} 0 -960 0 0 {name=p2 lab=hn}
 C {ipin.sym} 0 -920 0 0 {name=p3 lab=pulse}
@@ -218,9 +212,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 -310 0 1 {name=l57 sig_type=std_logic lab=o8}
+C {lab_pin.sym} 740 -310 0 1 {name=l57 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 700 -340 0 0 {name=l58 sig_type=std_logic lab=d5}
-C {lab_pin.sym} 740 -370 0 1 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 -370 0 1 {name=l59 sig_type=std_logic lab=s8}
 C {lab_pin.sym} 740 -340 0 1 {name=l60 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 -340 0 0 {name=M4
 l=0.3e-6
@@ -242,9 +236,9 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1260 -370 0 1 {name=l65 sig_type=std_logic lab=o6}
+C {lab_pin.sym} 1260 -370 0 1 {name=l65 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 1220 -340 0 0 {name=l66 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 1260 -310 0 1 {name=l67 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 -310 0 1 {name=l67 sig_type=std_logic lab=s6}
 C {lab_pin.sym} 1260 -340 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -340 0 0 {name=MIP
 l=0.13e-6
@@ -270,102 +264,30 @@ C {lab_pin.sym} 220 -190 0 1 {name=l73 sig_type=std_logic lab=pulse_b}
 C {lab_pin.sym} 180 -160 0 0 {name=l74 sig_type=std_logic lab=pulse}
 C {lab_pin.sym} 220 -130 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 -160 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 -160 0 0 {name=MSN8
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -160 0 0 {name=MS6
 l=0.13e-6
-w=1e-6
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 480 -190 0 1 {name=l77 sig_type=std_logic lab=o8}
-C {lab_pin.sym} 440 -160 0 0 {name=l78 sig_type=std_logic lab=pulse}
-C {lab_pin.sym} 480 -130 0 1 {name=l79 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} 480 -160 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -160 0 0 {name=MSP8
-l=0.13e-6
-w=1e-6
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 740 -130 0 1 {name=l81 sig_type=std_logic lab=o8}
-C {lab_pin.sym} 700 -160 0 0 {name=l82 sig_type=std_logic lab=pulse_b}
-C {lab_pin.sym} 740 -190 0 1 {name=l83 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} 740 -160 0 1 {name=l84 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 -160 0 0 {name=MSN6
-l=0.13e-6
-w=1e-6
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1000 -190 0 1 {name=l85 sig_type=std_logic lab=o6}
-C {lab_pin.sym} 960 -160 0 0 {name=l86 sig_type=std_logic lab=pulse}
-C {lab_pin.sym} 1000 -130 0 1 {name=l87 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} 1000 -160 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -160 0 0 {name=MSP6
-l=0.13e-6
-w=1e-6
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1260 -130 0 1 {name=l89 sig_type=std_logic lab=o6}
-C {lab_pin.sym} 1220 -160 0 0 {name=l90 sig_type=std_logic lab=pulse_b}
-C {lab_pin.sym} 1260 -190 0 1 {name=l91 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} 1260 -160 0 1 {name=l92 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -160 0 0 {name=MD8
-l=0.13e-6
-w=1e-6
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 -130 0 1 {name=l93 sig_type=std_logic lab=dump}
-C {lab_pin.sym} 1480 -160 0 0 {name=l94 sig_type=std_logic lab=pulse}
-C {lab_pin.sym} 1520 -190 0 1 {name=l95 sig_type=std_logic lab=o8}
-C {lab_pin.sym} 1520 -160 0 1 {name=l96 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 20 0 0 {name=MD6
-l=0.13e-6
-w=1e-6
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 220 -10 0 1 {name=l97 sig_type=std_logic lab=dump}
-C {lab_pin.sym} 180 20 0 0 {name=l98 sig_type=std_logic lab=pulse_b}
-C {lab_pin.sym} 220 50 0 1 {name=l99 sig_type=std_logic lab=o6}
-C {lab_pin.sym} 220 20 0 1 {name=l100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 20 0 0 {name=MBN
-l=1e-6
-w=1e-6
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 480 -10 0 1 {name=l101 sig_type=std_logic lab=dump}
-C {lab_pin.sym} 440 20 0 0 {name=l102 sig_type=std_logic lab=dump}
-C {lab_pin.sym} 480 50 0 1 {name=l103 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 480 20 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 20 0 0 {name=MBP
-l=1e-6
 w=2e-6
 ng=1
 m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 480 -190 0 1 {name=l77 sig_type=std_logic lab=s6}
+C {lab_pin.sym} 440 -160 0 0 {name=l78 sig_type=std_logic lab=pulse_d}
+C {lab_pin.sym} 480 -130 0 1 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 480 -160 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -160 0 0 {name=MS8
+l=0.13e-6
+w=4e-6
+ng=1
+m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 740 50 0 1 {name=l105 sig_type=std_logic lab=dump}
-C {lab_pin.sym} 700 20 0 0 {name=l106 sig_type=std_logic lab=dump}
-C {lab_pin.sym} 740 -10 0 1 {name=l107 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 740 20 0 1 {name=l108 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 -130 0 1 {name=l81 sig_type=std_logic lab=s8}
+C {lab_pin.sym} 700 -160 0 0 {name=l82 sig_type=std_logic lab=pulse_b}
+C {lab_pin.sym} 740 -190 0 1 {name=l83 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 -160 0 1 {name=l84 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 20 0 0 {name=MP
 l=0.3e-6
 w=4e-6
@@ -378,3 +300,68 @@ C {lab_pin.sym} 1000 -10 0 1 {name=l109 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 960 20 0 0 {name=l110 sig_type=std_logic lab=preset_en}
 C {lab_pin.sym} 1000 50 0 1 {name=l111 sig_type=std_logic lab=v_preset}
 C {lab_pin.sym} 1000 20 0 1 {name=l112 sig_type=std_logic lab=vss}
+T {preset pmos, the nmos fades above 0.6 v} 1200 70 0 0 0.2 0.2 {}
+T {preset_en inverter} 1460 70 0 0 0.2 0.2 {}
+T {preset_en inverter} 160 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 20 0 0 {name=MPP
+l=0.13e-6
+w=8e-6
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 50 0 1 {name=l113 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 1220 20 0 0 {name=l114 sig_type=std_logic lab=preset_b}
+C {lab_pin.sym} 1260 -10 0 1 {name=l115 sig_type=std_logic lab=v_preset}
+C {lab_pin.sym} 1260 20 0 1 {name=l116 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 20 0 0 {name=MIPE
+l=0.13e-6
+w=1e-6
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 50 0 1 {name=l117 sig_type=std_logic lab=preset_b}
+C {lab_pin.sym} 1480 20 0 0 {name=l118 sig_type=std_logic lab=preset_en}
+C {lab_pin.sym} 1520 -10 0 1 {name=l119 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 20 0 1 {name=l120 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MINE
+l=0.13e-6
+w=0.5e-6
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 170 0 1 {name=l121 sig_type=std_logic lab=preset_b}
+C {lab_pin.sym} 180 200 0 0 {name=l122 sig_type=std_logic lab=preset_en}
+C {lab_pin.sym} 220 230 0 1 {name=l123 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 200 0 1 {name=l124 sig_type=std_logic lab=vss}
+T {pass gate, delay of the pulse inverter} 420 250 0 0 0.2 0.2 {}
+T {pass gate, delay of the pulse inverter} 680 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 200 0 0 {name=MDLN
+l=0.13e-6
+w=0.5e-6
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 480 170 0 1 {name=l125 sig_type=std_logic lab=pulse}
+C {lab_pin.sym} 440 200 0 0 {name=l126 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 230 0 1 {name=l127 sig_type=std_logic lab=pulse_d}
+C {lab_pin.sym} 480 200 0 1 {name=l128 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 200 0 0 {name=MDLP
+l=0.13e-6
+w=1e-6
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 740 230 0 1 {name=l129 sig_type=std_logic lab=pulse}
+C {lab_pin.sym} 700 200 0 0 {name=l130 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 170 0 1 {name=l131 sig_type=std_logic lab=pulse_d}
+C {lab_pin.sym} 740 200 0 1 {name=l132 sig_type=std_logic lab=vdd}

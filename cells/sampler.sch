@@ -20,8 +20,8 @@ T {antiphase dummy, same as main} 160 -290 0 0 0.2 0.2 {}
 T {hold plus pump and monitor gates} 420 -290 0 0 0.2 0.2 {}
 T {emitter wire, 10 um of metal} 680 -290 0 0 0.2 0.2 {}
 T {hold wire to pump, 10 um} 940 -290 0 0 0.2 0.2 {}
-T {36.4 kohm, vcm at 0.35 v} 1200 -290 0 0 0.2 0.2 {}
-T {15 kohm, 23 ua divider} 1460 -290 0 0 0.2 0.2 {}
+T {33.4 kohm, vcm at 0.42 v so trk stays within 1.32 v of the swing} 1200 -290 0 0 0.2 0.2 {}
+T {18 kohm, 23 ua divider} 1460 -290 0 0 0.2 0.2 {}
 T {150 fF, splits the two bias paths} 160 -110 0 0 0.2 0.2 {}
 C {ipin.sym} 0 -1000 0 0 {name=p1 lab=ep}
 C {ipin.sym} 0 -960 0 0 {name=p2 lab=en}
@@ -164,7 +164,7 @@ C {lab_pin.sym} 980 -370 0 0 {name=l39 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 980 -310 0 0 {name=l40 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 1240 -340 0 0 {name=RT
 w=0.5e-6
-l=12.21e-6
+l=11.19e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -175,7 +175,7 @@ C {lab_pin.sym} 1240 -370 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1240 -310 0 0 {name=l42 sig_type=std_logic lab=vcm}
 C {sg13g2_pr/rhigh.sym} 1500 -340 0 0 {name=RL
 w=0.5e-6
-l=4.97e-6
+l=5.98e-6
 model=rhigh
 body=vss
 spiceprefix=X

@@ -20,9 +20,9 @@ Bias is distributed as voltages, so that every block builds its own current sour
    * - v_half
      - 0.6 V reference for the sampler common mode and the mid-bank gate bias, high impedance (fed through rppd).
    * - v_preset
-     - 0.6 V vtune preset level for the pump's preset switch.
+     - vtune preset level for the pump's preset switch, from preset_dac (0.30 to 0.90 V in steps of about 9.5 mV at typical). The bias cell's own 0.6 V output of that name is left unused in the top.
    * - v_amp
-     - Amplitude-loop reference for osc_core, 0.50 V, equal to the wanted single-ended emitter peak swing.
+     - Amplitude-loop reference for osc_core, a Vbe plus a PTAT drop (about 0.91 V at typical), against which the replica detector sets the target swing.
 
 Cells and pins
 --------------
@@ -54,6 +54,9 @@ Cells and pins
    * - pump
      - hp hn pulse vtune v_preset preset_en trim[2:0] vb_pump vdd vss
      - transconductor on for the pulse, preset switch to v_preset while preset_en is high
+   * - preset_dac
+     - preset[5:0] preset_en v_preset vdd vss
+     - rppd string with a transmission-gate tree, level 0.30 V plus about 9.5 mV a code at typical, off while preset_en is low
    * - loop_filter
      - vtune vss
      - 3.3 kohm and 50 pF in series, 2.5 pF across

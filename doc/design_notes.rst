@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the first cut, with its cause and the fix. All runs were schematic simulations in ngspice at the corner named.
+Each entry is a design failure met while building the blocks and benches, with its cause and the fix. All runs were schematic simulations in ngspice at the corner named, or Icarus runs of the logic.
 
 Oscillator
 ----------
@@ -162,3 +162,213 @@ The loop was first closed on the behavioural stand-ins of ``benches/standins.spi
    * - At slow the fitted settling run stopped at 112 ns with "timestep too small" on a transistor of the bias cell, and at slow and 125 C one osc_bands point failed its operating point in the bias cell.
      - Not found yet. The bias cell's PTAT core and replica loop are the suspects, since three mismatch samples of the iq bench also fail their operating point.
      - Open, and listed.
+
+Control logic
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - In the logic bench every acquisition failed CONFIRM three times and ended in FAIL, with 18 to 25 MHz of error when the preset was released.
+     - FINE wrote the final preset code in the same clock in which HANDOFF released the preset, so vtune still sat at the upper FINE level (about 0.7 V).
+     - FINE waits the preset settling time on the final code before it reports done. The same bench then locked in 16.2 us with 0.4 MHz of error at the handoff.
+   * - With the stand-in's Kvco set to 300 MHz/V the logic bench released the preset with 3.7 to 6.6 MHz of error.
+     - The phase monitor was sampled at 100 MHz, so beat_hi and beat_lo pulses shorter than a clock were missed at beat frequencies above about 30 MHz, and FINE under-read both the error and Kvco.
+     - Each monitor output toggles its own flip-flop and the toggles are synchronised and counted. The same run then released the preset within 1.2 MHz.
+   * - After that change every lock in two cases of the logic bench was lost within 0.1 us.
+     - The drift tracker was loaded one clock after LOCKED began, so for that clock the mid bank took the tracker's old code (32) and the oscillator stepped by up to 55 MHz.
+     - The tracker follows the search code in every state but LOCKED, so nothing steps when its output takes over.
+
+Behavioural model
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - In the model bench at typical, the oscillator runs at the landing code lost their swing within 3 ns ("no oscillation", 1.1 mV per side), after osc_core had been redrawn.
+     - Those runs started from amplitude-loop node values (.ic on tb, pk, es, db and ctf) taken from the table-end runs, which put the redrawn amplitude loop at a point where the tail was off.
+     - Every oscillator run starts from its own operating point with the base kick only, and is counted over 32 cycles once the swing agrees within 3% between the two halves of the count. The next model bench at typical ran through in 284 s.
+   * - A model transient never got past its first time step.
+     - The Icarus bridge of d_cosim hangs on a port of 33 bits, and passes only zeros from a port of 64 bits or more (checked with a three-line module of each width).
+     - The wrapper around pll_ctrl splits its inputs and outputs into ports of at most 32 bits.
+   * - Every output of the logic stayed unknown in the model (the coarse code read 7.5 through its bridge).
+     - rst_n was low from time zero, which Icarus takes as no edge, so no register was ever reset.
+     - The model gives the logic one reset pulse from 2 to 10 ns after every start.
+   * - A 20 us cold start of the model did not finish in 5 minutes.
+     - The held node tracked the beat between oscillator and reference during acquisition, up to about 1 GHz, which forced steps of a few picoseconds.
+     - The model samples for 30 ps after each reference edge only, and the wrapper passes the mid code as a count in place of 64 lines. A 30 us cold start then takes about 95 s.
+   * - With the first osc_core, the model bench at typical gave bw_mhz = 2.95, below the 4 MHz limit, with pm_deg = 56.8.
+     - Kd was 3.0 uA/rad against the 5.6 uA/rad of the plan, because the emitter swing was 0.28 V per side and the held amplitude 0.13 V.
+     - The redrawn osc_core swings 0.63 V per side, which gives Kd = 6.1 uA/rad, bw_mhz = 5.27 and pm_deg = 62.9 in the model bench at typical.
+   * - At slow the model bench stopped on its run at -40 C, which measured the temperature coefficient, with "Transient op failed, timestep too small".
+     - The bias cell finds no operating point at slow and -40 C (listed as bias_operating_point), and the whole bench failed with it, bandwidth included.
+     - The temperature coefficient is measured 40 K from the corner's temperature toward the middle of the range. At slow the run at 85 C stops in the same bias transistor, so the bench still gives no figure there. Open, with the bias cell.
+   * - In the last model bench runs, bw_mhz is 3.83 at typical and 3.82 at fast, below the 4 MHz limit, with the pump trim at its top code 7.
+     - Kvco at the landing code is 108 MHz/V at typical and 93 MHz/V at fast, against 187 MHz/V in the run of the earlier cells and 200 MHz/V in the plan, and seven units cannot make up the loop gain.
+     - None in the model. The varactor's gain or the pump trim's range must grow, and the row stays listed.
+
+Control logic, with the model parameters
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the model's first typical parameters the logic bench left 7 to 10 MHz of error at the handoff in every case and never locked.
+     - The preset settles in 1.3 us (preset_settle_s), and FINE waited only 320 ns after each preset change, so both beat counts and the final preset were taken on a moving vtune.
+     - FINE.settle is counted in steps of 16 clocks and its default is 0.96 us. The handoff error came down to 0.4 to 1.8 MHz and lock to 18.1 us. A faster preset path would give back about 2 us of the 20 us budget.
+   * - In one case of the same bench CONFIRM saw a beat crossing with the right count, went back to FINE and lock came after 20 us.
+     - The preset was released with the held phase near 180 degrees, so the loop slipped one cycle during its pull-in and the last crossing fell 50 ns into CONFIRM.
+     - A CONFIRM window with the right count and a crossing is followed by one more window with the loop closed, and only a wrong count goes back to FINE.
+
+Loop bench
+----------
+
+The loop bench now takes the fitted oscillator, the lock point and Kd from two runs of the whole transistor deck with vtune held and the reference running, and judges lock from runs started at +e and -e. The failures below were met while building it, at the typical corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The fitted settling runs needed 12 Newton iterations a step, stopped with "timestep too small" at 9.36 ns (trouble with node ref), and with small changes to the stand-ins failed their operating point in the bias cell (xqa).
+     - The phase node of the fitted oscillator is 1 F with a 1e15 ohm leak, fed by the frequency offset. At DC it sat at the offset times the leak, near -4e21, so the carrier phase had no precision left and the emitters carried noise into every block.
+     - The fitted decks hold the phase node at zero with an .ic. A 10 ns cut of the same deck then ran at 3 iterations a step and passed 9.36 ns. The earlier stop of the fitted run at slow may have the same cause, which is not yet confirmed by a rerun.
+   * - The pump charge per reference period, read through the vtune source of the fit runs, was off by up to 4 fC.
+     - The varactor carries about 340 uA of carrier current through the source, and one reference period holds a whole number of oscillator cycles only in lock.
+     - The charge is integrated over 32 oscillator cycles from the crossing before each sample, so the carrier current cancels.
+   * - The lock point fitted to the pump charge came out at -3.9 ps, against about -18 ps.
+     - Both fit runs sampled the same side of the detector's zero, so the sine fit extrapolated.
+     - The second fit run has its reference half an oscillator cycle later, so that the two runs sample opposite halves of the detector. The fit then gave -18.2 ps.
+   * - With the static divider's tails drawing from its common load node the fitted deck found no operating point in the bias cell.
+     - Not found.
+     - The tails pull ip and qp down, as a divider at rest holds one latch state, and that deck starts.
+   * - The settling verdict cannot be reached within the CI time at typical. With the cells of the earlier typical run the fit runs gave Kd = 3.18 uA/rad at trim 4 and Kvco = 185 MHz/V, so trim 7 gives 0.75 of the planned Kd Kvco, the slowest loop pole is 115 ns and the gap between the +e and -e runs needs about 184 reference cycles to fall under 1 ps. With the cells of the later run Kvco fell to 108 MHz/V, the ratio to 0.42, the pole to 204 ns and the need to 319 cycles.
+     - Kd is below the 5.6 uA/rad of the plan, and trim 7 is the largest code. The fitted deck still holds every transistor block, and a reference cycle of it takes about 28 s on one thread, so 184 cycles take about 90 minutes a run.
+     - Open. The bench runs 24 cycles, prints the cycles that the measured loop needs, and the verdict fails. Kd Kvco near its planned value and a cheaper fitted deck are both needed.
+   * - The whole transistor deck of the last typical run found no operating point ("timestep too small" on xqa of the bias cell) in its ten-cycle runs, first in one of the two and in the next run in both, while the fit runs of the same deck, which hold vtune with a source instead of an .ic, started.
+     - The bias cell's operating point (listed as bias_operating_point), with the oscillator cells as they stood during that run.
+     - Open.
+
+Tuning banks and osc_bands
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Every band point of osc_bands stopped with "More than 99 function calls to par()".
+     - Each stress pair of the banks was a .meas of par('abs(v(a)-v(b))'), over 400 in one deck.
+     - The point writes the moving nodes with wrdata and the peaks are taken in Tcl (``bands::peaks``).
+   * - The point runs lost their operating point (singular matrix at xosc.xcore.ctf, then "timestep too small" in the bias cell).
+     - The start state set an .ic on every node of the core and the bias cell, many of them tied by low resistance.
+     - Only the nodes of cap_cmim of 100 um2 or more and the bases get an .ic; the operating point finds the rest.
+   * - Points started from one settling run at coarse 8 drifted 4 to 6% in amplitude between the two windows (typical, 27 C).
+     - The amplitude loop settles over about 8 ns, and its state at the centre code is wrong for the band ends.
+     - Two settling runs at the top and the bottom of the tuning range, run in parallel, and each point starts from a blend of the two by its place in the range. The drift fell below 1.3%.
+   * - The settling run lost its operating point at -40 C with KLU (build/signoff/bands, typical, first run).
+     - KLU gives up on the operating point of the present core at -40 and 125 C, where the default solver converges.
+     - The oscillator decks keep KLU and add a 1 Tohm shunt on every node (rshunt=1e12).
+   * - At 125 C the settling runs stop with "timestep too small", on xosc.xcore.xq11 at its first time point at typical (with or without .ic) and on xbias.xq1 at 0.63 ns at fast (build/signoff/bands, fast).
+     - The operating point of the amplitude loop and bias cell under rebuild at 125 C.
+     - Open, for the core and bias rebuild. osc_bands exits non-zero at 125 C until then.
+   * - Replacing the mid units by bulk-on-vss units lowered the whole range by about 500 MHz (typical, 27 C).
+     - The off-state capacitance of a unit is mostly its 60 um bias rppd and the gate overlap, 1.72 fF a unit and 110 fF a side for the bank.
+     - The bias rppd is 30 um (1.49 fF off, 2.05 fF on), and the coarse units are 1.35 times larger to reach 12.55 GHz at the fast corner.
+   * - The typical run at -40 C stopped at its 20-minute limit after 26 of 37 points (build/signoff/bands, two runs at once on a loaded machine).
+     - Each point costs about 45 s of CPU with the 128 mid units, and the points were read only after the last one ended.
+     - Points are read as each run ends, the pool defaults to four runs at once, and the limit asked for is 30 minutes.
+
+Amplitude loop and bias
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first amplitude loop did not regulate. At slow, -40 C and maximum C2 the tails sat below their reference and the swing settled at 0.155 V a side, and elsewhere the swing ran from 0.25 to 0.83 V.
+     - The error pair had too little gain and overdrive to trim the tails fully, and its reference was a vdd divider with nothing to follow the detector's own Vbe.
+     - osc_core now compares its peak detector with a replica detector on v_amp, and an integrating error pair drives a trim transistor that can take the whole tail reference. osc_tran at typical settles at 0.519 V a side and moves 2.1% for a 5% vcc step.
+   * - The next loop (30 kohm pair degeneration, 0.7 pF, 150 fF hold) was still moving after 30 ns. osc_tran at typical read 0.77 V a side and 19% less in the next 8 ns window.
+     - Its crossover was near 10 MHz, so the trim needed tens of nanoseconds to move vc to its final value, and the 3 ns hold pole sat close to that crossover.
+     - 10 kohm degeneration, 0.5 pF on vc and a 50 fF hold put the crossover near 40 MHz with the hold pole at 160 MHz. The swing is then steady within 0.6% between windows after the step.
+   * - The small-signal start-up gain at maximum C2 was 1.55 at slow and 125 C in osc_startup.
+     - With a tail reference of 200 uA the tails give too little negative conductance against the bank losses.
+     - M2 is three times M1, so the tails start at three times their former current. osc_startup gives 2.11 at slow at both temperature ends.
+   * - The bias cell alone failed its operating point at slow and 125 C (gmin and source stepping failed, the pseudo-transient stopped at QA).
+     - The switched start-up of each core made the Newton path fragile. Small changes to the circuit moved the failure to other corners.
+     - A 1 Mohm rhigh leak on each mirror gate replaces the switched start-ups. bias_op starts at all three corners.
+   * - The oscillator decks at slow and -40 C failed their operating point at QA of the bias cell even with the leak start-up.
+     - A sampler switch held open leaves its hold or dummy capacitor with no DC path. With both sampler switches on the same deck converges.
+     - osc_startup turns both sampler switches on. The sampler needs a DC path on hp, hn, dp and dn.
+
+Sampling path and preset DAC
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the preset level at 0.9 V, vtune was still 95 mV short after 2 us at typical (preset_dac, run in ngspice).
+     - The pump's preset gate was a single nmos, which has almost no overdrive with 0.9 V on both sides.
+     - The preset gate is a transmission gate (pmos w 8 um added). vtune then settles within 5 mV in 1.99 us.
+   * - The first preset DAC drew 413 uW and its levels were out of order (preset_dac at typical).
+     - The input wire of a bit inverter crossed the top of the resistor string in the drawing and joined them.
+     - The inverters and pins sit above the string, and the netlist was checked for resistors on logic nets.
+   * - The step of the first preset DAC was 10.18 mV at the fast corner, against 9.53 mV at typical.
+     - The end resistors were single long rppd, while the units are short ones whose contacts weigh more, so the ratio moved with the corner.
+     - Every resistor of the string is the same unit, with a half unit made of two in parallel. The fast step is 9.99 mV.
+   * - The pump offset moved from +1.94 uA at vtune 0.3 V to -2.12 uA at 0.9 V (sampler_pump at typical, before the change).
+     - Each pulse connected about 17 fF of output node, parked on the dump node near 0.6 V, to vtune.
+     - The output devices keep their drains on vtune and the pulse switches their sources. The offset now runs from 0.85 uA to 0.13 uA over the same range, about 1.2 uA/V.
+   * - The sampler switch gate saw 1.30 V at typical and about 1.36 V at fast with 0.6 V of emitter swing (sampler_pump).
+     - The sampling node swings about 0.1 V below ground at a 0.35 V common mode.
+     - The common mode is 0.42 V (0.35 of vdd). The largest terminal voltage is now trk itself, 1.31 V at fast including its overshoot.
+   * - The held amplitude at the slow corner was 0.157 V against 0.227 V at typical, so Kd fell by 30% (sampler_pump at slow).
+     - Not found. A common mode a gate-source voltage below vdd, which keeps the switch overdrive, gave only 0.166 V in the same run.
+     - Open. The trim covers it if the logic sets the trim from the measured loop gain.
+   * - The helper_div bench gave no helper frequency at typical, and signoff voided the run (helper_div, build/signoff/sampling).
+     - The ring settled into the legal states about 16 ns after the start, so between 12 ns and the power-down at 30 ns j3 rose only once and the second rising edge was never found.
+     - The period is read from two successive crossings of j3, whose duty cycle is 50%. The static copies that measure the I and Q load also got their own supply and tail reference, so that they no longer add to the helper's current figures.
+
+Model temperature ramps
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - In a first ramp run from -40 C at the typical parameters, acquisition left the mid code at 48, on the far side of the centre from the limit of 12 that the ramp needed.
+     - The shift before lock put the oscillator half a band step less half a count from 12.8 GHz. The coarse search reads the count up to one count low, so it took the neighbouring band.
+     - The shift before lock leaves a whole count of margin, and the remaining two counts are shifted in after lock, where the drift tracking carries the code to the limit. The bench fails a ramp whose code at the ramp start is short of the limit by more than the inner window's half width.
+   * - The first model bench at typical with the ramps was stopped 10.5 minutes into the run, with its ramps 3.7 minutes into their runs and on course to pass the 15-minute limit of the bench.
+     - Each ramp ran 154 us at about 20,000 time points a microsecond, after 6.5 minutes of block measurements on a loaded machine.
+     - The shift after lock was shortened and the ramp run cut to 148 us, and the helper ring stands in state 0000 while pd_helper is high, as the powered-down helper does. The next run took 748 s, with 360 s of CPU in each ramp.
+   * - In the typical ramps the mid code reaches the end of the bank 10 us (from -40 C) and 4 us (from 125 C) before the end of the ramp, and vtune holds lock with 11 MHz and 8 MHz left to the outer thresholds.
+     - The drift over 165 K at 0.417 MHz/K is 69 MHz, and the landing limit is 20 units (82 MHz) at 4.12 MHz a unit, which together exceed the 132 MHz half span of the mid bank.
+     - None in the model. The figures pass, with less than 20 K of temperature to spare. A larger mid span or a smaller landing offset would restore the margin.

@@ -10,12 +10,13 @@
 + mid_n[22] mid_n[21] mid_n[20] mid_n[19] mid_n[18] mid_n[17] mid_n[16] mid_n[15] mid_n[14]
 + mid_n[13] mid_n[12] mid_n[11] mid_n[10] mid_n[9] mid_n[8] mid_n[7] mid_n[6] mid_n[5] mid_n[4]
 + mid_n[3] mid_n[2] mid_n[1] mid_n[0]
-+ trim[2] trim[1] trim[0] preset_en pd_helper
++ trim[2] trim[1] trim[0] preset[5] preset[4] preset[3] preset[2] preset[1] preset[0] preset_en pd_helper
 + clk_logic ref_ok beat_hi beat_lo out_lo in_lo in_hi out_hi johnson[3] johnson[2] johnson[1]
 + johnson[0] vtune
 
 * references
-xbias vb_tail vb_pump v_half v_preset v_amp vcc vdd vss bias
+* the bias cell's fixed 0.6 V preset output is left unused
+xbias vb_tail vb_pump v_half v_mid v_amp vcc vdd vss bias
 
 * oscillator
 xosc vcc vdd vss ep en vtune coarse[3] coarse[2] coarse[1] coarse[0]
@@ -31,6 +32,7 @@ xosc vcc vdd vss ep en vtune coarse[3] coarse[2] coarse[1] coarse[0]
 * sampling loop
 xref ref trk trkb pulse strobe clk_logic ref_ok vdd vss ref_buffer
 xsampler ep en trk trkb hp hn v_half vdd vss sampler
+xpreset preset[5] preset[4] preset[3] preset[2] preset[1] preset[0] preset_en v_preset vdd vss preset_dac
 xpump hp hn pulse vtune v_preset preset_en trim[2] trim[1] trim[0] vb_pump vdd vss pump
 xfilter vtune vss loop_filter
 

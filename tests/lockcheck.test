@@ -35,34 +35,6 @@ test aligned-period {a zero period fails} -body {
     lockcheck::aligned_delay 1e-12 2e-9 5e-12 0
 } -returnCodes error -match glob -result {*positive*}
 
-# first correction
-
-test predicted-faster {vtune up with positive kvco brings a late crossing earlier} {
-    set next [lockcheck::predicted_error 5e-12 2e-3 200e6 $t_ref 12.8e9]
-    close_to $next [expr {5e-12 - 200e6 * 2e-3 * $t_ref / 12.8e9}] 1e-20
-} 1
-
-test predicted-size {one reference period at 400 kHz of step moves the error by 78.1 fs} {
-    set next [lockcheck::predicted_error 0 2e-3 200e6 $t_ref 12.8e9]
-    close_to $next -78.125e-15 1e-18
-} 1
-
-test predicted-sign {vtune down makes a late crossing later} {
-    expr {[lockcheck::predicted_error 5e-12 -1e-3 200e6 $t_ref 12.8e9] > 5e-12}
-} 1
-
-test predicted-opposes {a late start pulled earlier counts as a correction} {
-    measure::first_correction [list 5e-12 [lockcheck::predicted_error 5e-12 2e-3 200e6 $t_ref 12.8e9]]
-} 1
-
-test predicted-wrong-way {a late start pushed later does not} {
-    measure::first_correction [list 5e-12 [lockcheck::predicted_error 5e-12 -2e-3 200e6 $t_ref 12.8e9]]
-} -1
-
-test predicted-missing {a missing argument fails} -body {
-    lockcheck::predicted_error 5e-12 {} 200e6 $t_ref 12.8e9
-} -returnCodes error -match glob -result {*not a number*}
-
 # samples and windows
 
 test value-at {the first sample at or after the time} {
@@ -85,49 +57,344 @@ test mean-over-garbled {a garbled value fails} -body {
     lockcheck::mean_over {0 1 2} {1 x 3} 0 2
 } -returnCodes error -match glob -result {*not a number*}
 
-# verdict
+# runs
 
-proc locked_case {offset drift} {
+# oscillator crossings that give exactly the listed error at each sample, 32 cycles a period
+proc run_from {errors} {
     global t_osc t_ref
     set oscillator {}
-    for {set k 0} {$k < 32 * 30 + 5} {incr k} {
-        lappend oscillator [expr {$k * $t_osc + $offset}]
-    }
     set samples {}
-    set phase {}
-    for {set k 1} {$k < 30} {incr k} {
-        lappend samples [expr {$k * $t_ref}]
-        lappend phase [expr {$offset + $drift * $k}]
+    set index 0
+    foreach error $errors {
+        set sample [expr {($index + 1) * $t_ref}]
+        lappend samples $sample
+        for {set cycle 0} {$cycle < 32} {incr cycle} {
+            lappend oscillator [expr {$sample + $error + $cycle * $t_osc}]
+        }
+        incr index
     }
-    return [list $phase $samples $oscillator]
+    return [dict create oscillator $oscillator samples $samples \
+        phase [measure::phase_errors $oscillator $samples $t_osc]]
 }
 
-test verdict-locked {a steady error of 3 ps with 32 cycles a period is locked} {
-    lassign [locked_case 3e-12 0] phase samples oscillator
-    set result [lockcheck::verdict $phase $samples $oscillator 20 1e-12 $t_osc]
-    list [dict get $result settled] [dict get $result near] [dict get $result count_error] \
-        [close_to [dict get $result final] 3e-12 1e-18]
+# free oscillator at frequency, its first sample at the given error
+proc free_run {frequency first periods} {
+    global t_osc t_ref
+    set oscillator {}
+    for {set cycle -2} {$cycle < 32 * $periods + 40} {incr cycle} {
+        lappend oscillator [expr {$t_ref + $first + $cycle / $frequency}]
+    }
+    set samples {}
+    for {set index 1} {$index <= $periods} {incr index} {
+        lappend samples [expr {$index * $t_ref}]
+    }
+    return [dict create oscillator $oscillator samples $samples \
+        phase [measure::phase_errors $oscillator $samples $t_osc]]
+}
+
+# errors about a lock point, decaying from the start error by the given factor a period
+proc decaying {lock_point start factor periods} {
+    set errors {}
+    for {set index 0} {$index < $periods} {incr index} {
+        lappend errors [expr {$lock_point + $start * $factor ** $index}]
+    }
+    return $errors
+}
+
+# wrdata file of a free oscillator and its sampling clock, 16 points a cycle, the clock falling
+# through 0.6 V at every multiple of the reference period
+proc free_wave {name frequency delay periods} {
+    global t_osc t_ref
+    set step [expr {$t_osc / 16.0}]
+    set stop [expr {($periods + 0.5) * $t_ref}]
+    set lines {}
+    for {set index 0} {$index * $step <= $stop} {incr index} {
+        set time [expr {$index * $step}]
+        set oscillator [expr {0.5 * sin(2 * acos(-1) * $frequency * ($time - $delay))}]
+        set since [expr {fmod($time, $t_ref)}]
+        if {$since < 0.5 * $t_ref} {
+            set clock [expr {max(0.0, 0.6 - 0.6 * $since / 50e-12)}]
+        } else {
+            set clock [expr {min(1.2, 0.6 + 0.6 * ($t_ref - $since) / 50e-12)}]
+        }
+        lappend lines [format "%.10e %.8e %.10e %.8e" $time $oscillator $time $clock]
+    }
+    return [tcltest::makeFile [join $lines \n] $name]
+}
+
+# reading a run
+
+test read-run-known {a sine 5 ps late of each sample reads +5 ps at both samples} {
+    set run [lockcheck::read_run [file join $here cases loop_run.txt] $t_osc rise 0.6]
+    list [llength [dict get $run samples]] [close_to [lindex [dict get $run samples] 0] 1.25e-9 1e-15] \
+        {*}[lmap error [dict get $run phase] {close_to $error 5e-12 0.05e-12}]
+} {2 1 1 1}
+
+test read-run-edge {the falling crossings of the same sine sit half a period away} {
+    set run [lockcheck::read_run [file join $here cases loop_run.txt] $t_osc fall 0.6]
+    close_to [lindex [dict get $run phase] 0] [expr {5e-12 - $t_osc / 2.0}] 0.05e-12
+} 1
+
+test read-run-missing {a missing file fails} -body {
+    lockcheck::read_run [file join $here cases no_such_run.txt] $t_osc rise 0.6
+} -returnCodes error -match glob -result {*cannot read*}
+
+test read-run-garbled {a garbled file fails} -body {
+    lockcheck::read_run [file join $here cases bad_number.txt] $t_osc rise 0.6
+} -returnCodes error -match glob -result {*not a number*}
+
+test read-run-one-vector {a file without the clock fails} -body {
+    set path [tcltest::makeFile "0 0.1\n1e-10 -0.1\n2e-10 0.1" one_vector.txt]
+    lockcheck::read_run $path $t_osc rise 0.6
+} -returnCodes error -match glob -result {*needs the oscillator and the clock*}
+
+test read-run-no-clock-edge {a clock that never falls fails} -body {
+    set path [tcltest::makeFile "0 0.1 0 1.2\n1e-10 -0.1 1e-10 1.2\n2e-10 0.1 2e-10 1.2" flat_clock.txt]
+    lockcheck::read_run $path $t_osc rise 0.6
+} -returnCodes error -match glob -result {*no sampling edge*}
+
+# judged cycles
+
+test judged-known {final error, spread and an exact count over the last five periods} {
+    set result [lockcheck::judged [run_from {9e-12 3e-12 1e-12 2e-12 1e-12 2e-12 1e-12 2e-12}] 5]
+    list [close_to [dict get $result final] 1.5e-12 1e-18] [close_to [dict get $result spread] 0.5e-12 1e-18] \
+        [dict get $result count_error] [close_to [dict get $result start] 9e-12 1e-18]
 } {1 1 0 1}
 
-test verdict-drifting {an error drifting 0.5 ps a period is not settled} {
-    lassign [locked_case 3e-12 0.5e-12] phase samples oscillator
-    dict get [lockcheck::verdict $phase $samples $oscillator 20 1e-12 $t_osc] settled
+test judged-short {fewer samples than the judged periods need fails} -body {
+    lockcheck::judged [run_from {1e-12 1e-12 1e-12}] 5
+} -returnCodes error -match glob -result {*too few*}
+
+test judged-garbled {a garbled error fails} -body {
+    set run [run_from {1e-12 1e-12 1e-12 1e-12}]
+    dict set run phase {1e-12 1e-12 x 1e-12}
+    lockcheck::judged $run 2
+} -returnCodes error -match glob -result {*not a number*}
+
+test worst-count {the larger count error wins in both orders} {
+    list [lockcheck::worst_count {1 -2}] [lockcheck::worst_count {-2 1}] [lockcheck::worst_count {0 0}]
+} {-2 -2 0}
+
+test worst-count-garbled {a count that is not an integer fails} -body {
+    lockcheck::worst_count {0 0.5}
+} -returnCodes error -match glob -result {*not an integer*}
+
+# settling verdict
+
+test settling-locked {both runs settle on -3 ps from 5 ps either side} {
+    set plus [run_from [decaying -3e-12 5e-12 0.8 40]]
+    set minus [run_from [decaying -3e-12 -5e-12 0.8 40]]
+    set result [lockcheck::settling $plus $minus 5e-12 1e-12 10]
+    list [dict get $result locked] [close_to [dict get $result lock_point] -3e-12 1e-15] \
+        [close_to [dict get $result start_plus] 5e-12 1e-15] [close_to [dict get $result start_minus] -5e-12 1e-15] \
+        [dict get $result count_error]
+} {1 1 1 1 0}
+
+test settling-dead-pump {a dead pump holds both start errors, so the runs never meet} {
+    set plus [lockcheck::read_run [free_wave dead_plus.txt 12.8e9 5e-12 14] $t_osc rise 0.6]
+    set minus [lockcheck::read_run [free_wave dead_minus.txt 12.8e9 -5e-12 14] $t_osc rise 0.6]
+    set result [lockcheck::settling $plus $minus 5e-12 1e-12 10]
+    list [dict get $result locked] [close_to [dict get $result gap] 10e-12 0.1e-12] \
+        [dict get $result count_error] [close_to [dict get $result spread] 0 0.1e-12]
+} {0 1 0 1}
+
+test settling-free-oscillator {a free oscillator 0.5 MHz fast drifts apart and slips a cycle} {
+    set plus [free_run 12.8005e9 1.28e-12 20]
+    set minus [free_run 12.8005e9 -5e-12 20]
+    set result [lockcheck::settling $plus $minus 5e-12 1e-12 10]
+    list [dict get $result locked] [dict get $result count_error] [expr {abs([dict get $result gap]) > 5e-12}]
+} {0 1 1}
+
+test settling-small-start {a start of 0.6 e is too close to the lock point} {
+    set plus [run_from [decaying 0 3e-12 0.8 40]]
+    set minus [run_from [decaying 0 -3e-12 0.8 40]]
+    dict get [lockcheck::settling $plus $minus 5e-12 1e-12 10] locked
 } 0
 
-test verdict-count {an oscillator one cycle short in ten periods shows -1} {
-    lassign [locked_case 0 0] phase samples oscillator
-    set faster [lreplace $oscillator 800 800]
-    dict get [lockcheck::verdict $phase $samples $faster 20 1e-12 $t_osc] count_error
+test settling-swapped {runs that start on the wrong sides are not locked} {
+    set plus [run_from [decaying 0 -5e-12 0.8 40]]
+    set minus [run_from [decaying 0 5e-12 0.8 40]]
+    dict get [lockcheck::settling $plus $minus 5e-12 1e-12 10] locked
+} 0
+
+test settling-apart {runs that end 1.5 ps apart are not locked} {
+    set plus [run_from [decaying 0.75e-12 5e-12 0.8 40]]
+    set minus [run_from [decaying -0.75e-12 -5e-12 0.8 40]]
+    set result [lockcheck::settling $plus $minus 5e-12 1e-12 10]
+    list [dict get $result locked] [close_to [dict get $result gap] 1.5e-12 1e-13]
+} {0 1}
+
+test settling-still-moving {runs that meet while both still walk 0.3 ps a period are not locked} {
+    set plus {}
+    set minus {}
+    for {set index 0} {$index < 40} {incr index} {
+        lappend plus [expr {5e-12 * 0.7 ** $index - 0.3e-12 * $index}]
+        lappend minus [expr {-5e-12 * 0.7 ** $index - 0.3e-12 * $index}]
+    }
+    set result [lockcheck::settling [run_from $plus] [run_from $minus] 5e-12 1e-12 10]
+    list [dict get $result locked] [expr {abs([dict get $result gap]) < 1e-12}]
+} {0 1}
+
+test settling-count {a run one cycle short over the judged periods is not locked} {
+    set plus [run_from [decaying 0 5e-12 0.8 40]]
+    set minus [run_from [decaying 0 -5e-12 0.8 40]]
+    dict set minus oscillator [lreplace [dict get $minus oscillator] 1200 1200]
+    set result [lockcheck::settling $plus $minus 5e-12 1e-12 10]
+    list [dict get $result locked] [dict get $result count_error]
+} {0 -1}
+
+test settling-bad-tolerance {a zero tolerance fails} -body {
+    set run [run_from [decaying 0 5e-12 0.8 40]]
+    lockcheck::settling $run $run 5e-12 0 10
+} -returnCodes error -match glob -result {*positive*}
+
+# correction verdict
+
+test correction-shrinks {runs from +5 and -5 ps that close in show the right sign and 320 cycles} {
+    set result [lockcheck::correction [run_from [decaying 0 5e-12 0.8 11]] [run_from [decaying 0 -5e-12 0.8 11]] 10]
+    list [dict get $result correction_sign] [dict get $result count_error] \
+        [close_to [dict get $result gap_start] 10e-12 1e-15] [close_to [dict get $result gap_end] [expr {10e-12 * 0.8 ** 10}] 1e-15]
+} {1 0 1 1}
+
+test correction-overshoot {a right-way overshoot past the lock point is a correction} {
+    set plus {5e-12 -2e-12 1e-12 -0.5e-12 0.3e-12 0 0 0 0 0 0}
+    set minus [lmap error $plus {expr {-$error}}]
+    list [dict get [lockcheck::correction [run_from $plus] [run_from $minus] 10] correction_sign] \
+        [measure::first_correction [lrange $plus 0 1]] [measure::first_correction [lrange $minus 0 1]]
+} {1 1 1}
+
+test correction-walk {both runs walking 1.1 ps a period the same way keep their gap, so no correction} {
+    set plus {}
+    set minus {}
+    for {set index 0} {$index <= 10} {incr index} {
+        lappend plus [expr {5.06e-12 - 1.1e-12 * $index}]
+        lappend minus [expr {-5.06e-12 - 1.1e-12 * $index}]
+    }
+    list [dict get [lockcheck::correction [run_from $plus] [run_from $minus] 10] correction_sign] \
+        [measure::first_correction [lrange $plus 0 1]] [measure::first_correction [lrange $minus 0 1]]
+} {-1 1 -1}
+
+test correction-slight {a gap that shrinks by less than a tenth is no correction} {
+    dict get [lockcheck::correction [run_from [decaying 0 5e-12 0.995 11]] [run_from [decaying 0 -5e-12 0.995 11]] 10] correction_sign
 } -1
 
-test verdict-far {a steady error a quarter cycle off a crossing is not near} {
-    lassign [locked_case 25e-12 0] phase samples oscillator
-    dict get [lockcheck::verdict $phase $samples $oscillator 20 1e-12 $t_osc] near
-} 0
+test correction-wrong-way {runs pushed away from each other show the wrong sign} {
+    dict get [lockcheck::correction [run_from [decaying 0 5e-12 1.05 11]] [run_from [decaying 0 -5e-12 1.05 11]] 10] correction_sign
+} -1
 
-test verdict-short {too few samples fail} -body {
-    lockcheck::verdict {1e-12 1e-12} {0 1} {0 1} 20 1e-12 $t_osc
-} -returnCodes error -match glob -result {*too few*}
+test correction-dead-pump {a dead pump keeps the gap, so the sign is wrong} {
+    set plus [lockcheck::read_run [free_wave dead_short_plus.txt 12.8e9 5e-12 11] $t_osc rise 0.6]
+    set minus [lockcheck::read_run [free_wave dead_short_minus.txt 12.8e9 -5e-12 11] $t_osc rise 0.6]
+    set result [lockcheck::correction $plus $minus 10]
+    list [dict get $result correction_sign] [dict get $result count_error]
+} {-1 0}
+
+test correction-free-oscillator {a free oscillator 0.5 MHz fast counts 321 in ten periods} {
+    set result [lockcheck::correction [free_run 12.8005e9 0.5e-12 11] [free_run 12.8005e9 -5e-12 11] 10]
+    list [dict get $result count_plus] [dict get $result count_minus] [dict get $result count_error]
+} {1 0 1}
+
+test correction-count-order {the worse count wins whichever run holds it} {
+    set good [run_from [decaying 0 5e-12 0.8 11]]
+    set short [run_from [decaying 0 -5e-12 0.8 11]]
+    dict set short oscillator [lreplace [dict get $short oscillator] 100 100]
+    list [dict get [lockcheck::correction $good $short 10] count_error] \
+        [dict get [lockcheck::correction $short $good 10] count_error]
+} {-1 -1}
+
+test correction-short {a run of fewer than eleven samples fails} -body {
+    lockcheck::correction [run_from {5e-12 4e-12}] [run_from {-5e-12 -4e-12}] 10
+} -returnCodes error -match glob -result {*needs 11*}
+
+test correction-same-start {runs from the same error can't be judged} -body {
+    set run [run_from [decaying 0 5e-12 0.8 11]]
+    lockcheck::correction $run $run 10
+} -returnCodes error -match glob -result {*same error*}
+
+# lock point
+
+proc detector {errors slope offset {shift 0}} {
+    global t_osc
+    lmap error $errors {expr {$slope * sin(2 * acos(-1) * $error / $t_osc - $shift) + $offset}}
+}
+
+set spread_errors {-6e-12 -2e-12 1e-12 3e-12 8e-12 12e-12 20e-12}
+
+test lock-point-known {charge of 2 fC times the sine less 1 fC settles a twelfth of a period late} {
+    set result [lockcheck::lock_point $spread_errors [detector $spread_errors 2e-15 -1e-15] $t_osc]
+    list [close_to [dict get $result lock_point] [expr {$t_osc / 12.0}] 1e-16] \
+        [close_to [dict get $result slope] [expr {2e-15 * cos(acos(-1) / 6)}] 1e-20] [close_to [dict get $result offset] -1e-15 1e-20]
+} {1 1 1}
+
+test lock-point-sign {a positive offset moves the lock point early} {
+    close_to [dict get [lockcheck::lock_point $spread_errors [detector $spread_errors 2e-15 1e-15] $t_osc] lock_point] [expr {-$t_osc / 12.0}] 1e-16
+} 1
+
+test lock-point-shifted {a detector shifted by 0.3 rad locks 0.3 rad late} {
+    close_to [dict get [lockcheck::lock_point $spread_errors [detector $spread_errors 3e-15 0 0.3] $t_osc] lock_point] \
+        [expr {0.3 * $t_osc / (2 * acos(-1))}] 1e-16
+} 1
+
+test lock-point-reversed {a detector that falls with the error locks half a period away} {
+    set result [lockcheck::lock_point $spread_errors [detector $spread_errors -2e-15 -1e-15] $t_osc]
+    list [close_to [dict get $result lock_point] [expr {-5 * $t_osc / 12.0}] 1e-16] [expr {[dict get $result slope] > 0}]
+} {1 1}
+
+test lock-point-one-side {points from one side of the zero still find it, as the fit runs do} {
+    set errors {7.6e-12 9e-12 10.2e-12 15.5e-12 18.5e-12 21.4e-12}
+    close_to [dict get [lockcheck::lock_point $errors [detector $errors -2e-15 1e-15 0.4] $t_osc] lock_point] \
+        [expr {(0.4 + 5 * acos(-1) / 6) * $t_osc / (2 * acos(-1))}] 1e-16
+} 1
+
+test lock-point-dead {a dead pump, no charge at any error, fails} -body {
+    lockcheck::lock_point $spread_errors [lrepeat 7 0.0] $t_osc
+} -returnCodes error -match glob -result {*no detector*}
+
+test lock-point-range {an offset larger than the swing fails} -body {
+    lockcheck::lock_point $spread_errors [detector $spread_errors 1e-15 -1.5e-15] $t_osc
+} -returnCodes error -match glob -result {*no lock point*}
+
+test lock-point-narrow {errors all at one point fail} -body {
+    lockcheck::lock_point {2e-12 2e-12 2e-12} {1e-15 1e-15 1e-15} $t_osc
+} -returnCodes error -match glob -result {*too little*}
+
+test lock-point-garbled {a garbled charge fails} -body {
+    lockcheck::lock_point {1e-12 2e-12 3e-12} {1e-15 x 1e-15} $t_osc
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test charge-known {1 mA for 2 ns carries 2 pC} {
+    close_to [lockcheck::charge {0 1e-9 2e-9 3e-9} {1e-3 1e-3 1e-3 5e-3} 0 2e-9] 2e-12 1e-20
+} 1
+
+# sampler devices
+
+set netlist_text {.subckt pump a b vdd vss
+XM1 a b vss vss sg13_lv_nmos w=1u l=0.13u
+.ends
+.subckt sampler ep en trk hp vdd vss
+XMSP sp trk hp vss sg13_lv_nmos w=4e-6 l=0.13e-6 ng=2 m=1
+XCCP ep sp cap_cmim w=6.2e-6 l=6.2e-6 m=1
+XMP1 hp trk
++ vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends
+}
+
+test lv-devices {the devices of the named cell only, continuation lines joined} {
+    lockcheck::lv_devices $netlist_text sampler
+} {{sp trk hp vss} {hp trk vdd vdd}}
+
+test lv-devices-none {a cell with no lv device fails} -body {
+    lockcheck::lv_devices $netlist_text nocell
+} -returnCodes error -match glob -result {*no sg13_lv device*}
+
+test peak-terminal {the largest difference between any two terminals, in both orders} {
+    set columns [dict create a {0 1.0 0.2} b {0 -0.3 0.1} c {0.5 0.5 0.5}]
+    list [lockcheck::peak_terminal_v {{a b} {c b}} $columns] [lockcheck::peak_terminal_v {{c b} {a b}} $columns]
+} {1.3 1.3}
+
+test peak-terminal-missing {a net without a waveform fails} -body {
+    lockcheck::peak_terminal_v {{a z}} [dict create a {0 1}]
+} -returnCodes error -match glob -result {*no waveform for net z*}
 
 # power
 

@@ -278,14 +278,25 @@ test settled-7 {empty errors} -body {
 # first_correction
 
 test first_correction-1 {toward zero from either side} -body {
-    list [measure::first_correction {4e-12 2e-12}] [measure::first_correction {-4e-12 -2e-12}] \
-        [measure::first_correction {-4e-12 3e-12}]
-} -result {1 1 1}
+    list [measure::first_correction {4e-12 2e-12}] [measure::first_correction {-4e-12 -2e-12}]
+} -result {1 1}
 
-test first_correction-2 {away from zero or no closer} -body {
+test first_correction-2 {right-way overshoot past the lock point is a correction} -body {
+    list [measure::first_correction {2e-12 -3e-12}] [measure::first_correction {-4e-12 5e-12}]
+} -result {1 1}
+
+test first_correction-2a {away from zero or standing still} -body {
     list [measure::first_correction {2e-12 4e-12}] [measure::first_correction {-2e-12 -4e-12}] \
-        [measure::first_correction {2e-12 -3e-12}] [measure::first_correction {2e-12 -2e-12}]
+        [measure::first_correction {2e-12 2e-12}] [measure::first_correction {-3e-12 -3e-12}]
 } -result {-1 -1 -1 -1}
+
+test first_correction-2b {only the first two errors count} -body {
+    list [measure::first_correction {5e-12 4e-12 9e-12}] [measure::first_correction {5e-12 6e-12 0}]
+} -result {1 -1}
+
+test first_correction-2c {garbled second error} -body {
+    measure::first_correction {5e-12 4e-12x}
+} -returnCodes error -match glob -result {*item 1*}
 
 test first_correction-3 {one value} -body {
     measure::first_correction {4e-12}

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] measure.tcl]
 namespace eval lockcheck {}
 
 proc lockcheck::number {value what} {
-    if {![string is double -strict $value]} {
+    if {![measure::is_number $value]} {
         error "lockcheck: $what is not a number: '$value'"
     }
     return $value
@@ -20,15 +20,6 @@ proc lockcheck::aligned_delay {first_error first_edge wanted t_osc} {
     while {$delay < $first_edge - $t_osc / 2.0} { set delay [expr {$delay + $t_osc}] }
     while {$delay > $first_edge + $t_osc / 2.0} { set delay [expr {$delay - $t_osc}] }
     return $delay
-}
-
-# a faster oscillator brings its crossings earlier, so the error (oscillator minus sample) falls
-proc lockcheck::predicted_error {error dvtune kvco t_ref f_osc} {
-    foreach {value what} [list $error error $dvtune "vtune step" $kvco kvco $t_ref "reference period" $f_osc frequency] {
-        number $value $what
-    }
-    if {$f_osc <= 0 || $t_ref <= 0} { error "lockcheck: frequency and period must be positive" }
-    return [expr {$error - $kvco * $dvtune * $t_ref / $f_osc}]
 }
 
 proc lockcheck::value_at {times values at} {
@@ -58,21 +49,164 @@ proc lockcheck::mean_over {times values from to} {
     return [expr {$sum / $count}]
 }
 
-# lock verdict on the last samples: settled about their own mean, near a crossing, and 320 cycles in ten periods
-proc lockcheck::verdict {phase samples oscillator judge tolerance t_osc} {
-    if {[llength $phase] < $judge || [llength $samples] < 11} {
-        error "lockcheck: [llength $phase] errors and [llength $samples] samples are too few to judge"
+# one closed-loop run from its wrdata file: the oscillator difference first, the sampling clock second
+proc lockcheck::read_run {path t_osc edge clock_level} {
+    set wave [measure::read_wrdata $path]
+    set times [dict get $wave time]
+    set columns [dict get $wave values]
+    if {[llength $columns] < 2} {
+        error "lockcheck: $path holds [llength $columns] vectors, needs the oscillator and the clock"
     }
-    set final 0.0
-    foreach value [lrange $phase end-[expr {$judge - 1}] end] {
-        set final [expr {$final + [number $value error] / $judge}]
+    set oscillator [measure::crossings $times [lindex $columns 0] 0 $edge]
+
+    # the sampler holds on the falling edge of trk
+    set samples [measure::crossings $times [lindex $columns 1] $clock_level fall]
+    if {[llength $samples] == 0} {
+        error "lockcheck: $path has no sampling edge"
     }
-    set count [measure::count_between $oscillator [lindex $samples end-10] [lindex $samples end]]
-    return [dict create \
-        settled [measure::settled $phase $tolerance $judge] \
-        near [expr {abs($final) < $t_osc / 4.0}] \
-        final $final \
-        count_error [expr {$count - 320}]]
+    return [dict create oscillator $oscillator samples $samples \
+        phase [measure::phase_errors $oscillator $samples $t_osc] wave $wave]
+}
+
+# final error, its spread and the cycle count over the last judge reference periods of a run
+proc lockcheck::judged {run judge} {
+    if {![string is integer -strict $judge] || $judge < 1} {
+        error "lockcheck: judged cycles must be a positive integer, got '$judge'"
+    }
+    set phase [dict get $run phase]
+    set samples [dict get $run samples]
+    if {[llength $phase] != [llength $samples]} {
+        error "lockcheck: [llength $phase] errors for [llength $samples] samples"
+    }
+    if {[llength $samples] < $judge + 1} {
+        error "lockcheck: [llength $samples] samples are too few to judge $judge cycles"
+    }
+    set tail [lrange $phase end-$judge end]
+    set final [expr {[tcl::mathop::+ 0.0 {*}[lmap value $tail {number $value error}]] / [llength $tail]}]
+    set spread 0.0
+    foreach value $tail {
+        set spread [expr {max($spread, abs($value - $final))}]
+    }
+    set count [measure::count_between [dict get $run oscillator] [lindex $samples end-$judge] [lindex $samples end]]
+    return [dict create start [lindex $phase 0] final $final spread $spread count_error [expr {$count - 32 * $judge}]]
+}
+
+# the count error of larger size, the first on a tie
+proc lockcheck::worst_count {errors} {
+    if {[llength $errors] == 0} { error "lockcheck: no count errors to pick from" }
+    set worst [lindex $errors 0]
+    foreach value $errors {
+        if {![string is integer -strict $value]} { error "lockcheck: count error is not an integer: '$value'" }
+        if {abs($value) > abs($worst)} { set worst $value }
+    }
+    return $worst
+}
+
+# settling runs from +e and -e: locked when both start at least 0.8 e on their own side of the
+# final lock point, end within tolerance of each other, hold steady and count exactly
+proc lockcheck::settling {plus minus e tolerance judge} {
+    number $e "start error"
+    number $tolerance tolerance
+    if {$e <= 0 || $tolerance <= 0} { error "lockcheck: start error and tolerance must be positive" }
+    set high [judged $plus $judge]
+    set low [judged $minus $judge]
+    set lock_point [expr {([dict get $high final] + [dict get $low final]) / 2.0}]
+    set start_plus [expr {[dict get $high start] - $lock_point}]
+    set start_minus [expr {[dict get $low start] - $lock_point}]
+    set gap [expr {[dict get $high final] - [dict get $low final]}]
+    set spread [expr {max([dict get $high spread], [dict get $low spread])}]
+    set count_error [worst_count [list [dict get $high count_error] [dict get $low count_error]]]
+    set locked [expr {$start_plus >= 0.8 * $e && $start_minus <= -0.8 * $e
+        && abs($gap) <= $tolerance && $spread <= $tolerance && $count_error == 0}]
+    return [dict create locked $locked lock_point $lock_point start_plus $start_plus start_minus $start_minus \
+        gap $gap spread $spread count_error $count_error]
+}
+
+# transistor runs from +e and -e: the correction has the right sign when the gap between their
+# errors shrinks over the run, and each run must count exactly 32 cycles a reference period.
+# the gap must close by more than a tenth, since crossing interpolation alone moves it by a few fs
+proc lockcheck::correction {plus minus cycles} {
+    if {![string is integer -strict $cycles] || $cycles < 1} {
+        error "lockcheck: cycles must be a positive integer, got '$cycles'"
+    }
+    set counts {}
+    foreach run [list $plus $minus] {
+        set samples [dict get $run samples]
+        if {[llength $samples] < $cycles + 1 || [llength [dict get $run phase]] != [llength $samples]} {
+            error "lockcheck: a run has [llength $samples] samples, needs [expr {$cycles + 1}] with their errors"
+        }
+        set count [measure::count_between [dict get $run oscillator] [lindex $samples 0] [lindex $samples $cycles]]
+        lappend counts [expr {$count - 32 * $cycles}]
+    }
+    set high [dict get $plus phase]
+    set low [dict get $minus phase]
+    set gap_start [expr {[number [lindex $high 0] error] - [number [lindex $low 0] error]}]
+    set gap_end [expr {[number [lindex $high $cycles] error] - [number [lindex $low $cycles] error]}]
+    if {$gap_start == 0} { error "lockcheck: both runs start at the same error, so no correction can be judged" }
+    set sign [expr {abs($gap_end) < 0.9 * abs($gap_start) ? 1 : -1}]
+    return [dict create correction_sign $sign gap_start $gap_start gap_end $gap_end \
+        count_error [worst_count $counts] count_plus [lindex $counts 0] count_minus [lindex $counts 1]]
+}
+
+# charge that a current column carries over a window, by trapezoids
+proc lockcheck::charge {times amps from to} {
+    set unit [lrepeat [llength $times] -1.0]
+    return [expr {[measure::average_power $times $unit $amps $from $to] * ($to - $from)}]
+}
+
+# lock point of a sampling detector from its charge per period against the sampled error. The held
+# voltage is a sine of the error with an unknown phase, so the fit is q = a sin(p) + c cos(p) + b with
+# p = 2 pi e / T, and the lock point is the zero where the charge rises with the error
+proc lockcheck::lock_point {errors charges t_osc} {
+    measure::numbers lock_point errors $errors 3
+    measure::numbers lock_point charges $charges 3
+    if {[llength $errors] != [llength $charges]} {
+        error "lockcheck: [llength $errors] errors for [llength $charges] charges"
+    }
+    set pi [expr {acos(-1)}]
+
+    # normal equations
+    foreach name {xx xy x yy y n xq yq q qq} { set sum($name) 0.0 }
+    foreach error $errors charge $charges {
+        set x [expr {sin(2 * $pi * $error / $t_osc)}]
+        set y [expr {cos(2 * $pi * $error / $t_osc)}]
+        foreach name {xx xy x yy y n xq yq q qq} value [list [expr {$x * $x}] [expr {$x * $y}] $x [expr {$y * $y}] $y 1.0 \
+                [expr {$x * $charge}] [expr {$y * $charge}] $charge [expr {$charge * $charge}]] {
+            set sum($name) [expr {$sum($name) + $value}]
+        }
+    }
+    set matrix [list [list $sum(xx) $sum(xy) $sum(x)] [list $sum(xy) $sum(yy) $sum(y)] [list $sum(x) $sum(y) $sum(n)]]
+    set right [list $sum(xq) $sum(yq) $sum(q)]
+    set determinant [determinant $matrix]
+    if {abs($determinant) <= 1e-6 * $sum(n) ** 3} {
+        error "lockcheck: the errors span too little of the detector to fit it"
+    }
+    set solution {}
+    for {set column 0} {$column < 3} {incr column} {
+        set replaced [lmap row $matrix value $right {lreplace $row $column $column $value}]
+        lappend solution [expr {[determinant $replaced] / $determinant}]
+    }
+    lassign $solution a c b
+    set swing [expr {hypot($a, $c)}]
+    if {$swing <= 1e-6 * sqrt($sum(qq) / $sum(n))} {
+        error "lockcheck: the charge does not change with the error, so there is no detector"
+    }
+    if {abs($b) >= $swing} {
+        error "lockcheck: the charge offset exceeds the detector's swing, so there is no lock point"
+    }
+    set turn [expr {asin(-$b / $swing)}]
+    set phase [expr {$turn - atan2($c, $a)}]
+    set phase [expr {$phase - 2 * $pi * round($phase / (2 * $pi))}]
+    return [dict create lock_point [expr {$t_osc * $phase / (2 * $pi)}] \
+        slope [expr {$swing * cos($turn)}] offset $b]
+}
+
+proc lockcheck::determinant {matrix} {
+    lassign $matrix r0 r1 r2
+    lassign $r0 a b c
+    lassign $r1 d e f
+    lassign $r2 g h i
+    return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
 }
 
 # delivered power of several supplies, each given as a volts and an amps column
@@ -85,4 +219,50 @@ proc lockcheck::power_mw {times supplies from to} {
         set total [expr {$total + [measure::average_power $times $volts $amps $from $to]}]
     }
     return [expr {$total * 1e3}]
+}
+
+# sg13_lv devices of one subcircuit in a netlist, as lists of their terminal nets
+proc lockcheck::lv_devices {netlist cell} {
+    set inside 0
+    set devices {}
+    set text [string map [list "\n+" " "] $netlist]
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} [string tolower $line]]
+        if {[llength $fields] == 0} continue
+        if {[lindex $fields 0] eq ".subckt"} {
+            set inside [expr {[lindex $fields 1] eq [string tolower $cell]}]
+            continue
+        }
+        if {[lindex $fields 0] eq ".ends"} {
+            if {$inside} break
+            continue
+        }
+        if {!$inside || ![string match x* [lindex $fields 0]]} continue
+        set model [lsearch -regexp $fields {^sg13_lv_(nmos|pmos)$}]
+        if {$model > 1} {
+            lappend devices [lrange $fields 1 [expr {$model - 1}]]
+        }
+    }
+    if {[llength $devices] == 0} {
+        error "lockcheck: no sg13_lv device in subcircuit $cell"
+    }
+    return $devices
+}
+
+# largest voltage between any two terminals of any device, from node voltage columns
+proc lockcheck::peak_terminal_v {devices columns} {
+    set peak -Inf
+    foreach device $devices {
+        foreach a $device {
+            if {![dict exists $columns $a]} { error "lockcheck: no waveform for net $a" }
+            foreach b $device {
+                if {$a eq $b} continue
+                if {![dict exists $columns $b]} { error "lockcheck: no waveform for net $b" }
+                foreach va [dict get $columns $a] vb [dict get $columns $b] {
+                    set peak [expr {max($peak, abs([number $va voltage] - [number $vb voltage]))}]
+                }
+            }
+        }
+    }
+    return $peak
 }

@@ -262,13 +262,15 @@ proc measure::settled {errors tolerance count} {
     return 1
 }
 
+# a correction has the right sign when the error moves toward the lock point, even past it
 proc measure::first_correction {errors} {
     numbers first_correction errors $errors 2
     lassign $errors e0 e1
     if {$e0 == 0} {
         fail first_correction "first error is zero, so no correction can be judged"
     }
-    if {abs($e1) < abs($e0)} {
+    set move [expr {$e0 - $e1}]
+    if {$move != 0 && ($move > 0) == ($e0 > 0)} {
         return 1
     }
     return -1

@@ -69,9 +69,11 @@ Bias
 
 The PTAT core is a delta-Vbe cell on vcc. QA (Nx=1) and QB (Nx=8) are forced to equal currents by an sg13_hv_pmos mirror, which sets 20 uA through RP. Two sg13_hv_nmos cascodes, biased by a diode stacked on QA, keep the collector of QB near one Vbe, so no npn13G2 sees more than about 0.8 V VCE. Ten copies of the mirror feed 200 uA into a replica tail (Q1, Nx=1, 500 ohm rppd), again cascoded. An sg13_hv_nmos follower closes the loop and drives vb_tail, so the replica collector current is 200 uA whatever the base current of the load. The replica loop is compensated by 10.8 pF on its high-impedance node.
 
-vb_pump comes from a constant-gm (beta multiplier) core on vdd. Its diode is the pump unit itself (sg13_lv_nmos, w=1u l=1u), and four such units with RG set the gm. v_half, v_preset and v_amp are rppd dividers on vdd with cap_cmim decoupling, so they scale with vdd. v_preset has a 1 kohm Thevenin resistance.
+vb_pump comes from a constant-gm (beta multiplier) core on vdd. Its diode is the pump unit itself (sg13_lv_nmos, w=1u l=1u), and four such units with RG set the gm. v_half and v_preset are rppd dividers on vdd with cap_cmim decoupling, so they scale with vdd. v_preset has a 1 kohm Thevenin resistance.
 
-Both cores have a start-up circuit. A weak long-channel PMOS pulls a node up, which turns on an NMOS that pulls the mirror gate low. In the PTAT core a copy of the core current, mirrored into a diode, turns the start-up off. In the constant-gm core vb_pump does.
+v_amp is the amplitude reference of osc_core. MBG copies the PTAT current into RBG (8.8 kohm) and a diode (QBG, Nx=1), so v_amp is one Vbe plus a PTAT drop, about 0.91 V at typical, falling about 0.5 mV/K. That slope offsets the PTAT rectification loss of the detector (see the amplitude notes). osc_core loads it with about 1.5 uA.
+
+Each core is started by a 1 Mohm rhigh leak from its mirror gate (pg, pgm) to vss. The leak draws about 1 uA through the diode of the mirror at all times, so neither core has a state with no current. RP and RG are longer than the leak-free values by 10% and 7%, so the currents stay at 200 uA and 10 uA at typical.
 
 .. list-table:: bias_op bench (schematic)
    :header-rows: 1
@@ -81,37 +83,37 @@ Both cores have a start-up circuit. A weak long-channel PMOS pulls a node up, wh
      - slow
      - fast
    * - vb_tail_v
-     - 0.911
-     - 0.863
-     - 0.938
+     - 0.912
+     - 0.860
+     - 0.944
    * - itail_ua
-     - 200.1
-     - 230.7
-     - 172.3
+     - 201.3
+     - 226.7
+     - 182.3
    * - vb_pump_v
-     - 0.502
-     - 0.582
-     - 0.450
+     - 0.507
+     - 0.583
+     - 0.459
    * - ipump_ua
-     - 10.3
+     - 10.8
      - 11.9
-     - 10.1
+     - 11.0
    * - v_half_v, v_preset_v
      - 0.600
      - 0.570
      - 0.630
    * - v_amp_v
-     - 0.500
-     - 0.475
-     - 0.525
+     - 0.907
+     - 0.856
+     - 0.938
    * - i_vcc_ma
-     - 0.287
-     - 0.351
-     - 0.246
+     - 0.288
+     - 0.345
+     - 0.259
    * - i_vdd_ma
-     - 0.362
-     - 0.313
-     - 0.422
+     - 0.337
+     - 0.292
+     - 0.391
    * - started
      - 1
      - 1
@@ -121,6 +123,13 @@ Both cores have a start-up circuit. A weak long-channel PMOS pulls a node up, wh
      - 817
      - 421
 
-At the typical process the tail current is 160, 201 and 271 uA at -40, 27 and 125 C, which is close to PTAT. preset_ns is the time for vtune to come within 5% of v_preset through a 4 um sg13_lv_nmos switch and the loop filter. It is dominated by the filter's own 3.3 kohm and 50 pF, not by the divider.
+These are from ``signoff sim`` runs of bias_op at each corner on the present schematic. The bench loads vb_tail with 40 tail units and v_amp with the osc_core detector divider, ramps both supplies from zero over 1 us, and reports started = 1 when the tail, pump and v_amp values 5 us later agree with the operating point within 10%, 10% and 2%. preset_ns is the time for vtune to come within 5% of v_preset through a 4 um sg13_lv_nmos switch and the loop filter. It is dominated by the filter's own 3.3 kohm and 50 pF, not by the divider.
+
+Operating point failures
+------------------------
+
+The earlier cell had a switched start-up in each core: a weak pull-up, a sense copy of the core current and a pull-down on the mirror gate. At slow and 125 C the operating point of the cell alone failed (gmin and source stepping both failed and the pseudo-transient stopped with "timestep too small" at QA). Any small change to the circuit moved the failure to another corner, which is a Newton path that depends on the start-up switching over, not a missing solution. The leak start-up has no switching element. In an operating-point sweep of the cell alone (three process corners, 13 temperatures from -40 to 125 C, vcc of 2.375, 2.5 and 2.625 V with vdd in proportion) every one of the 117 points converged, and the point that failed before (slow, 125 C) converges.
+
+In the larger decks a second cause remains outside this cell. A sampler whose switch or dummy switch is off leaves its hold node (hp, hn, dp, dn) with no DC path. With such a node the operating point at the slow corner fails in the same way and ngspice names QA, though the trouble is the floating node. With both sampler switches on, the same deck at slow and -40 C converges. The osc_startup bench therefore turns both switches on, and the sampler needs a DC path on its hold and dummy nodes (a high-value resistor to vcm) for the decks that hold it open.
 
 The design failures met on this block are in the design notes.

@@ -1,7 +1,7 @@
 CML divider, output buffers and frequency helper
 ================================================
 
-The I/Q divider is a CML master-slave divide-by-2 of two latches with 1.6 mA tails, clocked from the oscillator emitters through its own cap_cmim coupling with the clock bases biased at about 1.42 V. Its loads hang from a shared 31 ohm rppd, so the outputs sit 0.1 V below vcc. Each output buffer is a 1.4 mA CML stage with emitter followers whose sinks are kicked from the opposite collector through cap_cmim, which keeps the far-end swing up at the slow corner. The frequency helper divides I by 8 in three CML stages, with an identical coupling and clock pair on Q as the dummy, converts to CMOS and divides by 8 again in a self-correcting TSPC Johnson ring (d0 = ~j3 & (j1 | ~j2)), which leaves any illegal state within five clocks. With pd high every tail is off and johnson[3:0] are held low.
+The I/Q divider is a CML master-slave divide-by-2 of two latches with 1.6 mA tails, clocked from the oscillator emitters through its own cap_cmim coupling with the clock bases biased at about 1.42 V. Its loads hang from a shared 31 ohm rppd, so the outputs sit 0.1 V below vcc. Each output buffer is a 1.4 mA CML stage with emitter followers whose sinks are kicked from the opposite collector through cap_cmim, which keeps the far-end swing up at the slow corner. The frequency helper divides I by 8 in three CML stages, with a dummy on Q that copies both clock pairs of the first stage (master and slave, each with its own tail) behind an identical coupling, so I and Q see loads within 0.22 fF of each other with the helper on and 0.18 fF with it off (helper_div, typical), converts to CMOS and divides by 8 again in a self-correcting TSPC Johnson ring (d0 = ~j3 & (j1 | ~j2)), which leaves any illegal state within five clocks. With pd high every tail is off and johnson[3:0] are held low.
 
 Results
 -------

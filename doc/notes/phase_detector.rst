@@ -8,18 +8,20 @@ Sampler
 
 Each emitter drives a cap_cmim coupling capacitor (about 58 fF) onto a sampling node. An sg13_lv_nmos switch (w 4 um, two fingers) connects the sampling node to a 7.3 fF cap_cmim hold capacitor while ``trk`` is high, and the sample is taken on the falling edge of ``trk``. A dummy switch of the same size, clocked by ``trkb``, connects the same sampling node to a dummy hold capacitor (12.6 fF), which stands in for the hold capacitor, pump gates, monitor gates and wiring. The emitter therefore sees the same load in track and in hold.
 
-The sampling nodes are biased at 0.35 V from the cell's own rhigh divider on ``vdd`` through 10 kohm rppd resistors, and not at ``v_half``. An nmos switch at 0.6 V has about 0.1 V of overdrive after body effect, and its track time constant was 14 ps even at 12 um. At 0.35 V the constant is about 7 ps (small signal, at the bias point). The common mode cannot go lower, because the sampling node swings below ground and the switch gate would then see more than 1.32 V from ``trk``. The ``v_half`` pin is kept for the interface and is not connected inside the cell.
+The sampling nodes are biased at 0.42 V (0.35 of ``vdd``) from the cell's own rhigh divider on ``vdd`` through 10 kohm rppd resistors, and not at ``v_half``. The sampling node swings below ground at the top of the emitter range while ``trk`` sits at ``vdd``, and at 0.35 V the gate of the switch saw about 1.35 V at 0.6 V of emitter swing at the fast corner. At 0.42 V the largest voltage across any terminal pair of the four switches is ``trk`` itself, including its overshoot. The price is less overdrive in track, which lowers the held amplitude by about 10% (a_v 0.253 V before and 0.227 V after, at typical).
 
-The switch charge drops the held common mode by about 0.12 V, so hp and hn sit near 0.23 V during hold. That charge is common to both sides and does not reach the pump output.
+The switch charge drops the held common mode by about 0.12 V, so hp and hn sit near 0.30 V during hold. That charge is common to both sides and does not reach the pump output.
 
 Pump
 ----
 
-The pump is a pmos differential pair (w 2 um, l 0.2 um) with an nmos and pmos mirror chain, so that the output is I(hp side) minus I(hn side). The core runs all the time. While ``pulse`` is low, the two output currents are steered by transmission gates into a dump node held near mid-rail by an nmos and pmos diode pair. While ``pulse`` is high, they are steered into ``vtune``. When the held hp-hn is positive, current flows out of ``vtune`` and vtune falls. With Kvco positive, the loop therefore locks on the zero crossing where hp-hn rises with oscillator phase.
+The pump is a pmos differential pair (w 2 um, l 0.2 um) with an nmos and pmos mirror chain, so that the output is I(hp side) minus I(hn side). The core runs all the time. The two output devices (M8 from ``vdd`` and M6 to ``vss``) have their drains on ``vtune`` at all times, and the pulse switches their sources. While ``pulse`` is low, MS8 and MS6 are open, the source nodes float to the point where M8 and M6 cut off, and no current reaches ``vtune``. While ``pulse`` is high the sources are tied to the rails and the mirror currents flow into ``vtune``. When the held hp-hn is positive, current flows out of ``vtune`` and vtune falls. With Kvco positive, the loop therefore locks on the zero crossing where hp-hn rises with oscillator phase.
+
+The output was switched at the drains before, with the currents steered into a dump node held near 0.6 V by a pair of diodes while ``pulse`` was low. Each pulse then shared about 17 fF of output node charge between the dump node and ``vtune``, which gave a pump offset of +1.94 uA at vtune 0.3 V and -2.12 uA at 0.9 V (typical), about 0.4 rad of static phase error at the window ends. With the switches in the sources, the drain nodes never leave ``vtune``, and what remains is the charge of the two source nodes, which does not depend on ``vtune``. MS6 is driven from ``pulse`` through an always-on pass gate and MS8 from the local inverter, so that both switches move at the same time.
 
 The tail current is taken from a reference branch of sg13_lv_nmos units (w 1 um, l 2 um) at ``vb_pump``. The branch holds three fixed units, and ``trim[2:0]`` adds 4, 2 and 1 units, so code 4 gives 7 units and each code step changes the current by 1/7 of nominal. Because the pair is in moderate inversion, gm changes by a little less than that, roughly 10% a step.
 
-While ``preset_en`` is high, an nmos switch (w 4 um, l 0.3 um) ties ``vtune`` to ``v_preset``. Because v_preset is 0.6 V, the lower terminal is never above 0.6 V, so one nmos is enough over the 0.3 V to 0.9 V range. A DC scratch run at typical gave 1.2 kohm, which settles the filter in about 0.3 us plus the time constant of the bias source. In the same run the output leaked less than 1 nA with pulse and preset_en low, at vtune of 0.3 V and 0.9 V. The preset path is not exercised by the benches.
+While ``preset_en`` is high, a transmission gate (nmos w 4 um, l 0.3 um, and pmos w 8 um, l 0.13 um) ties ``vtune`` to ``v_preset`` from the preset DAC. The nmos alone could not pass levels near 0.9 V. The preset DAC is described in its own note.
 
 Loop filter
 -----------
@@ -64,6 +66,8 @@ Pins
      - ep en trk trkb hp hn v_half vdd vss
    * - pump
      - hp hn pulse vtune v_preset preset_en trim[2] trim[1] trim[0] vb_pump vdd vss
+   * - preset_dac
+     - preset[5] preset[4] preset[3] preset[2] preset[1] preset[0] preset_en v_preset vdd vss
    * - loop_filter
      - vtune vss
    * - phase_monitor
@@ -74,61 +78,63 @@ Pins
 Results
 -------
 
-The figures in this file are schematic figures from `signoff sim` runs of the named benches, made while the block was designed and before commit 619634f. CI does not rerun these block benches, since no row uses them.
+The figures of ``sampler_pump`` are from `signoff sim` runs of the present cells at each corner. The ``monitor_window`` figures are from earlier runs, made before commit 619634f on the same monitor and window cells.
 
-``benches/sampler_pump.sp`` drives the emitters with 0.5 V peak per side at 1.0 V through 50 ohm, at 12.8 GHz plus 400 MHz/64, so the sampled phase walks once around the circle in 64 reference cycles. The reference clocks are pulse sources with 30 ps edges behind 100 ohm (Ts = 150 ps), and the phase monitor is connected to the hold nodes. The held voltage is read during the pump pulse, and the pump charge of each cycle is taken through a 0 V probe into the loop filter. a_v and kd_a_per_rad come from a fit over the samples within 0.3 rad of the zero crossings, and a_fund_v is the fundamental of all 64 samples. The emitter load comes from an AC analysis of two static copies of sampler, pump and monitor, one held in track and one in hold.
+``benches/sampler_pump.sp`` takes its clocks from ``ref_buffer``, driven by a 0 to 1.2 V reference from 50 ohm with 80 ps edges, and its ``vb_pump`` and ``v_half`` from the bias cell. The emitters are driven with 0.45 V peak per side at 1.0 V through 50 ohm, at 12.8 GHz plus 400 MHz/32, so the sampled phase walks once around the circle in 32 reference cycles. The phase monitor hangs on the hold nodes, and ``vtune`` is held at 0.6 V through 1 ohm, with the pump charge of each cycle taken through a 0 V probe. The held voltage is read at the middle of each pump pulse. a_v and kd_ua_per_rad come from a fit over the samples within 0.3 rad of the zero crossings. The switch stress is the largest voltage across any terminal pair of the four sampler switches over 12 ns at 0.6 V of emitter swing. The pump offset is the mean output over four cycles with no signal on the emitters, at each held ``vtune``, and pump_injection is the peak-to-peak charge within the last cycle.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - typical
-     - slow (125 C)
-     - fast (-40 C)
-   * - a_v (V)
-     - 0.284
-     - 0.241
-     - 0.305
-   * - a_fund_v (V)
-     - 0.215
-     - 0.241F
-     - 0.305F
-   * - kd_a_per_rad (A/rad)
-     - 5.57e-6
-     - 2.92e-6
-     - 7.89e-6
+     - Typical
+     - Slow (125 C)
+     - Fast (-40 C)
+   * - a_v, held amplitude per side (V)
+     - 0.227
+     - 0.157
+     - 0.258
+   * - kd_ua_per_rad, trim 4 (uA/rad)
+     - 5.51
+     - 3.87
+     - 5.76
    * - gm_ms (mS)
-     - 0.196
-     - 0.121
-     - 0.259
-   * - emitter_load_ff (fF)
-     - 18.9
-     - 17.8
-     - 18.8
-   * - track_hold_df_ff (fF)
-     - 0.48
-     - 0.13
-     - 0.79
-   * - leak_na (nA)
-     - -0.10
-     - 0.06
-     - 0.61
-   * - pump_offset_na (nA)
-     - -50
-     - -178
-     - 142
-   * - sampler_lv_peak_v (V)
-     - 1.26
-     - 1.24
-     - 1.28
-   * - power_vdd_uw, sampler and pump (uW)
-     - 194
-     - 153
-     - 236
+     - 0.237
+     - 0.173
+     - 0.299
+   * - pulse_ps (ps)
+     - 256
+     - 357
+     - 187
+   * - pulse_after_hold_ps, pulse rise after trk falls (ps)
+     - 84
+     - 124
+     - 59
+   * - pump_offset at vtune 0.3, 0.45, 0.6, 0.75, 0.9 V (nA)
+     - 848, 656, 478, 307, 125
+     - 800, 590, 398, 210, -31
+     - 920, 754, 601, 453, 302
+   * - pump_injection at vtune 0.6 V (fC)
+     - 2.95
+     - 2.77
+     - 2.67
+   * - sampler_lv_peak_v, at 0.6 V of emitter swing (V)
+     - 1.246
+     - 1.207
+     - 1.314
+   * - emitter_load_ff and track_hold_df_ff (fF)
+     - 17.45 and 0.27
+     -
+     -
+   * - power_vdd_uw, bias cell, reference buffer, sampler and pump (uW)
+     - 841
+     - 705
+     - 1000
 
-Kd is on target at typical but spreads from 0.52 to 1.42 of it between the slow and fast corners, against a trim range of about 0.6 to 1.3. Two causes add up. The bench makes ``vb_pump`` from a fixed 10 uA into a diode, not from the constant-gm bias, so the tail current does not rise at the slow corner. The pump pair is pmos while the ``vb_pump`` reference is nmos, so even a constant-gm ``vb_pump`` would not hold the pair's gm exactly. The sampled amplitude also falls by 15% at the slow corner, because the switch has less overdrive at 1.14 V. The fixes are to measure Kd with the bias cell in the bench, and then either widen the trim (a fourth bit) or reference the pump tail to a pmos constant-gm branch. Until then, Kd Kvco can not be held within 20% at the corners.
+Kd holds within 5% between typical and fast, but falls by 30% at the slow corner. The product gm Tp is 60.8, 61.8 and 55.9 fC/V at typical, slow and fast, so the pulse width and the constant-gm bias track within 8%. The whole loss at slow is the held amplitude, which drops from 0.227 V to 0.157 V. A run at slow with a common mode that follows ``vdd`` less one nmos gate-source voltage (an nmos diode above the divider) gave 0.166 V, so the loss does not come from the switch overdrive alone. The trim can raise Kd by up to 1.43 times, which covers the slow corner if the logic sets it from the measured loop gain.
 
-The emitter swing was 0.5 V in these runs. At the 0.6 V end of the emitter range the sampling node falls about 0.07 V further, which puts the switch gate at about 1.35 V at the fast corner. The sampler common mode would have to rise to about 0.4 V to cover that.
+At the fast corner the pulse rises 59 ps after ``trk`` falls and the block's Kd is 5% above typical, so neither the pulse timing nor the held amplitude explains a first correction 13 times weaker than at typical in the loop bench. The pump that ran in that loop bench steered its outputs to a dump node, and its offset moved by 4.1 uA over the ``vtune`` range at typical (+1.94 uA at 0.3 V, +0.17 uA at 0.6 V, -2.12 uA at 0.9 V). The answer to a 5 ps error is about 2.2 uA, so away from 0.6 V that offset is as large as the correction itself. The source-switched pump cuts the offset's change over the range to 0.72 uA at typical.
+
+The largest stress is ``trk`` itself against ground, 1.314 V at the fast corner including about 50 mV of overshoot. The sampling nodes stay below 1.26 V from the switch gates.
 
 ``benches/monitor_window.sp`` ramps the held difference from -0.3 V to 0.3 V over 400 strobes and ``vtune`` from 0.2 V to 1.0 V at 0.4 V/us. The window thresholds are read on the comparator side of the cell's low-pass, so one 100 MHz clock (4 mV) is the resolution.
 
@@ -177,11 +183,11 @@ The window taps are fractions of ``vdd``, so at the fast corner they sit 5% high
 Notes for other blocks
 ----------------------
 
-- The hold nodes are at about 0.35 V in track and 0.23 V in hold, not at ``v_half``. Anything else connected to hp or hn must work at that common mode and must be added to the dummy hold capacitor.
-- The emitter load is about 19 fF per side, constant within 0.5 fF between track and hold.
+- The hold nodes are at about 0.42 V in track and 0.30 V in hold, not at ``v_half``. Anything else connected to hp or hn must work at that common mode and must be added to the dummy hold capacitor.
+- The emitter load is about 17.5 fF per side at typical, and it changes by 0.27 fF between track and hold.
 - The pump draws about 150 uA from ``vdd`` all the time, and ``vb_pump`` drives only gates.
-- The pump's mean output with the phase walking is -50 nA at typical. This shifts the lock point by about 10 mrad and causes no ripple of its own.
+- The pump's offset is +0.48 uA at vtune 0.6 V at typical and falls by about 1.2 uA/V as vtune rises. At 0.6 V it shifts the lock point by about 0.09 rad (1.1 ps).
 - The strobe must rise after pulse has fallen, because the monitor kickback moves the hold nodes by about 0.1 V.
-- The benches use pulse sources for trk, trkb, pulse and strobe, and do not include ``ref_buffer``.
+- ``sampler_pump`` takes its clocks from ``ref_buffer`` and its bias from the bias cell. ``monitor_window`` still uses pulse sources for its strobe and clock.
 
 The design failures met on this block are in the design notes.

@@ -1,0 +1,1176 @@
+package require Tcl 8.6
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval model {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable settings [dict create dir . header {} netlist {} vcc 2.5 vdd 1.2 temp 27 corner typical jobs 2]
+    variable cpu_total 0.0
+
+    variable f_ref 400e6
+    variable f_target 12.8e9
+    variable period [expr {1.0 / 12.8e9}]
+    variable temp_ends {-40 125}
+
+    # coarse codes run at every corner; the others are placed by the measured step between them
+    variable table_codes {0 15}
+    variable probe_mid 40
+    variable vtune_step 0.05
+}
+
+proc model::fail {caller message} {
+    return -code error -level 2 "model::$caller: $message"
+}
+
+proc model::number {caller name value} {
+    if {![measure::is_number $value]} {
+        fail $caller "$name is not a finite number: \"$value\""
+    }
+    return $value
+}
+
+# tuning table
+
+# the bank is binary weighted, so 1/f^2 is taken as linear in the code between
+# and beyond the measured codes
+proc model::band_table {measured} {
+    if {[catch {dict size $measured} size] || $size < 2} {
+        fail band_table "needs at least two measured codes"
+    }
+    dict for {code frequency} $measured {
+        if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+            fail band_table "coarse code must be 0 to 15: \"$code\""
+        }
+        number band_table "frequency of code $code" $frequency
+        if {$frequency <= 0} {
+            fail band_table "frequency of code $code is not positive"
+        }
+    }
+    set codes [lsort -integer [dict keys $measured]]
+    set table {}
+    for {set code 0} {$code < 16} {incr code} {
+        set below [lindex $codes 0]
+        set above [lindex $codes 1]
+        foreach known $codes {
+            if {$known <= $code} { set below $known }
+        }
+        set index [lsearch -exact $codes $below]
+        if {$index == [llength $codes] - 1} { incr index -1 }
+        set below [lindex $codes $index]
+        set above [lindex $codes $index+1]
+        set f_below [dict get $measured $below]
+        set f_above [dict get $measured $above]
+        set inverse [expr {$f_below ** -2 + ($f_above ** -2 - $f_below ** -2) * ($code - $below) / double($above - $below)}]
+        if {$inverse <= 0} {
+            fail band_table "code $code extrapolates to no frequency"
+        }
+        lappend table [expr {1.0 / sqrt($inverse)}]
+    }
+    for {set code 1} {$code < 16} {incr code} {
+        if {[lindex $table $code] >= [lindex $table $code-1]} {
+            fail band_table "frequency does not fall from code [expr {$code - 1}] to $code"
+        }
+    }
+    return $table
+}
+
+proc model::landing_code {table target} {
+    number landing_code target $target
+    if {[llength $table] != 16} {
+        fail landing_code "table has [llength $table] codes, not 16"
+    }
+    set best 0
+    set code 0
+    foreach frequency $table {
+        number landing_code "frequency of code $code" $frequency
+        if {abs($frequency - $target) < abs([lindex $table $best] - $target)} {
+            set best $code
+        }
+        incr code
+    }
+    return $best
+}
+
+# oscillator runs
+
+# the swing in the two halves of the window must agree before the frequency counts
+proc model::osc_result {wave from to {tolerance 0.03}} {
+    set times [dict get $wave time]
+    lassign [dict get $wave values] differential emitter
+    set rising [measure::crossings $times $differential 0 rise]
+    set frequency [measure::frequency $rising $from $to]
+    set middle [expr {($from + $to) / 2.0}]
+    set first {}
+    set second {}
+    set level 0.0
+    set count 0
+    foreach time $times value $differential high $emitter {
+        if {$time < $from || $time > $to} continue
+        if {$time < $middle} { lappend first $value } else { lappend second $value }
+        set level [expr {$level + $high}]
+        incr count
+    }
+    if {[llength $first] < 10 || [llength $second] < 10} {
+        fail osc_result "too few points in the counted window"
+    }
+    set swing_first [expr {([tcl::mathfunc::max {*}$first] - [tcl::mathfunc::min {*}$first]) / 4.0}]
+    set swing_second [expr {([tcl::mathfunc::max {*}$second] - [tcl::mathfunc::min {*}$second]) / 4.0}]
+    if {$swing_second < 0.05} {
+        fail osc_result "no oscillation: [format %.4f $swing_second] V peak per side"
+    }
+    if {abs($swing_second - $swing_first) > $tolerance * $swing_second} {
+        fail osc_result "swing not settled: [format %.4f $swing_first] V then [format %.4f $swing_second] V"
+    }
+    return [dict create frequency $frequency amplitude $swing_second level [expr {$level / $count}]]
+}
+
+# slope of frequency against a control, from two runs
+proc model::slope {f_first f_second x_first x_second} {
+    foreach name {f_first f_second x_first x_second} {
+        number slope $name [set $name]
+    }
+    if {$x_first == $x_second} {
+        fail slope "the two runs share one control value"
+    }
+    return [expr {($f_second - $f_first) / double($x_second - $x_first)}]
+}
+
+# phase detector gain
+
+# The phases step evenly round the cycle, so the fundamental gives the zero
+# crossings. The slope is fitted only near them, because the pump clips.
+proc model::kd_fit {phases charges t_ref {near 0.5}} {
+    measure::numbers kd_fit phases $phases 8
+    measure::numbers kd_fit charges $charges 8
+    number kd_fit t_ref $t_ref
+    if {[llength $phases] != [llength $charges]} {
+        fail kd_fit "[llength $phases] phases but [llength $charges] charges"
+    }
+    set n [llength $phases]
+    set mean 0.0
+    set c 0.0
+    set s 0.0
+    foreach phase $phases charge $charges {
+        set mean [expr {$mean + $charge / $n}]
+        set c [expr {$c + 2.0 * $charge * cos($phase) / $n}]
+        set s [expr {$s + 2.0 * $charge * sin($phase) / $n}]
+    }
+    set magnitude [expr {hypot($c, $s)}]
+    set largest [tcl::mathfunc::max {*}[lmap charge $charges {expr {abs($charge)}}]]
+    if {$magnitude <= 1e-6 * $largest} {
+        fail kd_fit "charge does not depend on phase"
+    }
+    set sum_qu 0.0
+    set sum_uu 0.0
+    set used 0
+    foreach phase $phases charge $charges {
+        set u [expr {($s * sin($phase) + $c * cos($phase)) / $magnitude}]
+        if {abs($u) > $near} continue
+        set sum_qu [expr {$sum_qu + ($charge - $mean) * $u}]
+        set sum_uu [expr {$sum_uu + $u * $u}]
+        incr used
+    }
+    if {$used < 2} {
+        fail kd_fit "$used points near the zero crossings"
+    }
+    set slope [expr {$sum_qu / $sum_uu}]
+    return [dict create kd [expr {abs($slope) / $t_ref}] offset [expr {$mean / $t_ref}] points $used]
+}
+
+# amplitude of a sampled sinusoid on evenly stepped phases
+proc model::fundamental {phases values} {
+    measure::numbers fundamental phases $phases 4
+    measure::numbers fundamental values $values 4
+    set n [llength $phases]
+    set c 0.0
+    set s 0.0
+    foreach phase $phases value $values {
+        set c [expr {$c + 2.0 * $value * cos($phase) / $n}]
+        set s [expr {$s + 2.0 * $value * sin($phase) / $n}]
+    }
+    return [expr {hypot($c, $s)}]
+}
+
+# integral of a waveform between two times, trapezoidal
+proc model::integral {times values from to} {
+    set total 0.0
+    set t0 {}
+    foreach t1 $times v1 $values {
+        if {$t0 ne {}} {
+            set a [expr {max($t0, $from)}]
+            set b [expr {min($t1, $to)}]
+            if {$b > $a} {
+                set va [expr {$v0 + ($v1 - $v0) * ($a - $t0) / ($t1 - $t0)}]
+                set vb [expr {$v0 + ($v1 - $v0) * ($b - $t0) / ($t1 - $t0)}]
+                set total [expr {$total + 0.5 * ($va + $vb) * ($b - $a)}]
+            }
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $total
+}
+
+proc model::pulse_width {times values level} {
+    set rises [measure::crossings $times $values $level rise]
+    set falls [measure::crossings $times $values $level fall]
+    set widths {}
+    foreach rise $rises {
+        foreach fall $falls {
+            if {$fall > $rise} {
+                lappend widths [expr {$fall - $rise}]
+                break
+            }
+        }
+    }
+    if {[llength $widths] == 0} {
+        fail pulse_width "no whole pulse"
+    }
+    return [expr {[tcl::mathop::+ {*}$widths] / [llength $widths]}]
+}
+
+# time after which a waveform stays within tolerance of its final value
+proc model::settle_time {times values tolerance {start 0}} {
+    measure::numbers settle_time times $times 2
+    measure::numbers settle_time values $values 2
+    set final [lindex $values end]
+    set last $start
+    foreach time $times value $values {
+        if {$time >= $start && abs($value - $final) > $tolerance} {
+            set last $time
+        }
+    }
+    if {$last >= [lindex $times end-1]} {
+        fail settle_time "never settles within [expr {$tolerance * 1e3}] mV"
+    }
+    return [expr {$last - $start}]
+}
+
+# filter values
+
+# at f_low the admittance is that of C1 + C2; at f_high C1 is a short, leaving 1/R and C2
+proc model::filter_values {f_low y_low f_high y_high} {
+    foreach name {f_low f_high} { number filter_values $name [set $name] }
+    lassign $y_low g_low b_low
+    lassign $y_high g_high b_high
+    foreach name {g_low b_low g_high b_high} { number filter_values $name [set $name] }
+    if {$g_high <= 0 || $b_low <= 0 || $b_high <= 0} {
+        fail filter_values "admittance is not that of a passive RC filter"
+    }
+    set c_total [expr {$b_low / (2 * acos(-1) * $f_low)}]
+    set c2 [expr {$b_high / (2 * acos(-1) * $f_high)}]
+    set r [expr {1.0 / $g_high}]
+    if {$c2 >= $c_total} {
+        fail filter_values "series capacitor not found: C2 [format %.3g $c2] F, total [format %.3g $c_total] F"
+    }
+    return [dict create r_filter $r c_filter [expr {$c_total - $c2}] c_filter2 $c2]
+}
+
+# loop figures
+
+# -3 dB against the closed-loop gain at the lowest frequency
+proc model::loop_figures {frequencies closed open} {
+    measure::numbers loop_figures frequencies $frequencies 3
+    if {[llength $closed] != [llength $frequencies] || [llength $open] != [llength $frequencies]} {
+        fail loop_figures "responses and frequencies differ in length"
+    }
+    measure::ascending loop_figures frequencies $frequencies
+    set reference [magnitude [lindex $closed 0]]
+    set bandwidth {}
+    set previous {}
+    foreach f $frequencies h $closed {
+        set level [expr {20 * log10([magnitude $h] / $reference)}]
+        if {$previous ne {} && $level <= -3.0103 && [lindex $previous 1] > -3.0103} {
+            lassign $previous f0 l0
+            set bandwidth [expr {exp(log($f0) + (log($f) - log($f0)) * (-3.0103 - $l0) / ($level - $l0))}]
+            break
+        }
+        set previous [list $f $level]
+    }
+    if {$bandwidth eq {}} {
+        fail loop_figures "closed-loop gain never falls 3 dB"
+    }
+    set margin {}
+    set previous {}
+    foreach f $frequencies l $open {
+        set level [expr {20 * log10([magnitude $l])}]
+        set phase [phase_degrees $l]
+        if {$previous ne {} && $level <= 0 && [lindex $previous 1] > 0} {
+            lassign $previous f0 l0 p0
+            set share [expr {(0 - $l0) / ($level - $l0)}]
+            set margin [expr {180 + $p0 + ($phase - $p0) * $share}]
+            set crossover [expr {exp(log($f0) + (log($f) - log($f0)) * $share)}]
+            break
+        }
+        set previous [list $f $level $phase]
+    }
+    if {$margin eq {}} {
+        fail loop_figures "open-loop gain never falls through one"
+    }
+    return [dict create bandwidth $bandwidth margin $margin crossover $crossover]
+}
+
+proc model::magnitude {pair} {
+    if {[llength $pair] != 2} {
+        fail magnitude "a response needs a real and an imaginary part: \"$pair\""
+    }
+    lassign $pair re im
+    number magnitude real $re
+    number magnitude imaginary $im
+    return [expr {hypot($re, $im)}]
+}
+
+# phase in (-360, 0], where a loop with integrators and delay lives
+proc model::phase_degrees {pair} {
+    magnitude $pair
+    lassign $pair re im
+    set phase [expr {atan2($im, $re) * 180 / acos(-1)}]
+    if {$phase > 0} {
+        set phase [expr {$phase - 360}]
+    }
+    return $phase
+}
+
+# decks and runs
+
+proc model::configure {args} {
+    variable settings
+    foreach {key value} $args {
+        set key [string trimleft $key -]
+        if {![dict exists $settings $key]} {
+            fail configure "unknown setting \"$key\""
+        }
+        dict set settings $key $value
+    }
+    return $settings
+}
+
+proc model::setting {key} {
+    variable settings
+    return [dict get $settings $key]
+}
+
+proc model::bus {name width} {
+    set pins {}
+    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend pins "$name\[$bit\]"
+    }
+    return $pins
+}
+
+# the corner's header, with the temperature moved when asked
+proc model::header {temp} {
+    set path [setting header]
+    if {$temp == [setting temp]} {
+        return ".include $path\n"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[regsub -line -nocase {^\.temp\s+\S+\s*$} $text ".temp $temp" text] != 1} {
+        fail header "no single .temp line in $path"
+    }
+    return $text
+}
+
+proc model::supplies {} {
+    return "vvcc vcc 0 [setting vcc]\nvvdd vdd 0 [setting vdd]\nxbias vb_tail vb_pump v_half v_preset v_amp vcc vdd 0 bias\n"
+}
+
+proc model::codes {coarse mid trim} {
+    set vdd [setting vdd]
+    set lines {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines "vcoarse$bit coarse\[$bit\] 0 [expr {($coarse >> $bit) & 1 ? $vdd : 0}]"
+    }
+    for {set unit 0} {$unit < 64} {incr unit} {
+        lappend lines "vmid$unit mid_n\[$unit\] 0 [expr {$unit < $mid ? 0 : $vdd}]"
+    }
+    for {set bit 0} {$bit < 3} {incr bit} {
+        lappend lines "vtrim$bit trim\[$bit\] 0 [expr {($trim >> $bit) & 1 ? $vdd : 0}]"
+    }
+    return "[join $lines \n]\n"
+}
+
+# 50 ohm source with 80 ps 10-90% edges, a linear ramp of 100 ps
+proc model::reference {delay} {
+    variable f_ref
+    set vdd [setting vdd]
+    set t_ref [expr {1.0 / $f_ref}]
+    set high [expr {$t_ref / 2.0 - 100e-12}]
+    return "vrefsource refsource 0 pulse(0 $vdd $delay 100p 100p $high $t_ref)\nrrefsource refsource ref 50\n"
+}
+
+proc model::control {name stop step saves} {
+    return [join [list \
+        ".option method=trap" \
+        ".tran $step $stop 0 $step" \
+        ".control" "set num_threads=1" "run" "rusage all" \
+        "wrdata $name.txt $saves" ".endc" ".end" ""] \n]
+}
+
+# The coil is a short at DC, so a small differential .ic on the bases puts the
+# tank near its swing at once. The sampler, reference buffer and divider load the
+# emitters as in the loop.
+proc model::osc_deck {name coarse mid vtune temp stop} {
+    variable period
+    set vcc [setting vcc]
+    set text "oscillator frequency, coarse $coarse mid $mid vtune $vtune at $temp C\n"
+    append text [header $temp] ".include [setting netlist]\n" ".include [file join $model::root spice osc.spice]\n"
+    append text [supplies] [codes $coarse $mid 4] [reference 0.2n]
+    append text "xosc vcc vdd 0 ep en vtune [join [bus coarse 4]] [join [bus mid_n 64]] v_amp v_half vb_tail osc\n"
+    append text "xref ref trk trkb pulse strobe clk_logic ref_ok vdd 0 ref_buffer\n"
+    append text "xsampler ep en trk trkb hp hn v_half vdd 0 sampler\n"
+    append text "xdivider ep en ip in qp qn vb_tail vcc 0 iq_divider\n"
+    append text "vtune vtune 0 $vtune\n"
+    set centre [expr {0.793 * $vcc}]
+    set ic [format "v(xosc.bp)=%.4f v(xosc.bn)=%.4f" [expr {$centre + 0.01}] [expr {$centre - 0.01}]]
+    append text ".ic $ic\n"
+    append text [control $name $stop [format %.4g [expr {$period / 50.0}]] "v(ep,en) v(ep)"]
+    return $text
+}
+
+# The emitter sources run 1/steps of the reference above 32 times the
+# reference, so the phase at the sample walks once round the cycle.
+proc model::kd_deck {name amplitude level steps} {
+    variable f_ref
+    set t_ref [expr {1.0 / $f_ref}]
+    set f_walk [expr {32 * $f_ref + $f_ref / $steps}]
+    set stop [expr {0.2e-9 + ($steps + 2.6) * $t_ref}]
+    set text "phase detector gain at [format %.4f $amplitude] V swing\n"
+    append text [header [setting temp]] ".include [setting netlist]\n"
+    append text [supplies] [codes 0 0 4] [reference 0.2n]
+    append text "vep ep0 0 sin($level $amplitude $f_walk 0 0 0)\nven en0 0 sin($level -$amplitude $f_walk 0 0 0)\n"
+    append text "rep ep0 ep 20\nren en0 en 20\n"
+    append text "xref ref trk trkb pulse strobe clk_logic ref_ok vdd 0 ref_buffer\n"
+    append text "xsampler ep en trk trkb hp hn v_half vdd 0 sampler\n"
+    append text "xpump hp hn pulse pump_out v_preset 0 [join [bus trim 3]] vb_pump vdd 0 pump\n"
+    append text "vprobe pump_out vtune 0\nxfilter vtune 0 loop_filter\n"
+    append text "xmonitor hp hn strobe beat_hi beat_lo v_half vdd 0 phase_monitor\n"
+    append text ".ic v(vtune)=0.6 v(xfilter.zero)=0.6\n"
+    append text [control $name [format %.6g $stop] 4p "i(vprobe) v(trk) v(pulse) v(hp,hn)"]
+    return [list $text $f_walk]
+}
+
+# preset from the outer window edge, with the window ladder alongside
+proc model::preset_deck {name stop {code {}}} {
+    set vdd [setting vdd]
+    set text "vtune preset and window thresholds\n"
+    append text [header [setting temp]] ".include [setting netlist]\n"
+    append text [supplies] [codes 0 0 4]
+    append text "vpen preset_en 0 $vdd\nvpulse pulse 0 0\n"
+    if {$code ne {}} {
+        for {set bit 0} {$bit < 6} {incr bit} {
+            append text "vpreset$bit preset\[$bit\] 0 [expr {($code >> $bit) & 1 ? $vdd : 0}]\n"
+        }
+        append text "xdac [join [bus preset 6]] preset_en v_dac vdd 0 preset_dac\n"
+        set level v_dac
+    } else {
+        set level v_preset
+    }
+    append text "xpump v_half v_half pulse vtune $level preset_en [join [bus trim 3]] vb_pump vdd 0 pump\n"
+    append text "xfilter vtune 0 loop_filter\n"
+    append text "xwindow vtune 0 out_lo in_lo in_hi out_hi vdd 0 tune_window\n"
+    append text ".ic v(vtune)=0.3 v(xfilter.zero)=0.3\n"
+    append text [control $name $stop 1n "v(vtune) v(xwindow.t30) v(xwindow.t45) v(xwindow.t75) v(xwindow.t90)"]
+    return $text
+}
+
+# the preset DAC is measured once its cell is in the netlist, the bias cell's v_preset before that
+proc model::has_preset_dac {} {
+    set channel [open [setting netlist]]
+    set text [read $channel]
+    close $channel
+    return [regexp -line -nocase {^\.subckt\s+preset_dac\s} $text]
+}
+
+proc model::filter_deck {name} {
+    set text "loop filter admittance\n"
+    append text [header [setting temp]] ".include [setting netlist]\n"
+    append text "vin vtune 0 dc 0.6 ac 1\nxfilter vtune 0 loop_filter\n"
+    append text ".control\nset num_threads=1\n"
+    foreach {label frequency} {low 1e3 high 1e9} {
+        append text "ac lin 1 $frequency $frequency\n"
+        append text "let g = -real(i(vin))\nlet b = -imag(i(vin))\n"
+        append text "echo filter_$label = \$&g \$&b\n"
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# one failed run fails the whole batch
+proc model::run_decks {decks} {
+    variable cpu_total
+    global env
+    set dir [setting dir]
+    set queue {}
+    foreach {name text} $decks {
+        set channel [open [file join $dir $name.sp] w]
+        puts -nonewline $channel $text
+        close $channel
+        lappend queue $name
+    }
+    set spiceinit [file join $dir .spiceinit]
+    if {![file exists $spiceinit]} {
+        file copy [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $spiceinit
+    }
+    set env(PDK) ihp-sg13g2
+    set here [pwd]
+    cd $dir
+    set running {}
+    set failures {}
+    variable finished
+    while {[llength $queue] > 0 || [dict size $running] > 0} {
+        while {[llength $queue] > 0 && [dict size $running] < [setting jobs]} {
+            set queue [lassign $queue name]
+            set pipe [open |[list sh -c "exec ngspice -b $name.sp > $name.log 2>&1"] r]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list model::reap $pipe $name]
+            dict set running $name $pipe
+        }
+        vwait model::finished
+        lassign $finished name status message
+        dict unset running $name
+        if {$status} {
+            lappend failures "$name: ngspice failed: $message"
+        }
+    }
+    cd $here
+    set logs {}
+    foreach {name text} $decks {
+        set channel [open [file join $dir $name.log]]
+        set log [read $channel]
+        close $channel
+        foreach line [split $log \n] {
+            if {[regexp -nocase {^\s*(error|fatal)\M|aborted|timestep too small|no such vector|singular matrix} $line]} {
+                lappend failures "$name: $line"
+                break
+            }
+        }
+        if {[regexp {Total analysis time \(seconds\) = (\S+)} $log - seconds]} {
+            set cpu_total [expr {$cpu_total + $seconds}]
+        }
+        dict set logs $name $log
+    }
+    if {[llength $failures] > 0} {
+        fail run_decks [join $failures "; "]
+    }
+    return $logs
+}
+
+proc model::reap {pipe name} {
+    read $pipe
+    if {![eof $pipe]} return
+    fconfigure $pipe -blocking 1
+    set status [catch {close $pipe} message]
+    set model::finished [list $name $status $message]
+}
+
+proc model::wave {name {count {}}} {
+    return [measure::read_wrdata [file join [setting dir] $name.txt] $count]
+}
+
+proc model::echoed {log label count} {
+    if {![regexp -line "^$label = (.*)\$" $log - values]} {
+        fail echoed "no $label line in the log"
+    }
+    set values [string trim $values]
+    if {[llength $values] != $count} {
+        fail echoed "$label has [llength $values] values, not $count"
+    }
+    foreach value $values { number echoed $label $value }
+    return $values
+}
+
+# charge per reference period against the phase at its sample
+proc model::kd_result {wave f_walk steps} {
+    variable f_ref
+    set t_ref [expr {1.0 / $f_ref}]
+    set vdd [setting vdd]
+    set times [dict get $wave time]
+    lassign [dict get $wave values] current track pulse held
+    set samples [measure::crossings $times $track [expr {$vdd / 2.0}] fall]
+    if {[llength $samples] < $steps + 2} {
+        fail kd_result "[llength $samples] samples, needs [expr {$steps + 2}]"
+    }
+    set phases {}
+    set charges {}
+    set holds {}
+    set pi2 [expr {2 * acos(-1)}]
+    foreach start [lrange $samples end-$steps end-1] end [lrange $samples end-[expr {$steps - 1}] end] {
+        set cycles [expr {$f_walk * $start}]
+        lappend phases [expr {$pi2 * ($cycles - floor($cycles))}]
+        lappend charges [integral $times $current $start $end]
+        lappend holds [value_at $times $held [expr {$start + 0.4 * $t_ref}]]
+    }
+    set fit [kd_fit $phases $charges $t_ref]
+    dict set fit amplitude [expr {[fundamental $phases $holds] / 2.0}]
+    dict set fit pulse [pulse_width $times $pulse [expr {$vdd / 2.0}]]
+    return $fit
+}
+
+proc model::value_at {times values at} {
+    set t0 {}
+    foreach t1 $times v1 $values {
+        if {$t1 >= $at} {
+            if {$t0 eq {}} { return $v1 }
+            return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    fail value_at "time $at is past the end of the run"
+}
+
+# block measurements
+
+proc model::from_env {} {
+    global env
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VCC SIGNOFF_TEMP SIGNOFF_CORNER} {
+        if {![info exists env($name)]} {
+            fail from_env "$name is not set"
+        }
+    }
+    configure dir $env(SIGNOFF_DIR) header $env(SIGNOFF_HEADER) netlist $env(SIGNOFF_NETLIST) \
+        vcc $env(SIGNOFF_VCC) vdd $env(SIGNOFF_VDD) temp $env(SIGNOFF_TEMP) corner $env(SIGNOFF_CORNER)
+    if {[info exists env(MODEL_JOBS)]} {
+        configure jobs $env(MODEL_JOBS)
+    }
+}
+
+# Kept 40 K inside the range, toward its middle, because at slow the bias cell
+# finds no operating point at -40 C.
+proc model::other_end {temp} {
+    variable temp_ends
+    lassign $temp_ends cold hot
+    number other_end temp $temp
+    return [expr {$temp > ($cold + $hot) / 2.0 ? $temp - 40 : $temp + 40}]
+}
+
+proc model::measure_blocks {} {
+    variable period
+    variable f_target
+    variable table_codes
+    variable probe_mid
+    variable vtune_step
+    set temp [setting temp]
+    set stop [expr {56 * $period}]
+    set window [list [expr {$stop - 32 * $period}] $stop]
+
+    # table ends, filter, preset and window ladder
+    set dac [has_preset_dac]
+    if {$dac} {
+        set decks [list filter [filter_deck filter] preset [preset_deck preset 5u 30] \
+            preset_low [preset_deck preset_low 5u 0] preset_high [preset_deck preset_high 5u 63]]
+    } else {
+        set decks [list filter [filter_deck filter] preset [preset_deck preset 3u]]
+    }
+    foreach code $table_codes {
+        lappend decks band_$code [osc_deck band_$code $code 32 0.6 $temp $stop]
+    }
+    set logs [run_decks $decks]
+    set measured {}
+    foreach code $table_codes {
+        dict set measured $code [dict get [osc_result [wave band_$code] {*}$window] frequency]
+    }
+    set log [dict get $logs filter]
+    set filter [filter_values 1e3 [echoed $log filter_low 2] 1e9 [echoed $log filter_high 2]]
+    set wave [wave preset]
+    set times [dict get $wave time]
+    set values [dict get $wave values]
+    set preset_level [lindex $values 0 end]
+    set preset_settle [settle_time $times [lindex $values 0] 1e-3]
+    lassign [lmap column [lrange $values 1 4] {lindex $column 0}] out_lo in_lo in_hi out_hi
+
+    # landing code either side of vtune 0.6 V; their mean is its band point
+    set coarse [landing_code [band_table $measured] $f_target]
+    set low_vtune [expr {0.6 - $vtune_step}]
+    set high_vtune [expr {0.6 + $vtune_step}]
+    run_decks [list up [osc_deck up $coarse 32 $high_vtune $temp $stop] \
+        down [osc_deck down $coarse 32 $low_vtune $temp $stop]]
+    set up [osc_result [wave up] {*}$window]
+    set f_down [dict get [osc_result [wave down] {*}$window] frequency]
+    set f_up [dict get $up frequency]
+    set kvco [slope $f_down $f_up $low_vtune $high_vtune]
+    if {$kvco <= 0} {
+        fail measure_blocks "varactor tunes the wrong way: [format %.2f [expr {$kvco / 1e6}]] MHz/V"
+    }
+    set f_centre [expr {($f_up + $f_down) / 2.0}]
+    if {$coarse ni $table_codes} {
+        dict set measured $coarse $f_centre
+    }
+
+    # phase detector gain at the landing swing, mid unit and the other temperature end
+    set steps 16
+    set other [other_end $temp]
+    lassign [kd_deck kd [dict get $up amplitude] [dict get $up level] $steps] text f_walk
+    run_decks [list kd $text mid [osc_deck mid $coarse $probe_mid 0.6 $temp $stop] \
+        warm [osc_deck warm $coarse 32 0.6 $other $stop]]
+    set f_mid [dict get [osc_result [wave mid] {*}$window] frequency]
+    set f_other [dict get [osc_result [wave warm] {*}$window] frequency]
+    set mid_unit [expr {-[slope $f_centre $f_mid 32 $probe_mid]}]
+    if {$mid_unit <= 0} {
+        fail measure_blocks "mid bank raises the frequency: [format %.3f [expr {$mid_unit / 1e6}]] MHz a unit"
+    }
+    set kd [kd_result [wave kd 4] $f_walk $steps]
+
+    set table [band_table $measured]
+    set params {}
+    for {set code 0} {$code < 16} {incr code} {
+        dict set params f_band_$code [lindex $table $code]
+    }
+    dict set params mid_unit_hz $mid_unit
+    dict set params kvco_hz_v $kvco
+    dict set params tc_hz_k [slope $f_centre $f_other $temp $other]
+    dict set params temp_c $temp
+    dict set params kd_a_rad [dict get $kd kd]
+    dict set params pulse_s [dict get $kd pulse]
+    dict set params amp_v [dict get $kd amplitude]
+    dict set params pump_offset_a [dict get $kd offset]
+    if {$dac} {
+        set low [lindex [dict get [wave preset_low] values] 0 end]
+        set high [lindex [dict get [wave preset_high] values] 0 end]
+        dict set params preset_step_v [expr {($high - $low) / 63.0}]
+        dict set params preset_v0 $low
+    } else {
+        dict set params preset_step_v 0.01
+        dict set params preset_v0 [expr {$preset_level - 30 * 0.01}]
+    }
+    dict set params preset_settle_s $preset_settle
+    set params [dict merge $params $filter]
+    dict set params window_out_lo $out_lo
+    dict set params window_in_lo $in_lo
+    dict set params window_in_hi $in_hi
+    dict set params window_out_hi $out_hi
+    dict set params landing_coarse $coarse
+    dict set params emitter_swing_v [dict get $up amplitude]
+    return [dict create params $params measured [lsort -integer [dict keys $measured]] preset_level $preset_level dac $dac]
+}
+
+proc model::commit {} {
+    variable root
+    if {[catch {exec git -C $root describe --always --dirty --abbrev=12} commit]} {
+        return unknown
+    }
+    return $commit
+}
+
+proc model::write_params {path params} {
+    set lines [list "* generated by benches/lib/model.tcl (model bench, make model-params) from block simulations at the [setting corner] corner, commit [commit]; do not edit"]
+    dict for {name value} $params {
+        if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+            fail write_params "bad parameter name \"$name\""
+        }
+        number write_params $name $value
+        lappend lines [format ".param %s = %.8g" $name $value]
+    }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# plain .param lines, as the parameter files hold them
+proc model::read_params {path} {
+    if {![file readable $path]} {
+        fail read_params "cannot read \"$path\""
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set params {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq {} || [string index $line 0] eq "*"} continue
+        if {![regexp {^\.param\s+([a-z][a-z0-9_]*)\s*=\s*(\S+)$} $line - name value]} {
+            fail read_params "$path line $number: not a .param line: \"$line\""
+        }
+        number read_params "$name on line $number" $value
+        dict set params $name $value
+    }
+    foreach name {f_band_0 f_band_15 mid_unit_hz kvco_hz_v tc_hz_k temp_c kd_a_rad pulse_s amp_v
+                  preset_v0 preset_step_v preset_settle_s r_filter c_filter c_filter2
+                  window_out_lo window_in_lo window_in_hi window_out_hi} {
+        if {![dict exists $params $name]} {
+            fail read_params "$path has no $name"
+        }
+    }
+    return $params
+}
+
+# the model's own loop
+
+proc model::osdi {} {
+    variable root
+    set path [file join [setting dir] ilm_osc.osdi]
+    if {[catch {exec openvaf [file join $root model ilm_osc.va] -o $path} message] && ![file exists $path]} {
+        fail osdi "openvaf failed: $message"
+    }
+    return $path
+}
+
+# pump trim as FINE sets it from the measured Kvco: code 4 (seven units) at 200 MHz/V
+proc model::fine_trim {kvco} {
+    number fine_trim kvco $kvco
+    if {$kvco <= 0} {
+        fail fine_trim "Kvco must be positive: $kvco"
+    }
+    return [expr {min(7, max(0, round(7 * 200e6 / $kvco) - 3))}]
+}
+
+proc model::loop_gain {params} {
+    set kvco [dict get $params kvco_hz_v]
+    set trim [fine_trim $kvco]
+    return [expr {[dict get $params kd_a_rad] * ($trim + 3) / 7.0 * $kvco}]
+}
+
+proc model::osc_model_line {name params f_nominal} {
+    set line ".model $name ilm_osc"
+    for {set code 0} {$code < 16} {incr code} {
+        append line " f_band_$code=[dict get $params f_band_$code]"
+    }
+    foreach key {mid_unit_hz kvco_hz_v tc_hz_k temp_c} {
+        append line " $key=[dict get $params $key]"
+    }
+    append line " f_nominal=$f_nominal"
+    return $line
+}
+
+# Linearised loop for AC: the pump as a transconductance on the phase error, the
+# filter, the Verilog-A oscillator and half a reference period of delay for the
+# sample and hold. A large inductor holds vtune at 0.6 V for the operating point
+# only. The closed copy gives the response to reference phase, the open copy the
+# loop gain.
+proc model::ac_deck {name params osdi} {
+    variable f_ref
+    set coarse [dict get $params landing_coarse]
+    set trim [fine_trim [dict get $params kvco_hz_v]]
+    set kd [expr {[dict get $params kd_a_rad] * ($trim + 3) / 7.0}]
+    set lines [list "linearised phase-domain loop" \
+        [osc_model_line osc_model $params [dict get $params f_band_$coarse]] \
+        "vphref phref 0 dc 0 ac 1" "vcoarse coarse 0 $coarse" "vmid mid 0 32" "vtemp temp 0 [dict get $params temp_c]" \
+        "vhold hold 0 0.6"]
+    foreach copy {closed open} {
+        set error [expr {$copy eq "closed" ? "v(phref) - 2 * pi * 2 * v(fed_$copy)" : "v(phref)"}]
+        lappend lines \
+            "bpump_$copy 0 vtune_$copy i = $kd * ($error)" \
+            "rfilter_$copy vtune_$copy zero_$copy [dict get $params r_filter]" \
+            "cfilter_$copy zero_$copy 0 [dict get $params c_filter]" \
+            "cfilter2_$copy vtune_$copy 0 [dict get $params c_filter2]" \
+            "lhold_$copy vtune_$copy hold 1e6" \
+            "nosc_$copy vtune_$copy coarse mid temp 0 phase_$copy osc_model" \
+            "efeed_$copy feed_$copy 0 phase_$copy 0 1" \
+            "rfeed_$copy feed_$copy line_$copy 50" \
+            "tdelay_$copy line_$copy 0 fed_$copy 0 z0=50 td=[expr {0.5 / $f_ref}]" \
+            "rfed_$copy fed_$copy 0 50"
+    }
+    lappend lines ".control" "pre_osdi $osdi" "set num_threads=1" "ac dec 40 1e4 1e9" \
+        "let hr = real(2 * pi * v(phase_closed))" "let hi = imag(2 * pi * v(phase_closed))" \
+        "let lr = real(2 * pi * 2 * v(fed_open))" "let li = imag(2 * pi * 2 * v(fed_open))" \
+        "wrdata $name.txt hr hi lr li" ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+proc model::ac_figures {name} {
+    set wave [wave $name 4]
+    lassign [dict get $wave values] hr hi lr li
+    set closed [lmap re $hr im $hi {list $re $im}]
+    set open [lmap re $lr im $li {list $re $im}]
+    return [loop_figures [dict get $wave time] $closed $open]
+}
+
+# whole model
+
+proc model::logic {} {
+    variable root
+    set path [file join [setting dir] pll_ctrl_cosim]
+    set sources [concat [list [file join $root model pll_ctrl_cosim.sv]] [lsort [glob -directory [file join $root rtl] *.sv]]]
+    if {[catch {exec iverilog -g2012 -o $path {*}$sources} message]} {
+        fail logic "iverilog failed: $message"
+    }
+    return $path
+}
+
+proc model::instance {name} {
+    set pins [list ref outi_p outi_n outq_p outq_n lock rst_n psel penable pwrite \
+        {*}[bus_plain paddr 8] {*}[bus_plain pwdata 16] {*}[bus_plain prdata 16] pready vcc vdd 0]
+    return "$name [join $pins] ilmsubsampler_model"
+}
+
+proc model::bus_plain {name width} {
+    set pins {}
+    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend pins $name$bit
+    }
+    return $pins
+}
+
+# cold start: rst_n released at 50 ns, register port idle
+proc model::cold_deck {name params_path osdi stop} {
+    variable root
+    set vdd [setting vdd]
+    set lines [list "model cold start" ".include $params_path" ".include [file join $root model ilmsubsampler_model.spice]" \
+        "vvcc vcc 0 [setting vcc]" "vvdd vdd 0 $vdd" [string trimright [reference 0] \n] \
+        "vrst rst_n 0 pwl(0 0 50n 0 51n $vdd)"]
+    foreach pin [list psel penable pwrite {*}[bus_plain paddr 8] {*}[bus_plain pwdata 16]] {
+        lappend lines "v$pin $pin 0 0"
+    }
+    lappend lines [instance xdut] ".ic v(xdut.phase)=0" ".tran 50p $stop 0 200p" \
+        ".control" "pre_osdi $osdi" "set num_threads=1" "run" "rusage all" \
+        "wrdata $name.txt v(lock) v(xdut.cal_fail) v(xdut.vtune)" ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+# Lock time is the last rise of lock, which must then stay high to the end of
+# the run, less the release of rst_n. An empty result means no lock.
+proc model::lock_time {times values release {level 0.6}} {
+    measure::numbers lock_time times $times 2
+    measure::numbers lock_time values $values 2
+    if {[lindex $values end] < $level} {
+        return {}
+    }
+    set rises [measure::crossings $times $values $level rise]
+    if {[llength $rises] == 0} {
+        return [expr {[lindex $times 0] - $release}]
+    }
+    return [expr {[lindex $rises end] - $release}]
+}
+
+# temperature ramps
+
+# One count of the 64-cycle window is 25 MHz. The model has no counting error, so
+# acquisition alone never leaves the code at its limit. The oscillator is shifted
+# instead: during acquisition to half a band step less one count from the target,
+# which COARSE still resolves to the landing band because it can read a count low,
+# and after lock by the remaining two counts, which the drift tracking follows.
+proc model::ramp_plan {params temp_start temp_end} {
+    variable f_target
+    set count 25e6
+    set table {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend table [expr {[dict get $params f_band_$code] + [dict get $params tc_hz_k] * ($temp_start - [dict get $params temp_c])}]
+    }
+    set coarse [landing_code $table $f_target]
+    set unit [dict get $params mid_unit_hz]
+    if {$unit <= 0} {
+        fail ramp_plan "mid unit must be positive: $unit"
+    }
+
+    # the ramp moves the frequency at fixed codes by this sign; tracking answers with the mid code
+    set falling [expr {[dict get $params tc_hz_k] * ($temp_end - $temp_start) < 0}]
+    set neighbour [expr {$falling ? $coarse - 1 : $coarse + 1}]
+    if {$neighbour < 0 || $neighbour > 15} {
+        set neighbour [expr {$falling ? $coarse + 1 : $coarse - 1}]
+    }
+    set band_step [expr {abs([lindex $table $neighbour] - [lindex $table $coarse])}]
+    set reach [expr {round(($band_step / 2.0 + $count) / $unit)}]
+    set side [expr {$falling ? -1 : 1}]
+    set mid_limit [expr {32 + $side * $reach}]
+
+    # oscillator at mid 32 sits this far from the target once shifted in full
+    set offset [expr {$f_target - [lindex $table $coarse]}]
+    set last [expr {$offset + $side * $reach * $unit}]
+    set first [expr {$offset + $side * ($band_step / 2.0 - $count)}]
+    return [dict create coarse $coarse mid_limit $mid_limit reach $reach band_step $band_step \
+        shift_first [expr {$first / 1e6}] shift_last [expr {$last / 1e6}]]
+}
+
+# cold start at one end, shift to the landing limit, then the ramp to the other end
+proc model::ramp_deck {name params_path osdi plan temp_start temp_end timing} {
+    variable root
+    set vdd [setting vdd]
+    dict with timing {}
+    set lines [list "model temperature ramp $temp_start to $temp_end C" ".include $params_path" \
+        ".include [file join $root model ilmsubsampler_model.spice]" \
+        "vvcc vcc 0 [setting vcc]" "vvdd vdd 0 $vdd" [string trimright [reference 0] \n] \
+        "vrst rst_n 0 pwl(0 0 50n 0 51n $vdd)"]
+    foreach pin [list psel penable pwrite {*}[bus_plain paddr 8] {*}[bus_plain pwdata 16]] {
+        lappend lines "v$pin $pin 0 0"
+    }
+    lappend lines "[instance xdut] temp_start=$temp_start temp_end=$temp_end ramp_start=$ramp_start ramp_time=$ramp_time" \
+        "+ shift_first=[format %.6g [dict get $plan shift_first]] shift_last=[format %.6g [dict get $plan shift_last]]" \
+        "+ shift_start=$shift_start shift_time=$shift_time" \
+        ".ic v(xdut.phase)=0" ".option interp" ".tran 1n $stop 0 200p" \
+        ".control" "pre_osdi $osdi" "set num_threads=1" "run" "rusage all" \
+        "wrdata $name.txt v(lock) v(xdut.phase) v(xdut.mid_code) v(xdut.vtune)" ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+# Drops are falls of lock after its first rise. The phase error is the excess
+# phase from the nearest whole cycle, where the loop settles, in seconds.
+proc model::ramp_result {times lock phase {level 0.6} {f_osc 12.8e9}} {
+    measure::numbers ramp_result times $times 2
+    measure::numbers ramp_result lock $lock 2
+    measure::numbers ramp_result phase $phase 2
+    if {[llength $times] != [llength $lock] || [llength $times] != [llength $phase]} {
+        fail ramp_result "waveforms differ in length"
+    }
+    set rises [measure::crossings $times $lock $level rise]
+    if {[lindex $lock 0] >= $level} {
+        set first [lindex $times 0]
+    } elseif {[llength $rises] > 0} {
+        set first [lindex $rises 0]
+    } else {
+        fail ramp_result "lock never rises"
+    }
+    set drops [llength [lmap fall [measure::crossings $times $lock $level fall] {
+        if {$fall > $first} { set fall } else continue
+    }]]
+    set peak 0.0
+    foreach time $times cycles $phase {
+        if {$time < $first} continue
+        set error [expr {abs($cycles - round($cycles)) / $f_osc}]
+        if {$error > $peak} { set peak $error }
+    }
+    return [dict create first $first drops $drops error $peak]
+}
+
+# worst of the ramps, figure by figure
+proc model::ramp_worst {results} {
+    if {[llength $results] == 0} {
+        fail ramp_worst "no ramp results"
+    }
+    set drops 0
+    set error 0.0
+    foreach result $results {
+        foreach key {drops error} {
+            if {![dict exists $result $key]} {
+                fail ramp_worst "a ramp result has no $key"
+            }
+            number ramp_worst $key [dict get $result $key]
+        }
+        set drops [expr {max($drops, [dict get $result drops])}]
+        set error [expr {max($error, [dict get $result error])}]
+    }
+    return [dict create drops $drops error $error]
+}
+
+# mid code when the ramp starts, against the limit less the tracking dead band
+proc model::ramp_start_check {plan code params} {
+    number ramp_start_check code $code
+    set dead [expr {int(ceil(([dict get $params window_in_hi] - [dict get $params window_in_lo]) / 2.0 \
+        * [dict get $params kvco_hz_v] / [dict get $params mid_unit_hz]))}]
+    set limit [dict get $plan mid_limit]
+    set reached [expr {abs(round($code) - 32)}]
+    if {$reached < [dict get $plan reach] - $dead || ($limit - 32) * (round($code) - 32) < 0} {
+        fail ramp_start_check "mid code [format %.2f $code] at the start of the ramp is short of its limit $limit (dead band $dead)"
+    }
+    return [expr {round($code)}]
+}
+
+proc model::wave_at {wave column at} {
+    return [value_at [dict get $wave time] [lindex [dict get $wave values] $column] $at]
+}
+
+# bench
+
+proc model::figure {name value {format %.4f}} {
+    puts "$name = [format $format $value]"
+}
+
+proc model::bench {} {
+    variable root
+    variable cpu_total
+    set started [clock milliseconds]
+    from_env
+    set dir [setting dir]
+
+    set blocks [measure_blocks]
+    set params [dict get $blocks params]
+    write_params [file join $dir params.spice] $params
+    puts "note: coarse codes [join [dict get $blocks measured] {, }] simulated at mid 32 (the landing code as the mean of vtune 0.55 and 0.65 V), the other codes placed on a line in 1/f^2 between them"
+    if {[dict get $blocks dac]} {
+        puts "note: preset levels at codes 0 and 63 and settling at code 30 from the preset_dac cell through the pump's preset switch"
+        figure preset_step_mv [expr {[dict get $params preset_step_v] * 1e3}] %.3f
+        figure preset_v0_v [dict get $params preset_v0]
+    } else {
+        puts "note: preset_v0 and preset_settle_s come from the bias cell's v_preset through the pump's preset switch, with the 10 mV design step, because the preset_dac cell is not in the bench's netlist"
+    }
+    figure landing_coarse [dict get $params landing_coarse] %d
+    figure f_landing_ghz [expr {[dict get $params f_band_[dict get $params landing_coarse]] / 1e9}] %.5f
+    figure mid_unit_mhz [expr {[dict get $params mid_unit_hz] / 1e6}] %.3f
+    figure kvco_mhz_v [expr {[dict get $params kvco_hz_v] / 1e6}] %.2f
+    figure tc_mhz_k [expr {[dict get $params tc_hz_k] / 1e6}] %.4f
+    figure kd_ua_rad [expr {[dict get $params kd_a_rad] * 1e6}] %.4f
+    figure pump_offset_na [expr {[dict get $params pump_offset_a] * 1e9}] %.2f
+    figure pulse_ps [expr {[dict get $params pulse_s] * 1e12}] %.1f
+    figure amp_v [dict get $params amp_v]
+    figure emitter_swing_v [dict get $params emitter_swing_v]
+    figure preset_level_v [dict get $blocks preset_level]
+    figure preset_settle_ns [expr {[dict get $params preset_settle_s] * 1e9}] %.1f
+    figure r_filter_kohm [expr {[dict get $params r_filter] / 1e3}] %.4f
+    figure c_filter_pf [expr {[dict get $params c_filter] * 1e12}] %.3f
+    figure c_filter2_pf [expr {[dict get $params c_filter2] * 1e12}] %.4f
+    foreach name {window_out_lo window_in_lo window_in_hi window_out_hi} {
+        figure ${name}_v [dict get $params $name]
+    }
+
+    # loop figures from the AC analysis of the linearised model
+    set osdi [osdi]
+    run_decks [list loop_ac [ac_deck loop_ac $params $osdi]]
+    set loop [ac_figures loop_ac]
+    figure trim [fine_trim [dict get $params kvco_hz_v]] %d
+    figure crossover_mhz [expr {[dict get $loop crossover] / 1e6}] %.3f
+    figure bw_mhz [expr {[dict get $loop bandwidth] / 1e6}] %.3f
+    figure pm_deg [dict get $loop margin] %.2f
+    set typical [read_params [file join $root model params typical.spice]]
+    figure kd_kvco_rel [expr {[loop_gain $params] / [loop_gain $typical]}] %.4f
+
+    # cold start and the two ramps, one run each, all at once
+    logic
+    variable temp_ends
+    lassign $temp_ends cold_end hot_end
+    set stop 30e-6
+    set timing [dict create shift_start 21e-6 shift_time 22e-6 ramp_start 46e-6 ramp_time 100e-6 stop 148e-6]
+    set params_path [file join $dir params.spice]
+    set decks [list cold [cold_deck cold $params_path $osdi $stop]]
+    set ramps [list rise $cold_end $hot_end fall $hot_end $cold_end]
+    set plans {}
+    foreach {ramp from to} $ramps {
+        set plan [ramp_plan $params $from $to]
+        dict set plans $ramp $plan
+        lappend decks ramp_$ramp [ramp_deck ramp_$ramp $params_path $osdi $plan $from $to $timing]
+    }
+    set jobs [setting jobs]
+    configure jobs 3
+    set failed [catch {run_decks $decks} message]
+    configure jobs $jobs
+    if {$failed} {
+        return -code error $message
+    }
+
+    set wave [wave cold 3]
+    set lock [lock_time [dict get $wave time] [lindex [dict get $wave values] 0] 51e-9]
+    if {$lock eq {}} {
+        puts "note: the model did not lock within [expr {$stop * 1e6}] us of cold start, so lock_time_us is not printed"
+    } else {
+        figure lock_time_us [expr {$lock * 1e6}] %.2f
+    }
+    figure cal_fail [expr {[lindex [dict get $wave values] 1 end] > 0.5}] %d
+
+    set results {}
+    foreach {ramp from to} $ramps {
+        set plan [dict get $plans $ramp]
+        set wave [wave ramp_$ramp 4]
+        lassign [dict get $wave values] flag phase
+        set result [ramp_result [dict get $wave time] $flag $phase]
+        set code [ramp_start_check $plan [wave_at $wave 2 [dict get $timing ramp_start]] $params]
+        puts "note: ramp $from to $to C: coarse [dict get $plan coarse], mid limit [dict get $plan mid_limit], mid [expr {round([wave_at $wave 2 [dict get $timing shift_start]])}] at lock and $code at the ramp start, [expr {round([wave_at $wave 2 [expr {[dict get $timing stop] - 10e-9}]])}] at the end, first lock at [format %.2f [expr {[dict get $result first] * 1e6}]] us, [dict get $result drops] drops, peak error [format %.2f [expr {[dict get $result error] * 1e12}]] ps"
+        lappend results $result
+    }
+    set worst [ramp_worst $results]
+    figure ramp_lock_drops [dict get $worst drops] %d
+    figure ramp_error_ps [expr {[dict get $worst error] * 1e12}] %.2f
+
+    figure cpu_s $cpu_total %.0f
+    figure wall_s [expr {([clock milliseconds] - $started) / 1000.0}] %.0f
+}
+
+proc model::main {} {
+    if {[catch {bench} message]} {
+        puts stderr "model: $message"
+        return 1
+    }
+    return 0
+}

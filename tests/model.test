@@ -1,0 +1,451 @@
+package require Tcl 8.6
+package require tcltest 2
+namespace import tcltest::test
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches lib model.tcl]
+
+proc close_to {actual expected tolerance} {
+    expr {abs($actual - $expected) <= $tolerance}
+}
+
+set pi [expr {acos(-1)}]
+tcltest::testConstraint ngspice [expr {[auto_execok ngspice] ne {} && [info exists env(PDK_ROOT)]}]
+
+# tuning table
+
+test table-ends {two measured codes give the ends back and fill the codes between} -body {
+    set table [model::band_table {0 14.0e9 15 12.0e9}]
+    list [llength $table] [close_to [lindex $table 0] 14.0e9 1] [close_to [lindex $table 15] 12.0e9 1]
+} -result {16 1 1}
+
+test table-inverse-square {a code halfway in capacitance sits halfway in 1/f^2, not in f} -body {
+    set table [model::band_table {0 14.0e9 14 12.0e9}]
+    set expected [expr {1.0 / sqrt((14.0e9 ** -2 + 12.0e9 ** -2) / 2)}]
+    close_to [lindex $table 7] $expected 1e3
+} -result 1
+
+test table-beyond {codes past the last measured one follow its step} -body {
+    set table [model::band_table {0 14.0e9 5 13.0e9 10 12.3e9}]
+    set step [expr {12.3e9 ** -2 - 13.0e9 ** -2}]
+    close_to [lindex $table 15] [expr {1.0 / sqrt(12.3e9 ** -2 + $step)}] 1e3
+} -result 1
+
+test table-rising {a table that rises with the code fails} -body {
+    model::band_table {0 12.0e9 15 14.0e9}
+} -returnCodes error -match glob -result {*does not fall*}
+
+test table-one-code {one measured code is not enough} -body {
+    model::band_table {8 12.8e9}
+} -returnCodes error -match glob -result {*at least two*}
+
+test table-garbled {a garbled frequency fails} -body {
+    model::band_table {0 14.0e9 15 abc}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test table-code-range {a code outside 0 to 15 fails} -body {
+    model::band_table {0 14.0e9 16 12.0e9}
+} -returnCodes error -match glob -result {*0 to 15*}
+
+test landing {the code nearest the target wins, from either side} -body {
+    set low [lrepeat 16 0]
+    set table {}
+    for {set code 0} {$code < 16} {incr code} { lappend table [expr {14.0e9 - $code * 0.1e9}] }
+    list [model::landing_code $table 12.81e9] [model::landing_code $table 12.79e9] [model::landing_code $table 12.86e9]
+} -result {12 12 11}
+
+test landing-short {a table without 16 codes fails} -body {
+    model::landing_code {13e9 12e9} 12.8e9
+} -returnCodes error -match glob -result {*not 16*}
+
+# slopes
+
+test slope-sign {frequency falling with the mid code gives a negative slope, in either order} -body {
+    list [model::slope 12.80e9 12.76e9 32 40] [model::slope 12.76e9 12.80e9 40 32]
+} -result {-5000000.0 -5000000.0}
+
+test slope-same {two runs at one control value fail} -body {
+    model::slope 12.8e9 12.9e9 0.6 0.6
+} -returnCodes error -match glob -result {*one control value*}
+
+# oscillator waveform
+
+proc sine_wave {frequency amplitude from to step {growth 0}} {
+    set times {}
+    set differential {}
+    set emitter {}
+    for {set t $from} {$t <= $to} {set t [expr {$t + $step}]} {
+        set a [expr {$amplitude * (1 + $growth * $t / $to)}]
+        lappend times $t
+        lappend differential [expr {2 * $a * sin(2 * $::pi * $frequency * $t)}]
+        lappend emitter [expr {1.0 + $a * sin(2 * $::pi * $frequency * $t)}]
+    }
+    return [dict create time $times values [list $differential $emitter]]
+}
+
+test osc-known {frequency, swing per side and level of a settled sine} -body {
+    set result [model::osc_result [sine_wave 12.8e9 0.3 0 5e-9 1e-12] 2.5e-9 5e-9]
+    list [close_to [dict get $result frequency] 12.8e9 1e6] [close_to [dict get $result amplitude] 0.3 0.002] \
+        [close_to [dict get $result level] 1.0 0.01]
+} -result {1 1 1}
+
+test osc-growing {a swing still growing fails} -body {
+    model::osc_result [sine_wave 12.8e9 0.3 0 5e-9 1e-12 0.5] 2.5e-9 5e-9
+} -returnCodes error -match glob -result {*not settled*}
+
+test osc-dead {a tank that does not oscillate fails} -body {
+    model::osc_result [sine_wave 12.8e9 0.01 0 5e-9 1e-12] 2.5e-9 5e-9
+} -returnCodes error -match glob -result {*no oscillation*}
+
+# phase detector gain
+
+proc walk {steps charge_of} {
+    set phases {}
+    set charges {}
+    for {set k 0} {$k < $steps} {incr k} {
+        set phase [expr {2 * $::pi * $k / $steps + 0.3}]
+        set phase [expr {$phase - 2 * $::pi * floor($phase / (2 * $::pi))}]
+        lappend phases $phase
+        lappend charges [apply $charge_of $phase]
+    }
+    return [list $phases $charges]
+}
+
+test kd-linear {a sinusoidal charge of 10 fC amplitude is 4 uA/rad at a 2.5 ns period} -body {
+    lassign [walk 16 {{phase} {expr {10e-15 * sin($phase - 1.0) + 1e-15}}}] phases charges
+    set fit [model::kd_fit $phases $charges 2.5e-9]
+    list [close_to [dict get $fit kd] 4e-6 0.1e-6] [close_to [dict get $fit offset] 0.4e-6 0.01e-6]
+} -result {1 1}
+
+test kd-sign {the gain is a magnitude whichever way the pump is wired} -body {
+    lassign [walk 16 {{phase} {expr {-10e-15 * sin($phase - 1.0)}}}] phases charges
+    close_to [dict get [model::kd_fit $phases $charges 2.5e-9] kd] 4e-6 0.1e-6
+} -result 1
+
+test kd-saturated {a pump clipped at half its swing keeps the slope at its zero crossings} -body {
+    lassign [walk 32 {{phase} {expr {max(-5e-15, min(5e-15, 10e-15 * sin($phase)))}}}] phases charges
+    close_to [dict get [model::kd_fit $phases $charges 2.5e-9] kd] 4e-6 0.3e-6
+} -result 1
+
+test kd-flat {charge that does not follow the phase fails} -body {
+    lassign [walk 16 {{phase} {expr {1e-15}}}] phases charges
+    model::kd_fit $phases $charges 2.5e-9
+} -returnCodes error -match glob -result {*does not depend on phase*}
+
+test kd-ragged {phases and charges of different length fail} -body {
+    model::kd_fit {0 1 2 3 4 5 6 7 8} {0 1 2 3 4 5 6 7} 2.5e-9
+} -returnCodes error -match glob -result {*phases but*}
+
+test kd-garbled {a garbled charge fails} -body {
+    model::kd_fit {0 1 2 3 4 5 6 7} {0 1 2 x 4 5 6 7} 2.5e-9
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test integral-known {a 2 uA pulse of 250 ps with 10 ps edges carries 0.502 fC} -body {
+    set times {0 1e-10 1.01e-10 3.51e-10 3.52e-10 1e-9}
+    set values {0 0 2e-6 2e-6 0 0}
+    close_to [model::integral $times $values 0 1e-9] [expr {2e-6 * 251e-12}] 1e-19
+} -result 1
+
+test pulse-width {a 250 ps pulse} -body {
+    set times {0 1e-10 1.1e-10 3.5e-10 3.6e-10 1e-9}
+    close_to [model::pulse_width $times {0 0 1.2 1.2 0 0} 0.6] 250e-12 1e-15
+} -result 1
+
+test pulse-none {a waveform with no pulse fails} -body {
+    model::pulse_width {0 1e-9 2e-9} {0 0 0} 0.6
+} -returnCodes error -match glob -result {*no whole pulse*}
+
+# settling and filter
+
+test settle-known {an exponential from 0.3 V to 0.6 V with 100 ns settles to 1 mV in 100 ns times ln 300} -body {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 3000} {incr k} {
+        set t [expr {$k * 1e-9}]
+        lappend times $t
+        lappend values [expr {0.6 - 0.3 * exp(-$t / 100e-9)}]
+    }
+    close_to [model::settle_time $times $values 1e-3] [expr {100e-9 * log(300)}] 2e-9
+} -result 1
+
+test settle-never {a ramp that never settles fails} -body {
+    model::settle_time {0 1 2 3} {0 1 2 3} 1e-3
+} -returnCodes error -match glob -result {*never settles*}
+
+test filter-known {3.3 kohm, 50 pF and 2.5 pF from their admittance} -body {
+    set w_low [expr {2 * $pi * 1e3}]
+    set w_high [expr {2 * $pi * 1e9}]
+    proc admittance {w} {
+        set zr 3300.0
+        set zi [expr {-1.0 / ($w * 50e-12)}]
+        set d [expr {$zr * $zr + $zi * $zi}]
+        return [list [expr {$zr / $d}] [expr {-$zi / $d + $w * 2.5e-12}]]
+    }
+    set values [model::filter_values 1e3 [admittance $w_low] 1e9 [admittance $w_high]]
+    list [close_to [dict get $values r_filter] 3300 5] [close_to [dict get $values c_filter] 50e-12 0.2e-12] \
+        [close_to [dict get $values c_filter2] 2.5e-12 0.02e-12]
+} -result {1 1 1}
+
+test filter-active {negative conductance fails} -body {
+    model::filter_values 1e3 {0 3e-7} 1e9 {-3e-4 1.5e-2}
+} -returnCodes error -match glob -result {*passive*}
+
+test filter-missing {a missing part fails} -body {
+    model::filter_values 1e3 {3e-7} 1e9 {3e-4 1.5e-2}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# loop figures
+
+# second-order type II loop with a known answer: L = K (1 + s tz) / (s^2 tz' ...) is
+# avoided; a first-order loop L = wc / s gives bandwidth wc and 90 degrees exactly
+proc first_order {crossover} {
+    set frequencies {}
+    set closed {}
+    set open {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set f [expr {1e4 * 10 ** ($k / 100.0)}]
+        set x [expr {$crossover / $f}]
+        lappend frequencies $f
+        lappend open [list 0.0 [expr {-$x}]]
+        set d [expr {1 + $x * $x}]
+        lappend closed [list [expr {$x * $x / $d}] [expr {-$x / $d}]]
+    }
+    return [list $frequencies $closed $open]
+}
+
+test loop-first-order {a first-order loop has its -3 dB point at crossover and 90 degrees of margin} -body {
+    set figures [model::loop_figures {*}[first_order 5e6]]
+    list [close_to [dict get $figures bandwidth] 5e6 0.05e6] [close_to [dict get $figures margin] 90 0.5] \
+        [close_to [dict get $figures crossover] 5e6 0.05e6]
+} -result {1 1 1}
+
+test loop-scaled {twice the loop gain gives twice the bandwidth} -body {
+    set one [dict get [model::loop_figures {*}[first_order 3e6]] bandwidth]
+    set two [dict get [model::loop_figures {*}[first_order 6e6]] bandwidth]
+    close_to [expr {$two / $one}] 2 0.02
+} -result 1
+
+test loop-phase-below {an open-loop phase past -180 degrees gives a negative margin} -body {
+    lassign [first_order 5e6] frequencies closed open
+    set open [lmap pair $open {lassign $pair re im; list [expr {-$im * 0.2}] [expr {$im}]}]
+    set open [lmap pair $open {lassign $pair re im; list [expr {-abs($im)}] [expr {abs($im) * 0.2}]}]
+    expr {[dict get [model::loop_figures $frequencies $closed $open] margin] < 0}
+} -result 1
+
+test loop-no-crossing {a loop gain that never falls through one fails} -body {
+    lassign [first_order 5e6] frequencies closed open
+    set open [lmap pair $open {list 0.0 -1e6}]
+    model::loop_figures $frequencies $closed $open
+} -returnCodes error -match glob -result {*never falls through one*}
+
+test loop-garbled {a garbled response fails} -body {
+    lassign [first_order 5e6] frequencies closed open
+    lset closed 10 {nan 0}
+    model::loop_figures $frequencies $closed $open
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# pump trim and parameter files
+
+test trim-fine {code 4 at 200 MHz/V, fewer units for a steeper varactor} -body {
+    list [model::fine_trim 200e6] [model::fine_trim 280e6] [model::fine_trim 100e6]
+} -result {4 2 7}
+
+test trim-negative {a varactor that tunes the wrong way fails} -body {
+    model::fine_trim -200e6
+} -returnCodes error -match glob -result {*positive*}
+
+test params-missing {a parameter file without the pump gain fails} -body {
+    model::read_params [file join $here cases model_params_no_kd.spice]
+} -returnCodes error -match glob -result {*has no kd_a_rad*}
+
+test params-garbled {a parameter file with a stray line fails} -body {
+    model::read_params [file join $here cases model_params_garbled.spice]
+} -returnCodes error -match glob -result {*not a .param line*}
+
+test params-none {a missing parameter file fails} -body {
+    model::read_params [file join $here cases no_such_params.spice]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test params-round-trip {written parameters read back} -body {
+    set path [file join [tcltest::temporaryDirectory] model_params_round.spice]
+    set params {}
+    foreach name {f_band_0 f_band_15 mid_unit_hz kvco_hz_v tc_hz_k temp_c kd_a_rad pulse_s amp_v
+                  preset_v0 preset_step_v preset_settle_s r_filter c_filter c_filter2
+                  window_out_lo window_in_lo window_in_hi window_out_hi} {
+        dict set params $name 1.25
+    }
+    dict set params kd_a_rad 5.6e-6
+    model::write_params $path $params
+    set back [model::read_params $path]
+    file delete $path
+    dict get $back kd_a_rad
+} -result 5.6e-06
+
+test other-end {40 K toward the middle of the range, from either side} -body {
+    list [model::other_end 27] [model::other_end 125] [model::other_end -40] [model::other_end 60]
+} -result {67 85 0 20}
+
+test echoed-known {an echoed pair of numbers} -body {
+    model::echoed "x\nfilter_low = 3.2e-10 3.3e-07\n" filter_low 2
+} -result {3.2e-10 3.3e-07}
+
+test echoed-missing {a log without the line fails} -body {
+    model::echoed "Error: no such vector\n" filter_low 2
+} -returnCodes error -match glob -result {*no filter_low line*}
+
+test echoed-garbled {a garbled value fails} -body {
+    model::echoed "filter_low = 3.2e-10 nan\n" filter_low 2
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test echoed-short {a line with one value where two are due fails} -body {
+    model::echoed "filter_low = 3.2e-10\n" filter_low 2
+} -returnCodes error -match glob -result {*1 values, not 2*}
+
+test loop-gain-trim {loop gain at the FINE trim: 280 MHz/V takes trim 2, five units of seven} -body {
+    set gain [model::loop_gain {kd_a_rad 7e-6 kvco_hz_v 280e6}]
+    close_to $gain [expr {7e-6 * 5 / 7.0 * 280e6}] 1e-3
+} -result 1
+
+test run-broken {a deck that ngspice cannot run fails the batch} -constraints ngspice -setup {
+    set dir [file join [tcltest::temporaryDirectory] model_run]
+    file mkdir $dir
+    set saved [model::setting dir]
+    model::configure dir $dir
+} -body {
+    model::run_decks [list broken "broken deck\nr1 a 0 1k\n.tran 1n 10n\n.control\nrun\nwrdata broken.txt v(nowhere)\n.endc\n.end\n"]
+} -cleanup {
+    model::configure dir $saved
+    file delete -force $dir
+} -returnCodes error -match glob -result {*broken*}
+
+# lock time
+
+test lock-known {lock rising 12 us after release and staying high} -body {
+    set t {0 5e-6 12.05e-6 12.06e-6 20e-6}
+    close_to [model::lock_time $t {0 0 0 1.2 1.2} 0.05e-6] 12.005e-6 1e-9
+} -result 1
+
+test lock-dropped {a lock that falls again before the end is no lock} -body {
+    model::lock_time {0 5e-6 5.01e-6 9e-6 9.01e-6 20e-6} {0 0 1.2 1.2 0 0} 0.05e-6
+} -result {}
+
+test lock-relocked {after a drop only the last rise counts} -body {
+    set t {0 5e-6 5.01e-6 9e-6 9.01e-6 15e-6 15.01e-6 20e-6}
+    close_to [model::lock_time $t {0 0 1.2 1.2 0 0 1.2 1.2} 0] 15.005e-6 1e-9
+} -result 1
+
+test lock-never {a loop that never locks gives no lock time} -body {
+    model::lock_time {0 10e-6 20e-6} {0 0 0} 0
+} -result {}
+
+test lock-garbled {a garbled lock waveform fails} -body {
+    model::lock_time {0 10e-6 20e-6} {0 x 1.2} 0
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# temperature ramps
+
+proc lock_wave {edges {stop 100e-6}} {
+    set times {0}
+    set values {0}
+    set level 0
+    foreach edge $edges {
+        lappend times $edge [expr {$edge + 1e-9}]
+        lappend values $level [expr {1.2 - $level}]
+        set level [expr {1.2 - $level}]
+    }
+    lappend times $stop
+    lappend values $level
+    return [list $times $values]
+}
+
+test ramp-drops-known {lock at 18 us that falls twice and comes back gives two drops} -body {
+    lassign [lock_wave {18e-6 40e-6 45e-6 70e-6 80e-6}] times flag
+    set result [model::ramp_result $times $flag [lrepeat [llength $times] 0.0]]
+    list [dict get $result drops] [close_to [dict get $result first] 18.0005e-6 1e-9]
+} -result {2 1}
+
+test ramp-drops-none {a lock held to the end gives no drop} -body {
+    lassign [lock_wave {18e-6}] times flag
+    dict get [model::ramp_result $times $flag [lrepeat [llength $times] 0.0]] drops
+} -result 0
+
+test ramp-error-known {0.1 cycle off the nearest whole cycle at 12.8 GHz is 7.8125 ps} -body {
+    set times {0 10e-6 20e-6 30e-6 40e-6 50e-6}
+    set flag {0 0 1.2 1.2 1.2 1.2}
+    set phase {0.45 0.45 2.02 3.1 2.95 -0.96}
+    close_to [dict get [model::ramp_result $times $flag $phase] error] 7.8125e-12 1e-15
+} -result 1
+
+test ramp-error-before-lock {error before the first lock is not counted} -body {
+    set times {0 10e-6 20e-6 30e-6}
+    close_to [dict get [model::ramp_result $times {0 0 1.2 1.2} {0.4 0.4 0.01 -0.02}] error] [expr {0.02 / 12.8e9}] 1e-16
+} -result 1
+
+test ramp-never-locked {a loop that never locks fails} -body {
+    model::ramp_result {0 10e-6 20e-6} {0 0 0} {0 0.3 0.1}
+} -returnCodes error -match glob -result {*never rises*}
+
+test ramp-garbled {a garbled phase fails} -body {
+    model::ramp_result {0 10e-6 20e-6} {0 1.2 1.2} {0 nan 0.1}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test ramp-ragged {a phase shorter than the lock flag fails} -body {
+    model::ramp_result {0 10e-6 20e-6} {0 1.2 1.2} {0 0.1}
+} -returnCodes error -match glob -result {*differ in length*}
+
+test ramp-worst-order {the worst of each figure, in either order} -body {
+    set one {drops 0 error 12e-12}
+    set two {drops 3 error 4e-12}
+    list [model::ramp_worst [list $one $two]] [model::ramp_worst [list $two $one]]
+} -result {{drops 3 error 1.2e-11} {drops 3 error 1.2e-11}}
+
+test ramp-worst-missing {a ramp without its error fails} -body {
+    model::ramp_worst {{drops 0 error 1e-12} {drops 0}}
+} -returnCodes error -match glob -result {*has no error*}
+
+test ramp-worst-none {no ramp at all fails} -body {
+    model::ramp_worst {}
+} -returnCodes error -match glob -result {*no ramp results*}
+
+proc ramp_params {tc} {
+    set params {}
+    for {set code 0} {$code < 16} {incr code} {
+        dict set params f_band_$code [expr {13.2e9 - $code * 100e6}]
+    }
+    dict set params tc_hz_k $tc
+    dict set params temp_c 27
+    dict set params mid_unit_hz 5e6
+    dict set params kvco_hz_v 100e6
+    dict set params window_in_lo 0.45
+    dict set params window_in_hi 0.75
+    return $params
+}
+
+test ramp-plan-rise {a cooling oscillator warmed from -40 C runs its code down by half a step and a count} -body {
+    set plan [model::ramp_plan [ramp_params -0.5e6] -40 125]
+    list [dict get $plan coarse] [dict get $plan mid_limit] [close_to [dict get $plan shift_last] [expr {-33.5 - 15 * 5}] 1e-6] \
+        [close_to [dict get $plan shift_first] [expr {-33.5 - 25}] 1e-6]
+} -result {4 17 1 1}
+
+test ramp-plan-fall {the same oscillator cooled from 125 C runs its code up} -body {
+    set plan [model::ramp_plan [ramp_params -0.5e6] 125 -40]
+    list [dict get $plan coarse] [dict get $plan mid_limit] [close_to [dict get $plan shift_last] [expr {49 + 75}] 1e-6]
+} -result {4 47 1}
+
+test ramp-plan-sign {a warming oscillator turns the side round} -body {
+    dict get [model::ramp_plan [ramp_params 0.5e6] -40 125] mid_limit
+} -result 47
+
+test ramp-start-reached {a code within the dead band of its limit passes} -body {
+    model::ramp_start_check {mid_limit 17 reach 15} 19.1 [ramp_params -0.5e6]
+} -result 19
+
+test ramp-start-short {a code left near the centre fails} -body {
+    model::ramp_start_check {mid_limit 17 reach 15} 28 [ramp_params -0.5e6]
+} -returnCodes error -match glob -result {*short of its limit*}
+
+test ramp-start-wrong-side {a code on the far side of the centre fails} -body {
+    model::ramp_start_check {mid_limit 17 reach 15} 47 [ramp_params -0.5e6]
+} -returnCodes error -match glob -result {*short of its limit*}
+
+tcltest::cleanupTests
