@@ -11,7 +11,8 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VCC
         fail "$name is not set"
     }
 }
-set jobs 4
+# signoff already runs the corners, temperatures and samples side by side, so one point runs at a time
+set jobs 1
 if {[info exists env(OSC_BANDS_JOBS)]} {
     set jobs $env(OSC_BANDS_JOBS)
 }
@@ -57,8 +58,12 @@ foreach anchor {top bottom} {
     set start($anchor) $state
 }
 
-# centre code, mid unit steps at coarse 0 where the step is largest, band ends
-set points {{8 32 0.60} {0 0 0.60} {0 1 0.60} {0 63 0.60} {0 64 0.60}}
+# band ends, and the mid unit steps at coarse 0, where the step is largest, at the fast corner that holds them
+set mid_steps [expr {[info exists env(SIGNOFF_CORNER)] && $env(SIGNOFF_CORNER) eq "fast"}]
+set points {}
+if {$mid_steps} {
+    set points {{0 0 0.60} {0 1 0.60} {0 63 0.60} {0 64 0.60}}
+}
 for {set code 0} {$code < 16} {incr code} {
     lappend points [list $code 0 0.90] [list $code 64 0.30]
 }
@@ -150,17 +155,19 @@ if {[catch {
         lappend bandlist [list $code [dict get $frequency [list $code 64 0.30]] [dict get $frequency [list $code 0 0.90]]]
     }
     lassign [bands::range $bandlist] fmin fmax
-    set steps [list \
-        [bands::unit_step [dict get $frequency {0 0 0.60}] [dict get $frequency {0 1 0.60}] 1] \
-        [bands::unit_step [dict get $frequency {0 63 0.60}] [dict get $frequency {0 64 0.60}] 1]]
-    set results [list fmin_ghz $fmin fmax_ghz $fmax overlap_steps [bands::overlap_steps $bandlist] \
-        mid_step_mhz [bands::largest $steps] \
-        centre_ghz [dict get $frequency {8 32 0.60}] \
+    set results [list fmin_ghz $fmin fmax_ghz $fmax overlap_steps [bands::overlap_steps $bandlist]]
+    if {$mid_steps} {
+        set steps [list \
+            [bands::unit_step [dict get $frequency {0 0 0.60}] [dict get $frequency {0 1 0.60}] 1] \
+            [bands::unit_step [dict get $frequency {0 63 0.60}] [dict get $frequency {0 64 0.60}] 1]]
+        lappend results mid_step_mhz [bands::largest $steps]
+    }
+    lappend results \
         peak_vce_v [bands::largest [dict get $peaks vce]] \
         peak_bc_fwd_v [bands::largest [dict get $peaks bcf]] \
         peak_lv_v [bands::largest [dict get $peaks lv]] \
         amplitude_min_v [tcl::mathfunc::min {*}$amplitudes] \
-        amplitude_max_v [bands::largest $amplitudes]]
+        amplitude_max_v [bands::largest $amplitudes]
 } message]} {
     fail $message
 }

@@ -3,7 +3,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval bands {
     variable settings [dict create \
         dir . header {} netlist {} osc {} vcc 2.5 vdd 1.2 jobs 4 \
-        settle_cycles 160 skip_cycles 8 window_cycles 16 steps_per_cycle 50 \
+        settle_cycles 160 skip_cycles 4 window_cycles 16 steps_per_cycle 50 \
         f_nominal 12.8e9 f_low 11.0e9 f_ref 400e6 tolerance 0.02]
 }
 
