@@ -372,3 +372,34 @@ Model temperature ramps
    * - In the typical ramps the mid code reaches the end of the bank 10 us (from -40 C) and 4 us (from 125 C) before the end of the ramp, and vtune holds lock with 11 MHz and 8 MHz left to the outer thresholds.
      - The drift over 165 K at 0.417 MHz/K is 69 MHz, and the landing limit is 20 units (82 MHz) at 4.12 MHz a unit, which together exceed the 132 MHz half span of the mid bank.
      - None in the model. The figures pass, with less than 20 K of temperature to spare. A larger mid span or a smaller landing offset would restore the margin.
+
+Sign-off run
+------------
+
+These failures were met in the CI run of commit 63bbe44 (bash .ci/run on a clean clone), and none of them is mended yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The logic bench gave 11 failures, against none in its runs while the logic was built.
+     - The model's typical parameter file was measured again on the present cells, whose Kvco at the landing code is 107 MHz/V against about 190 MHz/V before. FINE then leaves 2.53 MHz at the handoff, and the target between bands 5 and 6 does not lock within 20 us.
+     - Open. Kvco near its planned 200 MHz/V, or a FINE that holds 2 MHz at half that gain.
+   * - The loop bench's ten-cycle transistor runs found no operating point at typical and slow (node values NaN), with singular-matrix warnings inside preset_dac, and the model bench stopped at fast on the same warning in its preset run.
+     - Not found. The preset DAC's string and tree are the first suspects, since its header is off in those runs.
+     - Open, listed under lock_typical and loop_bandwidth.
+   * - At fast the settling runs of the loop bench stopped with ngspice exiting abnormally, and the whole deck ran 26.8 MHz from the fitted oscillator.
+     - Not found.
+     - Open.
+   * - The slow iq run stopped with ngspice exiting abnormally in its helper-off deck, and 4 of the 10 iq mismatch samples stopped in the same way.
+     - Not found.
+     - Open, listed under output_swing.
+   * - At fast and -40 C the first mid-step point of osc_bands moved 8.4% in amplitude between its two windows.
+     - The warm-up before the first window was cut from 8 to 4 cycles for CI time, and that point starts farthest from the blended settling state.
+     - Open, listed under mid_unit_step.
+   * - The slow run of sampler_pump did not finish within its 30 minutes.
+     - The deck walks the phase over 32 cycles with the real reference buffer, sampler, pump and filter, and it shared the cores with every other bench.
+     - Open, listed under pump_offset_span.
