@@ -20,7 +20,7 @@ The control logic `pll_ctrl` (rtl/) runs the start-up sequence, the coarse, mid 
 
 ## Results
 
-All figures below are from schematic simulations in ngspice (no layout is drawn yet) and from the behavioural model where the row says model, made by one `bash .ci/run` on a clean clone of commit @COMMIT@ with an empty HOME, on 8 cores. That run took 75 minutes of wall time (4,495 s), of which the spec check took 4,447 s. It ended `SIGNOFF FAIL`, because four items that had no pending row failed (output_swing, logic_bench, pump_offset_span and the logic fault); `signoff/pending` now lists them with the figures of that run, and nothing else was changed after it. A figure that a bench printed before it stopped is given as printed, and marked as such, but signoff takes no figure from a run that stopped.
+All figures below are from schematic simulations in ngspice (no layout is drawn yet) and from the behavioural model where the row says model, made by one `bash .ci/run` on a clean clone of commit 63bbe44 with an empty HOME, on 8 cores. That run took 75 minutes of wall time (4,495 s), of which the spec check took 4,447 s. It ended `SIGNOFF FAIL`, because four items that had no pending row failed (output_swing, logic_bench, pump_offset_span and the logic fault); `signoff/pending` now lists them with the figures of that run. After that run only the pending list and the documents were changed. A figure that a bench printed before it stopped is given as printed, and marked as such, but signoff takes no figure from a run that stopped.
 
 | Row | Limit | Typical | Slow (125 C) | Fast (-40 C) | Source |
 |---|---|---|---|---|---|
