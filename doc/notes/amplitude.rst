@@ -59,7 +59,7 @@ Start-up gain
 
 which is the negative conductance that the core presents across the coil ends (net of the banks and loads) over the coil's own loss conductance, the negative-resistance view of Taha, *Millimeter-Wave CMOS Digitally Controlled Oscillators for Automotive Radars*, Section 3.2. It is 1 at the edge of start-up. The same script with the tails off (Q5 base tied to vss in a copy of the netlist) gives -0.38 at typical and 27 C.
 
-The corner's C1 is the corner's cap_cmim, and the corner's own gm and supply apply. The figures below are from the bench script run by hand with the kit's corner models and the schematic netlists of the eight cells, because the signoff configuration does not yet list the sampler and iq_divider for this bench.
+The corner's C1 is the corner's cap_cmim, and the corner's own gm and supply apply. The figures below are from the osc_startup bench of the sign-off run in CI on commit 63bbe44 (schematic), which printed the same values as an earlier run of the script with the kit's corner models.
 
 .. list-table:: osc_startup (schematic)
    :header-rows: 1

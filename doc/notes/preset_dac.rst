@@ -39,7 +39,7 @@ The levels scale with ``vdd``. Since 63 steps of at most 10 mV span at most 0.63
 Results
 -------
 
-The figures are from ``benches/preset_dac.sp``, run directly in ngspice with the PDK corner libraries. The bench loads the DAC with the pump (core idle) and the loop filter. The levels come from an operating point at every code, and the settling time is that of a full-scale step from code 0 to code 63 until ``vtune`` is within 5 mV of the code 63 level.
+The figures are from ``benches/preset_dac.sp`` on the schematic, run directly in ngspice with the PDK corner libraries. The sign-off run in CI on commit 63bbe44 printed the same largest steps (9.51, 9.03 and 9.996 mV at typical, slow and fast). The bench loads the DAC with the pump (core idle) and the loop filter. The levels come from an operating point at every code, and the settling time is that of a full-scale step from code 0 to code 63 until ``vtune`` is within 5 mV of the code 63 level.
 
 .. list-table::
    :header-rows: 1
