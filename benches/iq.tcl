@@ -53,11 +53,23 @@ proc spine {} {
     return [join $lines \n]
 }
 
-proc deck {name pd} {
+# helper release after the operating point
+set release 200e-12
+set edge 50e-12
+
+proc power_down {helper} {
+    global vdd release edge
+    if {$helper eq "off"} {
+        return "vpd pd 0 $vdd"
+    }
+    return [format "vpd pd 0 pwl(0 %s %g %s %g 0)" $vdd $release $vdd [expr {$release + $edge}]]
+}
+
+proc deck {name helper} {
     global env root vcc vdd step stop dir
     set centre [expr {0.793 * $vcc}]
     return [join [list \
-        "iq divider on the oscillator, helper pd at $pd V" \
+        "iq divider on the oscillator, helper $helper" \
         ".include $env(SIGNOFF_HEADER)" \
         ".include $env(SIGNOFF_NETLIST)" \
         ".include $root/spice/osc.spice" \
@@ -66,7 +78,9 @@ proc deck {name pd} {
         "vvcc vcc 0 $vcc" \
         "vvdd vdd 0 $vdd" \
         "vvtune vtune 0 0.6" \
-        "vpd pd 0 $pd" \
+        "* a running Johnson counter has no clean DC state with its clock at mid-rail, so the helper" \
+        "* starts powered down and is released once the operating point is found" \
+        [power_down $helper] \
         [controls] \
         "" \
         "xbias vb_tail vb_pump v_half v_preset v_amp vcc vdd 0 bias" \
@@ -96,11 +110,11 @@ proc deck {name pd} {
         ".end"] \n]
 }
 
-proc simulate {name pd} {
+proc simulate {name helper} {
     global dir
     set path [file join $dir $name.sp]
     set handle [open $path w]
-    puts $handle [deck $name $pd]
+    puts $handle [deck $name $helper]
     close $handle
     set log [file join $dir $name.log]
     if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
@@ -147,8 +161,8 @@ proc measure_case {name} {
 
 set cpu_total 0.0
 set cases {}
-foreach {name pd} [list helper_on 0 helper_off $vdd] {
-    simulate $name $pd
+foreach {name helper} {helper_on on helper_off off} {
+    simulate $name $helper
     if {[catch {measure_case $name} result]} {
         fail "$name: $result"
     }

@@ -24,11 +24,11 @@ set fit_step [expr {$t_osc / 25.0}]
 set first_edge 2.5e-9
 set start_error 5.5e-12
 set start_offset 2e6
-set settle_limit 24
+set settle_limit 30
 set judge_cycles 10
 set tolerance 1e-12
 set transistor_cycles 10
-set jobs 2
+set jobs 4
 
 # the pump sinks current from vtune while hp is above hn, so the loop settles on the rising crossing of ep-en
 set lock_edge rise
@@ -36,6 +36,17 @@ set lock_edge rise
 proc fail {message} {
     puts stderr "loop: $message"
     exit 1
+}
+
+# parallel runs and the settling run's length can be set from outside, for a shared machine or a
+# longer settling run than CI's time allows
+foreach {name variable} {LOOP_JOBS jobs LOOP_SETTLE_LIMIT settle_limit} {
+    if {[info exists env($name)]} {
+        set $variable $env($name)
+        if {![string is integer -strict $env($name)] || $env($name) < 1} {
+            fail "$name must be a positive integer, got '$env($name)'"
+        }
+    }
 }
 
 proc read_text {path} {
@@ -88,19 +99,25 @@ proc check_log {name} {
     set log [read_text [file join $::dir $name.log]]
     foreach line [split $log \n] {
         if {[regexp -nocase {^\s*(error|fatal)\M|aborted|timestep too small|no such vector} $line]} {
-            fail "$name: $line"
+            error "$name: $line"
         }
     }
     if {![regexp {Transient iterations = (\d+)} $log - iterations]
         || ![regexp {Total elapsed time \(seconds\) = (\S+)} $log - seconds]} {
-        fail "$name: no iteration count or elapsed time in the log"
+        error "$name: no iteration count or elapsed time in the log"
     }
     set ::cpu_total [expr {$::cpu_total + $seconds}]
     return [list $iterations $seconds]
 }
 
-proc run_all {names} {
+# a failed run stops the bench, unless the caller collects the failures to report what did run first
+proc run_all {names {failed_name ""}} {
+    if {$failed_name ne ""} {
+        upvar $failed_name failed
+        set failed {}
+    }
     set results {}
+    set failures {}
     for {set first 0} {$first < [llength $names]} {incr first $::jobs} {
         set running {}
         foreach name [lrange $names $first [expr {$first + $::jobs - 1}]] {
@@ -108,17 +125,20 @@ proc run_all {names} {
             lappend running $name [open [list |ngspice -b $path.sp >& $path.log] w]
         }
         # wait for every run of the batch before failing, so that none is left behind
-        set failures {}
         foreach {name pipe} $running {
             if {[catch {close $pipe} message]} {
                 lappend failures "ngspice failed on $name: $message"
+                lappend failed $name
+            } elseif {[catch {check_log $name} message]} {
+                lappend failures $message
+                lappend failed $name
+            } else {
+                dict set results $name $message
             }
         }
-        if {[llength $failures]} { fail [join $failures "; "] }
-        foreach {name pipe} $running {
-            dict set results $name [check_log $name]
-        }
+        if {[llength $failures] && $failed_name eq ""} { fail [join $failures "; "] }
     }
+    foreach message $failures { puts stderr "loop: $message" }
     return $results
 }
 
@@ -258,44 +278,40 @@ proc tail_load {cell prefix collectors} {
     return $lines
 }
 
-# fitted oscillator and a static divider in place of osc and iq_divider; the buffers, helper and bias
-# stay as they are, and the divider and oscillator tails still load vb_tail
+# fitted oscillator in place of osc, and the dividers at rest: iq_divider is its own cell with both clock
+# inputs on vss, so its latches hold one state and its tails, loads and buffers keep their real levels,
+# and the powered-down helper keeps only its Johnson outputs
 proc fitted_netlist {f_centre kvco v_centre amplitude level} {
     global root f_target osc_pins
-    set text [regsub -line -nocase {^\.subckt iq_divider\M} $::netlist ".subckt iq_divider_unused"]
+    set text [regsub -line -nocase {^\.subckt iq_divider\M} $::netlist ".subckt iq_divider_cell"]
+    set text [regsub -line -nocase {^\.subckt freq_helper\M} $text ".subckt freq_helper_unused"]
     lappend lines $text ".include $root/benches/standins.spice"
     lappend lines ".subckt osc [join $osc_pins]"
     lappend lines "xfit ep en vtune vss osc_fit f0=$f_centre kvco=$kvco vt0=$v_centre amp=$amplitude vdc=$level rout=20 fnom=$f_target"
     lappend lines {*}[tail_load osc_core core_ {}]
     lappend lines ".ends osc"
 
-    # a divider at rest holds one latch state, so its tails pull ip and qp down and the buffers
-    # behind them see a real input level
-    lappend lines ".subckt iq_divider [join [subckt_pins_text $::netlist iq_divider]]"
-    lappend lines {*}[tail_load iq_divider divider_ {ip qp}]
-    set outputs {ip in qp qn}
-    set loads {}
+    # the clock coupling capacitors stay on the emitters, now to ground
+    set pins [subckt_pins_text $::netlist iq_divider]
+    lappend lines ".subckt iq_divider [join $pins]"
+    lappend lines "xcell [join [lmap pin $pins {expr {$pin in {ep en} ? {vss} : $pin}}]] iq_divider_cell"
     foreach device [cell_devices iq_divider] {
         lassign $device name nets rest
-        set model [lindex $rest 0]
-        if {$model in {rppd rsil rhigh} && "vcc" in $nets} {
-            lappend loads [lindex [lsearch -inline -not -all [lrange $nets 0 1] vcc] 0]
-        }
-    }
-    foreach device [cell_devices iq_divider] {
-        lassign $device name nets rest
-        set model [lindex $rest 0]
-        set ends [lrange $nets 0 1]
-        if {$model in {rppd rsil rhigh}} {
-            set known [expr {[llength [lsearch -all -inline -not -regexp $ends "^([join [concat $outputs $loads vcc vss] |])\$"]] == 0}]
-            if {$known} { lappend lines "$name [join $nets] [join $rest]" }
-        } elseif {$model eq "cap_cmim" && ([lindex $nets 0] in {ep en})} {
+        if {[lindex $rest 0] eq "cap_cmim" && [lindex $nets 0] in {ep en}} {
             lappend lines "$name [lindex $nets 0] vss [join $rest]"
-        } elseif {$model eq "cparasitic" && [lindex $nets 0] in $outputs} {
-            lappend lines "$name [join $nets] [join $rest]"
         }
     }
     lappend lines ".ends iq_divider"
+
+    # a powered-down helper draws nothing from vb_tail and holds its ring; its outputs drive no block
+    set pins [subckt_pins_text $::netlist freq_helper]
+    lappend lines ".subckt freq_helper [join $pins]"
+    foreach pin $pins {
+        if {[string match johnson* $pin]} {
+            lappend lines "Xhold_$pin $pin vss vss rppd w=0.5u l=5u m=1 b=0"
+        }
+    }
+    lappend lines ".ends freq_helper"
     return [join $lines \n]
 }
 
@@ -354,7 +370,15 @@ proc closed_deck {name coarse mid vtune delay cycles {fit ""} {preset ""}} {
     set stop [expr {$delay + ($cycles + 0.2) * $t_ref}]
     set text [deck_head "closed loop from presets" $fit]
     append text [supplies] [controls $coarse $mid $preset] [reference $delay] [top]
-    append text ".ic v(vtune)=$vtune v(xdut.xfilter.zero)=$vtune\n"
+    # where the top has a preset DAC it holds vtune and the filter through the pump's preset switch
+    # until handoff, since an .ic on both left the whole deck with no operating point at typical
+    if {$preset eq ""} {
+        append text ".ic v(vtune)=$vtune v(xdut.xfilter.zero)=$vtune\n"
+    }
+
+    # the whole deck at typical found no operating point with the preset DAC on (singular nodes inside
+    # its resistors, then NaN); 1 Tohm from every node, 1 pA a volt, lets it start
+    append text ".option rshunt=1e12\n"
     set save "v(xdut.ep,xdut.en) v(xdut.trk) v(vtune)"
     if {$fit eq ""} {
         append text [kick xdut.xosc]
@@ -521,14 +545,24 @@ if {$kvco <= 0} { fail "varactor tunes the wrong way: [expr {$kvco / 1e6}] MHz/V
 set f_centre [expr {([dict get $high frequency] + [dict get $low frequency]) / 2.0}]
 set amplitude [expr {([dict get $high amplitude] + [dict get $low amplitude]) / 2.0}]
 set level [expr {([dict get $high level] + [dict get $low level]) / 2.0}]
+set fit_lock_vtune [expr {0.6 + ($f_target - $f_centre) / $kvco}]
+
+# the varactor is not linear far from the fitted levels, so the mid code takes up what the search
+# left and vtune locks near 0.6 V; the mid step comes from the search
+set recentre [expr {round(($f_centre - $f_target) / $mid_step)}]
+if {$mid + $recentre < 1 || $mid + $recentre > 63} { set recentre 0 }
+set mid [expr {$mid + $recentre}]
+set fit_centre $f_centre
+set f_centre [expr {$f_centre - $recentre * $mid_step}]
 set lock_vtune [expr {0.6 + ($f_target - $f_centre) / $kvco}]
 if {$lock_vtune < 0.3 || $lock_vtune > 0.9} {
     fail "lock point at vtune [format %.3f $lock_vtune] V is outside the tuning window"
 }
+puts "lock_mid = $mid"
 
 set start_vtune [expr {$lock_vtune + $start_offset / $kvco}]
 puts "kvco_mhz_per_v = [format %.2f [expr {$kvco / 1e6}]]"
-puts "fit_frequency_ghz = [format %.6f [expr {$f_centre / 1e9}]]"
+puts "fit_frequency_ghz = [format %.6f [expr {$fit_centre / 1e9}]]"
 puts "fit_amplitude_v = [format %.4f $amplitude]"
 puts "fit_level_v = [format %.4f $level]"
 puts "fit_swing_drift_pct = [format %.2f [expr {100 * max(abs([dict get $low drift]), abs([dict get $high drift]))}]]"
@@ -549,22 +583,23 @@ set kd_trimmed [expr {$kd * ($trim + 3) / 7.0}]
 puts "trim = $trim"
 puts "kd_kvco_ratio = [format %.3f [expr {$kd_trimmed * $kvco / (5.6e-6 * 200e6)}]]"
 
-# settling run sized from the slowest pole of the loop that was measured, on the filter's planned
-# 3.3 kohm and 52.5 pF, so that the gap between the two runs falls from 2e to a quarter of the tolerance
-set gain [expr {$kd_trimmed * 2 * acos(-1) * $kvco}]
-set damping [expr {$gain * 3.3e3}]
-set natural [expr {$gain / 52.5e-12}]
-set discriminant [expr {$damping ** 2 - 4 * $natural}]
-set decay [expr {$discriminant >= 0 ? ($damping - sqrt($discriminant)) / 2.0 : $damping / 2.0}]
-set settle_cycles [expr {$judge_cycles + int(ceil(log(8 * $start_error / $tolerance) / ($decay * $t_ref)))}]
-puts "loop_decay_ns = [format %.1f [expr {1e9 / $decay}]]"
-if {$settle_cycles > $settle_limit} {
-    puts "settle_cycles_needed = $settle_cycles"
-    set settle_cycles $settle_limit
+# settling run sized from the loop that was measured, on the filter's planned 3.3 kohm, 50 pF and 2.5 pF:
+# the gap between the two runs must have closed to the tolerance before the judged periods begin.
+# a run too short for that can still read settled while its gap swings through zero, so it is not
+# taken as locked
+if {[catch {lockcheck::settle_estimate $kd_trimmed $kvco 3.3e3 50e-12 2.5e-12 $t_ref $f_target \
+        [expr {2 * $start_error}] $tolerance 2000} settle_needed]} {
+    puts stderr "loop: note: $settle_needed"
+    set settle_needed Inf
+} else {
+    set settle_needed [expr {$settle_needed + $judge_cycles}]
+    puts "settle_cycles_needed = $settle_needed"
 }
+set settle_cycles [expr {min($settle_needed, $settle_limit)}]
 puts "settle_cycles = $settle_cycles"
 
-# first-sample error of the whole deck at a vtune, between the two fit runs
+# first-sample error of the whole deck at the fitted mid code and a vtune, between the two fit runs;
+# the recentred code at the same frequency samples at the same error
 proc first_error_at {vtune} {
     global low high t_osc
     set change [expr {[dict get $high first] - [dict get $low first]}]
@@ -586,13 +621,22 @@ proc fitted_first_error {vtune} {
 # first code at or above the start vtune is held until handoff, half a reference period before the
 # first edge, so that the frequency error is never less than start_offset
 set preset ""
+set lock_preset ""
+set lock_start $lock_vtune
 if {$has_preset} {
     lassign [preset_levels] preset_v0 preset_step
+    set release [expr {$first_edge - 0.5 * $t_ref}]
     set code [expr {min(63, max(0, int(ceil(($start_vtune - $preset_v0) / $preset_step - 1e-9))))}]
     set start_vtune [expr {$preset_v0 + $code * $preset_step}]
-    set preset [list $code [expr {$first_edge - 0.5 * $t_ref}]]
+    set preset [list $code $release]
     puts "preset_code = $code"
     puts "preset_step_mv = [format %.3f [expr {$preset_step * 1e3}]]"
+
+    # the transistor runs start from the code nearest the lock point
+    set lock_code [expr {min(63, max(0, round(($lock_vtune - $preset_v0) / $preset_step)))}]
+    set lock_start [expr {$preset_v0 + $lock_code * $preset_step}]
+    set lock_preset [list $lock_code $release]
+    puts "lock_preset_code = $lock_code"
 }
 puts "start_offset_mhz = [format %.3f [expr {$kvco * ($start_vtune - $lock_vtune) / 1e6}]]"
 
@@ -600,13 +644,31 @@ puts "start_offset_mhz = [format %.3f [expr {$kvco * ($start_vtune - $lock_vtune
 # started in lock, each from +e and -e about the lock point; the four runs are independent
 set fit [fitted_netlist $f_centre $kvco 0.6 [format %.4f $amplitude] [format %.4f $level]]
 set fitted_first [fitted_first_error $start_vtune]
-set whole_first [first_error_at $lock_vtune]
+set whole_first [first_error_at [expr {$fit_lock_vtune + $lock_start - $lock_vtune}]]
 foreach side {plus minus} sign {1 -1} {
     set wanted [expr {$lock_estimate + $sign * $start_error}]
-    closed_deck transistor_$side $coarse $mid $lock_vtune [aligned_delay $whole_first $wanted] $transistor_cycles
+    closed_deck transistor_$side $coarse $mid $lock_start [aligned_delay $whole_first $wanted] $transistor_cycles "" $lock_preset
     closed_deck settle_$side $coarse $mid $start_vtune [aligned_delay $fitted_first $wanted] $settle_cycles $fit $preset
 }
-run_all {transistor_plus transistor_minus}
+run_all {transistor_plus transistor_minus settle_plus settle_minus} failed
+
+# settling runs, printed first so that a failed transistor run still leaves them
+set settled ""
+if {"settle_plus" ni $failed && "settle_minus" ni $failed} {
+    set settling [lockcheck::settling [run_figures settle_plus] [run_figures settle_minus] $start_error $tolerance $judge_cycles]
+    set settled [dict get $settling locked]
+    puts "fit_locked = $settled"
+    puts "fit_start_plus_ps = [format %.3f [expr {[dict get $settling start_plus] * 1e12}]]"
+    puts "fit_start_minus_ps = [format %.3f [expr {[dict get $settling start_minus] * 1e12}]]"
+    puts "fit_final_gap_ps = [format %.3f [expr {[dict get $settling gap] * 1e12}]]"
+    puts "fit_final_spread_ps = [format %.3f [expr {[dict get $settling spread] * 1e12}]]"
+    puts "fit_count_error = [dict get $settling count_error]"
+    puts "fit_lock_point_ps = [format %.3f [expr {[dict get $settling lock_point] * 1e12}]]"
+}
+if {"transistor_plus" in $failed || "transistor_minus" in $failed} {
+    puts "cpu_s = [format %.0f $cpu_total]"
+    fail "the transistor runs failed, so there is no count, correction or lock"
+}
 
 # transistor runs
 set plus [run_figures transistor_plus]
@@ -623,6 +685,7 @@ foreach side {plus minus} run [list $plus $minus] {
 
 # whole deck against the fit: mean frequency over the ten cycles against the fit at the mean vtune
 set offsets {}
+set swing_drifts {}
 set peak_lv 0.0
 foreach side {plus minus} run [list $plus $minus] {
     set wave [dict get $run wave]
@@ -635,6 +698,18 @@ foreach side {plus minus} run [list $plus $minus] {
     set mean_vtune [lockcheck::mean_over $times [lindex $columns 2] $from $to]
     lappend offsets [expr {$frequency - ($f_centre + $kvco * ($mean_vtune - 0.6))}]
     set power($side) [lockcheck::power_mw $times [lrange $columns 3 6] $from $to]
+
+    # differential peak in the first and the last judged period, since a swing still moving also moves
+    # the frequency
+    foreach window {first last} window_start [list $from [lindex $samples [expr {$transistor_cycles - 1}]]] \
+            window_end [list [lindex $samples 1] $to] {
+        set peak 0.0
+        foreach time $times value [lindex $columns 0] {
+            if {$time >= $window_start && $time <= $window_end} { set peak [expr {max($peak, abs($value))}] }
+        }
+        set swing($side,$window) $peak
+    }
+    lappend swing_drifts [expr {$swing($side,last) / $swing($side,first) - 1}]
     set nodes [dict create 0 [lrepeat [llength $times] 0.0]]
     foreach net $sampler_nets column [lrange $columns 7 end] {
         dict set nodes $net $column
@@ -649,19 +724,7 @@ foreach value $offsets {
 puts "transistor_gap_start_ps = [format %.3f [expr {[dict get $correction gap_start] * 1e12}]]"
 puts "transistor_gap_end_ps = [format %.3f [expr {[dict get $correction gap_end] * 1e12}]]"
 puts "whole_deck_offset_mhz = [format %.3f [expr {$offset / 1e6}]]"
-
-# settling runs
-run_all {settle_plus settle_minus}
-set settling [lockcheck::settling [run_figures settle_plus] [run_figures settle_minus] $start_error $tolerance $judge_cycles]
-puts "fit_locked = [dict get $settling locked]"
-puts "fit_start_plus_ps = [format %.3f [expr {[dict get $settling start_plus] * 1e12}]]"
-puts "fit_start_minus_ps = [format %.3f [expr {[dict get $settling start_minus] * 1e12}]]"
-puts "fit_final_gap_ps = [format %.3f [expr {[dict get $settling gap] * 1e12}]]"
-puts "fit_final_spread_ps = [format %.3f [expr {[dict get $settling spread] * 1e12}]]"
-puts "fit_count_error = [dict get $settling count_error]"
-puts "fit_lock_point_ps = [format %.3f [expr {[dict get $settling lock_point] * 1e12}]]"
-set locked [expr {[dict get $settling locked] && $count_error == 0 && $correction_sign == 1}]
-
+puts "transistor_swing_drift_pct = [format %.2f [expr {100 * [lindex [lsort -real -decreasing [lmap value $swing_drifts {expr {abs($value)}}]] 0]}]]"
 puts "transistor_start_plus_ps = [format %.3f [expr {$start(plus) * 1e12}]]"
 puts "transistor_end_plus_ps = [format %.3f [expr {$end(plus) * 1e12}]]"
 puts "transistor_start_minus_ps = [format %.3f [expr {$start(minus) * 1e12}]]"
@@ -671,8 +734,9 @@ puts "first_correction_minus = $single(minus)"
 puts "form = 2"
 puts "cpu_s = [format %.0f $cpu_total]"
 puts "wall_s = [format %.0f [expr {([clock milliseconds] - $wall_start) / 1000.0}]]"
-puts "locked = $locked"
 puts "count_error = $count_error"
 puts "correction_sign = $correction_sign"
 puts "power_mw = [format %.2f [expr {($power(plus) + $power(minus)) / 2.0}]]"
 puts "peak_lv_v = [format %.3f $peak_lv]"
+if {$settled eq ""} { fail "the settling runs failed, so there is no lock verdict" }
+puts "locked = [lockcheck::verdict $settled $settle_cycles $settle_needed $count_error $correction_sign]"

@@ -99,8 +99,8 @@ xsampler ep en trk trkb hp hn v_half vdd 0 sampler
 xdivider ep en ip in qp qn vb_tail vcc 0 iq_divider
 
 * the coil is a short at DC, so the kick is a small step across the bases at the centre-tap level;
-* vc starts near the trim threshold so the loop settles in a few ns
-.ic v(xosc.bp)={0.793*vcc+0.01} v(xosc.bn)={0.793*vcc-0.01} v(xosc.xcore.vc)=0.8
+* the loop starts from its own operating point, with vc on its clamp
+.ic v(xosc.bp)={0.793*vcc+0.01} v(xosc.bn)={0.793*vcc-0.01}
 
 .option method=trap
 .tran 1.5625p 56n 0 1.5625p
@@ -131,7 +131,7 @@ xdivider ep en ip in qp qn vb_tail vcc 0 iq_divider
 .meas tran vce_follower max par('max(v(vcc_osc)-v(ep),v(vcc_osc)-v(en))') from=16n to=32n
 .meas tran vce_tail max par('max(max(v(ep)-v(xosc.xcore.tep[0]),v(ep)-v(xosc.xcore.tep[1])),max(v(en)-v(xosc.xcore.ten[0]),v(en)-v(xosc.xcore.ten[1])))') from=16n to=32n
 .meas tran vce_detector max par('max(v(xosc.xcore.dcol)-v(xosc.xcore.pk),v(xosc.xcore.dcol)-v(xosc.xcore.pkr))') from=16n to=32n
-.meas tran vce_loop max par('max(max(v(xosc.xcore.tm)-v(xosc.xcore.ta),v(xosc.xcore.tb)-v(xosc.xcore.td)),max(v(xosc.xcore.tb)-v(xosc.xcore.es2),max(v(xosc.xcore.d3)-v(xosc.xcore.m3),v(xosc.xcore.vc)-v(xosc.xcore.m4))))') from=16n to=32n
+.meas tran vce_loop max par('max(max(v(xosc.xcore.tm)-v(xosc.xcore.ta),v(xosc.xcore.tb)-v(xosc.xcore.td)),max(v(vcc_osc)-v(xosc.xcore.vc),max(v(xosc.xcore.d3)-v(xosc.xcore.m3),v(xosc.xcore.vc)-v(xosc.xcore.m4))))') from=16n to=32n
 .meas tran peak_vce_v param='max(max(vce_follower,vce_tail),max(vce_detector,vce_loop))'
 .meas tran dc_vce_follower avg par('v(vcc_osc)-v(ep)') from=16n to=32n
 .meas tran dc_vce_tail avg par('v(ep)-v(xosc.xcore.tep[0])') from=16n to=32n

@@ -37,11 +37,23 @@ xdac b5 b4 b3 b2 b1 b0 en v_preset vdda vss preset_dac
 xpump hp hn pulse vtune v_preset en trim2 trim1 trim0 vb_pump vdd vss pump
 xfilter vtune vss loop_filter
 
+* the states of the model and loop decks: vtune held away from the level at the start of the transient,
+* enabled at code 30 and disabled at code 63
+xdac30 vss vdd vdd vdd vdd vss vdd level_30 vdd vss preset_dac
+xpump30 hp hn pulse vtune30 level_30 vdd trim2 trim1 trim0 vb_pump vdd vss pump
+xfilter30 vtune30 vss loop_filter
+xdac63 vdd vdd vdd vdd vdd vdd vss level_63 vdd vss preset_dac
+xpump63 hp hn pulse vtune63 level_63 vss trim2 trim1 trim0 vb_pump vdd vss pump
+xfilter63 vtune63 vss loop_filter
+.ic v(vtune30)=0.3 v(xfilter30.zero)=0.3 v(vtune63)=0.53 v(xfilter63.zero)=0.53
+
 .option method=trap
 .control
 set num_threads=1
 let supply = @vdd[dc]
 let keep = vector(2)
+let off_current = vector(2)
+let off_level = vector(2)
 
 * every code at dc
 let level = vector(64)
@@ -117,10 +129,23 @@ meas tran settle_at when error=0 rise=last
 let settle_ns = (settle_at - 0.5e-6)*1e9
 echo preset_settle_ns = $&settle_ns
 
-* enable low, the ladder must draw nothing
+* enable low at codes 0 and 63, the idle string must sit at vss and draw nothing
 alter ven dc = 0
 op
-let off_current = -i(vdda)*1e9
-echo preset_off_na = $&off_current
+let off_current[0] = -i(vdda)*1e9
+let off_level[0] = abs(v(v_preset))*1e3
+alter vb5 dc = $&supply
+alter vb4 dc = $&supply
+alter vb3 dc = $&supply
+alter vb2 dc = $&supply
+alter vb1 dc = $&supply
+alter vb0 dc = $&supply
+op
+let off_current[1] = -i(vdda)*1e9
+let off_level[1] = abs(v(v_preset))*1e3
+let off_na = vecmax(off_current)
+let off_mv = vecmax(off_level)
+echo preset_off_na = $&off_na
+echo preset_off_level_mv = $&off_mv
 .endc
 .end

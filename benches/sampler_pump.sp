@@ -2,7 +2,7 @@ sampler, pump and loop filter behind the reference buffer: held amplitude, phase
 
 .param ncyc=32 tref=2.5n
 .param fosc={12.8e9 + 400e6/ncyc}
-.param swing=0.45 swing_max=0.6
+.param swing=0.45 phase=0 ref_low=0 offset_run=0
 
 vdd vdd 0 {vdd}
 vddm vddm 0 {vdd}
@@ -16,16 +16,16 @@ vt2 trim2 0 {vdd}
 vt1 trim1 0 0
 vt0 trim0 0 0
 
-* reference, 0 to 1.2 V from 50 ohm with 80 ps 10-90% edges
-vref refs 0 pulse(0 1.2 1n 100p 100p 1.15n {tref})
+* reference, 0 to 1.2 V from 50 ohm with 80 ps 10-90% edges; ref_low 1.2 holds the sampler for the load check
+vref refs 0 pulse({ref_low} 1.2 1n 100p 100p 1.15n {tref})
 rref refs ref 50
 xcpad ref vss cap_cmim w=5e-6 l=5e-6
 xref ref trk trkb pulse strobe clk_logic ref_ok vdd vss ref_buffer
 xcclk clk_logic vss cap_cmim w=3.62e-6 l=3.62e-6
 
-* emitters, 50 ohm sources; the phase walks once around the circle over ncyc reference cycles
-vep ep0 0 sin(1.0 {swing} {fosc} 0 0 0)
-ven en0 0 sin(1.0 {-swing} {fosc} 0 0 0)
+* emitters, 50 ohm sources; the sampled phase advances 2 pi/ncyc a reference cycle
+vep ep0 0 dc 1.0 ac 1 sin(1.0 {swing} {fosc} 0 0 {phase})
+ven en0 0 sin(1.0 {-swing} {fosc} 0 0 {phase})
 rep ep0 ep 50
 ren en0 en 50
 
@@ -36,23 +36,10 @@ vmeas vtn vtune 0
 xf vtune vss loop_filter
 xm hp hn strobe beat_hi beat_lo v_half vddm vss phase_monitor
 
-* static copies, one in track and one in hold, for the emitter load
-vet et0 0 dc 1.0 ac 1
-veh eh0 0 dc 1.0 ac 1
-vbt et0 et 0
-vbh eh0 eh 0
-vcn cn 0 1.0
-vtt vtt 0 0.6
-vdds vdds 0 {vdd}
-xst et cn vdds vss ht hnt v_half vdds vss sampler
-xsh eh cn vss vdds hh hnh v_half vdds vss sampler
-xpt ht hnt vss vtt v_preset preset_en trim2 trim1 trim0 vb_pump vdds vss pump
-xph hh hnh vss vtt v_preset preset_en trim2 trim1 trim0 vb_pump vdds vss pump
-xmt ht hnt vss bht blt v_half vdds vss phase_monitor
-xmh hh hnh vss bhh blh v_half vdds vss phase_monitor
-
-* vtune is held through 1 ohm so that the offset can be read at the window ends
-vforce force 0 0.6
+* vtune held through 1 ohm; in the offset run it steps from 0.3 to 0.9 V, two reference cycles a level
+vforce force 0 pwl(0 {0.6-0.3*offset_run} 8n {0.6-0.3*offset_run} 8.01n {0.6-0.15*offset_run}
++ 13n {0.6-0.15*offset_run} 13.01n 0.6 18n 0.6 18.01n {0.6+0.15*offset_run}
++ 23n {0.6+0.15*offset_run} 23.01n {0.6+0.3*offset_run})
 rforce force vtune 1
 
 .option method=trap
@@ -60,25 +47,91 @@ rforce force vtune 1
 set num_threads=1
 let supply = @vdd[dc]
 let half = supply/2
-let n = 32
+let walk = 14
+let centre = 6.5
+let advance = 2*pi/32
 let keep = vector(16)
 
-* emitter load in track and in hold
+* emitter load in track, then in hold
 ac lin 1 12.8e9 12.8e9
-let track_load = abs(imag(i(vbt)))/(2*pi*12.8e9)*1e15
-let hold_load = abs(imag(i(vbh)))/(2*pi*12.8e9)*1e15
-let load_step = track_load - hold_load
+let keep[0] = imag(-i(vep)/v(ep))/(2*pi*12.8e9)*1e15
+alterparam ref_low = 1.2
+reset
+ac lin 1 12.8e9 12.8e9
+let keep[1] = imag(-i(vep)/v(ep))/(2*pi*12.8e9)*1e15
+let track_load = keep[0]
+let load_step = keep[0] - keep[1]
 echo emitter_load_ff = $&track_load
 echo track_hold_df_ff = $&load_step
 
-* phase walk at vtune 0.6 V
-tran 1.5p 84n 0 1.5p
+* switch stress at the largest emitter swing, every terminal pair of the four sampler switches, two cycles
+alterparam ref_low = 0
+alterparam swing = 0.6
+reset
+tran 1.5p 8.5n 0 1.5p
+meas tran trk_first when v(trk)=half fall=1 from=3.5n
+let keep[2] = trk_first
+let across = abs(v(trk) - v(xs.sp))
+let pair = abs(v(trk) - v(hp))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.sp) - v(hp))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(trk))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.sp))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(hp))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(trkb) - v(xs.sp))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(trkb) - v(xs.dp))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.sp) - v(xs.dp))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(trkb))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.dp))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(trk) - v(xs.sn))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(trk) - v(hn))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.sn) - v(hn))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.sn))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(hn))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(trkb) - v(xs.sn))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(trkb) - v(xs.dn))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.sn) - v(xs.dn))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.dn))
+let across = (pair gt across)*pair + (pair le across)*across
+meas tran peak max across from=3.5n to=8.5n
+echo sampler_lv_peak_v = $&peak
+
+* phase walk at vtune 0.6 V; the phase is set so that the rising zero crossing of hp-hn falls
+* near the middle of the walk, from the sampling instant above and a held lag of about 1.27 rad
+let start = 1.27 - centre*advance - 2*pi*(12.8e9 + 400e6/32)*keep[2]
+let start = start - 2*pi*floor(start/(2*pi))
+let degrees = start*180/pi
+alterparam swing = 0.45
+alterparam phase = $&degrees
+reset
+let keep[3] = 3.5e-9 + walk*2.5e-9
+let finish = keep[3]
+tran 1.5p $&finish 0 1.5p
+let finish = keep[3]
 let vdiff = v(hp) - v(hn)
-let vd = vector(n)
-let q = vector(n)
-let lag = vector(n)
+let vd = vector(walk)
+let q = vector(walk)
+let lag = vector(walk)
+let width = vector(walk)
 let k = 0
-while k < n
+while k < walk
   let t1 = 3.5e-9 + k*2.5e-9
   let t2 = t1 + 2.5e-9
   meas tran trk_fall when v(trk)=half fall=1 from=$&t1
@@ -90,26 +143,48 @@ while k < n
   let vd[k] = vdk
   let q[k] = qk
   let lag[k] = pulse_rise - trk_fall
-  let keep[8] = pulse_fall - pulse_rise
+  let width[k] = pulse_fall - pulse_rise
   let k = k + 1
 end
+let pm = -i(vddm)*supply*1e6
+let pd = -i(vdd)*supply*1e6
+meas tran power_vdd_uw avg pd from=3.5n to=$&finish
+meas tran monitor_power_uw avg pm from=3.5n to=$&finish
 
-* fit near the zero crossings, where the loop locks
-let ph = 2*pi*vector(n)/n
-let vc = 2*mean(vd*cos(ph))
-let vs = 2*mean(vd*sin(ph))
-let va = sqrt(vc^2 + vs^2)
-let u = sin(ph)*vs/va + cos(ph)*vc/va
-let near = abs(u) lt 0.3
-let a_v = mean(near*vd*u)/(2*mean(near*u*u))
-let qm = mean(near*q)/mean(near)
-let kq = mean(near*(q - qm)*u)/mean(near*u*u)
+* rising zero crossing of the held difference, then a fit within 0.35 rad of it
+let crossing = -1
+let k = 1
+while k < walk - 2
+  if crossing lt 0
+    if vd[k] le 0
+      if vd[k+1] gt 0
+        let crossing = k + vd[k]/(vd[k] - vd[k+1])
+      end
+    end
+  end
+  let k = k + 1
+end
+if (crossing lt 2) or (crossing gt walk - 3)
+  echo error: no rising zero crossing of the held difference inside the walk
+  quit 1
+end
+let x = (vector(walk) - crossing)*advance
+let near = abs(x) lt 0.35
+let u = sin(x)
+let nm = mean(near)
+let um = mean(near*u)/nm
+let vm = mean(near*vd)/nm
+let qm = mean(near*q)/nm
+let uu = mean(near*(u - um)^2)
+let a_v = mean(near*(u - um)*(vd - vm))/uu/2
+let kq = mean(near*(u - um)*(q - qm))/uu
 let kd = abs(kq)/2.5e-9*1e6
-let pulse_ps = keep[8]*1e12
-let gm = abs(kq)/(a_v*keep[8])*1e3
+let pulse_s = mean(width)
+let pulse_ps = pulse_s*1e12
+let gm = abs(kq)/(a_v*pulse_s)*1e3
 let sgn = kq/abs(kq)
 let lag_ps = vecmin(lag)*1e12
-let offset = qm/2.5e-9*1e9
+let offset = (qm - kq*um)/2.5e-9*1e9
 echo a_v = $&a_v
 echo kd_ua_per_rad = $&kd
 echo gm_ms = $&gm
@@ -118,101 +193,31 @@ echo pulse_ps = $&pulse_ps
 echo pulse_after_hold_ps = $&lag_ps
 echo offset_walk_na = $&offset
 
-
-let pd = -i(vdd)*supply*1e6
-let pm = -i(vddm)*supply*1e6
-meas tran power_vdd_uw avg pd from=4n to=84n
-meas tran monitor_power_uw avg pm from=4n to=84n
-
-* switch stress at the largest emitter swing, every terminal pair of the four sampler switches
-alter @vep[sin] = [ 1.0 0.6 12.8125e9 0 0 0 ]
-alter @ven[sin] = [ 1.0 -0.6 12.8125e9 0 0 0 ]
-tran 1.5p 16n 0 1.5p
-let keep[9] = 0
-let across = abs(v(trk) - v(xs.sp))
-meas tran across_max max across from=4n to=16n
-let keep[9] = (across_max gt keep[9])*across_max + (across_max le keep[9])*keep[9]
-let across = abs(v(trk) - v(hp))
-meas tran across_max max across from=4n to=16n
-let keep[9] = (across_max gt keep[9])*across_max + (across_max le keep[9])*keep[9]
-let across = abs(v(xs.sp) - v(hp))
-meas tran across_max max across from=4n to=16n
-let keep[9] = (across_max gt keep[9])*across_max + (across_max le keep[9])*keep[9]
-let across = abs(v(trk))
-meas tran across_max max across from=4n to=16n
-let keep[9] = (across_max gt keep[9])*across_max + (across_max le keep[9])*keep[9]
-let across = abs(v(xs.sp))
-meas tran across_max max across from=4n to=16n
-let keep[9] = (across_max gt keep[9])*across_max + (across_max le keep[9])*keep[9]
-let across = abs(v(hp))
-meas tran across_max max across from=4n to=16n
-let keep[9] = (across_max gt keep[9])*across_max + (across_max le keep[9])*keep[9]
-let across = abs(v(trkb) - v(xs.sp))
-meas tran across_max max across from=4n to=16n
-let keep[9] = (across_max gt keep[9])*across_max + (across_max le keep[9])*keep[9]
-let across = abs(v(trkb) - v(xs.dp))
-meas tran across_max max across from=4n to=16n
-let keep[9] = (across_max gt keep[9])*across_max + (across_max le keep[9])*keep[9]
-let across = abs(v(xs.sp) - v(xs.dp))
-meas tran across_max max across from=4n to=16n
-let keep[9] = (across_max gt keep[9])*across_max + (across_max le keep[9])*keep[9]
-let across = abs(v(trkb))
-meas tran across_max max across from=4n to=16n
-let keep[9] = (across_max gt keep[9])*across_max + (across_max le keep[9])*keep[9]
-let across = abs(v(xs.dp))
-meas tran across_max max across from=4n to=16n
-let keep[9] = (across_max gt keep[9])*across_max + (across_max le keep[9])*keep[9]
-let across = abs(v(trk) - v(xs.sn))
-meas tran across_max max across from=4n to=16n
-let keep[9] = (across_max gt keep[9])*across_max + (across_max le keep[9])*keep[9]
-let across = abs(v(trk) - v(hn))
-meas tran across_max max across from=4n to=16n
-let keep[9] = (across_max gt keep[9])*across_max + (across_max le keep[9])*keep[9]
-let across = abs(v(xs.sn) - v(hn))
-meas tran across_max max across from=4n to=16n
-let keep[9] = (across_max gt keep[9])*across_max + (across_max le keep[9])*keep[9]
-let across = abs(v(xs.sn))
-meas tran across_max max across from=4n to=16n
-let keep[9] = (across_max gt keep[9])*across_max + (across_max le keep[9])*keep[9]
-let across = abs(v(hn))
-meas tran across_max max across from=4n to=16n
-let keep[9] = (across_max gt keep[9])*across_max + (across_max le keep[9])*keep[9]
-let across = abs(v(trkb) - v(xs.sn))
-meas tran across_max max across from=4n to=16n
-let keep[9] = (across_max gt keep[9])*across_max + (across_max le keep[9])*keep[9]
-let across = abs(v(trkb) - v(xs.dn))
-meas tran across_max max across from=4n to=16n
-let keep[9] = (across_max gt keep[9])*across_max + (across_max le keep[9])*keep[9]
-let across = abs(v(xs.sn) - v(xs.dn))
-meas tran across_max max across from=4n to=16n
-let keep[9] = (across_max gt keep[9])*across_max + (across_max le keep[9])*keep[9]
-let across = abs(v(xs.dn))
-meas tran across_max max across from=4n to=16n
-let keep[9] = (across_max gt keep[9])*across_max + (across_max le keep[9])*keep[9]
-let peak = keep[9]
-echo sampler_lv_peak_v = $&peak
-
-* pump offset with no signal on the emitters, vtune held at each point
-alter @vep[sin] = [ 1.0 0 12.8125e9 0 0 0 ]
-alter @ven[sin] = [ 1.0 0 12.8125e9 0 0 0 ]
-let keep[10] = 1e9
-let keep[11] = -1e9
+* pump offset with no signal on the emitters, the second cycle at each vtune level
+alterparam swing = 0
+alterparam phase = 0
+alterparam offset_run = 1
+reset
+tran 1.5p 28n 0 1.5p
+let running = integ(i(vmeas))
+let low = 1e9
+let high = -1e9
+let level = 0
 foreach point 300 450 600 750 900
-  let volts = $point/1000
-  alter vforce dc = $&volts
-  tran 1.5p 14n 0 1.5p
-  meas tran charge integ i(vmeas) from=4n to=14n
-  let offset_na = charge/10e-9*1e9
+  let t1 = 5.5e-9 + level*5e-9
+  let t2 = t1 + 2.5e-9
+  meas tran charge integ i(vmeas) from=$&t1 to=$&t2
+  let offset_na = charge/2.5e-9*1e9
   echo pump_offset_{$point}mv_na = $&offset_na
-  let keep[10] = (offset_na lt keep[10])*offset_na + (offset_na ge keep[10])*keep[10]
-  let keep[11] = (offset_na gt keep[11])*offset_na + (offset_na le keep[11])*keep[11]
-  let running = integ(i(vmeas))
-  meas tran charge_max max running from=11.5n to=14n
-  meas tran charge_min min running from=11.5n to=14n
+  let low = (offset_na lt low)*offset_na + (offset_na ge low)*low
+  let high = (offset_na gt high)*offset_na + (offset_na le high)*high
+  meas tran charge_max max running from=$&t1 to=$&t2
+  meas tran charge_min min running from=$&t1 to=$&t2
   let injection = (charge_max - charge_min)*1e15
   echo pump_injection_{$point}mv_fc = $&injection
+  let level = level + 1
 end
-let span = keep[11] - keep[10]
+let span = high - low
 echo pump_offset_span_na = $&span
 .endc
 .end

@@ -210,13 +210,13 @@ C {lab_pin.sym} 1200 550 0 0 {name=l58 sig_type=std_logic lab=vss}
 T {500 ohm as in the bias branch} 1230 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 520 0 0 {name=C10
 model=cap_cmim
-w=25.82e-6
-l=25.82e-6
+w=18.3e-6
+l=18.3e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1500 490 0 0 {name=l59 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 1500 550 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {1 pf, keeps tail noise low, pole near 200 mhz} 1530 460 0 0 0.2 0.2 {}
+T {0.5 pf, tail pole near 500 mhz, above the loop crossover} 1530 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 520 0 0 {name=C11
 model=cap_cmim
 w=6.3e-6
@@ -326,7 +326,7 @@ C {lab_pin.sym} 0 1070 0 0 {name=l88 sig_type=std_logic lab=vss}
 T {same bleed as r7} 30 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 1040 0 0 {name=R9
 w=0.5e-6
-l=49.4e-6
+l=75e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -337,7 +337,7 @@ C {lab_pin.sym} 300 1070 0 0 {name=l90 sig_type=std_logic lab=db}
 T {detector bias below v_amp, sets the target} 330 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 600 1040 0 0 {name=R10
 w=0.5e-6
-l=140.6e-6
+l=115e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -388,7 +388,7 @@ C {lab_pin.sym} 1800 1070 0 0 {name=l100 sig_type=std_logic lab=vss}
 T {carries the rectifier pulses} 1830 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2100 1040 0 0 {name=R13
 w=0.5e-6
-l=8.5e-6
+l=4.25e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -396,10 +396,10 @@ b=0
 m=1}
 C {lab_pin.sym} 2100 1010 0 0 {name=l101 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 2100 1070 0 0 {name=l102 sig_type=std_logic lab=es}
-T {error pair tail near 30 ua} 2130 980 0 0 0.2 0.2 {}
+T {error pair tail near 70 ua, slews vc at 0.2 v/ns} 2130 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 1300 0 0 {name=R20
 w=0.5e-6
-l=3.1e-6
+l=1.55e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -407,10 +407,10 @@ b=0
 m=1}
 C {lab_pin.sym} 0 1270 0 0 {name=l103 sig_type=std_logic lab=es}
 C {lab_pin.sym} 0 1330 0 0 {name=l104 sig_type=std_logic lab=s3}
-T {10 kohm degeneration sets the loop crossover} 30 1240 0 0 0.2 0.2 {}
+T {4 kohm degeneration sets the loop crossover} 30 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 1300 0 0 {name=M3
 l=1u
-w=10u
+w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -419,10 +419,10 @@ C {lab_pin.sym} 320 1330 0 1 {name=l105 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 280 1300 0 0 {name=l106 sig_type=std_logic lab=pk}
 C {lab_pin.sym} 320 1270 0 1 {name=l107 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 320 1300 0 1 {name=l108 sig_type=std_logic lab=s3}
-T {error pair} 330 1240 0 0 0.2 0.2 {}
+T {narrow pair, with r20 and r21 sets the loop gm} 330 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 600 1300 0 0 {name=R21
 w=0.5e-6
-l=3.1e-6
+l=1.55e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -430,10 +430,10 @@ b=0
 m=1}
 C {lab_pin.sym} 600 1270 0 0 {name=l109 sig_type=std_logic lab=es}
 C {lab_pin.sym} 600 1330 0 0 {name=l110 sig_type=std_logic lab=s4}
-T {10 kohm degeneration sets the loop crossover} 630 1240 0 0 0.2 0.2 {}
+T {4 kohm degeneration sets the loop crossover} 630 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 1300 0 0 {name=M4
 l=1u
-w=10u
+w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -442,7 +442,7 @@ C {lab_pin.sym} 920 1330 0 1 {name=l111 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 880 1300 0 0 {name=l112 sig_type=std_logic lab=pkr}
 C {lab_pin.sym} 920 1270 0 1 {name=l113 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 920 1300 0 1 {name=l114 sig_type=std_logic lab=s4}
-T {error pair} 930 1240 0 0 0.2 0.2 {}
+T {narrow pair, with r20 and r21 sets the loop gm} 930 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1200 1300 0 0 {name=Q10
 model=npn13G2
 spiceprefix=X
@@ -485,25 +485,28 @@ C {lab_pin.sym} 2100 1330 0 0 {name=l126 sig_type=std_logic lab=vss}
 T {2 kohm, keeps the pair drains low} 2130 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1560 0 0 {name=C17
 model=cap_cmim
-w=18.3e-6
-l=18.3e-6
+w=10e-6
+l=10e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 0 1530 0 0 {name=l127 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 0 1590 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {0.5 pf, dominant pole of the loop} 30 1500 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 300 1560 0 0 {name=Q12
-model=npn13G2
-spiceprefix=X
-Nx=1}
+T {0.15 pf with the trim gate, dominant pole of the loop} 30 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1560 0 0 {name=M5
+l=0.5u
+w=40u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
 C {lab_pin.sym} 320 1530 0 1 {name=l129 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 280 1560 0 0 {name=l130 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 320 1590 0 1 {name=l131 sig_type=std_logic lab=es2}
 C {lab_pin.sym} 320 1560 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {trim, steals the tail reference} 330 1500 0 0 0.2 0.2 {}
+T {trim, steals the tail reference; a mos gate draws no current from vc, which keeps the pair gain} 330 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 1560 0 0 {name=R16
 w=0.5e-6
-l=1.8e-6
+l=0.8e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -511,7 +514,7 @@ b=0
 m=1}
 C {lab_pin.sym} 600 1530 0 0 {name=l133 sig_type=std_logic lab=es2}
 C {lab_pin.sym} 600 1590 0 0 {name=l134 sig_type=std_logic lab=vss}
-T {1 kohm, trim can take the whole reference hot} 630 1500 0 0 0.2 0.2 {}
+T {short, keeps vc near 1.2 v at full trim} 630 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 1560 0 0 {name=R17
 w=1e-6
 l=19.08e-6
@@ -554,3 +557,41 @@ m=1}
 C {lab_pin.sym} 1800 1530 0 0 {name=l141 sig_type=std_logic lab=ctf}
 C {lab_pin.sym} 1800 1590 0 0 {name=l142 sig_type=std_logic lab=ct}
 T {500 ohm damps the 21 ghz common mode} 1830 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 1820 0 0 {name=Q13
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 20 1790 0 1 {name=l143 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} -20 1820 0 0 {name=l144 sig_type=std_logic lab=vfl}
+C {lab_pin.sym} 20 1850 0 1 {name=l145 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 20 1820 0 1 {name=l146 sig_type=std_logic lab=vss}
+T {holds vc at the trim threshold while the swing is low, so the loop starts without slewing} 30 1760 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 300 1820 0 0 {name=Q14
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 320 1790 0 1 {name=l147 sig_type=std_logic lab=vfl}
+C {lab_pin.sym} 280 1820 0 0 {name=l148 sig_type=std_logic lab=vfl}
+C {lab_pin.sym} 320 1850 0 1 {name=l149 sig_type=std_logic lab=vfm}
+C {lab_pin.sym} 320 1820 0 1 {name=l150 sig_type=std_logic lab=vss}
+T {two vbe, so the clamp sits one vbe up} 330 1760 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 600 1820 0 0 {name=Q15
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 620 1790 0 1 {name=l151 sig_type=std_logic lab=vfm}
+C {lab_pin.sym} 580 1820 0 0 {name=l152 sig_type=std_logic lab=vfm}
+C {lab_pin.sym} 620 1850 0 1 {name=l153 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1820 0 1 {name=l154 sig_type=std_logic lab=vss}
+T {two vbe, so the clamp sits one vbe up} 630 1760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 900 1820 0 0 {name=R22
+w=0.5e-6
+l=60e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 900 1790 0 0 {name=l155 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 900 1850 0 0 {name=l156 sig_type=std_logic lab=vfl}
+T {about 190 kohm, 6 ua, clamp just below the trim threshold} 930 1760 0 0 0.2 0.2 {}

@@ -6,16 +6,16 @@ S {}
 E {}
 T {coupling, 0.7 of swing held} 160 -650 0 0 0.2 0.2 {}
 T {10 kohm bias, far above 200 ohm} 420 -650 0 0 0.2 0.2 {}
-T {ron 450 ohm, 4 ps track constant} 680 -650 0 0 0.2 0.2 {}
-T {7.3 fF hold, kt/c 0.75 mv} 940 -650 0 0 0.2 0.2 {}
+T {ron about 360 ohm, track constant under 3 ps} 680 -650 0 0 0.2 0.2 {}
+T {2.4 fF hold plus 5 fF of gates, kt/c 0.8 mv} 940 -650 0 0 0.2 0.2 {}
 T {antiphase dummy, same as main} 1200 -650 0 0 0.2 0.2 {}
 T {hold plus pump and monitor gates} 1460 -650 0 0 0.2 0.2 {}
 T {emitter wire, 10 um of metal} 160 -470 0 0 0.2 0.2 {}
 T {hold wire to pump, 10 um} 420 -470 0 0 0.2 0.2 {}
 T {coupling, 0.7 of swing held} 680 -470 0 0 0.2 0.2 {}
 T {10 kohm bias, far above 200 ohm} 940 -470 0 0 0.2 0.2 {}
-T {ron 450 ohm, 4 ps track constant} 1200 -470 0 0 0.2 0.2 {}
-T {7.3 fF hold, kt/c 0.75 mv} 1460 -470 0 0 0.2 0.2 {}
+T {ron about 360 ohm, track constant under 3 ps} 1200 -470 0 0 0.2 0.2 {}
+T {2.4 fF hold plus 5 fF of gates, kt/c 0.8 mv} 1460 -470 0 0 0.2 0.2 {}
 T {antiphase dummy, same as main} 160 -290 0 0 0.2 0.2 {}
 T {hold plus pump and monitor gates} 420 -290 0 0 0.2 0.2 {}
 T {emitter wire, 10 um of metal} 680 -290 0 0 0.2 0.2 {}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 460 -730 0 0 {name=l3 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 460 -670 0 0 {name=l4 sig_type=std_logic lab=vcm}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 -700 0 0 {name=MSP
 l=0.13e-6
-w=4e-6
+w=5e-6
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -65,15 +65,15 @@ C {lab_pin.sym} 740 -670 0 1 {name=l7 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 740 -700 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 980 -700 0 0 {name=CHP
 model=cap_cmim
-w=2.2e-6
-l=2.2e-6
+w=1.2e-6
+l=1.2e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 980 -730 0 0 {name=l9 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 980 -670 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -700 0 0 {name=MDP
 l=0.13e-6
-w=4e-6
+w=5e-6
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -85,8 +85,8 @@ C {lab_pin.sym} 1260 -670 0 1 {name=l13 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1260 -700 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1500 -700 0 0 {name=CDP
 model=cap_cmim
-w=2.9e-6
-l=2.9e-6
+w=2.25e-6
+l=2.25e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1500 -730 0 0 {name=l15 sig_type=std_logic lab=dp}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 980 -550 0 0 {name=l23 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 980 -490 0 0 {name=l24 sig_type=std_logic lab=vcm}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -520 0 0 {name=MSN
 l=0.13e-6
-w=4e-6
+w=5e-6
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -130,15 +130,15 @@ C {lab_pin.sym} 1260 -490 0 1 {name=l27 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 1260 -520 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1500 -520 0 0 {name=CHN
 model=cap_cmim
-w=2.2e-6
-l=2.2e-6
+w=1.2e-6
+l=1.2e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1500 -550 0 0 {name=l29 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 1500 -490 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -340 0 0 {name=MDN
 l=0.13e-6
-w=4e-6
+w=5e-6
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -150,8 +150,8 @@ C {lab_pin.sym} 220 -310 0 1 {name=l33 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 220 -340 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 460 -340 0 0 {name=CDN
 model=cap_cmim
-w=2.9e-6
-l=2.9e-6
+w=2.25e-6
+l=2.25e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 460 -370 0 0 {name=l35 sig_type=std_logic lab=dn}
@@ -192,3 +192,55 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 200 -190 0 0 {name=l45 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 200 -130 0 0 {name=l46 sig_type=std_logic lab=vss}
+T {subthreshold leak to vcm, dc path while held} 420 -110 0 0 0.2 0.2 {}
+T {subthreshold leak to vcm, dc path while held} 680 -110 0 0 0.2 0.2 {}
+T {dummy leak to vcm} 940 -110 0 0 0.2 0.2 {}
+T {dummy leak to vcm} 1200 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -160 0 0 {name=MLP
+l=0.13e-6
+w=0.15e-6
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 480 -190 0 1 {name=l47 sig_type=std_logic lab=hp}
+C {lab_pin.sym} 440 -160 0 0 {name=l48 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 480 -130 0 1 {name=l49 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 480 -160 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -160 0 0 {name=MLN
+l=0.13e-6
+w=0.15e-6
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 740 -190 0 1 {name=l51 sig_type=std_logic lab=hn}
+C {lab_pin.sym} 700 -160 0 0 {name=l52 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 740 -130 0 1 {name=l53 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 740 -160 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 -160 0 0 {name=MLDP
+l=0.13e-6
+w=0.15e-6
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 -190 0 1 {name=l55 sig_type=std_logic lab=dp}
+C {lab_pin.sym} 960 -160 0 0 {name=l56 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1000 -130 0 1 {name=l57 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1000 -160 0 1 {name=l58 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -160 0 0 {name=MLDN
+l=0.13e-6
+w=0.15e-6
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 -190 0 1 {name=l59 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 1220 -160 0 0 {name=l60 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1260 -130 0 1 {name=l61 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1260 -160 0 1 {name=l62 sig_type=std_logic lab=vss}

@@ -403,3 +403,202 @@ These failures were met in the CI run of commit 63bbe44 (bash .ci/run on a clean
    * - The slow run of sampler_pump did not finish within its 30 minutes.
      - The deck walks the phase over 32 cycles with the real reference buffer, sampler, pump and filter, and it shared the cores with every other bench.
      - Open, listed under pump_offset_span.
+
+Loop bench settling runs
+------------------------
+
+The length of the settling runs comes from a cycle-by-cycle model of the sampled loop, with the Kd and Kvco that the fit runs measured and the filter's planned 3.3 kohm, 50 pF and 2.5 pF. Each sample's pump charge lands on C2 and is shared with C1 through R, and the oscillator integrates vtune over the period. The model gives the number of reference periods after which the gap between the +e and -e runs stays within the 1 ps tolerance. At the planned 5.6 uA/rad and 200 MHz/V it is 110 periods. The error of this loop (damping near 1, natural frequency 1.9 MHz) crosses zero after about 31 periods and then undershoots by 13.5% of its start, which is 1.5 ps of an 11 ps gap, so a closed-loop bandwidth of 4 to 8 MHz does not mean a settling within a few tens of periods under that tolerance. A run shorter than the model's count can read settled while its gap swings through zero, so lock needs both the settled reading and a run at least that long.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - In the CI run the fitted settling runs at fast found no operating point, with NaN in the bias cell's HBTs and singular-matrix warnings inside the helper.
+     - The static divider made of the divider's tails and load resistors. Single-thread copies of the fast deck still failed with the preset DAC replaced by a resistor divider, with the fitted oscillator replaced by DC sources, or with the helper replaced, and started once the divider cell itself was put back.
+     - The fitted deck keeps the iq_divider cell with both clock inputs on ground, so its latches hold one state, and its coupling capacitors load the emitters to ground. The powered-down helper keeps only its Johnson outputs. The bench's own fast settling decks then started and ran (a 4 ns cut, 5 Newton iterations and about 43 ms a step on a shared machine).
+   * - The bench estimated 311 reference periods of settling at typical and 211 at fast, against 24 run.
+     - The estimate followed the envelope of the slower pole down to a quarter of the tolerance, which overstates the need. The loop gain was also 0.43 and 0.65 of the plan (Kd 3.10 and 4.81 uA/rad at trim 4, Kvco 110 and 106 MHz/V, trim at its top code).
+     - The model above gives 202 and 154 periods for the same figures, plus the 10 judged ones. A period of the fitted deck takes about 34 s of one thread, so the bench runs 30 periods (LOOP_SETTLE_LIMIT sets more), prints settle_cycles_needed and takes no lock from a shorter run. Open: Kd Kvco near the plan, and then about 120 periods (over an hour of one thread) outside CI's time.
+   * - At fast the whole deck ran 26.8 MHz from the fitted oscillator in the ten transistor cycles, and the error of both runs walked about 2.5 ps a period.
+     - The lock vtune of 0.366 V was extrapolated from the fit runs at 0.55 and 0.65 V, and the varactor's gain is not constant over that range.
+     - After the fit the mid code takes up the offset in the mid steps that the preset search measured, so vtune locks within half a step of 0.6 V. With the fast fit of the CI run the code moves from 39 to 46 and the lock vtune to 0.616 V.
+
+osc_bands bench
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At 125 C at every corner the settling run stopped ngspice within its first nanosecond ("Timestep too small" on xbias.xq1, singular-matrix warnings at xosc.xcore.ctf).
+     - From the cold start the swing overshoots to about 1.3 V a side before the amplitude loop acts, which drives the tail npn13G2 into saturation. The same deck with KLU off, with gear, or with reltol 1e-4 stopped as well, and it ran through at 0.78 ps steps (100 a cycle). Copies of the typical 125 C deck on the cells of the CI run.
+     - A run stopped for its time step runs once more at 100 steps a cycle.
+   * - At typical and slow -40 C and in two mismatch samples a band point stopped ngspice, at 100 ps or 1.35 ns.
+     - Both times are corners of the reference pulse, where ngspice cuts its step. The typical -40 C deck of coarse 6, mid code 64 ran through at 100 steps a cycle.
+     - As above.
+   * - The bench read about 1.1 V a side of swing (2.1 V differential) where osc_tran reads about 0.5 V a side, and at fast -40 C its first point moved 8.4% between its windows.
+     - A 40 ns plain transient at coarse 0, mid code 0, vtune 0.9 V (typical, 27 C) shows the loop integrator vc slewing at 58 mV/ns for 22 ns while the swing stays at 1.1 V a side, then the swing falling to 0.55 V a side by 25 ns. The 160-cycle settling runs ended during the slew, and the 2% amplitude check between windows of 1.45 ns cannot see a slewing integrator.
+     - One longer settling run, continued until settled, and points chained from the end state of the run before. A run is also checked for movement of every slow node between its windows.
+
+Loop bench operating point
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - In the CI run the ten-cycle transistor runs found no operating point at typical and slow (node values NaN, singular-matrix warnings inside preset_dac).
+     - The .ic on vtune and the filter's zero node. A single-thread copy of the typical deck without that .ic started in 14 s with the same cells. Held instead by the preset DAC through the pump's preset switch, the deck still found no operating point (singular node inside a preset_dac resistor, then NaN in the bias cell).
+     - The closed-loop decks start from a preset DAC code (the code nearest the lock point for the transistor runs, the code 2 MHz off for the settling runs), released half a reference period before the first sample, and carry a 1 Tohm shunt from every node (rshunt, 1 pA a volt). The typical deck then starts with vtune at 0.6035 V and runs through the handoff, and so do the fitted decks.
+
+I/Q path bench
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The slow iq run found no operating point in its helper-off deck (gmin stepping, source stepping and the transient operating point all failed, with NaN in the npn self-heating), and ngspice exited abnormally.
+     - With pd high, Mbn pulled the helper's tail bias to vss, so every tail and emitter node in the CML stacks hung between junctions that carry only leakage. At 125 C that left the matrix close to singular. A 10 Mohm bleed on those nodes, tried in a copy of the CI deck, let the same operating point converge.
+     - In power-down Mbn pulls vbh through an rppd divider (Rsa 9.5 kohm, Rsb 18.5 kohm) to about 0.68 of vb_tail, so each tail keeps a small standby current (about 5 uA a side in the first stage at 125 C, far less when cold) and every stack node has a bias. The slow iq run then gave 879.68 mVppd.
+   * - Four of the ten typical mismatch samples found no operating point in the helper-on deck, also with the default solver in place of KLU.
+     - With the helper running, its clock comes from a self-biased inverter that sits at mid-rail at DC, so the TSPC Johnson counter has no well-conditioned DC state. In sample 2 the operating point converged with the TSPC part held in reset and the CML running, and failed with the TSPC part running alone.
+     - The helper-on deck starts with pd high and releases it 200 ps into the run with a 50 ps edge, as the logic does after reset. All ten typical samples then ran (606 to 833 mVppd).
+   * - After that release the helper's clock bias (vclk) and the shared vb_tail were still settling in the measurement window, so the helper-on supply current rose by about 1 mA between 2 and 6 ns.
+     - vclk starts at vcc in power-down and falls to its working level with a time constant of a few nanoseconds.
+     - Open. The swing and spacing figures moved by under 6 mV and 0.02 degrees against the earlier run at typical, but the helper-on current is not a settled figure.
+
+Oscillator amplitude loop, cold start
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - osc_bands read about 1 V a side over the whole tuning range, with a peak Vce of 2.40 V, 0.93 V of base-collector forward bias and 2.35 V across the off C3 coarse switches, while osc_tran read 0.51 V a side at coarse 8.
+     - osc_tran started vc at 0.8 V by .ic, but from its own operating point vc sits at 0.05 V (the pair pulls it to vss while there is no swing) and the tails draw their full 20.6 mA. The pair's 30 uA then slews vc over 0.75 V into 0.5 pF, which takes about 12 ns, the length of the osc_bands settling runs, so those runs recorded the start-up overshoot.
+     - A follower clamp (Q13 from two diode Vbe) holds vc just below the trim threshold, and the pair tail was doubled. From the operating point at typical the swing settles at 0.43 to 0.48 V a side within about 15 ns at coarse 15 and coarse 0 (decks in build/osc_core, v6c15 and v6c0).
+   * - With the clamp and a 0.45 V target, coarse 15 still moved 2.4% between 6 ns windows at 30 ns, and the swing differed by 15% between coarse 0 and coarse 15.
+     - M4's drain at vc (near 1.3 V) ran into triode, and the npn trim's base current loaded vc, so the pair's gain near its operating point was about 2.5 (DC sweep of pk with the loop open, deck pair_v3).
+     - The trim is now an sg13_hv_nmos with a short source resistor and the pair devices are narrower. The pair's gain is still only about 3 at vc 1.17 to 1.26 V (deck pair_v5), because M4's headroom is set by pkr plus its threshold whatever its size. Open.
+   * - A transient at coarse 0, mid code 0 and vtune 0.9 V stopped with "timestep too small" on xosc.xcore.xq2 at 4.85 ns (deck v1c0).
+     - The tails start at full current, so the swing overshoots well beyond 1 V a side and the follower's base-collector junction goes hard forward before the loop acts.
+     - With a 0.3 pF and then 0.15 pF dominant capacitor the loop acts within the first nanoseconds, and the same start runs through (decks v2c0 and v6c0).
+   * - At slow and 125 C, coarse 15, the swing fell from 0.67 to 0.57 V a side between the last two 6 ns windows of a 24 ns run, with 2.06 V of peak Vce on the followers and 0.66 V of base-collector forward bias on the tails (deck v6s125c15).
+     - pk stays only 60 mV above pkr while the swing is 0.15 V above its target, so the pair stays in its linear range and vc creeps up at about 15 mV/ns. The loop's crossover at this corner is far below its typical value.
+     - Not fixed. The pair's bulk on vcc with an 80 um trim and a shorter source resistor lowered vc by about 0.2 V but gave the same creep (deck v8s125c15), so the detector gain or the crossover at the slow corner must rise.
+
+Control logic, FINE without an assumed Kvco
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The logic bench of the CI run on commit 63bbe44 gave 11 failures with the typical parameters (Kvco 108 MHz/V): 2.53 MHz left at the handoff in most cases, and no lock within 20 us for the target between bands 5 and 6, where FINE left 12 MHz.
+     - Two beat counts give the size of the error at two levels but not its sign. FINE told a crossing between the levels from one outside them by comparing the sum of the counts with 1.5 times the count expected at 200 MHz/V, which takes the wrong case at half that Kvco.
+     - FINE counts beats at the centre as well (during the last MID window, so it costs no time) and reads the sign and the span from the three counts, with no Kvco assumed. A crossing up to 27 codes from the centre is taken as it is, and the pump stays at trim 0 while the preset is on. The logic bench (signoff sim, logic, typical) then passed with no failure, lock in 17.4 to 18.1 us and at most 0.05 MHz at the handoff. It also passed on a copy of the typical parameters with kvco_hz_v doubled and on the slow parameters of the CI run.
+   * - In the CI run the slow model bench stopped on its ramp start check, with the mid code at 32 where the ramp from -40 C needs 13 or below.
+     - Two faults. COARSE took band 0 without counting it whenever no bit was kept, so the cold-end acquisition landed in band 0 at mid 49 instead of band 1 near mid 25, on the wrong side of the centre. Then, during the shift toward the limit, lock fell at 43.4 us on a tracking step, whose 1 us ramp added to the drift of 2.3 MHz/us put the phase error past the phase monitor's 30 degrees at the slow corner's loop gain (0.70 of typical), and the sequence restarted at START.
+     - COARSE counts band 0 in that case and takes the nearer of bands 0 and 1. Tracking ramps each unit in over 2 us instead of 1 us. The slow model bench then locked in 18.09 us, and the ramp from -40 C landed in band 1 at mid 21 and started at mid 16 (limit 13), with no drop until the code ran out.
+   * - In the slow ramp from 125 C the mid code stood at 46 when the ramp started, one short of its check (47).
+     - The bench's shift of two counts took 22 us, 2.3 MHz/us, faster than tracking follows (one unit of 4.41 MHz every 2.2 us).
+     - The shift takes 30 us and the ramp starts at 54 us. The same deck then started the ramp at 47.
+   * - The logic bench's drift case ("tracking stepped the mid code both ways") failed at 108 MHz/V although tracking worked.
+     - The drift was the inner window's width in Hz, which vtune alone absorbs while it crosses the window, so the code fell back only to where it started.
+     - The drift is now the window's width plus eight mid units each way.
+   * - A plain RC deck of the model's preset path settled from a 0.3 V step to 1 mV in 1.87 us at the typical parameters, where the cell took 1.20 us (preset_settle_s).
+     - The model set the preset resistance as if the filter were one capacitor, but c_filter charges through r_filter as well.
+     - The model solves for the resistance with r_filter in the step response (1.88 kohm instead of 4.01 kohm at typical), and the same deck then settled in 1.200 us.
+   * - The logic bench's stand-in did not follow the model: it turned the pump off while the preset was on, settled the preset with a time constant of its own and clipped vtune at 1.2 V.
+     - It was written before the model.
+     - The stand-in now uses the model's equations for the pump, the preset resistance and the filter, with no number of its own.
+
+Sampler and pump
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - sampler_pump took 27 to 30 minutes a corner on one core, and the slow run stopped at its 30-minute limit.
+     - Every transient carried two static copies of the sampler, pump and monitor for the emitter load check, which nearly doubled the time of a step (124 s against 70 s for 10 ns at typical in build/sampler), and the deck ran 170 ns at 1.5 ps steps.
+     - The load check is an AC run of the walk's own sampler with the reference held low and then high. The stress run covers two cycles, the five offset levels share one stepped run, and the walk covers 14 cycles around the locking crossing. The runs took 8.2, 8.8 and 7.2 minutes at typical, slow and fast.
+   * - The hold and dummy nodes had no DC path while their switch was open.
+     - A 2 Mohm rhigh to the common mode adds about 30 fF to its node (AC run of a single rhigh), four times the hold capacitor.
+     - A minimum nmos with its gate on the common mode leaks each node to it in subthreshold.
+   * - Kd at slow was 3.72 uA/rad at the locking crossing, with a held amplitude of 0.151 V (walk at slow in build/sampler).
+     - The AC gain of the track path falls only from 0.567 to 0.489 from typical to slow, while the held amplitude falls by 31%. About half of the loss comes from temperature and supply (typical models at 125 C and 1.14 V) and half from the slow process, while the switch opens.
+     - In part. A 5 um switch and a 2.4 fF hold capacitor raise the held amplitude at every corner, to 0.175 V at slow, and Kd at slow is 4.12 uA/rad (sampler_pump at slow). The row stays open.
+
+Preset DAC solvability
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model bench stopped at fast on a singular-matrix warning inside preset_dac (CI run of commit 63bbe44). A copy of its preset deck at fast with code 30 met the zero pivot at the first Newton step of the transient operating point, in the top 31 units of the string, and 2 of 54 states of the same deck did so (three corners, codes 0, 30 and 63, vtune held at 0.3, 0.6 and 0.9 V, preset_en high and low).
+     - Not isolated. The warning needs vtune held by .ic away from the DAC level, and comes with preset_en high or low. The pivot always fell in the units between the header and the highest tap, which hang from the header.
+     - An nmos pull-down (w 1 um, gate on enable_b) ties the top of the string to vss while the header is off. None of the 54 states warns, the preset_dac bench holds its levels within 0.1 mV, and preset_step is 9.505, 9.029 and 9.996 mV at typical, slow and fast.
+   * - Single long rppd for the 31 units above and below the taps also removed the warning, but the step at fast became 10.15 mV (preset_dac deck at fast, run in ngspice).
+     - As in the earlier note, a long resistor has a smaller share of contact resistance than the units, so the ratio moves with the corner. Narrow units (w 0.5 um, l 1.27 um) track within 0.06%, but four of them in place of 31 units met the same warning.
+     - Not used. The string keeps its equal units.
+   * - The loop bench's ten-cycle transistor runs found no operating point at typical and slow, with singular-matrix warnings at a unit of the preset string (CI run of commit 63bbe44).
+     - With the cell netlists of that run, the whole top's transient operating point at typical failed in the same way with the string as it was, without its header, and with the pull-down, and solved with single long end resistors or with one rppd in place of the DAC. At slow the same netlists failed at the sampler's hold node whatever the DAC. With the present cell netlists the operating point of the loop bench's deck solves at typical, slow and fast with the pull-down (10 ps transients).
+     - Open until the loop bench runs on the present cells.
+
+Varactor
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model bench at typical measured Kvco 107 MHz/V at the landing code (emitter swing 1.07 V a side), against 187 MHz/V in an earlier run of the same four-slice cell at 0.63 V a side. The loop bandwidth fell to 3.80 MHz.
+     - Each slice gate swings by two thirds or more of the emitter swing, so at 1.07 V it sweeps far past the C-V step of its slice and the averaged capacitance moves less with vtune. The cell alone, driven by a 12.8 GHz sine on each emitter, gives 16.4 fF/V per side at 1.07 V and 25.9 fF/V at 0.63 V, the same ratio as the two model runs.
+     - The cell is sized for the planned 0.45 V a side. Kvco returns to about 200 MHz/V only once the core holds that swing, and it falls by 8 to 10% for every 0.1 V of swing above it.
+   * - At 0.45 V a side the four-slice cell gave 25.4, 31.0 and 29.7 fF/V per side at vtune 0.45, 0.6 and 0.75 V (sine-driven cell, typical), 18% short at the bottom of the window.
+     - The C-V step of a slice sits about 0.25 V of vtune below its tap, so the taps of 1.15 to 0.70 V placed the steps at 0.45 to 0.90 V, above the centre of the window.
+     - Five slices a side on taps of 1.15 to 0.63 V in steps of 0.13 V, each 0.9 um by 1 um with 3.95 um coupling and 21.3 um of gate rppd, which keeps the gate swing ratio and the bias pole of the earlier slices. The cell gives 29.2, 33.6 and 29.9 fF/V at typical. At slow and fast it gives 32.4 fF/V at 0.6 V, with the top end 16% down at slow and the bottom end 19% down at fast, because the taps follow vdd. The top tap stays at 1.15 V, because the top slice of the 0.75 um cell already saw 1.31 V from gate to vtune at coarse 15, mid code 64 and vtune 0.3 V with 0.62 V a side. With the oscillator at typical, coarse 8 and mid code 32, five 0.75 um slices ran at 12.3842 and 12.4220 GHz at vtune 0.45 and 0.75 V with 0.70 V a side (126 MHz/V), where the cell alone gives 21.0 fF/V, so one fF per side moves the frequency by 6.0 MHz there. The 0.9 um cell at 0.45 V a side therefore gives about 175, 202 and 179 MHz/V at coarse 8, and about 10% more at the landing code near 12.8 GHz. A run of the oscillator with the 0.9 um cell at 0.52 V a side gave 12.3412 and 12.3981 GHz at vtune 0.45 and 0.75 V, a mean Kvco of 190 MHz/V over the window.
+
+Loop bench transistor runs
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The loop bench's typical run stopped at its 45-minute limit during the settling runs, so it printed no lock figures. Its ten-cycle transistor runs had finished, and their waveform files, read with the bench's own lockcheck procedures, count 321 in both, with the gap between the +e and -e errors going only from 11.03 to 10.35 ps. Both errors held within 1 ps for five periods and then walked about 18 ps a period.
+     - The oscillator's swing was not settled. Its differential peak held near 2.1 V for seven periods and then fell to 1.1 V between 17 and 25 ns as the amplitude loop pulled the tails, and the frequency moved by about 90 MHz with it. The fit runs end at 11.25 ns, before the fall, so they saw a steady swing (0.64% between their two windows). The fast runs of the CI run drifted 58.6% in swing over their ten periods.
+     - Open. The bench now prints transistor_swing_drift_pct. The whole deck needs a swing that has settled before its first sample (a warm-up past the amplitude loop's slow pole, or an .ic of its slow nodes), and the fit runs must see the same swing.

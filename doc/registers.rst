@@ -141,7 +141,7 @@ The port is APB-style with 16-bit data. A write takes effect when ``psel``, ``pe
    * - FINE
      - 15:12
      - settle
-     - preset settling time in units of 16 clocks (reset 6, 0.96 us)
+     - preset settling time in units of 16 clocks (reset 6, 0.96 us), see FINE below
    * - KVREF
      - 8:0
      - kvco_ref
@@ -190,19 +190,19 @@ Start-up sequence
      - 1 clock
    * - START
      - 1
-     - helper on, coarse 8, mid 32, preset at the centre code (0.6 V)
+     - helper on, coarse 8, mid 32, preset at the centre code (0.6 V), pump trim 0
      - 0.5 us
    * - COARSE
      - 2
-     - 4-bit successive approximation on 64-clock windows, then the nearer of the last band kept and the band below it, with one more window when that band has not been counted
+     - 4-bit successive approximation on 64-clock windows, then the nearer of the last band kept and the band below it, with one more window when one of the two has not been counted (band 0 when no bit was kept)
      - 2.9 to 3.6 us
    * - MID
      - 3
-     - 6-bit successive approximation from code 32, bits 5 to 3 on 64-clock windows and bits 2 to 0 on 128-clock windows
+     - 6-bit successive approximation from code 32, bits 5 to 3 on 64-clock windows and bits 2 to 0 on 128-clock windows. The last window also counts the beats at the centre preset.
      - 6.2 us
    * - FINE
      - 4
-     - beat counts at two preset levels, then the preset for zero error and the pump trim
+     - beat counts at the low and high preset levels, then the preset for zero error and the pump trim
      - 5.9 us
    * - HANDOFF
      - 5
@@ -225,7 +225,7 @@ Start-up sequence
      - codes from the registers
      -
 
-The times are those of the logic bench with the model's typical parameters, where lock came 18.1 us after reset against the 20 us limit of the specification. FINE takes three preset settling times of 0.96 us each, so its time follows the FINE.settle field. A bit is kept in COARSE and MID while the count is above the target (512 in a 64-clock window, 1024 in a 128-clock window), since more capacitance lowers the frequency. MID ends on the code above the last one kept. The search fails when every MID bit was kept and the count at code 63 is still more than 2 above 1024, or when none was kept and the count at code 1 is more than 2 below 1024.
+The times are those of the logic bench with the model's typical parameters, where lock came 17.4 to 18.1 us after reset against the 20 us limit of the specification. FINE takes three preset settling times of 0.96 us in all and two beat windows, so its time follows the FINE.settle field. A bit is kept in COARSE and MID while the count is above the target (512 in a 64-clock window, 1024 in a 128-clock window), since more capacitance lowers the frequency. MID ends on the last code that it counted rather than stepping once more, because one count of a 128-clock window (12.5 MHz) spans about three mid units and FINE takes up the rest with the preset. The search fails when every MID bit was kept and the count at code 63 is still more than 2 above 1024, or when none was kept and the count at code 1 is more than 2 below 1024.
 
 A CONFIRM window that counts within one of 1024 but sees a beat crossing is taken as the end of the pull-in, and one more window follows with the loop closed. A count outside that range sends the sequence back to FINE. Either counts as a CONFIRM failure.
 
@@ -234,13 +234,27 @@ Each window starts 4 clocks after a code change. A window whose first or last Jo
 FINE
 ----
 
-FINE holds the preset at the centre code minus ``level_step`` and then plus ``level_step``. After each change it waits the settling time and counts changes of side of the phase monitor (``beat_hi`` after ``beat_lo`` or the reverse) over 128 clocks. A count n is n/2 beat cycles in 1.28 us, so one count is 0.39 MHz of frequency error.
+FINE counts changes of side of the phase monitor (``beat_hi`` after ``beat_lo`` or the reverse) over 128 clocks at three preset levels: the centre code, the centre minus ``level_step`` and the centre plus ``level_step``. A count n is n/2 beat cycles in 1.28 us, so one count is 0.39 MHz of frequency error. The centre count comes from the last MID window, where the preset already sits at the centre. The preset then moves to the low level, waits half the settling time (the step is half of the next one) and counts, then moves to the high level, waits the settling time and counts.
+
+A count gives the size of the frequency error and not its sign, and the error is linear in vtune, so the three counts b_l, b_c and b_h lie on a V. The oscillator is fast at the centre when b_h is at least b_l, since the level that counts more beats lies farther from the crossing. Of the two segments of the V, the one from the centre to the level with more beats holds no crossing, so its slope is the Kvco. The span S is the change of count over the level pair (2 ``level_step`` codes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Span S
+   * - 2 b_c at least the larger outer count (no crossing between the levels)
+     - difference of the outer counts
+   * - otherwise
+     - twice the difference of the larger outer count and b_c
+
+The crossing lies round(2 ``level_step`` b_c / S) codes below the centre for a fast oscillator and as far above it for a slow one. No value of Kvco is assumed, so FINE works at any Kvco for which the outer counts stay below about 130 (50 MHz of beat). The KVCO register reads S. A span of zero leaves the preset at the centre.
+
+A crossing more than 27 codes from the centre is beyond the preset's safe reach. FINE then moves the mid code toward it by b_c / 16 units (at least one), which never passes the target for units of up to 6.25 MHz, and runs again from the centre with its own centre count, three passes at most. A crossing within 27 codes is taken as it is, even outside the inner window, because drift tracking recentres vtune once locked. The preset then goes to the crossing and settles for one and a half settling times before HANDOFF.
+
+While the preset holds vtune the pump stays at trim 0. The pump runs with every reference cycle and its pull through the preset resistance shortens the beats near the crossing, less so at its smallest current. The pump trim is then set to round(7 ``kvco_ref`` / S) - 3, limited to 0 to 7, so that Kd Kvco stays at its value for trim 4 at the expected Kvco. The default ``kvco_ref`` of 102 corresponds to 200 MHz/V over 20 codes of 10 mV.
 
 Each phase monitor output toggles a flip-flop on its own rising edge, and the toggles are synchronised to ``clk_logic``. A pulse shorter than a clock period is therefore still seen. A change of side is counted only when the other comparator fired last, so a comparator that chatters on its threshold adds nothing. Both toggles changing within one clock count as one change, which under-counts beat frequencies above about 50 MHz.
-
-The two counts b1 (low level) and b2 (high level) fit a line through zero between the levels when b1 + b2 is at most 1.5 times ``kvco_ref``. The zero crossing is then at the low level plus 2 ``level_step`` b1 / (b1 + b2) codes, and the measured Kvco reading is b1 + b2. Otherwise both levels are on one side of the crossing, the reading is the difference of the counts, and the crossing is extrapolated beyond the level with the smaller count. A crossing more than 15 codes (about 0.15 V) from the centre moves the mid code one unit toward it and FINE runs again, three passes at most. The preset then goes to the crossing and settles before HANDOFF.
-
-The pump trim is round(7 ``kvco_ref`` / kvco) - 3, limited to 0 to 7, so that Kd Kvco stays at its value for trim 4 at the expected Kvco. The default ``kvco_ref`` of 102 corresponds to 200 MHz/V over 20 codes of 10 mV. ``level_step`` must keep both levels below 50 MHz of beat for the largest MID error and Kvco.
 
 Frequency counter
 -----------------
@@ -250,7 +264,7 @@ The helper divides the oscillator by 16 in CML and feeds a TSPC Johnson ring who
 Drift tracking
 --------------
 
-While locked in automatic mode, an inner comparator (``in_lo`` or ``in_hi``) read outside for 16 consecutive clocks steps the mid code by one unit, up for ``in_lo`` and down for ``in_hi``. The new unit is switched in or out by a first-order sigma-delta whose density rises from 0 to 1 over 100 clocks (1 us), so the loop sees a frequency ramp and not a step. Tracking then waits 200 clocks (2 us) from the step before it looks again. A code at 0 or 64 is not stepped further and sets code_at_end.
+While locked in automatic mode, an inner comparator (``in_lo`` or ``in_hi``) read outside for 16 consecutive clocks steps the mid code by one unit, up for ``in_lo`` and down for ``in_hi``. The new unit is switched in or out by a first-order sigma-delta whose density rises from 0 to 1 over 200 clocks (2 us), so the loop sees a frequency ramp and not a step. Tracking then waits 200 clocks (2 us) from the step before it looks again, so it follows up to one unit every 2.2 us. The ramp is 2 us rather than 1 us because with 1 us the model at the slow corner, whose loop gain is 0.7 of typical, lost lock on a tracking step while the oscillator drifted by 2.3 MHz/us. The phase error of a ramp adds to that of the drift, and two crossings of the phase monitor's 30 degree threshold within 1 us drop lock. A code at 0 or 64 is not stepped further and sets code_at_end.
 
 Loss of lock and reference loss
 -------------------------------

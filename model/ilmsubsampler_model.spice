@@ -13,7 +13,16 @@
 .param f_nominal = 12.8e9
 .param t_ref = 2.5e-9
 .param gm_pump = {kd_a_rad * t_ref / (2 * amp_v * pulse_s)}
-.param r_preset = {preset_settle_s / ((c_filter + c_filter2) * ln(300))}
+
+* The preset reaches the filter through r_preset, so its step response has the slow pole of
+* c_filter through r_preset + r_filter. The cell settled from a 0.3 V step to 1 mV in
+* preset_settle_s, which is about ((r_preset + r_filter) c_filter + r_preset c_filter2)
+* ln(300 r_preset / (r_preset + r_filter)), solved here in four fixed-point steps.
+.param r_preset_0 = {preset_settle_s / ((c_filter + c_filter2) * ln(300))}
+.param r_preset_1 = {max(1, (preset_settle_s / ln(max(2, 300 * r_preset_0 / (r_preset_0 + r_filter))) - r_filter * c_filter) / (c_filter + c_filter2))}
+.param r_preset_2 = {max(1, (preset_settle_s / ln(max(2, 300 * r_preset_1 / (r_preset_1 + r_filter))) - r_filter * c_filter) / (c_filter + c_filter2))}
+.param r_preset_3 = {max(1, (preset_settle_s / ln(max(2, 300 * r_preset_2 / (r_preset_2 + r_filter))) - r_filter * c_filter) / (c_filter + c_filter2))}
+.param r_preset = {max(1, (preset_settle_s / ln(max(2, 300 * r_preset_3 / (r_preset_3 + r_filter))) - r_filter * c_filter) / (c_filter + c_filter2))}
 
 * bridges and gates
 .model to_logic adc_bridge in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p

@@ -6,7 +6,7 @@ module band_search #(
     parameter int         TARGET_LONG  = 1024,
     parameter logic [7:0] GAP_CYCLES   = 8'd4,
     parameter logic [1:0] FINE_PASSES  = 2'd3,
-    parameter logic [11:0] INNER_CODES = 12'd15
+    parameter logic [11:0] REACH_CODES = 12'd27
 ) (
     input  logic                  clk_logic,
     input  logic                  rst_n,
@@ -40,24 +40,28 @@ module band_search #(
 
     localparam logic [1:0] PHASE_IDLE = 2'd0, PHASE_COARSE = 2'd1, PHASE_MID = 2'd2, PHASE_FINE = 2'd3;
 
-    localparam logic [3:0]
-        IDLE        = 4'd0,
-        GAP         = 4'd1,
-        COUNT_WAIT  = 4'd2,
-        COARSE_STEP = 4'd3,
-        NEAR_STEP   = 4'd4,
-        MID_STEP    = 4'd5,
-        FINE_LOW    = 4'd6,
-        FINE_HIGH   = 4'd7,
-        BEAT_WAIT   = 4'd8,
-        FINE_CALC   = 4'd9,
-        DIVIDE      = 4'd10,
-        FINE_LEVEL  = 4'd11,
-        FINE_TRIM   = 4'd12,
-        FINE_CHECK  = 4'd13,
-        FINE_SETTLE = 4'd14;
+    localparam logic [4:0]
+        IDLE        = 5'd0,
+        GAP         = 5'd1,
+        COUNT_WAIT  = 5'd2,
+        COARSE_STEP = 5'd3,
+        NEAR_STEP   = 5'd4,
+        TOP_STEP    = 5'd5,
+        MID_STEP    = 5'd6,
+        FINE_START  = 5'd7,
+        FINE_LOW    = 5'd8,
+        FINE_HIGH   = 5'd9,
+        BEAT_WAIT   = 5'd10,
+        FINE_CALC   = 5'd11,
+        DIVIDE      = 5'd12,
+        FINE_LEVEL  = 5'd13,
+        FINE_TRIM   = 5'd14,
+        FINE_CHECK  = 5'd15,
+        FINE_SETTLE = 5'd16;
 
-    logic [3:0]  state, after_count;
+    localparam logic [1:0] AT_CENTRE = 2'd0, AT_LOW = 2'd1, AT_HIGH = 2'd2;
+
+    logic [4:0]  state, after_count;
     logic [7:0]  gap;
     logic        gap_beats;
     logic [3:0]  discards;
@@ -68,8 +72,9 @@ module band_search #(
     logic [6:0]  mid_acc;
     logic [1:0]  passes;
 
-    logic [8:0]  beats_low, beats_high;
-    logic        straddle;
+    logic [8:0]  beats_centre, beats_low, beats_high;
+    logic [1:0]  beat_level;
+    logic        fast;
     logic signed [11:0] level;
 
     // shared divider
@@ -77,7 +82,7 @@ module band_search #(
     logic [9:0]  div_remainder;
     logic [9:0]  div_denominator;
     logic [4:0]  div_cycles;
-    logic [3:0]  after_divide;
+    logic [4:0]  after_divide;
 
     logic [10:0] remainder_shifted;
     assign remainder_shifted = {div_remainder, div_quotient[15]};
@@ -88,9 +93,27 @@ module band_search #(
     assign error_long  = $signed({1'b0, count}) - (COUNT_BITS + 1)'(TARGET_LONG);
     assign error_kept  = $signed({1'b0, kept_count}) - (COUNT_BITS + 1)'(TARGET_SHORT);
 
-    logic [9:0] beat_sum, beat_diff;
-    assign beat_sum  = beats_low + beats_high;
-    assign beat_diff = (beats_high >= beats_low) ? beats_high - beats_low : beats_low - beats_high;
+    // The beat count at each level is the magnitude of the frequency error there.
+    // The level with more beats lies on the far side of the crossing from the
+    // other, which gives the sign at the centre. The span is the change of error
+    // over the level pair (2 level_step codes), from the two outer levels when the
+    // centre lies on their side of the crossing, else from the centre and the far
+    // level, whose segment holds no crossing.
+    logic       fast_now, one_side;
+    logic [9:0] far_beats, centre_twice, beat_diff, span;
+    logic [8:0] near_diff;
+    assign fast_now     = beats_high >= beats_low;
+    assign far_beats    = {1'b0, fast_now ? beats_high : beats_low};
+    assign centre_twice = {beats_centre, 1'b0};
+    assign beat_diff    = fast_now ? beats_high - beats_low : beats_low - beats_high;
+    assign near_diff    = (far_beats[8:0] > beats_centre) ? far_beats[8:0] - beats_centre : 9'd0;
+    assign one_side     = centre_twice >= far_beats;
+    assign span         = one_side ? beat_diff : {near_diff, 1'b0};
+
+    // mid units for a crossing out of reach, counted at 6.25 MHz a unit (16 half
+    // beats), so the move never passes the target for units up to that size
+    logic [6:0] mid_move;
+    assign mid_move = (beats_centre[8:4] == 0) ? 7'd1 : {2'd0, beats_centre[8:4]};
 
     logic mid_keep;
     assign mid_keep = count_long ? (error_long > 0) : (error_short > 0);
@@ -115,9 +138,11 @@ module band_search #(
             kept_count      <= '0;
             mid_acc         <= '0;
             passes          <= '0;
+            beats_centre    <= '0;
             beats_low       <= '0;
             beats_high      <= '0;
-            straddle        <= 1'b0;
+            beat_level      <= AT_CENTRE;
+            fast            <= 1'b0;
             level           <= '0;
             div_quotient    <= '0;
             div_remainder   <= '0;
@@ -127,7 +152,7 @@ module band_search #(
             coarse          <= 4'd8;
             mid             <= 7'd32;
             preset          <= 6'd30;
-            trim            <= 3'd4;
+            trim            <= 3'd0;
             kvco            <= '0;
             phase           <= PHASE_IDLE;
             count_start     <= 1'b0;
@@ -141,12 +166,14 @@ module band_search #(
             done        <= 1'b0;
             fail        <= 1'b0;
 
+            // The pump runs at its lowest trim while the preset holds vtune, because
+            // its pull on the oscillator shortens the beats that FINE counts.
             if (start) begin
                 // coarse search from the top bit
                 coarse      <= 4'd8;
                 mid         <= 7'd32;
                 preset      <= centre;
-                trim        <= 3'd4;
+                trim        <= 3'd0;
                 coarse_acc  <= '0;
                 have_kept   <= 1'b0;
                 bit_index   <= 3'd3;
@@ -161,13 +188,13 @@ module band_search #(
                 coarse <= 4'd8;
                 mid    <= 7'd32;
                 preset <= centre;
-                trim   <= 3'd4;
+                trim   <= 3'd0;
                 phase  <= PHASE_IDLE;
                 state  <= IDLE;
             end else if (refine) begin
                 passes <= '0;
                 phase  <= PHASE_FINE;
-                state  <= FINE_LOW;
+                state  <= FINE_START;
             end else begin
                 case (state)
                     IDLE: ;
@@ -179,15 +206,19 @@ module band_search #(
                             beat_start <= 1'b1;
                             state      <= BEAT_WAIT;
                         end else begin
+                            // the last mid window also counts beats for FINE's centre level
                             count_start <= 1'b1;
+                            beat_start  <= (phase == PHASE_MID) && (bit_index == 0);
+                            beat_level  <= AT_CENTRE;
                             state       <= COUNT_WAIT;
                         end
 
                     COUNT_WAIT:
                         if (count_done) begin
                             if (count_valid) begin
-                                discards <= '0;
-                                state    <= after_count;
+                                beats_centre <= half_beats;
+                                discards     <= '0;
+                                state        <= after_count;
                             end else if (discards == 4'd15) begin
                                 fail  <= 1'b1;
                                 phase <= PHASE_IDLE;
@@ -222,14 +253,21 @@ module band_search #(
                                 gap         <= GAP_CYCLES;
                                 after_count <= MID_STEP;
                                 state       <= GAP;
-                            end else begin
-                                coarse <= (error_short > 0) ? coarse : coarse_acc;
+                            end else if (error_short > 0) begin
+                                // band 15 still counts above the target
                                 mid_acc     <= '0;
                                 bit_index   <= 3'd5;
                                 mid         <= 7'd32;
                                 phase       <= PHASE_MID;
                                 gap         <= GAP_CYCLES;
                                 after_count <= MID_STEP;
+                                state       <= GAP;
+                            end else begin
+                                // no bit kept, so band 0 has not been counted yet
+                                kept_count  <= count;
+                                coarse      <= 4'd0;
+                                gap         <= GAP_CYCLES;
+                                after_count <= TOP_STEP;
                                 state       <= GAP;
                             end
                         end else begin
@@ -257,6 +295,18 @@ module band_search #(
                         state       <= GAP;
                     end
 
+                    // nearest of band 0 and band 1, which counted below the target
+                    TOP_STEP: begin
+                        if (-error_kept < error_short) coarse <= 4'd1;
+                        mid_acc     <= '0;
+                        bit_index   <= 3'd5;
+                        mid         <= 7'd32;
+                        phase       <= PHASE_MID;
+                        gap         <= GAP_CYCLES;
+                        after_count <= MID_STEP;
+                        state       <= GAP;
+                    end
+
                     // two-sided mid search, long windows for the lower three bits
                     MID_STEP: begin
                         if (bit_index == 0) begin
@@ -269,7 +319,7 @@ module band_search #(
                                 phase <= PHASE_IDLE;
                                 state <= IDLE;
                             end else begin
-                                mid    <= mid_keep ? mid + 1'b1 : mid;
+                                // MID ends on the code it counted last, whose beats are in
                                 passes <= '0;
                                 phase  <= PHASE_FINE;
                                 state  <= FINE_LOW;
@@ -285,60 +335,64 @@ module band_search #(
                         end
                     end
 
-                    // beat counts at two preset levels
+                    // beat counts at the centre, low and high preset levels
+                    FINE_START: begin
+                        trim        <= 3'd0;
+                        preset      <= centre;
+                        gap         <= (preset == centre) ? GAP_CYCLES : settle_cycles;
+                        gap_beats   <= 1'b1;
+                        beat_level  <= AT_CENTRE;
+                        state       <= GAP;
+                    end
+
+                    // The step to the low level is half of the one to the high level,
+                    // and the final step to the crossing needs the most settling, so
+                    // half a settling time moves from the first to the last.
                     FINE_LOW: begin
                         preset      <= level_low;
+                        gap         <= {1'b0, settle_cycles[7:1]};
+                        gap_beats   <= 1'b1;
+                        beat_level  <= AT_LOW;
+                        state       <= GAP;
+                    end
+
+                    FINE_HIGH: begin
+                        preset      <= level_high;
                         gap         <= settle_cycles;
                         gap_beats   <= 1'b1;
-                        after_count <= FINE_HIGH;
+                        beat_level  <= AT_HIGH;
                         state       <= GAP;
                     end
 
                     BEAT_WAIT:
                         if (beat_done) begin
                             gap_beats <= 1'b0;
-                            if (after_count == FINE_HIGH) begin
-                                beats_low <= half_beats;
-                                state     <= FINE_HIGH;
-                            end else begin
-                                beats_high <= half_beats;
-                                state      <= FINE_CALC;
-                            end
+                            case (beat_level)
+                                AT_CENTRE: begin
+                                    beats_centre <= half_beats;
+                                    state        <= FINE_LOW;
+                                end
+                                AT_LOW: begin
+                                    beats_low <= half_beats;
+                                    state     <= FINE_HIGH;
+                                end
+                                default: begin
+                                    beats_high <= half_beats;
+                                    state      <= FINE_CALC;
+                                end
+                            endcase
                         end
 
-                    FINE_HIGH: begin
-                        preset      <= level_high;
-                        gap         <= settle_cycles;
-                        gap_beats   <= 1'b1;
-                        after_count <= FINE_CALC;
-                        state       <= GAP;
-                    end
-
-                    // The magnitudes alone fit two lines: one crossing zero between the
-                    // levels and one crossing outside them. A beat sum within 1.5 times
-                    // the expected one is taken as a crossing between the levels.
+                    // crossing at beats_centre / span of the level pair from the centre
                     FINE_CALC: begin
-                        straddle <= ({1'b0, beat_sum, 1'b0} <= {2'b0, kvco_ref} * 3);
-                        if ({1'b0, beat_sum, 1'b0} <= {2'b0, kvco_ref} * 3) begin
-                            kvco            <= (beat_sum > 10'd511) ? 9'd511 : beat_sum[8:0];
-                            div_quotient    <= {level_step, 1'b0} * beats_low + {7'd0, beat_sum[9:1]};
-                            div_denominator <= beat_sum;
-                            level           <= $signed({6'd0, level_low});
-                        end else if (beats_high >= beats_low) begin
-                            kvco            <= beat_diff[8:0];
-                            div_quotient    <= {level_step, 1'b0} * beats_low + {7'd0, beat_diff[9:1]};
-                            div_denominator <= beat_diff;
-                            level           <= $signed({6'd0, level_low});
-                        end else begin
-                            kvco            <= beat_diff[8:0];
-                            div_quotient    <= {level_step, 1'b0} * beats_high + {7'd0, beat_diff[9:1]};
-                            div_denominator <= beat_diff;
-                            level           <= $signed({6'd0, level_high});
-                        end
-                        div_remainder <= '0;
-                        div_cycles    <= 5'd16;
-                        after_divide  <= FINE_LEVEL;
-                        state         <= DIVIDE;
+                        fast            <= fast_now;
+                        kvco            <= (span > 10'd511) ? 9'd511 : span[8:0];
+                        div_quotient    <= {level_step, 1'b0} * beats_centre + {7'd0, span[9:1]};
+                        div_denominator <= span;
+                        div_remainder   <= '0;
+                        div_cycles      <= 5'd16;
+                        after_divide    <= FINE_LEVEL;
+                        state           <= DIVIDE;
                     end
 
                     DIVIDE:
@@ -358,14 +412,14 @@ module band_search #(
                             end
                         end
 
-                    // zero crossing of the frequency error, in preset codes
+                    // a fast oscillator needs a lower vtune
                     FINE_LEVEL: begin
-                        if (beat_sum == 0 || (!straddle && beat_diff == 0))
+                        if (kvco == 0)
                             level <= $signed({6'd0, centre});
-                        else if (straddle || beats_high >= beats_low)
-                            level <= (straddle ? level + $signed(offset) : level - $signed(offset));
+                        else if (fast)
+                            level <= $signed({6'd0, centre}) - $signed(offset);
                         else
-                            level <= level + $signed(offset);
+                            level <= $signed({6'd0, centre}) + $signed(offset);
                         div_quotient    <= {4'd0, kvco_ref, 3'd0} - {7'd0, kvco_ref} + {7'd0, kvco[8:1]};
                         div_denominator <= {1'b0, kvco};
                         div_remainder   <= '0;
@@ -385,21 +439,23 @@ module band_search #(
                         state <= FINE_CHECK;
                     end
 
-                    // a crossing outside the inner window moves the mid code one unit
+                    // A crossing beyond the preset's reach moves the mid code toward it
+                    // and FINE runs again. A crossing inside it is taken as it is, and
+                    // drift tracking recentres vtune once locked.
                     FINE_CHECK: begin
-                        if (level < $signed({6'd0, centre}) - $signed(INNER_CODES) && mid != 7'd64 && passes != FINE_PASSES - 2'd1) begin
-                            mid    <= mid + 1'b1;
+                        if (level < $signed({6'd0, centre}) - $signed(REACH_CODES) && mid != 7'd64 && passes != FINE_PASSES - 2'd1) begin
+                            mid    <= (mid > 7'd64 - mid_move) ? 7'd64 : mid + mid_move;
                             passes <= passes + 1'b1;
-                            state  <= FINE_LOW;
-                        end else if (level > $signed({6'd0, centre}) + $signed(INNER_CODES) && mid != 7'd0 && passes != FINE_PASSES - 2'd1) begin
-                            mid    <= mid - 1'b1;
+                            state  <= FINE_START;
+                        end else if (level > $signed({6'd0, centre}) + $signed(REACH_CODES) && mid != 7'd0 && passes != FINE_PASSES - 2'd1) begin
+                            mid    <= (mid < mid_move) ? 7'd0 : mid - mid_move;
                             passes <= passes + 1'b1;
-                            state  <= FINE_LOW;
+                            state  <= FINE_START;
                         end else begin
                             if (level < 0)       preset <= 6'd0;
                             else if (level > 63) preset <= 6'd63;
                             else                 preset <= level[5:0];
-                            gap   <= settle_cycles;
+                            gap   <= settle_cycles + {1'b0, settle_cycles[7:1]};
                             state <= FINE_SETTLE;
                         end
                     end

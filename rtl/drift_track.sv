@@ -2,7 +2,7 @@
 
 module drift_track #(
     parameter logic [4:0] OUTSIDE_CYCLES = 5'd16,
-    parameter logic [6:0] RAMP_CYCLES    = 7'd100,
+    parameter logic [7:0] RAMP_CYCLES    = 8'd200,
     parameter logic [7:0] WAIT_CYCLES    = 8'd200
 ) (
     input  logic       clk_logic,
@@ -19,12 +19,12 @@ module drift_track #(
     logic [4:0] outside;
     logic       outside_lo;
     logic [7:0] wait_count;
-    logic [6:0] ramp;
-    logic [6:0] accumulator;
+    logic [7:0] ramp;
+    logic [7:0] accumulator;
     logic [6:0] old_code;
     logic       ramping;
 
-    logic [7:0] accumulator_next;
+    logic [8:0] accumulator_next;
     assign accumulator_next = {1'b0, accumulator} + {1'b0, ramp};
 
     always_ff @(posedge clk_logic or negedge rst_n)
@@ -50,16 +50,16 @@ module drift_track #(
             // The new unit is switched with a first-order sigma-delta whose density
             // rises from 0 to 1 over RAMP_CYCLES, so the loop sees a frequency ramp.
             if (ramping) begin
-                if (ramp == RAMP_CYCLES - 7'd1) begin
+                if (ramp == RAMP_CYCLES - 8'd1) begin
                     ramping  <= 1'b0;
                     code_out <= code;
                 end else begin
                     ramp <= ramp + 1'b1;
                     if (accumulator_next >= {1'b0, RAMP_CYCLES}) begin
-                        accumulator <= 7'(accumulator_next - {1'b0, RAMP_CYCLES});
+                        accumulator <= 8'(accumulator_next - {1'b0, RAMP_CYCLES});
                         code_out    <= code;
                     end else begin
-                        accumulator <= accumulator_next[6:0];
+                        accumulator <= accumulator_next[7:0];
                         code_out    <= old_code;
                     end
                 end

@@ -89,9 +89,11 @@ module pll_ctrl_tb;
         return n;
     endfunction
 
-    // frequency error when the preset is released
+    // frequency error when the preset is released, at the charge-weighted filter
+    // voltage, because the pump's ripple on the small capacitor is shared out at once
     real handoff_error_hz = 1.0e12;
-    always @(negedge preset_en) handoff_error_hz = plant.error_hz;
+    always @(negedge preset_en)
+        handoff_error_hz = plant.error_hz - kvco_hz_v * c_filter * (plant.vtune - plant.v_c1) / (c_filter + c_filter2);
 
     // sequencer state watch
     bit seen_start;
@@ -130,9 +132,21 @@ module pll_ctrl_tb;
         rst_n = 1;
     endtask
 
+    // Frequency error averaged over 1 us, because a tracking step dithers a mid unit
+    // in and out at the logic clock for 2 us.
+    task automatic mean_error(output real mean_hz);
+        real sum;
+        sum = 0.0;
+        repeat (2000) begin
+            #0.5;
+            sum = sum + plant.error_hz;
+        end
+        mean_hz = sum / 2000.0;
+    endtask
+
     // locked acquisition with its own figures
     task automatic acquire(input string name, input real offset, input logic [3:0] ring);
-        real took;
+        real took, settled_hz;
         cold_start(offset, ring);
         wait_lock(20.0, took);
         $display("%s: lock after %0.2f us, coarse %0d, mid %0d, trim %0d, handoff error %0.2f MHz",
@@ -142,7 +156,8 @@ module pll_ctrl_tb;
         check(!cal_fail, {name, ": cal_fail low"});
         #2000;
         check(lock && pd_helper && !preset_en, {name, ": locked with the helper down and the pump on"});
-        check(plant.error_hz < 0.1e6 && plant.error_hz > -0.1e6, {name, ": loop settled on the target"});
+        mean_error(settled_hz);
+        check(settled_hz < 0.1e6 && settled_hz > -0.1e6, {name, ": loop settled on the target"});
     endtask
 
     // pump trim from the Kvco that FINE should measure
@@ -262,7 +277,7 @@ module pll_ctrl_tb;
     endtask
 
     initial begin
-        real took;
+        real took, error_hz;
         logic [15:0] data;
         int mid_before, low_code, high_code;
         bit held;
@@ -281,6 +296,10 @@ module pll_ctrl_tb;
         // 3 band edge and band centre
         acquire("target between bands 5 and 6", F_TARGET - (f_band_5 + f_band_6) / 2.0, 4'b0000);
         acquire("target on band 5", F_TARGET - f_band_5, 4'b0000);
+
+        // target swept over one band step
+        for (int k = 0; k < 8; k++)
+            acquire($sformatf("band step %0d/8", k), F_TARGET - (f_band_4 + (f_band_5 - f_band_4) * k / 8.0), 4'b0000);
 
         // 4 mid reach limits
         acquire("mid reach, low code", F_TARGET - (f_band_0 + 28.0 * mid_unit_hz), 4'b0000);
@@ -322,7 +341,8 @@ module pll_ctrl_tb;
         check(lock_drops == 0 && lock, "temperature ramp -40 to 125 C in 100 us: lock held");
         plant.temperature = temp_c;
 
-        // drift of the inner window's width up and then down at 1 MHz/us, which tracking must follow
+        // drift of the inner window's width and eight mid units up and then down at 1 MHz/us,
+        // so tracking must step the code each way whatever vtune it locked at
         acquire("before drift", 0.0, 4'b0000);
         mid_before = mid_code();
         lock_drops = 0;
@@ -330,7 +350,7 @@ module pll_ctrl_tb;
         high_code = mid_before;
         begin
             real span_hz, step_hz;
-            span_hz = kvco_hz_v * (window_in_hi - window_in_lo);
+            span_hz = kvco_hz_v * (window_in_hi - window_in_lo) + 8.0 * mid_unit_hz;
             step_hz = 0.1e6;
             while (plant.offset_hz < span_hz) begin
                 plant.offset_hz = plant.offset_hz + step_hz;
@@ -370,7 +390,9 @@ module pll_ctrl_tb;
         check(!lock, "automatic: loss of lock drops the flag");
         check(seen_start, "automatic: sequence restarts at START");
         wait_lock(20.0, took);
-        check(took > 0.0 && plant.error_hz < 0.1e6 && plant.error_hz > -0.1e6, "automatic: relocks on new codes");
+        #2000;
+        mean_error(error_hz);
+        check(took > 0.0 && error_hz < 0.1e6 && error_hz > -0.1e6, "automatic: relocks on new codes");
 
         // 9 manual mode
         acquire("before manual", 0.0, 4'b0000);

@@ -22,7 +22,6 @@ module standin (
     localparam real PI       = 3.14159265358979;
     localparam real F_TARGET = 12.8e9;
     localparam real STEP_NS  = 0.5;
-    localparam real RAIL_V   = 1.2;
 
     real f_band [0:15];
     initial begin
@@ -62,7 +61,22 @@ module standin (
     end
 
     // filter, pump and preset
-    real dt, current, v_preset, alpha, i_r;
+    // As in the model, the pump runs whenever the reference does, also while the
+    // preset drives vtune through r_preset, solved from the preset settling time
+    // in the model's four fixed-point steps.
+    real r_preset;
+    initial begin
+        r_preset = preset_settle_s / ((c_filter + c_filter2) * $ln(300.0));
+        repeat (4)
+            r_preset = max_real(1.0, (preset_settle_s / $ln(max_real(2.0, 300.0 * r_preset / (r_preset + r_filter)))
+                                      - r_filter * c_filter) / (c_filter + c_filter2));
+    end
+
+    function automatic real max_real(input real a, input real b);
+        return a > b ? a : b;
+    endfunction
+
+    real dt, current, v_preset, g_preset, i_r;
 
     always begin : loop_step
         #(STEP_NS);
@@ -73,19 +87,13 @@ module standin (
             while (phase < -PI) phase = phase + 2.0 * PI;
         end
 
-        if (preset_en) begin
-            v_preset = preset_v0 + preset * preset_step_v;
-            alpha = dt / (preset_settle_s / 5.0);
-            vtune = vtune + alpha * (v_preset - vtune);
-            v_c1  = v_c1 + alpha * (v_preset - v_c1);
-        end else begin
-            current = reference_on ? -kd_a_rad * (trim + 3) / 7.0 * $sin(phase) : 0.0;
-            i_r   = (vtune - v_c1) / r_filter;
-            vtune = vtune + dt * (current - i_r) / c_filter2;
-            v_c1  = v_c1 + dt * i_r / c_filter;
-        end
-        if (vtune < 0.0)    vtune = 0.0;
-        if (vtune > RAIL_V) vtune = RAIL_V;
+        // r_preset is taken implicitly, since r_preset c_filter2 can be shorter than the step
+        v_preset = preset_v0 + preset * preset_step_v;
+        g_preset = preset_en ? dt / (r_preset * c_filter2) : 0.0;
+        current  = reference_on ? -kd_a_rad * (trim + 3) / 7.0 * $sin(phase) : 0.0;
+        i_r      = (vtune - v_c1) / r_filter;
+        vtune    = (vtune + dt * (current - i_r) / c_filter2 + g_preset * v_preset) / (1.0 + g_preset);
+        v_c1     = v_c1 + dt * i_r / c_filter;
     end
 
     // phase monitor and tune window

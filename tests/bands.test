@@ -303,14 +303,6 @@ test fraction-3 {code out of range} -body {
     bands::tuning_fraction 0 65 0.6
 } -returnCodes error -match glob -result {*mid code*}
 
-test blend-1 {a quarter of the way} -body {
-    bands::blend {a 1.0 b 2.0} {a 2.0 b 0.0} 0.25
-} -result {a 1.25 b 1.5}
-
-test blend-2 {states with different nodes} -body {
-    bands::blend {a 1.0} {b 2.0} 0.25
-} -returnCodes error -result {no a in the second state}
-
 # decks
 
 set loads {
@@ -350,17 +342,91 @@ test circuit-4 {load cell missing from the netlist} -body {
     bands::circuit {} 3 10 0.6
 } -returnCodes error -result {no subcircuit bias for the oscillator bench}
 
-test point-1 {start state as .ic and the run long enough for both windows} -body {
+test point-1 {start state as .ic, the run long enough for both windows, the coil and the nodes written} -body {
     bands::configure f_nominal 12.8e9 f_low 11.5e9 skip_cycles 8 window_cycles 16 steps_per_cycle 50
-    set text [bands::point_deck [bands::read_subckts $loads] {xosc.bp 1.98 xosc.bn 1.96} 0 0 0.9 {x.g[0]} p]
+    set text [bands::point_deck [bands::read_subckts $loads] {xosc.bp 1.98 xosc.bn 1.96} 0 0 0.9 {l.xosc.xcoil.l1 -1} {a} {x.g[0]} p]
     list [regexp -line {^\.ic v\(xosc\.bp\)=1\.98000 v\(xosc\.bn\)=1\.96000$} $text] \
         [regexp -line {^\.tran 1\.5625e-12 3\.48573e-09 0 1\.5625e-12$} $text] \
-        [regexp -line {^wrdata p\.txt v\(ep\)-v\(en\) "x\.g\[0\]"$} $text]
-} -result {1 1 1}
+        [regexp -line {^let coil_current = -1 \* l\.xosc\.xcoil\.l1#branch$} $text] \
+        [regexp -line {^wrdata p\.txt v\(ep\)-v\(en\) coil_current xosc\.bp xosc\.bn "a" "x\.g\[0\]"$} $text]
+} -result {1 1 1 1}
 
-test point-2 {no start state} -body {
-    bands::point_deck [bands::read_subckts $loads] {} 0 0 0.9 {} p
+# 8 cycles at 12.8 GHz and two windows of 48 cycles at 11.5 GHz
+test point-2 {longer windows for a settling run} -body {
+    set text [bands::point_deck [bands::read_subckts $loads] {xosc.bp 1.98} 0 0 0.9 {l.x 1} {} {} p 48]
+    regexp -line {^\.tran 1\.5625e-12 9\.05095e-09 0 1\.5625e-12$} $text
+} -result 1
+
+test point-3 {no start state} -body {
+    bands::point_deck [bands::read_subckts $loads] {} 0 0 0.9 {l.x 1} {} {} p
 } -returnCodes error -result {no start state}
+
+test resistance-1 {coil resistance from the 20 mV start} -body {
+    bands::coil_resistance "x\ncoil_start = 0.01\n"
+} -result 2.0
+
+test resistance-2 {coil current of the wrong sign} -body {
+    bands::coil_resistance "coil_start = -0.01"
+} -returnCodes error -match glob -result {*expected positive}
+
+# the coil carries its largest current, 30 mA, at t2; with 2 ohm the bases sit 60 mV apart around 1.95 V
+test state-1 {end state at the largest coil current} -body {
+    bands::configure f_nominal 12.5e9
+    set t0 [expr {77 * $period}]
+    set times [lmap k {0 1 2 3 4} {expr {$t0 + $k * $period / 2}}]
+    set state [bands::state_at_end $times {{0.01 0.02 0.03 0.01 -0.02} {2 2 2.0 2 2} {1.9 1.9 1.9 1.9 1.9} {0.5 1.5 2.5 3.5 4.5}} {xo.tb} 2.0]
+    list [dict get $state xo.tb] [format %.3f [dict get $state xosc.bp]] [format %.3f [dict get $state xosc.bn]]
+} -result {2.5 1.980 1.920}
+
+test state-2 {column missing for a node} -body {
+    bands::state_at_end {0 1} {{0 1} {2 2} {1 1}} {xo.tb} 2.0
+} -returnCodes error -match glob -result {3 columns for the coil, the bases and 1 nodes}
+
+test state-3 {garbled node value} -body {
+    bands::configure f_nominal 12.5e9
+    bands::state_at_end {0 1e-11 2e-11} {{0 1 2} {2 2 2} {1 1 1} {0.5 0.6 nan}} {xo.tb} 2.0
+} -returnCodes error -match glob -result {*not a number*}
+
+# a node that ramps by s per second moves s times the window between the window means
+test drift-1 {ramping node, known move} -body {
+    lassign [sine 12.5e9 0.9 0 [expr {80 * $period}]] times values
+    set ramp [lmap t $times {expr {0.7 + 0.010 / (32 * $period) * $t}}]
+    set result [bands::drift $times $values [list $ramp] {xo.vc} [expr {10 * $period}] [expr {32 * $period}]]
+    list [format %.4f [lindex $result 0]] [lindex $result 1]
+} -result {0.0100 xo.vc}
+
+test drift-2 {node swinging in phase with the reference does not move} -body {
+    lassign [sine 12.5e9 0.9 0 [expr {80 * $period}]] times values
+    set swing [lmap v $values {expr {1.2 + 0.5 * $v}}]
+    format %.5f [lindex [bands::drift $times $values [list $swing] {ep} [expr {10 * $period}] [expr {32 * $period}]] 0]
+} -result 0.00000
+
+test drift-3 {worst node picked in either order} -body {
+    lassign [sine 12.5e9 0.9 0 [expr {80 * $period}]] times values
+    set small [lmap t $times {expr {0.7 + 0.002 / (32 * $period) * $t}}]
+    set large [lmap t $times {expr {0.7 - 0.020 / (32 * $period) * $t}}]
+    set t_skip [expr {10 * $period}]
+    set t_window [expr {32 * $period}]
+    list [lindex [bands::drift $times $values [list $small $large] {a b} $t_skip $t_window] 1] \
+        [lindex [bands::drift $times $values [list $large $small] {b a} $t_skip $t_window] 1]
+} -result {b b}
+
+test drift-4 {garbled sample} -body {
+    bands::drift {0 1e-12 2e-12 3e-12} {-1 1 -1 1} {{0.1 abc 0.2 0.3}} {a} 0 1e-12
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test drift-5 {no crossing in the second window} -body {
+    bands::drift {0 1 2 3 4} {-1 1 1 1 1} {{0 0 0 0 0}} {a} 0 2
+} -returnCodes error -result {no zero crossing in one of the windows}
+
+test drift-6 {column count} -body {
+    bands::drift {0 1} {-1 1} {{0 0} {0 0}} {a} 0 1
+} -returnCodes error -result {2 columns for 1 nodes}
+
+test retry-1 {time step failure is run again, other failures are not} -body {
+    list [bands::step_failure "doAnalyses: TRAN:  Timestep too small; time = 1e-10"] \
+        [bands::step_failure "Error: unknown subckt: xq1"]
+} -result {1 0}
 
 test log-1 {ngspice error line} -body {
     bands::check_log p "Circuit: x\nError: unknown subckt: xq1\n"

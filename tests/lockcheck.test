@@ -414,4 +414,70 @@ test power-odd {an amps column without volts fails} -body {
     lockcheck::power_mw {0 1} [list {1 1}] 0 1
 } -returnCodes error -match glob -result {*pairs*}
 
+# settling estimate
+
+test settle-estimate-known {a proportional loop that halves the gap each period takes 4 periods from 10 ps to 1 ps} {
+    lockcheck::settle_estimate 1e-6 100e6 318309.886 1.0 1e-15 $t_ref 12.8e9 10e-12 1e-12 100
+} 4
+
+test settle-estimate-gain {twice the detector gain closes the gap in one period} {
+    lockcheck::settle_estimate 2e-6 100e6 318309.886 1.0 1e-15 $t_ref 12.8e9 10e-12 1e-12 100
+} 1
+
+test settle-estimate-planned {the planned loop, damped near 1 at 1.9 MHz, needs about 3.2 of its 84 ns} {
+    set cycles [lockcheck::settle_estimate 5.6e-6 200e6 3.3e3 50e-12 2.5e-12 $t_ref 12.8e9 11e-12 1e-12 2000]
+    expr {$cycles >= 100 && $cycles <= 120}
+} 1
+
+test settle-estimate-half-gain {half the planned gain takes longer} {
+    expr {[lockcheck::settle_estimate 2.8e-6 200e6 3.3e3 50e-12 2.5e-12 $t_ref 12.8e9 11e-12 1e-12 2000]
+        > [lockcheck::settle_estimate 5.6e-6 200e6 3.3e3 50e-12 2.5e-12 $t_ref 12.8e9 11e-12 1e-12 2000]}
+} 1
+
+test settle-estimate-dead-pump {a pump that barely answers never settles} -body {
+    lockcheck::settle_estimate 1e-12 200e6 3.3e3 50e-12 2.5e-12 $t_ref 12.8e9 11e-12 1e-12 2000
+} -returnCodes error -match glob -result {*does not settle*}
+
+test settle-estimate-unstable {a gain two thousand times the plan rings up and never settles} -body {
+    lockcheck::settle_estimate 1e-2 200e6 3.3e3 50e-12 2.5e-12 $t_ref 12.8e9 11e-12 1e-12 2000
+} -returnCodes error -match glob -result {*does not settle*}
+
+test settle-estimate-garbled {a garbled gain fails} -body {
+    lockcheck::settle_estimate abc 200e6 3.3e3 50e-12 2.5e-12 $t_ref 12.8e9 11e-12 1e-12 2000
+} -returnCodes error -match glob -result {*not a number*}
+
+test settle-estimate-zero {a zero resistance fails} -body {
+    lockcheck::settle_estimate 5.6e-6 200e6 0 50e-12 2.5e-12 $t_ref 12.8e9 11e-12 1e-12 2000
+} -returnCodes error -match glob -result {*positive*}
+
+# lock verdict
+
+test verdict-locked {settled, long enough, exact count and the right correction} {
+    lockcheck::verdict 1 120 110 0 1
+} 1
+
+test verdict-short-run {a settled reading from a run shorter than the loop needs is not lock} {
+    lockcheck::verdict 1 40 110 0 1
+} 0
+
+test verdict-no-estimate {no settling estimate is never lock} {
+    lockcheck::verdict 1 40 Inf 0 1
+} 0
+
+test verdict-unsettled {runs that did not settle are not lock} {
+    lockcheck::verdict 0 120 110 0 1
+} 0
+
+test verdict-count {a cycle slip on transistors is not lock, either way} {
+    list [lockcheck::verdict 1 120 110 1 1] [lockcheck::verdict 1 120 110 -1 1]
+} {0 0}
+
+test verdict-wrong-way {a correction of the wrong sign is not lock} {
+    lockcheck::verdict 1 120 110 0 -1
+} 0
+
+test verdict-garbled {a garbled count fails} -body {
+    lockcheck::verdict 1 120 110 x 1
+} -returnCodes error -match glob -result {*not an integer*}
+
 tcltest::cleanupTests

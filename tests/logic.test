@@ -7,7 +7,7 @@ set root [file dirname $here]
 source [file join $root tb params.tcl]
 source [file join $root benches logic.tcl]
 
-set scratch [file join $root build logic_test]
+set scratch [file join $root build logic_test_[pid]]
 file delete -force $scratch
 file mkdir $scratch
 
@@ -131,18 +131,41 @@ test bench-no-params {the bench fails without its parameter file} -body {
     logic::main [file join $scratch none.spice]
 } -returnCodes error -match glob -result {*missing}
 
-# The whole bench on a tree whose drift tracking steps the wrong way must count failures.
-test bench-broken-tracking {the bench fails a design that cannot hold lock} -body {
-    set tree [file join $scratch tree]
+# copies of the logic and its bench, each with its own build folder
+unset -nocomplain ::env(SIGNOFF_DIR)
+
+proc bench_tree {name} {
+    set tree [file join $::scratch $name]
     file mkdir $tree
     foreach folder {rtl tb benches} {
-        file copy -force [file join $root $folder] $tree
+        file copy -force [file join $::root $folder] $tree
     }
-    exec patch -p1 -d $tree -i [file join $root tests faults logic_swapped_track.patch]
-    set params [write_text bench.spice [parameter_text]]
+    return $tree
+}
+
+proc bench_failures {tree params} {
     set output [exec [info nameofexecutable] [file join $tree benches logic.tcl] $params]
-    regexp -line {^failures = (\d+)$} $output -> failures
-    expr {$failures > 0}
+    if {![regexp -line {^failures = (\d+)$} $output -> failures]} {
+        error "no failures line in: $output"
+    }
+    return $failures
+}
+
+# The same parameters pass on the design as it is and fail below with a planted fault.
+test bench-healthy {the bench passes the design at a Kvco of 236 MHz/V} -body {
+    bench_failures [bench_tree healthy] [write_text healthy.spice [parameter_text]]
+} -result 0
+
+test bench-dead-pump {the bench fails a loop whose pump gives no current} -body {
+    regsub {kd_a_rad = 5.6u} [parameter_text] {kd_a_rad = 0} text
+    expr {[bench_failures [bench_tree dead] [write_text dead.spice $text]] > 0}
+} -result 1
+
+# The whole bench on a tree whose drift tracking steps the wrong way must count failures.
+test bench-broken-tracking {the bench fails a design that cannot hold lock} -body {
+    set tree [bench_tree swapped]
+    exec patch -p1 -d $tree -i [file join $root tests faults logic_swapped_track.patch]
+    expr {[bench_failures $tree [write_text bench.spice [parameter_text]]] > 0}
 } -result 1
 
 file delete -force $scratch

@@ -3,8 +3,9 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval bands {
     variable settings [dict create \
         dir . header {} netlist {} osc {} vcc 2.5 vdd 1.2 jobs 4 \
-        settle_cycles 160 skip_cycles 4 window_cycles 16 steps_per_cycle 50 \
-        f_nominal 12.8e9 f_low 11.0e9 f_ref 400e6 tolerance 0.02]
+        settle_cycles 320 skip_cycles 4 window_cycles 16 steps_per_cycle 50 \
+        settle_window_cycles 32 settle_runs 8 point_runs 3 \
+        f_nominal 12.8e9 f_low 11.0e9 f_ref 400e6 tolerance 0.02 drift_rate 3e6]
 }
 
 proc bands::number {value what} {
@@ -521,7 +522,9 @@ proc bands::coil_inductor {devices base} {
 
 # Only the nodes of large cap_cmim hold slow states. An .ic on every node
 # over-constrains the operating point and it fails, so the rest is left to it.
-proc bands::slow_nodes {devices skipped {min_area 100e-12}} {
+# The limit of 30 um2 takes in the detector's hold and input nodes, without
+# which every restart lifts the swing by about 3%.
+proc bands::slow_nodes {devices skipped {min_area 30e-12}} {
     set nodes {}
     foreach device $devices {
         lassign $device path model nets params
@@ -571,9 +574,14 @@ proc bands::settle_deck {subckts nodes coil coarse mid vtune name} {
     return [join $lines \n]\n
 }
 
-# band point
-proc bands::point_deck {subckts start coarse mid vtune nodes name} {
+# band point from a start state; it writes ep-en, the coil current, the bases, the state nodes and the peak nodes
+proc bands::point_deck {subckts start coarse mid vtune coil state_nodes peak_nodes name {window_cycles {}}} {
+    variable settings
     lassign [timing] period step skip window
+    if {$window_cycles ne {}} {
+        set window [expr {$window_cycles / double([dict get $settings f_low])}]
+    }
+    lassign $coil inductor sign
     set stop [expr {$skip + 2 * $window + $period}]
     set lines [list "oscillator band point coarse $coarse mid $mid vtune $vtune"]
     lappend lines {*}[circuit $subckts $coarse $mid $vtune]
@@ -590,59 +598,105 @@ proc bands::point_deck {subckts start coarse mid vtune nodes name} {
     lappend lines ".option method=trap klu rshunt=1e12"
     lappend lines [format ".tran %.6g %.6g 0 %.6g" $step $stop $step]
     lappend lines ".control" "set num_threads=1" "run" "set wr_singlescale" \
-        "wrdata $name.txt v(ep)-v(en) [join [lmap node $nodes {vector $node}]]" ".endc" ".end"
+        "let coil_current = $sign * $inductor#branch" \
+        "wrdata $name.txt v(ep)-v(en) coil_current xosc.bp xosc.bn [join [lmap node [concat $state_nodes $peak_nodes] {vector $node}]]" \
+        ".endc" ".end"
     return [join $lines \n]\n
 }
 
-# The state is taken at the largest coil current, where the tank voltage
-# crosses zero. The coil is a short at DC, so the bases are set apart by the
-# voltage that drives that current through the coil resistance.
-proc bands::start_state {path log nodes} {
-    set kick 0.02
+# coil resistance from the settling run, whose bases start 20 mV apart
+proc bands::coil_resistance {log} {
     set start_current [value_of $log coil_start]
     if {$start_current <= 0} {
         error "coil current at the start is $start_current A, expected positive"
     }
-    set resistance [expr {$kick / $start_current}]
-    set wave [measure::read_wrdata $path [expr {[llength $nodes] + 3}]]
-    set times [dict get $wave time]
-    set values [dict get $wave values]
+    return [expr {0.02 / $start_current}]
+}
+
+# The state is taken at the largest coil current in the last two cycles,
+# where the tank voltage crosses zero. The coil is a short at DC, so the
+# bases are set apart by the voltage that drives that current through the
+# coil resistance. Columns are the coil current, the bases, then the nodes.
+proc bands::state_at_end {times columns nodes resistance} {
+    if {[llength $columns] != [llength $nodes] + 3} {
+        error "[llength $columns] columns for the coil, the bases and [llength $nodes] nodes"
+    }
     set t1 [lindex $times end]
     lassign [timing] period
-    set index [peak_index $times [lindex $values 0] [expr {$t1 - 2 * $period}] $t1]
-    set current [lindex $values 0 $index]
-    set centre [expr {([lindex $values 1 $index] + [lindex $values 2 $index]) / 2.0}]
+    set index [peak_index $times [lindex $columns 0] [expr {$t1 - 2 * $period}] $t1]
+    set current [lindex $columns 0 $index]
+    set centre [expr {([lindex $columns 1 $index] + [lindex $columns 2 $index]) / 2.0}]
     set state [dict create]
-    foreach node $nodes column [lrange $values 3 end] {
-        dict set state $node [lindex $column $index]
+    foreach node $nodes column [lrange $columns 3 end] {
+        dict set state $node [number [lindex $column $index] "$node at the end"]
     }
     dict set state xosc.bp [expr {$centre + $current * $resistance / 2.0}]
     dict set state xosc.bn [expr {$centre - $current * $resistance / 2.0}]
     return $state
 }
 
-# place of a code between the top (0) and bottom (1) of the range; a coarse step is about 22 mid units, the vtune window 24
+proc bands::start_state {path log nodes} {
+    set resistance [coil_resistance $log]
+    set wave [measure::read_wrdata $path [expr {[llength $nodes] + 3}]]
+    return [state_at_end [dict get $wave time] [dict get $wave values] $nodes $resistance]
+}
+
+# largest move of a node between two windows, each node sampled at the
+# rising zero crossings of the reference, so a swinging node compares in phase
+proc bands::drift {times reference columns nodes t_skip t_window} {
+    if {[llength $columns] != [llength $nodes]} {
+        error "[llength $columns] columns for [llength $nodes] nodes"
+    }
+    set t_mid [expr {$t_skip + $t_window}]
+    set t_end [expr {$t_skip + 2 * $t_window}]
+    set rising [measure::crossings $times $reference 0 rise]
+    set worst 0.0
+    set worst_node {}
+    foreach node $nodes column $columns {
+        if {[llength $column] != [llength $times]} {
+            error "node $node has [llength $column] samples for [llength $times] times"
+        }
+        measure::numbers drift $node $column
+        set sums {0.0 0.0}
+        set counts {0 0}
+        set index 1
+        foreach t $rising {
+            if {$t < $t_skip || $t >= $t_end} continue
+            while {[lindex $times $index] < $t} {
+                incr index
+            }
+            set ta [lindex $times [expr {$index - 1}]]
+            set tb [lindex $times $index]
+            set va [lindex $column [expr {$index - 1}]]
+            set vb [lindex $column $index]
+            set value [expr {$tb > $ta ? $va + ($vb - $va) * ($t - $ta) / ($tb - $ta) : $vb}]
+            set half [expr {$t < $t_mid ? 0 : 1}]
+            lset sums $half [expr {[lindex $sums $half] + $value}]
+            lset counts $half [expr {[lindex $counts $half] + 1}]
+        }
+        if {[lindex $counts 0] == 0 || [lindex $counts 1] == 0} {
+            error "no zero crossing in one of the windows"
+        }
+        set move [expr {abs([lindex $sums 1] / [lindex $counts 1] - [lindex $sums 0] / [lindex $counts 0])}]
+        if {$worst_node eq {} || $move > $worst} {
+            set worst $move
+            set worst_node $node
+        }
+    }
+    return [list $worst $worst_node]
+}
+
+# a run that ngspice stopped for its time step is run again with finer steps
+proc bands::step_failure {log} {
+    return [regexp -nocase {timestep too small} $log]
+}
+
+# place of a code between the top (0) and bottom (1) of the range, which orders the points; a coarse step is about 22 mid units, the vtune window 24
 proc bands::tuning_fraction {coarse mid vtune} {
     code_check $coarse $mid $vtune
     set units [expr {22.0 * $coarse + $mid + 40.0 * (0.9 - $vtune)}]
     set fraction [expr {$units / (22.0 * 15 + 64 + 24)}]
     return [expr {min(1.0, max(0.0, $fraction))}]
-}
-
-# start state between the two settling runs
-proc bands::blend {top bottom fraction} {
-    set fraction [number $fraction "fraction"]
-    set state [dict create]
-    dict for {node value} $top {
-        if {![dict exists $bottom $node]} {
-            error "no $node in the second state"
-        }
-        dict set state $node [expr {$value + $fraction * ([dict get $bottom $node] - $value)}]
-    }
-    if {[dict size $bottom] != [dict size $state]} {
-        error "the two states hold different nodes"
-    }
-    return $state
 }
 
 # runs

@@ -266,3 +266,57 @@ proc lockcheck::peak_terminal_v {devices columns} {
     }
     return $peak
 }
+
+# reference cycles after which the gap between runs from +e and -e stays within the tolerance, from a
+# cycle-by-cycle model of the sampled loop: each sample drops the pump's charge onto c2, which then
+# shares it with c1 through r, and the oscillator integrates vtune over the cycle
+proc lockcheck::settle_estimate {kd kvco r c1 c2 t_ref f_osc gap tolerance max_cycles} {
+    foreach {value what} [list $kd "detector gain" $kvco "oscillator gain" $r resistance $c1 "integrating capacitance" \
+            $c2 "shunt capacitance" $t_ref "reference period" $f_osc "oscillator frequency" $gap "start gap" \
+            $tolerance tolerance] {
+        number $value $what
+        if {$value <= 0} { error "lockcheck: $what must be positive, got $value" }
+    }
+    if {![string is integer -strict $max_cycles] || $max_cycles < 1} {
+        error "lockcheck: the cycle limit must be a positive integer, got '$max_cycles'"
+    }
+    set pi [expr {acos(-1)}]
+    set total [expr {$c1 + $c2}]
+    set tau [expr {$r * $c1 * $c2 / $total}]
+    set share [expr {exp(-$t_ref / $tau)}]
+    set error $gap
+    set held 0.0
+    set tuning 0.0
+    set last_outside 0
+    for {set cycle 1} {$cycle <= $max_cycles} {incr cycle} {
+        set charge [expr {$kd * 2 * $pi * $f_osc * $error * $t_ref}]
+        set tuning [expr {$tuning + $charge / $c2}]
+        set mean [expr {($c1 * $held + $c2 * $tuning) / $total}]
+        set difference [expr {$tuning - $held}]
+        set area [expr {$mean * $t_ref + $c1 / $total * $difference * $tau * (1 - $share)}]
+        set tuning [expr {$mean + $c1 / $total * $difference * $share}]
+        set held [expr {$mean - $c2 / $total * $difference * $share}]
+        set error [expr {$error - $kvco * $area / $f_osc}]
+        if {abs($error) > $tolerance} { set last_outside $cycle }
+        if {abs($error) > 1e3 * $gap} break
+    }
+    if {$last_outside >= $max_cycles - 1 || abs($error) > $tolerance} {
+        error "lockcheck: the loop does not settle within $max_cycles reference cycles"
+    }
+    return [expr {$last_outside + 1}]
+}
+
+# lock on the two forms: the settling runs settled and were at least as long as the measured loop
+# needs, and the transistor runs counted exactly and corrected the right way
+proc lockcheck::verdict {settled run_cycles needed_cycles count_error correction_sign} {
+    foreach {value what} [list $settled "settling verdict" $count_error "count error" $correction_sign "correction sign"] {
+        if {![string is integer -strict $value]} { error "lockcheck: $what is not an integer: '$value'" }
+    }
+    if {![string is integer -strict $run_cycles] || $run_cycles < 1} {
+        error "lockcheck: run length is not a positive integer: '$run_cycles'"
+    }
+    if {$needed_cycles ne "Inf" && (![string is integer -strict $needed_cycles] || $needed_cycles < 1)} {
+        error "lockcheck: needed length is not a positive integer: '$needed_cycles'"
+    }
+    return [expr {$settled == 1 && $run_cycles >= $needed_cycles && $count_error == 0 && $correction_sign == 1}]
+}

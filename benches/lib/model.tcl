@@ -1122,7 +1122,9 @@ proc model::bench {} {
     variable temp_ends
     lassign $temp_ends cold_end hot_end
     set stop 30e-6
-    set timing [dict create shift_start 21e-6 shift_time 22e-6 ramp_start 46e-6 ramp_time 100e-6 stop 148e-6]
+    # The shift of two counts takes 30 us, slower than tracking can follow (one unit
+    # every 2.2 us), so that the code reaches its limit before the ramp starts.
+    set timing [dict create shift_start 21e-6 shift_time 30e-6 ramp_start 54e-6 ramp_time 100e-6 stop 156e-6]
     set params_path [file join $dir params.spice]
     set decks [list cold [cold_deck cold $params_path $osdi $stop]]
     set ramps [list rise $cold_end $hot_end fall $hot_end $cold_end]
@@ -1132,8 +1134,9 @@ proc model::bench {} {
         dict set plans $ramp $plan
         lappend decks ramp_$ramp [ramp_deck ramp_$ramp $params_path $osdi $plan $from $to $timing]
     }
+    # three at once, unless MODEL_JOBS asks for fewer
     set jobs [setting jobs]
-    configure jobs 3
+    configure jobs [expr {[info exists ::env(MODEL_JOBS)] ? min(3, $jobs) : 3}]
     set failed [catch {run_decks $decks} message]
     configure jobs $jobs
     if {$failed} {

@@ -28,8 +28,96 @@ Design values
      - 1.3 um cap_cmim (2.7 fF) coupling, sg13_lv_nmos 1.0 um by 0.5 um, 15.6 kohm rppd to a 0.9 V gate bias
      - 0.56 fF a unit in small signal, about 5 MHz at typical and coarse 0
    * - Varactor
-     - four slices, 4.2 um cap_cmim (27 fF) coupling, 1 um by 1 um, taps 1.15, 1.00, 0.85, 0.70 V, 10 kohm, one isolbox
-     - staggered bias spreads the C-V step across the vtune window
+     - five slices a side, 3.95 um cap_cmim (24 fF) coupling, sg13_lv_nmos 0.9 um by 1 um, gate taps 1.15 V to 0.63 V in steps of 0.13 V, 21.3 um rppd (11 kohm), one isolbox
+     - about 200 MHz/V at 0.45 V a side, within 15% over vtune 0.45 to 0.75 V at typical, since the taps place the C-V steps of the slices evenly about vtune 0.6 V. The coupling keeps the gate swing at two thirds to seven eighths of the emitter swing
+
+Amplitude loop
+--------------
+
+Each side has a tail of two Nx=8 halves, 16 times the tail reference diode Q6, which M2 feeds with three times the 200 uA bias branch. A peak detector (Q7 and Q8 behind 60 fF couplings from the emitters, 50 fF hold) is compared with a replica detector (Q9) whose bases sit on v_amp, while the detector bases sit on db, a rhigh divider below v_amp (R9 and R10). The difference between v_amp and db sets the target, and the replica cancels the detector's Vbe over temperature. The PMOS error pair (M3, M4) integrates the difference on vc, and an sg13_hv_nmos trim (M5) takes current from the tail reference in proportion to vc.
+
+With no swing the detector output pk sits below the replica output pkr, and the pair pulls vc down until the clamp follower Q13 holds it one Vbe above vss, just below the trim threshold. The tails then run at their full current (19.6 mA from vcc at typical), which is the state that osc_startup measures. osc_startup gives 2.48 at typical at both temperature ends with this core, and its deck run on this core at slow gives 2.11 at 125 C and 2.10 at -40 C. Once the swing passes the target, M4 charges vc from the clamp level, so the loop does not have to slew vc up from vss, and the swing settles within about 15 ns of the kick.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+     - Reason
+   * - Error pair
+     - sg13_hv_pmos 2 um by 1 um, 4 kohm rhigh degeneration, about 70 uA tail
+     - the tail current slews vc at about 0.2 V/ns
+   * - Trim
+     - sg13_hv_nmos 40 um by 0.5 um, short rppd source resistor
+     - a MOS gate draws no current from vc, and vc stays near 1.2 V at full trim
+   * - Dominant pole
+     - 0.15 pF cap_cmim on vc, with the trim gate
+     - sets the loop crossover
+   * - Clamp
+     - Q13 follower from two diode-connected npn13G2 (Q14, Q15) fed with about 6 uA through rhigh
+     - holds vc at the trim threshold while the swing is below its target
+   * - Tail reference decoupling
+     - 0.5 pF
+     - its pole stays well above the loop crossover
+   * - Target
+     - R9 75 um and R10 115 um of rhigh (0.5 um wide)
+     - about 0.45 V a side on the emitters
+
+The runs below start from the operating point with a 20 mV kick across the bases and carry the osc_tran loads (ref_buffer, sampler and iq_divider cells, the reference from 50 ohm with real edges). The swing is half the peak-to-peak of ep in the last 6 ns window, the stress peaks are taken over the last 12 ns, and the power is that of the core from vcc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Swing a side (V), last two windows
+     - Core power (mW)
+     - Peak Vce (V)
+     - Base-collector forward (V)
+     - Largest lv voltage (V)
+   * - typical, 27 C
+     - coarse 0, mid 0, vtune 0.9 V
+     - 0.479, 0.478
+     - 14.1
+     - 1.75 (follower)
+     - 0.12 (tail)
+     - 0.94 (off coarse switch, C3 position, bit 3)
+   * - typical, 27 C
+     - coarse 8, mid 32, vtune 0.6 V (osc_tran, 56 ns)
+     - 0.450 (1.3% between windows), 0.475 after the 5% vcc step
+     - 17.8
+     - 1.72 (follower)
+     - 0.12 (tail)
+     - not taken
+   * - typical, 27 C
+     - coarse 15, mid 64, vtune 0.3 V
+     - 0.432, 0.428
+     - 20.8
+     - 1.68 (follower)
+     - 0.10 (tail)
+     - 1.03 (mid unit gate to bulk)
+   * - slow, 125 C
+     - coarse 15, mid 64, vtune 0.3 V
+     - 0.674, 0.574, not settled at 24 ns
+     - 29.9
+     - 2.06 (follower)
+     - 0.66 (tail)
+     - 1.05 (mid unit gate to bulk)
+   * - fast, -40 C
+     - coarse 0, mid 0, vtune 0.9 V
+     - 0.453, 0.443
+     - 12.8
+     - 1.74 (follower)
+     - 0.07 (follower)
+     - 0.90 (off coarse switch, C3 position, bit 3)
+
+At typical both ends of the tuning range and the centre code settle within 10% of 0.45 V a side and every stress figure is inside its row. The largest lv voltage is across an off coarse switch in the C3 position (xcoarse, sb3p to sb3n) at coarse 0, and the mid unit gates reach 1.14 V against their bulk at coarse 0. The peak collector-emitter voltage falls on the followers (vcc against the lowest emitter voltage), and the largest base-collector forward voltage on the tails.
+
+At slow and 125 C the loop is too slow. At coarse 15 the swing still falls by 15% from one window to the next at 24 ns, vc creeps up at about 15 mV/ns, and pk stays only 60 mV above pkr, so the pair works in its linear range with a crossover far below its typical value. While it settles the follower sees 2.06 V and the tail 0.66 V of base-collector forward bias. At fast and -40 C, coarse 0, the swing is near its target but still moved 2.3% between the last two windows of its 24 ns run.
+
+The loop gain is not yet measured as a whole. The pair's DC gain was measured with M3's gate driven from a source and vc free, without oscillation (a DC sweep of the whole oscillator deck). At typical it is about 25 at balance but falls to about 3 at the vc of the settled runs (1.17 to 1.26 V), because M4's drain then comes within its overdrive of its source. The highest vc at which M4 stays saturated is about pkr plus its threshold, whatever its size. The swing therefore moves with the code and the supply by more than a loop gain of 10 would allow (0.43 V at coarse 15 against 0.48 V at coarse 0, and 5.6% for a 5% vcc step in osc_tran). A version with the pair's bulk on vcc and a trim of 80 um with a shorter source resistor (vc lower by about 0.2 V, start-up gain unchanged at 2.11 and 2.10 at slow) behaved the same at slow and 125 C, so the remaining fix is more detector gain or crossover at the slow corner rather than headroom alone.
+
+The core draws 14 to 21 mW at typical, over its 13 mW budget. Most of it is the tail current needed for 0.45 V a side with the present tank and loads, and the largest share is at coarse 15, where the maximum C2 needs the most current.
 
 Tuning banks
 ------------
@@ -47,9 +135,13 @@ Benches
 
 ``benches/osc_tran.sp`` runs 512 cycles at coarse 8, mid code 32 and vtune 0.6 V and takes its figures from the last 64 cycles.
 
-``benches/osc_bands.tcl`` measures settled oscillation at 37 points: the centre code, the mid unit step at both ends of the mid range at coarse 0 and vtune 0.6 V, and every coarse code at mid code 0 with vtune 0.90 V (band top) and at mid code 64 with vtune 0.30 V (band bottom). The emitters carry the real ref_buffer, sampler and iq_divider cells, with the reference running from a 50 ohm source with 80 ps edges, so the sampler switches as it does in the loop. The bias is the bias cell.
+``benches/osc_bands.tcl`` measures settled oscillation at 32 points: every coarse code at mid code 0 with vtune 0.90 V (band top) and at mid code 64 with vtune 0.30 V (band bottom), and at the fast corner also the mid unit step at both ends of the mid range at coarse 0 and vtune 0.6 V (36 points). The emitters carry the real ref_buffer, sampler and iq_divider cells, with the reference running from a 50 ohm source with 80 ps edges, so the sampler switches as it does in the loop. The bias is the bias cell.
 
-The amplitude loop settles over about 8 ns, far longer than a point can run. Two settling runs of 160 cycles are therefore made first, in parallel, at the top (coarse 0, mid code 0, vtune 0.9 V) and the bottom (coarse 15, mid code 64, vtune 0.3 V) of the tuning range. Each records its slow nodes (both ends of every cap_cmim of 100 um2 or more outside the banks, which includes the tail reference, detector and bias nodes) at the sample of its largest coil current in the last two cycles. A point starts from a blend of the two states by its place in the tuning range. The coil is a short at DC, so the bases are set apart by the voltage that drives the recorded coil current through the coil resistance, which the settling run measures from its own start. Each point then runs 8 cycles, followed by two windows of 16 cycles at the lowest expected frequency (11 GHz). The frequency is counted over both windows (32 cycles or more), and a point fails if its differential amplitude (half the peak-to-peak of ep-en) moves more than 2% from one window to the next or if either window holds fewer than 16 cycles.
+From a cold start the amplitude loop needs about 25 ns at typical and 27 C. Its integrator (vc in osc_core) slews at about 58 mV/ns from 0.05 V to 1.3 V while the swing stays near its unregulated 1.1 V a side, and only then does the swing fall to about 0.55 V a side. The coil centre-tap filter (ctf) follows with a time constant near 10 ns, so the swing still falls by about 0.1%/ns at 40 ns. A settling run of 160 cycles (12.5 ns) therefore ends in the middle of the slew, and points started from it read the unregulated swing as settled.
+
+The bench runs one settling run of 320 cycles from the operating point at the first point's code (coarse 0, mid code 0, vtune 0.9 V), with the bases kicked 20 mV apart. It then continues at that code in runs with two windows of 32 cycles (at most 8 runs) until the run is settled. The points run as a chain in order of their place in the tuning range, each starting from the end state of the run before it. A state holds the slow nodes (both ends of every cap_cmim of 30 um2 or more outside the banks, which includes the loop integrator, the detector's inputs and hold nodes, the centre-tap filter and the bias nodes) at the sample of the largest coil current in the last two cycles. The coil is a short at DC, so the bases are set apart by the voltage that drives that current through the coil resistance, which the settling run measures from its own start. Neighbouring points differ by one band or one coarse step, so each starts close to its own settled state.
+
+Each point runs 4 cycles, followed by two windows of 16 cycles at the lowest expected frequency (11 GHz), so at least 32 settled cycles are counted. The frequency is counted over both windows. A run is settled when its differential amplitude (half the peak-to-peak of ep-en) moves less than 2% from one window to the next, when every slow node, sampled at the rising zero crossings of ep-en and averaged over each window, moves by less than 3 mV/ns between the windows, and when each window holds at least its 16 cycles. A point that is not settled runs again from its own end state, at most 3 times, and the bench fails if it is still not settled. A run that ngspice stops with "Timestep too small" runs once more at 100 steps a cycle, which is what the cold start at 125 C (the swing overshoots to about 1.3 V a side before the loop acts) and the reference edges at -40 C need. Every point starts its reference at time zero, so the windows of all points sit at the same phase of the 400 MHz reference, whose sampler load moves the frequency by about 10 MHz peak to peak within a reference period. The figures are therefore comparable from point to point, and the mid unit step, a difference of two points, is not affected.
 
 The stress figures come from the netlist, not from a list of devices. The bench flattens osc (and the cells below it) from ``$SIGNOFF_NETLIST`` and ``spice/osc.spice`` and takes every npn13G2 and every sg13_lv device it finds. Each point writes every moving node of those devices, and the peaks are taken over both windows: the collector-emitter and base-collector voltage of every npn13G2, and the voltage between every two terminals of every sg13_lv device.
 
@@ -64,8 +156,6 @@ The stress figures come from the netlist, not from a list of devices. The bench 
      - least overlap of adjacent bands, in band steps (the step is the mean shift of the two band ends)
    * - mid_step_mhz
      - larger of the two mid unit steps at coarse 0
-   * - centre_ghz
-     - frequency at the centre code
    * - peak_vce_v
      - largest collector-emitter voltage of any npn13G2 of the oscillator
    * - peak_bc_fwd_v
@@ -75,9 +165,9 @@ The stress figures come from the netlist, not from a list of devices. The bench 
    * - amplitude_min_v, amplitude_max_v
      - least and largest settled differential amplitude over the points
 
-The points run as a pool of ngspice runs with one thread each, four at once unless ``OSC_BANDS_JOBS`` says otherwise. The decks use KLU with a 1 Tohm shunt on every node, because KLU alone loses the operating point of the present core at -40 and 125 C. A point costs about 45 s of CPU and each settling run about 150 s.
+The runs are made one at a time with one thread each, because signoff already runs the corners, temperatures and samples side by side. The decks use KLU with a 1 Tohm shunt on every node, because KLU alone loses the operating point of the present core at -40 and 125 C. A run costs about 6 s to load and find its operating point and about 14 s of CPU for each simulated nanosecond at 50 steps a cycle, so a point (2 ns) costs about 32 s and the settling about 450 s.
 
-The deck pieces come from ``benches/lib/bands.tcl`` (``bands::circuit``, ``bands::settle_deck``, ``bands::point_deck``), and its measurement procedures (``bands::settled``, ``bands::peaks``, ``bands::range``, ``bands::overlap_steps``) are tested in ``tests/bands.test``.
+The deck pieces come from ``benches/lib/bands.tcl`` (``bands::circuit``, ``bands::settle_deck``, ``bands::point_deck``), and its measurement procedures (``bands::settled``, ``bands::drift``, ``bands::state_at_end``, ``bands::peaks``, ``bands::range``, ``bands::overlap_steps``) are tested in ``tests/bands.test``.
 
 Drift budget
 ------------

@@ -6,11 +6,13 @@ The phase detector is made of five leaf cells: ``sampler``, ``pump``, ``loop_fil
 Sampler
 -------
 
-Each emitter drives a cap_cmim coupling capacitor (about 58 fF) onto a sampling node. An sg13_lv_nmos switch (w 4 um, two fingers) connects the sampling node to a 7.3 fF cap_cmim hold capacitor while ``trk`` is high, and the sample is taken on the falling edge of ``trk``. A dummy switch of the same size, clocked by ``trkb``, connects the same sampling node to a dummy hold capacitor (12.6 fF), which stands in for the hold capacitor, pump gates, monitor gates and wiring. The emitter therefore sees the same load in track and in hold.
+Each emitter drives a cap_cmim coupling capacitor (about 58 fF) onto a sampling node. An sg13_lv_nmos switch (w 5 um, two fingers) connects the sampling node to a 2.4 fF cap_cmim hold capacitor while ``trk`` is high, and the sample is taken on the falling edge of ``trk``. The hold node also carries about 5 fF of pump and monitor gates and wiring. A dummy switch of the same size, clocked by ``trkb``, connects the same sampling node to a dummy hold capacitor (7.8 fF), which stands in for the hold capacitor, pump gates, monitor gates and wiring. The emitter therefore sees the same load in track and in hold.
+
+The hold and dummy nodes each have a DC path to the common mode through a minimum sg13_lv_nmos with its gate on the common mode, which leaks in subthreshold (gigaohms at typical). A resistor was not used because a 2 Mohm rhigh adds about 30 fF to the node it hangs on, four times the hold capacitor.
 
 The sampling nodes are biased at 0.42 V (0.35 of ``vdd``) from the cell's own rhigh divider on ``vdd`` through 10 kohm rppd resistors, and not at ``v_half``. The sampling node swings below ground at the top of the emitter range while ``trk`` sits at ``vdd``, and at 0.35 V the gate of the switch saw about 1.35 V at 0.6 V of emitter swing at the fast corner. At 0.42 V the largest voltage across any terminal pair of the four switches is ``trk`` itself, including its overshoot. The price is less overdrive in track, which lowers the held amplitude by about 10% (a_v 0.253 V before and 0.227 V after, at typical).
 
-The switch charge drops the held common mode by about 0.12 V, so hp and hn sit near 0.30 V during hold. That charge is common to both sides and does not reach the pump output.
+The switch charge lowers the held common mode during hold, by more than it did with the 7.3 fF hold capacitor of the first cut. That charge is common to both sides and does not reach the pump output.
 
 Pump
 ----
@@ -78,9 +80,25 @@ Pins
 Results
 -------
 
-The figures of ``sampler_pump`` are from `signoff sim` runs of the present cells at each corner. The ``monitor_window`` figures are from earlier runs, made before commit 619634f on the same monitor and window cells.
+The figures of ``sampler_pump`` are from `signoff sim` runs of the present cells at each corner, one core each, with wall times of 8.2, 8.8 and 7.2 minutes at typical, slow and fast. The ``monitor_window`` figures are from earlier runs, made before commit 619634f on the same monitor and window cells.
 
-``benches/sampler_pump.sp`` takes its clocks from ``ref_buffer``, driven by a 0 to 1.2 V reference from 50 ohm with 80 ps edges, and its ``vb_pump`` and ``v_half`` from the bias cell. The emitters are driven with 0.45 V peak per side at 1.0 V through 50 ohm, at 12.8 GHz plus 400 MHz/32, so the sampled phase walks once around the circle in 32 reference cycles. The phase monitor hangs on the hold nodes, and ``vtune`` is held at 0.6 V through 1 ohm, with the pump charge of each cycle taken through a 0 V probe. The held voltage is read at the middle of each pump pulse. a_v and kd_ua_per_rad come from a fit over the samples within 0.3 rad of the zero crossings. The switch stress is the largest voltage across any terminal pair of the four sampler switches over 12 ns at 0.6 V of emitter swing. The pump offset is the mean output over four cycles with no signal on the emitters, at each held ``vtune``, and pump_injection is the peak-to-peak charge within the last cycle.
+``benches/sampler_pump.sp`` takes its clocks from ``ref_buffer``, driven by a 0 to 1.2 V reference from 50 ohm with 80 ps edges, and its ``vb_pump`` and ``v_half`` from the bias cell. The emitters are driven at 1.0 V through 50 ohm, at 12.8 GHz plus 400 MHz/32, so the sampled phase advances 2 pi/32 a reference cycle. The phase monitor hangs on the hold nodes, and ``vtune`` is held through 1 ohm, with the pump charge of each cycle taken through a 0 V probe. The deck makes four runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Content
+   * - AC at 12.8 GHz, reference held low and then high
+     - emitter load in track and in hold, on the sampler of the walk
+   * - 8.5 ns at 0.6 V of emitter swing
+     - largest voltage across any terminal pair of the four switches over two reference cycles, and the sampling instant
+   * - 14 reference cycles at 0.45 V of emitter swing, vtune 0.6 V
+     - held amplitude and Kd at the rising zero crossing of hp-hn, where the loop locks
+   * - 28 ns with no emitter signal, vtune stepped through 0.3, 0.45, 0.6, 0.75 and 0.9 V
+     - pump offset over the second cycle of each level, and the peak-to-peak charge within it
+
+The start phase of the walk is set from the sampling instant of the stress run, so that the crossing falls near the middle of the walk. The held voltage is read at the middle of each pump pulse, and a_v and kd_ua_per_rad come from a fit against the sine of the phase over the samples within 0.35 rad of the crossing. The deck stops with an error when the crossing is not at least two cycles inside the walk. The earlier deck fitted both zero crossings of a 32-cycle walk. At typical on the cells of that time the rising crossing alone gives 5.17 uA/rad where both gave 5.40, and the offset span and switch stress agree within 0.5%.
 
 .. list-table::
    :header-rows: 1
@@ -90,51 +108,49 @@ The figures of ``sampler_pump`` are from `signoff sim` runs of the present cells
      - Slow (125 C)
      - Fast (-40 C)
    * - a_v, held amplitude per side (V)
-     - 0.227
-     - 0.157
-     - 0.258
+     - 0.254
+     - 0.175
+     - 0.270
    * - kd_ua_per_rad, trim 4 (uA/rad)
-     - 5.51
-     - 3.87
-     - 5.76
+     - 5.91
+     - 4.12
+     - 5.49
    * - gm_ms (mS)
-     - 0.237
-     - 0.173
-     - 0.299
+     - 0.227
+     - 0.165
+     - 0.272
    * - pulse_ps (ps)
      - 256
      - 357
      - 187
    * - pulse_after_hold_ps, pulse rise after trk falls (ps)
      - 84
-     - 124
-     - 59
-   * - pump_offset at vtune 0.3, 0.45, 0.6, 0.75, 0.9 V (nA)
-     - 848, 656, 478, 307, 125
-     - 800, 590, 398, 210, -31
-     - 920, 754, 601, 453, 302
-   * - pump_injection at vtune 0.6 V (fC)
-     - 2.95
-     - 2.77
-     - 2.67
+     - 123
+     - 58
+   * - pump_offset at vtune 0.3, 0.45, 0.6, 0.75 V (nA)
+     - 850, 651, 468, 290
+     - 797, 571, 366, 166
+     - 919, 754, 602, 455
+   * - pump_offset_span_na, 0.3 to 0.9 V (nA)
+     - 749
+     - 894
+     - 615
    * - sampler_lv_peak_v, at 0.6 V of emitter swing (V)
-     - 1.246
-     - 1.207
-     - 1.314
+     - 1.245
+     - 1.198
+     - 1.317
    * - emitter_load_ff and track_hold_df_ff (fF)
-     - 17.45 and 0.27
-     -
-     -
+     - 18.15 and 0.53
+     - 17.35 and 0.18
+     - 18.23 and 0.85
    * - power_vdd_uw, bias cell, reference buffer, sampler and pump (uW)
-     - 841
-     - 705
-     - 1000
+     - 848
+     - 720
+     - 1002
 
-Kd holds within 5% between typical and fast, but falls by 30% at the slow corner. The product gm Tp is 60.8, 61.8 and 55.9 fC/V at typical, slow and fast, so the pulse width and the constant-gm bias track within 8%. The whole loss at slow is the held amplitude, which drops from 0.227 V to 0.157 V. A run at slow with a common mode that follows ``vdd`` less one nmos gate-source voltage (an nmos diode above the divider) gave 0.166 V, so the loss does not come from the switch overdrive alone. The trim can raise Kd by up to 1.43 times, which covers the slow corner if the logic sets it from the measured loop gain.
+Kd misses its lower limit at the slow corner. The product gm Tp is 58, 59 and 51 fC/V at typical, slow and fast, so the pulse width and the constant-gm bias track, and the loss at slow is the held amplitude. The track path is not the cause. An AC run of the sampler in track gives a gain from emitter to hold node of 0.639, 0.602 and 0.644 at typical, slow and fast, while the held amplitude falls by 31% from typical to slow. A walk with the typical models at 125 C and 1.14 V gave a_v 0.215 against 0.258 at typical, so about half of the loss comes from temperature and supply and half from the slow process. The loss is therefore taken while the switch opens. By estimate the switch at slow starts to open within the first 0.3 V of the ``trk`` fall, so the hold node follows the emitter through a rising resistance over a larger part of the 78 ps period. A common mode 0.06 V lower at slow raised a_v by 8% and lowered the pump gm by 8%, which left Kd unchanged. A steeper ``trk`` fall or a switch gate drive whose overdrive does not depend on the corner would attack the cause. The trim can raise Kd by up to 1.43 times if the logic sets it from the measured loop gain.
 
-At the fast corner the pulse rises 59 ps after ``trk`` falls and the block's Kd is 5% above typical, so neither the pulse timing nor the held amplitude explains a first correction 13 times weaker than at typical in the loop bench. The pump that ran in that loop bench steered its outputs to a dump node, and its offset moved by 4.1 uA over the ``vtune`` range at typical (+1.94 uA at 0.3 V, +0.17 uA at 0.6 V, -2.12 uA at 0.9 V). The answer to a 5 ps error is about 2.2 uA, so away from 0.6 V that offset is as large as the correction itself. The source-switched pump cuts the offset's change over the range to 0.72 uA at typical.
-
-The largest stress is ``trk`` itself against ground, 1.314 V at the fast corner including about 50 mV of overshoot. The sampling nodes stay below 1.26 V from the switch gates.
+The largest stress is ``trk`` itself against ground, 1.317 V at the fast corner including its overshoot.
 
 ``benches/monitor_window.sp`` ramps the held difference from -0.3 V to 0.3 V over 400 strobes and ``vtune`` from 0.2 V to 1.0 V at 0.4 V/us. The window thresholds are read on the comparator side of the cell's low-pass, so one 100 MHz clock (4 mV) is the resolution.
 
@@ -183,8 +199,8 @@ The window taps are fractions of ``vdd``, so at the fast corner they sit 5% high
 Notes for other blocks
 ----------------------
 
-- The hold nodes are at about 0.42 V in track and 0.30 V in hold, not at ``v_half``. Anything else connected to hp or hn must work at that common mode and must be added to the dummy hold capacitor.
-- The emitter load is about 17.5 fF per side at typical, and it changes by 0.27 fF between track and hold.
+- The hold nodes are at about 0.42 V in track and lower in hold, not at ``v_half``. Anything else connected to hp or hn must work at that common mode and must be added to the dummy hold capacitor.
+- The emitter load is about 18.2 fF per side at typical, and it changes by 0.53 fF between track and hold.
 - The pump draws about 150 uA from ``vdd`` all the time, and ``vb_pump`` drives only gates.
 - The pump's offset is +0.48 uA at vtune 0.6 V at typical and falls by about 1.2 uA/V as vtune rises. At 0.6 V it shifts the lock point by about 0.09 rad (1.1 ps).
 - The strobe must rise after pulse has fallen, because the monitor kickback moves the hold nodes by about 0.1 V.
