@@ -24,7 +24,9 @@ set fit_step [expr {$t_osc / 25.0}]
 set first_edge 2.5e-9
 set start_error 5.5e-12
 set start_offset 2e6
-set settle_limit 30
+# settling to 1 ps needs about 110 reference cycles even at plan gain, at about 35 s of one thread
+# a cycle, so CI runs a short settling run that shows the trend and cannot be called locked
+set settle_limit 12
 set judge_cycles 10
 set tolerance 1e-12
 set transistor_cycles 10

@@ -376,7 +376,7 @@ Model temperature ramps
 Sign-off run
 ------------
 
-These failures were met in the CI run of commit 63bbe44 (bash .ci/run on a clean clone), and none of them is mended yet.
+These failures were met in the CI run of commit 63bbe44 (bash .ci/run on a clean clone), and each is mended or narrowed by the change named in its row.
 
 .. list-table::
    :header-rows: 1
@@ -387,22 +387,22 @@ These failures were met in the CI run of commit 63bbe44 (bash .ci/run on a clean
      - Fix
    * - The logic bench gave 11 failures, against none in its runs while the logic was built.
      - The model's typical parameter file was measured again on the present cells, whose Kvco at the landing code is 107 MHz/V against about 190 MHz/V before. FINE then leaves 2.53 MHz at the handoff, and the target between bands 5 and 6 does not lock within 20 us.
-     - Open. Kvco near its planned 200 MHz/V, or a FINE that holds 2 MHz at half that gain.
+     - FINE counts beats at three preset levels and takes Kvco from the counts (logic notes). The bench passes with the typical parameters and with Kvco doubled.
    * - The loop bench's ten-cycle transistor runs found no operating point at typical and slow (node values NaN), with singular-matrix warnings inside preset_dac, and the model bench stopped at fast on the same warning in its preset run.
-     - Not found. The preset DAC's string and tree are the first suspects, since its header is off in those runs.
-     - Open, listed under lock_typical and loop_bandwidth.
+     - The bench's initial condition on vtune and the filter, together with the DAC's top string, which floated while the header was off.
+     - The DAC's string is pulled to vss while it is off (Preset DAC solvability), and the loop bench starts vtune from a DAC code (loop bench notes).
    * - At fast the settling runs of the loop bench stopped with ngspice exiting abnormally, and the whole deck ran 26.8 MHz from the fitted oscillator.
-     - Not found.
-     - Open.
+     - The fitted deck's static divider stand-in, and a lock point extrapolated far from the fitted vtune.
+     - The fitted deck keeps the real iq_divider, and the mid code takes up the deck's offset after the fit (loop bench notes).
    * - The slow iq run stopped with ngspice exiting abnormally in its helper-off deck, and 4 of the 10 iq mismatch samples stopped in the same way.
-     - Not found.
-     - Open, listed under output_swing.
+     - With the helper powered down, its CML tails were held only by leakage, and the helper-on decks had no well-conditioned DC state.
+     - A standby divider on the helper's tail bias, and the helper released just after the start of the run (I/Q path bench).
    * - At fast and -40 C the first mid-step point of osc_bands moved 8.4% in amplitude between its two windows.
      - The warm-up before the first window was cut from 8 to 4 cycles for CI time, and that point starts farthest from the blended settling state.
-     - Open, listed under mid_unit_step.
+     - The real cause was the amplitude loop's slew at start-up. The core has a clamp on its loop integrator, and osc_bands chains settled points (osc_bands bench, oscillator amplitude loop).
    * - The slow run of sampler_pump did not finish within its 30 minutes.
      - The deck walks the phase over 32 cycles with the real reference buffer, sampler, pump and filter, and it shared the cores with every other bench.
-     - Open, listed under pump_offset_span.
+     - The bench runs its levels in one run and the walk over 14 cycles, 7 to 9 minutes a corner (Sampler and pump).
 
 Loop bench settling runs
 ------------------------

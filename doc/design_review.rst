@@ -126,7 +126,7 @@ The first landed loop was read in the same way: the cell netlists, the benches, 
      - The amplitude loop did not regulate. The error pair never trimmed the tails, and the swing ran from 0.155 V a side (slow, -40 C, maximum C2) to 0.83 V (fast, 125 C).
      - blocker
      - A regulated loop with a replica detector for its reference, a tail pair that turns fully off below target, a loop gain of at least 10 and a placed dominant pole, for about 0.45 V a side.
-     - osc_tran prints the swing before and after a 5% vcc step at each corner (0.519, 0.533 and 0.501 V a side after the step at typical, slow and fast); the 0.45 V target and the settling at slow are pending (amp_target, amp_settling_slow)
+     - osc_tran prints the swing before and after a 5% vcc step from the circuit's own operating point (0.450 V a side at typical, 0.475 V after the step); a clamp holds the loop integrator near its working point at start-up; the loop gain and the settling at slow, 125 C are pending (amp_loop_gain, amp_settling_slow)
    * - 21
      - The small-signal loop gain at maximum C2, minimum gm and maximum C1 was never measured, and the oscillation at that point sustained at only 0.155 V a side.
      - major
@@ -146,7 +146,7 @@ The first landed loop was read in the same way: the cell netlists, the benches, 
      - The pump pulse was a chain of minimum inverters (255, 355 and 186 ps at typical, slow and fast), the pump bias diode was not the pump unit, and the trim was set from Kvco alone. Kd Kvco fell to about 0.7 of typical at slow.
      - major (estimate)
      - Pulse width and pump bias from replicas that track, and a trim set from the measured loop gain.
-     - pump_kd at every corner from sampler_pump (5.51, 3.87 and 5.76 uA/rad at typical, slow and fast; slow pending) and the model bench kd_kvco_rel
+     - pump_kd at every corner from sampler_pump (5.91, 4.12 and 5.49 uA/rad at typical, slow and fast in the sampler's own runs; slow pending) and the model bench kd_kvco_rel
    * - 25
      - The sampling node swung below ground while the switch gate sat at vdd, 1.28 V at fast with 0.5 V of swing and about 1.35 V at 0.6 V.
      - major
@@ -161,7 +161,7 @@ The first landed loop was read in the same way: the cell netlists, the benches, 
      - Each pulse edge shares about 12 fF between the dump node near 0.6 V and vtune, about 3 ps of static error at the window ends.
      - minor (estimate)
      - Complementary switch drives with matched delay and a dump node that follows vtune.
-     - pump_offset_span from sampler_pump (707 nA over 0.3 to 0.9 V at typical, against 4058 nA before)
+     - pump_offset_span from sampler_pump at every corner (749, 894 and 615 nA over 0.3 to 0.9 V at typical, slow and fast in the sampler's own runs, against 4058 nA before)
    * - 28
      - Seven deck benches printed figures that no row judged, so the sign-off run skipped them.
      - major
