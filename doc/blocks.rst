@@ -77,7 +77,7 @@ Cells and pins
      - CML buffer with emitter followers, each output pin drives the spine load
    * - freq_helper
      - ip in qp qn pd johnson[3:0] vb_tail vcc vdd vss
-     - CML divide-by-8 of I, matching dummy input on Q, TSPC Johnson divide-by-8; pd high powers it down
+     - CML divide-by-8 of I, matching dummy input on Q, TSPC Johnson divide-by-8; pd high powers it down, leaving each CML tail a standby current of a few uA from a divider on its bias
    * - bias
      - vb_tail vb_pump v_half v_preset v_amp vcc vdd vss
      - PTAT and constant-gm references with start-up

@@ -602,3 +602,28 @@ Loop bench transistor runs
    * - The loop bench's typical run stopped at its 45-minute limit during the settling runs, so it printed no lock figures. Its ten-cycle transistor runs had finished, and their waveform files, read with the bench's own lockcheck procedures, count 321 in both, with the gap between the +e and -e errors going only from 11.03 to 10.35 ps. Both errors held within 1 ps for five periods and then walked about 18 ps a period.
      - The oscillator's swing was not settled. Its differential peak held near 2.1 V for seven periods and then fell to 1.1 V between 17 and 25 ns as the amplitude loop pulled the tails, and the frequency moved by about 90 MHz with it. The fit runs end at 11.25 ns, before the fall, so they saw a steady swing (0.64% between their two windows). The fast runs of the CI run drifted 58.6% in swing over their ten periods.
      - Open. The bench now prints transistor_swing_drift_pct. The whole deck needs a swing that has settled before its first sample (a warm-up past the amplitude loop's slow pole, or an .ic of its slow nodes), and the fit runs must see the same swing.
+
+Sign-off run after the amplitude clamp
+--------------------------------------
+
+These failures were met in the CI run of commit 3b85315 (bash .ci/run on a clean clone), which ended ``SIGNOFF OPEN``. None is mended yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Every osc_bands run stopped in its settling phase. Each continuation run moved 2.1 to 5.2% between its two windows, by the same amount in every restart (0.916 then 0.879 V differential at typical -40 C).
+     - Each restart begins from the carried state and repeats the same excursion of the amplitude loop (up about 5% over 2.5 ns, then down over the rest of the 6.2 ns run), so a state that the restart leaves out still sets the amplitude. The slow nodes inside the banks and the loaded cells are not carried.
+     - Open. Carry every capacitor node, or step the codes within one continuous transient so that no point restarts.
+   * - The model bench stopped at typical and fast on "swing not settled" in its oscillator runs (0.938 then 0.875 V at typical, 1.063 then 0.364 V at fast).
+     - Its oscillator runs last 56 periods from the operating point. With the clamp the amplitude loop now acts within those periods but settles over tens of nanoseconds.
+     - Open. The oscillator runs need a settled start, or the amplitude loop a crossover that settles it within a few nanoseconds.
+   * - The loop bench stopped at slow: its lock point came out at vtune 7.0 V, with the preset search at mid code 1.
+     - The slow bands sit low since the varactor grew and the sampler's load rose (coarse 0 at 12.771 GHz at mid 32 and vtune 0.6 V in the model bench), so the target lies at the top edge of the range.
+     - Open. Re-centre the range with the coil, listed under osc_range_high.
+   * - The ten transistor cycles of the loop bench gave count -1 and correction -1 at fast, and the swing drifted 57% over the ten cycles at typical.
+     - The whole deck starts with the amplitude loop unsettled, so the frequency moves through the run.
+     - Open, with the settled start above.
