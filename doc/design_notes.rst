@@ -617,7 +617,7 @@ These failures were met in the CI run of commit 3b85315 (bash .ci/run on a clean
      - Fix
    * - Every osc_bands run stopped in its settling phase. Each continuation run moved 2.1 to 5.2% between its two windows, by the same amount in every restart (0.916 then 0.879 V differential at typical -40 C).
      - Each restart begins from the carried state and repeats the same excursion of the amplitude loop (up about 5% over 2.5 ns, then down over the rest of the 6.2 ns run), so a state that the restart leaves out still sets the amplitude. The slow nodes inside the banks and the loaded cells are not carried.
-     - Open. The settling run of that point, continued without a restart to 45 ns outside CI (typical -40 C, coarse 0, mid 0, vtune 0.9 V, the CI run's own deck), settles at 0.865 to 0.873 V differential and moves less than 0.5% between two 16-cycle windows from 13.7 ns on, so the circuit settles and the restarts are at fault. Carry every capacitor node, or step the codes within one continuous transient so that no point restarts.
+     - Open. The settling run of that point, continued without a restart to 45 ns outside CI (typical -40 C, coarse 0, mid 0, vtune 0.9 V, the CI run's own deck), settles at 0.865 to 0.873 V differential and moves less than 0.5% between two 16-cycle windows from 13.7 ns on, so the circuit settles and the restarts are at fault. A restart of the same deck from all 531 oscillator nodes at the sample of largest coil current (coil and centre-tap nodes left to the operating point, run outside CI) still moved 0.905, 0.949, 0.827 and 0.838 V over its 6.2 ns, so carrying more nodes is not enough while the sampler, buffer, divider and bias restart from their operating point. The codes must step within one continuous transient, so that no point restarts.
    * - The model bench stopped at typical and fast on "swing not settled" in its oscillator runs (0.938 then 0.875 V at typical, 1.063 then 0.364 V at fast).
      - Its oscillator runs last 56 periods from the operating point. With the clamp the amplitude loop now acts within those periods but settles over tens of nanoseconds.
      - Open. The oscillator runs need a settled start, or the amplitude loop a crossover that settles it within a few nanoseconds.
