@@ -599,8 +599,8 @@ Loop bench transistor runs
    * - Failure
      - Cause
      - Fix
-   * - The loop bench's typical run stopped at its 45-minute limit during the settling runs, so it printed no lock figures. Its ten-cycle transistor runs had finished, and their waveform files, read with the bench's own lockcheck procedures, count 321 in both, with the gap between the +e and -e errors going only from 11.03 to 10.35 ps. Both errors held within 1 ps for five periods and then walked about 18 ps a period.
-     - The oscillator's swing was not settled. Its differential peak held near 2.1 V for seven periods and then fell to 1.1 V between 17 and 25 ns as the amplitude loop pulled the tails, and the frequency moved by about 90 MHz with it. The fit runs end at 11.25 ns, before the fall, so they saw a steady swing (0.64% between their two windows). The fast runs of the CI run drifted 58.6% in swing over their ten periods.
+   * - The loop bench's typical run (signoff sim, schematic) stopped at its 45-minute limit during the settling runs, so it printed no lock figures, and its ten-cycle transistor runs gave no printed figure. In the CI run of commit 3b85315 the bench printed a gap between the +e and -e errors of 11.79 ps at the start and 9.76 ps at the end of the ten cycles at typical, with transistor_swing_drift_pct 57.32.
+     - The oscillator's swing was not settled. Its differential peak held near 2.1 V for seven periods and then fell to 1.1 V between 17 and 25 ns as the amplitude loop pulled the tails, and the frequency moved with it. The fit runs end at 11.25 ns, before the fall, so they saw a steady swing (0.64% between their two windows). The fast runs of the CI run drifted 58.6% in swing over their ten periods.
      - Open. The bench now prints transistor_swing_drift_pct. The whole deck needs a swing that has settled before its first sample (a warm-up past the amplitude loop's slow pole, or an .ic of its slow nodes), and the fit runs must see the same swing.
 
 Sign-off run after the amplitude clamp

@@ -29,7 +29,7 @@ Design values
      - 0.56 fF a unit in small signal, about 5 MHz at typical and coarse 0
    * - Varactor
      - five slices a side, 3.95 um cap_cmim (24 fF) coupling, sg13_lv_nmos 0.9 um by 1 um, gate taps 1.15 V to 0.63 V in steps of 0.13 V, 21.3 um rppd (11 kohm), one isolbox
-     - about 200 MHz/V at 0.45 V a side, within 15% over vtune 0.45 to 0.75 V at typical, since the taps place the C-V steps of the slices evenly about vtune 0.6 V. The coupling keeps the gate swing at two thirds to seven eighths of the emitter swing
+     - about 200 MHz/V at 0.45 V a side (schematic estimate from the cell driven alone at 12.8 GHz outside the sign-off command, about 190 MHz/V at 0.52 V a side in one oscillator transient), within 15% over vtune 0.45 to 0.75 V at typical, since the taps place the C-V steps of the slices evenly about vtune 0.6 V. The coupling keeps the gate swing at two thirds to seven eighths of the emitter swing
 
 Amplitude loop
 --------------
@@ -63,7 +63,7 @@ With no swing the detector output pk sits below the replica output pkr, and the 
      - R9 75 um and R10 115 um of rhigh (0.5 um wide)
      - about 0.45 V a side on the emitters
 
-The runs below start from the operating point with a 20 mV kick across the bases and carry the osc_tran loads (ref_buffer, sampler and iq_divider cells, the reference from 50 ohm with real edges). The swing is half the peak-to-peak of ep in the last 6 ns window, the stress peaks are taken over the last 12 ns, and the power is that of the core from vcc.
+The runs below are schematic transients on the cells of commit 6b094ac, run one at a time with ngspice outside the sign-off command, except the coarse 8 row at typical, which is from ``signoff sim`` of osc_tran. They start from the operating point with a 20 mV kick across the bases and carry the osc_tran loads (ref_buffer, sampler and iq_divider cells, the reference from 50 ohm with real edges). The swing is half the peak-to-peak of ep in the last 6 ns window, the stress peaks are taken over the last 12 ns, and the power is that of the core from vcc.
 
 .. list-table::
    :header-rows: 1

@@ -80,7 +80,7 @@ Pins
 Results
 -------
 
-The figures of ``sampler_pump`` are from `signoff sim` runs of the present cells at each corner, one core each, with wall times of 8.2, 8.8 and 7.2 minutes at typical, slow and fast. The ``monitor_window`` figures are from earlier runs, made before commit 619634f on the same monitor and window cells.
+The figures of ``sampler_pump`` are schematic figures from `signoff sim` runs of the present cells at each corner (the CI run of commit 3b85315 printed the same pump_kd, pump_offset_span and held amplitude), one core each, with wall times of 8.2, 8.8 and 7.2 minutes at typical, slow and fast. The ``monitor_window`` figures are from earlier runs, made before commit 619634f on the same monitor and window cells.
 
 ``benches/sampler_pump.sp`` takes its clocks from ``ref_buffer``, driven by a 0 to 1.2 V reference from 50 ohm with 80 ps edges, and its ``vb_pump`` and ``v_half`` from the bias cell. The emitters are driven at 1.0 V through 50 ohm, at 12.8 GHz plus 400 MHz/32, so the sampled phase advances 2 pi/32 a reference cycle. The phase monitor hangs on the hold nodes, and ``vtune`` is held through 1 ohm, with the pump charge of each cycle taken through a 0 V probe. The deck makes four runs:
 

@@ -46,7 +46,7 @@ All figures below are from schematic simulations in ngspice (no layout is drawn 
 | helper_recovery | 1 | 1 | 1 | 1 | schematic, met |
 | preset_step (mV) | at most 10 | 9.51 | 9.03 | 9.996 | schematic, met |
 
-The jitter, spur and flow rows have no bench yet. The amplitude loop now regulates near 0.45 V a side at typical, and Kd Kvco in the loop bench is 1.05 of plan at typical (0.79 at fast), so the gain that held the loop back is restored there. Two things keep the oscillator and loop rows from a figure. First, the amplitude loop settles over about 14 ns from a cold start (typical, -40 C, one continuous run outside CI) and longer at slow and 125 C, which is longer than the model bench's oscillator runs of 56 periods and the start of the loop bench's transistor runs (the swing drifts 57% over the ten transistor cycles at typical). osc_bands restarts each run from a carried state that leaves out some slow nodes, so it repeats the same excursion in every restart and never reads settled. Second, settling the loop to 1 ps from +e and -e needs about 116 reference cycles at typical, far more than CI can run on the fitted deck. At slow the bands now sit low (coarse 0 at 12.77 GHz at mid code 32), and the loop bench's lock point fell outside the tuning window.
+The jitter, spur and flow rows have no bench yet. The amplitude loop now regulates near 0.45 V a side at typical, and Kd Kvco in the loop bench is 1.05 of plan at typical (0.79 at fast), so the gain that held the loop back is restored there. Two things keep the oscillator and loop rows from a figure. First, the amplitude loop settles over about 14 ns from a cold start (schematic, typical, -40 C, one continuous run of the CI run's own settling deck, made outside CI) and longer at slow and 125 C, which is longer than the model bench's oscillator runs of 56 periods and the start of the loop bench's transistor runs (the swing drifts 57% over the ten transistor cycles at typical). osc_bands restarts each run from a carried state that leaves out some slow nodes, so it repeats the same excursion in every restart and never reads settled. Second, settling the loop to 1 ps from +e and -e needs about 116 reference cycles at typical, far more than CI can run on the fitted deck. At slow the bands now sit low (coarse 0 at 12.77 GHz at mid code 32), and the loop bench's lock point fell outside the tuning window.
 
 Wall time of that run, bench by bench (runs of one bench overlap):
 
