@@ -2,7 +2,7 @@ sampler, pump and loop filter behind the reference buffer: held amplitude, phase
 
 .param ncyc=32 tref=2.5n
 .param fosc={12.8e9 + 400e6/ncyc}
-.param swing=0.45 phase=0 ref_low=0 offset_run=0
+.param swing=0.45 phase=0 ref_low=0 offset_run=0 level=1.24
 
 vdd vdd 0 {vdd}
 vddm vddm 0 {vdd}
@@ -23,9 +23,9 @@ xcpad ref vss cap_cmim w=5e-6 l=5e-6
 xref ref trk trkb pulse strobe clk_logic ref_ok vdd vss ref_buffer
 xcclk clk_logic vss cap_cmim w=3.62e-6 l=3.62e-6
 
-* emitters, 50 ohm sources; the sampled phase advances 2 pi/ncyc a reference cycle
-vep ep0 0 dc 1.0 ac 1 sin(1.0 {swing} {fosc} 0 0 {phase})
-ven en0 0 sin(1.0 {-swing} {fosc} 0 0 {phase})
+* emitters at the oscillator's settled level, 50 ohm sources; the sampled phase advances 2 pi/ncyc a reference cycle
+vep ep0 0 dc {level} ac 1 sin({level} {swing} {fosc} 0 0 {phase})
+ven en0 0 sin({level} {-swing} {fosc} 0 0 {phase})
 rep ep0 ep 50
 ren en0 en 50
 
@@ -52,65 +52,116 @@ let centre = 6.5
 let advance = 2*pi/32
 let keep = vector(16)
 
-* emitter load in track, then in hold
+* emitter load in track
 ac lin 1 12.8e9 12.8e9
 let keep[0] = imag(-i(vep)/v(ep))/(2*pi*12.8e9)*1e15
-alterparam ref_low = 1.2
-reset
-ac lin 1 12.8e9 12.8e9
-let keep[1] = imag(-i(vep)/v(ep))/(2*pi*12.8e9)*1e15
 let track_load = keep[0]
-let load_step = keep[0] - keep[1]
 echo emitter_load_ff = $&track_load
-echo track_hold_df_ff = $&load_step
 
-* switch stress at the largest emitter swing, every terminal pair of the four sampler switches, two cycles
-alterparam ref_low = 0
+* stress at the largest emitter swing, every terminal pair of every lv device in the sampler
 alterparam swing = 0.6
 reset
 tran 1.5p 8.5n 0 1.5p
-meas tran trk_first when v(trk)=half fall=1 from=3.5n
-let keep[2] = trk_first
-let across = abs(v(trk) - v(xs.sp))
-let pair = abs(v(trk) - v(hp))
+meas tran sample_first when v(xs.gate_s)=half fall=1 from=3.5n
+let keep[2] = sample_first
+let across = 0*time
+let pair = abs(v(xs.dn) - v(xs.gate_d))
 let across = (pair gt across)*pair + (pair le across)*across
-let pair = abs(v(xs.sp) - v(hp))
+let pair = abs(v(xs.dn) - v(xs.sn))
 let across = (pair gt across)*pair + (pair le across)*across
-let pair = abs(v(trk))
-let across = (pair gt across)*pair + (pair le across)*across
-let pair = abs(v(xs.sp))
-let across = (pair gt across)*pair + (pair le across)*across
-let pair = abs(v(hp))
-let across = (pair gt across)*pair + (pair le across)*across
-let pair = abs(v(trkb) - v(xs.sp))
-let across = (pair gt across)*pair + (pair le across)*across
-let pair = abs(v(trkb) - v(xs.dp))
-let across = (pair gt across)*pair + (pair le across)*across
-let pair = abs(v(xs.sp) - v(xs.dp))
-let across = (pair gt across)*pair + (pair le across)*across
-let pair = abs(v(trkb))
-let across = (pair gt across)*pair + (pair le across)*across
-let pair = abs(v(xs.dp))
-let across = (pair gt across)*pair + (pair le across)*across
-let pair = abs(v(trk) - v(xs.sn))
-let across = (pair gt across)*pair + (pair le across)*across
-let pair = abs(v(trk) - v(hn))
-let across = (pair gt across)*pair + (pair le across)*across
-let pair = abs(v(xs.sn) - v(hn))
-let across = (pair gt across)*pair + (pair le across)*across
-let pair = abs(v(xs.sn))
-let across = (pair gt across)*pair + (pair le across)*across
-let pair = abs(v(hn))
-let across = (pair gt across)*pair + (pair le across)*across
-let pair = abs(v(trkb) - v(xs.sn))
-let across = (pair gt across)*pair + (pair le across)*across
-let pair = abs(v(trkb) - v(xs.dn))
-let across = (pair gt across)*pair + (pair le across)*across
-let pair = abs(v(xs.sn) - v(xs.dn))
+let pair = abs(v(xs.dn) - v(xs.vcm))
 let across = (pair gt across)*pair + (pair le across)*across
 let pair = abs(v(xs.dn))
 let across = (pair gt across)*pair + (pair le across)*across
-meas tran peak max across from=3.5n to=8.5n
+let pair = abs(v(xs.dp) - v(xs.gate_d))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.dp) - v(xs.sp))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.dp) - v(xs.vcm))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.dp))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.gate_d) - v(xs.mid_d))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.gate_d) - v(xs.sn))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.gate_d) - v(xs.sp))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.gate_d) - v(xs.trkb_n))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.gate_d) - v(vdd))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.gate_d))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.gate_s) - v(hn))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.gate_s) - v(hp))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.gate_s) - v(xs.mid_s))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.gate_s) - v(xs.sn))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.gate_s) - v(xs.sp))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.gate_s) - v(xs.trk_n))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.gate_s) - v(vdd))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.gate_s))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(hn) - v(xs.sn))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(hn) - v(xs.vcm))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(hn))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(hp) - v(xs.sp))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(hp) - v(xs.vcm))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(hp))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.mid_d) - v(xs.trkb_n))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.mid_d) - v(vdd))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.mid_d))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.mid_s) - v(xs.trk_n))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.mid_s) - v(vdd))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.mid_s))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.sn))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.sp))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(trk) - v(xs.trk_n))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(trk) - v(vdd))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(trk))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.trk_n) - v(vdd))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.trk_n))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(trkb) - v(xs.trkb_n))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(trkb) - v(vdd))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(trkb))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.trkb_n) - v(vdd))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.trkb_n))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(xs.vcm))
+let across = (pair gt across)*pair + (pair le across)*across
+let pair = abs(v(vdd))
+let across = (pair gt across)*pair + (pair le across)*across
+meas tran peak max across
 echo sampler_lv_peak_v = $&peak
 
 * phase walk at vtune 0.6 V; the phase is set so that the rising zero crossing of hp-hn falls
@@ -134,7 +185,7 @@ let k = 0
 while k < walk
   let t1 = 3.5e-9 + k*2.5e-9
   let t2 = t1 + 2.5e-9
-  meas tran trk_fall when v(trk)=half fall=1 from=$&t1
+  meas tran gate_fall when v(xs.gate_s)=half fall=1 from=$&t1
   meas tran pulse_rise when v(pulse)=half rise=1 from=$&t1
   meas tran pulse_fall when v(pulse)=half fall=1 from=$&t1
   let mid_pulse = (pulse_rise + pulse_fall)/2
@@ -142,7 +193,7 @@ while k < walk
   meas tran qk integ i(vmeas) from=$&t1 to=$&t2
   let vd[k] = vdk
   let q[k] = qk
-  let lag[k] = pulse_rise - trk_fall
+  let lag[k] = pulse_rise - gate_fall
   let width[k] = pulse_fall - pulse_rise
   let k = k + 1
 end
@@ -219,5 +270,23 @@ foreach point 300 450 600 750 900
 end
 let span = high - low
 echo pump_offset_span_na = $&span
+
+* emitter load in hold, last because the floating hold nodes need gmin stepping from the start at
+* the fast corner; the earlier plots are dropped so that a failed run cannot borrow their vectors
+alterparam swing = 0.45
+alterparam offset_run = 0
+alterparam ref_low = 1.2
+reset
+destroy all
+option noopiter
+let keep[1] = -1
+ac lin 1 12.8e9 12.8e9
+let keep[1] = imag(-i(vep)/v(ep))/(2*pi*12.8e9)*1e15
+if keep[1] le 0
+  echo error: no emitter load in hold
+  quit 1
+end
+let load_step = keep[0] - keep[1]
+echo track_hold_df_ff = $&load_step
 .endc
 .end

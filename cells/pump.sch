@@ -12,7 +12,7 @@ T {trim switch, drop under 5 mv} 1200 -650 0 0 0.2 0.2 {}
 T {trim bit 1, 2 of 7 units} 1460 -650 0 0 0.2 0.2 {}
 T {trim switch, drop under 5 mv} 160 -470 0 0 0.2 0.2 {}
 T {trim bit 2, 4 of 7 units} 420 -470 0 0 0.2 0.2 {}
-T {tail, mirror of reference} 680 -470 0 0 0.2 0.2 {}
+T {tail, 0.8 of reference for kd 5.6 ua/rad} 680 -470 0 0 0.2 0.2 {}
 T {input pair, small gate load} 940 -470 0 0 0.2 0.2 {}
 T {input pair, small gate load} 1200 -470 0 0 0.2 0.2 {}
 T {mirror, short for speed} 1460 -470 0 0 0.2 0.2 {}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 480 -490 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 480 -520 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -520 0 0 {name=MT
 l=1e-6
-w=4e-6
+w=3.2e-6
 ng=1
 m=1
 model=sg13_lv_pmos

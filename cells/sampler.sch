@@ -20,7 +20,7 @@ T {antiphase dummy, same as main} 160 -290 0 0 0.2 0.2 {}
 T {hold plus pump and monitor gates} 420 -290 0 0 0.2 0.2 {}
 T {emitter wire, 10 um of metal} 680 -290 0 0 0.2 0.2 {}
 T {hold wire to pump, 10 um} 940 -290 0 0 0.2 0.2 {}
-T {33.4 kohm, vcm at 0.42 v so trk stays within 1.32 v of the swing} 1200 -290 0 0 0.2 0.2 {}
+T {33.4 kohm, vcm at 0.42 v so gate_s stays within 1.32 v of the swing} 1200 -290 0 0 0.2 0.2 {}
 T {18 kohm, 23 ua divider} 1460 -290 0 0 0.2 0.2 {}
 T {150 fF, splits the two bias paths} 160 -110 0 0 0.2 0.2 {}
 C {ipin.sym} 0 -1000 0 0 {name=p1 lab=ep}
@@ -60,7 +60,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 740 -730 0 1 {name=l5 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 700 -700 0 0 {name=l6 sig_type=std_logic lab=trk}
+C {lab_pin.sym} 700 -700 0 0 {name=l6 sig_type=std_logic lab=gate_s}
 C {lab_pin.sym} 740 -670 0 1 {name=l7 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 740 -700 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 980 -700 0 0 {name=CHP
@@ -80,7 +80,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1260 -730 0 1 {name=l11 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 1220 -700 0 0 {name=l12 sig_type=std_logic lab=trkb}
+C {lab_pin.sym} 1220 -700 0 0 {name=l12 sig_type=std_logic lab=gate_d}
 C {lab_pin.sym} 1260 -670 0 1 {name=l13 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 1260 -700 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1500 -700 0 0 {name=CDP
@@ -125,7 +125,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1260 -550 0 1 {name=l25 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 1220 -520 0 0 {name=l26 sig_type=std_logic lab=trk}
+C {lab_pin.sym} 1220 -520 0 0 {name=l26 sig_type=std_logic lab=gate_s}
 C {lab_pin.sym} 1260 -490 0 1 {name=l27 sig_type=std_logic lab=hn}
 C {lab_pin.sym} 1260 -520 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1500 -520 0 0 {name=CHN
@@ -145,7 +145,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 220 -370 0 1 {name=l31 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 180 -340 0 0 {name=l32 sig_type=std_logic lab=trkb}
+C {lab_pin.sym} 180 -340 0 0 {name=l32 sig_type=std_logic lab=gate_d}
 C {lab_pin.sym} 220 -310 0 1 {name=l33 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 220 -340 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 460 -340 0 0 {name=CDN
@@ -244,3 +244,133 @@ C {lab_pin.sym} 1260 -190 0 1 {name=l59 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1220 -160 0 0 {name=l60 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1260 -130 0 1 {name=l61 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1260 -160 0 1 {name=l62 sig_type=std_logic lab=vss}
+T {first stage, strong rise of trk_n} 160 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 20 0 0 {name=MAP
+l=0.13e-6
+w=4e-6
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 50 0 1 {name=l63 sig_type=std_logic lab=trk_n}
+C {lab_pin.sym} 180 20 0 0 {name=l64 sig_type=std_logic lab=trk}
+C {lab_pin.sym} 220 -10 0 1 {name=l65 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 20 0 1 {name=l66 sig_type=std_logic lab=vdd}
+T {first stage, light trk load} 420 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 20 0 0 {name=MAN
+l=0.13e-6
+w=1e-6
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 480 -10 0 1 {name=l67 sig_type=std_logic lab=trk_n}
+C {lab_pin.sym} 440 20 0 0 {name=l68 sig_type=std_logic lab=trk}
+C {lab_pin.sym} 480 50 0 1 {name=l69 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 480 20 0 1 {name=l70 sig_type=std_logic lab=vss}
+T {holds gate_s at vdd against the channel swing} 680 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 20 0 0 {name=MBP
+l=0.13e-6
+w=3e-6
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 740 50 0 1 {name=l71 sig_type=std_logic lab=gate_s}
+C {lab_pin.sym} 700 20 0 0 {name=l72 sig_type=std_logic lab=trk_n}
+C {lab_pin.sym} 740 -10 0 1 {name=l73 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 20 0 1 {name=l74 sig_type=std_logic lab=vdd}
+T {cascode, keeps the trk_n edge off gate_s} 940 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 20 0 0 {name=MBC
+l=0.13e-6
+w=12e-6
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 -10 0 1 {name=l75 sig_type=std_logic lab=gate_s}
+C {lab_pin.sym} 960 20 0 0 {name=l76 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1000 50 0 1 {name=l77 sig_type=std_logic lab=mid_s}
+C {lab_pin.sym} 1000 20 0 1 {name=l78 sig_type=std_logic lab=vss}
+T {pull-down, steep fall of gate_s, load on trk_n damps its bump} 1200 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 20 0 0 {name=MBN
+l=0.13e-6
+w=20e-6
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1260 -10 0 1 {name=l79 sig_type=std_logic lab=mid_s}
+C {lab_pin.sym} 1220 20 0 0 {name=l80 sig_type=std_logic lab=trk_n}
+C {lab_pin.sym} 1260 50 0 1 {name=l81 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 20 0 1 {name=l82 sig_type=std_logic lab=vss}
+T {dummy driver, same as main} 1460 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 20 0 0 {name=MAPD
+l=0.13e-6
+w=4e-6
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 50 0 1 {name=l83 sig_type=std_logic lab=trkb_n}
+C {lab_pin.sym} 1480 20 0 0 {name=l84 sig_type=std_logic lab=trkb}
+C {lab_pin.sym} 1520 -10 0 1 {name=l85 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 20 0 1 {name=l86 sig_type=std_logic lab=vdd}
+T {dummy driver, same as main} 160 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MAND
+l=0.13e-6
+w=1e-6
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 170 0 1 {name=l87 sig_type=std_logic lab=trkb_n}
+C {lab_pin.sym} 180 200 0 0 {name=l88 sig_type=std_logic lab=trkb}
+C {lab_pin.sym} 220 230 0 1 {name=l89 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 200 0 1 {name=l90 sig_type=std_logic lab=vss}
+T {dummy driver, same as main} 420 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 200 0 0 {name=MBPD
+l=0.13e-6
+w=3e-6
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 480 230 0 1 {name=l91 sig_type=std_logic lab=gate_d}
+C {lab_pin.sym} 440 200 0 0 {name=l92 sig_type=std_logic lab=trkb_n}
+C {lab_pin.sym} 480 170 0 1 {name=l93 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 200 0 1 {name=l94 sig_type=std_logic lab=vdd}
+T {dummy driver, same as main} 680 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 200 0 0 {name=MBCD
+l=0.13e-6
+w=12e-6
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 740 170 0 1 {name=l95 sig_type=std_logic lab=gate_d}
+C {lab_pin.sym} 700 200 0 0 {name=l96 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 230 0 1 {name=l97 sig_type=std_logic lab=mid_d}
+C {lab_pin.sym} 740 200 0 1 {name=l98 sig_type=std_logic lab=vss}
+T {dummy driver, same as main} 940 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 200 0 0 {name=MBND
+l=0.13e-6
+w=20e-6
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 170 0 1 {name=l99 sig_type=std_logic lab=mid_d}
+C {lab_pin.sym} 960 200 0 0 {name=l100 sig_type=std_logic lab=trkb_n}
+C {lab_pin.sym} 1000 230 0 1 {name=l101 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 200 0 1 {name=l102 sig_type=std_logic lab=vss}

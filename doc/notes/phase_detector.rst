@@ -6,13 +6,38 @@ The phase detector is made of five leaf cells: ``sampler``, ``pump``, ``loop_fil
 Sampler
 -------
 
-Each emitter drives a cap_cmim coupling capacitor (about 58 fF) onto a sampling node. An sg13_lv_nmos switch (w 5 um, two fingers) connects the sampling node to a 2.4 fF cap_cmim hold capacitor while ``trk`` is high, and the sample is taken on the falling edge of ``trk``. The hold node also carries about 5 fF of pump and monitor gates and wiring. A dummy switch of the same size, clocked by ``trkb``, connects the same sampling node to a dummy hold capacitor (7.8 fF), which stands in for the hold capacitor, pump gates, monitor gates and wiring. The emitter therefore sees the same load in track and in hold.
+Each emitter drives a cap_cmim coupling capacitor (about 58 fF) onto a sampling node. An sg13_lv_nmos switch (w 5 um, two fingers) connects the sampling node to a 2.4 fF cap_cmim hold capacitor while ``gate_s`` is high, and the sample is taken on the falling edge of ``gate_s``. The hold node also carries about 5 fF of pump and monitor gates and wiring. A dummy switch of the same size, driven by ``gate_d``, connects the same sampling node to a dummy hold capacitor (7.8 fF), which stands in for the hold capacitor, pump gates, monitor gates and wiring. The emitter therefore sees the same load in track and in hold.
 
 The hold and dummy nodes each have a DC path to the common mode through a minimum sg13_lv_nmos with its gate on the common mode, which leaks in subthreshold (gigaohms at typical). A resistor was not used because a 2 Mohm rhigh adds about 30 fF to the node it hangs on, four times the hold capacitor.
 
-The sampling nodes are biased at 0.42 V (0.35 of ``vdd``) from the cell's own rhigh divider on ``vdd`` through 10 kohm rppd resistors, and not at ``v_half``. The sampling node swings below ground at the top of the emitter range while ``trk`` sits at ``vdd``, and at 0.35 V the gate of the switch saw about 1.35 V at 0.6 V of emitter swing at the fast corner. At 0.42 V the largest voltage across any terminal pair of the four switches is ``trk`` itself, including its overshoot. The price is less overdrive in track, which lowers the held amplitude by about 10% (a_v 0.253 V before and 0.227 V after, at typical).
+The sampling nodes are biased at 0.42 V (0.35 of ``vdd``) from the cell's own rhigh divider on ``vdd`` through 10 kohm rppd resistors, and not at ``v_half``. The sampling node swings below ground at the top of the emitter range while the switch gate sits at ``vdd``, and at 0.35 V the gate of the switch saw about 1.35 V at 0.6 V of emitter swing at the fast corner.
 
-The switch charge lowers the held common mode during hold, by more than it did with the 7.3 fF hold capacitor of the first cut. That charge is common to both sides and does not reach the pump output.
+The switch charge lowers the held common mode during hold. That charge is common to both sides and does not reach the pump output.
+
+Switch drivers
+~~~~~~~~~~~~~~
+
+``gate_s`` and ``gate_d`` are driven inside the cell from ``trk`` and ``trkb``, each through two inverting stages, so that ``gate_s`` follows ``trk`` and ``gate_d`` follows ``trkb``. The reference buffer then drives 5 um of gate on each clock instead of 10 um of switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Devices
+     - Purpose
+   * - first (``trk_n``, ``trkb_n``)
+     - pmos w 4 um, nmos w 1 um
+     - fast rise, light load on ``trk``
+   * - second, pull-down
+     - nmos w 20 um under an nmos cascode w 12 um with its gate on ``vdd``
+     - steep fall of the switch gate
+   * - second, pull-up
+     - pmos w 3 um
+     - holds the switch gate at ``vdd`` in track
+
+The switch opens when its gate falls to one threshold above the sampling node, so a sampling node that moves during the gate fall moves the sampling instant with it. For a gate slope S at that point and a sampled slope A omega, the held slope is divided by 1 + A omega/S. At 12.8 GHz the sampling node moves by up to about 30 mV/ps, and the switch opens near the top of the gate edge, where the edge is slowest. With the switch gates on ``trk`` this was the loss of held amplitude at the slow corner, and not the track path. Note that the held amplitude can never exceed about S/omega, whatever the coupling.
+
+The cascode keeps the Miller step of the pull-down's gate off the switch gate. Without it the switch gate rose about 0.1 V above ``vdd`` before each fall at the fast corner. The pull-down is also wide for the load it puts on ``trk_n``, which damps that node's own step when ``trk`` rises.
 
 Pump
 ----
@@ -21,7 +46,7 @@ The pump is a pmos differential pair (w 2 um, l 0.2 um) with an nmos and pmos mi
 
 The output was switched at the drains before, with the currents steered into a dump node held near 0.6 V by a pair of diodes while ``pulse`` was low. Each pulse then shared about 17 fF of output node charge between the dump node and ``vtune``, which gave a pump offset of +1.94 uA at vtune 0.3 V and -2.12 uA at 0.9 V (typical), about 0.4 rad of static phase error at the window ends. With the switches in the sources, the drain nodes never leave ``vtune``, and what remains is the charge of the two source nodes, which does not depend on ``vtune``. MS6 is driven from ``pulse`` through an always-on pass gate and MS8 from the local inverter, so that both switches move at the same time.
 
-The tail current is taken from a reference branch of sg13_lv_nmos units (w 1 um, l 2 um) at ``vb_pump``. The branch holds three fixed units, and ``trim[2:0]`` adds 4, 2 and 1 units, so code 4 gives 7 units and each code step changes the current by 1/7 of nominal. Because the pair is in moderate inversion, gm changes by a little less than that, roughly 10% a step.
+The tail current is taken from a reference branch of sg13_lv_nmos units (w 1 um, l 2 um) at ``vb_pump``. The branch holds three fixed units, and ``trim[2:0]`` adds 4, 2 and 1 units, so code 4 gives 7 units and each code step changes the current by 1/7 of nominal. Because the pair is in moderate inversion, gm changes by a little less than that, roughly 10% a step. The tail (MT, w 3.2 um) mirrors 0.8 of the reference branch, which places Kd at trim 4 near the middle of its row with the present held amplitude.
 
 While ``preset_en`` is high, a transmission gate (nmos w 4 um, l 0.3 um, and pmos w 8 um, l 0.13 um) ties ``vtune`` to ``v_preset`` from the preset DAC. The nmos alone could not pass levels near 0.9 V. The preset DAC is described in its own note.
 
@@ -80,25 +105,29 @@ Pins
 Results
 -------
 
-The figures of ``sampler_pump`` are schematic figures from `signoff sim` runs of the present cells at each corner (the CI run of commit 3b85315 printed the same pump_kd, pump_offset_span and held amplitude), one core each, with wall times of 8.2, 8.8 and 7.2 minutes at typical, slow and fast. The ``monitor_window`` figures are from earlier runs, made before commit 619634f on the same monitor and window cells.
+The figures of ``sampler_pump`` are schematic figures from ``signoff sim signoff/ilmsubsampler.toml sampler_pump --corner CORNER -j 1`` runs of the present cells at each corner, one core each, with wall times of 6.6, 6.5 and 9.1 minutes at typical, slow and fast. The ``monitor_window`` figures are from earlier runs, made before commit 619634f on the same monitor and window cells.
 
-``benches/sampler_pump.sp`` takes its clocks from ``ref_buffer``, driven by a 0 to 1.2 V reference from 50 ohm with 80 ps edges, and its ``vb_pump`` and ``v_half`` from the bias cell. The emitters are driven at 1.0 V through 50 ohm, at 12.8 GHz plus 400 MHz/32, so the sampled phase advances 2 pi/32 a reference cycle. The phase monitor hangs on the hold nodes, and ``vtune`` is held through 1 ohm, with the pump charge of each cycle taken through a 0 V probe. The deck makes four runs:
+``benches/sampler_pump.sp`` takes its clocks from ``ref_buffer``, driven by a 0 to 1.2 V reference from 50 ohm with 80 ps edges, and its ``vb_pump`` and ``v_half`` from the bias cell. The emitters are driven through 50 ohm around 1.24 V, the settled emitter level of the oscillator at typical, at 12.8 GHz plus 400 MHz/32, so the sampled phase advances 2 pi/32 a reference cycle. The phase monitor hangs on the hold nodes, and ``vtune`` is held through 1 ohm, with the pump charge of each cycle taken through a 0 V probe. The deck makes five runs:
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Content
-   * - AC at 12.8 GHz, reference held low and then high
-     - emitter load in track and in hold, on the sampler of the walk
+   * - AC at 12.8 GHz, reference held low
+     - emitter load in track
    * - 8.5 ns at 0.6 V of emitter swing
-     - largest voltage across any terminal pair of the four switches over two reference cycles, and the sampling instant
+     - largest voltage across any terminal pair of each of the 18 lv devices in the sampler over the whole run, and the sampling instant (``gate_s`` at half ``vdd``)
    * - 14 reference cycles at 0.45 V of emitter swing, vtune 0.6 V
      - held amplitude and Kd at the rising zero crossing of hp-hn, where the loop locks
    * - 28 ns with no emitter signal, vtune stepped through 0.3, 0.45, 0.6, 0.75 and 0.9 V
      - pump offset over the second cycle of each level, and the peak-to-peak charge within it
+   * - AC at 12.8 GHz, reference held high
+     - emitter load in hold, as the change from track
 
-The start phase of the walk is set from the sampling instant of the stress run, so that the crossing falls near the middle of the walk. The held voltage is read at the middle of each pump pulse, and a_v and kd_ua_per_rad come from a fit against the sine of the phase over the samples within 0.35 rad of the crossing. The deck stops with an error when the crossing is not at least two cycles inside the walk. The earlier deck fitted both zero crossings of a 32-cycle walk. At typical on the cells of that time the rising crossing alone gives 5.17 uA/rad where both gave 5.40, and the offset span and switch stress agree within 0.5%.
+The hold run comes last and starts its operating point from gmin stepping, because the hold nodes float at DC and a plain Newton start failed at the fast corner. The earlier plots are dropped before it, and the deck stops with an error when it finds no load, so that a failed run cannot report the track load a second time.
+
+The start phase of the walk is set from the sampling instant of the stress run, so that the crossing falls near the middle of the walk. The held voltage is read at the middle of each pump pulse, and a_v and kd_ua_per_rad come from a fit against the sine of the phase over the samples within 0.35 rad of the crossing. The deck stops with an error when the crossing is not at least two cycles inside the walk.
 
 .. list-table::
    :header-rows: 1
@@ -108,49 +137,53 @@ The start phase of the walk is set from the sampling instant of the stress run, 
      - Slow (125 C)
      - Fast (-40 C)
    * - a_v, held amplitude per side (V)
-     - 0.254
-     - 0.175
-     - 0.270
+     - 0.298
+     - 0.261
+     - 0.284
    * - kd_ua_per_rad, trim 4 (uA/rad)
-     - 5.91
-     - 4.12
-     - 5.49
+     - 6.14
+     - 5.69
+     - 4.97
    * - gm_ms (mS)
-     - 0.227
-     - 0.165
-     - 0.272
+     - 0.201
+     - 0.153
+     - 0.234
    * - pulse_ps (ps)
      - 256
      - 357
      - 187
-   * - pulse_after_hold_ps, pulse rise after trk falls (ps)
-     - 84
-     - 123
-     - 58
-   * - pump_offset at vtune 0.3, 0.45, 0.6, 0.75 V (nA)
-     - 850, 651, 468, 290
-     - 797, 571, 366, 166
-     - 919, 754, 602, 455
+   * - pulse_after_hold_ps, pulse rise after ``gate_s`` falls (ps)
+     - 23
+     - 38
+     - 14
+   * - pump_offset at vtune 0.3, 0.45, 0.6, 0.75, 0.9 V (nA)
+     - 765, 586, 420, 258, 90
+     - 726, 520, 332, 148, -82
+     - 823, 676, 539, 407, 273
    * - pump_offset_span_na, 0.3 to 0.9 V (nA)
-     - 749
-     - 894
-     - 615
+     - 675
+     - 807
+     - 550
    * - sampler_lv_peak_v, at 0.6 V of emitter swing (V)
-     - 1.245
-     - 1.198
-     - 1.317
+     - 1.272
+     - 1.208
+     - 1.311
    * - emitter_load_ff and track_hold_df_ff (fF)
-     - 18.15 and 0.53
-     - 17.35 and 0.18
-     - 18.23 and 0.85
+     - 17.53 and 0.53
+     - 16.82 and 0.18
+     - 17.62 and 0.83
    * - power_vdd_uw, bias cell, reference buffer, sampler and pump (uW)
-     - 848
-     - 720
-     - 1002
+     - 939
+     - 801
+     - 1106
 
-Kd misses its lower limit at the slow corner. The product gm Tp is 58, 59 and 51 fC/V at typical, slow and fast, so the pulse width and the constant-gm bias track, and the loss at slow is the held amplitude. The track path is not the cause. An AC run of the sampler in track gives a gain from emitter to hold node of 0.639, 0.602 and 0.644 at typical, slow and fast, while the held amplitude falls by 31% from typical to slow. A walk with the typical models at 125 C and 1.14 V gave a_v 0.215 against 0.258 at typical, so about half of the loss comes from temperature and supply and half from the slow process. The loss is therefore taken while the switch opens. By estimate the switch at slow starts to open within the first 0.3 V of the ``trk`` fall, so the hold node follows the emitter through a rising resistance over a larger part of the 78 ps period. A common mode 0.06 V lower at slow raised a_v by 8% and lowered the pump gm by 8%, which left Kd unchanged. A steeper ``trk`` fall or a switch gate drive whose overdrive does not depend on the corner would attack the cause. The trim can raise Kd by up to 1.43 times if the logic sets it from the measured loop gain.
+Kd meets its row at every corner. The local switch drivers raised the held amplitude by 49% at the slow corner and by 17% at typical, so the spread of a_v over the corners fell from 1.54 to 1.14 (largest over smallest). The pump tail was then cut to 0.8 of the reference branch to bring Kd back inside the row at typical. The held amplitude is still a little below its 0.3 to 0.4 V budget at every corner, and the trim can raise Kd by up to 1.43 times if the logic sets it from the measured loop gain.
 
-The largest stress is ``trk`` itself against ground, 1.317 V at the fast corner including its overshoot.
+The supply power of the cells on the bench rose by 91 uW at typical (939 against 848 uW), mostly in the switch drivers and net of the smaller pump tail. The emitter load fell by about 0.6 fF a side at every corner against the cell with the switch gates on ``trk`` (18.15, 17.35 and 18.23 fF at typical, slow and fast), because the switch gates now sit on a low-impedance driver. The sampling instant moved later by the two driver stages, so the pump pulse now rises 23 ps after ``gate_s`` falls at typical and 14 ps at fast, against 84 and 58 ps before. The hold node is settled by then, since the switch is open well before ``gate_s`` reaches half ``vdd``.
+
+The largest stress at 0.6 V of emitter swing is 1.311 V at the fast corner, from a driver node (``gate_s`` or ``trk_n``) to ground, where the node steps about 50 mV above ``vdd`` (1.26 V) at a clock edge. The margin to 1.32 V is small and will not cover a swing or an edge much larger than the bench's.
+
+The loop bench takes its peak over the whole transistor deck and the whole run, and printed 1.759 V at typical and 1.430 V at fast on the cells before this change. In an oscillator deck with the sampler at typical, the peak came during the oscillator start, when the emitters swing over most of the ``vcc`` range for several nanoseconds before the amplitude loop pulls the swing down. The sampling nodes then leave the rails on both sides, and the switches see far more than ``vdd``. Once settled at 0.45 V a side, the same deck stayed within ``vdd`` plus the clock overshoot. Clamps on the sampling nodes would have to carry several milliamperes at 12.8 GHz and would add their capacitance to the emitters. Thick-oxide (sg13_hv_nmos) switches would stand the start-up swing, but with a gate at ``vdd`` they have almost no overdrive at a 0.42 V sampling node. They would need a gate swing from ``vcc`` through a level shifter (a new ``vcc`` pin on the cell) and several times the width of the present switch for the same resistance, which adds emitter load and slows the gate edge that sets Kd. A start of the amplitude loop from a low tail current would remove the excursion at its cause.
 
 ``benches/monitor_window.sp`` ramps the held difference from -0.3 V to 0.3 V over 400 strobes and ``vtune`` from 0.2 V to 1.0 V at 0.4 V/us. The window thresholds are read on the comparator side of the cell's low-pass, so one 100 MHz clock (4 mV) is the resolution.
 
@@ -200,9 +233,10 @@ Notes for other blocks
 ----------------------
 
 - The hold nodes are at about 0.42 V in track and lower in hold, not at ``v_half``. Anything else connected to hp or hn must work at that common mode and must be added to the dummy hold capacitor.
-- The emitter load is about 18.2 fF per side at typical, and it changes by 0.53 fF between track and hold.
-- The pump draws about 150 uA from ``vdd`` all the time, and ``vb_pump`` drives only gates.
-- The pump's offset is +0.48 uA at vtune 0.6 V at typical and falls by about 1.2 uA/V as vtune rises. At 0.6 V it shifts the lock point by about 0.09 rad (1.1 ps).
+- The emitter load is about 17.5 fF per side at typical, and it changes by 0.53 fF between track and hold.
+- ``trk`` and ``trkb`` drive only the first stages of the switch drivers, 5 um of gate each. The sample is taken when ``gate_s`` falls, two gate delays after ``trk``.
+- The pump core runs from ``vdd`` all the time, and ``vb_pump`` drives only gates.
+- The pump's offset is +0.42 uA at vtune 0.6 V at typical and falls by about 1.1 uA/V as vtune rises. At 0.6 V it shifts the lock point by about 0.07 rad (0.9 ps).
 - The strobe must rise after pulse has fallen, because the monitor kickback moves the hold nodes by about 0.1 V.
 - ``sampler_pump`` takes its clocks from ``ref_buffer`` and its bias from the bias cell. ``monitor_window`` still uses pulse sources for its strobe and clock.
 
