@@ -13,8 +13,8 @@ Design values
      - Value
      - Reason
    * - Coil
-     - 0.6 nH differential, Q 10 at 12.8 GHz, 10 fF per end
-     - largest coil in the plan's range, for the most tank resistance per milliampere
+     - 0.585 nH differential, Q 10 at 12.8 GHz, 10 fF per end
+     - places the bands so that coarse 0 at slow, 125 C and coarse 15 at fast, -40 C clear the range ends by about the same margin (see Tuning range)
    * - Core followers
      - npn13G2 Nx=10
      - base and emitter resistance of Nx=2 cancel most of the negative resistance at C1 = 0.8 pF
@@ -23,10 +23,10 @@ Design values
      - C1 near three times the total C2, so the emitter swing takes most of the base swing
    * - Coarse unit (LSB)
      - 2.44 um cap_cmim (9.3 fF) each side, 3.2 um switch, per position, binary to 6.89 um (72 fF)
-     - about 105 MHz a step at fast, -40 C, where the lowest band reaches 12.21 GHz
+     - about 100 MHz a step at slow and 120 MHz at fast, so the 16 bands span 1.8 to 2.1 GHz, which holds the 0.5 GHz range and the 9% shift of the bands between the corners
    * - Mid unit
      - 1.3 um cap_cmim (2.7 fF) coupling, sg13_lv_nmos 1.0 um by 0.5 um, 15.6 kohm rppd to a 0.9 V gate bias
-     - 0.56 fF a unit in small signal, about 5 MHz at typical and coarse 0
+     - 0.55 fF a unit at 0.45 V a side (0.60 fF at slow, 0.49 fF at fast), about 5 MHz at coarse 0
    * - Varactor
      - five slices a side, 3.95 um cap_cmim (24 fF) coupling, sg13_lv_nmos 0.9 um by 1 um, gate taps 1.15 V to 0.63 V in steps of 0.13 V, 21.3 um rppd (11 kohm), one isolbox
      - about 200 MHz/V at 0.45 V a side (schematic estimate from the cell driven alone at 12.8 GHz outside the sign-off command, about 190 MHz/V at 0.52 V a side in one oscillator transient), within 15% over vtune 0.45 to 0.75 V at typical, since the taps place the C-V steps of the slices evenly about vtune 0.6 V. The coupling keeps the gate swing at two thirds to seven eighths of the emitter swing
@@ -124,7 +124,29 @@ Tuning banks
 
 The coarse switch nodes are biased at vdd/2 while off and at about 0.15 V (vlow) while on. A bit that is low leaves its bias node on a divider of two 78 kohm rppd, and a bit that is high pulls that node to vlow with an sg13_lv_nmos. Every switch node reaches the bias node through its own 20 kohm rppd. The customary vdd pull-up is not used because the off node rides the base swing and would reach about 1.9 V against the grounded gate.
 
-A mid unit is an inversion-mode sg13_lv_nmos with its bulk on vss and its source and drain on mid_n. Its gate is AC coupled to the emitter and biased at 0.75 vdd (0.9 V) from an rppd divider inside the bank, decoupled by 600 fF. With mid_n low the channel is inverted (Vgs about 0.9 V) and the unit is in. With mid_n at vdd the source sits 0.3 V above the gate and 1.2 V above the bulk, so the channel stays off with a wide margin against the body effect. Both states are flat parts of the C-V curve (the unit changes by 0.46 fF of 114 fF over 165 K for the whole bank at code 32). The coupling capacitor is small next to the channel capacitance, so the gate swing is about half the emitter swing with the unit out and a quarter with it in. With the emitters at 0.45 V a side this puts the gate at most 1.11 V above the bulk. The v_half pin of the bank is kept in its pin list but is no longer used inside, because a 0.9 V bias drawn from v_half would load the sampler reference.
+A mid unit is an inversion-mode sg13_lv_nmos with its bulk on vss and its source and drain on mid_n. Its gate is AC coupled to the emitter and biased at 0.75 vdd (0.9 V) from an rppd divider inside the bank, decoupled by 600 fF. With mid_n low the channel is inverted (Vgs about 0.9 V) and the unit is in. With mid_n at vdd the source sits 0.3 V above the gate and 1.2 V above the bulk, so the channel stays off with a wide margin against the body effect. Both states are flat parts of the C-V curve (the unit changes by 0.46 fF of 114 fF over 165 K for the whole bank at code 32). Driven alone from a 12.8 GHz sine of 0.45 V on the emitter, one unit presents the effective capacitances below. They move by less than 0.01 fF when the gate bias moves 0.1 V either way, and by less than 0.015 fF from -40 to 125 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - In (mid_n low)
+     - Out (mid_n at vdd)
+     - Step
+   * - typical, 27 C
+     - 2.04 fF
+     - 1.50 fF
+     - 0.55 fF
+   * - slow, 125 C
+     - 2.15 fF
+     - 1.56 fF
+     - 0.60 fF
+   * - fast, -40 C
+     - 1.92 fF
+     - 1.44 fF
+     - 0.49 fF
+
+The step follows the coupling cap_cmim, so it is about 22% larger at slow than at fast. Note that a unit that is out still loads the emitter with about 1.5 fF, about 96 fF a side for the whole bank, and with a Q near 8 (the current leads the voltage by 83 degrees), because its gate bias resistor is comparable to the reactance of the small gate node. The bank therefore sets much of the fixed emitter capacitance and adds loss to the tank at low mid codes. The coupling capacitor is small next to the channel capacitance, so the gate swing is about half the emitter swing with the unit out and a quarter with it in. With the emitters at 0.45 V a side this puts the gate at most 1.11 V above the bulk. The v_half pin of the bank is kept in its pin list but is no longer used inside, because a 0.9 V bias drawn from v_half would load the sampler reference.
 
 The varactor slices take vtune on source and drain. A slice whose bulk sat on vss would need its gate near 1.35 V to centre its C-V step at vtune 0.75 V, because the body effect raises the threshold with vtune, and the gate would then exceed the 1.32 V rating against the bulk. The slices therefore sit in one isolbox whose isolated p-well is tied to vtune, so source, drain and bulk move together. The n-well of the isolbox is on vdd, which keeps its diode reversed by 0.3 to 0.9 V over the vtune window. The diode is drawn in the schematic (D1, 12 um by 12 um). The mid units are not placed in isolboxes because each unit would need its own well.
 
@@ -169,6 +191,79 @@ The runs are made one at a time with one thread each, because signoff already ru
 
 The deck pieces come from ``benches/lib/bands.tcl`` (``bands::circuit``, ``bands::settle_deck``, ``bands::point_deck``), and its measurement procedures (``bands::settled``, ``bands::drift``, ``bands::state_at_end``, ``bands::peaks``, ``bands::range``, ``bands::overlap_steps``) are tested in ``tests/bands.test``.
 
+Tuning range
+------------
+
+The coil places the bands and the coarse bank sets their reach. From the slow corner at 125 C to the fast corner at -40 C every band moves up by about 9% (the top of coarse 0 from 13.24 to 14.45 GHz), because cap_cmim is 10% larger at slow and 10% smaller at fast and the junction and MOS capacitances move the same way. The top of coarse 0 at slow, 125 C and the bottom of coarse 15 at fast, -40 C are therefore the two ends that bind, and the other corners and temperatures lie between them. The corners carry the cap_cmim spread of 10% either way, so a typical process with cap_cmim at either end of its spread also lies between them.
+
+With the 0.6 nH coil these two ends sat at 13.079 and 12.201 GHz, 29 MHz above 13.05 GHz and 349 MHz below 12.55 GHz. The coil is now 2.5% smaller (0.585 nH), which raises every band by about 1.3% and leaves 186 MHz at the top and 221 MHz at the bottom. The coarse bank is unchanged. Its 16 bands already span 1.8 to 2.1 GHz with adjacent bands overlapping by more than a band step, and a larger bank would only widen the band step and with it the landing offset that the mid bank must hold. The margins are kept for changes of the core, because the frequency depends strongly on the settled swing. At slow, -40 C, band 8 ran at 12.92 GHz with 0.70 V of differential amplitude and at 12.65 GHz with 0.85 V a window later.
+
+The figures below come from scratch transients run with ngspice outside the sign-off command, one continuous run for each corner and temperature, on the cells of commit 5009901 with the 0.585 nH coil. Each run has the corner's model sections, supplies and temperature as the sign-off command sets them, the bias cell, and the loads of osc_bands (ref_buffer, sampler and iq_divider, with the reference from 50 ohm with 80 ps edges). It starts from the operating point with the bases 20 mV apart at coarse 0, mid code 0 and vtune 0.9 V and settles there for 14 ns (16 ns at slow). The codes and vtune then step with 50 ps PWL edges, and each point is held for 4 ns, or 5.5 ns after a coarse change. The frequency is counted over the last 2.9 ns of each point (32 to 41 cycles), and the differential amplitude is compared between the two halves of that window. The runs use trap at 50 steps a cycle of 12.8 GHz and one thread, and take 11 to 20 minutes each. The slow, 125 C row is from a second run with the longer holds, whose first points repeat the first run exactly. The first run, with 4 ns holds throughout, read the bottom of coarse 15 11 MHz higher.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Top of coarse 0 (GHz)
+     - Bottom of coarse 15 (GHz)
+     - Overlap of bands 7 and 8 (band steps)
+     - Step from band 7 to 8 (MHz)
+     - Mean mid unit at coarse 0, vtune 0.6 V (MHz)
+   * - slow, 125 C
+     - 13.236
+     - 11.384
+     - no figure
+     - no figure
+     - 4.54
+   * - slow, -40 C
+     - 13.377
+     - 11.410
+     - no figure
+     - no figure
+     - 4.99
+   * - typical, -40 C
+     - 13.880
+     - 11.804
+     - 1.27
+     - 170
+     - 5.01
+   * - typical, 125 C
+     - 13.790
+     - 11.95 or lower
+     - no figure
+     - no figure
+     - 4.68
+   * - fast, -40 C
+     - 14.454
+     - 12.329
+     - 1.35
+     - 157
+     - 4.91
+   * - fast, 125 C
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+   * - slow, 125 C, 0.6 nH coil
+     - 13.079
+     - 11.241
+     -
+     -
+     - 4.49
+   * - fast, -40 C, 0.6 nH coil
+     - 14.279
+     - 12.201
+     -
+     -
+     - 4.94
+
+The runs at typical and fast at 125 C stop with "Timestep too small" in the bias cell while it starts (xbias.xq1 at 1.4 ns, xbias.xqa at 0.52 ns) at 50 steps a cycle. The typical one was run again at 100 steps a cycle with the coarse 0 points and the bottom of coarse 15 only. Its bottom of coarse 15 came straight after the step from coarse 0 and was still falling (11.95 GHz in the last window, with the swing still growing by 15%), so only its upper bound is given. The fast, 125 C row has no figure. By the direction of the drift both rows lie between the two binding ends, since every band at 125 C sits below the same band at -40 C and every band at slow below the same band at fast.
+
+Not every point settled to the 2% of osc_bands. At slow the top of coarse 0 still fell by 11% between its windows at 16 ns, although its frequency moved only 17 MHz. The bottom of coarse 15 at fast, -40 C moved 7% and 7 MHz. After the large code steps the swing at slow was still recovering by 9 to 39% one to three nanoseconds later, and the top of band 8 at slow moved by up to 270 MHz between windows, so the overlap of bands 7 and 8 at slow has no figure. Only bands 7 and 8 were run for overlap. Their step is 1.3 to 1.45 times the mean step, and the overlap there is still more than a band step. Even the narrowest band (coarse 15, about 305 MHz wide at fast, -40 C) would overlap its neighbour by 0.9 band steps across a step that large.
+
+The mean mid unit is largest at fast and coarse 0. The first unit (mid code 0 to 1) is larger by about the cube of the frequency ratio, about 3%, which gives about 5.1 MHz at fast, -40 C, against the 6 MHz row. That row is measured by osc_bands and has no figure yet.
+
 Drift budget
 ------------
 
@@ -210,12 +305,14 @@ D is the frequency drift at fixed codes from -40 to 125 C (165 K), taken at the 
      -
      - -110 MHz
 
-The small-signal resonance sits about 1 GHz above the oscillation frequency, because the large swing averages the varactor and the junctions, so the large-signal drift must be read from osc_bands (``centre_ghz`` at both temperature ends) once the 125 C runs complete. The junctions and the rest of the core make up three quarters of D.
+The small-signal resonance sits about 1 GHz above the oscillation frequency, because the large swing averages the varactor and the junctions, so the large-signal drift must be read from settled oscillation at both temperature ends. The junctions and the rest of the core make up three quarters of D.
+
+The range runs at slow (see Tuning range) read the same codes 141 MHz lower at 125 C than at -40 C at the top of coarse 0, 82 MHz lower at coarse 0 with mid code 64 and vtune 0.6 V, and only 26 to 46 MHz lower at coarse 15. At typical the same comparison gives 33 to 90 MHz at coarse 0. These differences are not D, because the swing at 125 C is not regulated (1.1 to 1.6 V differential at coarse 0 against 0.8 to 0.9 V at -40 C) and the frequency falls as the swing grows. The small-signal D of 110 MHz is used below until the swing at 125 C settles at its target.
 
 Mid bank sizing
 ---------------
 
-The loop may lock at either temperature end and then drift over the whole range, so each half of the mid span (32 units) must hold D, the largest landing offset (half a band step and one count of the frequency helper) and a vtune margin. The margin is the distance from the inner to the outer window comparator (0.15 V) times Kvco. The half span is counted at the smallest unit, which is the slow corner at coarse 15. The unit must also stay at or below 6 MHz at the fast corner, where it is largest at coarse 0.
+The loop may lock at either temperature end and then drift over the whole range, so each half of the mid span (32 units) must hold D, the largest landing offset (half a band step and one count of the frequency helper) and a vtune margin. The margin is the distance from the inner to the outer window comparator (0.15 V) times Kvco. The loop always runs at 12.8 GHz, so the half span is counted with the smallest unit found near 12.8 GHz. That is the fast corner, where cap_cmim is 10% smaller, and not the slow corner. The unit must also stay at or below 6 MHz at the fast corner, where it is largest at coarse 0.
 
 .. list-table::
    :header-rows: 1
@@ -223,57 +320,29 @@ The loop may lock at either temperature end and then drift over the whole range,
    * - Term
      - Value
    * - D
-     - 110 MHz
+     - 110 MHz (small signal, typical)
    * - Half a band step
-     - 55 MHz (band step about 110 MHz at the bottom of the range, typical)
+     - 85 MHz (band 7 to 8, 157 to 170 MHz at fast and typical, -40 C)
    * - One count
      - 12.5 MHz
    * - vtune margin
      - 0.15 V at 190 MHz/V, 28 MHz
    * - Half span needed
-     - 206 MHz
-   * - Unit at coarse 0, fast, -40 C (mid_step_mhz)
-     - 5.62 MHz
-   * - Unit at coarse 15, slow, estimated
-     - about 3.2 MHz (half span about 100 MHz)
+     - 236 MHz
+   * - Largest unit (fast, -40 C, coarse 0, mid code 0)
+     - about 5.1 MHz
+   * - Unit near 12.8 GHz (band 8, fast and typical, -40 C)
+     - 3.6 to 3.8 MHz
+   * - Half span held by 32 units near 12.8 GHz
+     - 115 to 120 MHz
 
-The unit changes with the cube of the frequency, so the largest unit (fast, coarse 0, 14.0 GHz) is about 1.8 times the smallest (slow, coarse 15, about 11.4 GHz, with the 10% larger coupling of the slow cap_cmim). With the largest unit at 5.6 MHz, the smallest is about 3.2 MHz and 32 units hold about 100 MHz, half of what D and the landing offset need. The bank keeps 64 units, sized for the 6 MHz limit. Closing the budget with units of this size needs 128 units (62 a half), or a smaller D from the core.
-
-Results
--------
-
-Figures from ``signoff sim ... osc_bands`` on the schematic, with osc_bands given the sampler, ref_buffer and iq_divider cells. The core and bias cells were those of the tree at the time of each run, before the amplitude loop rebuild was finished, so the swing is far above its 0.45 V target and the stress figures are not those of the finished core.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Fast, -40 C
-   * - fmin_ghz
-     - 12.209
-   * - fmax_ghz
-     - 14.051
-   * - overlap_steps
-     - 0.99
-   * - mid_step_mhz
-     - 5.62
-   * - centre_ghz
-     - 12.942
-   * - peak_vce_v
-     - 2.498
-   * - peak_bc_fwd_v
-     - 0.961
-   * - peak_lv_v
-     - 2.495
-   * - amplitude_min_v, amplitude_max_v
-     - 2.155, 2.387
-
-At the typical corner and -40 C, 34 of the 37 points settled (within 0.5%) and 3 band points stopped with "timestep too small" on the core follower xosc.xcore.xq2 while the swing was about 1.0 V a side, so the run gives no figure. Its point lines put the band tops at 13.548 GHz (coarse 0) to 11.974 GHz (coarse 15), the lowest band bottom at 11.711 GHz, the centre code at 12.435 GHz and the mid unit step at coarse 0 at 5.2 MHz. At the fast corner and 125 C the settling run stops with "timestep too small" in the bias cell (xbias.xq1) at 0.63 ns, so that run gives no figure. The largest lv voltages at fast, -40 C fall on the coarse switches (drain to source of an off switch in the C3 position, up to 2.5 V) and on the mid unit gates against the bulk (1.48 V), both driven by the 1.1 to 1.2 V swing a side. At the 0.45 V target the mid gates stay near 1.1 V (gate bias 0.9 V plus half the emitter swing).
+The unit near 12.8 GHz is the mean unit at coarse 0 scaled by the width of band 8 against that of band 0. The unit falls faster than the cube of the frequency as the coarse code rises, because the C2 half of the coarse bank lowers the share of the emitter capacitance in the tank. With 64 units the budget cannot close whatever the unit size, since 32 units of exactly 6 MHz hold 192 MHz. With the measured spread between the largest unit and the unit near 12.8 GHz (about 1.4), each half needs about 66 units, so the bank needs 128 units and a 7-bit code (mid_n[127:0] through osc, the MID search and drift tracking in the logic, and the model). The present unit cannot simply be repeated, because each unit that is out still holds about 1.5 fF on the emitter. Another 64 such units would add about 96 fF a side and pull the bands down by 0.7 to 1 GHz at coarse 0 (the emitter sensitivity there is 7.6 MHz/fF at slow and 10 MHz/fF at fast). A 128-unit bank therefore needs a unit with a much smaller out capacitance for the same step, or units placed where the sensitivity does not fall with the coarse code. The bank keeps its 64 units of the present size until then.
 
 Open items
 ----------
 
-* The 125 C runs stop in the core or bias cell at every corner tried, so the large-signal D is not yet read from osc_bands.
-* The mid bank does not hold D and the landing offset (see Mid bank sizing).
-* The slow corner was not run after these changes.
+* The typical and fast runs at 125 C stop in the bias cell at 50 steps a cycle. The typical one runs at 100 steps a cycle, and fast at 125 C has no figure of its own.
+* At slow the swing does not settle within the runs (the top of coarse 0 at 125 C and every point after a large code step), so the slow figures carry an uncertainty of a few tens of MHz, and the overlap of bands 7 and 8 at slow has no figure.
+* The large-signal D waits for a regulated swing at 125 C.
+* The mid bank does not hold D, the landing offset and the vtune margin (see Mid bank sizing). Closing it needs 128 units with a smaller out capacitance, which changes osc, the logic and the model.
 * osc_bands takes about 27 minutes a temperature end with two runs at once on a loaded machine (about 51 CPU minutes), so CI needs four or more at once to stay under 15 minutes.
