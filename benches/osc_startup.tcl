@@ -52,6 +52,10 @@ lappend lines "ibp 0 bp dc 0 ac 0.5" "ibn 0 bn dc 0 ac 0.5 180" \
     "xcoil_alone cbp cbn cct 0 osc_coil" "vcct cct 0 0" \
     "icbp 0 cbp dc 0 ac 0.5" "icbn 0 cbn dc 0 ac 0.5 180"
 
+# At slow, -40 C the first Newton step of the operating point meets a singular
+# matrix before gmin stepping solves it, so go to gmin stepping at once.
+lappend lines ".option noopiter"
+
 set wave [file join $dir startup.txt]
 lappend lines ".control" "set num_threads=1" "op" \
     "echo \"tail_base_v = \$&v(xcore.tb)\"" \

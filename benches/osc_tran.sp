@@ -1,11 +1,11 @@
-* oscillator amplitude loop, settled swing before and after a 5% vcc step
+* oscillator amplitude loop: start-up settling, a 5% vcc step and a reference step
 
 .include ../spice/osc.spice
 
-* supplies, the oscillator core on its own source for its power; vcc drops 5% at 32 ns
+* supplies, the oscillator core on its own source for its power; vcc drops 5% at 20 ns
 .param vstep={0.95*vcc}
-vcc vcc 0 pwl(0 {vcc} 32n {vcc} 32.5n {vstep})
-vcc_osc vcc_osc 0 pwl(0 {vcc} 32n {vcc} 32.5n {vstep})
+vcc vcc 0 pwl(0 {vcc} 20n {vcc} 20.5n {vstep})
+vcc_osc vcc_osc 0 pwl(0 {vcc} 20n {vcc} 20.5n {vstep})
 vdd vdd 0 {vdd}
 
 xbias vb_tail vb_pump v_half v_preset v_amp vcc vdd 0 bias
@@ -98,52 +98,85 @@ xref ref trk trkb pulse strobe clk_logic ref_ok vdd 0 ref_buffer
 xsampler ep en trk trkb hp hn v_half vdd 0 sampler
 xdivider ep en ip in qp qn vb_tail vcc 0 iq_divider
 
+* Loop gain probe: 6 uA into the replica hold from 35 ns lifts the reference by about 20 mV.
+* The error that the loop leaves from it, against the step itself, gives 1 + T.
+iprobe 0 xosc.xcore.pkr pwl(0 0 35n 0 35.5n 6u)
+
 * the coil is a short at DC, so the kick is a small step across the bases at the centre-tap level;
 * the loop starts from its own operating point, with vc on its clamp
 .ic v(xosc.bp)={0.793*vcc+0.01} v(xosc.bn)={0.793*vcc-0.01}
 
 .option method=trap
-.tran 1.5625p 56n 0 1.5625p
 
-* swing in two windows before the step and two after it
-.meas tran a1max max v(ep) from=16n to=24n
-.meas tran a1min min v(ep) from=16n to=24n
-.meas tran a2max max v(ep) from=24n to=32n
-.meas tran a2min min v(ep) from=24n to=32n
-.meas tran b1max max v(ep) from=40n to=48n
-.meas tran b1min min v(ep) from=40n to=48n
-.meas tran b2max max v(ep) from=48n to=56n
-.meas tran b2min min v(ep) from=48n to=56n
+* swing in two windows before the vcc step and two after it, each two reference periods long
+.meas tran a1max max v(ep) from=10n to=15n
+.meas tran a1min min v(ep) from=10n to=15n
+.meas tran a2max max v(ep) from=15n to=20n
+.meas tran a2min min v(ep) from=15n to=20n
+.meas tran b1max max v(ep) from=25n to=30n
+.meas tran b1min min v(ep) from=25n to=30n
+.meas tran b2max max v(ep) from=30n to=35n
+.meas tran b2min min v(ep) from=30n to=35n
 .meas tran swing_before_v param='(a2max-a2min)/2'
 .meas tran swing_after_v param='(b2max-b2min)/2'
 .meas tran steady_before_pct param='100*((a2max-a2min)/(a1max-a1min)-1)'
 .meas tran steady_after_pct param='100*((b2max-b2min)/(b1max-b1min)-1)'
 .meas tran swing_change_pct param='100*(swing_after_v/swing_before_v-1)'
 
-.meas tran t_first when v(ep)=v(en) rise=320
-.meas tran t_last when v(ep)=v(en) rise=384
+.meas tran t_first when v(ep)=v(en) rise=150
+.meas tran t_last when v(ep)=v(en) rise=214
 .meas tran freq_ghz param='64/(t_last-t_first)*1e-9'
 
-.meas tran i_osc avg i(vcc_osc) from=24n to=32n
+.meas tran i_osc avg i(vcc_osc) from=15n to=20n
 .meas tran osc_power_mw param='-i_osc*vcc*1e3'
+.meas tran vc_v avg v(xosc.xcore.vc) from=15n to=20n
+
+* loop gain from the probe: error pkh - pkrh and reference pkrh, before and after it
+.meas tran err_before avg par('v(xosc.xcore.pkh)-v(xosc.xcore.pkrh)') from=30n to=35n
+.meas tran err_after avg par('v(xosc.xcore.pkh)-v(xosc.xcore.pkrh)') from=45n to=50n
+.meas tran ref_before avg v(xosc.xcore.pkrh) from=30n to=35n
+.meas tran ref_after avg v(xosc.xcore.pkrh) from=45n to=50n
+.meas tran probe_mv param='1e3*(ref_after-ref_before)'
+.meas tran loop_gain param='-(ref_after-ref_before)/(err_after-err_before)-1'
 
 * npn13G2 stress over the settled window: collector-emitter peak and mean, base-collector peak
-.meas tran vce_follower max par('max(v(vcc_osc)-v(ep),v(vcc_osc)-v(en))') from=16n to=32n
-.meas tran vce_tail max par('max(max(v(ep)-v(xosc.xcore.tep[0]),v(ep)-v(xosc.xcore.tep[1])),max(v(en)-v(xosc.xcore.ten[0]),v(en)-v(xosc.xcore.ten[1])))') from=16n to=32n
-.meas tran vce_detector max par('max(v(xosc.xcore.dcol)-v(xosc.xcore.pk),v(xosc.xcore.dcol)-v(xosc.xcore.pkr))') from=16n to=32n
-.meas tran vce_loop max par('max(max(v(xosc.xcore.tm)-v(xosc.xcore.ta),v(xosc.xcore.tb)-v(xosc.xcore.td)),max(v(vcc_osc)-v(xosc.xcore.vc),max(v(xosc.xcore.d3)-v(xosc.xcore.m3),v(xosc.xcore.vc)-v(xosc.xcore.m4))))') from=16n to=32n
+.meas tran vce_follower max par('max(v(vcc_osc)-v(ep),v(vcc_osc)-v(en))') from=10n to=20n
+.meas tran vce_tail max par('max(max(v(ep)-v(xosc.xcore.tep[0]),v(ep)-v(xosc.xcore.tep[1])),max(v(en)-v(xosc.xcore.ten[0]),v(en)-v(xosc.xcore.ten[1])))') from=10n to=20n
+.meas tran vce_detector max par('max(v(xosc.xcore.dcol)-v(xosc.xcore.pk),v(xosc.xcore.dcol)-v(xosc.xcore.pkr))') from=10n to=20n
+.meas tran vce_loop max par('max(max(v(xosc.xcore.tm)-v(xosc.xcore.ta),v(xosc.xcore.tb)-v(xosc.xcore.td)),v(vcc_osc)-v(xosc.xcore.vc))') from=10n to=20n
 .meas tran peak_vce_v param='max(max(vce_follower,vce_tail),max(vce_detector,vce_loop))'
-.meas tran dc_vce_follower avg par('v(vcc_osc)-v(ep)') from=16n to=32n
-.meas tran dc_vce_tail avg par('v(ep)-v(xosc.xcore.tep[0])') from=16n to=32n
-.meas tran dc_vce_detector avg par('v(xosc.xcore.dcol)-v(xosc.xcore.pk)') from=16n to=32n
+.meas tran dc_vce_follower avg par('v(vcc_osc)-v(ep)') from=10n to=20n
+.meas tran dc_vce_tail avg par('v(ep)-v(xosc.xcore.tep[0])') from=10n to=20n
+.meas tran dc_vce_detector avg par('v(xosc.xcore.dcol)-v(xosc.xcore.pk)') from=10n to=20n
 .meas tran dc_vce_v param='max(max(dc_vce_follower,dc_vce_tail),dc_vce_detector)'
-.meas tran bc_follower max par('max(v(xosc.bp),v(xosc.bn))-v(vcc_osc)') from=16n to=32n
-.meas tran bc_tail max par('v(xosc.xcore.tb)-min(v(ep),v(en))') from=16n to=32n
-.meas tran bc_detector max par('max(max(v(xosc.xcore.dp),v(xosc.xcore.dn)),v(v_amp))-v(xosc.xcore.dcol)') from=16n to=32n
+.meas tran bc_follower max par('max(v(xosc.bp),v(xosc.bn))-v(vcc_osc)') from=10n to=20n
+.meas tran bc_tail max par('v(xosc.xcore.tb)-min(v(ep),v(en))') from=10n to=20n
+.meas tran bc_detector max par('max(max(v(xosc.xcore.dp),v(xosc.xcore.dn)),v(v_amp))-v(xosc.xcore.dcol)') from=10n to=20n
 .meas tran peak_bc_fwd_v param='max(max(bc_follower,bc_tail),bc_detector)'
 
+* Settling from start-up: swing over sliding windows of one reference period, which
+* averages the sampler's track and hold, against the last window before the vcc step.
+* settle_ns is the end of the last window more than 1% away.
 .control
 set num_threads=1
+tran 1.5625p 50n 0 1.5625p
+let ep_wave = v(ep)
+let in_final = (time ge 17.5e-9) * (time lt 20e-9)
+let final = (vecmax(ep_wave*in_final - 10*(1 - in_final)) + vecmax(-ep_wave*in_final - 10*(1 - in_final)))/2
+let settle = 0
+let start = 0
+while start < 17.5e-9
+  let inside = (time ge start) * (time lt start + 2.5e-9)
+  let window = (vecmax(ep_wave*inside - 10*(1 - inside)) + vecmax(-ep_wave*inside - 10*(1 - inside)))/2
+  if abs(window/final - 1) > 0.01
+    let settle = start + 2.5e-9
+  end
+  let start = start + 0.5e-9
+end
+let settle_ns = settle*1e9
+echo "settle_ns = $&settle_ns"
+* leave here, or batch mode evaluates the .meas lines a second time and the param ones fail
+quit
 .endc
 
 .end

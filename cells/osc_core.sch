@@ -51,22 +51,22 @@ C {lab_pin.sym} 900 30 0 0 {name=l12 sig_type=std_logic lab=en}
 T {c1 near 3 c2, sets tank tap} 930 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C3
 model=cap_cmim
-w=3.65e-6
-l=3.65e-6
+w=1.5e-6
+l=1.5e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l13 sig_type=std_logic lab=ep}
 C {lab_pin.sym} 1200 30 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {small fixed c2, banks fill the rest} 1230 -60 0 0 0.2 0.2 {}
+T {small, the replica coupling takes the rest} 1230 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=C4
 model=cap_cmim
-w=3.65e-6
-l=3.65e-6
+w=1.5e-6
+l=1.5e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 0 {name=l15 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1500 30 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {small fixed c2, banks fill the rest} 1530 -60 0 0 0.2 0.2 {}
+T {small, the replica coupling takes the rest} 1530 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=C5
 model=cap_cmim
 w=8.37e-6
@@ -219,25 +219,25 @@ C {lab_pin.sym} 1500 550 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {0.5 pf, tail pole near 500 mhz, above the loop crossover} 1530 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 520 0 0 {name=C11
 model=cap_cmim
-w=6.3e-6
-l=6.3e-6
+w=4.47e-6
+l=4.47e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1800 490 0 0 {name=l61 sig_type=std_logic lab=ep}
 C {lab_pin.sym} 1800 550 0 0 {name=l62 sig_type=std_logic lab=dp}
-T {60 ff, several times the detector input} 1830 460 0 0 0.2 0.2 {}
+T {30 ff, about three times the detector input} 1830 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 520 0 0 {name=C12
 model=cap_cmim
-w=6.3e-6
-l=6.3e-6
+w=4.47e-6
+l=4.47e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 2100 490 0 0 {name=l63 sig_type=std_logic lab=en}
 C {lab_pin.sym} 2100 550 0 0 {name=l64 sig_type=std_logic lab=dn}
-T {60 ff, several times the detector input} 2130 460 0 0 0.2 0.2 {}
+T {30 ff, about three times the detector input} 2130 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 780 0 0 {name=R5
 w=0.5e-6
-l=14e-6
+l=4.5e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -245,10 +245,10 @@ b=0
 m=1}
 C {lab_pin.sym} 0 750 0 0 {name=l65 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 0 810 0 0 {name=l66 sig_type=std_logic lab=db}
-T {45 kohm, corner far below 12.8 ghz} 30 720 0 0 0.2 0.2 {}
+T {15 kohm, the bias follows an emitter dc step within 1 ns} 30 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 780 0 0 {name=R6
 w=0.5e-6
-l=14e-6
+l=4.5e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -256,7 +256,7 @@ b=0
 m=1}
 C {lab_pin.sym} 300 750 0 0 {name=l67 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 300 810 0 0 {name=l68 sig_type=std_logic lab=db}
-T {45 kohm, corner far below 12.8 ghz} 330 720 0 0 0.2 0.2 {}
+T {15 kohm, the bias follows an emitter dc step within 1 ns} 330 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 600 780 0 0 {name=Q7
 model=npn13G2
 spiceprefix=X
@@ -275,15 +275,6 @@ C {lab_pin.sym} 880 780 0 0 {name=l74 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 920 810 0 1 {name=l75 sig_type=std_logic lab=pk}
 C {lab_pin.sym} 920 780 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {peak rectifier, collector off vcc} 930 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 780 0 0 {name=C13
-model=cap_cmim
-w=5.8e-6
-l=5.8e-6
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 1200 750 0 0 {name=l77 sig_type=std_logic lab=pk}
-C {lab_pin.sym} 1200 810 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {50 ff hold, 1 ns decay with r7} 1230 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1500 780 0 0 {name=R7
 w=0.5e-6
 l=6.25e-6
@@ -300,19 +291,10 @@ model=npn13G2
 spiceprefix=X
 Nx=1}
 C {lab_pin.sym} 1820 750 0 1 {name=l81 sig_type=std_logic lab=dcol}
-C {lab_pin.sym} 1780 780 0 0 {name=l82 sig_type=std_logic lab=v_amp}
+C {lab_pin.sym} 1780 780 0 0 {name=l82 sig_type=std_logic lab=dr}
 C {lab_pin.sym} 1820 810 0 1 {name=l83 sig_type=std_logic lab=pkr}
 C {lab_pin.sym} 1820 780 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {replica of q7 and q8 at no swing} 1830 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 780 0 0 {name=C14
-model=cap_cmim
-w=5.8e-6
-l=5.8e-6
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 2100 750 0 0 {name=l85 sig_type=std_logic lab=pkr}
-C {lab_pin.sym} 2100 810 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {same hold as c13} 2130 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 1040 0 0 {name=R8
 w=0.5e-6
 l=6.25e-6
@@ -326,7 +308,7 @@ C {lab_pin.sym} 0 1070 0 0 {name=l88 sig_type=std_logic lab=vss}
 T {same bleed as r7} 30 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 1040 0 0 {name=R9
 w=0.5e-6
-l=75e-6
+l=19.2e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -334,10 +316,10 @@ b=0
 m=1}
 C {lab_pin.sym} 300 1010 0 0 {name=l89 sig_type=std_logic lab=v_amp}
 C {lab_pin.sym} 300 1070 0 0 {name=l90 sig_type=std_logic lab=db}
-T {detector bias below v_amp, sets the target} 330 980 0 0 0.2 0.2 {}
+T {62 kohm, with r10 sets the target} 330 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 600 1040 0 0 {name=R10
 w=0.5e-6
-l=115e-6
+l=29.9e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -345,16 +327,16 @@ b=0
 m=1}
 C {lab_pin.sym} 600 1010 0 0 {name=l91 sig_type=std_logic lab=db}
 C {lab_pin.sym} 600 1070 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {ratio to r9 gives 0.45 v a side} 630 980 0 0 0.2 0.2 {}
+T {97 kohm, 38 kohm thevenin like drb} 630 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 1040 0 0 {name=C15
 model=cap_cmim
-w=16e-6
-l=16e-6
+w=5e-6
+l=5e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 900 1010 0 0 {name=l93 sig_type=std_logic lab=db}
 C {lab_pin.sym} 900 1070 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {quiet detector bias} 930 980 0 0 0.2 0.2 {}
+T {small, so db recovers within a few ns} 930 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 1040 0 0 {name=R11
 w=0.5e-6
 l=17.3e-6
@@ -386,112 +368,6 @@ spiceprefix=X}
 C {lab_pin.sym} 1800 1010 0 0 {name=l99 sig_type=std_logic lab=dcol}
 C {lab_pin.sym} 1800 1070 0 0 {name=l100 sig_type=std_logic lab=vss}
 T {carries the rectifier pulses} 1830 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2100 1040 0 0 {name=R13
-w=0.5e-6
-l=4.25e-6
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 2100 1010 0 0 {name=l101 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 2100 1070 0 0 {name=l102 sig_type=std_logic lab=es}
-T {error pair tail near 70 ua, slews vc at 0.2 v/ns} 2130 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 1300 0 0 {name=R20
-w=0.5e-6
-l=1.55e-6
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 0 1270 0 0 {name=l103 sig_type=std_logic lab=es}
-C {lab_pin.sym} 0 1330 0 0 {name=l104 sig_type=std_logic lab=s3}
-T {4 kohm degeneration sets the loop crossover} 30 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1300 0 0 {name=M3
-l=1u
-w=2u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 320 1330 0 1 {name=l105 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 280 1300 0 0 {name=l106 sig_type=std_logic lab=pk}
-C {lab_pin.sym} 320 1270 0 1 {name=l107 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 320 1300 0 1 {name=l108 sig_type=std_logic lab=s3}
-T {narrow pair, with r20 and r21 sets the loop gm} 330 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 600 1300 0 0 {name=R21
-w=0.5e-6
-l=1.55e-6
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 600 1270 0 0 {name=l109 sig_type=std_logic lab=es}
-C {lab_pin.sym} 600 1330 0 0 {name=l110 sig_type=std_logic lab=s4}
-T {4 kohm degeneration sets the loop crossover} 630 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1300 0 0 {name=M4
-l=1u
-w=2u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 920 1330 0 1 {name=l111 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 880 1300 0 0 {name=l112 sig_type=std_logic lab=pkr}
-C {lab_pin.sym} 920 1270 0 1 {name=l113 sig_type=std_logic lab=s4}
-C {lab_pin.sym} 920 1300 0 1 {name=l114 sig_type=std_logic lab=s4}
-T {narrow pair, with r20 and r21 sets the loop gm} 930 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1200 1300 0 0 {name=Q10
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 1220 1270 0 1 {name=l115 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 1180 1300 0 0 {name=l116 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 1220 1330 0 1 {name=l117 sig_type=std_logic lab=m3}
-C {lab_pin.sym} 1220 1300 0 1 {name=l118 sig_type=std_logic lab=vss}
-T {pair load} 1230 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 1300 0 0 {name=R14
-w=0.5e-6
-l=3.6e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 1500 1270 0 0 {name=l119 sig_type=std_logic lab=m3}
-C {lab_pin.sym} 1500 1330 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {2 kohm, keeps the pair drains low} 1530 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1800 1300 0 0 {name=Q11
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 1820 1270 0 1 {name=l121 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 1780 1300 0 0 {name=l122 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 1820 1330 0 1 {name=l123 sig_type=std_logic lab=m4}
-C {lab_pin.sym} 1820 1300 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {pair load} 1830 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 1300 0 0 {name=R15
-w=0.5e-6
-l=3.6e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 2100 1270 0 0 {name=l125 sig_type=std_logic lab=m4}
-C {lab_pin.sym} 2100 1330 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {2 kohm, keeps the pair drains low} 2130 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1560 0 0 {name=C17
-model=cap_cmim
-w=10e-6
-l=10e-6
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 0 1530 0 0 {name=l127 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 0 1590 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {0.15 pf with the trim gate, dominant pole of the loop} 30 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1560 0 0 {name=M5
 l=0.5u
 w=40u
@@ -539,13 +415,13 @@ C {lab_pin.sym} 1200 1590 0 0 {name=l138 sig_type=std_logic lab=vss}
 T {divider near 100 ua, base current small} 1230 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 1560 0 0 {name=C18
 model=cap_cmim
-w=36.51e-6
-l=36.51e-6
+w=18.3e-6
+l=18.3e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1500 1530 0 0 {name=l139 sig_type=std_logic lab=ctf}
 C {lab_pin.sym} 1500 1590 0 0 {name=l140 sig_type=std_logic lab=vss}
-T {centre tap decoupling, 2 pf} 1530 1500 0 0 0.2 0.2 {}
+T {centre tap decoupling, 0.5 pf, 2 ns with the divider} 1530 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 1560 0 0 {name=R19
 w=1e-6
 l=1.66e-6
@@ -595,3 +471,228 @@ m=1}
 C {lab_pin.sym} 900 1790 0 0 {name=l155 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 900 1850 0 0 {name=l156 sig_type=std_logic lab=vfl}
 T {about 190 kohm, 6 ua, clamp just below the trim threshold} 930 1760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1300 0 0 {name=M6
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 20 1330 0 1 {name=l157 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 1300 0 0 {name=l158 sig_type=std_logic lab=pk}
+C {lab_pin.sym} 20 1270 0 1 {name=l159 sig_type=std_logic lab=pks}
+C {lab_pin.sym} 20 1300 0 1 {name=l160 sig_type=std_logic lab=pks}
+T {follower lifts pk so the pair stays saturated} 30 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 300 1300 0 0 {name=R23
+w=0.5e-6
+l=3e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 300 1270 0 0 {name=l161 sig_type=std_logic lab=pkh}
+C {lab_pin.sym} 300 1330 0 0 {name=l162 sig_type=std_logic lab=pks}
+T {10 kohm, 0.2 v more shift} 330 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 1300 0 0 {name=R24
+w=0.5e-6
+l=15.3e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 600 1270 0 0 {name=l163 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 600 1330 0 0 {name=l164 sig_type=std_logic lab=pkh}
+T {50 kohm, 20 ua follower bias} 630 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1300 0 0 {name=M7
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 920 1330 0 1 {name=l165 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 1300 0 0 {name=l166 sig_type=std_logic lab=pkr}
+C {lab_pin.sym} 920 1270 0 1 {name=l167 sig_type=std_logic lab=pkrs}
+C {lab_pin.sym} 920 1300 0 1 {name=l168 sig_type=std_logic lab=pkrs}
+T {same follower on the replica} 930 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 1300 0 0 {name=R25
+w=0.5e-6
+l=3e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1200 1270 0 0 {name=l169 sig_type=std_logic lab=pkrh}
+C {lab_pin.sym} 1200 1330 0 0 {name=l170 sig_type=std_logic lab=pkrs}
+T {matches r23} 1230 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1500 1300 0 0 {name=R26
+w=0.5e-6
+l=15.3e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1500 1270 0 0 {name=l171 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1500 1330 0 0 {name=l172 sig_type=std_logic lab=pkrh}
+T {matches r24} 1530 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1300 0 0 {name=M3
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1820 1330 0 1 {name=l173 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 1780 1300 0 0 {name=l174 sig_type=std_logic lab=pkh}
+C {lab_pin.sym} 1820 1270 0 1 {name=l175 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 1820 1300 0 1 {name=l176 sig_type=std_logic lab=vss}
+T {error pair, 20 ua a side} 1830 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1300 0 0 {name=M4
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 2120 1330 0 1 {name=l177 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 2080 1300 0 0 {name=l178 sig_type=std_logic lab=pkrh}
+C {lab_pin.sym} 2120 1270 0 1 {name=l179 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 2120 1300 0 1 {name=l180 sig_type=std_logic lab=vss}
+T {error pair, 20 ua a side} 2130 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 2080 0 0 {name=R20
+w=0.5e-6
+l=3e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 0 2050 0 0 {name=l181 sig_type=std_logic lab=s3}
+C {lab_pin.sym} 0 2110 0 0 {name=l182 sig_type=std_logic lab=es}
+T {10 kohm, sets the pair gm and a wide input range} 30 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 300 2080 0 0 {name=R21
+w=0.5e-6
+l=3e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 300 2050 0 0 {name=l183 sig_type=std_logic lab=s4}
+C {lab_pin.sym} 300 2110 0 0 {name=l184 sig_type=std_logic lab=es}
+T {10 kohm, sets the pair gm and a wide input range} 330 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 2080 0 0 {name=R13
+w=0.5e-6
+l=2.6e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 600 2050 0 0 {name=l185 sig_type=std_logic lab=es}
+C {lab_pin.sym} 600 2110 0 0 {name=l186 sig_type=std_logic lab=vss}
+T {8.7 kohm tail, about 40 ua} 630 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 2080 0 0 {name=M8
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 920 2110 0 1 {name=l187 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 880 2080 0 0 {name=l188 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 920 2050 0 1 {name=l189 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 920 2080 0 1 {name=l190 sig_type=std_logic lab=vcc}
+T {short mirror, its pole stays near 1 ghz} 930 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2080 0 0 {name=M9
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1220 2110 0 1 {name=l191 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 1180 2080 0 0 {name=l192 sig_type=std_logic lab=d3}
+C {lab_pin.sym} 1220 2050 0 1 {name=l193 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1220 2080 0 1 {name=l194 sig_type=std_logic lab=vcc}
+T {mirror output drives vc} 1230 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 2080 0 0 {name=C17
+model=cap_cmim
+w=8e-6
+l=8e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1500 2050 0 0 {name=l195 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 1500 2110 0 0 {name=l196 sig_type=std_logic lab=vss}
+T {0.1 pf with the trim gate, dominant pole} 1530 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 2080 0 0 {name=C13
+model=cap_cmim
+w=4.1e-6
+l=4.1e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1800 2050 0 0 {name=l197 sig_type=std_logic lab=pk}
+C {lab_pin.sym} 1800 2110 0 0 {name=l198 sig_type=std_logic lab=vss}
+T {25 ff hold, 0.4 ns decay with r7} 1830 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 2080 0 0 {name=C14
+model=cap_cmim
+w=4.1e-6
+l=4.1e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2100 2050 0 0 {name=l199 sig_type=std_logic lab=pkr}
+C {lab_pin.sym} 2100 2110 0 0 {name=l200 sig_type=std_logic lab=vss}
+T {same hold as c13} 2130 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2600 0 0 {name=C19
+model=cap_cmim
+w=4.47e-6
+l=4.47e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 0 2570 0 0 {name=l301 sig_type=std_logic lab=ep}
+C {lab_pin.sym} 0 2630 0 0 {name=l302 sig_type=std_logic lab=dr}
+T {replica sees the emitter common mode as the detector does} 30 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 2600 0 0 {name=C20
+model=cap_cmim
+w=4.47e-6
+l=4.47e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 300 2570 0 0 {name=l303 sig_type=std_logic lab=en}
+C {lab_pin.sym} 300 2630 0 0 {name=l304 sig_type=std_logic lab=dr}
+T {the differential swing cancels on dr} 330 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 2600 0 0 {name=R27
+w=0.5e-6
+l=2.2e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 600 2570 0 0 {name=l305 sig_type=std_logic lab=dr}
+C {lab_pin.sym} 600 2630 0 0 {name=l306 sig_type=std_logic lab=drb}
+T {half of r5, as dr joins both sides} 630 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 900 2600 0 0 {name=R29
+w=0.5e-6
+l=11.6e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 900 2570 0 0 {name=l307 sig_type=std_logic lab=v_amp}
+C {lab_pin.sym} 900 2630 0 0 {name=l308 sig_type=std_logic lab=drb}
+T {38 kohm, same thevenin as db} 930 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 2600 0 0 {name=C21
+model=cap_cmim
+w=5e-6
+l=5e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1200 2570 0 0 {name=l309 sig_type=std_logic lab=drb}
+C {lab_pin.sym} 1200 2630 0 0 {name=l310 sig_type=std_logic lab=vss}
+T {same as c15} 1230 2540 0 0 0.2 0.2 {}
