@@ -13,8 +13,13 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VCC
 }
 set osc_path [file join $root spice osc.spice]
 bands::configure dir $env(SIGNOFF_DIR) header $env(SIGNOFF_HEADER) netlist $env(SIGNOFF_NETLIST) \
-    osc $osc_path vcc $env(SIGNOFF_VCC) vdd $env(SIGNOFF_VDD) jobs 1
+    osc $osc_path vcc $env(SIGNOFF_VCC) vdd $env(SIGNOFF_VDD)
 set started [clock milliseconds]
+
+proc constants_of {point} {
+    global env
+    return [dict merge [dict create vcc $env(SIGNOFF_VCC) vdd $env(SIGNOFF_VDD)] [bands::code_levels {*}$point]]
+}
 
 # devices and nodes of the oscillator, from the netlists
 if {[catch {
@@ -28,8 +33,8 @@ if {[catch {
     set osc_nets [list vcc vdd 0 ep en vtune {*}[bands::bus coarse 4] {*}[bands::bus mid_n 64] v_amp v_half vb_tail]
     set devices [bands::flatten $subckts osc xosc $osc_nets]
     set bias_devices [bands::flatten $subckts bias xbias [lrange [bands::load_line $subckts bias xbias] 1 end-1]]
-    set coil [bands::coil_inductor $devices xosc.bp]
-    set nodes [bands::slow_nodes [concat $devices $bias_devices] {xosc.xcoarse. xosc.xmid. xosc.xvar.}]
+    set state_nodes [bands::slow_nodes [concat $devices $bias_devices] {xosc.xcoarse. xosc.xmid. xosc.xvar.}]
+    set peak_nodes [bands::peak_nodes $devices [constants_of {0 0 0.9}]]
 } message]} {
     fail $message
 }
@@ -44,164 +49,145 @@ for {set code 0} {$code < 16} {incr code} {
     lappend points [list $code 0 0.90] [list $code 64 0.30]
 }
 
-# points run in a chain from the top of the range down, each from the end state of the one before
-set ordered [lsort -real -index 0 [lmap point $points {list [bands::tuning_fraction {*}$point] $point}]]
-set points [lmap entry $ordered {lindex $entry 1}]
+if {[catch {bands::chains $points} chains]} {
+    fail $chains
+}
+set points [concat {*}$chains]
+
+# every chain at once unless OSC_BANDS_JOBS limits the ngspice runs
+bands::configure jobs [expr {[info exists env(OSC_BANDS_JOBS)] ? $env(OSC_BANDS_JOBS) : [llength $chains]}]
 
 proc point_name {point} {
     lassign $point coarse mid vtune
-    return [format "band_c%02d_m%02d_v%s" $coarse $mid [string map {. p} $vtune]]
+    return [format "coarse %2d mid %2d vtune %.2f" $coarse $mid $vtune]
 }
 
-proc constants_of {point} {
-    global env
-    lassign $point coarse mid vtune
-    set constants [dict create vcc $env(SIGNOFF_VCC) vdd $env(SIGNOFF_VDD) vtune $vtune]
-    for {set bit 0} {$bit < 4} {incr bit} {
-        dict set constants "coarse\[$bit\]" [expr {($coarse >> $bit) & 1 ? $env(SIGNOFF_VDD) : 0}]
-    }
-    for {set unit 0} {$unit < 64} {incr unit} {
-        dict set constants "mid_n\[$unit\]" [expr {$unit < $mid ? 0 : $env(SIGNOFF_VDD)}]
-    }
-    return $constants
-}
-
-# one ngspice run; a run stopped for its time step runs once more at twice the steps a cycle
-proc simulate {name generator} {
-    global env runs
-    set steps [dict get $bands::settings steps_per_cycle]
-    foreach factor {1 2} {
-        bands::configure steps_per_cycle [expr {$steps * $factor}]
-        set code [catch {
-            set text [{*}$generator]
-            set handle [open [file join $env(SIGNOFF_DIR) $name.sp] w]
-            puts -nonewline $handle $text
-            close $handle
-            lassign [dict get [bands::run_all [list $name]] $name] status log
-        } message]
-        bands::configure steps_per_cycle $steps
-        if {$code} {
-            fail "$name: $message"
-        }
-        incr runs
-        if {$status eq "ok" || $factor > 1 || ![bands::step_failure $log]} {
-            break
-        }
-        puts stderr "osc_bands: $name: $status, run again at [expr {2 * $steps}] steps a cycle"
-    }
-    return [list $status $log]
-}
-
-# figures of a finished point run, or an error when it has not settled
-proc point_result {name point state_nodes moving window_cycles} {
-    global env resistance skip
-    set window [expr {$window_cycles / double([dict get $bands::settings f_low])}]
-    set wave [measure::read_wrdata [file join $env(SIGNOFF_DIR) $name.txt] \
-        [expr {4 + [llength $state_nodes] + [llength $moving]}]]
-    set times [dict get $wave time]
-    set columns [dict get $wave values]
-    set count [llength $state_nodes]
-    set reference [lindex $columns 0]
-    set state_columns [lrange $columns 4 [expr {3 + $count}]]
-    set end [bands::state_at_end $times [lrange $columns 1 [expr {3 + $count}]] $state_nodes $resistance]
-    set result [bands::settled $times $reference $skip $window $window_cycles [dict get $bands::settings tolerance]]
-    lassign [bands::drift $times $reference $state_columns $state_nodes $skip $window] move node
-    dict set result drift_v $move
-    dict set result drift_node $node
-    dict set result end $end
-    dict set result peaks [bands::peaks $::devices [constants_of $point] $moving $times \
-        [lrange $columns [expr {4 + $count}] end] $skip]
-    if {$move > [dict get $bands::settings drift_rate] * $window} {
-        dict set result unsettled [format "%s moved %.1f mV between the windows" $node [expr {1000 * $move}]]
-    }
-    return $result
-}
-
-# a point that has not settled runs again from its own end state
-proc run_point {point state tries window_cycles {label {}}} {
-    global subckts coil nodes
-    lassign $point coarse mid vtune
-    set base [point_name $point]$label
-    set moving [bands::peak_nodes $::devices [constants_of $point]]
-    for {set try 1} {$try <= $tries} {incr try} {
-        set name [expr {$try == 1 ? $base : "${base}_$try"}]
-        lassign [simulate $name [list bands::point_deck $subckts $state $coarse $mid $vtune $coil $nodes $moving $name $window_cycles]] status log
-        if {$status ne "ok"} {
-            fail $status
-        }
-        if {[catch {point_result $name $point $nodes $moving $window_cycles} result]} {
-            if {![string match "amplitude not settled*" $result]} {
-                fail "$name: $result"
-            }
-            set unsettled $result
-            set wave [measure::read_wrdata [file join $::env(SIGNOFF_DIR) $name.txt] \
-                [expr {4 + [llength $nodes] + [llength $moving]}]]
-            set columns [dict get $wave values]
-            set state [bands::state_at_end [dict get $wave time] [lrange $columns 1 [expr {3 + [llength $nodes]}]] $nodes $::resistance]
-        } elseif {[dict exists $result unsettled]} {
-            set unsettled [dict get $result unsettled]
-            set state [dict get $result end]
+# figures of every point of a finished chain, and the failures of its points
+proc chain_result {name points} {
+    global env state_nodes peak_nodes devices
+    set schedule [bands::schedule [llength $points]]
+    set count [expr {1 + [llength $state_nodes] + [llength $peak_nodes]}]
+    set spans [lmap timing $schedule {lrange $timing 1 2}]
+    set waves [bands::read_spans [file join $env(SIGNOFF_DIR) $name.txt] $count $spans]
+    set results {}
+    set failures {}
+    foreach point $points timing $schedule wave $waves {
+        lassign $timing step start end
+        if {[catch {bands::point_result $devices [constants_of $point] $state_nodes $peak_nodes $wave $start $end} result]} {
+            lappend failures [format "%s, windows from %.2f ns in %s: %s" [point_name $point] [expr {$start * 1e9}] $name $result]
         } else {
-            return $result
+            dict set results $point $result
         }
-        puts stderr "osc_bands: $name: $unsettled"
     }
-    fail "$base: not settled after $tries runs: $unsettled"
+    return [list $results $failures]
 }
 
-# settling from the operating point at the first point's code, then in longer runs until the slow nodes rest
-set runs 0
-set first [lindex $points 0]
-set generator [list bands::settle_deck $subckts $nodes $coil {*}$first settle]
-lassign [simulate settle $generator] status log
-if {$status ne "ok"} {
-    fail "settling run: $status"
+set results [dict create]
+set failures {}
+set seconds 0.0
+set names {}
+foreach chain $chains {
+    set name chain[llength $names]
+    lappend names $name
+    dict set members $name $chain
 }
-if {[catch {
-    set resistance [bands::coil_resistance $log]
-    set state [bands::start_state [file join $env(SIGNOFF_DIR) settle.txt] $log $nodes]
-} message]} {
-    fail "settling run: $message"
-}
-lassign [bands::timing] period step skip window
-set result [run_point $first $state [dict get $bands::settings settle_runs] \
-    [dict get $bands::settings settle_window_cycles] _settle]
-set state [dict get $result end]
 
-# figures of every point
-set frequency [dict create]
-set peaks {vce {} bcf {} lv {}}
-set amplitudes {}
-foreach point $points {
-    lassign $point coarse mid vtune
-    set result [run_point $point $state [dict get $bands::settings point_runs] [dict get $bands::settings window_cycles]]
-    set state [dict get $result end]
+proc print_point {point result} {
     set point_peaks [dict get $result peaks]
-    foreach kind {vce bcf lv} {
-        dict lappend peaks $kind [dict get $point_peaks $kind]
-    }
-    dict set frequency $point [dict get $result freq_ghz]
-    lappend amplitudes [dict get $result amplitude_v]
-    puts [format "coarse %2d mid %2d vtune %.2f: %.4f GHz, differential amplitude %.4f V (moved %.2f%%, %s %.1f mV), lv %.3f V on %s" \
-        $coarse $mid $vtune [dict get $result freq_ghz] [dict get $result amplitude_v] [expr {100 * [dict get $result change]}] \
+    puts [format "%s: %.4f GHz (windows %+.1f MHz apart), differential amplitude %.4f V (moved %.2f%%, %s %.1f mV), lv %.3f V on %s" \
+        [point_name $point] [dict get $result freq_ghz] [dict get $result shift_mhz] [dict get $result amplitude_v] [expr {100 * [dict get $result change]}] \
         [dict get $result drift_node] [expr {1000 * [dict get $result drift_v]}] \
         [dict get $point_peaks lv] [join [dict get $point_peaks lv_pair] " to "]]
+}
+
+# points and failures are printed as each chain ends, so that a run stopped by its time limit still shows them
+proc chain_done {name status log} {
+    global members results failures seconds retry
+    if {$status ne "ok"} {
+        if {[bands::step_failure $log] && ![dict exists $retry $name]} {
+            dict set retry $name 1
+            return ok
+        }
+        lappend failures "$name: $status"
+        puts stderr "osc_bands: $name: $status"
+        return $status
+    }
+    if {[catch {
+        set seconds [expr {$seconds + [bands::run_seconds $log]}]
+        lassign [chain_result $name [dict get $members $name]] chain_results chain_failures
+    } message]} {
+        lappend failures "$name: $message"
+        puts stderr "osc_bands: $name: $message"
+        return $message
+    }
+    set results [dict merge $results $chain_results]
+    lappend failures {*}$chain_failures
+    puts [format "%s: %d points, %.0f s in ngspice" $name [llength [dict get $members $name]] [bands::run_seconds $log]]
+    dict for {point result} $chain_results {
+        print_point $point $result
+    }
+    foreach failure $chain_failures {
+        puts stderr "osc_bands: $failure"
+    }
+    flush stdout
+    return [expr {[llength $chain_failures] ? "unsettled" : "ok"}]
+}
+
+# a chain stopped for its time step runs once more at twice the steps a cycle
+set retry [dict create]
+set runs 0
+set steps [dict get $bands::settings steps_per_cycle]
+foreach factor {1 2} {
+    set queue [expr {$factor == 1 ? $names : [dict keys $retry]}]
+    if {[llength $queue] == 0} break
+    bands::configure steps_per_cycle [expr {$steps * $factor}]
+    if {[catch {
+        foreach name $queue {
+            set handle [open [file join $env(SIGNOFF_DIR) $name.sp] w]
+            puts -nonewline $handle [bands::chain_deck $subckts [dict get $members $name] $state_nodes $peak_nodes $name]
+            close $handle
+        }
+        bands::run_all $queue chain_done
+    } message]} {
+        fail $message
+    }
+    incr runs [llength $queue]
+    if {$factor == 1 && [llength $failures] == 0 && [dict size $retry]} {
+        puts stderr "osc_bands: [join [dict keys $retry] {, }]: time step too small, run again at [expr {2 * $steps}] steps a cycle"
+    }
+    if {[llength $failures]} break
+}
+bands::configure steps_per_cycle $steps
+
+if {[llength $failures]} {
+    fail "[llength $failures] failures, [dict size $results] of [llength $points] points measured, no figures"
+}
+if {[dict size $results] != [llength $points]} {
+    fail "[dict size $results] of [llength $points] points have results"
 }
 
 if {[catch {
     set bandlist {}
     for {set code 0} {$code < 16} {incr code} {
-        lappend bandlist [list $code [dict get $frequency [list $code 64 0.30]] [dict get $frequency [list $code 0 0.90]]]
+        lappend bandlist [list $code [dict get $results [list $code 64 0.30] freq_ghz] [dict get $results [list $code 0 0.90] freq_ghz]]
     }
     lassign [bands::range $bandlist] fmin fmax
-    set results [list fmin_ghz $fmin fmax_ghz $fmax overlap_steps [bands::overlap_steps $bandlist]]
+    set figures [list fmin_ghz $fmin fmax_ghz $fmax overlap_steps [bands::overlap_steps $bandlist]]
     if {$mid_steps} {
-        set steps [list \
-            [bands::unit_step [dict get $frequency {0 0 0.60}] [dict get $frequency {0 1 0.60}] 1] \
-            [bands::unit_step [dict get $frequency {0 63 0.60}] [dict get $frequency {0 64 0.60}] 1]]
-        lappend results mid_step_mhz [bands::largest $steps]
+        set unit_steps [list \
+            [bands::unit_step [dict get $results {0 0 0.60} freq_ghz] [dict get $results {0 1 0.60} freq_ghz] 1] \
+            [bands::unit_step [dict get $results {0 63 0.60} freq_ghz] [dict get $results {0 64 0.60} freq_ghz] 1]]
+        lappend figures mid_step_mhz [bands::largest $unit_steps]
     }
-    lappend results \
+    set peaks {vce {} bcf {} lv {}}
+    set amplitudes {}
+    dict for {point result} $results {
+        foreach kind {vce bcf lv} {
+            dict lappend peaks $kind [dict get $result peaks $kind]
+        }
+        lappend amplitudes [dict get $result amplitude_v]
+    }
+    lappend figures \
         peak_vce_v [bands::largest [dict get $peaks vce]] \
         peak_bc_fwd_v [bands::largest [dict get $peaks bcf]] \
         peak_lv_v [bands::largest [dict get $peaks lv]] \
@@ -211,8 +197,8 @@ if {[catch {
     fail $message
 }
 
-puts [format "%d points, %d ngspice runs, %.0f s of wall time" [llength $points] $runs \
-    [expr {([clock milliseconds] - $started) / 1000.0}]]
-foreach {figure value} $results {
+puts [format "%d points in %d chains, %d ngspice runs, %.0f s of wall time, %.0f s in ngspice" [llength $points] \
+    [llength $chains] $runs [expr {([clock milliseconds] - $started) / 1000.0}] $seconds]
+foreach {figure value} $figures {
     puts [format "%s = %.4f" $figure $value]
 }

@@ -79,18 +79,6 @@ test step-3 {zero units} -body {
     bands::unit_step 13.0 13.02 0
 } -returnCodes error -match glob -result {*positive integer*}
 
-test value-1 {ngspice line} -body {
-    bands::value_of "f_ghz = 1.280123e+01\nother = 2" f_ghz
-} -result 12.80123
-
-test value-2 {missing figure} -body {
-    bands::value_of "other = 2" f_ghz
-} -returnCodes error -result {no value for f_ghz}
-
-test value-3 {garbled figure} -body {
-    bands::value_of "f_ghz = 1.2.3" f_ghz
-} -returnCodes error -match glob -result {*not a number*}
-
 # netlists
 
 set netlist {
@@ -183,16 +171,7 @@ test peaks-7 {short column} -body {
     bands::peaks $devices {xt.xu.ctl 0.6} {ep xt.xu.e1 xt.xu.mid} $times {{9 1.5 2.5 2.0} {9 0.2 1.0} {9 0.5 1.7 1.2}} 1
 } -returnCodes error -match glob -result {node xt.xu.e1 has 3 samples*}
 
-test coil-1 {inductor on the base and its direction} -body {
-    set devices [bands::flatten [bands::read_subckts $netlist] top xt {ep en 0}]
-    list [bands::coil_inductor $devices ep] [bands::coil_inductor $devices en]
-} -result {{l.xt.l1 1} {l.xt.l1 -1}}
-
-test coil-2 {no inductor on the base} -body {
-    bands::coil_inductor {{x1 resistor {a b}}} a
-} -returnCodes error -result {no inductor ends on a}
-
-test nodes-1 {start nodes: large cmim outside the skipped instances, less ground and supplies} -body {
+test nodes-1 {drift nodes: large cmim outside the skipped instances, less ground and supplies} -body {
     bands::slow_nodes {{xo.xcore.c1 cap_cmim {xo.tb 0} {w 20e-6 l 20e-6}} {xo.xcore.c2 cap_cmim {ep xo.xcore.dp} {w 3u l 3u}}
         {xo.xmid.cb cap_cmim {xo.xmid.vgate 0} {w 20e-6 l 20e-6}} {xb.c3 cap_cmim {v_amp vdd} {w 30u l 30u}}
         {xb.q1 npn13g2 {vcc v_amp xb.e 0} {nx 1}}} {xo.xmid.}
@@ -259,37 +238,6 @@ test amplitude-1 {half the peak to peak} -body {
     bands::amplitude {0 1 2 3 4} {0.1 0.5 -0.3 0.2 9} 0 3
 } -result 0.4
 
-test index-1 {largest sample inside the window, either order} -body {
-    list [bands::peak_index {0 1 2 3} {5 1 3 2} 1 3] [bands::peak_index {0 1 2 3} {5 3 1 2} 1 3]
-} -result {2 1}
-
-test index-2 {empty window} -body {
-    bands::peak_index {0 1 2 3} {5 1 3 2} 5 6
-} -returnCodes error -match glob -result {no sample in*}
-
-# start state from a settling run: the coil started at 10 mA from 20 mV, so
-# the coil has 2 ohm, and its largest current of 30 mA puts the bases 60 mV apart
-test start-1 {start state at the largest coil current} -setup {
-    bands::configure f_nominal 12.5e9
-    set path [makeFile {} settle_case.txt]
-    set handle [open $path w]
-    set t0 [expr {77 * $period}]
-    foreach k {0 1 2 3 4} current {0.01 0.02 0.03 0.01 -0.02} {
-        set t [expr {$t0 + $k * $period / 2}]
-        puts $handle [join [list $t $current $t 2.0 $t 1.9 $t [expr {0.5 + $k}]]]
-    }
-    close $handle
-} -body {
-    set state [bands::start_state $path "coil_start = 0.01" {xo.xcore.tb}]
-    list [dict get $state xo.xcore.tb] [format %.3f [dict get $state xosc.bp]] [format %.3f [dict get $state xosc.bn]]
-} -result {2.5 1.980 1.920} -cleanup {
-    removeFile settle_case.txt
-}
-
-test start-2 {settling run without its start current} -body {
-    bands::start_state nofile "" {}
-} -returnCodes error -result {no value for coil_start}
-
 test fraction-1 {ends of the tuning range} -body {
     list [bands::tuning_fraction 0 0 0.9] [bands::tuning_fraction 15 64 0.3]
 } -result {0.0 1.0}
@@ -316,76 +264,184 @@ set loads {
 .ends
 }
 
-test circuit-1 {coarse bits and mid units from the codes, loads by pin name} -body {
+test levels-1 {coarse bits and mid units from the codes} -body {
+    bands::configure vdd 1.2
+    set levels [bands::code_levels 9 3 0.45]
+    lmap node {vtune coarse[0] coarse[1] coarse[3] mid_n[2] mid_n[3] mid_n[63]} {dict get $levels $node}
+} -result {0.45 1.2 0 1.2 0 1.2 1.2}
+
+test levels-2 {coarse code out of range} -body {
+    bands::code_levels 16 0 0.6
+} -returnCodes error -match glob -result {*coarse code*}
+
+test levels-3 {garbled vtune} -body {
+    bands::code_levels 3 10 0.6x
+} -returnCodes error -match glob -result {*not a number*}
+
+# Windows of 1 ns (16 cycles at 16 GHz). The first 9 ns of settling end on the
+# fourth reference edge, and 1.2 ns of settling with the windows take two periods.
+test schedule-1 {step and window times on reference edges} -body {
+    bands::configure first_settle 9e-9 point_settle 1.2e-9 window_cycles 16 f_low 16e9 f_ref 400e6
+    lmap timing [bands::schedule 3] {lmap time $timing {expr {$time eq {} ? {} : [format %.2f [expr {$time * 1e9}]]}}}
+} -result {{{} 10.0 12.0} {12.0 15.0 17.0} {17.0 20.0 22.0}}
+
+test schedule-2 {settling that ends on an edge is not stretched} -body {
+    bands::configure first_settle 10e-9 point_settle 3e-9 window_cycles 16 f_low 16e9 f_ref 400e6
+    lmap timing [bands::schedule 2] {format %.2f [expr {[lindex $timing 1] * 1e9}]}
+} -result {10.00 15.00}
+
+test schedule-3 {no points} -body {
+    bands::schedule 0
+} -returnCodes error -match glob -result {point count must be*}
+
+test sources-1 {steps at the scheduled times, vtune as a ramp, unchanged codes as constants} -body {
+    bands::configure first_settle 10e-9 point_settle 2e-9 window_cycles 16 f_low 16e9 code_edge 80e-12 tune_ramp 300e-12 vdd 1.2
+    set points {{0 0 0.9} {0 1 0.6} {2 1 0.9}}
+    set lines [bands::code_sources $points [bands::schedule 3]]
+    list [lsearch -inline $lines {vtune *}] [lsearch -inline $lines {vc1 *}] [lsearch -inline $lines {vc0 *}] \
+        [lsearch -inline $lines {vm0 *}] [lsearch -inline $lines {vm1 *}] [llength $lines]
+} -result {{vtune vtune 0 pwl(0 0.9 1.2e-08 0.9 1.23e-08 0.6 1.7e-08 0.6 1.73e-08 0.9)} {vc1 coarse[1] 0 pwl(0 0 1.7e-08 0 1.708e-08 1.2)} {vc0 coarse[0] 0 0} {vm0 mid_n[0] 0 pwl(0 1.2 1.2e-08 1.2 1.208e-08 0)} {vm1 mid_n[1] 0 1.2} 69}
+
+test sources-2 {vtune ramp longer than the settling} -body {
+    bands::configure tune_ramp 3e-9
+    bands::code_sources {{0 0 0.9} {0 1 0.6}} [bands::schedule 2]
+} -returnCodes error -match glob -result {*shorter than the settling*} -cleanup {
+    bands::configure tune_ramp 300e-12
+}
+
+test sources-3 {schedule of another chain} -body {
+    bands::code_sources {{0 0 0.9} {0 1 0.6}} [bands::schedule 3]
+} -returnCodes error -result {3 scheduled steps for 2 points}
+
+test circuit-1 {supplies, the sources given and the loads by pin name} -body {
     bands::configure vdd 1.2 vcc 2.5 header {} netlist {} osc {}
-    set text [join [bands::circuit [bands::read_subckts $loads] 9 3 0.45] \n]
-    list [regexp -line {^vc0 coarse\[0\] 0 1.2$} $text] \
-        [regexp -line {^vc1 coarse\[1\] 0 0$} $text] \
-        [regexp -line {^vc3 coarse\[3\] 0 1.2$} $text] \
-        [regexp -line {^vm2 mid_n\[2\] 0 0$} $text] \
-        [regexp -line {^vm3 mid_n\[3\] 0 1.2$} $text] \
+    set text [join [bands::circuit [bands::read_subckts $loads] {{vtune vtune 0 0.45}}] \n]
+    list [regexp -line {^vcc vcc 0 2.5$} $text] \
         [regexp -line {^vtune vtune 0 0.45$} $text] \
         [regexp -line {^xsampler ep en trk trkb hp hn v_half vdd 0 sampler$} $text] \
         [regexp -line {^rrefsource refsource ref 50$} $text] \
         [regexp -line {^xbias vb_tail vb_pump v_half v_preset v_amp vcc vdd 0 bias$} $text]
-} -result {1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1}
 
-test circuit-2 {coarse code out of range} -body {
-    bands::circuit [bands::read_subckts $loads] 16 0 0.6
-} -returnCodes error -match glob -result {*coarse code*}
-
-test circuit-3 {garbled vtune} -body {
-    bands::circuit [bands::read_subckts $loads] 3 10 0.6x
-} -returnCodes error -match glob -result {*not a number*}
-
-test circuit-4 {load cell missing from the netlist} -body {
-    bands::circuit {} 3 10 0.6
+test circuit-2 {load cell missing from the netlist} -body {
+    bands::circuit {} {}
 } -returnCodes error -result {no subcircuit bias for the oscillator bench}
 
-test point-1 {start state as .ic, the run long enough for both windows, the coil and the nodes written} -body {
-    bands::configure f_nominal 12.8e9 f_low 11.5e9 skip_cycles 8 window_cycles 16 steps_per_cycle 50
-    set text [bands::point_deck [bands::read_subckts $loads] {xosc.bp 1.98 xosc.bn 1.96} 0 0 0.9 {l.xosc.xcoil.l1 -1} {a} {x.g[0]} p]
-    list [regexp -line {^\.ic v\(xosc\.bp\)=1\.98000 v\(xosc\.bn\)=1\.96000$} $text] \
-        [regexp -line {^\.tran 1\.5625e-12 3\.48573e-09 0 1\.5625e-12$} $text] \
-        [regexp -line {^let coil_current = -1 \* l\.xosc\.xcoil\.l1#branch$} $text] \
-        [regexp -line {^wrdata p\.txt v\(ep\)-v\(en\) coil_current xosc\.bp xosc\.bn "a" "x\.g\[0\]"$} $text]
-} -result {1 1 1 1}
+# 50 steps a cycle at 12.8 GHz, saved from one cycle before the first window at 10 ns, to one cycle after the last at 17 ns
+test chain-1 {one transient through the points, the nodes saved and written} -body {
+    bands::configure f_nominal 12.8e9 steps_per_cycle 50 first_settle 10e-9 point_settle 2e-9 window_cycles 16 f_low 16e9
+    set text [bands::chain_deck [bands::read_subckts $loads] {{0 0 0.9} {0 1 0.6}} {a} {x.g[0] ep} p]
+    list [regexp -line {^\.tran 1\.5625e-12 1\.70781e-08 9\.92188e-09 1\.5625e-12$} $text] \
+        [regexp -line {^vm0 mid_n\[0\] 0 pwl\(0 1\.2 1\.2e-08 1\.2 1\.208e-08 0\)$} $text] \
+        [regexp -line {^\.ic v\(xosc\.bp\)=1\.9925 v\(xosc\.bn\)=1\.9725$} $text] \
+        [regexp -line {^\.save v\(a\) v\(en\) v\(ep\) v\(x\.g\[0\]\)$} $text] \
+        [regexp -line {^wrdata p\.txt v\(ep\)-v\(en\) "a" "x\.g\[0\]" "ep"$} $text]
+} -result {1 1 1 1 1}
 
-# 8 cycles at 12.8 GHz and two windows of 48 cycles at 11.5 GHz
-test point-2 {longer windows for a settling run} -body {
-    set text [bands::point_deck [bands::read_subckts $loads] {xosc.bp 1.98} 0 0 0.9 {l.x 1} {} {} p 48]
-    regexp -line {^\.tran 1\.5625e-12 9\.05095e-09 0 1\.5625e-12$} $text
-} -result 1
+test chains-1 {band ends in chains of four coarse codes, mid steps apart, each from the top down} -body {
+    bands::chains {{2 64 0.3} {4 0 0.9} {0 0 0.9} {1 64 0.3} {0 1 0.6} {2 0 0.9} {0 64 0.3} {3 0 0.9} {0 63 0.6} {0 0 0.6} {5 64 0.3}}
+} -result {{{0 0 0.9} {2 0 0.9} {3 0 0.9}} {{4 0 0.9}} {{0 0 0.6} {0 1 0.6}} {{0 64 0.3} {1 64 0.3} {2 64 0.3}} {{5 64 0.3}} {{0 63 0.6}}}
 
-test point-3 {no start state} -body {
-    bands::point_deck [bands::read_subckts $loads] {} 0 0 0.9 {l.x 1} {} {} p
-} -returnCodes error -result {no start state}
+test chains-2 {no points} -body {
+    bands::chains {}
+} -returnCodes error -result {no points}
 
-test resistance-1 {coil resistance from the 20 mV start} -body {
-    bands::coil_resistance "x\ncoil_start = 0.01\n"
-} -result 2.0
+# results
 
-test resistance-2 {coil current of the wrong sign} -body {
-    bands::coil_resistance "coil_start = -0.01"
-} -returnCodes error -match glob -result {*expected positive}
+# rows at 0 to 10 s, and each span keeps one row either side
+proc write_rows {name rows} {
+    set path [makeFile {} $name]
+    set handle [open $path w]
+    puts -nonewline $handle [join $rows \n]
+    close $handle
+    return $path
+}
 
-# the coil carries its largest current, 30 mA, at t2; with 2 ohm the bases sit 60 mV apart around 1.95 V
-test state-1 {end state at the largest coil current} -body {
-    bands::configure f_nominal 12.5e9
-    set t0 [expr {77 * $period}]
-    set times [lmap k {0 1 2 3 4} {expr {$t0 + $k * $period / 2}}]
-    set state [bands::state_at_end $times {{0.01 0.02 0.03 0.01 -0.02} {2 2 2.0 2 2} {1.9 1.9 1.9 1.9 1.9} {0.5 1.5 2.5 3.5 4.5}} {xo.tb} 2.0]
-    list [dict get $state xo.tb] [format %.3f [dict get $state xosc.bp]] [format %.3f [dict get $state xosc.bn]]
-} -result {2.5 1.980 1.920}
+test spans-1 {rows of each span with one either side} -setup {
+    set path [write_rows spans_case.txt [lmap k {0 1 2 3 4 5 6 7 8 9 10} {list $k [expr {$k * 10}] [expr {-$k}]}]]
+} -body {
+    set spans [bands::read_spans $path 2 {{2 3} {6.5 7}}]
+    lmap span $spans {list [dict get $span time] [dict get $span values]}
+} -result {{{1 2 3 4} {{10 20 30 40} {-1 -2 -3 -4}}} {{6 7 8} {{60 70 80} {-6 -7 -8}}}} -cleanup {
+    removeFile spans_case.txt
+}
 
-test state-2 {column missing for a node} -body {
-    bands::state_at_end {0 1} {{0 1} {2 2} {1 1}} {xo.tb} 2.0
-} -returnCodes error -match glob -result {3 columns for the coil, the bases and 1 nodes}
+test spans-2 {file ends inside the last span} -setup {
+    set path [write_rows spans_case.txt [lmap k {0 1 2 3} {list $k $k $k}]]
+} -body {
+    bands::read_spans $path 2 {{1 2} {3 5}}
+} -returnCodes error -match glob -result {*ends at 3 s, before the span \[3, 5\] is complete} -cleanup {
+    removeFile spans_case.txt
+}
 
-test state-3 {garbled node value} -body {
-    bands::configure f_nominal 12.5e9
-    bands::state_at_end {0 1e-11 2e-11} {{0 1 2} {2 2 2} {1 1 1} {0.5 0.6 nan}} {xo.tb} 2.0
-} -returnCodes error -match glob -result {*not a number*}
+test spans-3 {garbled value inside a span} -setup {
+    set path [write_rows spans_case.txt {{0 0 0} {1 nan 1} {2 2 2} {3 3 3}}]
+} -body {
+    bands::read_spans $path 2 {{1 2}}
+} -returnCodes error -match glob -result {*not a number: 'nan'} -cleanup {
+    removeFile spans_case.txt
+}
+
+test spans-4 {row with a column missing outside the spans} -setup {
+    set path [write_rows spans_case.txt {{0 0} {1 1 1} {2 2 2} {3 3 3}}]
+} -body {
+    bands::read_spans $path 2 {{1 2}}
+} -returnCodes error -match glob -result {*line 1: not 3 numbers} -cleanup {
+    removeFile spans_case.txt
+}
+
+test spans-5 {overlapping spans} -body {
+    bands::read_spans [info script] 2 {{1 3} {2 4}}
+} -returnCodes error -match glob -result {spans must ascend*}
+
+test spans-6 {missing file} -body {
+    bands::read_spans nofile.txt 2 {{1 2}}
+} -returnCodes error -result {cannot read nofile.txt}
+
+# A point at 12.5 GHz with 0.9 V between the emitters. With ep at 2.0 V plus
+# half of it, e1 at 1.0 V and mid at 1.2 V, vce is 1.45 V, bc -0.35 V and lv 1.2 V.
+proc point_wave {rate drift} {
+    global period
+    lassign [sine 12.5e9 0.9 $rate [expr {80 * $period}]] times values
+    set state [lmap t $times {expr {0.7 + $drift / (32 * $period) * $t}}]
+    set ep [lmap v $values {expr {2.0 + $v / 2}}]
+    set e1 [lmap v $values {expr {1.0}}]
+    set mid [lmap v $values {expr {1.2}}]
+    return [dict create time $times values [list $values $state $ep $e1 $mid]]
+}
+
+test result-1 {settled point, known figures} -body {
+    bands::configure window_cycles 32 tolerance 0.02 drift_rate 3e6
+    set result [bands::point_result $devices {xt.xu.ctl 0.6} {a} {ep xt.xu.e1 xt.xu.mid} [point_wave 0 0] \
+        [expr {10 * $period}] [expr {74 * $period}]]
+    list [format %.4f [dict get $result freq_ghz]] [format %.3f [dict get $result amplitude_v]] \
+        [lmap kind {vce bcf lv} {format %.3f [dict get $result peaks $kind]}]
+} -result {12.5000 0.900 {1.450 -0.350 1.200}}
+
+test result-2 {unsettled point fails} -body {
+    bands::point_result $devices {xt.xu.ctl 0.6} {a} {ep xt.xu.e1 xt.xu.mid} [point_wave [expr {-0.04 / (32 * $period)}] 0] \
+        [expr {10 * $period}] [expr {74 * $period}]
+} -returnCodes error -match glob -result {amplitude not settled*}
+
+# 10 mV a window against 3 mV/ns over 2.56 ns
+test result-3 {drifting slow node fails} -body {
+    bands::point_result $devices {xt.xu.ctl 0.6} {a} {ep xt.xu.e1 xt.xu.mid} [point_wave 0 0.010] \
+        [expr {10 * $period}] [expr {74 * $period}]
+} -returnCodes error -result {a moved 10.0 mV between the windows}
+
+test result-4 {column missing} -body {
+    set wave [point_wave 0 0]
+    dict set wave values [lrange [dict get $wave values] 0 3]
+    bands::point_result $devices {xt.xu.ctl 0.6} {a} {ep xt.xu.e1 xt.xu.mid} $wave [expr {10 * $period}] [expr {74 * $period}]
+} -returnCodes error -match glob -result {4 columns for the reference*}
+
+test seconds-1 {run time from the ngspice log} -body {
+    bands::run_seconds "Total analysis time (seconds) = 1.1\nTotal elapsed time (seconds) = 612.500 \n"
+} -result 612.5
+
+test seconds-2 {log without its run time} -body {
+    bands::run_seconds "Total analysis time (seconds) = 1.1"
+} -returnCodes error -result {no run time in the log}
 
 # a node that ramps by s per second moves s times the window between the window means
 test drift-1 {ramping node, known move} -body {

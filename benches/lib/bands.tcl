@@ -2,9 +2,9 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval bands {
     variable settings [dict create \
-        dir . header {} netlist {} osc {} vcc 2.5 vdd 1.2 jobs 4 \
-        settle_cycles 320 skip_cycles 4 window_cycles 16 steps_per_cycle 50 \
-        settle_window_cycles 32 settle_runs 8 point_runs 3 \
+        dir . header {} netlist {} osc {} vcc 2.5 vdd 1.2 jobs 1 \
+        first_settle 14e-9 point_settle 4e-9 window_cycles 16 steps_per_cycle 50 \
+        code_edge 80e-12 tune_ramp 300e-12 \
         f_nominal 12.8e9 f_low 11.0e9 f_ref 400e6 tolerance 0.02 drift_rate 3e6]
 }
 
@@ -13,20 +13,6 @@ proc bands::number {value what} {
         error "$what is not a number: '$value'"
     }
     return [expr {double($value)}]
-}
-
-# value printed by ngspice as "name = number"
-proc bands::value_of {text name} {
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S+)" $line -> value]} {
-            set found $value
-        }
-    }
-    if {$found eq {}} {
-        error "no value for $name"
-    }
-    return [number $found $name]
 }
 
 # band arithmetic
@@ -253,18 +239,6 @@ proc bands::stress_pairs {devices} {
     return [dict create vce [lsort -unique $vce] bcf [lsort -unique $bc] lv [lsort -unique $lv]]
 }
 
-proc bands::probe {node} {
-    if {$node eq "0"} {
-        return 0
-    }
-    return "v($node)"
-}
-
-# vector name in .control, quoted for bus brackets
-proc bands::vector {node} {
-    return "\"$node\""
-}
-
 # nodes of the stress pairs not held by a source
 proc bands::peak_nodes {devices constants} {
     set pairs [stress_pairs $devices]
@@ -353,29 +327,6 @@ proc bands::peaks {devices constants nodes times columns from} {
 
 # waveforms
 
-# index of the largest sample in [t0, t1]
-proc bands::peak_index {times values t0 t1} {
-    measure::numbers peak_index times $times 2
-    measure::numbers peak_index values $values 2
-    if {[llength $times] != [llength $values]} {
-        error "times and values differ in length"
-    }
-    set best -1
-    set best_value {}
-    set index 0
-    foreach t $times v $values {
-        if {$t >= $t0 && $t <= $t1 && ($best_value eq {} || $v > $best_value)} {
-            set best $index
-            set best_value $v
-        }
-        incr index
-    }
-    if {$best < 0} {
-        error "no sample in \[$t0, $t1\]"
-    }
-    return $best
-}
-
 # half the peak-to-peak differential voltage in [t0, t1]
 proc bands::amplitude {times values t0 t1} {
     measure::numbers amplitude times $times 2
@@ -413,7 +364,76 @@ proc bands::settled {times values t_skip t_window cycles tolerance} {
         error [format "amplitude not settled: %.4f V then %.4f V (%.1f%%)" $a1 $a2 [expr {100 * $change}]]
     }
     set frequency [measure::frequency $rising $t_skip $t_end]
-    return [dict create freq_ghz [expr {$frequency * 1e-9}] amplitude_v $a2 change $change]
+    set shift [expr {[measure::frequency $rising $t_mid $t_end] - [measure::frequency $rising $t_skip $t_mid]}]
+    return [dict create freq_ghz [expr {$frequency * 1e-9}] amplitude_v $a2 change $change shift_mhz [expr {$shift * 1e-6}]]
+}
+
+# largest move of a node between two windows, each node sampled at the
+# rising zero crossings of the reference, so a swinging node compares in phase
+proc bands::drift {times reference columns nodes t_skip t_window} {
+    if {[llength $columns] != [llength $nodes]} {
+        error "[llength $columns] columns for [llength $nodes] nodes"
+    }
+    set t_mid [expr {$t_skip + $t_window}]
+    set t_end [expr {$t_skip + 2 * $t_window}]
+    set rising [measure::crossings $times $reference 0 rise]
+    set worst 0.0
+    set worst_node {}
+    foreach node $nodes column $columns {
+        if {[llength $column] != [llength $times]} {
+            error "node $node has [llength $column] samples for [llength $times] times"
+        }
+        measure::numbers drift $node $column
+        set sums {0.0 0.0}
+        set counts {0 0}
+        set index 1
+        foreach t $rising {
+            if {$t < $t_skip || $t >= $t_end} continue
+            while {[lindex $times $index] < $t} {
+                incr index
+            }
+            set ta [lindex $times [expr {$index - 1}]]
+            set tb [lindex $times $index]
+            set va [lindex $column [expr {$index - 1}]]
+            set vb [lindex $column $index]
+            set value [expr {$tb > $ta ? $va + ($vb - $va) * ($t - $ta) / ($tb - $ta) : $vb}]
+            set half [expr {$t < $t_mid ? 0 : 1}]
+            lset sums $half [expr {[lindex $sums $half] + $value}]
+            lset counts $half [expr {[lindex $counts $half] + 1}]
+        }
+        if {[lindex $counts 0] == 0 || [lindex $counts 1] == 0} {
+            error "no zero crossing in one of the windows"
+        }
+        set move [expr {abs([lindex $sums 1] / [lindex $counts 1] - [lindex $sums 0] / [lindex $counts 0])}]
+        if {$worst_node eq {} || $move > $worst} {
+            set worst $move
+            set worst_node $node
+        }
+    }
+    return [list $worst $worst_node]
+}
+
+# figures of one point from its span of a chain, whose columns are ep-en,
+# the state nodes and the peak nodes, or an error when it has not settled
+proc bands::point_result {devices constants state_nodes peak_nodes wave start end} {
+    variable settings
+    set times [dict get $wave time]
+    set columns [dict get $wave values]
+    set count [llength $state_nodes]
+    if {[llength $columns] != 1 + $count + [llength $peak_nodes]} {
+        error "[llength $columns] columns for the reference, $count state nodes and [llength $peak_nodes] peak nodes"
+    }
+    set window [expr {($end - $start) / 2.0}]
+    set reference [lindex $columns 0]
+    set result [settled $times $reference $start $window [dict get $settings window_cycles] [dict get $settings tolerance]]
+    lassign [drift $times $reference [lrange $columns 1 $count] $state_nodes $start $window] move node
+    if {$move > [dict get $settings drift_rate] * $window} {
+        error [format "%s moved %.1f mV between the windows" $node [expr {1000 * $move}]]
+    }
+    dict set result drift_v $move
+    dict set result drift_node $node
+    dict set result peaks [peaks $devices $constants $peak_nodes $times [lrange $columns [expr {1 + $count}] end] $start]
+    return $result
 }
 
 # decks
@@ -466,10 +486,69 @@ proc bands::load_line {subckts cell instance} {
     return "$instance [join $nets] $cell"
 }
 
-# supplies, codes, bias, oscillator and its loads
-proc bands::circuit {subckts coarse mid vtune} {
+# level of every code node at one point, in the order of the sources
+proc bands::code_levels {coarse mid vtune} {
     variable settings
     code_check $coarse $mid $vtune
+    set vdd [dict get $settings vdd]
+    set levels [dict create vtune $vtune]
+    for {set bit 0} {$bit < 4} {incr bit} {
+        dict set levels "coarse\[$bit\]" [expr {($coarse >> $bit) & 1 ? $vdd : 0}]
+    }
+    for {set unit 63} {$unit >= 0} {incr unit -1} {
+        dict set levels "mid_n\[$unit\]" [expr {$unit < $mid ? 0 : $vdd}]
+    }
+    return $levels
+}
+
+proc bands::source_name {node} {
+    if {[regexp {^coarse\[(\d+)\]$} $node -> bit]} {
+        return vc$bit
+    }
+    if {[regexp {^mid_n\[(\d+)\]$} $node -> unit]} {
+        return vm$unit
+    }
+    return $node
+}
+
+# code and vtune sources that step from point to point at the times of the schedule
+proc bands::code_sources {points schedule} {
+    variable settings
+    if {[llength $points] == 0} {
+        error "no points"
+    }
+    if {[llength $schedule] != [llength $points]} {
+        error "[llength $schedule] scheduled steps for [llength $points] points"
+    }
+    set edge [dict get $settings code_edge]
+    set ramp [dict get $settings tune_ramp]
+    if {max($edge, $ramp) >= [dict get $settings point_settle]} {
+        error "code edge and vtune ramp must be shorter than the settling after a step"
+    }
+    set levels [lmap point $points {code_levels {*}$point}]
+    set lines {}
+    foreach node [dict keys [lindex $levels 0]] {
+        set values [lmap level $levels {dict get $level $node}]
+        set name [source_name $node]
+        if {[llength [lsort -unique -real $values]] == 1} {
+            lappend lines "$name $node 0 [lindex $values 0]"
+            continue
+        }
+        set rise [expr {$node eq "vtune" ? $ramp : $edge}]
+        set pwl [list 0 [lindex $values 0]]
+        foreach previous [lrange $values 0 end-1] value [lrange $values 1 end] timing [lrange $schedule 1 end] {
+            if {$value == $previous} continue
+            set time [lindex $timing 0]
+            lappend pwl [format %.6g $time] $previous [format %.6g [expr {$time + $rise}]] $value
+        }
+        lappend lines "$name $node 0 pwl([join $pwl])"
+    }
+    return $lines
+}
+
+# supplies, code sources, bias, oscillator and its loads
+proc bands::circuit {subckts sources} {
+    variable settings
     set vcc [dict get $settings vcc]
     set vdd [dict get $settings vdd]
     set f_ref [dict get $settings f_ref]
@@ -479,13 +558,7 @@ proc bands::circuit {subckts coarse mid vtune} {
             lappend lines ".include [dict get $settings $key]"
         }
     }
-    lappend lines "vcc vcc 0 $vcc" "vdd vdd 0 $vdd" "vtune vtune 0 $vtune"
-    for {set bit 0} {$bit < 4} {incr bit} {
-        lappend lines "vc$bit coarse\[$bit\] 0 [expr {($coarse >> $bit) & 1 ? $vdd : 0}]"
-    }
-    for {set unit 63} {$unit >= 0} {incr unit -1} {
-        lappend lines "vm$unit mid_n\[$unit\] 0 [expr {$unit < $mid ? 0 : $vdd}]"
-    }
+    lappend lines "vcc vcc 0 $vcc" "vdd vdd 0 $vdd" {*}$sources
     lappend lines [load_line $subckts bias xbias]
     lappend lines "xosc vcc vdd 0 ep en vtune [join [bus coarse 4]] [join [bus mid_n 64]] v_amp v_half vb_tail osc"
 
@@ -500,30 +573,9 @@ proc bands::circuit {subckts coarse mid vtune} {
     return $lines
 }
 
-proc bands::timing {} {
-    variable settings
-    set period [expr {1.0 / [dict get $settings f_nominal]}]
-    set step [expr {$period / [dict get $settings steps_per_cycle]}]
-    set skip [expr {[dict get $settings skip_cycles] * $period}]
-    set window [expr {[dict get $settings window_cycles] / double([dict get $settings f_low])}]
-    return [list $period $step $skip $window]
-}
-
-# ngspice name of the coil inductor that ends on a base
-proc bands::coil_inductor {devices base} {
-    foreach device $devices {
-        lassign $device path model nets
-        if {$model eq "inductor" && $base in $nets} {
-            return [list l.$path [expr {[lindex $nets 0] eq $base ? 1 : -1}]]
-        }
-    }
-    error "no inductor ends on $base"
-}
-
-# Only the nodes of large cap_cmim hold slow states. An .ic on every node
-# over-constrains the operating point and it fails, so the rest is left to it.
-# The limit of 30 um2 takes in the detector's hold and input nodes, without
-# which every restart lifts the swing by about 3%.
+# Nodes of the large cap_cmim outside the banks hold the slow states that
+# the drift check watches. The limit of 30 um2 takes in the amplitude
+# detector's hold and input nodes.
 proc bands::slow_nodes {devices skipped {min_area 30e-12}} {
     set nodes {}
     foreach device $devices {
@@ -551,139 +603,152 @@ proc bands::slow_nodes {devices skipped {min_area 30e-12}} {
     return [lsort -unique $nodes]
 }
 
-# settling run; its 20 mV .ic on the bases calibrates the coil resistance for start_state
-proc bands::settle_deck {subckts nodes coil coarse mid vtune name} {
+# {step start end} of each point of a chain: its codes step at step (none
+# for the first point), and its two windows run from start to end. Every
+# window starts on a reference edge, so that each point counts the same
+# sampler kicks, and the settling is stretched to the next edge.
+proc bands::schedule {count} {
     variable settings
-    lassign [timing] period step
-    lassign $coil inductor sign
-    set stop [expr {[dict get $settings settle_cycles] * $period}]
-    set lines [list "oscillator settling run at coarse $coarse mid $mid vtune $vtune"]
-    lappend lines {*}[circuit $subckts $coarse $mid $vtune]
+    if {![string is integer -strict $count] || $count < 1} {
+        error "point count must be a positive integer: '$count'"
+    }
+    set reference [expr {1.0 / [dict get $settings f_ref]}]
+    set window [expr {[dict get $settings window_cycles] / double([dict get $settings f_low])}]
+    set step {}
+    set start [expr {$reference * ceil([dict get $settings first_settle] / $reference - 1e-9)}]
+    set length [expr {$reference * ceil(([dict get $settings point_settle] + 2 * $window) / $reference - 1e-9)}]
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        if {$index > 0} {
+            set step $end
+            set start [expr {$start + $length}]
+        }
+        set end [expr {$start + 2 * $window}]
+        lappend result [list $step $start $end]
+    }
+    return $result
+}
+
+# One transient runs through every point of a chain, from the operating
+# point at its first point. Only the written nodes are saved, and nothing
+# before the first window, to hold down memory and file size.
+proc bands::chain_deck {subckts points state_nodes peak_nodes name} {
+    variable settings
+    set schedule [schedule [llength $points]]
+    set period [expr {1.0 / [dict get $settings f_nominal]}]
+    set step [expr {$period / [dict get $settings steps_per_cycle]}]
+    set first [lindex $schedule 0 1]
+    set stop [expr {[lindex $schedule end 2] + $period}]
+    set lines [list "oscillator band chain from [join [lindex $points 0]] to [join [lindex $points end]]"]
+    lappend lines {*}[circuit $subckts [code_sources $points $schedule]]
+
+    # 20 mV between the bases starts the oscillation from a balanced operating point
     set centre [expr {0.793 * [dict get $settings vcc]}]
     lappend lines [format ".ic v(xosc.bp)=%.4f v(xosc.bn)=%.4f" [expr {$centre + 0.01}] [expr {$centre - 0.01}]]
+
     # KLU alone loses the operating point of the core at -40 and 125 C, and a 1 Tohm shunt on every node restores it
     lappend lines ".option method=trap klu rshunt=1e12"
-    lappend lines [format ".tran %.6g %.6g 0 %.6g" $step $stop $step]
-    lappend lines ".control" "set num_threads=1" "run" \
-        "let coil_current = $sign * $inductor#branch" \
-        "let coil_start = coil_current\[0\]" \
-        "echo \"coil_start = \$&coil_start\"" \
-        "linearize" \
-        "let coil_current = $sign * $inductor#branch" \
-        "wrdata $name.txt coil_current xosc.bp xosc.bn [join [lmap node $nodes {vector $node}]]" ".endc" ".end"
+    set nodes [lsort -unique [concat ep en $state_nodes $peak_nodes]]
+    for {set index 0} {$index < [llength $nodes]} {incr index 8} {
+        lappend lines ".save [join [lmap node [lrange $nodes $index [expr {$index + 7}]] {format v(%s) $node}]]"
+    }
+    lappend lines [format ".tran %.6g %.6g %.6g %.6g" $step $stop [expr {max(0.0, $first - $period)}] $step]
+    lappend lines ".control" "set num_threads=1" "run" "set wr_singlescale" "set numdgt=6" \
+        "wrdata $name.txt v(ep)-v(en) [join [lmap node [concat $state_nodes $peak_nodes] {format {"%s"} $node}]]" \
+        "rusage totalcputime" ".endc" ".end"
     return [join $lines \n]\n
 }
 
-# band point from a start state; it writes ep-en, the coil current, the bases, the state nodes and the peak nodes
-proc bands::point_deck {subckts start coarse mid vtune coil state_nodes peak_nodes name {window_cycles {}}} {
-    variable settings
-    lassign [timing] period step skip window
-    if {$window_cycles ne {}} {
-        set window [expr {$window_cycles / double([dict get $settings f_low])}]
+# columns of a wr_singlescale file inside each of the ascending spans {t0 t1},
+# with one sample before and after each span, as {time values} dicts
+proc bands::read_spans {path count spans} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "cannot read $path"
     }
-    lassign $coil inductor sign
-    set stop [expr {$skip + 2 * $window + $period}]
-    set lines [list "oscillator band point coarse $coarse mid $mid vtune $vtune"]
-    lappend lines {*}[circuit $subckts $coarse $mid $vtune]
-    set ics {}
-    dict for {node value} $start {
-        lappend ics [format "v(%s)=%.5f" $node $value]
+    if {![string is integer -strict $count] || $count < 1} {
+        error "vector count must be a positive integer: '$count'"
     }
-    if {[llength $ics] == 0} {
-        error "no start state"
+    if {[llength $spans] == 0} {
+        error "no spans"
     }
-    foreach {a b c d} $ics {
-        lappend lines ".ic [string trim "$a $b $c $d"]"
-    }
-    lappend lines ".option method=trap klu rshunt=1e12"
-    lappend lines [format ".tran %.6g %.6g 0 %.6g" $step $stop $step]
-    lappend lines ".control" "set num_threads=1" "run" "set wr_singlescale" \
-        "let coil_current = $sign * $inductor#branch" \
-        "wrdata $name.txt v(ep)-v(en) coil_current xosc.bp xosc.bn [join [lmap node [concat $state_nodes $peak_nodes] {vector $node}]]" \
-        ".endc" ".end"
-    return [join $lines \n]\n
-}
-
-# coil resistance from the settling run, whose bases start 20 mV apart
-proc bands::coil_resistance {log} {
-    set start_current [value_of $log coil_start]
-    if {$start_current <= 0} {
-        error "coil current at the start is $start_current A, expected positive"
-    }
-    return [expr {0.02 / $start_current}]
-}
-
-# The state is taken at the largest coil current in the last two cycles,
-# where the tank voltage crosses zero. The coil is a short at DC, so the
-# bases are set apart by the voltage that drives that current through the
-# coil resistance. Columns are the coil current, the bases, then the nodes.
-proc bands::state_at_end {times columns nodes resistance} {
-    if {[llength $columns] != [llength $nodes] + 3} {
-        error "[llength $columns] columns for the coil, the bases and [llength $nodes] nodes"
-    }
-    set t1 [lindex $times end]
-    lassign [timing] period
-    set index [peak_index $times [lindex $columns 0] [expr {$t1 - 2 * $period}] $t1]
-    set current [lindex $columns 0 $index]
-    set centre [expr {([lindex $columns 1 $index] + [lindex $columns 2 $index]) / 2.0}]
-    set state [dict create]
-    foreach node $nodes column [lrange $columns 3 end] {
-        dict set state $node [number [lindex $column $index] "$node at the end"]
-    }
-    dict set state xosc.bp [expr {$centre + $current * $resistance / 2.0}]
-    dict set state xosc.bn [expr {$centre - $current * $resistance / 2.0}]
-    return $state
-}
-
-proc bands::start_state {path log nodes} {
-    set resistance [coil_resistance $log]
-    set wave [measure::read_wrdata $path [expr {[llength $nodes] + 3}]]
-    return [state_at_end [dict get $wave time] [dict get $wave values] $nodes $resistance]
-}
-
-# largest move of a node between two windows, each node sampled at the
-# rising zero crossings of the reference, so a swinging node compares in phase
-proc bands::drift {times reference columns nodes t_skip t_window} {
-    if {[llength $columns] != [llength $nodes]} {
-        error "[llength $columns] columns for [llength $nodes] nodes"
-    }
-    set t_mid [expr {$t_skip + $t_window}]
-    set t_end [expr {$t_skip + 2 * $t_window}]
-    set rising [measure::crossings $times $reference 0 rise]
-    set worst 0.0
-    set worst_node {}
-    foreach node $nodes column $columns {
-        if {[llength $column] != [llength $times]} {
-            error "node $node has [llength $column] samples for [llength $times] times"
+    set previous_end -Inf
+    foreach span $spans {
+        lassign $span t0 t1
+        if {!($t0 > $previous_end && $t1 > $t0)} {
+            error "spans must ascend without overlap: '$spans'"
         }
-        measure::numbers drift $node $column
-        set sums {0.0 0.0}
-        set counts {0 0}
-        set index 1
-        foreach t $rising {
-            if {$t < $t_skip || $t >= $t_end} continue
-            while {[lindex $times $index] < $t} {
+        set previous_end $t1
+    }
+    set width [expr {$count + 1}]
+    set handle [open $path]
+    set result {}
+    set index 0
+    set rows {}
+    set before {}
+    set last -Inf
+    set line_number 0
+    try {
+        while {$index < [llength $spans] && [gets $handle line] >= 0} {
+            incr line_number
+            set line [string trim $line]
+            if {$line eq {} || [string index $line 0] eq "#"} continue
+            if {[catch {llength $line} fields] || $fields != $width} {
+                error "$path line $line_number: not $width numbers"
+            }
+            set time [lindex $line 0]
+            if {![measure::is_number $time] || $time < $last} {
+                error "$path line $line_number: time '$time' is not a number after $last"
+            }
+            set last $time
+            while {$index < [llength $spans]} {
+                lassign [lindex $spans $index] t0 t1
+                if {$time < $t0} {
+                    set before $line
+                    break
+                }
+                if {$rows eq {} && $before ne {}} {
+                    lappend rows $before
+                }
+                lappend rows $line
+                if {$time <= $t1} break
+                lappend result [span_columns $path $rows $count]
+                set rows {}
+                set before $line
                 incr index
             }
-            set ta [lindex $times [expr {$index - 1}]]
-            set tb [lindex $times $index]
-            set va [lindex $column [expr {$index - 1}]]
-            set vb [lindex $column $index]
-            set value [expr {$tb > $ta ? $va + ($vb - $va) * ($t - $ta) / ($tb - $ta) : $vb}]
-            set half [expr {$t < $t_mid ? 0 : 1}]
-            lset sums $half [expr {[lindex $sums $half] + $value}]
-            lset counts $half [expr {[lindex $counts $half] + 1}]
         }
-        if {[lindex $counts 0] == 0 || [lindex $counts 1] == 0} {
-            error "no zero crossing in one of the windows"
+    } finally {
+        close $handle
+    }
+    if {$index < [llength $spans]} {
+        error "$path ends at $last s, before the span \[[join [lindex $spans $index] {, }]\] is complete"
+    }
+    return $result
+}
+
+proc bands::span_columns {path rows count} {
+    set times {}
+    set values [lrepeat $count {}]
+    foreach row $rows {
+        foreach field $row {
+            if {![measure::is_number $field]} {
+                error "$path: not a number: '$field'"
+            }
         }
-        set move [expr {abs([lindex $sums 1] / [lindex $counts 1] - [lindex $sums 0] / [lindex $counts 0])}]
-        if {$worst_node eq {} || $move > $worst} {
-            set worst $move
-            set worst_node $node
+        lappend times [lindex $row 0]
+        for {set column 0} {$column < $count} {incr column} {
+            lset values $column end+1 [lindex $row [expr {$column + 1}]]
         }
     }
-    return [list $worst $worst_node]
+    return [dict create time $times values $values]
+}
+
+# ngspice prints its elapsed time for rusage totalcputime
+proc bands::run_seconds {log} {
+    if {![regexp {Total elapsed time \(seconds\) = (\S+)} $log -> seconds]} {
+        error "no run time in the log"
+    }
+    return [number $seconds "run time"]
 }
 
 # a run that ngspice stopped for its time step is run again with finer steps
@@ -697,6 +762,30 @@ proc bands::tuning_fraction {coarse mid vtune} {
     set units [expr {22.0 * $coarse + $mid + 40.0 * (0.9 - $vtune)}]
     set fraction [expr {$units / (22.0 * 15 + 64 + 24)}]
     return [expr {min(1.0, max(0.0, $fraction))}]
+}
+
+# The upper band ends (mid below 32), the lower ones and the mid steps at
+# vtune 0.6 V run in chains of their own, one chain for each four coarse
+# codes, from the top of the range down. A step then moves one coarse code,
+# never swaps the whole mid bank and vtune, and flips at most the two lower
+# bits. Steps that flip three or four bits, or swap the mid bank, drop the
+# swing by about 40% and move the frequency for more than 6 ns while the bank
+# switches settle.
+proc bands::chains {points} {
+    set groups [dict create]
+    foreach point $points {
+        lassign $point coarse mid vtune
+        set key [list [expr {$mid >= 32}] [expr {$vtune == 0.6}] [expr {$coarse >> 2}]]
+        dict lappend groups $key [list [tuning_fraction {*}$point] $point]
+    }
+    if {[dict size $groups] == 0} {
+        error "no points"
+    }
+    set chains {}
+    foreach key [lsort -dictionary [dict keys $groups]] {
+        lappend chains [lmap entry [lsort -real -index 0 [dict get $groups $key]] {lindex $entry 1}]
+    }
+    return $chains
 }
 
 # runs
