@@ -24,12 +24,15 @@ set fit_step [expr {$t_osc / 25.0}]
 set first_edge 2.5e-9
 set start_error 5.5e-12
 set start_offset 2e6
-# settling to 1 ps needs about 110 reference cycles even at plan gain, at about 35 s of one thread
-# a cycle, so CI runs a short settling run that shows the trend and cannot be called locked
-set settle_limit 12
+# cap of the settling runs, which stop once both runs have met; typical needs about 116 cycles
+set settle_limit 130
 set judge_cycles 10
 set tolerance 1e-12
 set transistor_cycles 10
+set prefix_first 10e-9
+set prefix_window 1.25e-9
+set prefix_limit 20e-9
+set prefix_tolerance 0.005
 set jobs 4
 
 # the pump sinks current from vtune while hp is above hn, so the loop settles on the rising crossing of ep-en
@@ -40,8 +43,7 @@ proc fail {message} {
     exit 1
 }
 
-# parallel runs and the settling run's length can be set from outside, for a shared machine or a
-# longer settling run than CI's time allows
+# parallel runs and the cap of the settling runs can be set from outside, for a shared machine
 foreach {name variable} {LOOP_JOBS jobs LOOP_SETTLE_LIMIT settle_limit} {
     if {[info exists env($name)]} {
         set $variable $env($name)
@@ -280,29 +282,43 @@ proc tail_load {cell prefix collectors} {
     return $lines
 }
 
-# fitted oscillator in place of osc, and the dividers at rest: iq_divider is its own cell with both clock
-# inputs on vss, so its latches hold one state and its tails, loads and buffers keep their real levels,
-# and the powered-down helper keeps only its Johnson outputs
-proc fitted_netlist {f_centre kvco v_centre amplitude level} {
+# fitted oscillator in place of osc, and the dividers at rest. iq_divider keeps its resistors and its
+# tails, with each tail's collector on the output that a latched state pulls down (master on ip, slave
+# on qn), so that vb_tail, vcc and the buffers see the divider held in one state; its clock coupling
+# capacitors stay on the emitters, now to ground. The powered-down helper keeps only its Johnson
+# outputs, and the preset DAC keeps the path of its code
+proc fitted_netlist {f_centre kvco v_centre amplitude level code} {
     global root f_target osc_pins
-    set text [regsub -line -nocase {^\.subckt iq_divider\M} $::netlist ".subckt iq_divider_cell"]
-    set text [regsub -line -nocase {^\.subckt freq_helper\M} $text ".subckt freq_helper_unused"]
+    set text $::netlist
+    foreach cell {iq_divider freq_helper preset_dac} {
+        set text [regsub -line -nocase "^\\.subckt $cell\\M" $text ".subckt ${cell}_unused"]
+    }
     lappend lines $text ".include $root/benches/standins.spice"
     lappend lines ".subckt osc [join $osc_pins]"
     lappend lines "xfit ep en vtune vss osc_fit f0=$f_centre kvco=$kvco vt0=$v_centre amp=$amplitude vdc=$level rout=20 fnom=$f_target"
     lappend lines {*}[tail_load osc_core core_ {}]
     lappend lines ".ends osc"
 
-    # the clock coupling capacitors stay on the emitters, now to ground
-    set pins [subckt_pins_text $::netlist iq_divider]
-    lappend lines ".subckt iq_divider [join $pins]"
-    lappend lines "xcell [join [lmap pin $pins {expr {$pin in {ep en} ? {vss} : $pin}}]] iq_divider_cell"
-    foreach device [cell_devices iq_divider] {
+    # divider at rest
+    set devices [cell_devices iq_divider]
+    set tails {}
+    foreach device $devices {
         lassign $device name nets rest
-        if {[lindex $rest 0] eq "cap_cmim" && [lindex $nets 0] in {ep en}} {
-            lappend lines "$name [lindex $nets 0] vss [join $rest]"
-        }
+        if {[lindex $rest 0] eq "npn13G2" && [lindex $nets 1] eq "vb_tail"} { lappend tails [lindex $nets 2] }
     }
+    lappend lines ".subckt iq_divider [join [subckt_pins_text $::netlist iq_divider]]"
+    foreach device $devices {
+        lassign $device name nets rest
+        if {[lindex $rest 0] eq "npn13G2"} continue
+        set on_tail 0
+        foreach net $nets {
+            if {$net in $tails} { set on_tail 1 }
+        }
+        if {$on_tail} continue
+        if {[lindex $rest 0] eq "cap_cmim" && [lindex $nets 0] in {ep en}} { lset nets 1 vss }
+        lappend lines "$name [join $nets] [join $rest]"
+    }
+    lappend lines {*}[tail_load iq_divider rest_ {ip qn}]
     lappend lines ".ends iq_divider"
 
     # a powered-down helper draws nothing from vb_tail and holds its ring; its outputs drive no block
@@ -314,7 +330,32 @@ proc fitted_netlist {f_centre kvco v_centre amplitude level} {
         }
     }
     lappend lines ".ends freq_helper"
+    if {$code ne ""} { lappend lines {*}[preset_path $code] }
     return [join $lines \n]
+}
+
+# preset DAC at one code: the off branches of its switch tree are dead ends that rest on their ladder
+# taps, so only the selected path and the off switches beside it are kept; the ladder, the bit
+# inverters and the enable stay whole
+proc preset_path {code} {
+    set levels {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set level [expr {($code >> $bit) & 1}]
+        dict set levels "preset\[$bit\]" $level
+        dict set levels "preset_b\[$bit\]" [expr {!$level}]
+    }
+    set devices [lmap device [cell_devices preset_dac] {
+        lassign $device name nets rest
+        list $name $nets [lindex $rest 0] [lrange $rest 1 end]
+    }]
+    set kept [lockcheck::switch_path $devices $levels v_preset sg13_lv_nmos sg13_lv_pmos]
+    set lines [list ".subckt preset_dac [join [subckt_pins_text $::netlist preset_dac]]"]
+    foreach device $kept {
+        lassign $device name nets model parameters
+        lappend lines "$name [join $nets] $model [join $parameters]"
+    }
+    lappend lines ".ends preset_dac"
+    return $lines
 }
 
 # whole deck with vtune held, the reference running from first_edge
@@ -366,10 +407,10 @@ proc fit_figures {name delay} {
         errors [lrange [dict get $run phase] 0 2] charges $charges]
 }
 
-# closed loop from vtune, the reference delayed to set the start error
-proc closed_deck {name coarse mid vtune delay cycles {fit ""} {preset ""}} {
-    global step fit_step t_ref sampler_nets
-    set stop [expr {$delay + ($cycles + 0.2) * $t_ref}]
+# closed loop from vtune, the reference delayed to set the start error; the deck is read by an
+# interactive run, so it has no control block and its saves are kept for the run
+proc closed_deck {name coarse mid vtune delay stop {fit ""} {preset ""}} {
+    global step fit_step sampler_nets saves
     set text [deck_head "closed loop from presets" $fit]
     append text [supplies] [controls $coarse $mid $preset] [reference $delay] [top]
     # where the top has a preset DAC it holds vtune and the filter through the pump's preset switch
@@ -393,8 +434,151 @@ proc closed_deck {name coarse mid vtune delay cycles {fit ""} {preset ""}} {
         set tmax $fit_step
     }
     append text ".tran $tmax $stop 0 $tmax\n"
-    append text [control $name $save]
+    set saves($name) $save
     write_deck $name $text
+}
+
+# interactive runs: each is an ngspice reading commands from the bench, paused at stop times so that
+# the bench can read the run so far and decide how it goes on
+proc session_open {name} {
+    set path [file join $::dir $name]
+    set channel [open [list |ngspice -p 2>@1] r+]
+    fconfigure $channel -buffering line -blocking 0
+    set ::session($name,channel) $channel
+    set ::session($name,log) [open $path.log w]
+    set ::session($name,sent) 0
+    set ::session($name,seen) 0
+    set ::session($name,text) ""
+    set ::session($name,ended) 0
+    session_send $name "set num_threads=1\nsource $path.sp"
+}
+
+proc session_send {name commands} {
+    set count [incr ::session($name,sent)]
+    puts $::session($name,channel) "$commands\necho @@done $count@@"
+    flush $::session($name,channel)
+}
+
+# reads what a run has printed; true once it has answered every command sent
+proc session_poll {name} {
+    set channel $::session($name,channel)
+    while {[gets $channel line] >= 0} {
+        puts $::session($name,log) $line
+        append ::session($name,text) $line \n
+        if {[regexp {^@@done (\d+)@@\s*$} $line - count]} { set ::session($name,seen) $count }
+    }
+    if {[eof $channel]} { set ::session($name,ended) 1 }
+    return [expr {$::session($name,seen) == $::session($name,sent)}]
+}
+
+# errors in what a run printed since the last look
+proc session_check {name} {
+    set text $::session($name,text)
+    set ::session($name,text) ""
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\M|aborted|timestep too small|no such vector|interrupted due to error} $line]} {
+            error "$name: $line"
+        }
+    }
+    if {$::session($name,ended) && $::session($name,seen) != $::session($name,sent)} {
+        error "$name: ngspice ended before it answered"
+    }
+}
+
+proc session_close {name} {
+    session_send $name "rusage all\nquit"
+    set channel $::session($name,channel)
+    fconfigure $channel -blocking 1
+    while {[gets $channel line] >= 0} {
+        puts $::session($name,log) $line
+        append ::session($name,text) $line \n
+    }
+    set failed [catch {close $channel} message]
+    close $::session($name,log)
+    if {$failed} { error "ngspice failed on $name: $message" }
+    set ::session($name,ended) 1
+    set ::session($name,seen) $::session($name,sent)
+    session_check $name
+    return [check_log $name]
+}
+
+# stop at a time, go on, then write the run so far
+proc session_segment {name until vectors {first 0}} {
+    set go [expr {$first ? "run" : "resume"}]
+    set stop [expr {$until eq "" ? "" : "stop when time > $until\n"}]
+    session_send $name "delete all\n${stop}$go\nwrdata [file join $::dir $name.txt] $vectors"
+}
+
+# tasks run their sessions until done; a task is called with its state whenever all of its sessions
+# have answered, and returns its next state or done. At most jobs sessions run at once
+proc run_tasks {tasks} {
+    set waiting $tasks
+    set active {}
+    set failures {}
+    while {[llength $waiting] || [llength $active]} {
+        set free [expr {$::jobs - [tcl::mathop::+ 0 {*}[lmap {task state} $active {llength [dict get $::task_sessions $task]}]]}]
+        while {[llength $waiting]} {
+            set task [lindex $waiting 0]
+            set size [llength [dict get $::task_sessions $task]]
+            if {$size > $free && [llength $active]} break
+            set waiting [lrange $waiting 1 end]
+            set free [expr {$free - $size}]
+            if {[catch {
+                foreach name [dict get $::task_sessions $task] { session_open $name }
+                set state [{*}$task start]
+            } message]} {
+                lappend failures $task $message
+                task_abort $task
+                continue
+            }
+            lappend active $task $state
+        }
+        set next {}
+        foreach {task state} $active {
+            set ready 1
+            foreach name [dict get $::task_sessions $task] {
+                if {![session_poll $name]} { set ready 0 }
+            }
+            if {!$ready} {
+                set ended 0
+                foreach name [dict get $::task_sessions $task] {
+                    if {$::session($name,ended) && ![session_poll $name]} { set ended 1 }
+                }
+                if {!$ended} {
+                    lappend next $task $state
+                    continue
+                }
+            }
+            if {[catch {
+                foreach name [dict get $::task_sessions $task] { session_check $name }
+                set state [{*}$task $state]
+            } message]} {
+                lappend failures $task $message
+                task_abort $task
+                continue
+            }
+            if {$state eq "done"} {
+                if {[catch {foreach name [dict get $::task_sessions $task] { session_close $name }} message]} {
+                    lappend failures $task $message
+                }
+                continue
+            }
+            lappend next $task $state
+        }
+        set active $next
+        if {[llength $active]} { after 500 }
+    }
+    return $failures
+}
+
+# a failed task's runs are ended at once, since a run in the middle of a segment reads no command
+proc task_abort {task} {
+    foreach name [dict get $::task_sessions $task] {
+        if {![info exists ::session($name,channel)]} continue
+        foreach process [pid $::session($name,channel)] { catch {exec kill $process} }
+        catch {close $::session($name,channel)}
+        catch {close $::session($name,log)}
+    }
 }
 
 # sampler nets as the top deck names them
@@ -597,17 +781,7 @@ if {[catch {lockcheck::settle_estimate $kd_trimmed $kvco 3.3e3 50e-12 2.5e-12 $t
     set settle_needed [expr {$settle_needed + $judge_cycles}]
     puts "settle_cycles_needed = $settle_needed"
 }
-set settle_cycles [expr {min($settle_needed, $settle_limit)}]
-puts "settle_cycles = $settle_cycles"
-
-# first-sample error of the whole deck at the fitted mid code and a vtune, between the two fit runs;
-# the recentred code at the same frequency samples at the same error
-proc first_error_at {vtune} {
-    global low high t_osc
-    set change [expr {[dict get $high first] - [dict get $low first]}]
-    set change [expr {$change - $t_osc * round($change / $t_osc)}]
-    return [expr {[dict get $low first] + $change * ($vtune - 0.55) / 0.1}]
-}
+puts "settle_limit = $settle_limit"
 
 # the fitted oscillator crosses zero rising at every whole cycle of its own frequency from t = 0,
 # and the reference buffer delays the sample as it does in the whole deck
@@ -643,22 +817,95 @@ if {$has_preset} {
 puts "start_offset_mhz = [format %.3f [expr {$kvco * ($start_vtune - $lock_vtune) / 1e6}]]"
 
 # settling runs on the fitted oscillator, and ten reference cycles on the whole transistor deck
-# started in lock, each from +e and -e about the lock point; the four runs are independent
-set fit [fitted_netlist $f_centre $kvco 0.6 [format %.4f $amplitude] [format %.4f $level]]
+# started in lock, each from +e and -e about the lock point
+set fit [fitted_netlist $f_centre $kvco 0.6 [format %.4f $amplitude] [format %.4f $level] [lindex $preset 0]]
 set fitted_first [fitted_first_error $start_vtune]
-set whole_first [first_error_at [expr {$fit_lock_vtune + $lock_start - $lock_vtune}]]
+set latency [expr {[dict get $low sample] - $first_edge}]
+set transistor_stop [expr {$prefix_limit + $t_osc + ($transistor_cycles + 1) * $t_ref}]
+set task_sessions [dict create {settle_task} {settle_plus settle_minus}]
 foreach side {plus minus} sign {1 -1} {
     set wanted [expr {$lock_estimate + $sign * $start_error}]
-    closed_deck transistor_$side $coarse $mid $lock_start [aligned_delay $whole_first $wanted] $transistor_cycles "" $lock_preset
-    closed_deck settle_$side $coarse $mid $start_vtune [aligned_delay $fitted_first $wanted] $settle_cycles $fit $preset
+    set settle_delay($side) [aligned_delay $fitted_first $wanted]
+    closed_deck settle_$side $coarse $mid $start_vtune $settle_delay($side) \
+        [expr {$settle_delay($side) + ($settle_limit + 0.2) * $t_ref}] $fit $preset
+
+    # the reference and the preset release wait past the end of the deck until the swing has settled
+    set parked [expr {$transistor_stop + 1e-9}]
+    closed_deck transistor_$side $coarse $mid $lock_start $parked $transistor_stop "" [list [lindex $lock_preset 0] $parked]
+    dict set task_sessions [list transistor_task $side $sign] [list transistor_$side]
 }
-run_all {transistor_plus transistor_minus settle_plus settle_minus} failed
+
+# the settling pair is read at its checkpoints and stops once both runs have met
+proc settle_task {state} {
+    global settle_limit settle_needed judge_cycles t_ref settle_delay saves start_error tolerance
+    set first [expr {$state eq "start"}]
+    set done [expr {$first ? 0 : $state}]
+    if {!$first} {
+        set ::settle_cycles $done
+        set ::settling [lockcheck::settling [run_figures settle_plus] [run_figures settle_minus] \
+            $start_error $tolerance $judge_cycles $::t_osc]
+        if {[dict get $::settling locked] && $done >= $settle_needed} { return done }
+    }
+    set next [lockcheck::next_check $done $settle_needed $settle_limit $judge_cycles]
+    if {$next eq ""} { return done }
+    foreach side {plus minus} {
+        set until [expr {$next < $settle_limit ? $settle_delay($side) + ($next + 0.2) * $t_ref : ""}]
+        session_segment settle_$side $until $saves(settle_$side) $first
+    }
+    return $next
+}
+
+# a transistor run holds vtune through the preset path with the reference parked until the swing
+# holds within prefix_tolerance from one window to the next; then the preset is released and the
+# reference placed so that its first sample falls at the wanted error
+proc transistor_task {side sign state} {
+    global t_osc t_ref vdd prefix_first prefix_window prefix_limit prefix_tolerance saves
+    set name transistor_$side
+    if {$state eq "start"} {
+        session_segment $name $prefix_first "v(xdut.ep,xdut.en)" 1
+        return $prefix_first
+    }
+    if {$state eq "final"} { return done }
+
+    set wave [measure::read_wrdata [file join $::dir $name.txt]]
+    set times [dict get $wave time]
+    set values [lindex [dict get $wave values] 0]
+    if {[lindex $times end] < $state} { error "$name stopped at [lindex $times end] s, before $state s" }
+    set drift [lockcheck::swing_drift $times $values [expr {$state - 2 * $prefix_window}] [expr {$state - $prefix_window}] $state]
+    set ::prefix_drift($side) $drift
+    set ::prefix_end($side) $state
+    if {abs($drift) > $prefix_tolerance && $state + $prefix_window <= $prefix_limit} {
+        set next [expr {$state + $prefix_window}]
+        session_segment $name $next "v(xdut.ep,xdut.en)"
+        return $next
+    }
+
+    set release [expr {[lindex $times end] + 50e-12}]
+    set nominal [expr {$release + 0.5 * $t_ref}]
+    set crossings [measure::crossings $times $values 0 $::lock_edge]
+    set predicted [lockcheck::predicted_error $crossings [expr {$nominal + $::latency}] 32 $t_osc]
+    set wanted [expr {$::lock_estimate + $sign * $::start_error}]
+    set delay [lockcheck::aligned_delay $predicted $nominal $wanted $t_osc]
+    set high [expr {$t_ref / 2.0 - 100e-12}]
+    session_send $name [join [list \
+        "alter @vpreset_en\[pwl\] = \[ 0 $vdd $release $vdd [expr {$release + 100e-12}] 0 \]" \
+        "alter @vrefsource\[pulse\] = \[ 0 $vdd $delay 100e-12 100e-12 $high $t_ref \]"] \n]
+    session_segment $name [expr {$delay + ($::transistor_cycles + 0.2) * $t_ref}] $saves($name)
+    return final
+}
+
+set failures [run_tasks [dict keys $task_sessions]]
+set failed {}
+foreach {task message} $failures {
+    puts stderr "loop: $message"
+    lappend failed {*}[dict get $task_sessions $task]
+}
 
 # settling runs, printed first so that a failed transistor run still leaves them
 set settled ""
 if {"settle_plus" ni $failed && "settle_minus" ni $failed} {
-    set settling [lockcheck::settling [run_figures settle_plus] [run_figures settle_minus] $start_error $tolerance $judge_cycles]
     set settled [dict get $settling locked]
+    puts "settle_cycles = $settle_cycles"
     puts "fit_locked = $settled"
     puts "fit_start_plus_ps = [format %.3f [expr {[dict get $settling start_plus] * 1e12}]]"
     puts "fit_start_minus_ps = [format %.3f [expr {[dict get $settling start_minus] * 1e12}]]"
@@ -671,18 +918,21 @@ if {"transistor_plus" in $failed || "transistor_minus" in $failed} {
     puts "cpu_s = [format %.0f $cpu_total]"
     fail "the transistor runs failed, so there is no count, correction or lock"
 }
+puts "transistor_prefix_ns = [format %.3f [expr {max($prefix_end(plus), $prefix_end(minus)) * 1e9}]]"
+puts "transistor_prefix_drift_pct = [format %.3f [expr {100 * max(abs($prefix_drift(plus)), abs($prefix_drift(minus)))}]]"
 
 # transistor runs
 set plus [run_figures transistor_plus]
 set minus [run_figures transistor_minus]
-set correction [lockcheck::correction $plus $minus $transistor_cycles]
+set correction [lockcheck::correction $plus $minus $transistor_cycles $t_osc]
 set correction_sign [dict get $correction correction_sign]
 set count_error [dict get $correction count_error]
 foreach side {plus minus} run [list $plus $minus] {
     set phase [dict get $run phase]
-    set start($side) [expr {[lindex $phase 0] - $lock_estimate}]
-    set end($side) [expr {[lindex $phase $transistor_cycles] - $lock_estimate}]
-    set single($side) [measure::first_correction [list $start($side) [expr {[lindex $phase 1] - $lock_estimate}]]]
+    set start($side) [lockcheck::wrap [expr {[lindex $phase 0] - $lock_estimate}] $t_osc]
+    set end($side) [lockcheck::wrap [expr {[lindex $phase $transistor_cycles] - $lock_estimate}] $t_osc]
+    set next [lockcheck::wrap [expr {[lindex $phase 1] - $lock_estimate}] $t_osc]
+    set single($side) [measure::first_correction [list $start($side) $next]]
 }
 
 # whole deck against the fit: mean frequency over the ten cycles against the fit at the mean vtune

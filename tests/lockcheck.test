@@ -248,6 +248,21 @@ test settling-bad-tolerance {a zero tolerance fails} -body {
     lockcheck::settling $run $run 5e-12 0 10
 } -returnCodes error -match glob -result {*positive*}
 
+test settling-wrap {runs that settle at -42 ps, which reads +36 ps across the wrap, are locked with a period} {
+    set plus [run_from [lmap error [decaying -42e-12 5.5e-12 0.8 40] {lockcheck::wrap $error $t_osc}]]
+    set minus [run_from [lmap error [decaying -42e-12 -5.5e-12 0.8 40] {lockcheck::wrap $error $t_osc}]]
+    set result [lockcheck::settling $plus $minus 5e-12 1e-12 10 $t_osc]
+    list [dict get $result locked] [close_to [dict get $result lock_point] [expr {-42e-12 + $t_osc}] 1e-13] \
+        [close_to [dict get $result start_minus] -5.5e-12 1e-13] [close_to [dict get $result gap] 0 1e-13]
+} {1 1 1 1}
+
+test settling-wrap-apart {the same runs 1.5 ps apart across the wrap are not locked} {
+    set plus [run_from [lmap error [decaying -38.5e-12 5.5e-12 0.8 40] {lockcheck::wrap $error $t_osc}]]
+    set minus [run_from [lmap error [decaying -40e-12 -5.5e-12 0.8 40] {lockcheck::wrap $error $t_osc}]]
+    set result [lockcheck::settling $plus $minus 5e-12 1e-12 10 $t_osc]
+    list [dict get $result locked] [close_to [dict get $result gap] 1.5e-12 1e-13]
+} {0 1}
+
 # correction verdict
 
 test correction-shrinks {runs from +5 and -5 ps that close in show the right sign and 320 cycles} {
@@ -310,6 +325,32 @@ test correction-same-start {runs from the same error can't be judged} -body {
     set run [run_from [decaying 0 5e-12 0.8 11]]
     lockcheck::correction $run $run 10
 } -returnCodes error -match glob -result {*same error*}
+
+test correction-wrap {runs closing in near -40 ps, the minus run across the wrap, correct the right way with a period} {
+    set plus {}
+    set minus {}
+    for {set index 0} {$index <= 10} {incr index} {
+        lappend plus [lockcheck::wrap [expr {-25.5e-12 - 1.09e-12 * $index}] $t_osc]
+        lappend minus [lockcheck::wrap [expr {-36.5e-12 - 0.81e-12 * $index}] $t_osc]
+    }
+    set result [lockcheck::correction [run_from $plus] [run_from $minus] 10 $t_osc]
+    list [dict get $result correction_sign] [close_to [dict get $result gap_start] 11e-12 1e-15] \
+        [close_to [dict get $result gap_end] 8.2e-12 1e-15]
+} {1 1 1}
+
+test correction-wrap-away {runs drawn apart across the wrap still show the wrong sign} {
+    set plus {}
+    set minus {}
+    for {set index 0} {$index <= 10} {incr index} {
+        lappend plus [lockcheck::wrap [expr {-34e-12 + 0.5e-12 * $index}] $t_osc]
+        lappend minus [lockcheck::wrap [expr {-45e-12 - 0.5e-12 * $index}] $t_osc]
+    }
+    dict get [lockcheck::correction [run_from $plus] [run_from $minus] 10 $t_osc] correction_sign
+} -1
+
+test wrap-known {an error of 45 ps reads -33.1 ps at 12.8 GHz, and no period leaves it} {
+    list [close_to [lockcheck::wrap 45e-12 $t_osc] [expr {45e-12 - $t_osc}] 1e-18] [lockcheck::wrap 45e-12 0]
+} {1 45e-12}
 
 # lock point
 
@@ -449,6 +490,163 @@ test settle-estimate-garbled {a garbled gain fails} -body {
 test settle-estimate-zero {a zero resistance fails} -body {
     lockcheck::settle_estimate 5.6e-6 200e6 0 50e-12 2.5e-12 $t_ref 12.8e9 11e-12 1e-12 2000
 } -returnCodes error -match glob -result {*positive*}
+
+# prediction from the crossings of a free oscillator
+
+# rising crossings of an oscillator at a frequency, the last of them at the given time
+proc crossings_at {frequency anchor count} {
+    set crossings {}
+    for {set index [expr {$count - 1}]} {$index >= 0} {incr index -1} {
+        lappend crossings [expr {$anchor - $index / double($frequency)}]
+    }
+    return $crossings
+}
+
+test predicted-known {a sample 5 ps before a crossing reads +5 ps} {
+    set crossings [crossings_at 12.8e9 1e-9 40]
+    close_to [lockcheck::predicted_error $crossings [expr {1e-9 + 20 * $t_osc - 5e-12}] 32 $t_osc] 5e-12 1e-16
+} 1
+
+test predicted-late {a sample 5 ps after a crossing reads -5 ps} {
+    set crossings [crossings_at 12.8e9 1e-9 40]
+    close_to [lockcheck::predicted_error $crossings [expr {1e-9 + 20 * $t_osc + 5e-12}] 32 $t_osc] -5e-12 1e-16
+} 1
+
+test predicted-frequency {an oscillator 1 MHz fast is carried forward at its own period, not the nominal one} {
+    set crossings [crossings_at 12.801e9 1e-9 40]
+    set at [expr {1e-9 + 128 / 12.801e9}]
+    close_to [lockcheck::predicted_error $crossings $at 32 $t_osc] 0 1e-16
+} 1
+
+test predicted-short {fewer crossings than the fit needs fails} -body {
+    lockcheck::predicted_error {1e-9 1.08e-9} 2e-9 32 $t_osc
+} -returnCodes error -match glob -result {*needs 32*}
+
+test predicted-before {a sample before the last crossing fails} -body {
+    lockcheck::predicted_error [crossings_at 12.8e9 1e-9 40] 0.5e-9 32 $t_osc
+} -returnCodes error -match glob -result {*before the last crossing*}
+
+test predicted-period {crossings at half the frequency fail} -body {
+    lockcheck::predicted_error [crossings_at 5e9 1e-9 40] 2e-9 32 $t_osc
+} -returnCodes error -match glob -result {*far from*}
+
+test predicted-garbled {a garbled crossing fails} -body {
+    lockcheck::predicted_error {1e-9 x 1.2e-9} 2e-9 2 $t_osc
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# swing drift
+
+proc growing_sine {start end} {
+    global t_osc
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 3200} {incr index} {
+        set time [expr {$index * $t_osc / 100.0}]
+        lappend times $time
+        lappend values [expr {($time < 16 * $t_osc ? $start : $end) * sin(2 * acos(-1) * $time / $t_osc)}]
+    }
+    list $times $values
+}
+
+test swing-drift-grows {0.5 V then 0.55 V reads +10%} {
+    lassign [growing_sine 0.5 0.55] times values
+    close_to [lockcheck::swing_drift $times $values 0 [expr {16 * $t_osc}] [expr {32 * $t_osc}]] 0.1 1e-3
+} 1
+
+test swing-drift-falls {0.55 V then 0.5 V reads -9.1%, the other sign} {
+    lassign [growing_sine 0.55 0.5] times values
+    close_to [lockcheck::swing_drift $times $values 0 [expr {16 * $t_osc}] [expr {32 * $t_osc}]] [expr {0.5 / 0.55 - 1}] 1e-3
+} 1
+
+test swing-drift-flat {no swing in a window fails} -body {
+    lockcheck::swing_drift {0 1 2 3} {0 0 0 0} 0 1.5 3
+} -returnCodes error -match glob -result {*no swing*}
+
+test swing-drift-order {windows out of order fail} -body {
+    lockcheck::swing_drift {0 1 2 3} {1 1 1 1} 2 1 3
+} -returnCodes error -match glob -result {*follow each other*}
+
+test swing-drift-garbled {a garbled value fails} -body {
+    lockcheck::swing_drift {0 1 2 3} {1 x 1 1} 0 1.5 3
+} -returnCodes error -match glob -result {*not a number*}
+
+# switch tree at a static code
+
+# a two-bit tree over four ladder taps t0 to t3, transmission gates of n and p switches
+set tree {}
+foreach {node low high bit} {a t0 t1 0 b t2 t3 0 out a b 1} {
+    lappend tree [list mn_${node}0 [list $node "s_b\[$bit\]" $low vss] nch {w=1u}]
+    lappend tree [list mp_${node}0 [list $node "s\[$bit\]" $low vdd] pch {w=2u}]
+    lappend tree [list mn_${node}1 [list $node "s\[$bit\]" $high vss] nch {w=1u}]
+    lappend tree [list mp_${node}1 [list $node "s_b\[$bit\]" $high vdd] pch {w=2u}]
+}
+foreach {name a b} {r0 top t3 r1 t3 t2 r2 t2 t1 r3 t1 t0 r4 t0 vss} {
+    lappend tree [list $name [list $a $b vss] res {w=1u}]
+}
+lappend tree [list inv0 [list "s_b\[0\]" "s\[0\]" vss vss] nch {w=1u}]
+
+proc code_levels {code} {
+    set levels {}
+    foreach bit {0 1} {
+        dict set levels "s\[$bit\]" [expr {($code >> $bit) & 1}]
+        dict set levels "s_b\[$bit\]" [expr {!(($code >> $bit) & 1)}]
+    }
+    return $levels
+}
+
+proc kept_names {code} {
+    lmap device [lockcheck::switch_path $::tree [code_levels $code] out nch pch] {lindex $device 0}
+}
+
+test switch-path-code2 {code 2 keeps the path from t2 and the off switches beside it, with the ladder and the inverter} {
+    kept_names 2
+} {mn_b0 mp_b0 mn_b1 mp_b1 mn_out0 mp_out0 mn_out1 mp_out1 r0 r1 r2 r3 r4 inv0}
+
+test switch-path-code1 {code 1 takes the other branch} {
+    kept_names 1
+} {mn_a0 mp_a0 mn_a1 mp_a1 mn_out0 mp_out0 mn_out1 mp_out1 r0 r1 r2 r3 r4 inv0}
+
+test switch-path-fold {the off branch beside the path rests on its own selected tap} {
+    set kept [lockcheck::switch_path $tree [code_levels 2] out nch pch]
+    set off [lsearch -inline -index 0 $kept mn_out0]
+    list [lindex $off 1] [lindex $off 3]
+} {{out {s_b[1]} t0 vss} w=1u}
+
+test switch-path-fold-other {with bit 0 set the same branch rests on t1} {
+    set kept [lockcheck::switch_path $tree [code_levels 3] out nch pch]
+    lindex [lsearch -inline -index 0 $kept mn_out0] 1
+} {out {s_b[1]} t1 vss}
+
+test switch-path-level {a level that is not 0 or 1 fails} -body {
+    lockcheck::switch_path $tree [dict replace [code_levels 2] "s\[1\]" x] out nch pch
+} -returnCodes error -match glob -result {*not 0 or 1*}
+
+test switch-path-undriven {levels that drive no switch fail} -body {
+    lockcheck::switch_path $tree {q 1} out nch pch
+} -returnCodes error -match glob -result {*no switch*}
+
+test switch-path-no-output {an output that no switch reaches fails} -body {
+    lockcheck::switch_path $tree [code_levels 2] elsewhere nch pch
+} -returnCodes error -match glob -result {*reaches elsewhere*}
+
+# checkpoints of a settling run
+
+test next-check {first at the needed length, then every ten cycles, never past the cap} {
+    list [lockcheck::next_check 0 116 200 10] [lockcheck::next_check 116 116 200 10] \
+        [lockcheck::next_check 195 116 200 10] [lockcheck::next_check 200 116 200 10]
+} {116 126 200 {}}
+
+test next-check-short {a cap below the needed length runs to the cap once} {
+    list [lockcheck::next_check 0 116 12 10] [lockcheck::next_check 12 116 12 10]
+} {12 {}}
+
+test next-check-no-estimate {no settling estimate runs to the cap} {
+    lockcheck::next_check 0 Inf 80 10
+} 80
+
+test next-check-garbled {a garbled count fails} -body {
+    lockcheck::next_check 0 116 x 10
+} -returnCodes error -match glob -result {*not a count*}
 
 # lock verdict
 

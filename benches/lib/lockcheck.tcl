@@ -68,8 +68,16 @@ proc lockcheck::read_run {path t_osc edge clock_level} {
         phase [measure::phase_errors $oscillator $samples $t_osc] wave $wave]
 }
 
-# final error, its spread and the cycle count over the last judge reference periods of a run
-proc lockcheck::judged {run judge} {
+# difference of two errors taken to the nearest cycle, since an error near half a period reads at
+# either end of the range; a period of 0 leaves it as it is
+proc lockcheck::wrap {value period} {
+    if {$period <= 0} { return $value }
+    return [expr {$value - $period * round($value / $period)}]
+}
+
+# final error, its spread and the cycle count over the last judge reference periods of a run; with a
+# period the errors are followed across the wrap at half a period
+proc lockcheck::judged {run judge {period 0}} {
     if {![string is integer -strict $judge] || $judge < 1} {
         error "lockcheck: judged cycles must be a positive integer, got '$judge'"
     }
@@ -82,6 +90,8 @@ proc lockcheck::judged {run judge} {
         error "lockcheck: [llength $samples] samples are too few to judge $judge cycles"
     }
     set tail [lrange $phase end-$judge end]
+    set first [number [lindex $tail 0] error]
+    set tail [lmap value $tail {expr {$first + [wrap [expr {[number $value error] - $first}] $period]}}]
     set final [expr {[tcl::mathop::+ 0.0 {*}[lmap value $tail {number $value error}]] / [llength $tail]}]
     set spread 0.0
     foreach value $tail {
@@ -103,17 +113,19 @@ proc lockcheck::worst_count {errors} {
 }
 
 # settling runs from +e and -e: locked when both start at least 0.8 e on their own side of the
-# final lock point, end within tolerance of each other, hold steady and count exactly
-proc lockcheck::settling {plus minus e tolerance judge} {
+# final lock point, end within tolerance of each other, hold steady and count exactly. With a period,
+# errors are compared across the wrap at half a period
+proc lockcheck::settling {plus minus e tolerance judge {period 0}} {
     number $e "start error"
     number $tolerance tolerance
+    number $period period
     if {$e <= 0 || $tolerance <= 0} { error "lockcheck: start error and tolerance must be positive" }
-    set high [judged $plus $judge]
-    set low [judged $minus $judge]
-    set lock_point [expr {([dict get $high final] + [dict get $low final]) / 2.0}]
-    set start_plus [expr {[dict get $high start] - $lock_point}]
-    set start_minus [expr {[dict get $low start] - $lock_point}]
-    set gap [expr {[dict get $high final] - [dict get $low final]}]
+    set high [judged $plus $judge $period]
+    set low [judged $minus $judge $period]
+    set gap [wrap [expr {[dict get $high final] - [dict get $low final]}] $period]
+    set lock_point [wrap [expr {[dict get $high final] - $gap / 2.0}] $period]
+    set start_plus [wrap [expr {[dict get $high start] - $lock_point}] $period]
+    set start_minus [wrap [expr {[dict get $low start] - $lock_point}] $period]
     set spread [expr {max([dict get $high spread], [dict get $low spread])}]
     set count_error [worst_count [list [dict get $high count_error] [dict get $low count_error]]]
     set locked [expr {$start_plus >= 0.8 * $e && $start_minus <= -0.8 * $e
@@ -124,8 +136,10 @@ proc lockcheck::settling {plus minus e tolerance judge} {
 
 # transistor runs from +e and -e: the correction has the right sign when the gap between their
 # errors shrinks over the run, and each run must count exactly 32 cycles a reference period.
-# the gap must close by more than a tenth, since crossing interpolation alone moves it by a few fs
-proc lockcheck::correction {plus minus cycles} {
+# the gap must close by more than a tenth, since crossing interpolation alone moves it by a few fs.
+# with a period the gap is taken across the wrap at half a period
+proc lockcheck::correction {plus minus cycles {period 0}} {
+    number $period period
     if {![string is integer -strict $cycles] || $cycles < 1} {
         error "lockcheck: cycles must be a positive integer, got '$cycles'"
     }
@@ -140,8 +154,8 @@ proc lockcheck::correction {plus minus cycles} {
     }
     set high [dict get $plus phase]
     set low [dict get $minus phase]
-    set gap_start [expr {[number [lindex $high 0] error] - [number [lindex $low 0] error]}]
-    set gap_end [expr {[number [lindex $high $cycles] error] - [number [lindex $low $cycles] error]}]
+    set gap_start [wrap [expr {[number [lindex $high 0] error] - [number [lindex $low 0] error]}] $period]
+    set gap_end [wrap [expr {[number [lindex $high $cycles] error] - [number [lindex $low $cycles] error]}] $period]
     if {$gap_start == 0} { error "lockcheck: both runs start at the same error, so no correction can be judged" }
     set sign [expr {abs($gap_end) < 0.9 * abs($gap_start) ? 1 : -1}]
     return [dict create correction_sign $sign gap_start $gap_start gap_end $gap_end \
@@ -319,4 +333,141 @@ proc lockcheck::verdict {settled run_cycles needed_cycles count_error correction
         error "lockcheck: needed length is not a positive integer: '$needed_cycles'"
     }
     return [expr {$settled == 1 && $run_cycles >= $needed_cycles && $count_error == 0 && $correction_sign == 1}]
+}
+
+# error that a sample at a given time would read, from a straight-line fit of the last count
+# oscillator crossings carried forward; the oscillator runs free until that sample
+proc lockcheck::predicted_error {crossings at count t_osc} {
+    measure::numbers predicted_error crossings $crossings 2
+    number $at "sample time"
+    number $t_osc period
+    if {![string is integer -strict $count] || $count < 2} {
+        error "lockcheck: the fit needs at least 2 crossings, got '$count'"
+    }
+    if {[llength $crossings] < $count} {
+        error "lockcheck: [llength $crossings] crossings, the fit needs $count"
+    }
+    set used [lrange $crossings end-[expr {$count - 1}] end]
+    set mean_index [expr {($count - 1) / 2.0}]
+    set mean_time [expr {[tcl::mathop::+ 0.0 {*}$used] / $count}]
+    set numerator 0.0
+    set denominator 0.0
+    set index 0
+    foreach time $used {
+        set numerator [expr {$numerator + ($index - $mean_index) * ($time - $mean_time)}]
+        set denominator [expr {$denominator + ($index - $mean_index) ** 2}]
+        incr index
+    }
+    set period [expr {$numerator / $denominator}]
+    if {$period < 0.5 * $t_osc || $period > 2 * $t_osc} {
+        error "lockcheck: the crossings run at a period of $period s, far from $t_osc s"
+    }
+    if {$at < [lindex $used end]} { error "lockcheck: the sample at $at s falls before the last crossing" }
+    set cycles [expr {round(($at - $mean_time) / $period + $mean_index) - $mean_index}]
+    return [expr {$mean_time + $cycles * $period - $at}]
+}
+
+# relative change of the peak magnitude from one window to the next
+proc lockcheck::swing_drift {times values from middle to} {
+    foreach {value what} [list $from start $middle middle $to end] { number $value $what }
+    if {!($from < $middle && $middle < $to)} { error "lockcheck: the windows must follow each other" }
+    set peaks {0.0 0.0}
+    foreach time $times value $values {
+        if {$time < $from || $time > $to} continue
+        set slot [expr {$time < $middle ? 0 : 1}]
+        lset peaks $slot [expr {max([lindex $peaks $slot], abs([number $value value]))}]
+    }
+    lassign $peaks first second
+    if {$first <= 0 || $second <= 0} { error "lockcheck: no swing in \[$from, $to\]" }
+    return [expr {$second / $first - 1}]
+}
+
+# switch tree of a DAC at a static code. A switch has its gate on a net of levels and drives none of
+# them (a bit inverter does, and is kept as it is). The nets joined to the output through switches
+# that are on form the path, and a switch is kept when it touches the path. The far end of an off
+# switch that is kept moves to the net on which the rest of its branch sits, the one that another
+# device (the ladder) reaches. Devices are lists of name, nets (drain gate source bulk), model and
+# parameters
+proc lockcheck::switch_path {devices levels output nmos pmos} {
+    set state {}
+    set joins {}
+    foreach device $devices {
+        lassign $device name nets model
+        set gate [lindex $nets 1]
+        if {$model ni [list $nmos $pmos] || ![dict exists $levels $gate]} continue
+
+        # a device that drives a level net is a driver, not a switch of the tree
+        if {[dict exists $levels [lindex $nets 0]] || [dict exists $levels [lindex $nets 2]]} continue
+        set level [dict get $levels $gate]
+        if {$level ni {0 1}} { error "lockcheck: level of $gate is not 0 or 1: '$level'" }
+        set on [expr {$model eq $nmos ? $level : !$level}]
+        dict set state $name $on
+        if {$on} { lappend joins [lindex $nets 0] [lindex $nets 2] }
+    }
+    if {[dict size $state] == 0} { error "lockcheck: no switch is driven by the given levels" }
+
+    # nets joined through switches that are on
+    set group {}
+    foreach {a b} $joins {
+        set ra [root_of group $a]
+        set rb [root_of group $b]
+        if {$ra ne $rb} { dict set group $ra $rb }
+    }
+    set path [root_of group $output]
+
+    # a branch's resting net is one that a device other than a switch reaches
+    set rest {}
+    foreach device $devices {
+        lassign $device name nets
+        if {[dict exists $state $name]} continue
+        foreach net $nets {
+            set root [root_of group $net]
+            if {![dict exists $rest $root]} { dict set rest $root $net }
+        }
+    }
+
+    set kept {}
+    set touches 0
+    foreach device $devices {
+        lassign $device name nets model
+        if {![dict exists $state $name]} {
+            lappend kept $device
+            continue
+        }
+        set ends [list [lindex $nets 0] [lindex $nets 2]]
+        if {[root_of group [lindex $ends 0]] ne $path && [root_of group [lindex $ends 1]] ne $path} continue
+        incr touches
+        if {![dict get $state $name]} {
+            foreach slot {0 2} {
+                set net [lindex $nets $slot]
+                set root [root_of group $net]
+                if {$root eq $path} continue
+                if {![dict exists $rest $root]} { error "lockcheck: the branch at $net rests on no other device" }
+                lset nets $slot [dict get $rest $root]
+            }
+        }
+        lappend kept [lreplace $device 1 1 $nets]
+    }
+    if {$touches == 0} { error "lockcheck: no switch reaches $output" }
+    return $kept
+}
+
+proc lockcheck::root_of {groupName net} {
+    upvar $groupName group
+    while {[dict exists $group $net]} { set net [dict get $group $net] }
+    return $net
+}
+
+# next reference cycle at which a settling run is read: none before the length that the loop needs,
+# then every step cycles, never past the cap; empty once the cap is reached
+proc lockcheck::next_check {done needed cap step} {
+    foreach {value what} [list $done "cycles run" $cap cap $step step] {
+        if {![string is integer -strict $value] || $value < 0} { error "lockcheck: $what is not a count: '$value'" }
+    }
+    if {$cap < 1 || $step < 1} { error "lockcheck: cap and step must be at least 1" }
+    if {$done >= $cap} { return "" }
+    if {$needed eq "Inf"} { return $cap }
+    if {![string is integer -strict $needed] || $needed < 1} { error "lockcheck: needed length is not a count: '$needed'" }
+    if {$done < $needed} { return [expr {min($needed, $cap)}] }
+    return [expr {min($done + $step, $cap)}]
 }
