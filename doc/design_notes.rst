@@ -617,13 +617,83 @@ These failures were met in the CI run of commit 3b85315 (bash .ci/run on a clean
      - Fix
    * - Every osc_bands run stopped in its settling phase. Each continuation run moved 2.1 to 5.2% between its two windows, by the same amount in every restart (0.916 then 0.879 V differential at typical -40 C).
      - Each restart begins from the carried state and repeats the same excursion of the amplitude loop (up about 5% over 2.5 ns, then down over the rest of the 6.2 ns run), so a state that the restart leaves out still sets the amplitude. The slow nodes inside the banks and the loaded cells are not carried.
-     - Open. The settling run of that point, continued without a restart to 45 ns outside CI (typical -40 C, coarse 0, mid 0, vtune 0.9 V, the CI run's own deck), settles at 0.865 to 0.873 V differential and moves less than 0.5% between two 16-cycle windows from 13.7 ns on, so the circuit settles and the restarts are at fault. A restart of the same deck from all 531 oscillator nodes at the sample of largest coil current (coil and centre-tap nodes left to the operating point, run outside CI) still moved 0.905, 0.949, 0.827 and 0.838 V over its 6.2 ns, so carrying more nodes is not enough while the sampler, buffer, divider and bias restart from their operating point. The codes must step within one continuous transient, so that no point restarts.
+     - Fixed by running the points inside continuous transients (see the next section). Before that, the settling run of that point, continued without a restart to 45 ns outside CI (typical -40 C, coarse 0, mid 0, vtune 0.9 V, the CI run's own deck), settles at 0.865 to 0.873 V differential and moves less than 0.5% between two 16-cycle windows from 13.7 ns on, so the circuit settles and the restarts are at fault. A restart of the same deck from all 531 oscillator nodes at the sample of largest coil current (coil and centre-tap nodes left to the operating point, run outside CI) still moved 0.905, 0.949, 0.827 and 0.838 V over its 6.2 ns, so carrying more nodes is not enough while the sampler, buffer, divider and bias restart from their operating point. The codes must step within one continuous transient, so that no point restarts.
    * - The model bench stopped at typical and fast on "swing not settled" in its oscillator runs (0.938 then 0.875 V at typical, 1.063 then 0.364 V at fast).
      - Its oscillator runs last 56 periods from the operating point. With the clamp the amplitude loop now acts within those periods but settles over tens of nanoseconds.
      - Open. The oscillator runs need a settled start, or the amplitude loop a crossover that settles it within a few nanoseconds.
    * - The loop bench stopped at slow: its lock point came out at vtune 7.0 V, with the preset search at mid code 1.
      - The slow bands sit low since the varactor grew and the sampler's load rose (coarse 0 at 12.771 GHz at mid 32 and vtune 0.6 V in the model bench), so the target lies at the top edge of the range.
-     - Open. Re-centre the range with the coil, listed under osc_range_high.
+     - The coil went from 0.6 to 0.585 nH (see the next section). The slow loop bench has not been run since.
    * - The ten transistor cycles of the loop bench gave count -1 and correction -1 at fast, and the swing drifted 57% over the ten cycles at typical.
      - The whole deck starts with the amplitude loop unsettled, so the frequency moves through the run.
      - Open, with the settled start above.
+
+Continuous band runs, amplitude loop, switch drivers and coil
+-------------------------------------------------------------
+
+Runs of ``signoff sim`` on one corner at a time, or scratch decks run with ngspice outside the sign-off command where the entry says so. All are schematic simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A step that swaps the 64 mid units and vtune together with a coarse code dropped the swing from 0.84 to 0.52 V, and it took about 7 ns to settle (scratch, typical -40 C).
+     - 64 units and 0.6 V of vtune change at once.
+     - osc_bands runs the upper and lower band ends in separate chains.
+   * - A four-bit coarse step (7 to 8) left the frequency 48 MHz off 4 ns after the step, and the two windows 4.4 to 6.5% apart (scratch, typical -40 C).
+     - The bits turning off leave at once, while the eight-unit bit comes in over several nanoseconds.
+     - Chains of four neighbouring coarse codes, so that no step flips more than the two lower bits. How long the band search waits after a coarse change is not yet checked against this.
+   * - At 125 C, 7 of 8 osc_bands chains stopped with "timestep too small" within 1.8 ns at 50 steps a cycle, in xosc.xcore.xq1/xq2, xdivider.xqmc1 and xbias.xq1.
+     - Newton does not converge (about 17 iterations a step) during the start-up overshoot of the amplitude loop.
+     - A chain stopped for its time step runs once more at 100 steps a cycle, at 1.43 times the CPU. Tighter abstol only delays the stop. Open at its cause, the start-up overshoot.
+   * - One osc_bands run costs about 84 CPU-minutes (typical -40 C), and 11 runs do not fit CI.
+     - Device evaluation takes 86% of the time, and the time step is pinned at 50 a cycle. The 64 mid units and the sampler with its reference buffer take 45% and 38% of a step (scratch decks with each block removed in turn). No solver option cut the cost without moving the frequency.
+     - Open. Listed as osc_bands_cpu.
+   * - The 16-cycle window frequency wobbles by about 6 MHz.
+     - The 400 MHz reference kicks the tank once a reference period.
+     - Open. A window of whole reference periods (2.5 ns) averages it out.
+   * - The error pair's gain was about 3 at the settled integrator voltage.
+     - The pmos pair's gates sat on the detector outputs (0.1 to 0.3 V), so its output could not rise above about 1.1 V, while the trim needs about 1.2 V.
+     - hv pmos followers lift both detector outputs by about 1.3 V into an hv nmos pair with an hv pmos mirror. Loop gain 110 at typical and 42 at fast in osc_tran.
+   * - A 5% vcc step still moved the swing by 7 to 10% with the new pair.
+     - The emitter common mode follows the centre tap and coupled through the detector capacitors into the reference node, whose network had a 56 ns time constant.
+     - The replica gets a matched common-mode network, and its node is 38 kohm and 37 fF. The step now moves the swing -1.1% at typical.
+   * - At slow -40 C the amplitude loop slews at about 40 mV/ns.
+     - The error pair's resistor tail starves at cold.
+     - Open. A current-source tail from vb_tail is the next step.
+   * - osc_tran ran its transient twice, and its param measures failed at exit.
+     - ``run`` in the control block together with a ``.tran`` line, and ``.meas`` evaluated again at exit.
+     - ``tran`` sits in the control block, which ends with ``quit``.
+   * - osc_startup at slow -40 C failed on a singular matrix at the first Newton step.
+     - The first Newton step of the operating point, before gmin stepping converges.
+     - ``.option noopiter``.
+   * - Kd was 4.12 uA/rad at slow against its 4.5 minimum.
+     - The switch opens when its gate falls one threshold below the sampling node, which moves at up to 30 mV/ps, so the sampling instant moved with the signal near the slow top of the track clock's fall. The track path, charge sharing and the leak devices were not the cause.
+     - Local two-stage drivers for the switch gates, with a cascoded pull-down, and the pump tail cut to 0.8 of its reference. Kd is 6.14, 5.69 and 4.97 uA/rad at typical, slow and fast (sampler_pump).
+   * - The first local driver, a plain inverter, lifted the switch gate about 0.11 V above vdd at fast.
+     - Gate-drain coupling of the pull-down.
+     - A cascode with its gate on vdd, under a 20 um pull-down whose load damps the driver's first stage.
+   * - The hold-state AC run of sampler_pump failed its operating point at fast and printed ``track_hold_df_ff = 0``, a value left from the track plot.
+     - The hold nodes float at DC.
+     - The hold AC runs last, with noopiter and the old plots dropped, and the deck exits 1 when it finds no hold load.
+   * - The sampler's lv devices reach 1.74 V on the whole deck.
+     - For about 4 ns of start-up the emitters swing from 0.27 to 2.34 V, before the amplitude loop pulls the swing down (scratch osc_tran deck with the sampler, typical). Settled, the peak is 1.26 V.
+     - Open. The amplitude loop must start from a low tail current.
+   * - With the 0.6 nH coil the range was 11.241 to 13.079 GHz at slow 125 C and 12.201 to 14.279 GHz at fast -40 C (scratch, continuous transients).
+     - The about 9% corner spread of the tank was centred low, with 29 MHz of margin at the top at slow and 349 MHz at the bottom at fast.
+     - The coil is 0.585 nH, which raises every band by about 1.3%. Scratch runs then gave 13.236 GHz at the top at slow 125 C and 12.329 GHz at the bottom at fast -40 C.
+   * - The mid bank cannot hold the drift budget.
+     - A half needs 236 MHz (drift 110 MHz, half a band step 85 MHz, one count 12.5 MHz and 28 MHz of vtune margin), and 32 units of the largest allowed 6 MHz hold only 192 MHz.
+     - Open. It needs 128 units with a smaller off capacitance, through the osc subcircuit, the logic and the model.
+   * - The fitted settling deck of the loop bench took 35 s of one thread a reference cycle.
+     - Half the cost was the preset DAC's switch tree, evaluated every step though static after handoff, and about 13% the idle divider sitting at a balanced point.
+     - The fitted deck keeps the DAC's ladder, bit inverters, enable and the switch path of its code, and the idle divider keeps its resistors and tails on its latched outputs. In a scratch run with the same parameters the first three sample errors agreed within 1.2 fs and vtune within 2 uV. About 12.7 s a cycle in a sign-off run at typical.
+   * - The ten transistor cycles saw the swing drift 57%.
+     - The kicked oscillator starts near 2.1 V differential and takes over 10 ns to come down.
+     - A segment with the reference held back and vtune held by the preset DAC runs until two windows agree within 0.5%, and the reference is then placed from a fit of the crossings. The swing drifted 1.61% over the ten cycles at typical.
+   * - The loop bench read correction -1 at typical while both runs closed in.
+     - The lock point sat near -43 ps, past the half-period wrap of the error, so one run's error read as +33.5 ps.
+     - The verdicts compare errors across the wrap.
