@@ -2,6 +2,12 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+# run folder
+set base [file join build model_params]
+if {[lindex $argv 0] eq "-out"} {
+    set base [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+}
 set corners [expr {[llength $argv] > 0 ? $argv : {typical slow fast}}]
 set failed 0
 
@@ -10,7 +16,7 @@ foreach corner $corners {
         puts stderr "make_params: unknown corner $corner"
         exit 1
     }
-    set out [file join build model_params $corner]
+    set out [file join $base $corner]
     file delete -force $out
 
     # signoff exits non-zero while a row of the bench fails, so the parameter file decides

@@ -97,6 +97,117 @@ test osc-dead {a tank that does not oscillate fails} -body {
     model::osc_result [sine_wave 12.8e9 0.01 0 5e-9 1e-12] 2.5e-9 5e-9
 } -returnCodes error -match glob -result {*no oscillation*}
 
+test osc-swing-order {a swing that falls or rises by about 4% between the two halves fails either way} -body {
+    set falling [sine_wave 12.8e9 0.3 0 5e-9 1e-12 -0.2]
+    set rising [sine_wave 12.8e9 0.3 0 5e-9 1e-12 0.2]
+    list [catch {model::osc_result $falling 2.5e-9 5e-9}] [catch {model::osc_result $rising 2.5e-9 5e-9}]
+} -result {1 1}
+
+# oscillator runs with stepped points
+
+test stepped-constant {one value stays a plain source} -body {
+    model::stepped {0.6} {}
+} -result 0.6
+
+test stepped-known {each value starts at its step time and lands 100 ps later} -body {
+    model::stepped {0.6 0.55 0.65} {15e-9 17e-9}
+} -result {pwl(0 0.6 1.5e-08 0.6 1.51e-08 0.55 1.7e-08 0.55 1.71e-08 0.65)}
+
+test stepped-unchanged {equal values need no PWL} -body {
+    model::stepped {1.2 1.2} {15e-9}
+} -result 1.2
+
+test stepped-count {a step without its value fails} -body {
+    model::stepped {0.6 0.55} {15e-9 17e-9}
+} -returnCodes error -match glob -result {*2 values for 2 steps*}
+
+test stepped-garbled {a garbled value fails} -body {
+    model::stepped {0.6 x} {15e-9}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test stepped-order {steps out of order fail} -body {
+    model::stepped {0.6 0.55 0.65} {17e-9 15e-9}
+} -returnCodes error -match glob -result {*ascending*}
+
+test codes-mid-step {units 32 to 39 switch on at the step, the others hold} -body {
+    set text [model::codes 4 {32 40} 4 {20e-9}]
+    list [regexp -line {^vmid31 \S+ 0 0$} $text] [regexp -line {^vmid32 \S+ 0 pwl\(0 1.2 2e-08 1.2 2.01e-08 0\)$} $text] \
+        [regexp -line {^vmid39 \S+ 0 pwl} $text] [regexp -line {^vmid40 \S+ 0 1.2$} $text] [regexp -line {^vcoarse2 \S+ 0 1.2$} $text]
+} -result {1 1 1 1 1}
+
+test schedule-known {256 periods to settle, then 32 counted, 24 to resettle and 32 counted} -body {
+    set schedule [model::osc_schedule 2]
+    set period [expr {1 / 12.8e9}]
+    lassign [dict get $schedule windows] first second
+    list [close_to [lindex $first 0] [expr {256 * $period}] 1e-15] [close_to [lindex $first 1] [expr {288 * $period}] 1e-15] \
+        [close_to [dict get $schedule steps] [expr {288 * $period}] 1e-15] [close_to [lindex $second 0] [expr {312 * $period}] 1e-15] \
+        [close_to [dict get $schedule stop] [expr {344 * $period}] 1e-15]
+} -result {1 1 1 1 1}
+
+test schedule-none {a run without points fails} -body {
+    model::osc_schedule 0
+} -returnCodes error -match glob -result {*positive integer*}
+
+test osc-deck-points {a run of two points writes from just before its first window, with vtune stepped} -body {
+    set text [model::osc_deck landing 4 27 {{0.6 32} {0.55 32}}]
+    set period [expr {1 / 12.8e9}]
+    regexp -line {^\.tran (\S+) (\S+) (\S+) } $text - step stop start
+    list [close_to $step [expr {$period / 50}] 1e-15] [close_to $stop [expr {344 * $period}] 1e-13] \
+        [close_to $start [expr {254 * $period}] 1e-13] [regexp -line {^vtune vtune 0 pwl\(0 0.6 \S+ 0.6 \S+ 0.55\)$} $text] \
+        [regexp -line {^vmid32 \S+ 0 1.2$} $text]
+} -result {1 1 1 1 1}
+
+proc write_points {path parts} {
+    set channel [open $path w]
+    set t 0.0
+    set phase 0.0
+    set step 1e-12
+    foreach {until frequency amplitude} $parts {
+        while {$t < $until} {
+            set value [expr {2 * $amplitude * sin($phase)}]
+            puts $channel [format "%.6e %.6e %.6e %.6e" $t $value $t [expr {1.0 + $value / 2}]]
+            set phase [expr {$phase + 2 * $::pi * $frequency * $step}]
+            set t [expr {$t + $step}]
+        }
+    }
+    close $channel
+}
+
+test points-known {two settled points give their own frequencies} -setup {
+    set dir [file join [tcltest::temporaryDirectory] model_points]
+    file mkdir $dir
+    set saved [model::setting dir]
+    model::configure dir $dir
+    set schedule [model::osc_schedule 2]
+    write_points [file join $dir run.txt] [list [dict get $schedule steps] 12.8e9 0.4 [dict get $schedule stop] 12.7e9 0.4]
+} -body {
+    lassign [model::osc_points run 2] first second
+    list [close_to [dict get $first frequency] 12.8e9 2e6] [close_to [dict get $second frequency] 12.7e9 2e6] \
+        [close_to [dict get $second amplitude] 0.4 0.003]
+} -cleanup {
+    model::configure dir $saved
+    file delete -force $dir
+} -result {1 1 1}
+
+test points-unsettled {a second point whose swing halves between its windows fails and is named} -setup {
+    set dir [file join [tcltest::temporaryDirectory] model_points]
+    file mkdir $dir
+    set saved [model::setting dir]
+    model::configure dir $dir
+    set schedule [model::osc_schedule 2]
+    lassign [lindex [dict get $schedule windows] 1] from to
+    write_points [file join $dir run.txt] [list [expr {($from + $to) / 2}] 12.8e9 0.4 [dict get $schedule stop] 12.8e9 0.2]
+} -body {
+    model::osc_points run 2
+} -cleanup {
+    model::configure dir $saved
+    file delete -force $dir
+} -returnCodes error -match glob -result {*run point 1: *not settled*}
+
+test points-missing {a run that wrote no waveform fails} -body {
+    model::osc_points no_such_run 1
+} -returnCodes error -match glob -result {*cannot read*}
+
 # phase detector gain
 
 proc walk {steps charge_of} {
@@ -306,6 +417,23 @@ test loop-gain-trim {loop gain at the FINE trim: 280 MHz/V takes trim 2, five un
     close_to $gain [expr {7e-6 * 5 / 7.0 * 280e6}] 1e-3
 } -result 1
 
+test trim-logic {pump units 7 are trim 4, and 3 are trim 0} -body {
+    list [model::logic_trim 7.0] [model::logic_trim 2.999] [model::logic_trim 10]
+} -result {4 0 7}
+
+test trim-logic-between {units caught between two codes fail} -body {
+    model::logic_trim 5.5
+} -returnCodes error -match glob -result {*no trim code*}
+
+test trim-logic-range {units past the trim's range fail} -body {
+    list [catch {model::logic_trim 2.0}] [catch {model::logic_trim 11.0}]
+} -result {1 1}
+
+test loop-gain-given {a given trim overrides FINE's: 280 MHz/V at trim 4 is seven units} -body {
+    set gain [model::loop_gain {kd_a_rad 7e-6 kvco_hz_v 280e6} 4]
+    close_to $gain [expr {7e-6 * 280e6}] 1e-3
+} -result 1
+
 test run-broken {a deck that ngspice cannot run fails the batch} -constraints ngspice -setup {
     set dir [file join [tcltest::temporaryDirectory] model_run]
     file mkdir $dir
@@ -317,6 +445,22 @@ test run-broken {a deck that ngspice cannot run fails the batch} -constraints ng
     model::configure dir $saved
     file delete -force $dir
 } -returnCodes error -match glob -result {*broken*}
+
+test run-slots {slots freed by short runs take the next decks while a long run goes on} -constraints ngspice -setup {
+    set dir [file join [tcltest::temporaryDirectory] model_slots]
+    file mkdir $dir
+    set saved [model::configure]
+    model::configure dir $dir jobs 2
+    set quick "quick deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
+    set long "long deck\nr1 a b 1k\nc1 b 0 1n\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\n.tran 1p 1u 0 1p\n.control\nrun\n.endc\n.end\n"
+} -body {
+    model::run_decks [list long $long first $quick second $quick third $quick]
+    set end [file mtime [file join $dir long.log]]
+    lmap name {first second third} {expr {[file mtime [file join $dir $name.log]] < $end}}
+} -cleanup {
+    model::configure {*}$saved
+    file delete -force $dir
+} -result {1 1 1}
 
 # lock time
 
@@ -447,5 +591,17 @@ test ramp-start-short {a code left near the centre fails} -body {
 test ramp-start-wrong-side {a code on the far side of the centre fails} -body {
     model::ramp_start_check {mid_limit 17 reach 15} 47 [ramp_params -0.5e6]
 } -returnCodes error -match glob -result {*short of its limit*}
+
+proc fast_window {} {
+    return [dict merge [ramp_params -0.3e6] {kvco_hz_v 198e6 mid_unit_hz 3.2e6 window_in_lo 0.4725 window_in_hi 0.7875}]
+}
+
+test ramp-start-window-high {with the window at 0.4725 to 0.7875 V, a code driven low may stop 12 units short} -body {
+    model::ramp_start_check {mid_limit 8 reach 24} 19 [fast_window]
+} -result 19
+
+test ramp-start-window-low {the same window leaves only 8 units on the low side, so a code driven high fails 11 units short} -body {
+    model::ramp_start_check {mid_limit 56 reach 24} 45 [fast_window]
+} -returnCodes error -match glob -result {*short of its limit 56 (dead band 8)*}
 
 tcltest::cleanupTests

@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval model {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    variable settings [dict create dir . header {} netlist {} vcc 2.5 vdd 1.2 temp 27 corner typical jobs 2]
+    variable settings [dict create dir . header {} netlist {} vcc 2.5 vdd 1.2 temp 27 corner typical jobs 3]
     variable cpu_total 0.0
 
     variable f_ref 400e6
@@ -16,6 +16,16 @@ namespace eval model {
     variable table_codes {0 15}
     variable probe_mid 40
     variable vtune_step 0.05
+
+    # Oscillator run timing in periods of 12.8 GHz. From the operating point the
+    # amplitude loop takes up to 20 ns to settle, longest at coarse 0.
+    variable settle_periods 256
+    variable step_periods 24
+    variable window_periods 32
+
+    # Largest step of the behavioural runs. The pulse and sample edges set most
+    # steps, and a cold start and a ramp at 200 ps gave the same figures.
+    variable model_step 1n
 }
 
 proc model::fail {caller message} {
@@ -94,7 +104,7 @@ proc model::landing_code {table target} {
 # oscillator runs
 
 # the swing in the two halves of the window must agree before the frequency counts
-proc model::osc_result {wave from to {tolerance 0.03}} {
+proc model::osc_result {wave from to {tolerance 0.02}} {
     set times [dict get $wave time]
     lassign [dict get $wave values] differential emitter
     set rising [measure::crossings $times $differential 0 rise]
@@ -377,19 +387,42 @@ proc model::supplies {} {
     return "vvcc vcc 0 [setting vcc]\nvvdd vdd 0 [setting vdd]\nxbias vb_tail vb_pump v_half v_preset v_amp vcc vdd 0 bias\n"
 }
 
-proc model::codes {coarse mid trim} {
+# mid holds one code a point of the run, stepped at the given times
+proc model::codes {coarse mid trim {steps {}}} {
     set vdd [setting vdd]
     set lines {}
     for {set bit 0} {$bit < 4} {incr bit} {
         lappend lines "vcoarse$bit coarse\[$bit\] 0 [expr {($coarse >> $bit) & 1 ? $vdd : 0}]"
     }
     for {set unit 0} {$unit < 64} {incr unit} {
-        lappend lines "vmid$unit mid_n\[$unit\] 0 [expr {$unit < $mid ? 0 : $vdd}]"
+        set levels [lmap code $mid {expr {$unit < $code ? 0 : $vdd}}]
+        lappend lines "vmid$unit mid_n\[$unit\] 0 [stepped $levels $steps]"
     }
     for {set bit 0} {$bit < 3} {incr bit} {
         lappend lines "vtrim$bit trim\[$bit\] 0 [expr {($trim >> $bit) & 1 ? $vdd : 0}]"
     }
     return "[join $lines \n]\n"
+}
+
+# a constant, or a PWL that moves to each next value over 100 ps from its step time
+proc model::stepped {values steps {edge 100e-12}} {
+    measure::numbers stepped values $values 1
+    measure::numbers stepped steps $steps 0
+    if {[llength $values] != [llength $steps] + 1} {
+        fail stepped "[llength $values] values for [llength $steps] steps"
+    }
+    measure::ascending stepped steps $steps
+    if {[llength [lsort -unique -real $values]] == 1} {
+        return [lindex $values 0]
+    }
+    set points [list 0 [lindex $values 0]]
+    foreach time $steps before [lrange $values 0 end-1] after [lrange $values 1 end] {
+        if {$time <= [lindex $points end-1]} {
+            fail stepped "steps closer than their edge at $time s"
+        }
+        lappend points [format %.6g $time] $before [format %.6g [expr {$time + $edge}]] $after
+    }
+    return "pwl([join $points])"
 }
 
 # 50 ohm source with 80 ps 10-90% edges, a linear ramp of 100 ps
@@ -401,33 +434,78 @@ proc model::reference {delay} {
     return "vrefsource refsource 0 pulse(0 $vdd $delay 100p 100p $high $t_ref)\nrrefsource refsource ref 50\n"
 }
 
-proc model::control {name stop step saves} {
+proc model::control {name stop step saves {start 0}} {
     return [join [list \
         ".option method=trap" \
-        ".tran $step $stop 0 $step" \
+        ".tran $step $stop $start $step" \
         ".control" "set num_threads=1" "run" "rusage all" \
         "wrdata $name.txt $saves" ".endc" ".end" ""] \n]
 }
 
+# One settling segment, then a window for each point. A later point is stepped
+# in and counted after a shorter wait, since a small step of vtune or the mid
+# code moves the swing far less than the start does.
+proc model::osc_schedule {count} {
+    variable period
+    variable settle_periods
+    variable step_periods
+    variable window_periods
+    if {![string is integer -strict $count] || $count < 1} {
+        fail osc_schedule "point count must be a positive integer: \"$count\""
+    }
+    set steps {}
+    set windows {}
+    set time [expr {$settle_periods * $period}]
+    for {set point 0} {$point < $count} {incr point} {
+        if {$point > 0} {
+            lappend steps $time
+            set time [expr {$time + $step_periods * $period}]
+        }
+        set end [expr {$time + $window_periods * $period}]
+        lappend windows [list $time $end]
+        set time $end
+    }
+    return [dict create steps $steps windows $windows stop $time]
+}
+
 # The coil is a short at DC, so a small differential .ic on the bases puts the
 # tank near its swing at once. The sampler, reference buffer and divider load the
-# emitters as in the loop.
-proc model::osc_deck {name coarse mid vtune temp stop} {
+# emitters as in the loop. Each point is a pair of vtune and mid code.
+proc model::osc_deck {name coarse temp points} {
     variable period
     set vcc [setting vcc]
-    set text "oscillator frequency, coarse $coarse mid $mid vtune $vtune at $temp C\n"
+    set schedule [osc_schedule [llength $points]]
+    set steps [dict get $schedule steps]
+    set vtunes [lmap point $points {lindex $point 0}]
+    set mids [lmap point $points {lindex $point 1}]
+    set text "oscillator frequency, coarse $coarse, vtune and mid [join $points {, }] at $temp C\n"
     append text [header $temp] ".include [setting netlist]\n" ".include [file join $model::root spice osc.spice]\n"
-    append text [supplies] [codes $coarse $mid 4] [reference 0.2n]
+    append text [supplies] [codes $coarse $mids 4 $steps] [reference 0.2n]
     append text "xosc vcc vdd 0 ep en vtune [join [bus coarse 4]] [join [bus mid_n 64]] v_amp v_half vb_tail osc\n"
     append text "xref ref trk trkb pulse strobe clk_logic ref_ok vdd 0 ref_buffer\n"
     append text "xsampler ep en trk trkb hp hn v_half vdd 0 sampler\n"
     append text "xdivider ep en ip in qp qn vb_tail vcc 0 iq_divider\n"
-    append text "vtune vtune 0 $vtune\n"
+    append text "vtune vtune 0 [stepped $vtunes $steps]\n"
     set centre [expr {0.793 * $vcc}]
     set ic [format "v(xosc.bp)=%.4f v(xosc.bn)=%.4f" [expr {$centre + 0.01}] [expr {$centre - 0.01}]]
     append text ".ic $ic\n"
-    append text [control $name $stop [format %.4g [expr {$period / 50.0}]] "v(ep,en) v(ep)"]
+    set first [lindex [dict get $schedule windows] 0 0]
+    append text [control $name [format %.6g [dict get $schedule stop]] [format %.4g [expr {$period / 50.0}]] \
+        "v(ep,en) v(ep)" [format %.6g [expr {$first - 2 * $period}]]]
     return $text
+}
+
+# frequency, swing and level at each point of a run
+proc model::osc_points {name count} {
+    set wave [wave $name]
+    set results {}
+    foreach window [dict get [osc_schedule $count] windows] {
+        if {[catch {osc_result $wave {*}$window} result]} {
+            fail osc_points "$name point [llength $results]: $result"
+        }
+        lappend results $result
+    }
+    return $results
 }
 
 # The emitter sources run 1/steps of the reference above 32 times the
@@ -523,7 +601,10 @@ proc model::run_decks {decks} {
     while {[llength $queue] > 0 || [dict size $running] > 0} {
         while {[llength $queue] > 0 && [dict size $running] < [setting jobs]} {
             set queue [lassign $queue name]
-            set pipe [open |[list sh -c "exec ngspice -b $name.sp > $name.log 2>&1"] r]
+            # The shell stays between the pipe and ngspice, so the pipe closes when the
+            # run ends. With exec it closed at once, and the blocking close in reap then
+            # held every other slot until that run ended.
+            set pipe [open |[list sh -c "ngspice -b $name.sp > $name.log 2>&1; exit \$?"] r]
             fconfigure $pipe -blocking 0
             fileevent $pipe readable [list model::reap $pipe $name]
             dict set running $name $pipe
@@ -648,30 +729,29 @@ proc model::other_end {temp} {
 }
 
 proc model::measure_blocks {} {
-    variable period
     variable f_target
     variable table_codes
     variable probe_mid
     variable vtune_step
     set temp [setting temp]
-    set stop [expr {56 * $period}]
-    set window [list [expr {$stop - 32 * $period}] $stop]
 
-    # table ends, filter, preset and window ladder
+    # table ends, filter, preset and window ladder, longest runs first
+    set decks {}
+    foreach code $table_codes {
+        lappend decks band_$code [osc_deck band_$code $code $temp {{0.6 32}}]
+    }
+    lappend decks filter [filter_deck filter]
     set dac [has_preset_dac]
     if {$dac} {
-        set decks [list filter [filter_deck filter] preset [preset_deck preset 5u 30] \
-            preset_low [preset_deck preset_low 5u 0] preset_high [preset_deck preset_high 5u 63]]
+        lappend decks preset [preset_deck preset 5u 30] preset_low [preset_deck preset_low 5u 0] \
+            preset_high [preset_deck preset_high 5u 63]
     } else {
-        set decks [list filter [filter_deck filter] preset [preset_deck preset 3u]]
-    }
-    foreach code $table_codes {
-        lappend decks band_$code [osc_deck band_$code $code 32 0.6 $temp $stop]
+        lappend decks preset [preset_deck preset 3u]
     }
     set logs [run_decks $decks]
     set measured {}
     foreach code $table_codes {
-        dict set measured $code [dict get [osc_result [wave band_$code] {*}$window] frequency]
+        dict set measured $code [dict get [lindex [osc_points band_$code 1] 0] frequency]
     }
     set log [dict get $logs filter]
     set filter [filter_values 1e3 [echoed $log filter_low 2] 1e9 [echoed $log filter_high 2]]
@@ -682,36 +762,33 @@ proc model::measure_blocks {} {
     set preset_settle [settle_time $times [lindex $values 0] 1e-3]
     lassign [lmap column [lrange $values 1 4] {lindex $column 0}] out_lo in_lo in_hi out_hi
 
-    # landing code either side of vtune 0.6 V; their mean is its band point
+    # landing code at vtune 0.6 V, either side of it, then the probe mid code
     set coarse [landing_code [band_table $measured] $f_target]
     set low_vtune [expr {0.6 - $vtune_step}]
     set high_vtune [expr {0.6 + $vtune_step}]
-    run_decks [list up [osc_deck up $coarse 32 $high_vtune $temp $stop] \
-        down [osc_deck down $coarse 32 $low_vtune $temp $stop]]
-    set up [osc_result [wave up] {*}$window]
-    set f_down [dict get [osc_result [wave down] {*}$window] frequency]
-    set f_up [dict get $up frequency]
-    set kvco [slope $f_down $f_up $low_vtune $high_vtune]
+    set points [list {0.6 32} [list $low_vtune 32] [list $high_vtune 32] [list 0.6 $probe_mid]]
+    set other [other_end $temp]
+    run_decks [list landing [osc_deck landing $coarse $temp $points] \
+        warm [osc_deck warm $coarse $other {{0.6 32}}]]
+    lassign [osc_points landing 4] centre down up mid
+    set f_centre [dict get $centre frequency]
+    set kvco [slope [dict get $down frequency] [dict get $up frequency] $low_vtune $high_vtune]
     if {$kvco <= 0} {
         fail measure_blocks "varactor tunes the wrong way: [format %.2f [expr {$kvco / 1e6}]] MHz/V"
     }
-    set f_centre [expr {($f_up + $f_down) / 2.0}]
+    set mid_unit [expr {-[slope $f_centre [dict get $mid frequency] 32 $probe_mid]}]
+    if {$mid_unit <= 0} {
+        fail measure_blocks "mid bank raises the frequency: [format %.3f [expr {$mid_unit / 1e6}]] MHz a unit"
+    }
+    set f_other [dict get [lindex [osc_points warm 1] 0] frequency]
     if {$coarse ni $table_codes} {
         dict set measured $coarse $f_centre
     }
 
-    # phase detector gain at the landing swing, mid unit and the other temperature end
+    # phase detector gain at the landing swing
     set steps 16
-    set other [other_end $temp]
-    lassign [kd_deck kd [dict get $up amplitude] [dict get $up level] $steps] text f_walk
-    run_decks [list kd $text mid [osc_deck mid $coarse $probe_mid 0.6 $temp $stop] \
-        warm [osc_deck warm $coarse 32 0.6 $other $stop]]
-    set f_mid [dict get [osc_result [wave mid] {*}$window] frequency]
-    set f_other [dict get [osc_result [wave warm] {*}$window] frequency]
-    set mid_unit [expr {-[slope $f_centre $f_mid 32 $probe_mid]}]
-    if {$mid_unit <= 0} {
-        fail measure_blocks "mid bank raises the frequency: [format %.3f [expr {$mid_unit / 1e6}]] MHz a unit"
-    }
+    lassign [kd_deck kd [dict get $centre amplitude] [dict get $centre level] $steps] text f_walk
+    run_decks [list kd $text]
     set kd [kd_result [wave kd 4] $f_walk $steps]
 
     set table [band_table $measured]
@@ -743,7 +820,7 @@ proc model::measure_blocks {} {
     dict set params window_in_hi $in_hi
     dict set params window_out_hi $out_hi
     dict set params landing_coarse $coarse
-    dict set params emitter_swing_v [dict get $up amplitude]
+    dict set params emitter_swing_v [dict get $centre amplitude]
     return [dict create params $params measured [lsort -integer [dict keys $measured]] preset_level $preset_level dac $dac]
 }
 
@@ -819,9 +896,22 @@ proc model::fine_trim {kvco} {
     return [expr {min(7, max(0, round(7 * 200e6 / $kvco) - 3))}]
 }
 
-proc model::loop_gain {params} {
+# pump trim that the logic set, from the pump units (trim + 3) at the end of a run
+proc model::logic_trim {units} {
+    number logic_trim units $units
+    set trim [expr {round($units) - 3}]
+    if {$trim < 0 || $trim > 7 || abs($units - round($units)) > 0.05} {
+        fail logic_trim "pump units [format %.3f $units] are no trim code"
+    }
+    return $trim
+}
+
+# at the trim given, else at the one that FINE would set from the measured Kvco
+proc model::loop_gain {params {trim {}}} {
     set kvco [dict get $params kvco_hz_v]
-    set trim [fine_trim $kvco]
+    if {$trim eq {}} {
+        set trim [fine_trim $kvco]
+    }
     return [expr {[dict get $params kd_a_rad] * ($trim + 3) / 7.0 * $kvco}]
 }
 
@@ -842,10 +932,9 @@ proc model::osc_model_line {name params f_nominal} {
 # sample and hold. A large inductor holds vtune at 0.6 V for the operating point
 # only. The closed copy gives the response to reference phase, the open copy the
 # loop gain.
-proc model::ac_deck {name params osdi} {
+proc model::ac_deck {name params osdi trim} {
     variable f_ref
     set coarse [dict get $params landing_coarse]
-    set trim [fine_trim [dict get $params kvco_hz_v]]
     set kd [expr {[dict get $params kd_a_rad] * ($trim + 3) / 7.0}]
     set lines [list "linearised phase-domain loop" \
         [osc_model_line osc_model $params [dict get $params f_band_$coarse]] \
@@ -916,9 +1005,9 @@ proc model::cold_deck {name params_path osdi stop} {
     foreach pin [list psel penable pwrite {*}[bus_plain paddr 8] {*}[bus_plain pwdata 16]] {
         lappend lines "v$pin $pin 0 0"
     }
-    lappend lines [instance xdut] ".ic v(xdut.phase)=0" ".tran 50p $stop 0 200p" \
+    lappend lines [instance xdut] ".ic v(xdut.phase)=0" ".tran 50p $stop 0 $model::model_step" \
         ".control" "pre_osdi $osdi" "set num_threads=1" "run" "rusage all" \
-        "wrdata $name.txt v(lock) v(xdut.cal_fail) v(xdut.vtune)" ".endc" ".end" ""
+        "wrdata $name.txt v(lock) v(xdut.cal_fail) v(xdut.vtune) v(xdut.pump_units)" ".endc" ".end" ""
     return [join $lines \n]
 }
 
@@ -991,7 +1080,7 @@ proc model::ramp_deck {name params_path osdi plan temp_start temp_end timing} {
     lappend lines "[instance xdut] temp_start=$temp_start temp_end=$temp_end ramp_start=$ramp_start ramp_time=$ramp_time" \
         "+ shift_first=[format %.6g [dict get $plan shift_first]] shift_last=[format %.6g [dict get $plan shift_last]]" \
         "+ shift_start=$shift_start shift_time=$shift_time" \
-        ".ic v(xdut.phase)=0" ".option interp" ".tran 1n $stop 0 200p" \
+        ".ic v(xdut.phase)=0" ".option interp" ".tran 1n $stop 0 $model::model_step" \
         ".control" "pre_osdi $osdi" "set num_threads=1" "run" "rusage all" \
         "wrdata $name.txt v(lock) v(xdut.phase) v(xdut.mid_code) v(xdut.vtune)" ".endc" ".end" ""
     return [join $lines \n]
@@ -1046,12 +1135,15 @@ proc model::ramp_worst {results} {
     return [dict create drops $drops error $error]
 }
 
-# mid code when the ramp starts, against the limit less the tracking dead band
+# Mid code when the ramp starts, against the limit less the tracking dead band.
+# The plan puts the limit code at vtune 0.6 V, and vtune takes up the shift as far
+# as the inner threshold on its side, which is not the half window when the
+# ladder follows vdd.
 proc model::ramp_start_check {plan code params} {
     number ramp_start_check code $code
-    set dead [expr {int(ceil(([dict get $params window_in_hi] - [dict get $params window_in_lo]) / 2.0 \
-        * [dict get $params kvco_hz_v] / [dict get $params mid_unit_hz]))}]
     set limit [dict get $plan mid_limit]
+    set room [expr {$limit < 32 ? [dict get $params window_in_hi] - 0.6 : 0.6 - [dict get $params window_in_lo]}]
+    set dead [expr {int(ceil($room * [dict get $params kvco_hz_v] / [dict get $params mid_unit_hz]))}]
     set reached [expr {abs(round($code) - 32)}]
     if {$reached < [dict get $plan reach] - $dead || ($limit - 32) * (round($code) - 32) < 0} {
         fail ramp_start_check "mid code [format %.2f $code] at the start of the ramp is short of its limit $limit (dead band $dead)"
@@ -1079,7 +1171,7 @@ proc model::bench {} {
     set blocks [measure_blocks]
     set params [dict get $blocks params]
     write_params [file join $dir params.spice] $params
-    puts "note: coarse codes [join [dict get $blocks measured] {, }] simulated at mid 32 (the landing code as the mean of vtune 0.55 and 0.65 V), the other codes placed on a line in 1/f^2 between them"
+    puts "note: coarse codes [join [dict get $blocks measured] {, }] simulated at mid 32 and vtune 0.6 V, each counted after the swing settled, the other codes placed on a line in 1/f^2 between them"
     if {[dict get $blocks dac]} {
         puts "note: preset levels at codes 0 and 63 and settling at code 30 from the preset_dac cell through the pump's preset switch"
         figure preset_step_mv [expr {[dict get $params preset_step_v] * 1e3}] %.3f
@@ -1106,18 +1198,8 @@ proc model::bench {} {
         figure ${name}_v [dict get $params $name]
     }
 
-    # loop figures from the AC analysis of the linearised model
-    set osdi [osdi]
-    run_decks [list loop_ac [ac_deck loop_ac $params $osdi]]
-    set loop [ac_figures loop_ac]
-    figure trim [fine_trim [dict get $params kvco_hz_v]] %d
-    figure crossover_mhz [expr {[dict get $loop crossover] / 1e6}] %.3f
-    figure bw_mhz [expr {[dict get $loop bandwidth] / 1e6}] %.3f
-    figure pm_deg [dict get $loop margin] %.2f
-    set typical [read_params [file join $root model params typical.spice]]
-    figure kd_kvco_rel [expr {[loop_gain $params] / [loop_gain $typical]}] %.4f
-
     # cold start and the two ramps, one run each, all at once
+    set osdi [osdi]
     logic
     variable temp_ends
     lassign $temp_ends cold_end hot_end
@@ -1126,31 +1208,40 @@ proc model::bench {} {
     # every 2.2 us), so that the code reaches its limit before the ramp starts.
     set timing [dict create shift_start 21e-6 shift_time 30e-6 ramp_start 54e-6 ramp_time 100e-6 stop 156e-6]
     set params_path [file join $dir params.spice]
-    set decks [list cold [cold_deck cold $params_path $osdi $stop]]
     set ramps [list rise $cold_end $hot_end fall $hot_end $cold_end]
     set plans {}
+    set decks {}
     foreach {ramp from to} $ramps {
         set plan [ramp_plan $params $from $to]
         dict set plans $ramp $plan
         lappend decks ramp_$ramp [ramp_deck ramp_$ramp $params_path $osdi $plan $from $to $timing]
     }
-    # three at once, unless MODEL_JOBS asks for fewer
-    set jobs [setting jobs]
-    configure jobs [expr {[info exists ::env(MODEL_JOBS)] ? min(3, $jobs) : 3}]
-    set failed [catch {run_decks $decks} message]
-    configure jobs $jobs
-    if {$failed} {
-        return -code error $message
-    }
+    lappend decks cold [cold_deck cold $params_path $osdi $stop]
+    run_decks $decks
 
-    set wave [wave cold 3]
-    set lock [lock_time [dict get $wave time] [lindex [dict get $wave values] 0] 51e-9]
+    set wave [wave cold 4]
+    lassign [dict get $wave values] flag failed - units
+    set lock [lock_time [dict get $wave time] $flag 51e-9]
     if {$lock eq {}} {
         puts "note: the model did not lock within [expr {$stop * 1e6}] us of cold start, so lock_time_us is not printed"
     } else {
         figure lock_time_us [expr {$lock * 1e6}] %.2f
     }
-    figure cal_fail [expr {[lindex [dict get $wave values] 1 end] > 0.5}] %d
+    figure cal_fail [expr {[lindex $failed end] > 0.5}] %d
+
+    # loop figures from the AC analysis of the linearised model, at the trim the logic set
+    set trim [logic_trim [lindex $units end]]
+    write_params $params_path [dict merge $params [dict create pump_trim $trim]]
+    run_decks [list loop_ac [ac_deck loop_ac $params $osdi $trim]]
+    set loop [ac_figures loop_ac]
+    puts "note: trim is the pump trim that the logic set at the end of the cold start, against [fine_trim [dict get $params kvco_hz_v]] from the measured Kvco at the design's 200 MHz/V"
+    figure trim $trim %d
+    figure crossover_mhz [expr {[dict get $loop crossover] / 1e6}] %.3f
+    figure bw_mhz [expr {[dict get $loop bandwidth] / 1e6}] %.3f
+    figure pm_deg [dict get $loop margin] %.2f
+    set typical [read_params [file join $root model params typical.spice]]
+    set typical_trim [expr {[dict exists $typical pump_trim] ? [dict get $typical pump_trim] : {}}]
+    figure kd_kvco_rel [expr {[loop_gain $params $trim] / [loop_gain $typical $typical_trim]}] %.4f
 
     set results {}
     foreach {ramp from to} $ramps {
