@@ -34,90 +34,9 @@ Design values
 Amplitude loop
 --------------
 
-Each side has a tail of two Nx=8 halves, 16 times the tail reference diode Q6, which M2 feeds with three times the 200 uA bias branch. A peak detector (Q7 and Q8 behind 60 fF couplings from the emitters, 50 fF hold) is compared with a replica detector (Q9) whose bases sit on v_amp, while the detector bases sit on db, a rhigh divider below v_amp (R9 and R10). The difference between v_amp and db sets the target, and the replica cancels the detector's Vbe over temperature. The PMOS error pair (M3, M4) integrates the difference on vc, and an sg13_hv_nmos trim (M5) takes current from the tail reference in proportion to vc.
+Each side has a tail of two Nx=8 halves, 16 times the tail reference diode Q6, which M2 feeds with three times the 200 uA bias branch. A peak detector on the emitters is compared with a replica detector that sees only their common mode, and an error amplifier (hv pmos followers into an hv nmos pair with an hv pmos mirror) integrates the difference on vc, which drives the sg13_hv_nmos trim M5 against the tail reference. Below the target the clamp follower Q13 holds vc just under the trim threshold, so the tails start at their full current, which is the state that osc_startup measures. The loop, its elements and its measured gain, settling and power are described in the amplitude loop notes (Amplitude loop and start-up).
 
-With no swing the detector output pk sits below the replica output pkr, and the pair pulls vc down until the clamp follower Q13 holds it one Vbe above vss, just below the trim threshold. The tails then run at their full current (19.6 mA from vcc at typical), which is the state that osc_startup measures. osc_startup gives 2.48 at typical at both temperature ends with this core, and its deck run on this core at slow gives 2.11 at 125 C and 2.10 at -40 C. Once the swing passes the target, M4 charges vc from the clamp level, so the loop does not have to slew vc up from vss, and the swing settles within about 15 ns of the kick.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Item
-     - Value
-     - Reason
-   * - Error pair
-     - sg13_hv_pmos 2 um by 1 um, 4 kohm rhigh degeneration, about 70 uA tail
-     - the tail current slews vc at about 0.2 V/ns
-   * - Trim
-     - sg13_hv_nmos 40 um by 0.5 um, short rppd source resistor
-     - a MOS gate draws no current from vc, and vc stays near 1.2 V at full trim
-   * - Dominant pole
-     - 0.15 pF cap_cmim on vc, with the trim gate
-     - sets the loop crossover
-   * - Clamp
-     - Q13 follower from two diode-connected npn13G2 (Q14, Q15) fed with about 6 uA through rhigh
-     - holds vc at the trim threshold while the swing is below its target
-   * - Tail reference decoupling
-     - 0.5 pF
-     - its pole stays well above the loop crossover
-   * - Target
-     - R9 75 um and R10 115 um of rhigh (0.5 um wide)
-     - about 0.45 V a side on the emitters
-
-The runs below are schematic transients on the cells of commit 6b094ac, run one at a time with ngspice outside the sign-off command, except the coarse 8 row at typical, which is from ``signoff sim`` of osc_tran. They start from the operating point with a 20 mV kick across the bases and carry the osc_tran loads (ref_buffer, sampler and iq_divider cells, the reference from 50 ohm with real edges). The swing is half the peak-to-peak of ep in the last 6 ns window, the stress peaks are taken over the last 12 ns, and the power is that of the core from vcc.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Code
-     - Swing a side (V), last two windows
-     - Core power (mW)
-     - Peak Vce (V)
-     - Base-collector forward (V)
-     - Largest lv voltage (V)
-   * - typical, 27 C
-     - coarse 0, mid 0, vtune 0.9 V
-     - 0.479, 0.478
-     - 14.1
-     - 1.75 (follower)
-     - 0.12 (tail)
-     - 0.94 (off coarse switch, C3 position, bit 3)
-   * - typical, 27 C
-     - coarse 8, mid 32, vtune 0.6 V (osc_tran, 56 ns)
-     - 0.450 (1.3% between windows), 0.475 after the 5% vcc step
-     - 17.8
-     - 1.72 (follower)
-     - 0.12 (tail)
-     - not taken
-   * - typical, 27 C
-     - coarse 15, mid 64, vtune 0.3 V
-     - 0.432, 0.428
-     - 20.8
-     - 1.68 (follower)
-     - 0.10 (tail)
-     - 1.03 (mid unit gate to bulk)
-   * - slow, 125 C
-     - coarse 15, mid 64, vtune 0.3 V
-     - 0.674, 0.574, not settled at 24 ns
-     - 29.9
-     - 2.06 (follower)
-     - 0.66 (tail)
-     - 1.05 (mid unit gate to bulk)
-   * - fast, -40 C
-     - coarse 0, mid 0, vtune 0.9 V
-     - 0.453, 0.443
-     - 12.8
-     - 1.74 (follower)
-     - 0.07 (follower)
-     - 0.90 (off coarse switch, C3 position, bit 3)
-
-At typical both ends of the tuning range and the centre code settle within 10% of 0.45 V a side and every stress figure is inside its row. The largest lv voltage is across an off coarse switch in the C3 position (xcoarse, sb3p to sb3n) at coarse 0, and the mid unit gates reach 1.14 V against their bulk at coarse 0. The peak collector-emitter voltage falls on the followers (vcc against the lowest emitter voltage), and the largest base-collector forward voltage on the tails.
-
-At slow and 125 C the loop is too slow. At coarse 15 the swing still falls by 15% from one window to the next at 24 ns, vc creeps up at about 15 mV/ns, and pk stays only 60 mV above pkr, so the pair works in its linear range with a crossover far below its typical value. While it settles the follower sees 2.06 V and the tail 0.66 V of base-collector forward bias. At fast and -40 C, coarse 0, the swing is near its target but still moved 2.3% between the last two windows of its 24 ns run.
-
-The loop gain is not yet measured as a whole. The pair's DC gain was measured with M3's gate driven from a source and vc free, without oscillation (a DC sweep of the whole oscillator deck). At typical it is about 25 at balance but falls to about 3 at the vc of the settled runs (1.17 to 1.26 V), because M4's drain then comes within its overdrive of its source. The highest vc at which M4 stays saturated is about pkr plus its threshold, whatever its size. The swing therefore moves with the code and the supply by more than a loop gain of 10 would allow (0.43 V at coarse 15 against 0.48 V at coarse 0, and 5.6% for a 5% vcc step in osc_tran). A version with the pair's bulk on vcc and a trim of 80 um with a shorter source resistor (vc lower by about 0.2 V, start-up gain unchanged at 2.11 and 2.10 at slow) behaved the same at slow and 125 C, so the remaining fix is more detector gain or crossover at the slow corner rather than headroom alone.
-
-The core draws 14 to 21 mW at typical, over its 13 mW budget. Most of it is the tail current needed for 0.45 V a side with the present tank and loads, and the largest share is at coarse 15, where the maximum C2 needs the most current.
+The figures of the previous error pair (the pmos pair with its gates on the detector outputs) are no longer given here, since that pair is gone. With the present core, ``signoff sim`` of osc_tran (schematic, commit 8f66475 at typical) reads 0.464 V a side before and 0.459 V after the 5% vcc step at typical coarse 8, a loop gain of 110 and 18.4 mW of core power, and the same bench at fast -40 C reads 0.443 V a side and a loop gain of 42. Slow at 125 C has not settled at 20 ns.
 
 Tuning banks
 ------------
