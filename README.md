@@ -2,7 +2,7 @@
 
 ilmsubsampler is a 12.8 GHz sub-sampling PLL on IHP SG13G2, the clock source of a stacked-DRAM PHY. A CMOS sampler samples the oscillator directly at each edge of the 400 MHz reference, so the loop locks the oscillator to the 32nd harmonic of the reference with no divider in the locked path. The oscillator is a differential common-collector Colpitts-Clapp on npn13G2 whose coarse bank is split equally across C2 and C3, which doubles its tuning effect (Taha, Millimeter-Wave CMOS Digitally Controlled Oscillators for Automotive Radars, Section 2.2.1). An HBT CML divide-by-2 gives the 6.4 GHz I/Q clocks for the PHY's clock spine.
 
-This release adds the control logic with its self-checking bench, the behavioural model with its block measurements, an amplitude loop with a start-up clamp, a varactor of five isolated slices a side, tuning banks with their bulks on vss or in an isolated well, the preset DAC, and a loop bench whose lock, count and correction verdicts can fail. On these cells the whole loop does not yet show lock on transistors, the oscillator benches do not yet reach a settled figure, and the drift budget misses its rows. Every unmet row and every part not built yet is listed in `signoff/pending` with its reason.
+This release adds the control logic with its self-checking bench, the behavioural model with its block measurements, an amplitude loop with a start-up clamp and an error amplifier that keeps its gain at the settled point, local drivers for the sampling switches, a varactor of five isolated slices a side, tuning banks with their bulks on vss or in an isolated well, the preset DAC, and a loop bench whose lock, count and correction verdicts can fail. On these cells the whole loop does not yet show lock on transistors within CI's time, the oscillator band bench does not yet reach a settled figure in CI, and the mid bank misses its drift budget. Every unmet row and every part not built yet is listed in `signoff/pending` with its reason.
 
 ```
  ref 400 MHz --> ref_buffer --> sampler --> pump --> loop_filter --> vtune --> varactor
@@ -20,46 +20,45 @@ The control logic `pll_ctrl` (rtl/) runs the start-up sequence, the coarse, mid 
 
 ## Results
 
-All figures below are from schematic simulations in ngspice (no layout is drawn yet) and from the behavioural model where the row says model, made by one `bash .ci/run` on a clean clone of commit 3b85315 with an empty HOME, on 8 cores. That run took 75 minutes of wall time (4,503 s), of which the spec check took 4,287 s, and ended `SIGNOFF OPEN`: 11 of 38 spec rows met, the logic fault caught, and every other row on the pending list. After that run only the pending list and the documents were changed. A figure that a bench printed before it stopped is given as printed, and marked as such, but signoff takes no figure from a run that stopped.
+All figures below are from schematic simulations in ngspice (no layout is drawn yet) and from the behavioural model where the row says model, made by one `bash .ci/run` on a clean clone of commit ea128a8 with an empty HOME, on 8 cores. That run took 84 minutes of wall time (5,031 s), of which the spec check took 4,854 s. It ended `SIGNOFF FAIL` only because the logic fault could not be judged while logic_bench failed without it, and that fault now stands on the pending list. 11 of 38 spec rows were met, and every other row was on the pending list. After that run only the pending list and the documents were changed. Where a bench stopped at one corner, signoff takes no figure from it, and the table says why.
 
 | Row | Limit | Typical | Slow (125 C) | Fast (-40 C) | Source |
 |---|---|---|---|---|---|
 | osc_range_low, osc_range_high, osc_band_overlap, mid_unit_step | 12.55 / 13.05 GHz, 0.25 steps, 6 MHz | no figure | no figure | no figure | schematic |
 | osc_band_overlap_mismatch, 5 samples | at least 0.25 steps | no figure | | | schematic |
 | osc_vce, osc_bc_forward, osc_lv_stress | 2.0, 0.4, 1.32 V | no figure | no figure | no figure | schematic |
-| osc_startup_gain, at -40 / 125 C | at least 2 | 2.48 / 2.49 | 2.13 / 2.14 | 2.74 / 2.70 | schematic, met |
-| loop_bandwidth (MHz) | 4 to 8 | no figure | 3.07 (printed before the time limit) | no figure | model |
-| phase_margin (deg) | at least 50 | no figure | 60.4 (printed) | no figure | model |
-| lock_time, ramp_lock_held, ramp_phase_error | 20 us, 0 drops, 20 ps | no figure | no figure | no figure | model |
-| lock_typical, lock_corners | 1 | 0 | no figure | 0 | schematic |
-| lock_count (cycles) | at most 0 | 0 | no figure | -1 | schematic |
-| lock_correction | at least 1 | +1 | no figure | -1 | schematic |
-| sampler_lv_stress (V) | at most 1.32 | 1.759 | no figure | 1.430 | schematic |
-| power (mW) | at most 55 | 48.34 | | | schematic, met |
-| output_swing (mVppd) | at least 400 | 747.8 | 881.4 | 611.3 | schematic, met |
-| iq_spacing, stretch, 10 samples (deg) | at most 1.5 | 0.16 to 1.29 | | | schematic, met |
-| logic_bench, logic_unreachable_case, logic_reset | 0, 1, 0 | 0, 1, 0 | | | RTL in Icarus, met |
+| osc_startup_gain, at -40 / 125 C | at least 2 | 2.55 / 2.55 | 2.18 / 2.19 | 2.83 / 2.80 | schematic, met |
+| loop_bandwidth (MHz) | 4 to 8 | 5.036 | no figure | 4.228 | model |
+| phase_margin (deg) | at least 50 | 62.71 | no figure | 58.88 | model |
+| lock_time (us) | at most 20 | 18.09 | no figure | 17.37 | model |
+| ramp_lock_held (drops), ramp_phase_error (ps) | 0, 20 | 0, 2.84 | no figure | 0, 2.53 | model |
+| lock_typical, lock_corners | 1 | 0 | 0 | no figure | schematic |
+| lock_count (cycles) | at most 0 | 0 | 2 | no figure | schematic |
+| lock_correction | at least 1 | +1 | -1 | no figure | schematic |
+| sampler_lv_stress (V) | at most 1.32 | 1.437 | 1.404 | no figure | schematic |
+| power (mW) | at most 55 | 47.37 | | | schematic, met |
+| output_swing (mVppd) | at least 400 | 744.8 | 877.6 | 606.4 | schematic, met |
+| iq_spacing, stretch, 10 samples (deg) | at most 1.5 | 0.34 to 2.49 | | | schematic, stretch missed |
+| logic_bench, logic_unreachable_case, logic_reset | 0, 1, 0 | 1, 1, 0 | | | RTL in Icarus |
 | bias_startup | 1 | 1 | 1 | 1 | schematic, met |
-| pump_kd (uA/rad) | 4.5 to 6.7 | 5.91 | 4.12 | 5.49 | schematic |
-| pump_offset_span (nA) | at most 1000 | 749 | 894 | 615 | schematic, met |
+| pump_kd (uA/rad) | 4.5 to 6.7 | 6.14 | 5.69 | 4.97 | schematic, met |
+| pump_offset_span (nA) | at most 1000 | 675 | 807 | 550 | schematic, met |
 | ref_ok_drop (ns) | 10 to 100 | 48.0 | 51.4 | 37.9 | schematic, met |
 | helper_recovery | 1 | 1 | 1 | 1 | schematic, met |
 | preset_step (mV) | at most 10 | 9.51 | 9.03 | 9.996 | schematic, met |
 
-The jitter, spur and flow rows have no bench yet. The amplitude loop now regulates near 0.45 V a side at typical, and Kd Kvco in the loop bench is 1.05 of plan at typical (0.79 at fast), so the gain that held the loop back is restored there. Two things keep the oscillator and loop rows from a figure. First, the amplitude loop settles over about 14 ns from a cold start (schematic, typical, -40 C, one continuous run of the CI run's own settling deck, made outside CI) and longer at slow and 125 C, which is longer than the model bench's oscillator runs of 56 periods and the start of the loop bench's transistor runs (the swing drifts 57% over the ten transistor cycles at typical). osc_bands restarts each run from a carried state that leaves out some slow nodes, so it repeats the same excursion in every restart and never reads settled. Second, settling the loop to 1 ps from +e and -e needs about 116 reference cycles at typical, far more than CI can run on the fitted deck. At slow the bands now sit low (coarse 0 at 12.77 GHz at mid code 32), and the loop bench's lock point fell outside the tuning window.
+The model rows are met at typical and fast, and they stay on the pending list for the slow corner. The jitter, spur and flow rows have no bench yet. osc_bands printed no figures in CI. A run of it costs 70 to 84 CPU-minutes, and each of its runs stopped on its first chain with a point that failed its settling checks, because the new amplitude loop settles its last percent over 13 to 15 ns. The model bench stopped at slow for the same reason, on band 15 at 125 C. At fast the loop bench's settling run stopped on "timestep too small" at its operating point. logic_bench has one failure with the regenerated typical parameters, in the case that places its target near the top of the mid bank. Each of these is on the pending list with its reason.
 
 Wall time of that run, bench by bench (runs of one bench overlap):
 
 | Bench | Runs | Longest run |
 |---|---|---|
-| loop | 3 | 41 min |
-| osc_bands | 11 (6 temperature ends, 5 samples) | 25 min, each stopped in its settling phase |
-| model | 3 | 24 min (slow, stopped by its 25-minute limit in the ramp runs) |
-| sampler_pump | 3 | 11 min |
-| helper_div | 3 | 9 min |
-| iq | 13 | 7 min |
-| preset_dac, ref_clock, osc_startup, bias_op, logic | 16 | 4 min or less |
-| logic fault | 1 | 38 s |
+| loop | 3 | 62 min (settling runs capped at 20 cycles in CI) |
+| model | 3 | 49 min (slow stopped after 9 min) |
+| iq | 13 | 6 min |
+| osc_bands | 11 (6 temperature ends, 5 samples) | 9 min, each stopped on its first chain, one chain at a time |
+| sampler_pump, helper_div, preset_dac, ref_clock, osc_startup, bias_op | 18 | under 10 min |
+| logic, and the logic fault | 2 | about 1 min |
 
 ## Use
 
