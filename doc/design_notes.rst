@@ -697,3 +697,12 @@ Runs of ``signoff sim`` on one corner at a time, or scratch decks run with ngspi
    * - The loop bench read correction -1 at typical while both runs closed in.
      - The lock point sat near -43 ps, past the half-period wrap of the error, so one run's error read as +33.5 ps.
      - The verdicts compare errors across the wrap.
+   * - In the CI run of commit ea128a8 every osc_bands run stopped on its first chain (typical -40 C coarse 2: 0.9135 then 0.8871 V, 2.9% between the windows), and the slow model bench stopped on band 15 (0.4882 then 0.4743 V a side).
+     - The new amplitude loop settles its last percent over 13 to 15 ns, through the emitter common mode and the centre tap, and the chain schedule of osc_bands was sized on the previous core (15 ns first, 4.6 ns after each step).
+     - Open. The common-mode tail of the amplitude loop is the cause to remove, before the schedules are sized again.
+   * - In the same run the fast loop bench's settling run stopped on "timestep too small" at its operating point.
+     - Not yet diagnosed.
+     - Open, listed as loop_fast_timestep.
+   * - With the regenerated typical parameters the logic bench case "mid reach, high code" ended at mid 55 against its check of 56 or above, while the loop locked and settled on target.
+     - The case places its target 28 units inside band 15, and the loop settles with vtune about 0.09 V above centre inside the tracking window, which is 5 units at Kvco 218.6 MHz/V and a 3.90 MHz unit.
+     - Open. The case's stimulus must take the tracking window into account.
