@@ -706,3 +706,18 @@ Runs of ``signoff sim`` on one corner at a time, or scratch decks run with ngspi
    * - With the regenerated typical parameters the logic bench case "mid reach, high code" ended at mid 55 against its check of 56 or above, while the loop locked and settled on target.
      - The case places its target 28 units inside band 15, and the loop settles with vtune about 0.09 V above centre inside the tracking window, which is 5 units at Kvco 218.6 MHz/V and a 3.90 MHz unit.
      - Open. The case's stimulus must take the tracking window into account.
+   * - The model bench's band_0 run at typical failed its 2% check after 200 periods of settling (0.4343 then 0.4082 V a side).
+     - Coarse 0 settles last, within 1% only from about 19 ns.
+     - Every oscillator run of the model bench settles 256 periods in one transient, and later points are stepped in by PWL and counted after 24 periods.
+   * - The frequency of the model bench's oscillator runs moved 2 to 4 MHz between 16-cycle blocks.
+     - The sampler loads the tank differently in track and hold.
+     - Each count spans exactly one reference period (32 oscillator periods).
+   * - The model bench's parallel runs refilled their slots only in launch order, and the preset runs waited about 5 minutes behind the band runs.
+     - ``sh -c "exec ngspice ..."`` closed the pipe at once, and the blocking close then waited for that run to end.
+     - The shell stays between the pipe and ngspice. The test run-slots fails with the old form.
+   * - The model's AC loop used trim 3 at typical while the logic set trim 4.
+     - The AC loop took its trim from the formula, while FINE measures Kvco over 20 preset DAC codes with a 9.5 mV step.
+     - The AC loop uses the trim that the logic set at the end of the cold start.
+   * - The model bench's ramp start check failed at fast (mid code 19 against a limit of 8).
+     - The dead band came from half the window, but the window ladder follows vdd (0.4725 to 0.7875 V at fast).
+     - The dead band is measured from 0.6 V to the inner threshold on the side that the ramp drives vtune.

@@ -43,7 +43,7 @@ Tuning banks
 
 The coarse switch nodes are biased at vdd/2 while off and at about 0.15 V (vlow) while on. A bit that is low leaves its bias node on a divider of two 78 kohm rppd, and a bit that is high pulls that node to vlow with an sg13_lv_nmos. Every switch node reaches the bias node through its own 20 kohm rppd. The customary vdd pull-up is not used because the off node rides the base swing and would reach about 1.9 V against the grounded gate.
 
-A mid unit is an inversion-mode sg13_lv_nmos with its bulk on vss and its source and drain on mid_n. Its gate is AC coupled to the emitter and biased at 0.75 vdd (0.9 V) from an rppd divider inside the bank, decoupled by 600 fF. With mid_n low the channel is inverted (Vgs about 0.9 V) and the unit is in. With mid_n at vdd the source sits 0.3 V above the gate and 1.2 V above the bulk, so the channel stays off with a wide margin against the body effect. Both states are flat parts of the C-V curve (the unit changes by 0.46 fF of 114 fF over 165 K for the whole bank at code 32). Driven alone from a 12.8 GHz sine of 0.45 V on the emitter, one unit presents the effective capacitances below. They move by less than 0.01 fF when the gate bias moves 0.1 V either way, and by less than 0.015 fF from -40 to 125 C.
+A mid unit is an inversion-mode sg13_lv_nmos with its bulk on vss and its source and drain on mid_n. Its gate is AC coupled to the emitter and biased at 0.75 vdd (0.9 V) from an rppd divider inside the bank, decoupled by 600 fF. With mid_n low the channel is inverted (Vgs about 0.9 V) and the unit is in. With mid_n at vdd the source sits 0.3 V above the gate and 1.2 V above the bulk, so the channel stays off with a wide margin against the body effect. Both states are flat parts of the C-V curve (the unit changes by 0.46 fF of 114 fF over 165 K for the whole bank at code 32). Driven alone from a 12.8 GHz sine of 0.45 V on the emitter, one unit presents the effective capacitances below (schematic figures from scratch unit decks run with ngspice outside the sign-off command). They move by less than 0.01 fF when the gate bias moves 0.1 V either way, and by less than 0.015 fF from -40 to 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -113,7 +113,7 @@ The deck pieces come from ``benches/lib/bands.tcl`` (``bands::circuit``, ``bands
 Tuning range
 ------------
 
-The coil places the bands and the coarse bank sets their reach. From the slow corner at 125 C to the fast corner at -40 C every band moves up by about 9% (the top of coarse 0 from 13.24 to 14.45 GHz), because cap_cmim is 10% larger at slow and 10% smaller at fast and the junction and MOS capacitances move the same way. The top of coarse 0 at slow, 125 C and the bottom of coarse 15 at fast, -40 C are therefore the two ends that bind, and the other corners and temperatures lie between them. The corners carry the cap_cmim spread of 10% either way, so a typical process with cap_cmim at either end of its spread also lies between them.
+The coil places the bands and the coarse bank sets their reach. In the scratch schematic runs described below, from the slow corner at 125 C to the fast corner at -40 C every band moves up by about 9% (the top of coarse 0 from 13.24 to 14.45 GHz), because cap_cmim is 10% larger at slow and 10% smaller at fast and the junction and MOS capacitances move the same way. The top of coarse 0 at slow, 125 C and the bottom of coarse 15 at fast, -40 C are therefore the two ends that bind, and the other corners and temperatures lie between them. The corners carry the cap_cmim spread of 10% either way, so a typical process with cap_cmim at either end of its spread also lies between them.
 
 With the 0.6 nH coil these two ends sat at 13.079 and 12.201 GHz, 29 MHz above 13.05 GHz and 349 MHz below 12.55 GHz. The coil is now 2.5% smaller (0.585 nH), which raises every band by about 1.3% and leaves 186 MHz at the top and 221 MHz at the bottom. The coarse bank is unchanged. Its 16 bands already span 1.8 to 2.1 GHz with adjacent bands overlapping by more than a band step, and a larger bank would only widen the band step and with it the landing offset that the mid bank must hold. The margins are kept for changes of the core, because the frequency depends strongly on the settled swing. At slow, -40 C, band 8 ran at 12.92 GHz with 0.70 V of differential amplitude and at 12.65 GHz with 0.85 V a window later.
 
@@ -186,7 +186,7 @@ The mean mid unit is largest at fast and coarse 0. The first unit (mid code 0 to
 Drift budget
 ------------
 
-D is the frequency drift at fixed codes from -40 to 125 C (165 K), taken at the centre code (coarse 8, mid code 32, vtune 0.6 V) at the typical corner. Following Taha, Section 4.3.2, the relative frequency drift is minus half the summed relative drift of the tank capacitance and the coil inductance. Each part below was read from the kit's models or measured with a short run (``ngspice`` AC at 12.8 GHz at -40, 27 and 125 C, on the cells alone and on the whole oscillator linearised at its operating point). A capacitance change on an emitter was turned into frequency with the emitter sensitivity of 7.2 MHz/fF, which is the mid unit step at coarse 8 (about 4.0 MHz, from the 5.3 MHz step at coarse 0 in a run of the bench at typical and 27 C, scaled by the cube of the frequency) divided by the 0.556 fF of one unit.
+D is the frequency drift at fixed codes from -40 to 125 C (165 K), taken at the centre code (coarse 8, mid code 32, vtune 0.6 V) at the typical corner. Following Taha, Section 4.3.2, the relative frequency drift is minus half the summed relative drift of the tank capacitance and the coil inductance. Each part below was read from the kit's models or measured with a short schematic run outside the sign-off command (``ngspice`` AC at 12.8 GHz at -40, 27 and 125 C, on the cells alone and on the whole oscillator linearised at its operating point). A capacitance change on an emitter was turned into frequency with the emitter sensitivity of 7.2 MHz/fF, which is the mid unit step at coarse 8 (about 4.0 MHz, from the 5.3 MHz step at coarse 0 in a run of the bench at typical and 27 C, scaled by the cube of the frequency) divided by the 0.556 fF of one unit.
 
 .. list-table::
    :header-rows: 1

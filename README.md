@@ -49,16 +49,20 @@ All figures below are from schematic simulations in ngspice (no layout is drawn 
 
 The model rows are met at typical and fast, and they stay on the pending list for the slow corner. The jitter, spur and flow rows have no bench yet. osc_bands printed no figures in CI. A run of it costs 70 to 84 CPU-minutes, and each of its runs stopped on its first chain with a point that failed its settling checks, because the new amplitude loop settles its last percent over 13 to 15 ns. The model bench stopped at slow for the same reason, on band 15 at 125 C. At fast the loop bench's settling run stopped on "timestep too small" at its operating point. logic_bench has one failure with the regenerated typical parameters, in the case that places its target near the top of the mid bank. Each of these is on the pending list with its reason.
 
-Wall time of that run, bench by bench (runs of one bench overlap):
+Wall time of that run, bench by bench, from each run folder's creation to its last file (runs of one bench overlap, and share the cores with the other benches):
 
 | Bench | Runs | Longest run |
 |---|---|---|
 | loop | 3 | 62 min (settling runs capped at 20 cycles in CI) |
-| model | 3 | 49 min (slow stopped after 9 min) |
-| iq | 13 | 6 min |
-| osc_bands | 11 (6 temperature ends, 5 samples) | 9 min, each stopped on its first chain, one chain at a time |
-| sampler_pump, helper_div, preset_dac, ref_clock, osc_startup, bias_op | 18 | under 10 min |
-| logic, and the logic fault | 2 | about 1 min |
+| model | 3 | 50 min (slow stopped after 9 min) |
+| sampler_pump | 3 | 15 min |
+| osc_bands | 11 (6 temperature ends, 5 samples) | 13 min, each stopped on its first chain, one chain at a time |
+| helper_div | 3 | 10 min |
+| iq | 13 | 9 min |
+| preset_dac | 3 | 7 min |
+| ref_clock, osc_startup, bias_op | 12 | 3 min or less |
+| logic | 1 | 1 min |
+| logic fault | 1 | 59 s |
 
 ## Use
 
