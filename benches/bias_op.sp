@@ -17,8 +17,9 @@ xqload4 collector vb_tail eload4 0 npn13G2 Nx=10
 xrload4 eload4 0 0 rppd w=20e-6 l=3.6e-6 b=0
 xcwire vb_tail 0 cap_cmim w=26e-6 l=26e-6
 
-* amplitude reference into the osc_core detector divider
-xampload v_amp 0 0 rhigh w=0.5e-6 l=190e-6 m=1 b=0
+* the osc_core detector divider draws 5.43 uA from v_amp at 0.866 V (159 kohm), from a dc
+* operating point of osc_core with the bias cell at typical
+xampload v_amp 0 0 rhigh w=0.5e-6 l=49.1e-6 m=1 b=0
 
 * test branches
 vtail_test tail_c 0 dc 1.2

@@ -116,7 +116,7 @@ C {lab_pin.sym} 200 100 0 1 {name=l15 sig_type=std_logic lab=se0p}
 C {lab_pin.sym} 200 160 0 1 {name=l16 sig_type=std_logic lab=se0n}
 T {c2 position, half of the bit} 220 10 0 0 0.2 0.2 {}
 T {2.44e-6 um units for binary weight 1} 260 -270 0 0 0.2 0.2 {}
-T {switch 3.2u, q above 20 when on} 260 -240 0 0 0.2 0.2 {}
+T {switch 3.2u, branch q 9.9 on and 11.1 off at 12.8 ghz (ac, typical)} 260 -240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 360 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 200 390 0 0 {name=Rt0
 w=0.5e-6
@@ -270,7 +270,7 @@ C {lab_pin.sym} 800 100 0 1 {name=l38 sig_type=std_logic lab=se1p}
 C {lab_pin.sym} 800 160 0 1 {name=l39 sig_type=std_logic lab=se1n}
 T {c2 position, half of the bit} 820 10 0 0 0.2 0.2 {}
 T {3.45e-6 um units for binary weight 2} 860 -270 0 0 0.2 0.2 {}
-T {switch 6.4u, q above 20 when on} 860 -240 0 0 0.2 0.2 {}
+T {switch 6.4u, branch q 9.9 on and 13.5 off at 12.8 ghz (ac, typical)} 860 -240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 360 0 0 {name=l40 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 800 390 0 0 {name=Rt1
 w=0.5e-6
@@ -424,7 +424,7 @@ C {lab_pin.sym} 1400 100 0 1 {name=l61 sig_type=std_logic lab=se2p}
 C {lab_pin.sym} 1400 160 0 1 {name=l62 sig_type=std_logic lab=se2n}
 T {c2 position, half of the bit} 1420 10 0 0 0.2 0.2 {}
 T {4.88e-6 um units for binary weight 4} 1460 -270 0 0 0.2 0.2 {}
-T {switch 12.8u, q above 20 when on} 1460 -240 0 0 0.2 0.2 {}
+T {switch 12.8u, branch q 10.0 on and 19.7 off at 12.8 ghz (ac, typical)} 1460 -240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 360 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 1400 390 0 0 {name=Rt2
 w=0.5e-6
@@ -578,7 +578,7 @@ C {lab_pin.sym} 2000 100 0 1 {name=l84 sig_type=std_logic lab=se3p}
 C {lab_pin.sym} 2000 160 0 1 {name=l85 sig_type=std_logic lab=se3n}
 T {c2 position, half of the bit} 2020 10 0 0 0.2 0.2 {}
 T {6.89e-6 um units for binary weight 8} 2060 -270 0 0 0.2 0.2 {}
-T {switch 25.6u, q above 20 when on} 2060 -240 0 0 0.2 0.2 {}
+T {switch 25.6u, branch q 9.9 on and 32.1 off at 12.8 ghz (ac, typical)} 2060 -240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2000 360 0 0 {name=l86 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 2000 390 0 0 {name=Rt3
 w=0.5e-6

@@ -704,8 +704,8 @@ Runs of ``signoff sim`` on one corner at a time, or scratch decks run with ngspi
      - Not yet diagnosed.
      - Open, listed as loop_fast_timestep.
    * - With the regenerated typical parameters the logic bench case "mid reach, high code" ended at mid 55 against its check of 56 or above, while the loop locked and settled on target.
-     - The case places its target 28 units inside band 15, and the loop settles with vtune about 0.09 V above centre inside the tracking window, which is 5 units at Kvco 218.6 MHz/V and a 3.90 MHz unit.
-     - Open. The case's stimulus must take the tracking window into account.
+     - MID keeps a bit only when its count is above the target. At code 56 the oscillator read exactly 512 in the 25 MHz window of bit 3, so the bit was dropped, and FINE's preset took up the 15 MHz left at mid 55. The loop locked at vtune 0.511 V, 0.089 V below centre and inside the inner window, so tracking rightly did not step. The logic landed as designed and the case assumed a landing within 4 units.
+     - Each reach target now needs the end code of the bank at 0.6 V, and the check allows the units that vtune covers from 0.6 V to the inner threshold, from the same parameter file (55.60 and 8.40 at typical). The case locks at mid 61 and mid 1 (signoff sim of logic).
    * - The model bench's band_0 run at typical failed its 2% check after 200 periods of settling (0.4343 then 0.4082 V a side).
      - Coarse 0 settles last, within 1% only from about 19 ns.
      - Every oscillator run of the model bench settles 256 periods in one transient, and later points are stepped in by PWL and counted after 24 periods.

@@ -225,7 +225,7 @@ Start-up sequence
      - codes from the registers
      -
 
-The times are those of the logic bench (RTL in Icarus around the model's typical parameter file, from ``signoff sim`` of the logic bench; the CI run of commit 3b85315 printed 0 failures), where lock came 17.4 to 18.1 us after reset against the 20 us limit of the specification. FINE takes three preset settling times of 0.96 us in all and two beat windows, so its time follows the FINE.settle field. A bit is kept in COARSE and MID while the count is above the target (512 in a 64-clock window, 1024 in a 128-clock window), since more capacitance lowers the frequency. MID ends on the last code that it counted rather than stepping once more, because one count of a 128-clock window (12.5 MHz) spans about three mid units and FINE takes up the rest with the preset. The search fails when every MID bit was kept and the count at code 63 is still more than 2 above 1024, or when none was kept and the count at code 1 is more than 2 below 1024.
+The times are those of the logic bench (RTL in Icarus around the model's typical parameter file, from ``signoff sim`` of the logic bench; the CI run of commit 3b85315 printed 0 failures), where lock came 17.4 to 18.1 us after reset against the 20 us limit of the specification. FINE takes three preset settling times of 0.96 us in all and two beat windows, so its time follows the FINE.settle field. A bit is kept in COARSE and MID while the count is above the target (512 in a 64-clock window, 1024 in a 128-clock window), since more capacitance lowers the frequency. MID ends on the last code that it counted rather than stepping once more, because one count of a 128-clock window (12.5 MHz) spans about three mid units and FINE takes up the rest with the preset. With that keep rule MID can stop on a code at which the oscillator is still fast by one count of the window that decided a bit plus one mid unit (25 MHz and a unit for bits 5 to 3), and FINE then sets the preset below the centre. Drift tracking acts only outside the inner window, so the locked mid code can lie up to Kvco (0.6 V - ``window_in_lo``) / unit below the code that holds the target at 0.6 V, or Kvco (``window_in_hi`` - 0.6 V) / unit above it. The MID reach cases of the logic bench put that code at 64 and at 0 and check the locked code against this rule. The search fails when every MID bit was kept and the count at code 63 is still more than 2 above 1024, or when none was kept and the count at code 1 is more than 2 below 1024.
 
 A CONFIRM window that counts within one of 1024 but sees a beat crossing is taken as the end of the pull-in, and one more window follows with the loop closed. A count outside that range sends the sequence back to FINE. Either counts as a CONFIRM failure.
 

@@ -302,10 +302,20 @@ module pll_ctrl_tb;
             acquire($sformatf("band step %0d/8", k), F_TARGET - (f_band_4 + (f_band_5 - f_band_4) * k / 8.0), 4'b0000);
 
         // 4 mid reach limits
-        acquire("mid reach, low code", F_TARGET - (f_band_0 + 28.0 * mid_unit_hz), 4'b0000);
-        check(mid_code() <= 8, "mid reach, low code: mid code near its end");
-        acquire("mid reach, high code", F_TARGET - (f_band_15 - 28.0 * mid_unit_hz), 4'b0000);
-        check(mid_code() >= 56, "mid reach, high code: mid code near its end");
+        // Each target is met by the end code of the bank at vtune 0.6 V. MID can stop a count
+        // short and tracking recentres only outside the inner window, so the code must end
+        // within the units that vtune covers from 0.6 V to the inner threshold.
+        begin
+            real low_limit, high_limit;
+            low_limit  = kvco_hz_v * (window_in_hi - 0.6) / mid_unit_hz;
+            high_limit = 64.0 - kvco_hz_v * (0.6 - window_in_lo) / mid_unit_hz;
+            acquire("mid reach, low code", F_TARGET - (f_band_0 + 32.0 * mid_unit_hz), 4'b0000);
+            check(mid_code() <= low_limit,
+                  $sformatf("mid reach, low code: mid code %0d at most %0.2f", mid_code(), low_limit));
+            acquire("mid reach, high code", F_TARGET - (f_band_15 - 32.0 * mid_unit_hz), 4'b0000);
+            check(mid_code() >= high_limit,
+                  $sformatf("mid reach, high code: mid code %0d at least %0.2f", mid_code(), high_limit));
+        end
 
         // 5 tracking runs the mid code to its end and flags it
         fork : run_to_end
