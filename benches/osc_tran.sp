@@ -154,27 +154,97 @@ iprobe 0 xosc.xcore.pkr pwl(0 0 35n 0 35.5n 6u)
 .meas tran bc_detector max par('max(max(v(xosc.xcore.dp),v(xosc.xcore.dn)),v(v_amp))-v(xosc.xcore.dcol)') from=10n to=20n
 .meas tran peak_bc_fwd_v param='max(max(bc_follower,bc_tail),bc_detector)'
 
-* Settling from start-up: swing over sliding windows of one reference period, which
-* averages the sampler's track and hold, against the last window before the vcc step.
-* settle_ns is the end of the last window more than 1% away.
+* Settling from start-up. Each cycle of ep-en, from one rising zero crossing to the next,
+* gives a differential amplitude. Windows of whole cycles one reference period long average
+* the sampler's track and hold, and each window is compared with the cycles of 17.5 to 20 ns.
+* settle_ns is the end of the last window more than 1% away, or 0 when every window is within.
 .control
 set num_threads=1
 tran 1.5625p 50n 0 1.5625p
-let ep_wave = v(ep)
-let in_final = (time ge 17.5e-9) * (time lt 20e-9)
-let final = (vecmax(ep_wave*in_final - 10*(1 - in_final)) + vecmax(-ep_wave*in_final - 10*(1 - in_final)))/2
-let settle = 0
-let start = 0
-while start < 17.5e-9
-  let inside = (time ge start) * (time lt start + 2.5e-9)
-  let window = (vecmax(ep_wave*inside - 10*(1 - inside)) + vecmax(-ep_wave*inside - 10*(1 - inside)))/2
-  if abs(window/final - 1) > 0.01
-    let settle = start + 2.5e-9
+
+* The loops below run in a new plot that holds only their own vectors, because every
+* let in the transient plot searches all of its node vectors, which made them take over 7 minutes.
+let diff = v(ep) - v(en)
+let time_axis = time
+set tran_plot = $curplot
+setplot new
+let diff = {$tran_plot}.diff
+let time_axis = {$tran_plot}.time_axis
+
+* cycle amplitudes
+let npoints = length(diff)
+let cycle_start = vector(2000)*0
+let cycle_amp = vector(2000)*0
+let ncycles = 0
+let high = diff[0]
+let low = diff[0]
+let index = 1
+while index < npoints
+  let value = diff[index]
+  if value > high
+    let high = value
   end
-  let start = start + 0.5e-9
+  if value < low
+    let low = value
+  end
+  if (value >= 0) and (diff[index - 1] < 0)
+    let crossing = time_axis[index - 1] - diff[index - 1]*(time_axis[index] - time_axis[index - 1])/(value - diff[index - 1])
+    if ncycles > 0
+      let cycle_amp[ncycles - 1] = (high - low)/4
+    end
+    let cycle_start[ncycles] = crossing
+    let ncycles = ncycles + 1
+    let high = value
+    let low = value
+  end
+  let index = index + 1
 end
-let settle_ns = settle*1e9
-echo "settle_ns = $&settle_ns"
+
+* final amplitude
+let final_sum = 0
+let final_count = 0
+let k = 0
+while k < ncycles - 1
+  if (cycle_start[k] >= 17.5e-9) and (cycle_start[k + 1] <= 20e-9)
+    let final_sum = final_sum + cycle_amp[k]
+    let final_count = final_count + 1
+  end
+  let k = k + 1
+end
+
+* windows, slid one cycle at a time
+let settle = 0
+let k = 0
+while k < ncycles - 1
+  let window_sum = 0
+  let window_count = 0
+  let j = k
+  while (j < ncycles - 1) and (cycle_start[j + 1] <= cycle_start[k] + 2.5e-9)
+    let window_sum = window_sum + cycle_amp[j]
+    let window_count = window_count + 1
+    let j = j + 1
+  end
+  if cycle_start[j] > 20e-9
+    break
+  end
+  if (window_count > 0) and (final_count > 0)
+    if abs(window_sum/window_count/(final_sum/final_count) - 1) > 0.01
+      let settle = cycle_start[j]
+    end
+  end
+  let k = k + 1
+end
+
+* a run with too few cycles prints no figure, so the bench fails
+if (ncycles > 200) and (final_count >= 28)
+  let settle_ns = settle*1e9
+  let final_v = final_sum/final_count
+  echo "settle_ns = $&settle_ns"
+  echo "settle_final_v = $&final_v"
+else
+  echo "osc_tran: $&ncycles cycles, $&final_count in the final window, no settling figure"
+end
+
 * leave here, or batch mode evaluates the .meas lines a second time and the param ones fail
 quit
 .endc

@@ -178,7 +178,7 @@ C {lab_pin.sym} 320 520 0 1 {name=l48 sig_type=std_logic lab=vcc}
 T {mirror, 0.4 v overdrive at 200 ua} 330 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 520 0 0 {name=M2
 l=1u
-w=60u
+w=48u
 ng=6
 m=1
 model=sg13_hv_pmos
@@ -187,7 +187,7 @@ C {lab_pin.sym} 620 550 0 1 {name=l49 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 580 520 0 0 {name=l50 sig_type=std_logic lab=tm}
 C {lab_pin.sym} 620 490 0 1 {name=l51 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 620 520 0 1 {name=l52 sig_type=std_logic lab=vcc}
-T {three times m1, start-up gain of 2 at slow and 125 c} 630 460 0 0 0.2 0.2 {}
+T {2.4 times m1, least current for a start-up gain of 2 at slow} 630 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 900 520 0 0 {name=Q6
 model=npn13G2
 spiceprefix=X
@@ -210,13 +210,13 @@ C {lab_pin.sym} 1200 550 0 0 {name=l58 sig_type=std_logic lab=vss}
 T {500 ohm as in the bias branch} 1230 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 520 0 0 {name=C10
 model=cap_cmim
-w=18.3e-6
-l=18.3e-6
+w=11.6e-6
+l=11.6e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1500 490 0 0 {name=l59 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 1500 550 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {0.5 pf, tail pole near 500 mhz, above the loop crossover} 1530 460 0 0 0.2 0.2 {}
+T {0.2 pf, tail pole above 1 ghz, out of the loop} 1530 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 520 0 0 {name=C11
 model=cap_cmim
 w=4.47e-6
@@ -541,7 +541,7 @@ C {lab_pin.sym} 1500 1330 0 0 {name=l172 sig_type=std_logic lab=pkrh}
 T {matches r24} 1530 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1300 0 0 {name=M3
 l=1u
-w=4u
+w=12u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -550,10 +550,10 @@ C {lab_pin.sym} 1820 1330 0 1 {name=l173 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 1780 1300 0 0 {name=l174 sig_type=std_logic lab=pkh}
 C {lab_pin.sym} 1820 1270 0 1 {name=l175 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 1820 1300 0 1 {name=l176 sig_type=std_logic lab=vss}
-T {error pair, 20 ua a side} 1830 1240 0 0 0.2 0.2 {}
+T {error pair, 20 ua a side; wide for a low vgs and a high gm} 1830 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1300 0 0 {name=M4
 l=1u
-w=4u
+w=12u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -562,10 +562,10 @@ C {lab_pin.sym} 2120 1330 0 1 {name=l177 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 2080 1300 0 0 {name=l178 sig_type=std_logic lab=pkrh}
 C {lab_pin.sym} 2120 1270 0 1 {name=l179 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 2120 1300 0 1 {name=l180 sig_type=std_logic lab=vss}
-T {error pair, 20 ua a side} 2130 1240 0 0 0.2 0.2 {}
+T {error pair, 20 ua a side; wide for a low vgs and a high gm} 2130 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 2080 0 0 {name=R20
 w=0.5e-6
-l=3e-6
+l=0.9e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -573,10 +573,10 @@ b=0
 m=1}
 C {lab_pin.sym} 0 2050 0 0 {name=l181 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 0 2110 0 0 {name=l182 sig_type=std_logic lab=es}
-T {10 kohm, sets the pair gm and a wide input range} 30 2020 0 0 0.2 0.2 {}
+T {3 kohm, pair gm about 2.5 times the 10 kohm value} 30 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 2080 0 0 {name=R21
 w=0.5e-6
-l=3e-6
+l=0.9e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -584,10 +584,10 @@ b=0
 m=1}
 C {lab_pin.sym} 300 2050 0 0 {name=l183 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 300 2110 0 0 {name=l184 sig_type=std_logic lab=es}
-T {10 kohm, sets the pair gm and a wide input range} 330 2020 0 0 0.2 0.2 {}
+T {3 kohm, pair gm about 2.5 times the 10 kohm value} 330 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 600 2080 0 0 {name=R13
 w=0.5e-6
-l=2.6e-6
+l=3.6e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -595,7 +595,7 @@ b=0
 m=1}
 C {lab_pin.sym} 600 2050 0 0 {name=l185 sig_type=std_logic lab=es}
 C {lab_pin.sym} 600 2110 0 0 {name=l186 sig_type=std_logic lab=vss}
-T {8.7 kohm tail, about 40 ua} 630 2020 0 0 0.2 0.2 {}
+T {12 kohm tail, about 40 ua at the higher es} 630 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 2080 0 0 {name=M8
 l=0.5u
 w=2u
@@ -626,22 +626,22 @@ w=8e-6
 l=8e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1500 2050 0 0 {name=l195 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 1500 2050 0 0 {name=l195 sig_type=std_logic lab=vz}
 C {lab_pin.sym} 1500 2110 0 0 {name=l196 sig_type=std_logic lab=vss}
-T {0.1 pf with the trim gate, dominant pole} 1530 2020 0 0 0.2 0.2 {}
+T {0.1 pf, dominant pole} 1530 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 2080 0 0 {name=C13
 model=cap_cmim
-w=4.1e-6
-l=4.1e-6
+w=2.8e-6
+l=2.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1800 2050 0 0 {name=l197 sig_type=std_logic lab=pk}
 C {lab_pin.sym} 1800 2110 0 0 {name=l198 sig_type=std_logic lab=vss}
-T {25 ff hold, 0.4 ns decay with r7} 1830 2020 0 0 0.2 0.2 {}
+T {12 ff hold, with the m6 gate about 0.6 ns with r7} 1830 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 2080 0 0 {name=C14
 model=cap_cmim
-w=4.1e-6
-l=4.1e-6
+w=2.8e-6
+l=2.8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 2100 2050 0 0 {name=l199 sig_type=std_logic lab=pkr}
@@ -696,3 +696,14 @@ spiceprefix=X}
 C {lab_pin.sym} 1200 2570 0 0 {name=l309 sig_type=std_logic lab=drb}
 C {lab_pin.sym} 1200 2630 0 0 {name=l310 sig_type=std_logic lab=vss}
 T {same as c15} 1230 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1500 2600 0 0 {name=R31
+w=0.5e-6
+l=3e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1500 2570 0 0 {name=l311 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 1500 2630 0 0 {name=l312 sig_type=std_logic lab=vz}
+T {10 kohm, zero near 160 mhz with c17; damps the loop and lets vc jump at start-up} 1530 2540 0 0 0.2 0.2 {}
