@@ -24,10 +24,13 @@ set fit_step [expr {$t_osc / 25.0}]
 set first_edge 2.5e-9
 set start_error 5.5e-12
 set start_offset 2e6
-# cap of the settling runs, which stop once both runs have met; typical needs about 116 cycles
+# cap of the settling runs, which stop once both runs have met; the fit runs give typical a need of
+# about 144 cycles
 set settle_limit 130
 set judge_cycles 10
+set gain_cycles 40
 set tolerance 1e-12
+set filter {3.3e3 50e-12 2.5e-12}
 set transistor_cycles 10
 set prefix_first 10e-9
 set prefix_window 1.25e-9
@@ -282,11 +285,18 @@ proc tail_load {cell prefix collectors} {
     return $lines
 }
 
+# standby bias of a powered-down cell; the fitted deck at fast found no operating point with this load
+# left off vb_tail
+proc standby_load {cell pins} {
+    if {[catch {lockcheck::standby_load [cell_devices $cell] $pins} lines]} { fail "$cell: $lines" }
+    return $lines
+}
+
 # fitted oscillator in place of osc, and the dividers at rest. iq_divider keeps its resistors and its
 # tails, with each tail's collector on the output that a latched state pulls down (master on ip, slave
 # on qn), so that vb_tail, vcc and the buffers see the divider held in one state; its clock coupling
-# capacitors stay on the emitters, now to ground. The powered-down helper keeps only its Johnson
-# outputs, and the preset DAC keeps the path of its code
+# capacitors stay on the emitters, now to ground. The powered-down helper keeps its Johnson outputs
+# and its standby bias, and the preset DAC keeps the path of its code
 proc fitted_netlist {f_centre kvco v_centre amplitude level code} {
     global root f_target osc_pins
     set text $::netlist
@@ -321,7 +331,7 @@ proc fitted_netlist {f_centre kvco v_centre amplitude level code} {
     lappend lines {*}[tail_load iq_divider rest_ {ip qn}]
     lappend lines ".ends iq_divider"
 
-    # a powered-down helper draws nothing from vb_tail and holds its ring; its outputs drive no block
+    # a powered-down helper holds its ring, and its outputs drive no block
     set pins [subckt_pins_text $::netlist freq_helper]
     lappend lines ".subckt freq_helper [join $pins]"
     foreach pin $pins {
@@ -329,6 +339,7 @@ proc fitted_netlist {f_centre kvco v_centre amplitude level code} {
             lappend lines "Xhold_$pin $pin vss vss rppd w=0.5u l=5u m=1 b=0"
         }
     }
+    lappend lines {*}[standby_load freq_helper $pins]
     lappend lines ".ends freq_helper"
     if {$code ne ""} { lappend lines {*}[preset_path $code] }
     return [join $lines \n]
@@ -773,7 +784,7 @@ puts "kd_kvco_ratio = [format %.3f [expr {$kd_trimmed * $kvco / (5.6e-6 * 200e6)
 # the gap between the two runs must have closed to the tolerance before the judged periods begin.
 # a run too short for that can still read settled while its gap swings through zero, so it is not
 # taken as locked
-if {[catch {lockcheck::settle_estimate $kd_trimmed $kvco 3.3e3 50e-12 2.5e-12 $t_ref $f_target \
+if {[catch {lockcheck::settle_estimate $kd_trimmed $kvco {*}$filter $t_ref $f_target \
         [expr {2 * $start_error}] $tolerance 2000} settle_needed]} {
     puts stderr "loop: note: $settle_needed"
     set settle_needed Inf
@@ -835,24 +846,47 @@ foreach side {plus minus} sign {1 -1} {
     dict set task_sessions [list transistor_task $side $sign] [list transistor_$side]
 }
 
-# the settling pair is read at its checkpoints and stops once both runs have met
+# the settling pair is read at its checkpoints and stops once both runs have met. The first checkpoint
+# comes after gain_cycles, where the gap between the runs shows the loop gain that sizes the run
 proc settle_task {state} {
-    global settle_limit settle_needed judge_cycles t_ref settle_delay saves start_error tolerance
+    global settle_limit settle_needed judge_cycles gain_cycles t_ref settle_delay saves start_error tolerance
     set first [expr {$state eq "start"}]
     set done [expr {$first ? 0 : $state}]
     if {!$first} {
         set ::settle_cycles $done
-        set ::settling [lockcheck::settling [run_figures settle_plus] [run_figures settle_minus] \
-            $start_error $tolerance $judge_cycles $::t_osc]
+        set plus [run_figures settle_plus]
+        set minus [run_figures settle_minus]
+        set ::settling [lockcheck::settling $plus $minus $start_error $tolerance $judge_cycles $::t_osc]
+        settle_gain [lockcheck::run_gaps $plus $minus $::t_osc]
         if {[dict get $::settling locked] && $done >= $settle_needed} { return done }
     }
     set next [lockcheck::next_check $done $settle_needed $settle_limit $judge_cycles]
+    if {$first && $next ne ""} { set next [expr {min($next, $gain_cycles)}] }
     if {$next eq ""} { return done }
     foreach side {plus minus} {
         set until [expr {$next < $settle_limit ? $settle_delay($side) + ($next + 0.2) * $t_ref : ""}]
         session_segment settle_$side $until $saves(settle_$side) $first
     }
     return $next
+}
+
+# the loop gain that the gaps show, as a factor on the Kd Kvco of the fit runs. Where the model at that
+# gain follows the gaps within a quarter of the tolerance, it sizes the run in place of the fit, in
+# either direction: the fit runs see the detector at only six points
+proc settle_gain {gaps} {
+    global kd_trimmed kvco filter t_ref f_target start_error tolerance judge_cycles
+    if {[catch {lockcheck::fit_loop_gain $gaps $kd_trimmed $kvco {*}$filter $t_ref $f_target} gain]} {
+        puts stderr "loop: note: $gain"
+        return
+    }
+    set ::settle_gain $gain
+    if {[dict get $gain rms] > $tolerance / 4.0} return
+    if {[catch {lockcheck::settle_estimate [expr {[dict get $gain factor] * $kd_trimmed}] $kvco {*}$filter \
+            $t_ref $f_target [expr {2 * $start_error}] $tolerance 2000} cycles]} {
+        set ::settle_needed Inf
+    } else {
+        set ::settle_needed [expr {$cycles + $judge_cycles}]
+    }
 }
 
 # a transistor run holds vtune through the preset path with the reference parked until the swing
@@ -913,6 +947,11 @@ if {"settle_plus" ni $failed && "settle_minus" ni $failed} {
     puts "fit_final_spread_ps = [format %.3f [expr {[dict get $settling spread] * 1e12}]]"
     puts "fit_count_error = [dict get $settling count_error]"
     puts "fit_lock_point_ps = [format %.3f [expr {[dict get $settling lock_point] * 1e12}]]"
+    if {[info exists settle_gain]} {
+        puts "settle_gain_factor = [format %.3f [dict get $settle_gain factor]]"
+        puts "settle_gain_rms_ps = [format %.3f [expr {[dict get $settle_gain rms] * 1e12}]]"
+    }
+    if {$settle_needed ne "Inf"} { puts "settle_cycles_used = $settle_needed" }
 }
 if {"transistor_plus" in $failed || "transistor_minus" in $failed} {
     puts "cpu_s = [format %.0f $cpu_total]"

@@ -736,3 +736,9 @@ Runs of ``signoff sim`` on one corner at a time, or scratch decks run with ngspi
    * - The first form of osc_tran's settle_ns ran for over 7 minutes after the transient.
      - Its loops ran in the transient plot, which holds every node vector.
      - The loops run in a new plot that holds only their own vectors.
+   * - At fast the loop bench's fitted settling deck found no operating point ("Transient op failed, timestep too small" at xbias.xqa).
+     - The fitted deck's stand-in for the powered-down helper left out its standby bias on vb_tail (the rppd divider through the pd switch and the standby tails on vbh). Without that load neither gmin nor source stepping recovered from the bias cell's first Newton step, which goes to NaN in the HBT self-heating.
+     - The stand-in keeps the helper's standby bias. The settling runs at fast and typical pass their operating point. The NaN at the bias cell's first Newton step is the cell's own and stays open.
+   * - The fast settling pair had not locked after 190 cycles, the minus run slipped a cycle at cycle 131, and the typical pair sat about 12.8 ps below the fit's lock point after 60 cycles.
+     - The fit runs that give the lock point, Kd and the run length see an unsettled swing (39% drift between windows at typical, 4.7% at fast, on the core of commit 5eade83), and their Kd at trim 4 is about half of sampler_pump's.
+     - Open. The fit runs need a settled-swing prefix like the transistor runs.

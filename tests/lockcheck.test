@@ -491,6 +491,74 @@ test settle-estimate-zero {a zero resistance fails} -body {
     lockcheck::settle_estimate 5.6e-6 200e6 0 50e-12 2.5e-12 $t_ref 12.8e9 11e-12 1e-12 2000
 } -returnCodes error -match glob -result {*positive*}
 
+test settle-gaps-known {the proportional loop above halves a 10 ps gap each period, starting from the gap itself} {
+    set gaps [lockcheck::settle_gaps 1e-6 100e6 318309.886 1.0 1e-15 $t_ref 12.8e9 10e-12 3]
+    list [llength $gaps] [lindex $gaps 0] {*}[lmap value [lrange $gaps 1 end] expected {5e-12 2.5e-12 1.25e-12} {
+        close_to $value $expected 0.01e-12
+    }]
+} {4 10e-12 1 1 1}
+
+test settle-gaps-sign {a negative gap closes from below in the same way} {
+    close_to [lindex [lockcheck::settle_gaps 1e-6 100e6 318309.886 1.0 1e-15 $t_ref 12.8e9 -10e-12 1] 1] -5e-12 0.01e-12
+} 1
+
+test settle-gaps-zero {a zero start gap fails} -body {
+    lockcheck::settle_gaps 5.6e-6 200e6 3.3e3 50e-12 2.5e-12 $t_ref 12.8e9 0 10
+} -returnCodes error -match glob -result {*not be zero*}
+
+# loop gain from the gaps of the settling runs
+
+set fast_loop {3.134e-6 201e6 3.3e3 50e-12 2.5e-12 2.5e-9 12.8e9}
+
+test fit-gain-known {gaps of a loop at 0.56 of the given gain read 0.56, and at twice the gain read 2} {
+    lmap factor {0.563 2.0} {
+        set gaps [lockcheck::settle_gaps [expr {$factor * 3.134e-6}] {*}[lrange $fast_loop 1 end] 11e-12 20]
+        close_to [dict get [lockcheck::fit_loop_gain $gaps {*}$fast_loop] factor] $factor 1e-4
+    }
+} {1 1}
+
+test fit-gain-noisy {0.1 ps of alternating error on twenty gaps moves the gain by less than 5%} {
+    set index 0
+    set gaps [lmap value [lockcheck::settle_gaps 3.134e-6 {*}[lrange $fast_loop 1 end] 11e-12 20] {
+        expr {$value + ([incr index] % 2 ? 0.1e-12 : -0.1e-12)}
+    }]
+    set result [lockcheck::fit_loop_gain $gaps {*}$fast_loop]
+    list [close_to [dict get $result factor] 1.0 0.05] [close_to [dict get $result rms] 0.1e-12 0.03e-12]
+} {1 1}
+
+test fit-gain-minus-ahead {gaps of the other sign give the same gain} {
+    set gaps [lmap value [lockcheck::settle_gaps [expr {0.7 * 3.134e-6}] {*}[lrange $fast_loop 1 end] 11e-12 20] {expr {-$value}}]
+    close_to [dict get [lockcheck::fit_loop_gain $gaps {*}$fast_loop] factor] 0.7 1e-4
+} 1
+
+test fit-gain-dead-pump {a gap that holds, as with a dead pump, fits no gain} -body {
+    lockcheck::fit_loop_gain [lrepeat 21 11e-12] {*}$fast_loop
+} -returnCodes error -match glob -result {*fit no loop gain*}
+
+test fit-gain-wrong-way {a gap that grows, as with a swapped pump, fits no gain} -body {
+    set gaps [lmap value [lockcheck::settle_gaps 3.134e-6 {*}[lrange $fast_loop 1 end] 11e-12 20] {expr {22e-12 - $value}}]
+    lockcheck::fit_loop_gain $gaps {*}$fast_loop
+} -returnCodes error -match glob -result {*fit no loop gain*}
+
+test fit-gain-short {five gaps are too few} -body {
+    lockcheck::fit_loop_gain {11e-12 10e-12 9e-12 8e-12 7e-12} {*}$fast_loop
+} -returnCodes error -match glob -result {*needs at least 6*}
+
+test fit-gain-garbled {a garbled gap fails} -body {
+    lockcheck::fit_loop_gain {11e-12 10e-12 x 8e-12 7e-12 6e-12} {*}$fast_loop
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test run-gaps-known {gaps of +5 and -5 ps runs, over the samples that both have} {
+    set gaps [lockcheck::run_gaps [run_from {5e-12 4e-12 3e-12}] [run_from {-5e-12 -4e-12}]]
+    list [llength $gaps] {*}[lmap value $gaps expected {10e-12 8e-12} {close_to $value $expected 1e-16}]
+} {2 1 1}
+
+test run-gaps-wrap {runs either side of the wrap read a small gap with a period} {
+    set plus [run_from [list [lockcheck::wrap 41e-12 $t_osc]]]
+    set minus [run_from {35e-12}]
+    close_to [lindex [lockcheck::run_gaps $plus $minus $t_osc] 0] 6e-12 1e-16
+} 1
+
 # prediction from the crossings of a free oscillator
 
 # rising crossings of an oscillator at a frequency, the last of them at the given time
@@ -628,6 +696,38 @@ test switch-path-undriven {levels that drive no switch fail} -body {
 test switch-path-no-output {an output that no switch reaches fails} -body {
     lockcheck::switch_path $tree [code_levels 2] elsewhere nch pch
 } -returnCodes error -match glob -result {*reaches elsewhere*}
+
+# standby bias of a powered-down cell
+
+set helper_pins {ip in pd vb_tail vcc vdd vss}
+set helper {
+    {Mbp {vbh pd vb_tail vdd} {sg13_lv_pmos w=4u l=0.13u}}
+    {Mbn {vbs pd vss vss} {sg13_lv_nmos w=1u l=0.13u}}
+    {Rsa {vb_tail vbh vss} {rppd w=0.5u l=18u}}
+    {Rsb {vbh vbs vss} {rppd w=0.5u l=35u}}
+    {Qt {latch vbh te vss} {npn13G2 nx=2}}
+    {Rte {te vss vss} {rppd w=1u l=0.7u}}
+    {Rload {vcc latch vss} {rppd w=2u l=1u}}
+    {Qa {latch ip te vss} {npn13G2 nx=1}}
+    {Cc {ip cin} {cap_cmim w=3u l=3u}}
+    {Mck {clk pd vdd vdd} {sg13_lv_pmos w=2u l=0.13u}}
+}
+
+test standby-load-known {the divider from vb_tail, its switch and the tail with its emitter resistor, collector on vcc} {
+    lockcheck::standby_load $helper $helper_pins
+} {{Mbp vbh pd vb_tail vdd sg13_lv_pmos w=4u l=0.13u} {Mbn vbs pd vss vss sg13_lv_nmos w=1u l=0.13u} {Rsa vb_tail vbh vss rppd w=0.5u l=18u} {Rsb vbh vbs vss rppd w=0.5u l=35u} {Qt vcc vbh te vss npn13G2 nx=2} {Rte te vss vss rppd w=1u l=0.7u}}
+
+test standby-load-order {the same devices in the other order keep the same lines} {
+    lsort [lockcheck::standby_load [lreverse $helper] $helper_pins]
+} [lsort [lockcheck::standby_load $helper $helper_pins]]
+
+test standby-load-internal-gate {a switch on the bias whose gate is an inner net fails} -body {
+    lockcheck::standby_load [lreplace $helper 1 1 {Mbn {vbs pdb vss vss} {sg13_lv_nmos w=1u l=0.13u}}] $helper_pins
+} -returnCodes error -match glob -result {*gate of Mbn*}
+
+test standby-load-no-tail {a cell with nothing on vb_tail fails} -body {
+    lockcheck::standby_load [lrange $helper 6 end] $helper_pins
+} -returnCodes error -match glob -result {*no tail*}
 
 # checkpoints of a settling run
 

@@ -281,18 +281,20 @@ proc lockcheck::peak_terminal_v {devices columns} {
     return $peak
 }
 
-# reference cycles after which the gap between runs from +e and -e stays within the tolerance, from a
-# cycle-by-cycle model of the sampled loop: each sample drops the pump's charge onto c2, which then
-# shares it with c1 through r, and the oscillator integrates vtune over the cycle
-proc lockcheck::settle_estimate {kd kvco r c1 c2 t_ref f_osc gap tolerance max_cycles} {
+# gap between runs from +e and -e at each sample, from a cycle-by-cycle model of the sampled loop: each
+# sample drops the pump's charge onto c2, which then shares it with c1 through r, and the oscillator
+# integrates vtune over the cycle. The list starts with the given gap and holds one value a cycle; a
+# loop that rings up past a thousand times its start keeps that value from there on
+proc lockcheck::settle_gaps {kd kvco r c1 c2 t_ref f_osc gap cycles} {
     foreach {value what} [list $kd "detector gain" $kvco "oscillator gain" $r resistance $c1 "integrating capacitance" \
-            $c2 "shunt capacitance" $t_ref "reference period" $f_osc "oscillator frequency" $gap "start gap" \
-            $tolerance tolerance] {
+            $c2 "shunt capacitance" $t_ref "reference period" $f_osc "oscillator frequency"] {
         number $value $what
         if {$value <= 0} { error "lockcheck: $what must be positive, got $value" }
     }
-    if {![string is integer -strict $max_cycles] || $max_cycles < 1} {
-        error "lockcheck: the cycle limit must be a positive integer, got '$max_cycles'"
+    number $gap "start gap"
+    if {$gap == 0} { error "lockcheck: start gap must not be zero" }
+    if {![string is integer -strict $cycles] || $cycles < 1} {
+        error "lockcheck: the cycle limit must be a positive integer, got '$cycles'"
     }
     set pi [expr {acos(-1)}]
     set total [expr {$c1 + $c2}]
@@ -301,8 +303,12 @@ proc lockcheck::settle_estimate {kd kvco r c1 c2 t_ref f_osc gap tolerance max_c
     set error $gap
     set held 0.0
     set tuning 0.0
-    set last_outside 0
-    for {set cycle 1} {$cycle <= $max_cycles} {incr cycle} {
+    set gaps [list $gap]
+    for {set cycle 1} {$cycle <= $cycles} {incr cycle} {
+        if {abs($error) > 1e3 * abs($gap)} {
+            lappend gaps $error
+            continue
+        }
         set charge [expr {$kd * 2 * $pi * $f_osc * $error * $t_ref}]
         set tuning [expr {$tuning + $charge / $c2}]
         set mean [expr {($c1 * $held + $c2 * $tuning) / $total}]
@@ -311,13 +317,83 @@ proc lockcheck::settle_estimate {kd kvco r c1 c2 t_ref f_osc gap tolerance max_c
         set tuning [expr {$mean + $c1 / $total * $difference * $share}]
         set held [expr {$mean - $c2 / $total * $difference * $share}]
         set error [expr {$error - $kvco * $area / $f_osc}]
-        if {abs($error) > $tolerance} { set last_outside $cycle }
-        if {abs($error) > 1e3 * $gap} break
+        lappend gaps $error
     }
-    if {$last_outside >= $max_cycles - 1 || abs($error) > $tolerance} {
+    return $gaps
+}
+
+# reference cycles after which the modelled gap stays within the tolerance
+proc lockcheck::settle_estimate {kd kvco r c1 c2 t_ref f_osc gap tolerance max_cycles} {
+    number $tolerance tolerance
+    if {$gap <= 0 || $tolerance <= 0} { error "lockcheck: start gap and tolerance must be positive" }
+    set gaps [settle_gaps $kd $kvco $r $c1 $c2 $t_ref $f_osc $gap $max_cycles]
+    set last_outside 0
+    for {set cycle 1} {$cycle <= $max_cycles} {incr cycle} {
+        if {abs([lindex $gaps $cycle]) > $tolerance} { set last_outside $cycle }
+    }
+    if {$last_outside >= $max_cycles - 1} {
         error "lockcheck: the loop does not settle within $max_cycles reference cycles"
     }
     return [expr {$last_outside + 1}]
+}
+
+# gap between the errors of two runs at each sample that both have, across the wrap with a period
+proc lockcheck::run_gaps {plus minus {period 0}} {
+    number $period period
+    set high [dict get $plus phase]
+    set low [dict get $minus phase]
+    set count [expr {min([llength $high], [llength $low])}]
+    if {$count == 0} { error "lockcheck: a run has no sampled error" }
+    set gaps {}
+    foreach a [lrange $high 0 $count-1] b [lrange $low 0 $count-1] {
+        lappend gaps [wrap [expr {[number $a error] - [number $b error]}] $period]
+    }
+    return $gaps
+}
+
+# squared distance of measured gaps from the model at a factor on Kd, the model started from the first gap
+proc lockcheck::gap_residual {gaps factor kd kvco r c1 c2 t_ref f_osc} {
+    set model [settle_gaps [expr {$factor * $kd}] $kvco $r $c1 $c2 $t_ref $f_osc [lindex $gaps 0] [expr {[llength $gaps] - 1}]]
+    set sum 0.0
+    foreach measured [lrange $gaps 1 end] value [lrange $model 1 end] {
+        set sum [expr {$sum + ($measured - $value) ** 2}]
+    }
+    return $sum
+}
+
+# loop gain that a measured gap sequence shows, as a factor on the given Kd Kvco: the factor whose
+# modelled gaps lie closest to the measured ones in the least-squares sense, with the rms distance
+proc lockcheck::fit_loop_gain {gaps kd kvco r c1 c2 t_ref f_osc} {
+    measure::numbers fit_loop_gain gaps $gaps 6
+    set model [list $kd $kvco $r $c1 $c2 $t_ref $f_osc]
+
+    # coarse scan over factors of 0.05 to 20, then golden sections between the neighbours of the best
+    set best ""
+    for {set step 0} {$step <= 120} {incr step} {
+        set value [gap_residual $gaps [expr {0.05 * 400.0 ** ($step / 120.0)}] {*}$model]
+        if {$best eq "" || $value < $best_value} {
+            set best $step
+            set best_value $value
+        }
+    }
+    if {$best == 0 || $best == 120} {
+        error "lockcheck: the measured gaps fit no loop gain between 0.05 and 20 times the given one"
+    }
+    set low [expr {0.05 * 400.0 ** (($best - 1) / 120.0)}]
+    set high [expr {0.05 * 400.0 ** (($best + 1) / 120.0)}]
+    set golden [expr {(sqrt(5) - 1) / 2}]
+    for {set round 0} {$round < 40} {incr round} {
+        set left [expr {$high - $golden * ($high - $low)}]
+        set right [expr {$low + $golden * ($high - $low)}]
+        if {[gap_residual $gaps $left {*}$model] < [gap_residual $gaps $right {*}$model]} {
+            set high $right
+        } else {
+            set low $left
+        }
+    }
+    set factor [expr {($low + $high) / 2.0}]
+    set rms [expr {sqrt([gap_residual $gaps $factor {*}$model] / ([llength $gaps] - 1))}]
+    return [dict create factor $factor rms $rms]
 }
 
 # lock on the two forms: the settling runs settled and were at least as long as the measured loop
@@ -456,6 +532,68 @@ proc lockcheck::root_of {groupName net} {
     upvar $groupName group
     while {[dict exists $group $net]} { set net [dict get $group $net] }
     return $net
+}
+
+# standby bias of a powered-down cell: the resistors and switches that lead from vb_tail to its own
+# tail bias, and the tails on that bias with their emitter resistors, collectors moved to vcc. Devices
+# are lists of name, nets and the rest of the line from the model on; the lines kept are returned
+proc lockcheck::standby_load {devices pins} {
+    set reached {vb_tail}
+    set kept {}
+
+    # nets reached from vb_tail through resistors and channels
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach device $devices {
+            lassign $device name nets rest
+            set model [lindex $rest 0]
+            if {$name in $kept} continue
+            if {$model in {rppd rsil rhigh}} {
+                set ends [lrange $nets 0 1]
+            } elseif {[string match sg13_*mos $model]} {
+                set ends [list [lindex $nets 0] [lindex $nets 2]]
+            } else {
+                continue
+            }
+            if {[lindex $ends 0] ni $reached && [lindex $ends 1] ni $reached} continue
+            lappend kept $name
+            foreach net $ends {
+                if {$net ni $reached && $net ni {vcc vdd vss}} {
+                    lappend reached $net
+                    set grown 1
+                }
+            }
+        }
+    }
+
+    set lines {}
+    foreach device $devices {
+        lassign $device name nets rest
+        if {$name ni $kept} continue
+        if {[string match sg13_*mos [lindex $rest 0]] && [lindex $nets 1] ni $pins} {
+            error "lockcheck: the gate of $name on the standby bias is not a pin"
+        }
+        lappend lines "$name [join $nets] [join $rest]"
+    }
+
+    # tails
+    set tails 0
+    foreach device $devices {
+        lassign $device name nets rest
+        if {[lindex $rest 0] ne "npn13G2" || [lindex $nets 1] ni $reached} continue
+        incr tails
+        set emitter [lindex $nets 2]
+        lappend lines "$name vcc [join [lrange $nets 1 end]] [join $rest]"
+        foreach other $devices {
+            lassign $other other_name other_nets other_rest
+            set ends [lrange $other_nets 0 1]
+            if {[lindex $other_rest 0] ni {rppd rsil rhigh} || $emitter ni $ends || "vss" ni $ends} continue
+            lappend lines "$other_name [join $other_nets] [join $other_rest]"
+        }
+    }
+    if {$tails == 0} { error "lockcheck: no tail hangs on vb_tail" }
+    return $lines
 }
 
 # next reference cycle at which a settling run is read: none before the length that the loop needs,
