@@ -742,3 +742,12 @@ Runs of ``signoff sim`` on one corner at a time, or scratch decks run with ngspi
    * - The fast settling pair had not locked after 190 cycles, the minus run slipped a cycle at cycle 131, and the typical pair sat about 12.8 ps below the fit's lock point after 60 cycles.
      - The fit runs that give the lock point, Kd and the run length see an unsettled swing (39% drift between windows at typical, 4.7% at fast, on the core of commit 5eade83), and their Kd at trim 4 is about half of sampler_pump's.
      - Open. The fit runs need a settled-swing prefix like the transistor runs.
+   * - The model bench stopped at slow because its band 15 run at 125 C had not settled after 256 cycles.
+     - At 125 C band 15 meets the settling test only from cycle 480, its frequency still drifting 1.5 to 1.9 MHz a block between cycles 384 and 480, and the schedule was fixed at 256 cycles.
+     - Each oscillator run is an interactive session read after every 32-cycle block, and its first point counts once three blocks agree within 0.5% of swing and 0.5 MHz (2 MHz at the table ends), with a limit of 640 cycles.
+   * - The swing of half a 32-cycle block varied 0.7% from block to block at a settled typical point.
+     - The sampler's track and hold move the swing within a reference period.
+     - The settling test compares whole blocks.
+   * - The model bench's Kvco read 228.5 MHz/V at typical, against 201.85 MHz/V from settled points.
+     - The landing points were single blocks taken while the run was still settling from cold.
+     - Each later landing point waits 8 cycles after its step and counts once two blocks agree.

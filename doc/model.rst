@@ -92,7 +92,7 @@ Each file in ``model/params/`` holds plain ``.param`` lines in SI units for one 
      - Measurement
    * - f_band_0 ... f_band_15
      - Hz
-     - oscillator with sampler, reference buffer and divider on its emitters, mid 32, vtune 0.6 V, counted over 32 cycles after 256 cycles of settling (see Oscillator runs). Codes 0 and 15 and the landing code are simulated, the others lie on a line in 1/f\ :sup:`2` between them
+     - oscillator with sampler, reference buffer and divider on its emitters, mid 32, vtune 0.6 V, counted over one reference period once the run has settled (see Oscillator runs). Codes 0 and 15 and the landing code are simulated, the others lie on a line in 1/f\ :sup:`2` between them
    * - mid_unit_hz
      - Hz
      - landing code run, mid 32 against mid 40 at vtune 0.6 V
@@ -113,7 +113,7 @@ Each file in ``model/params/`` holds plain ``.param`` lines in SI units for one 
      - landing code run: emitter swing per side, and the coarse code nearest 12.8 GHz
    * - preset_v0, preset_step_v, preset_settle_s
      - V, V, s
-     - the preset_dac cell at codes 0 and 63 through the pump's preset switch into the filter, and the settling to 1 mV at code 30 from vtune 0.3 V. While the bench's netlist holds no preset_dac cell, the bias cell's v_preset stands for code 30 and the step is the 10 mV design step, which the bench says in its output
+     - the preset_dac cell at codes 0 and 63 through the pump's preset switch into the filter (operating point), and the settling to 1 mV at code 30 from vtune 0.3 V. While the bench's netlist holds no preset_dac cell, the bias cell's v_preset stands for code 30 and the step is the 10 mV design step, which the bench says in its output
    * - r_filter, c_filter, c_filter2
      - ohm, F
      - loop_filter cell's admittance at 1 kHz (C1 + C2) and 1 GHz (1/R and C2)
@@ -124,27 +124,31 @@ Each file in ``model/params/`` holds plain ``.param`` lines in SI units for one 
 Oscillator runs
 ---------------
 
-Every oscillator figure comes from a transistor run of the osc subcircuit with the sampler, reference buffer and divider on its emitters, started from a small differential ``.ic`` on the bases. The amplitude loop needs 14 to 20 ns to settle from there, longest at coarse 0, so a run settles once and then counts one or more points. The first point is counted over the 32 cycles that follow 256 cycles (20 ns) of settling. A later point is stepped in over 100 ps (vtune, or the mid units through their control lines) and counted over 32 cycles after a wait of 24 cycles. Each count spans one reference period, because the sampler loads the tank differently in track and hold and the frequency moves by about 2 MHz between the two halves of a reference cycle. A point counts only when the swing per side agrees within 2% between the two halves of its window, and the bench fails otherwise. Only the windows are written to disk.
+Every oscillator figure comes from a transistor run of the osc subcircuit with the sampler, reference buffer and divider on its emitters. Each run is an interactive ngspice session, which the bench pauses at the end of every block of 32 cycles (one reference period) to read the run so far. A count spans one reference period because the sampler loads the tank differently in track and hold, and the frequency moves by about 2 MHz between the two halves of a reference cycle. For the same reason the swing per side moves by about 1% within a reference period, so the settling test takes the swing over the whole block.
+
+The first point of a run is counted over the first block whose swing and frequency agree with those of the two blocks before it, within 0.5% and 0.5 MHz. The table ends (band_0 and band_15) use 2 MHz instead, because they only place the band table and their last MHz takes tens of nanoseconds. Blocks are judged from 128 cycles after the start of a run from the operating point, or from 32 cycles in a run that starts from a saved state. A run whose first point has not settled 640 cycles after its start fails, and so does the bench. In run model-slow (schematic, slow corner at 125 C) band_0 met the test from cycle 384 and band_15 from cycle 480, where the fixed schedule of 256 cycles had stopped the CI run of commit ea128a8 on band_15. A later point is stepped in over 100 ps while the session is paused (vtune, or the mid units through their control lines). After a wait of 8 cycles it is counted over the first block that agrees with the block before it within the same tolerances, and it fails when none has done so 160 cycles after the wait. Every counted block must also hold its swing within 2% between its two halves, and the bench fails otherwise.
+
+The table ends start from a small differential ``.ic`` on the bases, with the rest of the circuit at its operating point. From there the amplitude loop and the centre tap settle over 15 to 40 ns. At the end of each table end the bench takes the mean over the counted block of every osc_core net that has a capacitor to vss (the amplitude loop, the tail bias and the filtered centre tap). The landing and warm runs start with those nets set by ``.ic`` to values on a line in the coarse code between the two ends. The warm run starts from the state at the corner's temperature and settles the difference itself. In runs model-typ2 and model-slow the landing run met the test from cycle 192 and 224, and the warm run from cycle 224 and 256. The landing run counts its points in pairs that give one slope each, so that a slow drift adds as little as possible to Kvco and the mid unit.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Coarse code, temperature
+     - Start
      - Points (vtune in V, mid code)
-     - Length (cycles)
    * - band_0, band_15
      - 0 and 15, corner
+     - operating point
      - (0.6, 32)
-     - 288
    * - landing
      - landing code, corner
-     - (0.6, 32), (0.55, 32), (0.65, 32), (0.6, 40)
-     - 456
+     - table ends' state
+     - (0.6, 32), (0.6, 40), (0.55, 32), (0.65, 32)
    * - warm
      - landing code, 40 K toward the middle of the range
+     - table ends' state
      - (0.6, 32)
-     - 288
 
 Running the model
 -----------------
@@ -165,21 +169,72 @@ A deck that uses the model includes one parameter file ahead of the subcircuit, 
     run
     .endc
 
-In the model bench at typical, with the machine shared with other benches, a 30 us cold start took 123 s of CPU and a 156 us ramp 515 to 545 s.
-
 Model bench
 -----------
 
-The model bench (``tclsh benches/loop.tcl model``, code in ``benches/lib/model.tcl``) runs the block measurements above at the corner, writes ``params.spice`` into its run folder, and prints each figure as ``name = number``. It runs at most three simulations at once, one thread each, and ``MODEL_JOBS`` sets another count. The runs go in four batches, each of which needs the one before it:
+The model bench (``tclsh benches/loop.tcl model``, code in ``benches/lib/model.tcl``) runs the block measurements above at the corner, writes ``params.spice`` into its run folder, and prints each figure as ``name = number``. It runs at most three simulations at once, one thread each, and ``MODEL_JOBS`` sets another count. A run starts as soon as the figures that it needs are in, and the oscillator and phase detector runs take a free slot ahead of the filter and preset runs:
 
-#. band_0 and band_15, the filter, the preset runs and the window ladder
-#. the landing and warm oscillator runs
-#. the phase detector run at the landing swing
-#. the cold start and the two temperature ramps of the whole model
+#. band_0 and band_15, with the filter, the preset runs and the window ladder in the slots left
+#. the landing and warm runs from the table ends' state
+#. the phase detector run, once the landing run has counted its first point
+#. the cold start and the two temperature ramps of the whole model, once every block figure is in
+
+A note gives the cycle from which each oscillator run counted its first point. A failed run stops every other run of the bench.
 
 The bench then compiles the RTL and runs a 30 us cold start of the whole model at the corner's parameters and temperature, with rst_n released at 51 ns. ``lock_time_us`` is the time from that release to the last rise of lock, which must stay high to the end of the run. Without such a rise the bench prints a note and no lock time. ``cal_fail`` is the flag at the end of the run. The behavioural runs take steps of at most 1 ns, where they took 200 ps before. The pulse and sample edges set most of their steps, so the larger limit saves only about a tenth of the steps. A 30 us cold start on the earlier typical parameter file gave the same lock time (18.092 us) and final vtune with either limit, and the -40 to 125 C ramp of the typical run below, rerun with 200 ps, gave the same first lock (18.143 us), drops (0), peak error (2.629 ps) and mid codes, with 8% more steps.
 
 Last, the bench builds the linearised loop and runs an AC analysis on it: the pump as a transconductance on the phase error, the filter, the Verilog-A oscillator and a delay of half a reference period for the sample and hold. The pump trim is the one that the logic set at the end of the cold start (``trim``), read from the pump units of the model, so the figures hold the loop as FINE leaves it. The bench also prints in a note the trim that the measured Kvco would give at the design's 200 MHz/V (code 4 there, one unit a code), because FINE measures Kvco through the preset DAC and its step moves with the corner. ``bw_mhz`` is the -3 dB frequency of the closed loop against its gain at 10 kHz, and ``pm_deg`` is 180 degrees plus the open-loop phase where the open-loop gain falls through one. ``kd_kvco_rel`` is Kd Kvco at that trim against the same product from ``model/params/typical.spice``, at the trim that file records (``pump_trim``) or, for a file without it, at the trim from its Kvco. The bench adds ``pump_trim`` to its own ``params.spice`` once the cold start has run.
+
+Bench cost
+----------
+
+The table lists the runs of the model bench at typical in run model-typ2 (schematic, ``MODEL_JOBS=2``, on a machine shared with other benches). The CPU times are those that ngspice reported, and with the load on the machine they vary by about half.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Simulated
+     - Time points
+     - CPU (s)
+   * - band_0
+     - 25.0 ns
+     - 16,225
+     - 323
+   * - band_15
+     - 20.0 ns
+     - 12,915
+     - 249
+   * - landing
+     - 36.9 ns
+     - 23,825
+     - 460
+   * - warm
+     - 20.0 ns
+     - 12,923
+     - 275
+   * - kd
+     - 46.7 ns
+     - 11,892
+     - 108
+   * - preset
+     - 5 us
+     - 5,014
+     - 62
+   * - cold
+     - 30 us
+     - 658,928
+     - 96
+   * - ramp_rise
+     - 156 us
+     - 3,099,357
+     - 449
+   * - ramp_fall
+     - 156 us
+     - 3,254,299
+     - 468
+
+The filter run is an AC analysis at two frequencies, and the two preset levels are operating points. The whole bench took 1,379 s of wall time and 2,490 s of CPU. At the slow corner (run model-slow, same settings) it took 1,687 s and 2,990 s, because band_0 and band_15 settled later. The two ramps run at once after every block figure is in, and each takes about 8 minutes of one thread, so a corner takes at least that plus the band_0 and landing runs in series.
 
 Temperature ramps
 -----------------

@@ -135,78 +135,148 @@ test codes-mid-step {units 32 to 39 switch on at the step, the others hold} -bod
         [regexp -line {^vmid39 \S+ 0 pwl} $text] [regexp -line {^vmid40 \S+ 0 1.2$} $text] [regexp -line {^vcoarse2 \S+ 0 1.2$} $text]
 } -result {1 1 1 1 1}
 
-test schedule-known {256 periods to settle, then 32 counted, 24 to resettle and 32 counted} -body {
-    set schedule [model::osc_schedule 2]
-    set period [expr {1 / 12.8e9}]
-    lassign [dict get $schedule windows] first second
-    list [close_to [lindex $first 0] [expr {256 * $period}] 1e-15] [close_to [lindex $first 1] [expr {288 * $period}] 1e-15] \
-        [close_to [dict get $schedule steps] [expr {288 * $period}] 1e-15] [close_to [lindex $second 0] [expr {312 * $period}] 1e-15] \
-        [close_to [dict get $schedule stop] [expr {344 * $period}] 1e-15]
-} -result {1 1 1 1 1}
+# settling and saved states
 
-test schedule-none {a run without points fails} -body {
-    model::osc_schedule 0
-} -returnCodes error -match glob -result {*positive integer*}
-
-test osc-deck-points {a run of two points writes from just before its first window, with vtune stepped} -body {
-    set text [model::osc_deck landing 4 27 {{0.6 32} {0.55 32}}]
-    set period [expr {1 / 12.8e9}]
-    regexp -line {^\.tran (\S+) (\S+) (\S+) } $text - step stop start
-    list [close_to $step [expr {$period / 50}] 1e-15] [close_to $stop [expr {344 * $period}] 1e-13] \
-        [close_to $start [expr {254 * $period}] 1e-13] [regexp -line {^vtune vtune 0 pwl\(0 0.6 \S+ 0.6 \S+ 0.55\)$} $text] \
-        [regexp -line {^vmid32 \S+ 0 1.2$} $text]
-} -result {1 1 1 1 1}
-
-proc write_points {path parts} {
-    set channel [open $path w]
-    set t 0.0
-    set phase 0.0
-    set step 1e-12
-    foreach {until frequency amplitude} $parts {
-        while {$t < $until} {
-            set value [expr {2 * $amplitude * sin($phase)}]
-            puts $channel [format "%.6e %.6e %.6e %.6e" $t $value $t [expr {1.0 + $value / 2}]]
-            set phase [expr {$phase + 2 * $::pi * $frequency * $step}]
-            set t [expr {$t + $step}]
-        }
-    }
-    close $channel
+proc block {frequency swing} {
+    dict create frequency $frequency swing $swing
 }
 
-test points-known {two settled points give their own frequencies} -setup {
-    set dir [file join [tcltest::temporaryDirectory] model_points]
-    file mkdir $dir
-    set saved [model::setting dir]
-    model::configure dir $dir
-    set schedule [model::osc_schedule 2]
-    write_points [file join $dir run.txt] [list [dict get $schedule steps] 12.8e9 0.4 [dict get $schedule stop] 12.7e9 0.4]
-} -body {
-    lassign [model::osc_points run 2] first second
-    list [close_to [dict get $first frequency] 12.8e9 2e6] [close_to [dict get $second frequency] 12.7e9 2e6] \
-        [close_to [dict get $second amplitude] 0.4 0.003]
-} -cleanup {
-    model::configure dir $saved
-    file delete -force $dir
-} -result {1 1 1}
+test settled-known {three blocks within 0.5% and 0.5 MHz have settled, two blocks are not enough} -body {
+    set blocks [list [block 12.8000e9 0.450] [block 12.8003e9 0.4485] [block 12.8001e9 0.4480]]
+    list [model::settled $blocks] [model::settled [lrange $blocks 1 end]]
+} -result {1 0}
 
-test points-unsettled {a second point whose swing halves between its windows fails and is named} -setup {
-    set dir [file join [tcltest::temporaryDirectory] model_points]
-    file mkdir $dir
-    set saved [model::setting dir]
-    model::configure dir $dir
-    set schedule [model::osc_schedule 2]
-    lassign [lindex [dict get $schedule windows] 1] from to
-    write_points [file join $dir run.txt] [list [expr {($from + $to) / 2}] 12.8e9 0.4 [dict get $schedule stop] 12.8e9 0.2]
-} -body {
-    model::osc_points run 2
-} -cleanup {
-    model::configure dir $saved
-    file delete -force $dir
-} -returnCodes error -match glob -result {*run point 1: *not settled*}
+test settled-swing {a swing that moves 1% between blocks has not settled, falling or rising} -body {
+    set falling [list [block 12.8e9 0.450] [block 12.8e9 0.4455] [block 12.8e9 0.4410]]
+    list [model::settled $falling] [model::settled [lreverse $falling]]
+} -result {0 0}
 
-test points-missing {a run that wrote no waveform fails} -body {
-    model::osc_points no_such_run 1
-} -returnCodes error -match glob -result {*cannot read*}
+test settled-frequency {a frequency that moves 1 MHz between blocks has not settled, either way} -body {
+    set rising [list [block 12.800e9 0.45] [block 12.801e9 0.45] [block 12.802e9 0.45]]
+    list [model::settled $rising] [model::settled [lreverse $rising]]
+} -result {0 0}
+
+test settled-ends {a drift of 1 MHz a block passes at the table ends' 2 MHz and fails at 0.5 MHz} -body {
+    set blocks [list [block 12.800e9 0.45] [block 12.801e9 0.45] [block 12.802e9 0.45]]
+    list [model::settled $blocks 2e6] [model::settled $blocks 0.5e6]
+} -result {1 0}
+
+test settled-step {after a step two agreeing blocks are enough, and a moving pair is not} -body {
+    list [model::settled [list [block 12.80e9 0.45] [block 12.8002e9 0.451]] {} 2] \
+        [model::settled [list [block 12.80e9 0.45] [block 12.8008e9 0.45]] {} 2]
+} -result {1 0}
+
+test settled-first-pair {only the last three blocks count} -body {
+    model::settled [list [block 12.9e9 0.9] [block 12.8e9 0.45] [block 12.8e9 0.45] [block 12.8e9 0.45]]
+} -result 1
+
+test settled-garbled {a block without a number fails} -body {
+    model::settled [list [block 12.8e9 0.45] [block 12.8e9 nan] [block 12.8e9 0.45]]
+} -returnCodes error -match glob -result {*swing*}
+
+set core_text {.subckt osc_core vcc vss bp bn ep en ct v_amp vb_tail
+XQ1 vcc bp ep vss npn13G2 Nx=10
+XC1 bp ep cap_cmim w=23e-6 l=23e-6 m=1
+XC3 ep vss cap_cmim w=1.5e-6 l=1.5e-6 m=1
+XC10 tb vss cap_cmim w=18.3e-6 l=18.3e-6 m=1
+XC11 ep dp cap_cmim w=4.47e-6 l=4.47e-6 m=1
+XC16 vss dcol cap_cmim w=16e-6 l=16e-6 m=1
+XC6 ctf vss cparasitic C=4f
+XC7 tb vss cparasitic C=4f
+XR5 dp db vss rhigh w=0.5e-6 l=4.5e-6 m=1 b=0
+.ends
+.subckt other a vss
+XC1 inner vss cap_cmim w=1e-6 l=1e-6 m=1
+.ends
+}
+
+test core-nodes {internal nets of osc_core with a capacitor to vss, either way round, once each} -body {
+    model::core_nodes $core_text
+} -result {tb dcol ctf}
+
+test core-nodes-missing {a netlist without osc_core fails} -body {
+    model::core_nodes ".subckt other a vss\nXC1 a vss cap_cmim w=1e-6 l=1e-6 m=1\n.ends\n"
+} -returnCodes error -match glob -result {*no osc_core*}
+
+test core-nodes-none {an osc_core with no capacitor to vss fails} -body {
+    model::core_nodes ".subckt osc_core vcc vss bp bn\nXC1 bp bn cap_cmim w=1e-6 l=1e-6 m=1\n.ends\n"
+} -returnCodes error -match glob -result {*no capacitor*}
+
+test core-nodes-no-vss {an osc_core without a vss pin fails} -body {
+    model::core_nodes ".subckt osc_core vcc gnd bp bn\nXC1 tb gnd cap_cmim w=1e-6 l=1e-6 m=1\n.ends\n"
+} -returnCodes error -match glob -result {*no vss pin*}
+
+test state-between {a third of the way in code is a third of the way in every node, from either end} -body {
+    set zero {tb 1.40 ctf 1.90}
+    set fifteen {tb 1.55 ctf 1.96}
+    set forward [model::state_between $zero 0 $fifteen 15 5]
+    set backward [model::state_between $fifteen 15 $zero 0 5]
+    list [close_to [dict get $forward tb] 1.45 1e-9] [close_to [dict get $forward ctf] 1.92 1e-9] \
+        [close_to [dict get $backward tb] 1.45 1e-9] [close_to [dict get $backward ctf] 1.92 1e-9]
+} -result {1 1 1 1}
+
+test state-between-nodes {states with different nodes fail} -body {
+    model::state_between {tb 1.4} 0 {ctf 1.9} 15 5
+} -returnCodes error -match glob -result {*different nodes*}
+
+test state-between-garbled {a garbled node value fails} -body {
+    model::state_between {tb 1.4} 0 {tb x} 15 5
+} -returnCodes error -match glob -result {*tb*}
+
+test node-means {the mean over the window, not over the whole run} -body {
+    set times {0 1e-9 2e-9 3e-9 4e-9}
+    set means [model::node_means [dict create time $times values [list {0 0 1 1 1} {2 2 2 0 0}]] {tb ctf} 2e-9 4e-9]
+    list [close_to [dict get $means tb] 1.0 1e-12] [close_to [dict get $means ctf] 0.5 1e-12]
+} -result {1 1}
+
+test node-means-short {a window past the end of the run fails} -body {
+    model::node_means [dict create time {0 1e-9} values {{1 1}}] {tb} 0 2e-9
+} -returnCodes error -match glob -result {*span*}
+
+test osc-step {vtune and the eight probe units move over 100 ps from the step time, the rest stay} -body {
+    set commands [model::osc_step {0.6 32} {0.6 40} 2e-8]
+    list [llength $commands] [lindex $commands 0] [lindex $commands end]
+} -result {8 {alter @vmid32[pwl] = [ 0 1.2 2e-08 1.2 2.01e-08 0 ]} {alter @vmid39[pwl] = [ 0 1.2 2e-08 1.2 2.01e-08 0 ]}}
+
+test osc-step-vtune {a vtune step alone, and back} -body {
+    list [model::osc_step {0.6 32} {0.55 32} 1e-8] [model::osc_step {0.55 32} {0.6 32} 1e-8]
+} -result {{{alter @vtune[pwl] = [ 0 0.6 1e-08 0.6 1.01e-08 0.55 ]}} {{alter @vtune[pwl] = [ 0 0.55 1e-08 0.55 1.01e-08 0.6 ]}}}
+
+test osc-deck-state {a run from a saved state sets the core's slow nodes and saves them} -setup {
+    set netlist [file join [tcltest::temporaryDirectory] model_core.spice]
+    set channel [open $netlist w]
+    puts $channel $core_text
+    close $channel
+    set header [file join [tcltest::temporaryDirectory] model_header.spice]
+    set channel [open $header w]
+    puts $channel ".temp 27"
+    close $channel
+    set saved [model::configure]
+    model::configure netlist $netlist header $header temp 27
+} -body {
+    set text [model::osc_deck landing 4 27 {{0.6 32} {0.6 40}} {tb 1.45 dcol 0.89 ctf 1.92}]
+    set period [expr {1 / 12.8e9}]
+    regexp -line {^\.tran (\S+) (\S+) (\S+) } $text - step stop start
+    list [close_to $step [expr {$period / 50}] 1e-15] [close_to $stop [expr {(640 + 32 + 8 + 160) * $period}] 1e-13] $start \
+        [regexp -line {^\.ic .* v\(xosc\.xcore\.tb\)=1\.45000 v\(xosc\.xcore\.dcol\)=0\.89000 v\(xosc\.xcore\.ctf\)=1\.92000$} $text] \
+        [regexp -line {^\.save v\(ep\) v\(en\) v\(xosc\.xcore\.tb\) v\(xosc\.xcore\.dcol\) v\(xosc\.xcore\.ctf\)$} $text] \
+        [regexp -line {^vtune vtune 0 pwl\(0 0.6 1 0.6\)$} $text] [regexp -line {^vmid32 \S+ 0 pwl\(0 1.2 1 1.2\)$} $text]
+} -cleanup {
+    model::configure {*}$saved
+    file delete $netlist $header
+} -result {1 1 0 1 1 1 1}
+
+test osc-window-unsettled {a window reports both halves and the whole without failing} -body {
+    set window [model::osc_window [sine_wave 12.8e9 0.3 0 5e-9 1e-12 0.5] 2.5e-9 5e-9]
+    list [expr {[dict get $window amplitude] > 1.05 * [dict get $window first_amplitude]}] \
+        [close_to [dict get $window swing] [dict get $window amplitude] 1e-3]
+} -result {1 1}
+
+test preset-level-deck {the levels come from the operating point, with no initial condition} -body {
+    set text [model::preset_level_deck 63]
+    list [regexp -line {^op$} $text] [regexp -line {^\.ic} $text] [regexp -line {^vpreset5 \S+ 0 1.2$} $text] \
+        [regexp -line {^echo preset_level = } $text]
+} -result {1 0 1 1}
 
 # phase detector gain
 
@@ -461,6 +531,41 @@ test run-slots {slots freed by short runs take the next decks while a long run g
     model::configure {*}$saved
     file delete -force $dir
 } -result {1 1 1}
+
+proc rc_task {name} {
+    model::session_open $name "rc step\nv1 a 0 pwl(0 0 1 0)\nr1 a b 1k\nc1 b 0 1p\n.tran 10p 20n 0 10p\n.end\n"
+    model::session_segment $name 5e-9 v(b)
+    set wave [model::session_segment $name 10e-9 v(b) [list "alter @v1\[pwl\] = \[ 0 0 5e-09 0 5.1e-09 1 \]"]]
+    model::session_close $name
+    return [model::value_at [dict get $wave time] [lindex [dict get $wave values] 0] 10e-9]
+}
+
+test session-step {two runs on one slot each step their source in the pause and charge 1 ns RC for 4.95 ns} -constraints ngspice -setup {
+    set dir [file join [tcltest::temporaryDirectory] model_session]
+    file mkdir $dir
+    set saved [model::configure]
+    model::configure dir $dir jobs 1
+} -body {
+    model::spawn first [list rc_task first]
+    model::spawn second [list rc_task second]
+    lmap value [model::await {first second}] {close_to $value [expr {1 - exp(-4.95)}] 2e-3}
+} -cleanup {
+    model::configure {*}$saved
+    file delete -force $dir
+} -result {1 1}
+
+test session-broken {a run that asks for a missing vector fails its task} -constraints ngspice -setup {
+    set dir [file join [tcltest::temporaryDirectory] model_session]
+    file mkdir $dir
+    set saved [model::configure]
+    model::configure dir $dir jobs 2
+} -body {
+    model::spawn broken {model::session_open broken "rc\nv1 a 0 1\nr1 a b 1k\nc1 b 0 1p\n.tran 10p 2n\n.end\n"; model::session_segment broken 1e-9 v(nowhere)}
+    model::await broken
+} -cleanup {
+    model::configure {*}$saved
+    file delete -force $dir
+} -returnCodes error -match glob -result {*broken*}
 
 # lock time
 

@@ -17,11 +17,31 @@ namespace eval model {
     variable probe_mid 40
     variable vtune_step 0.05
 
-    # Oscillator run timing in periods of 12.8 GHz. From the operating point the
-    # amplitude loop takes up to 20 ns to settle, longest at coarse 0.
-    variable settle_periods 256
-    variable step_periods 24
+    # Oscillator runs in periods of 12.8 GHz. Blocks of one reference period are
+    # judged from settle_cold periods after the operating point, or settle_warm
+    # from a saved state, and a run that has not settled by settle_limit fails.
     variable window_periods 32
+    variable step_periods 8
+    variable settle_cold 128
+    variable settle_warm 32
+    variable settle_limit 640
+    variable step_limit 160
+    # The table ends need only a few MHz, and their last MHz takes tens of
+    # nanoseconds from the operating point.
+    variable swing_tolerance 0.005
+    variable frequency_tolerance 0.5e6
+    variable frequency_tolerance_ends 2e6
+
+    variable tasks {}
+    variable sessions {}
+    variable osc_points {}
+    variable osc_states {}
+    variable busy 0
+    variable queue {}
+    variable granted {}
+    variable batch_done {}
+    variable batches {}
+    variable ticket 0
 
     # Largest step of the behavioural runs. The pulse and sample edges set most
     # steps, and a cold start and a ramp at 200 ps gave the same figures.
@@ -103,8 +123,8 @@ proc model::landing_code {table target} {
 
 # oscillator runs
 
-# the swing in the two halves of the window must agree before the frequency counts
-proc model::osc_result {wave from to {tolerance 0.02}} {
+# frequency over a window, and the swing per side over the whole window and in its two halves
+proc model::osc_window {wave from to} {
     set times [dict get $wave time]
     lassign [dict get $wave values] differential emitter
     set rising [measure::crossings $times $differential 0 rise]
@@ -121,17 +141,26 @@ proc model::osc_result {wave from to {tolerance 0.02}} {
         incr count
     }
     if {[llength $first] < 10 || [llength $second] < 10} {
-        fail osc_result "too few points in the counted window"
+        fail osc_window "too few points in the counted window"
     }
     set swing_first [expr {([tcl::mathfunc::max {*}$first] - [tcl::mathfunc::min {*}$first]) / 4.0}]
     set swing_second [expr {([tcl::mathfunc::max {*}$second] - [tcl::mathfunc::min {*}$second]) / 4.0}]
+    set swing [expr {(max([tcl::mathfunc::max {*}$first], [tcl::mathfunc::max {*}$second]) - min([tcl::mathfunc::min {*}$first], [tcl::mathfunc::min {*}$second])) / 4.0}]
+    return [dict create frequency $frequency amplitude $swing_second first_amplitude $swing_first swing $swing level [expr {$level / $count}]]
+}
+
+# the swing in the two halves of the window must agree before the frequency counts
+proc model::osc_result {wave from to {tolerance 0.02}} {
+    set window [osc_window $wave $from $to]
+    set swing_first [dict get $window first_amplitude]
+    set swing_second [dict get $window amplitude]
     if {$swing_second < 0.05} {
         fail osc_result "no oscillation: [format %.4f $swing_second] V peak per side"
     }
     if {abs($swing_second - $swing_first) > $tolerance * $swing_second} {
         fail osc_result "swing not settled: [format %.4f $swing_first] V then [format %.4f $swing_second] V"
     }
-    return [dict create frequency $frequency amplitude $swing_second level [expr {$level / $count}]]
+    return [dict remove $window first_amplitude swing]
 }
 
 # slope of frequency against a control, from two runs
@@ -442,70 +471,488 @@ proc model::control {name stop step saves {start 0}} {
         "wrdata $name.txt $saves" ".endc" ".end" ""] \n]
 }
 
-# One settling segment, then a window for each point. A later point is stepped
-# in and counted after a shorter wait, since a small step of vtune or the mid
-# code moves the swing far less than the start does.
-proc model::osc_schedule {count} {
-    variable period
-    variable settle_periods
-    variable step_periods
-    variable window_periods
-    if {![string is integer -strict $count] || $count < 1} {
-        fail osc_schedule "point count must be a positive integer: \"$count\""
-    }
-    set steps {}
-    set windows {}
-    set time [expr {$settle_periods * $period}]
-    for {set point 0} {$point < $count} {incr point} {
-        if {$point > 0} {
-            lappend steps $time
-            set time [expr {$time + $step_periods * $period}]
+# Nets inside osc_core that hold a capacitor to its vss pin. These carry the
+# amplitude loop and the centre tap, which settle over tens of nanoseconds.
+proc model::core_nodes {text} {
+    set text [string map [list "\n+" " "] $text]
+    set pins {}
+    set nodes {}
+    set inside 0
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $fields 0] eq ".subckt" && [lindex $fields 1] eq "osc_core"} {
+            set pins [lrange $fields 2 end]
+            set inside 1
+            continue
         }
-        set end [expr {$time + $window_periods * $period}]
-        lappend windows [list $time $end]
-        set time $end
+        if {!$inside} continue
+        if {[lindex $fields 0] eq ".ends"} break
+        if {[string index [lindex $fields 0] 0] ne "x"} continue
+        set model [lsearch -regexp $fields {^(cap_cmim|cparasitic)$}]
+        if {$model != 3} continue
+        lassign [lrange $fields 1 2] plus minus
+        foreach {node other} [list $plus $minus $minus $plus] {
+            if {$other eq "vss" && $node ni $pins && $node ni $nodes} {
+                lappend nodes $node
+            }
+        }
     }
-    return [dict create steps $steps windows $windows stop $time]
+    if {[llength $pins] == 0} {
+        fail core_nodes "no osc_core subcircuit in the netlist"
+    }
+    if {"vss" ni $pins} {
+        fail core_nodes "osc_core has no vss pin"
+    }
+    if {[llength $nodes] == 0} {
+        fail core_nodes "osc_core has no capacitor to its vss pin"
+    }
+    return $nodes
+}
+
+# mean of each saved node over a window, as .ic values for a later run
+proc model::node_means {wave names from to} {
+    set times [dict get $wave time]
+    if {[llength $names] != [llength [dict get $wave values]]} {
+        fail node_means "[llength $names] names for [llength [dict get $wave values]] waveforms"
+    }
+    set means {}
+    foreach name $names column [dict get $wave values] {
+        set total [integral $times $column $from $to]
+        dict set means $name [expr {$total / ($to - $from)}]
+    }
+    if {[lindex $times 0] > $from || [lindex $times end] < $to} {
+        fail node_means "the waveform does not span the window"
+    }
+    return $means
+}
+
+# node by node, on a line in the coarse code between two measured states
+proc model::state_between {first code_first second code_second code} {
+    foreach name {code_first code_second code} {
+        number state_between $name [set $name]
+    }
+    if {$code_first == $code_second} {
+        fail state_between "the two states share one code"
+    }
+    if {[lsort [dict keys $first]] ne [lsort [dict keys $second]]} {
+        fail state_between "the two states hold different nodes"
+    }
+    set share [expr {($code - $code_first) / double($code_second - $code_first)}]
+    set state {}
+    dict for {name value} $first {
+        number state_between $name $value
+        number state_between $name [dict get $second $name]
+        dict set state $name [expr {$value + ([dict get $second $name] - $value) * $share}]
+    }
+    return $state
+}
+
+# The swing and frequency of the last few blocks must agree before the last one
+# counts: three from the start of a run, where a single pair can agree by chance
+# while the start-up clamp lets go, and two after a small step. The swing is
+# taken over the whole block, because the sampler's track and hold move it by
+# about 1% within a reference period.
+proc model::settled {blocks {frequency_tolerance {}} {count 3}} {
+    variable swing_tolerance
+    if {$frequency_tolerance eq {}} {
+        set frequency_tolerance $model::frequency_tolerance
+    }
+    if {[llength $blocks] < $count} {
+        return 0
+    }
+    set last [lrange $blocks end-[expr {$count - 1}] end]
+    foreach block $last {
+        foreach key {frequency swing} {
+            if {![dict exists $block $key]} {
+                fail settled "a block has no $key"
+            }
+            number settled $key [dict get $block $key]
+        }
+    }
+    set swing [dict get [lindex $last end] swing]
+    foreach a [lrange $last 0 end-1] b [lrange $last 1 end] {
+        if {abs([dict get $b swing] - [dict get $a swing]) > $swing_tolerance * $swing} {
+            return 0
+        }
+        if {abs([dict get $b frequency] - [dict get $a frequency]) > $frequency_tolerance} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # The coil is a short at DC, so a small differential .ic on the bases puts the
-# tank near its swing at once. The sampler, reference buffer and divider load the
-# emitters as in the loop. Each point is a pair of vtune and mid code.
-proc model::osc_deck {name coarse temp points} {
+# tank near its swing at once. A run from a saved state also starts the core's
+# slow nodes there. The sampler, reference buffer and divider load the emitters
+# as in the loop. vtune and the mid units are PWL sources, so that the session
+# can step them.
+proc model::osc_deck {name coarse temp points {state {}}} {
     variable period
+    variable settle_limit
+    variable step_periods
+    variable step_limit
+    variable window_periods
     set vcc [setting vcc]
-    set schedule [osc_schedule [llength $points]]
-    set steps [dict get $schedule steps]
-    set vtunes [lmap point $points {lindex $point 0}]
+    set vdd [setting vdd]
     set mids [lmap point $points {lindex $point 1}]
     set text "oscillator frequency, coarse $coarse, vtune and mid [join $points {, }] at $temp C\n"
     append text [header $temp] ".include [setting netlist]\n" ".include [file join $model::root spice osc.spice]\n"
-    append text [supplies] [codes $coarse $mids 4 $steps] [reference 0.2n]
+    append text [supplies] [codes $coarse [lindex $mids 0] 4] [reference 0.2n]
+    set text [regsub -all -line {^(vmid(\d+) \S+ 0) (\S+)$} $text {\1 pwl(0 \3 1 \3)}]
     append text "xosc vcc vdd 0 ep en vtune [join [bus coarse 4]] [join [bus mid_n 64]] v_amp v_half vb_tail osc\n"
     append text "xref ref trk trkb pulse strobe clk_logic ref_ok vdd 0 ref_buffer\n"
     append text "xsampler ep en trk trkb hp hn v_half vdd 0 sampler\n"
     append text "xdivider ep en ip in qp qn vb_tail vcc 0 iq_divider\n"
-    append text "vtune vtune 0 [stepped $vtunes $steps]\n"
+    append text "vtune vtune 0 pwl(0 [lindex $points 0 0] 1 [lindex $points 0 0])\n"
     set centre [expr {0.793 * $vcc}]
     set ic [format "v(xosc.bp)=%.4f v(xosc.bn)=%.4f" [expr {$centre + 0.01}] [expr {$centre - 0.01}]]
+    dict for {node value} $state {
+        append ic [format " v(xosc.xcore.%s)=%.5f" $node $value]
+    }
     append text ".ic $ic\n"
-    set first [lindex [dict get $schedule windows] 0 0]
-    append text [control $name [format %.6g [dict get $schedule stop]] [format %.4g [expr {$period / 50.0}]] \
-        "v(ep,en) v(ep)" [format %.6g [expr {$first - 2 * $period}]]]
+    set stop [expr {($settle_limit + $window_periods + ([llength $points] - 1) * ($step_periods + $step_limit)) * $period}]
+    set saves [lmap node [core_nodes [read_file [setting netlist]]] {string cat "v(xosc.xcore.$node)"}]
+    append text ".save v(ep) v(en) [join $saves]\n"
+    append text ".option method=trap\n"
+    append text ".tran [format %.4g [expr {$period / 50.0}]] [format %.6g $stop] 0 [format %.4g [expr {$period / 50.0}]]\n"
+    append text ".end\n"
     return $text
 }
 
-# frequency, swing and level at each point of a run
-proc model::osc_points {name count} {
-    set wave [wave $name]
-    set results {}
-    foreach window [dict get [osc_schedule $count] windows] {
-        if {[catch {osc_result $wave {*}$window} result]} {
-            fail osc_points "$name point [llength $results]: $result"
-        }
-        lappend results $result
+proc model::read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# alter commands that step vtune and the mid units from one point to the next at a time
+proc model::osc_step {from to at {edge 100e-12}} {
+    set vdd [setting vdd]
+    lassign $from vtune_from mid_from
+    lassign $to vtune_to mid_to
+    set commands {}
+    set times [list 0 [format %.6g $at] [format %.6g [expr {$at + $edge}]]]
+    if {$vtune_to != $vtune_from} {
+        lappend commands "alter @vtune\[pwl\] = \[ [join [list 0 $vtune_from [lindex $times 1] $vtune_from [lindex $times 2] $vtune_to]] \]"
     }
-    return $results
+    for {set unit 0} {$unit < 64} {incr unit} {
+        set before [expr {$unit < $mid_from ? 0 : $vdd}]
+        set after [expr {$unit < $mid_to ? 0 : $vdd}]
+        if {$before != $after} {
+            lappend commands "alter @vmid$unit\[pwl\] = \[ [join [list 0 $before [lindex $times 1] $before [lindex $times 2] $after]] \]"
+        }
+    }
+    return $commands
+}
+
+# One session a run. The first point is counted once three blocks of one
+# reference period agree, a later point once two agree after a wait from its step.
+proc model::osc_run {name coarse temp points {state {}} {tolerance {}}} {
+    variable period
+    variable window_periods
+    variable step_periods
+    variable step_limit
+    variable settle_limit
+    variable settle_cold
+    variable settle_warm
+    variable osc_points
+    variable osc_states
+    set nodes [core_nodes [read_file [setting netlist]]]
+    set deck [osc_deck $name $coarse $temp $points $state]
+    session_open $name $deck
+    set vectors "v(ep,en) v(ep)"
+    set block [expr {$window_periods * $period}]
+    set first [expr {[dict size $state] ? $settle_warm : $settle_cold}]
+    set end [expr {$first * $period}]
+    set blocks {}
+    while 1 {
+        set end [expr {$end + $block}]
+        if {$end > ($settle_limit + $window_periods) * $period * 1.000001} {
+            set last [lrange $blocks end-2 end]
+            fail osc_run "$name: not settled within $settle_limit periods, swing [join [lmap b $last {format %.4f [dict get $b swing]}] { then }] V, frequency [join [lmap b $last {format %.3f [expr {[dict get $b frequency] / 1e6}]}] { then }] MHz"
+        }
+        set wave [session_segment $name $end $vectors]
+        lappend blocks [osc_window $wave [expr {$end - $block}] $end]
+        if {[settled $blocks $tolerance]} break
+    }
+    set from [expr {$end - $block}]
+    if {[catch {osc_result $wave $from $end} result]} {
+        fail osc_run "$name point 0: $result"
+    }
+    dict set result settled_periods [expr {round($from / $period)}]
+    session_do $name "wrdata ${name}_state.txt [join [lmap node $nodes {string cat "v(xosc.xcore.$node)"}]]"
+    dict set osc_states $name [node_means [wave ${name}_state [llength $nodes]] $nodes $from $end]
+    dict set osc_points $name [list $result]
+    set model::event $name
+
+    set previous [lindex $points 0]
+    foreach point [lrange $points 1 end] {
+        set index [llength [dict get $osc_points $name]]
+        set at $end
+        set end [expr {$at + $step_periods * $period}]
+        set commands [osc_step $previous $point $at]
+        set blocks {}
+        while 1 {
+            set end [expr {$end + $block}]
+            if {$end > $at + ($step_periods + $step_limit) * $period * 1.000001} {
+                fail osc_run "$name point $index: not settled within $step_limit periods of its step"
+            }
+            set wave [session_segment $name $end $vectors $commands]
+            set commands {}
+            lappend blocks [osc_window $wave [expr {$end - $block}] $end]
+            if {[settled $blocks $tolerance 2]} break
+        }
+        if {[catch {osc_result $wave [expr {$end - $block}] $end} result]} {
+            fail osc_run "$name point $index: $result"
+        }
+        dict set result settled_periods [expr {round(($end - $block - $at) / $period)}]
+        dict lappend osc_points $name $result
+        set previous $point
+    }
+    session_close $name
+    return [dict get $osc_points $name]
+}
+
+# tasks
+
+# Every run takes a slot, and the bench runs at most jobs of them at once. A
+# task waits in a coroutine for its slot and for its runs, so that the next
+# measurement can start as soon as the one it needs is done.
+proc model::spawn {name command} {
+    variable tasks
+    dict set tasks $name [dict create state running result {}]
+    coroutine task_$name model::task_body $name $command
+}
+
+proc model::task_body {name command} {
+    variable tasks
+    set status [catch {uplevel #0 $command} result]
+    dict set tasks $name state [expr {$status ? "failed" : "done"}]
+    dict set tasks $name result $result
+    set model::event $name
+}
+
+# results of the named tasks once all are done; the first failure stops every run
+proc model::await {names {ready {}}} {
+    variable tasks
+    while 1 {
+        set pending 0
+        foreach name $names {
+            if {![dict exists $tasks $name]} {
+                fail await "no task $name"
+            }
+            switch [dict get $tasks $name state] {
+                failed {
+                    stop_all
+                    return -code error [dict get $tasks $name result]
+                }
+                running { incr pending }
+            }
+        }
+        if {$pending == 0 || ($ready ne {} && [uplevel 1 $ready])} break
+        vwait model::event
+    }
+    return [lmap name $names {dict get $tasks $name result}]
+}
+
+proc model::slot_take {priority} {
+    variable busy
+    variable queue
+    variable granted
+    if {$busy < [setting jobs] && [llength $queue] == 0} {
+        incr busy
+        return
+    }
+    set coroutine [info coroutine]
+    lappend queue [list $priority [incr model::ticket] $coroutine]
+    while {![dict exists $granted $coroutine]} {
+        yield
+    }
+    dict unset granted $coroutine
+}
+
+proc model::slot_give {} {
+    variable busy
+    variable queue
+    if {[llength $queue] == 0} {
+        incr busy -1
+        return
+    }
+    set queue [lsort -index 0 -integer [lsort -index 1 -integer $queue]]
+    set queue [lassign $queue next]
+    variable granted
+    dict set granted [lindex $next 2] 1
+    after 0 [list model::wake [lindex $next 2]]
+}
+
+# a wake that comes late finds its task ended or waiting for something else, which checks again
+proc model::wake {coroutine} {
+    if {[info commands $coroutine] ne {}} {
+        $coroutine
+    }
+}
+
+proc model::stop_all {} {
+    variable sessions
+    variable batches
+    dict for {name shell} $batches {
+        catch {exec pkill -P $shell}
+        catch {exec kill $shell}
+    }
+    set batches {}
+    dict for {name session} $sessions {
+        if {[dict get $session open]} {
+            foreach process [pid [dict get $session channel]] {
+                catch {exec kill $process}
+            }
+            catch {close [dict get $session channel]}
+            dict set sessions $name open 0
+        }
+    }
+}
+
+# interactive runs
+
+proc model::session_open {name deck} {
+    global env
+    variable sessions
+    slot_take 0
+    set dir [setting dir]
+    set channel [open [file join $dir $name.sp] w]
+    puts -nonewline $channel $deck
+    close $channel
+    spiceinit
+    set here [pwd]
+    cd $dir
+    set channel [open [list |ngspice -p 2>@1] r+]
+    cd $here
+    fconfigure $channel -buffering line -blocking 0
+    set log [open [file join $dir $name.log] w]
+    dict set sessions $name [dict create channel $channel log $log open 1 sent 0 seen 0 text {} \
+        ended 0 coroutine [info coroutine] started 0]
+    fileevent $channel readable [list model::session_read $name]
+    session_do $name "set num_threads=1\nsource $name.sp"
+}
+
+proc model::session_read {name} {
+    variable sessions
+    set channel [dict get $sessions $name channel]
+    while {[gets $channel line] >= 0} {
+        puts [dict get $sessions $name log] $line
+        dict set sessions $name text "[dict get $sessions $name text]$line\n"
+        if {[regexp {^@@done (\d+)@@\s*$} $line - count]} {
+            dict set sessions $name seen $count
+        }
+    }
+    if {[eof $channel]} {
+        dict set sessions $name ended 1
+        fileevent $channel readable {}
+    }
+    if {[dict get $sessions $name ended] || [dict get $sessions $name seen] == [dict get $sessions $name sent]} {
+        after 0 [list model::wake [dict get $sessions $name coroutine]]
+    }
+}
+
+# sends commands and waits for the run to answer them all
+proc model::session_do {name commands} {
+    variable sessions
+    set count [expr {[dict get $sessions $name sent] + 1}]
+    dict set sessions $name sent $count
+    dict set sessions $name text {}
+    puts [dict get $sessions $name channel] "$commands\necho @@done $count@@"
+    flush [dict get $sessions $name channel]
+    while {[dict get $sessions $name seen] < $count && ![dict get $sessions $name ended]} {
+        yield
+    }
+    set text [dict get $sessions $name text]
+    if {[set line [log_error $text]] ne {}} {
+        fail session_do "$name: $line"
+    }
+    if {[dict get $sessions $name seen] < $count} {
+        fail session_do "$name: ngspice ended before it answered"
+    }
+    return $text
+}
+
+# runs on to a time, then writes the run so far
+proc model::session_segment {name until vectors {commands {}}} {
+    variable sessions
+    set go [expr {[dict get $sessions $name started] ? "resume" : "run"}]
+    dict set sessions $name started 1
+    lappend commands "delete all" "stop when time > [format %.6g $until]" $go "wrdata $name.txt $vectors"
+    session_do $name [join $commands \n]
+    set wave [wave $name [llength $vectors]]
+    set last [lindex [dict get $wave time] end]
+    if {$last < $until} {
+        fail session_segment "$name stopped at $last s, before [format %.6g $until] s"
+    }
+    return $wave
+}
+
+proc model::session_close {name} {
+    variable sessions
+    variable cpu_total
+    set text [session_do $name "rusage all"]
+    set channel [dict get $sessions $name channel]
+    puts $channel quit
+    flush $channel
+    fconfigure $channel -blocking 1
+    while {[gets $channel line] >= 0} {
+        puts [dict get $sessions $name log] $line
+    }
+    set failed [catch {close $channel} message]
+    close [dict get $sessions $name log]
+    dict set sessions $name open 0
+    slot_give
+    if {$failed} {
+        fail session_close "ngspice failed on $name: $message"
+    }
+    if {[regexp {Total analysis time \(seconds\) = (\S+)} $text - seconds]} {
+        set cpu_total [expr {$cpu_total + $seconds}]
+    }
+}
+
+# a deck run to its end in batch mode
+proc model::batch {name deck {priority 1}} {
+    global env
+    slot_take $priority
+    set dir [setting dir]
+    set channel [open [file join $dir $name.sp] w]
+    puts -nonewline $channel $deck
+    close $channel
+    spiceinit
+    set here [pwd]
+    cd $dir
+    set pipe [open |[list sh -c "ngspice -b $name.sp > $name.log 2>&1; exit \$?"] r]
+    cd $here
+    fconfigure $pipe -blocking 0
+    variable batches
+    variable batch_done
+    dict set batches $name [pid $pipe]
+    dict set batch_done $pipe 0
+    fileevent $pipe readable [list model::batch_read $pipe [info coroutine]]
+    while {![dict get $batch_done $pipe]} {
+        yield
+    }
+    dict unset batch_done $pipe
+    fconfigure $pipe -blocking 1
+    set status [catch {close $pipe} message]
+    dict unset batches $name
+    slot_give
+    if {$status} {
+        fail batch "$name: ngspice failed: $message"
+    }
+    return [check_log $name]
+}
+
+proc model::batch_read {pipe coroutine} {
+    read $pipe
+    if {[eof $pipe]} {
+        fileevent $pipe readable {}
+        dict set model::batch_done $pipe 1
+        after 0 [list model::wake $coroutine]
+    }
 }
 
 # The emitter sources run 1/steps of the reference above 32 times the
@@ -554,6 +1001,24 @@ proc model::preset_deck {name stop {code {}}} {
     return $text
 }
 
+# preset DAC level at one code, from the operating point with the preset switch closed
+proc model::preset_level_deck {code} {
+    set vdd [setting vdd]
+    set text "preset level at code $code\n"
+    append text [header [setting temp]] ".include [setting netlist]\n"
+    append text [supplies] [codes 0 0 4]
+    append text "vpen preset_en 0 $vdd\nvpulse pulse 0 0\n"
+    for {set bit 0} {$bit < 6} {incr bit} {
+        append text "vpreset$bit preset\[$bit\] 0 [expr {($code >> $bit) & 1 ? $vdd : 0}]\n"
+    }
+    append text "xdac [join [bus preset 6]] preset_en v_dac vdd 0 preset_dac\n"
+    append text "xpump v_half v_half pulse vtune v_dac preset_en [join [bus trim 3]] vb_pump vdd 0 pump\n"
+    append text "xfilter vtune 0 loop_filter\n"
+    append text "xwindow vtune 0 out_lo in_lo in_hi out_hi vdd 0 tune_window\n"
+    append text ".control\nset num_threads=1\nop\nlet level = v(vtune)\necho preset_level = \$&level\n.endc\n.end\n"
+    return $text
+}
+
 # the preset DAC is measured once its cell is in the netlist, the bias cell's v_preset before that
 proc model::has_preset_dac {} {
     set channel [open [setting netlist]]
@@ -576,10 +1041,41 @@ proc model::filter_deck {name} {
     return $text
 }
 
+proc model::spiceinit {} {
+    global env
+    set path [file join [setting dir] .spiceinit]
+    if {![file exists $path]} {
+        file copy [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $path
+    }
+    set env(PDK) ihp-sg13g2
+}
+
+# first line of a run's output that means it failed, or nothing
+proc model::log_error {text} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\M|aborted|timestep too small|no such vector|singular matrix} $line]} {
+            return $line
+        }
+    }
+    return {}
+}
+
+proc model::check_log {name} {
+    variable cpu_total
+    set channel [open [file join [setting dir] $name.log]]
+    set log [read $channel]
+    close $channel
+    if {[set line [log_error $log]] ne {}} {
+        fail check_log "$name: $line"
+    }
+    if {[regexp {Total analysis time \(seconds\) = (\S+)} $log - seconds]} {
+        set cpu_total [expr {$cpu_total + $seconds}]
+    }
+    return $log
+}
+
 # one failed run fails the whole batch
 proc model::run_decks {decks} {
-    variable cpu_total
-    global env
     set dir [setting dir]
     set queue {}
     foreach {name text} $decks {
@@ -588,11 +1084,7 @@ proc model::run_decks {decks} {
         close $channel
         lappend queue $name
     }
-    set spiceinit [file join $dir .spiceinit]
-    if {![file exists $spiceinit]} {
-        file copy [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $spiceinit
-    }
-    set env(PDK) ihp-sg13g2
+    spiceinit
     set here [pwd]
     cd $dir
     set running {}
@@ -619,17 +1111,9 @@ proc model::run_decks {decks} {
     cd $here
     set logs {}
     foreach {name text} $decks {
-        set channel [open [file join $dir $name.log]]
-        set log [read $channel]
-        close $channel
-        foreach line [split $log \n] {
-            if {[regexp -nocase {^\s*(error|fatal)\M|aborted|timestep too small|no such vector|singular matrix} $line]} {
-                lappend failures "$name: $line"
-                break
-            }
-        }
-        if {[regexp {Total analysis time \(seconds\) = (\S+)} $log - seconds]} {
-            set cpu_total [expr {$cpu_total + $seconds}]
+        if {[catch {check_log $name} log]} {
+            lappend failures [string map {"model::check_log: " ""} $log]
+            continue
         }
         dict set logs $name $log
     }
@@ -733,44 +1217,50 @@ proc model::measure_blocks {} {
     variable table_codes
     variable probe_mid
     variable vtune_step
+    variable osc_points
+    variable osc_states
     set temp [setting temp]
 
-    # table ends, filter, preset and window ladder, longest runs first
-    set decks {}
+    # table ends first, then the filter, the preset runs and the window ladder in the slots left
     foreach code $table_codes {
-        lappend decks band_$code [osc_deck band_$code $code $temp {{0.6 32}}]
+        spawn band_$code [list model::osc_run band_$code $code $temp {{0.6 32}} {} $model::frequency_tolerance_ends]
     }
-    lappend decks filter [filter_deck filter]
+    spawn filter [list model::batch filter [filter_deck filter]]
     set dac [has_preset_dac]
     if {$dac} {
-        lappend decks preset [preset_deck preset 5u 30] preset_low [preset_deck preset_low 5u 0] \
-            preset_high [preset_deck preset_high 5u 63]
+        spawn preset [list model::batch preset [preset_deck preset 5u 30]]
+        spawn preset_low [list model::batch preset_low [preset_level_deck 0]]
+        spawn preset_high [list model::batch preset_high [preset_level_deck 63]]
     } else {
-        lappend decks preset [preset_deck preset 3u]
+        spawn preset [list model::batch preset [preset_deck preset 3u]]
     }
-    set logs [run_decks $decks]
     set measured {}
     foreach code $table_codes {
-        dict set measured $code [dict get [lindex [osc_points band_$code 1] 0] frequency]
+        dict set measured $code [dict get [lindex [await band_$code] 0 0] frequency]
     }
-    set log [dict get $logs filter]
-    set filter [filter_values 1e3 [echoed $log filter_low 2] 1e9 [echoed $log filter_high 2]]
-    set wave [wave preset]
-    set times [dict get $wave time]
-    set values [dict get $wave values]
-    set preset_level [lindex $values 0 end]
-    set preset_settle [settle_time $times [lindex $values 0] 1e-3]
-    lassign [lmap column [lrange $values 1 4] {lindex $column 0}] out_lo in_lo in_hi out_hi
 
-    # landing code at vtune 0.6 V, either side of it, then the probe mid code
+    # landing code at vtune 0.6 V, either side of it, then the probe mid code, all
+    # from the table ends' slow nodes placed between them by the landing code
     set coarse [landing_code [band_table $measured] $f_target]
-    set low_vtune [expr {0.6 - $vtune_step}]
-    set high_vtune [expr {0.6 + $vtune_step}]
-    set points [list {0.6 32} [list $low_vtune 32] [list $high_vtune 32] [list 0.6 $probe_mid]]
+    lassign $table_codes low high
+    set state [state_between [dict get $osc_states band_$low] $low [dict get $osc_states band_$high] $high $coarse]
+    set low_vtune [format %.4g [expr {0.6 - $vtune_step}]]
+    set high_vtune [format %.4g [expr {0.6 + $vtune_step}]]
+    # each pair that gives a slope is counted back to back, so that a slow drift adds least
+    set points [list {0.6 32} [list 0.6 $probe_mid] [list $low_vtune 32] [list $high_vtune 32]]
     set other [other_end $temp]
-    run_decks [list landing [osc_deck landing $coarse $temp $points] \
-        warm [osc_deck warm $coarse $other {{0.6 32}}]]
-    lassign [osc_points landing 4] centre down up mid
+    spawn landing [list model::osc_run landing $coarse $temp $points $state]
+    spawn warm [list model::osc_run warm $coarse $other {{0.6 32}} $state]
+
+    # phase detector gain at the landing swing, as soon as the centre point is in
+    await landing {dict exists $model::osc_points landing}
+    set centre [lindex [dict get $osc_points landing] 0]
+    set steps 16
+    lassign [kd_deck kd [dict get $centre amplitude] [dict get $centre level] $steps] text f_walk
+    spawn kd [list model::batch kd $text 0]
+
+    lassign [await landing] landing
+    lassign $landing centre mid down up
     set f_centre [dict get $centre frequency]
     set kvco [slope [dict get $down frequency] [dict get $up frequency] $low_vtune $high_vtune]
     if {$kvco <= 0} {
@@ -780,16 +1270,22 @@ proc model::measure_blocks {} {
     if {$mid_unit <= 0} {
         fail measure_blocks "mid bank raises the frequency: [format %.3f [expr {$mid_unit / 1e6}]] MHz a unit"
     }
-    set f_other [dict get [lindex [osc_points warm 1] 0] frequency]
+    set f_other [dict get [lindex [await warm] 0 0] frequency]
     if {$coarse ni $table_codes} {
         dict set measured $coarse $f_centre
     }
-
-    # phase detector gain at the landing swing
-    set steps 16
-    lassign [kd_deck kd [dict get $centre amplitude] [dict get $centre level] $steps] text f_walk
-    run_decks [list kd $text]
+    await kd
     set kd [kd_result [wave kd 4] $f_walk $steps]
+
+    set log [lindex [await filter] 0]
+    set filter [filter_values 1e3 [echoed $log filter_low 2] 1e9 [echoed $log filter_high 2]]
+    await preset
+    set wave [wave preset]
+    set times [dict get $wave time]
+    set values [dict get $wave values]
+    set preset_level [lindex $values 0 end]
+    set preset_settle [settle_time $times [lindex $values 0] 1e-3]
+    lassign [lmap column [lrange $values 1 4] {lindex $column 0}] out_lo in_lo in_hi out_hi
 
     set table [band_table $measured]
     set params {}
@@ -805,8 +1301,8 @@ proc model::measure_blocks {} {
     dict set params amp_v [dict get $kd amplitude]
     dict set params pump_offset_a [dict get $kd offset]
     if {$dac} {
-        set low [lindex [dict get [wave preset_low] values] 0 end]
-        set high [lindex [dict get [wave preset_high] values] 0 end]
+        set low [lindex [echoed [lindex [await preset_low] 0] preset_level 1] 0]
+        set high [lindex [echoed [lindex [await preset_high] 0] preset_level 1] 0]
         dict set params preset_step_v [expr {($high - $low) / 63.0}]
         dict set params preset_v0 $low
     } else {
@@ -821,7 +1317,12 @@ proc model::measure_blocks {} {
     dict set params window_out_hi $out_hi
     dict set params landing_coarse $coarse
     dict set params emitter_swing_v [dict get $centre amplitude]
-    return [dict create params $params measured [lsort -integer [dict keys $measured]] preset_level $preset_level dac $dac]
+    set settling [lmap name [list {*}[lmap code $table_codes {string cat band_$code}] landing warm] {
+        list $name [dict get [lindex [dict get $osc_points $name] 0] settled_periods]
+    }]
+    set steps [lmap point [lrange $landing 1 end] {dict get $point settled_periods}]
+    return [dict create params $params measured [lsort -integer [dict keys $measured]] preset_level $preset_level dac $dac \
+        settling $settling steps $steps]
 }
 
 proc model::commit {} {
@@ -1172,6 +1673,7 @@ proc model::bench {} {
     set params [dict get $blocks params]
     write_params [file join $dir params.spice] $params
     puts "note: coarse codes [join [dict get $blocks measured] {, }] simulated at mid 32 and vtune 0.6 V, each counted after the swing settled, the other codes placed on a line in 1/f^2 between them"
+    puts "note: first points counted from period [join [lmap pair [dict get $blocks settling] {join [lreverse $pair] { in }}] {, }], and the later landing points from [join [dict get $blocks steps] {, }] periods after their steps"
     if {[dict get $blocks dac]} {
         puts "note: preset levels at codes 0 and 63 and settling at code 30 from the preset_dac cell through the pump's preset switch"
         figure preset_step_mv [expr {[dict get $params preset_step_v] * 1e3}] %.3f
@@ -1263,6 +1765,7 @@ proc model::bench {} {
 
 proc model::main {} {
     if {[catch {bench} message]} {
+        stop_all
         puts stderr "model: $message"
         return 1
     }
