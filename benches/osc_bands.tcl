@@ -49,10 +49,20 @@ for {set code 0} {$code < 16} {incr code} {
     lappend points [list $code 0 0.90] [list $code 64 0.30]
 }
 
-if {[catch {bands::chains $points} chains]} {
-    fail $chains
+# one root run settles the oscillator and saves its state, and the chains continue from it
+if {[catch {
+    lassign [bands::plan $points] root_point chains
+    set timings [bands::timing $root_point $chains]
+} message]} {
+    fail $message
 }
-set points [concat {*}$chains]
+set period [expr {1.0 / [dict get $bands::settings f_nominal]}]
+set stop [expr {[tcl::mathfunc::max {*}[lmap timing $timings {lindex $timing end 2}]] + 2 * $period}]
+set runs [dict create root [list [list $root_point] [lindex $timings 0]]]
+set index 0
+foreach chain $chains timing [lrange $timings 1 end] {
+    dict set runs chain[incr index] [list $chain $timing]
+}
 
 # every chain at once unless OSC_BANDS_JOBS limits the ngspice runs
 bands::configure jobs [expr {[info exists env(OSC_BANDS_JOBS)] ? $env(OSC_BANDS_JOBS) : [llength $chains]}]
@@ -62,34 +72,23 @@ proc point_name {point} {
     return [format "coarse %2d mid %2d vtune %.2f" $coarse $mid $vtune]
 }
 
-# figures of every point of a finished chain, and the failures of its points
-proc chain_result {name points} {
+# figures of every point of a finished run, and the failures of its points
+proc run_result {name file points schedule} {
     global env state_nodes peak_nodes devices
-    set schedule [bands::schedule [llength $points]]
     set count [expr {1 + [llength $state_nodes] + [llength $peak_nodes]}]
     set spans [lmap timing $schedule {lrange $timing 1 2}]
-    set waves [bands::read_spans [file join $env(SIGNOFF_DIR) $name.txt] $count $spans]
+    set waves [bands::read_spans [file join $env(SIGNOFF_DIR) $file.txt] $count $spans]
     set results {}
     set failures {}
     foreach point $points timing $schedule wave $waves {
         lassign $timing step start end
         if {[catch {bands::point_result $devices [constants_of $point] $state_nodes $peak_nodes $wave $start $end} result]} {
-            lappend failures [format "%s, windows from %.2f ns in %s: %s" [point_name $point] [expr {$start * 1e9}] $name $result]
+            lappend failures [format "%s, windows from %.2f ns in %s: %s" [point_name $point] [expr {$start * 1e9}] $file $result]
         } else {
             dict set results $point $result
         }
     }
     return [list $results $failures]
-}
-
-set results [dict create]
-set failures {}
-set seconds 0.0
-set names {}
-foreach chain $chains {
-    set name chain[llength $names]
-    lappend names $name
-    dict set members $name $chain
 }
 
 proc print_point {point result} {
@@ -100,62 +99,92 @@ proc print_point {point result} {
         [dict get $point_peaks lv] [join [dict get $point_peaks lv_pair] " to "]]
 }
 
-# points and failures are printed as each chain ends, so that a run stopped by its time limit still shows them
-proc chain_done {name status log} {
-    global members results failures seconds retry
+# points and failures are printed as each run ends, so that a run stopped by its time limit still shows them
+proc run_done {file status log} {
+    global runs results failures seconds retry factor
+    set name [lindex [split $file _] 0]
     if {$status ne "ok"} {
-        if {[bands::step_failure $log] && ![dict exists $retry $name]} {
+        if {$factor == 1 && [bands::step_failure $log]} {
             dict set retry $name 1
             return ok
         }
-        lappend failures "$name: $status"
-        puts stderr "osc_bands: $name: $status"
+        lappend failures "$file: $status"
+        puts stderr "osc_bands: $file: $status"
         return $status
     }
+    lassign [dict get $runs $name] points schedule
     if {[catch {
         set seconds [expr {$seconds + [bands::run_seconds $log]}]
-        lassign [chain_result $name [dict get $members $name]] chain_results chain_failures
+        lassign [run_result $name $file $points $schedule] run_results run_failures
     } message]} {
-        lappend failures "$name: $message"
-        puts stderr "osc_bands: $name: $message"
+        lappend failures "$file: $message"
+        puts stderr "osc_bands: $file: $message"
         return $message
     }
-    set results [dict merge $results $chain_results]
-    lappend failures {*}$chain_failures
-    puts [format "%s: %d points, %.0f s in ngspice" $name [llength [dict get $members $name]] [bands::run_seconds $log]]
-    dict for {point result} $chain_results {
+    set results [dict merge $results $run_results]
+    lappend failures {*}$run_failures
+    puts [format "%s: %d points, %.0f s in ngspice" $file [llength $points] [bands::run_seconds $log]]
+    dict for {point result} $run_results {
         print_point $point $result
     }
-    foreach failure $chain_failures {
+    foreach failure $run_failures {
         puts stderr "osc_bands: $failure"
     }
     flush stdout
-    return [expr {[llength $chain_failures] ? "unsettled" : "ok"}]
+    return [expr {[llength $run_failures] ? "unsettled" : "ok"}]
 }
 
-# a chain stopped for its time step runs once more at twice the steps a cycle
+proc write_file {name text} {
+    global env
+    set handle [open [file join $env(SIGNOFF_DIR) $name] w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# A run stopped for its time step runs once more at twice the steps a cycle,
+# from a root run at the same step, since a snapshot keeps its time step.
+set results [dict create]
+set failures {}
+set seconds 0.0
 set retry [dict create]
-set runs 0
+set count 0
+set pending [lrange [dict keys $runs] 1 end]
 set steps [dict get $bands::settings steps_per_cycle]
 foreach factor {1 2} {
-    set queue [expr {$factor == 1 ? $names : [dict keys $retry]}]
-    if {[llength $queue] == 0} break
     bands::configure steps_per_cycle [expr {$steps * $factor}]
+    set suffix [expr {$factor == 1 ? "" : "_fine"}]
     if {[catch {
-        foreach name $queue {
-            set handle [open [file join $env(SIGNOFF_DIR) $name.sp] w]
-            puts -nonewline $handle [bands::chain_deck $subckts [dict get $members $name] $state_nodes $peak_nodes $name]
-            close $handle
+        lassign [dict get $runs root] root_points root_schedule
+        write_file root$suffix.cir [bands::circuit_file $subckts $root_points $root_schedule $state_nodes $peak_nodes $stop]
+        write_file root$suffix.cmd [bands::root_commands root$suffix [lindex $root_schedule end 2] $state_nodes $peak_nodes]
+        foreach name $pending {
+            lassign [dict get $runs $name] chain_points chain_schedule
+            write_file $name$suffix.cir [bands::circuit_file $subckts [list $root_point {*}$chain_points] \
+                [list [lindex $root_schedule 0] {*}$chain_schedule] $state_nodes $peak_nodes $stop]
+            write_file $name$suffix.cmd [bands::chain_commands $name$suffix root$suffix [lindex $chain_schedule end 2] \
+                $state_nodes $peak_nodes]
         }
-        bands::run_all $queue chain_done
+        bands::run_all [list root$suffix] run_done
+        incr count
+        if {[llength $failures] == 0 && ![dict exists $retry root]} {
+            bands::run_all [lmap name $pending {string cat $name $suffix}] run_done
+            incr count [llength $pending]
+        }
     } message]} {
         fail $message
     }
-    incr runs [llength $queue]
-    if {$factor == 1 && [llength $failures] == 0 && [dict size $retry]} {
-        puts stderr "osc_bands: [join [dict keys $retry] {, }]: time step too small, run again at [expr {2 * $steps}] steps a cycle"
+    if {[llength $failures] || [dict size $retry] == 0} break
+    if {[dict exists $retry root]} {
+        set note "root: time step too small"
+    } else {
+        set pending [dict keys $retry]
+        set note "[join $pending {, }]: time step too small"
     }
-    if {[llength $failures]} break
+    puts stderr "osc_bands: $note, run again from a root run at [expr {2 * $steps}] steps a cycle"
+    set retry [dict create]
+}
+if {[dict size $retry]} {
+    lappend failures "[join [dict keys $retry] {, }]: time step too small at [expr {2 * $steps}] steps a cycle"
 }
 bands::configure steps_per_cycle $steps
 
@@ -197,8 +226,8 @@ if {[catch {
     fail $message
 }
 
-puts [format "%d points in %d chains, %d ngspice runs, %.0f s of wall time, %.0f s in ngspice" [llength $points] \
-    [llength $chains] $runs [expr {([clock milliseconds] - $started) / 1000.0}] $seconds]
+puts [format "%d points in a root run and %d chains, %d ngspice runs, %.0f s of wall time, %.0f s in ngspice" [llength $points] \
+    [llength $chains] $count [expr {([clock milliseconds] - $started) / 1000.0}] $seconds]
 foreach {figure value} $figures {
     puts [format "%s = %.4f" $figure $value]
 }

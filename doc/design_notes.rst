@@ -751,3 +751,12 @@ Runs of ``signoff sim`` on one corner at a time, or scratch decks run with ngspi
    * - The model bench's Kvco read 228.5 MHz/V at typical, against 201.85 MHz/V from settled points.
      - The landing points were single blocks taken while the run was still settling from cold.
      - Each later landing point waits 8 cycles after its step and counts once two blocks agree.
+   * - osc_bands with a snapshot saved under ``.option klu`` crashed ngspice 45 on ``snload`` (exit 139).
+     - ngspice cannot load a snapshot saved with the KLU or rshunt options.
+     - The circuit files of the root and chain runs carry no ``.option`` line. The default solver finds the operating point at all six corner and temperature ends.
+   * - The chains of osc_bands ran to the root run's stop time and step, whatever their own files said.
+     - A snapshot keeps the time step and stop time of the run that saved it.
+     - The root carries the longest chain's stop time, each chain stops itself, and a time-step retry reruns the root at the finer step.
+   * - 8 of the 32 points of osc_bands at typical -40 C failed their 2% check, each after a coarse bit turned off with one reference period of hold (2.1 to 15.4%).
+     - A bit turning off disturbs the swing in proportion to its weight, and a bit turning on creeps in frequency through its 20 kohm switch bias.
+     - Holds of 1 + b periods after bit b turns off and 2 + b after it turns on, with the coarse codes in reverse Gray order so that every step flips one bit.

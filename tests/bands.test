@@ -238,19 +238,6 @@ test amplitude-1 {half the peak to peak} -body {
     bands::amplitude {0 1 2 3 4} {0.1 0.5 -0.3 0.2 9} 0 3
 } -result 0.4
 
-test fraction-1 {ends of the tuning range} -body {
-    list [bands::tuning_fraction 0 0 0.9] [bands::tuning_fraction 15 64 0.3]
-} -result {0.0 1.0}
-
-# 22 * 8 + 32 + 40 * 0.3 = 220 of 418 units
-test fraction-2 {centre code} -body {
-    format %.4f [bands::tuning_fraction 8 32 0.6]
-} -result 0.5263
-
-test fraction-3 {code out of range} -body {
-    bands::tuning_fraction 0 65 0.6
-} -returnCodes error -match glob -result {*mid code*}
-
 # decks
 
 set loads {
@@ -278,39 +265,102 @@ test levels-3 {garbled vtune} -body {
     bands::code_levels 3 10 0.6x
 } -returnCodes error -match glob -result {*not a number*}
 
-# Windows of 1 ns (16 cycles at 16 GHz). The first 9 ns of settling end on the
-# fourth reference edge, and 1.2 ns of settling with the windows take two periods.
-test schedule-1 {step and window times on reference edges} -body {
-    bands::configure first_settle 9e-9 point_settle 1.2e-9 window_cycles 16 f_low 16e9 f_ref 400e6
-    lmap timing [bands::schedule 3] {lmap time $timing {expr {$time eq {} ? {} : [format %.2f [expr {$time * 1e9}]]}}}
-} -result {{{} 10.0 12.0} {12.0 15.0 17.0} {17.0 20.0 22.0}}
+proc nanoseconds {time} {
+    if {$time eq {}} {
+        return {}
+    }
+    return [format %.2f [expr {$time * 1e9}]]
+}
 
-test schedule-2 {settling that ends on an edge is not stretched} -body {
-    bands::configure first_settle 10e-9 point_settle 3e-9 window_cycles 16 f_low 16e9 f_ref 400e6
-    lmap timing [bands::schedule 2] {format %.2f [expr {[lindex $timing 1] * 1e9}]}
-} -result {10.00 15.00}
+# Windows of one reference period (2.5 ns). The root settles for 8 periods, and
+# each chain point steps 10 ps after the end of the windows before it.
+test schedule-1 {root run on reference edges} -body {
+    bands::configure f_ref 400e6 window_periods 1 code_delay 10e-12
+    lmap timing [bands::schedule 0 {8}] {lmap time $timing {nanoseconds $time}}
+} -result {{{} 20.00 25.00}}
 
-test schedule-3 {no points} -body {
-    bands::schedule 0
-} -returnCodes error -match glob -result {point count must be*}
+test schedule-2 {chain points after their holds} -body {
+    lmap timing [bands::schedule 25e-9 {1 4}] {lmap time $timing {format %.2f [expr {$time * 1e9}]}}
+} -result {{25.01 27.50 32.50} {32.51 42.50 47.50}}
+
+test schedule-3 {hold of no period} -body {
+    bands::schedule 25e-9 {1 0}
+} -returnCodes error -match glob -result {hold must be a positive number*}
+
+test schedule-4 {no points} -body {
+    bands::schedule 0 {}
+} -returnCodes error -result {no points}
+
+# bits 0 to 3 turning off hold 1 to 4 periods
+test hold-1 {bit turning off holds by its weight, one mid unit either way is short} -body {
+    bands::configure step_periods 1 bit_on_periods 2 swap_periods 4
+    list [bands::hold_periods {3 0 0.9} {2 0 0.9}] [bands::hold_periods {3 0 0.9} {1 0 0.9}] \
+        [bands::hold_periods {6 64 0.3} {2 64 0.3}] [bands::hold_periods {12 64 0.3} {4 64 0.3}] \
+        [bands::hold_periods {0 0 0.6} {0 1 0.6}] [bands::hold_periods {0 64 0.6} {0 63 0.6}]
+} -result {1 2 3 4 1 1}
+
+# bits 0, 1, 2 and 3 turning on hold 2, 3, 4 and 5 periods
+test hold-2 {bit turning on holds one period more than the same bit turning off} -body {
+    list [bands::hold_periods {0 0 0.9} {1 0 0.9}] [bands::hold_periods {1 0 0.9} {3 0 0.9}] \
+        [bands::hold_periods {10 64 0.3} {14 64 0.3}] [bands::hold_periods {4 0 0.9} {12 0 0.9}]
+} -result {2 3 4 5}
+
+test hold-3 {two bits, many units, a unit with a bit, or a vtune step is a long hold} -body {
+    list [bands::hold_periods {1 0 0.9} {2 0 0.9}] [bands::hold_periods {0 1 0.6} {0 64 0.6}] \
+        [bands::hold_periods {0 0 0.9} {0 0 0.6}] [bands::hold_periods {8 0 0.9} {8 64 0.3}] \
+        [bands::hold_periods {0 0 0.6} {1 1 0.6}]
+} -result {4 4 4 4 4}
+
+test hold-4 {code out of range} -body {
+    bands::hold_periods {0 0 0.9} {16 0 0.9}
+} -returnCodes error -match glob -result {*coarse code*}
+
+test timing-1 {root first, each chain from the end of the root} -body {
+    bands::configure settle_periods 8 step_periods 1 bit_on_periods 2 swap_periods 4 window_periods 1 code_delay 10e-12 f_ref 400e6
+    set timings [bands::timing {0 0 0.9} {{{1 0 0.9} {3 0 0.9}} {{0 64 0.3}}}]
+    lmap run $timings {lmap timing $run {lmap time $timing {nanoseconds $time}}}
+} -result {{{{} 20.00 25.00}} {{25.01 30.00 35.00} {35.01 42.50 47.50}} {{25.01 35.00 40.00}}} -cleanup {
+    bands::configure settle_periods 10
+}
+
+test gray-1 {codes in Gray order} -body {
+    lmap entry [lsort -integer -index 0 [lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {list [bands::gray_rank $code] $code}]] {lindex $entry 1}
+} -result {0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8}
+
+test gray-2 {garbled code} -body {
+    bands::gray_rank 1.5
+} -returnCodes error -match glob -result {code must be*}
+
+test plan-1 {root at coarse 8, upper ends then mid steps in one chain, lower ends in the other, reverse Gray order} -body {
+    bands::plan {{2 64 0.3} {4 0 0.9} {8 0 0.9} {0 0 0.9} {1 64 0.3} {0 1 0.6} {2 0 0.9} {0 64 0.3} {3 0 0.9} {0 63 0.6}
+        {0 0 0.6} {0 64 0.6} {3 64 0.3} {12 0 0.9}}
+} -result {{8 0 0.9} {{{12 0 0.9} {4 0 0.9} {2 0 0.9} {3 0 0.9} {0 0 0.9} {0 0 0.6} {0 1 0.6} {0 64 0.6} {0 63 0.6}} {{2 64 0.3} {3 64 0.3} {1 64 0.3} {0 64 0.3}}}}
+
+test plan-2 {a root with no chain of its own kind} -body {
+    bands::plan {{0 0 0.9} {0 64 0.3} {1 64 0.3}}
+} -result {{0 0 0.9} {{{1 64 0.3} {0 64 0.3}}}}
+
+test plan-3 {no points} -body {
+    bands::plan {}
+} -returnCodes error -result {no points}
 
 test sources-1 {steps at the scheduled times, vtune as a ramp, unchanged codes as constants} -body {
-    bands::configure first_settle 10e-9 point_settle 2e-9 window_cycles 16 f_low 16e9 code_edge 80e-12 tune_ramp 300e-12 vdd 1.2
+    bands::configure code_edge 80e-12 tune_ramp 300e-12 code_delay 10e-12 window_periods 1 f_ref 400e6 vdd 1.2
     set points {{0 0 0.9} {0 1 0.6} {2 1 0.9}}
-    set lines [bands::code_sources $points [bands::schedule 3]]
+    set lines [bands::code_sources $points [concat [bands::schedule 0 {4}] [bands::schedule 15e-9 {1 1}]]]
     list [lsearch -inline $lines {vtune *}] [lsearch -inline $lines {vc1 *}] [lsearch -inline $lines {vc0 *}] \
         [lsearch -inline $lines {vm0 *}] [lsearch -inline $lines {vm1 *}] [llength $lines]
-} -result {{vtune vtune 0 pwl(0 0.9 1.2e-08 0.9 1.23e-08 0.6 1.7e-08 0.6 1.73e-08 0.9)} {vc1 coarse[1] 0 pwl(0 0 1.7e-08 0 1.708e-08 1.2)} {vc0 coarse[0] 0 0} {vm0 mid_n[0] 0 pwl(0 1.2 1.2e-08 1.2 1.208e-08 0)} {vm1 mid_n[1] 0 1.2} 69}
+} -result {{vtune vtune 0 pwl(0 0.9 1.501e-08 0.9 1.531e-08 0.6 2.251e-08 0.6 2.281e-08 0.9)} {vc1 coarse[1] 0 pwl(0 0 2.251e-08 0 2.259e-08 1.2)} {vc0 coarse[0] 0 0} {vm0 mid_n[0] 0 pwl(0 1.2 1.501e-08 1.2 1.509e-08 0)} {vm1 mid_n[1] 0 1.2} 69}
 
-test sources-2 {vtune ramp longer than the settling} -body {
+test sources-2 {vtune ramp longer than a reference period} -body {
     bands::configure tune_ramp 3e-9
-    bands::code_sources {{0 0 0.9} {0 1 0.6}} [bands::schedule 2]
-} -returnCodes error -match glob -result {*shorter than the settling*} -cleanup {
+    bands::code_sources {{0 0 0.9} {0 1 0.6}} [concat [bands::schedule 0 {4}] [bands::schedule 15e-9 {1}]]
+} -returnCodes error -match glob -result {*within the reference period*} -cleanup {
     bands::configure tune_ramp 300e-12
 }
 
 test sources-3 {schedule of another chain} -body {
-    bands::code_sources {{0 0 0.9} {0 1 0.6}} [bands::schedule 3]
+    bands::code_sources {{0 0 0.9} {0 1 0.6}} [bands::schedule 0 {4 1 1}]
 } -returnCodes error -result {3 scheduled steps for 2 points}
 
 test circuit-1 {supplies, the sources given and the loads by pin name} -body {
@@ -327,24 +377,25 @@ test circuit-2 {load cell missing from the netlist} -body {
     bands::circuit {} {}
 } -returnCodes error -result {no subcircuit bias for the oscillator bench}
 
-# 50 steps a cycle at 12.8 GHz, saved from one cycle before the first window at 10 ns, to one cycle after the last at 17 ns
-test chain-1 {one transient through the points, the nodes saved and written} -body {
-    bands::configure f_nominal 12.8e9 steps_per_cycle 50 first_settle 10e-9 point_settle 2e-9 window_cycles 16 f_low 16e9
-    set text [bands::chain_deck [bands::read_subckts $loads] {{0 0 0.9} {0 1 0.6}} {a} {x.g[0] ep} p]
-    list [regexp -line {^\.tran 1\.5625e-12 1\.70781e-08 9\.92188e-09 1\.5625e-12$} $text] \
-        [regexp -line {^vm0 mid_n\[0\] 0 pwl\(0 1\.2 1\.2e-08 1\.2 1\.208e-08 0\)$} $text] \
+# 50 steps a cycle at 12.8 GHz, saved from one cycle before the root windows at 20 ns
+test circuit-3 {circuit of a chain with its codes, kick, saved nodes and stop, and no option line} -body {
+    bands::configure f_nominal 12.8e9 steps_per_cycle 50 settle_periods 8 window_periods 1 code_delay 10e-12 vcc 2.5
+    set schedule [concat [bands::schedule 0 {8}] [bands::schedule 25e-9 {1}]]
+    set text [bands::circuit_file [bands::read_subckts $loads] {{0 0 0.9} {0 1 0.9}} $schedule {a} {x.g[0] ep} 40e-9]
+    list [regexp -line {^\.tran 1\.5625e-12 4e-08 1\.99219e-08 1\.5625e-12$} $text] \
+        [regexp -line {^vm0 mid_n\[0\] 0 pwl\(0 1\.2 2\.501e-08 1\.2 2\.509e-08 0\)$} $text] \
         [regexp -line {^\.ic v\(xosc\.bp\)=1\.9925 v\(xosc\.bn\)=1\.9725$} $text] \
         [regexp -line {^\.save v\(a\) v\(en\) v\(ep\) v\(x\.g\[0\]\)$} $text] \
-        [regexp -line {^wrdata p\.txt v\(ep\)-v\(en\) "a" "x\.g\[0\]" "ep"$} $text]
-} -result {1 1 1 1 1}
+        [regexp -line {^\.end$} $text] [regexp -line {^\.(option|control)} $text]
+} -result {1 1 1 1 1 0}
 
-test chains-1 {band ends in chains of four coarse codes, mid steps apart, each from the top down} -body {
-    bands::chains {{2 64 0.3} {4 0 0.9} {0 0 0.9} {1 64 0.3} {0 1 0.6} {2 0 0.9} {0 64 0.3} {3 0 0.9} {0 63 0.6} {0 0 0.6} {5 64 0.3}}
-} -result {{{0 0 0.9} {2 0 0.9} {3 0 0.9}} {{4 0 0.9}} {{0 0 0.6} {0 1 0.6}} {{0 64 0.3} {1 64 0.3} {2 64 0.3}} {{5 64 0.3}} {{0 63 0.6}}}
+test commands-1 {root run stops after its windows, writes its nodes and saves a snapshot} -body {
+    split [bands::root_commands root 25e-9 {a} {x.g[0]}] \n
+} -result {{set num_threads=1} {source root.cir} {stop when time > 2.5e-08} run {set wr_singlescale} {set numdgt=6} {wrdata root.txt v(ep)-v(en) "a" "x.g[0]"} {snsave root.snap} {rusage totalcputime} quit {}}
 
-test chains-2 {no points} -body {
-    bands::chains {}
-} -returnCodes error -result {no points}
+test commands-2 {chain loads the snapshot with its own circuit} -body {
+    lrange [split [bands::chain_commands chain1 root 4e-8 {a} {}] \n] 0 3
+} -result {{set num_threads=1} {snload chain1.cir root.snap} {stop when time > 4e-08} resume}
 
 # results
 
@@ -492,6 +543,10 @@ test log-2 {time step too small} -body {
     bands::check_log p "doAnalyses: TRAN:  Timestep too small; time = 1e-9"
 } -returnCodes error -match glob -result {*Timestep too small*}
 
+test log-3 {snapshot that cannot be read} -body {
+    bands::check_log chain1 "ngspice 2 -> snload chain1.cir root.snap\nUnable to read spice circuit from snapshot.\n"
+} -returnCodes error -match glob -result {chain1: Unable to read*}
+
 test configure-1 {unknown setting} -body {
     bands::configure colour red
 } -returnCodes error -result {unknown setting 'colour'}
@@ -506,9 +561,12 @@ test jobs-1 {pool size must be positive} -body {
 test jobs-2 {a failed run drops the runs still queued} -setup {
     set pool_dir [file join [tcltest::temporaryDirectory] pool]
     file mkdir $pool_dir
-    foreach {name body} {bad "x1 a b nothing\n.end" good "r1 a 0 1\nv1 a 0 1\n.op\n.end"} {
-        set handle [open [file join $pool_dir $name.sp] w]
+    foreach {name body} {bad "x1 a b nothing\n.end" good "r1 a 0 1\nv1 a 0 1\n.end"} {
+        set handle [open [file join $pool_dir $name.cir] w]
         puts $handle "pool test $name\n$body"
+        close $handle
+        set handle [open [file join $pool_dir $name.cmd] w]
+        puts $handle "source $name.cir\nop\nquit"
         close $handle
     }
     bands::configure dir $pool_dir jobs 1

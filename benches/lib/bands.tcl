@@ -3,9 +3,9 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval bands {
     variable settings [dict create \
         dir . header {} netlist {} osc {} vcc 2.5 vdd 1.2 jobs 1 \
-        first_settle 14e-9 point_settle 4e-9 window_cycles 16 steps_per_cycle 50 \
-        code_edge 80e-12 tune_ramp 300e-12 \
-        f_nominal 12.8e9 f_low 11.0e9 f_ref 400e6 tolerance 0.02 drift_rate 3e6]
+        settle_periods 10 step_periods 1 bit_on_periods 2 swap_periods 4 window_periods 1 window_cycles 16 steps_per_cycle 50 \
+        code_edge 80e-12 tune_ramp 300e-12 code_delay 10e-12 \
+        f_nominal 12.8e9 f_ref 400e6 tolerance 0.02 drift_rate 3e6]
 }
 
 proc bands::number {value what} {
@@ -522,8 +522,8 @@ proc bands::code_sources {points schedule} {
     }
     set edge [dict get $settings code_edge]
     set ramp [dict get $settings tune_ramp]
-    if {max($edge, $ramp) >= [dict get $settings point_settle]} {
-        error "code edge and vtune ramp must be shorter than the settling after a step"
+    if {[dict get $settings code_delay] + max($edge, $ramp) >= 1.0 / [dict get $settings f_ref]} {
+        error "code edge and vtune ramp must end within the reference period after a step"
     }
     set levels [lmap point $points {code_levels {*}$point}]
     set lines {}
@@ -603,59 +603,122 @@ proc bands::slow_nodes {devices skipped {min_area 30e-12}} {
     return [lsort -unique $nodes]
 }
 
-# {step start end} of each point of a chain: its codes step at step (none
-# for the first point), and its two windows run from start to end. Every
-# window starts on a reference edge, so that each point counts the same
-# sampler kicks, and the settling is stretched to the next edge.
-proc bands::schedule {count} {
+# {step start end} of each point of a run: its codes step at step (none for
+# the first point of the root run), and its two windows run from start to end.
+# Every step falls just after a reference edge and every window spans whole
+# reference periods, so that each window counts the same sampler kicks.
+proc bands::schedule {begin holds} {
     variable settings
-    if {![string is integer -strict $count] || $count < 1} {
-        error "point count must be a positive integer: '$count'"
+    if {[llength $holds] == 0} {
+        error "no points"
     }
-    set reference [expr {1.0 / [dict get $settings f_ref]}]
-    set window [expr {[dict get $settings window_cycles] / double([dict get $settings f_low])}]
-    set step {}
-    set start [expr {$reference * ceil([dict get $settings first_settle] / $reference - 1e-9)}]
-    set length [expr {$reference * ceil(([dict get $settings point_settle] + 2 * $window) / $reference - 1e-9)}]
+    set period [expr {1.0 / [dict get $settings f_ref]}]
+    set windows [expr {2 * [dict get $settings window_periods]}]
+    set boundary [number $begin "start of the run"]
     set result {}
-    for {set index 0} {$index < $count} {incr index} {
-        if {$index > 0} {
-            set step $end
-            set start [expr {$start + $length}]
+    foreach hold $holds {
+        if {![string is integer -strict $hold] || $hold < 1} {
+            error "hold must be a positive number of reference periods: '$hold'"
         }
-        set end [expr {$start + 2 * $window}]
+        set step [expr {$boundary > 0 ? $boundary + [dict get $settings code_delay] : {}}]
+        set start [expr {$boundary + $hold * $period}]
+        set end [expr {$start + $windows * $period}]
         lappend result [list $step $start $end]
+        set boundary $end
     }
     return $result
 }
 
-# One transient runs through every point of a chain, from the operating
-# point at its first point. Only the written nodes are saved, and nothing
-# before the first window, to hold down memory and file size.
-proc bands::chain_deck {subckts points state_nodes peak_nodes name} {
+# Reference periods between a step and the first window. Every coarse bit
+# holds one period more for each bit of weight, since the swing takes longer
+# to recover from a larger step. A bit that turns on holds one period more
+# again, because it comes in as its switch nodes discharge through their
+# 20 kohm. A step in vtune or in many mid units takes the long hold.
+proc bands::hold_periods {from to} {
     variable settings
-    set schedule [schedule [llength $points]]
+    lassign $from coarse mid vtune
+    code_check $coarse $mid $vtune
+    lassign $to next_coarse next_mid next_vtune
+    code_check $next_coarse $next_mid $next_vtune
+    set flips [expr {$coarse ^ $next_coarse}]
+    if {$next_vtune != $vtune} {
+        return [dict get $settings swap_periods]
+    }
+    if {$flips == 0 && abs($mid - $next_mid) == 1} {
+        return [dict get $settings step_periods]
+    }
+    if {$mid != $next_mid || $flips == 0 || ($flips & ($flips - 1))} {
+        return [dict get $settings swap_periods]
+    }
+    set bit 0
+    while {(1 << $bit) != $flips} {
+        incr bit
+    }
+    if {$next_coarse & $flips} {
+        return [expr {[dict get $settings bit_on_periods] + $bit}]
+    }
+    return [expr {[dict get $settings step_periods] + $bit}]
+}
+
+# timing of the root run (settling and its first point) and of each chain that continues from it
+proc bands::timing {root chains} {
+    variable settings
+    set root_timing [schedule 0 [list [dict get $settings settle_periods]]]
+    set begin [lindex $root_timing 0 2]
+    set result [list $root_timing]
+    foreach chain $chains {
+        set holds {}
+        set previous $root
+        foreach point $chain {
+            lappend holds [hold_periods $previous $point]
+            set previous $point
+        }
+        lappend result [schedule $begin $holds]
+    }
+    return $result
+}
+
+# The circuit of one run, with the codes of its points. It carries no .option
+# line: a snapshot saved with KLU or rshunt crashes ngspice 45 when it is
+# loaded, so the runs use the default solver with no shunt.
+proc bands::circuit_file {subckts points schedule state_nodes peak_nodes stop} {
+    variable settings
     set period [expr {1.0 / [dict get $settings f_nominal]}]
     set step [expr {$period / [dict get $settings steps_per_cycle]}]
     set first [lindex $schedule 0 1]
-    set stop [expr {[lindex $schedule end 2] + $period}]
-    set lines [list "oscillator band chain from [join [lindex $points 0]] to [join [lindex $points end]]"]
+    set lines [list "oscillator bands from [join [lindex $points 0]] to [join [lindex $points end]]"]
     lappend lines {*}[circuit $subckts [code_sources $points $schedule]]
 
     # 20 mV between the bases starts the oscillation from a balanced operating point
     set centre [expr {0.793 * [dict get $settings vcc]}]
     lappend lines [format ".ic v(xosc.bp)=%.4f v(xosc.bn)=%.4f" [expr {$centre + 0.01}] [expr {$centre - 0.01}]]
 
-    # KLU alone loses the operating point of the core at -40 and 125 C, and a 1 Tohm shunt on every node restores it
-    lappend lines ".option method=trap klu rshunt=1e12"
     set nodes [lsort -unique [concat ep en $state_nodes $peak_nodes]]
     for {set index 0} {$index < [llength $nodes]} {incr index 8} {
         lappend lines ".save [join [lmap node [lrange $nodes $index [expr {$index + 7}]] {format v(%s) $node}]]"
     }
-    lappend lines [format ".tran %.6g %.6g %.6g %.6g" $step $stop [expr {max(0.0, $first - $period)}] $step]
-    lappend lines ".control" "set num_threads=1" "run" "set wr_singlescale" "set numdgt=6" \
-        "wrdata $name.txt v(ep)-v(en) [join [lmap node [concat $state_nodes $peak_nodes] {format {"%s"} $node}]]" \
-        "rusage totalcputime" ".endc" ".end"
+    lappend lines [format ".tran %.6g %.6g %.6g %.6g" $step $stop [expr {max(0.0, $first - $period)}] $step] ".end"
+    return [join $lines \n]\n
+}
+
+proc bands::write_commands {name state_nodes peak_nodes} {
+    return [list "set wr_singlescale" "set numdgt=6" \
+        "wrdata $name.txt v(ep)-v(en) [join [lmap node [concat $state_nodes $peak_nodes] {format {"%s"} $node}]]"]
+}
+
+# The root run settles from the operating point, measures its own point and
+# saves a snapshot that every chain loads, so that no chain starts cold.
+proc bands::root_commands {name end state_nodes peak_nodes} {
+    set lines [list "set num_threads=1" "source $name.cir" [format "stop when time > %.6g" $end] "run"]
+    lappend lines {*}[write_commands $name $state_nodes $peak_nodes] "snsave $name.snap" "rusage totalcputime" "quit"
+    return [join $lines \n]\n
+}
+
+# A snapshot keeps the time step and stop time of the run that saved it, and
+# takes the sources of the circuit that loads it.
+proc bands::chain_commands {name root end state_nodes peak_nodes} {
+    set lines [list "set num_threads=1" "snload $name.cir $root.snap" [format "stop when time > %.6g" $end] "resume"]
+    lappend lines {*}[write_commands $name $state_nodes $peak_nodes] "rusage totalcputime" "quit"
     return [join $lines \n]\n
 }
 
@@ -756,43 +819,60 @@ proc bands::step_failure {log} {
     return [regexp -nocase {timestep too small} $log]
 }
 
-# place of a code between the top (0) and bottom (1) of the range, which orders the points; a coarse step is about 22 mid units, the vtune window 24
-proc bands::tuning_fraction {coarse mid vtune} {
-    code_check $coarse $mid $vtune
-    set units [expr {22.0 * $coarse + $mid + 40.0 * (0.9 - $vtune)}]
-    set fraction [expr {$units / (22.0 * 15 + 64 + 24)}]
-    return [expr {min(1.0, max(0.0, $fraction))}]
+# place of a coarse code in the Gray sequence, in which neighbours differ in one bit
+proc bands::gray_rank {code} {
+    if {![string is integer -strict $code] || $code < 0} {
+        error "code must be a non-negative integer: '$code'"
+    }
+    set rank $code
+    for {set shift [expr {$code >> 1}]} {$shift} {set shift [expr {$shift >> 1}]} {
+        set rank [expr {$rank ^ $shift}]
+    }
+    return $rank
 }
 
-# The upper band ends (mid below 32), the lower ones and the mid steps at
-# vtune 0.6 V run in chains of their own, one chain for each four coarse
-# codes, from the top of the range down. A step then moves one coarse code,
-# never swaps the whole mid bank and vtune, and flips at most the two lower
-# bits. Steps that flip three or four bits, or swap the mid bank, drop the
-# swing by about 40% and move the frequency for more than 6 ns while the bank
-# switches settle.
-proc bands::chains {points} {
-    set groups [dict create]
+# The root point and the chains that continue from its snapshot. The upper
+# band ends (mid below 32, vtune not 0.6 V) form one chain, followed by the mid
+# steps at vtune 0.6 V, and the lower band ends the other. Each chain takes
+# the coarse codes in reverse Gray order from code 8, so every step flips one
+# bit and the eight-unit bit, the slowest to come in, never turns on.
+proc bands::plan {points} {
+    set upper {}
+    set lower {}
     foreach point $points {
         lassign $point coarse mid vtune
-        set key [list [expr {$mid >= 32}] [expr {$vtune == 0.6}] [expr {$coarse >> 2}]]
-        dict lappend groups $key [list [tuning_fraction {*}$point] $point]
+        code_check $coarse $mid $vtune
+        set rank [expr {15 - [gray_rank $coarse]}]
+        if {$vtune == 0.6} {
+            lappend upper [list [list 1 [expr {$mid < 32 ? $mid : 128 - $mid}] $rank] $point]
+        } elseif {$mid < 32} {
+            lappend upper [list [list 0 $rank $mid] $point]
+        } else {
+            lappend lower [list [list 0 $rank $mid] $point]
+        }
     }
-    if {[dict size $groups] == 0} {
+    if {[llength $upper] + [llength $lower] == 0} {
         error "no points"
     }
     set chains {}
-    foreach key [lsort -dictionary [dict keys $groups]] {
-        lappend chains [lmap entry [lsort -real -index 0 [dict get $groups $key]] {lindex $entry 1}]
+    foreach group [list $upper $lower] {
+        if {[llength $group]} {
+            lappend chains [lmap entry [lsort -dictionary -index 0 $group] {lindex $entry 1}]
+        }
     }
-    return $chains
+    set root [lindex $chains 0 0]
+    lset chains 0 [lrange [lindex $chains 0] 1 end]
+    if {[llength [lindex $chains 0]] == 0} {
+        set chains [lrange $chains 1 end]
+    }
+    return [list $root $chains]
 }
 
 # runs
 
 proc bands::check_log {name log} {
     foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\M|aborted|timestep too small|no such vector|bad v\(\) syntax} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\M|aborted|timestep too small|no such vector|bad v\(\) syntax|unable to} $line]} {
             error "$name: $line"
         }
     }
@@ -815,7 +895,7 @@ proc bands::run_all {names {done {}}} {
             while {[dict get $pool running] < $jobs && [llength [dict get $pool queue]] > 0} {
                 set name [lindex [dict get $pool queue] 0]
                 dict set pool queue [lrange [dict get $pool queue] 1 end]
-                set channel [open "|ngspice -b $name.sp 2>@1" r]
+                set channel [open "|ngspice -p < $name.cmd 2>@1" r]
                 fconfigure $channel -blocking 0
                 fileevent $channel readable [list bands::collect $channel $name]
                 dict set pool buffer,$name {}

@@ -78,11 +78,67 @@ Benches
 
 ``benches/osc_bands.tcl`` measures settled oscillation at 32 points: every coarse code at mid code 0 with vtune 0.90 V (band top) and at mid code 64 with vtune 0.30 V (band bottom), and at the fast corner also the mid unit step at both ends of the mid range at coarse 0 and vtune 0.6 V (36 points). The emitters carry the real ref_buffer, sampler and iq_divider cells, with the reference running from a 50 ohm source with 80 ps edges, so the sampler switches as it does in the loop. The bias is the bias cell.
 
-From a cold start the amplitude loop needs about 25 ns at typical and 27 C. Its integrator (vc in osc_core) slews at about 58 mV/ns from 0.05 V to 1.3 V while the swing stays near its unregulated 1.1 V a side, and only then does the swing fall to about 0.55 V a side. The coil centre-tap filter (ctf) follows with a time constant near 10 ns, so the swing still falls by about 0.1%/ns at 40 ns. A settling run of 160 cycles (12.5 ns) therefore ends in the middle of the slew, and points started from it read the unregulated swing as settled.
+The bench settles the oscillator once and measures every point from that settled state. A root run starts from the operating point at coarse 8, mid code 0 and vtune 0.9 V, with the bases kicked 20 mV apart, settles for 10 reference periods (25 ns) and then measures its own point. In a scratch run from the operating point at coarse 0 (typical, -40 C, schematic) the differential amplitude was about 2.2 V over the first two reference periods and 0.87 V over the third, rose to 0.96 V over the fifth, and stayed within 0.5% of 0.897 V from 17.5 ns on. At the end of the root run ngspice saves a snapshot of the whole circuit state (``snsave``), which holds every node and every device state, including the loop integrator, the detector holds, the centre-tap filter, the bias nodes and the loaded cells. Each chain loads that snapshot (``snload``) with a circuit file of its own, whose sources repeat the root's codes up to the snapshot and then step through the chain's points, so no chain starts cold and no slow state is left behind. A mismatch sample loads with the same drawn devices, because the loaded circuit is drawn again from the same seed (a scratch deck of two mismatched sg13_lv_nmos continued from a snapshot exactly as in a straight run). The upper band ends form one chain, followed at the fast corner by the mid steps. The lower band ends form the other, which starts with the step from the root to coarse 8, mid code 64 and vtune 0.3 V. ``OSC_BANDS_JOBS`` sets how many chains run at once.
 
-The bench runs one settling run of 320 cycles from the operating point at the first point's code (coarse 0, mid code 0, vtune 0.9 V), with the bases kicked 20 mV apart. It then continues at that code in runs with two windows of 32 cycles (at most 8 runs) until the run is settled. The points run as a chain in order of their place in the tuning range, each starting from the end state of the run before it. A state holds the slow nodes (both ends of every cap_cmim of 30 um2 or more outside the banks, which includes the loop integrator, the detector's inputs and hold nodes, the centre-tap filter and the bias nodes) at the sample of the largest coil current in the last two cycles. The coil is a short at DC, so the bases are set apart by the voltage that drives that current through the coil resistance, which the settling run measures from its own start. Neighbouring points differ by one band or one coarse step, so each starts close to its own settled state.
+Each chain takes the coarse codes in reverse Gray order from code 8 (9, 11, 10, 14, 15, 13, 12, 4, 5, 7, 6, 2, 3, 1, 0), so every step flips one bit and the eight-unit bit never turns on. A bit that turns off leaves at once, while a bit that turns on comes in as its switch nodes discharge through their 20 kohm. The table gives the frequency in the four reference periods after single-bit steps at mid code 0 and vtune 0.9 V, from a scratch chain that loaded a snapshot taken after 25 ns of settling at coarse 0, mid code 0 and vtune 0.9 V (typical, -40 C, schematic, 10 ns a step).
 
-Each point runs 4 cycles, followed by two windows of 16 cycles at the lowest expected frequency (11 GHz), so at least 32 settled cycles are counted. The frequency is counted over both windows. A run is settled when its differential amplitude (half the peak-to-peak of ep-en) moves less than 2% from one window to the next, when every slow node, sampled at the rising zero crossings of ep-en and averaged over each window, moves by less than 3 mV/ns between the windows, and when each window holds at least its 16 cycles. A point that is not settled runs again from its own end state, at most 3 times, and the bench fails if it is still not settled. A run that ngspice stops with "Timestep too small" runs once more at 100 steps a cycle, which is what the cold start at 125 C (the swing overshoots to about 1.3 V a side before the loop acts) and the reference edges at -40 C need. Every point starts its reference at time zero, so the windows of all points sit at the same phase of the 400 MHz reference, whose sampler load moves the frequency by about 10 MHz peak to peak within a reference period. The figures are therefore comparable from point to point, and the mid unit step, a difference of two points, is not affected.
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Period 1 (GHz)
+     - Period 2 (GHz)
+     - Period 3 (GHz)
+     - Period 4 (GHz)
+   * - coarse 0 to 1, bit 0 turns on
+     - 13.6702
+     - 13.6442
+     - 13.6414
+     - 13.6421
+   * - coarse 1 to 3, bit 1 turns on
+     - 13.4476
+     - 13.3831
+     - 13.3746
+     - 13.3742
+   * - coarse 3 to 2, bit 0 turns off
+     - 13.4918
+     - 13.4889
+     - 13.4902
+     - 13.4903
+   * - coarse 2 to 6, bit 2 turns on
+     - 13.1758
+     - 13.0045
+     - 12.9769
+     - 12.9698
+   * - coarse 6 to 14, bit 3 turns on
+     - 12.6179
+     - 12.2639
+     - 12.1727
+     - 12.1329
+
+A bit that turns off disturbs the swing instead. The step that turned bit 0 off moved the differential amplitude by 3.9% in its first period (0.9225 V, then 0.8961 V), and with one period of hold the windows after bit 1, bit 2 and bit 3 turned off still moved 2.4 to 2.9%, 6.6% and 15.4% (run bands-typ, first chain, see below). In a second scratch chain from the same snapshot, a step of vtune from 0.9 to 0.6 V read 7 MHz above its settled frequency in the first period and 0.5 MHz in the second, and a step of 63 mid units lifted the amplitude by 16% in the first period and settled within two. Each point therefore waits a whole number of reference periods after its step before its windows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Hold (reference periods)
+   * - one mid unit moves
+     - 1
+   * - coarse bit b turns off
+     - 1 + b
+   * - coarse bit b turns on
+     - 2 + b
+   * - vtune, more than one mid unit, or more than one bit
+     - 4
+
+A scratch chain with these holds, loaded from the root snapshot of run bands-typ (coarse 8, then 12, 4, 6, 2, 3 and 1 at mid code 0 and vtune 0.9 V), moved its amplitude by 0.2 to 1.3% between the windows of every point, including those after bit 3 and bit 2 turned off.
+
+The two windows are one reference period each (2.5 ns, 27 to 36 cycles), so the frequency is counted over at least 55 cycles. Every step falls 10 ps after a reference edge and every window spans whole reference periods, so each window sees the same sampler kicks and the 10 MHz peak-to-peak pull of the sampler within a reference period averages out. A point is settled when its differential amplitude (half the peak-to-peak of ep-en) moves less than 2% from one window to the next, when every slow node (both ends of every cap_cmim of 30 um2 or more outside the banks), sampled at the rising zero crossings of ep-en and averaged over each window, moves by less than 3 mV/ns between the windows, and when each window holds at least 16 cycles. A point that is not settled fails the bench. The bench prints the frequency difference between the windows of every point.
+
+The circuit files carry no ``.option`` line. In ngspice 45 a snapshot saved with KLU or with rshunt crashes ngspice when it is loaded, so the runs use the default solver without the shunt, which finds the operating point at every corner and temperature. A snapshot also keeps the time step and the stop time of the run that saved it, whatever the loaded circuit file says, so the root run carries the stop time of the longest chain and each chain stops itself after its last window.
+
+At 125 C the cold start stops ngspice with "Timestep too small" at 50 steps a cycle (fast between 0.52 and 0.64 ns in xbias.xqa, xbias.xq1 or xdivider.xqmc1 depending on the code and the kick, typical at 0.93 ns in xosc.xcore.xq7, scratch decks), because the swing grows to about 2.2 V differential within 0.3 ns while the loop integrator sits at its clamp. A root run stopped for its time step therefore runs again at 100 steps a cycle, and its chains follow at the same step. In a scratch run of the bench's own decks at fast and 125 C with three points, the root run stopped at 0.52 ns in xdivider.xqmc1, ran again at 100 steps a cycle and settled at coarse 8 (13.2026 GHz, 0.8918 V, 0.17% between the windows, 641 s for 30 ns), and both chains continued from its snapshot and settled (coarse 9 at mid code 0, coarse 8 at mid code 64). A chain stopped for its time step runs again at 100 steps a cycle from a root run at that step. A run that ngspice stops a second time fails the bench.
 
 The stress figures come from the netlist, not from a list of devices. The bench flattens osc (and the cells below it) from ``$SIGNOFF_NETLIST`` and ``spice/osc.spice`` and takes every npn13G2 and every sg13_lv device it finds. Each point writes every moving node of those devices, and the peaks are taken over both windows: the collector-emitter and base-collector voltage of every npn13G2, and the voltage between every two terminals of every sg13_lv device.
 
@@ -106,9 +162,9 @@ The stress figures come from the netlist, not from a list of devices. The bench 
    * - amplitude_min_v, amplitude_max_v
      - least and largest settled differential amplitude over the points
 
-The runs are made one at a time with one thread each, because signoff already runs the corners, temperatures and samples side by side. The decks use KLU with a 1 Tohm shunt on every node, because KLU alone loses the operating point of the present core at -40 and 125 C. A run costs about 6 s to load and find its operating point and about 14 s of CPU for each simulated nanosecond at 50 steps a cycle, so a point (2 ns) costs about 32 s and the settling about 450 s.
+Run bands-typ (``signoff sim`` of osc_bands at typical and -40 C with ``OSC_BANDS_JOBS=2``, schematic, on the cells of commit 5eade83, before the present amplitude loop) was made with one period of hold after every bit that turned off. Its root run took 472 s of ngspice time for 30 ns and its chains 2244 s for 140 ns and 2468 s for 155 ns, about 16 s a nanosecond with every core of the machine busy. The whole run took 50 minutes of wall time, of which 78 s went to reading the 277 MB written by the longer chain. Of its 32 points, 24 settled. The other 8 followed bit 1, bit 2 or bit 3 turning off in either chain, which led to the hold of 1 + b periods for those steps. With the holds in the table a run simulates 360 ns (405 ns at the fast corner), about 95 minutes of ngspice time at that rate, or about 55 minutes of wall time with both chains at once. One chain at a time needs about 100 minutes on a loaded machine. The bench's time limit stays at 15 minutes, the time that eleven runs can take in CI, so in CI every run stops at that limit and prints no figure. The holds and the settling are settings of ``benches/lib/bands.tcl`` (``settle_periods``, ``step_periods``, ``bit_on_periods``, ``swap_periods``), so the run shortens when the amplitude loop recovers faster from a coarse step.
 
-The deck pieces come from ``benches/lib/bands.tcl`` (``bands::circuit``, ``bands::settle_deck``, ``bands::point_deck``), and its measurement procedures (``bands::settled``, ``bands::drift``, ``bands::state_at_end``, ``bands::peaks``, ``bands::range``, ``bands::overlap_steps``) are tested in ``tests/bands.test``.
+The deck pieces come from ``benches/lib/bands.tcl`` (``bands::plan``, ``bands::hold_periods``, ``bands::timing``, ``bands::circuit_file``, ``bands::root_commands``, ``bands::chain_commands``), and its measurement procedures (``bands::settled``, ``bands::drift``, ``bands::peaks``, ``bands::read_spans``, ``bands::range``, ``bands::overlap_steps``) are tested in ``tests/bands.test``.
 
 Tuning range
 ------------
@@ -260,8 +316,8 @@ The unit near 12.8 GHz is the mean unit at coarse 0 scaled by the width of band 
 Open items
 ----------
 
-* The typical and fast runs at 125 C stop in the bias cell at 50 steps a cycle. The typical one runs at 100 steps a cycle, and fast at 125 C has no figure of its own.
+* The cold start at 125 C stops ngspice at 50 steps a cycle at typical and fast, so those runs settle and measure at 100 steps a cycle.
 * At slow the swing does not settle within the runs (the top of coarse 0 at 125 C and every point after a large code step), so the slow figures carry an uncertainty of a few tens of MHz, and the overlap of bands 7 and 8 at slow has no figure.
 * The large-signal D waits for a regulated swing at 125 C.
 * The mid bank does not hold D, the landing offset and the vtune margin (see Mid bank sizing). Closing it needs 128 units with a smaller out capacitance, which changes osc, the logic and the model.
-* osc_bands takes about 27 minutes a temperature end with two runs at once on a loaded machine (about 51 CPU minutes), so CI needs four or more at once to stay under 15 minutes.
+* A run of osc_bands costs about 95 minutes of ngspice time on a loaded machine, because each of its 32 points needs two windows of a reference period and a hold of one to five periods after its step. Eleven runs do not fit CI within 15 minutes a run.
