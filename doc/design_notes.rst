@@ -760,3 +760,9 @@ Runs of ``signoff sim`` on one corner at a time, or scratch decks run with ngspi
    * - 8 of the 32 points of osc_bands at typical -40 C failed their 2% check, each after a coarse bit turned off with one reference period of hold (2.1 to 15.4%).
      - A bit turning off disturbs the swing in proportion to its weight, and a bit turning on creeps in frequency through its 20 kohm switch bias.
      - Holds of 1 + b periods after bit b turns off and 2 + b after it turns on, with the coarse codes in reverse Gray order so that every step flips one bit.
+   * - In the CI run of commit 1a7a905 the first correction had the wrong sign at slow and fast, and the gap between the +e and -e runs closed at 0.235 (slow) and 0.093 (fast) of the rate that the fit runs predict.
+     - Not yet found. The fit runs see a swing that moves 5 to 24% between their windows, and on the earlier core their Kd was about half of sampler_pump's.
+     - Open, listed under lock_correction and loop_fit_settling.
+   * - Every osc_bands run in the same CI run stopped at its 15-minute limit.
+     - A run with honest holds needs about 95 CPU-minutes.
+     - Open, listed as osc_bands_cpu.

@@ -264,53 +264,62 @@ Lock transient plot
 Results
 -------
 
-The figures below are from ``signoff sim signoff/ilmsubsampler.toml model --corner CORNER -j 1``, run through ``tclsh model/make_params.tcl`` with the working tree's changes to the model bench, on commit 5009901 at typical and 6e51dae at fast. The block figures are schematic figures and the loop figures come from the model. The runs shared the machine's eight cores with other benches. A first fast run stopped at the check of the mid code at the start of the ramp from -40 C (code 19 against a limit of 8, with a dead band of 10 from the half window), and the fast column is from the run after that check was corrected. The slow corner was not run with this bench.
+The figures below are from the CI run of commit 1a7a905 (``bash .ci/run`` on a clean clone, ``signoff run`` with the model bench at each corner and its default three runs at once, on eight cores shared with the other benches). The block figures are schematic figures and the loop figures come from the model. The parameter files in ``model/params/`` are the ones that this run wrote.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Typical (27 C)
+     - Slow (125 C)
      - Fast (-40 C)
    * - landing coarse code, band point (GHz)
-     - 6, 12.748
+     - 6, 12.747
+     - 1, 12.848
      - 11, 12.778
    * - mid_unit_mhz, kvco_mhz_v, tc_mhz_k
-     - 3.901, 218.55, -0.3224
-     - 3.201, 198.01, -0.3170
-   * - kd_ua_rad (trim 4), trim (from Kvco alone)
-     - 5.015, 4 (3)
-     - 4.900, 4 (4)
+     - 3.905, 202.78, -0.3393
+     - 4.500, 212.60, -0.5238
+     - 3.184, 194.91, -0.3008
+   * - kd_ua_rad (trim 4), trim set by the logic
+     - 4.771, 4
+     - 5.540, 6
+     - 4.934, 4
    * - pulse_ps, amp_v, emitter_swing_v
-     - 256.1, 0.190, 0.465
-     - 187.1, 0.181, 0.422
+     - 256.1, 0.184, 0.439
+     - 356.8, 0.176, 0.458
+     - 187.1, 0.181, 0.425
    * - r_filter_kohm, c_filter_pf, c_filter2_pf
      - 3.141, 49.99, 2.511
+     - 3.460, 55.01, 2.762
      - 2.845, 44.98, 2.260
    * - preset_step_mv, preset_settle_ns
      - 9.505, 3264
+     - 9.012, 4200
      - 9.994, 2293
    * - crossover_mhz, bw_mhz (limit 4 to 8)
-     - 3.380, 5.049
-     - 2.850, 4.228
+     - 3.022, 4.486
+     - 4.875, 7.773
+     - 2.829, 4.196
    * - pm_deg (limit at least 50)
-     - 62.72
-     - 58.88
+     - 61.98
+     - 62.49
+     - 58.78
    * - kd_kvco_rel
-     - 1.348 against the earlier typical file
-     - 0.885
+     - 0.883
+     - 1.382
+     - 0.877
    * - lock_time_us (limit 20), cal_fail
+     - 18.09, 0
      - 18.09, 0
      - 17.37, 0
    * - ramp_lock_drops (limit 0), ramp_error_ps (limit 20)
-     - 0, 2.63
-     - 0, 2.53
+     - 0, 2.85
+     - 0, 3.11
+     - 0, 2.49
    * - wall_s, cpu_s
-     - 2072, 4309
-     - 1615, 3066
+     - 2519, 4476
+     - 2265, 4283
+     - 2559, 4810
 
-At typical the logic set trim 4 where the measured Kvco alone gives trim 3. FINE measures Kvco as a beat count across two preset levels 20 DAC codes apart, and the DAC step at typical is 9.5 mV rather than 10 mV, so the logic sees 5% less Kvco. kd_kvco_rel at typical is taken against the parameter file measured on earlier cells (Kvco 108.4 MHz/V), and at fast against ``model/params/typical.spice`` from the typical run above.
-
-At fast the bandwidth is 4.23 MHz, 16% below typical, with Kd Kvco at 0.885 of typical. The trim is the same at both corners, and the loss is in the product itself: Kd is 2% lower (the pump pulse is 187 ps against 256 ps, and the held amplitude 0.181 V against 0.190 V), and Kvco is 9% lower. The filter resistor is also 9% lower at fast, which lowers the loop gain above the zero.
-
-In the fast ramp from 125 C to -40 C the mid code started at 49 against its limit of 56 and ended at 64, the end of the bank, with lock held.
+kd_kvco_rel compares each corner with the typical parameter file that was committed before this run, which was measured on the earlier amplitude loop. The slow corner's bandwidth sits 3% under its upper limit, with the trim that the logic set at 6 and Kd at trim 4 16% above typical (a pump pulse of 357 ps). The fast corner sits 5% over its lower limit, with the trim at 4, Kd 3% above typical and Kvco 4% below it.

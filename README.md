@@ -20,26 +20,27 @@ The control logic `pll_ctrl` (rtl/) runs the start-up sequence, the coarse, mid 
 
 ## Results
 
-All figures below are from schematic simulations in ngspice (no layout is drawn yet) and from the behavioural model where the row says model, made by one `bash .ci/run` on a clean clone of commit ea128a8 with an empty HOME, on 8 cores. That run took 84 minutes of wall time (5,031 s), of which the spec check took 4,854 s. It ended `SIGNOFF FAIL` only because the logic fault could not be judged while logic_bench failed without it, and that fault now stands on the pending list. 11 of 38 spec rows were met, and every other row was on the pending list. After that run only the pending list and the documents were changed. Where a bench stopped at one corner, signoff takes no figure from it, and the table says why.
+All figures below are from schematic simulations in ngspice (no layout is drawn yet) and from the behavioural model where the row says model, made by one `bash .ci/run` on a clean clone of commit 1a7a905 with an empty HOME, on 8 cores. That run took 73 minutes of wall time (4,370 s), of which the spec check took 4,206 s, and it ended `SIGNOFF OPEN`: 18 of 38 spec rows were met, every other row was on the pending list, and the logic fault was caught. After that run only the pending list, the documents, the plot and the model parameter files (copied from that run's model bench) were changed. Where a bench stopped at one corner, signoff takes no figure from it, and the table says why.
 
 | Row | Limit | Typical | Slow (125 C) | Fast (-40 C) | Source |
 |---|---|---|---|---|---|
 | osc_range_low, osc_range_high, osc_band_overlap, mid_unit_step | 12.55 / 13.05 GHz, 0.25 steps, 6 MHz | no figure | no figure | no figure | schematic |
 | osc_band_overlap_mismatch, 5 samples | at least 0.25 steps | no figure | | | schematic |
 | osc_vce, osc_bc_forward, osc_lv_stress | 2.0, 0.4, 1.32 V | no figure | no figure | no figure | schematic |
-| osc_startup_gain, at -40 / 125 C | at least 2 | 2.55 / 2.55 | 2.18 / 2.19 | 2.83 / 2.80 | schematic, met |
-| loop_bandwidth (MHz) | 4 to 8 | 5.036 | no figure | 4.228 | model |
-| phase_margin (deg) | at least 50 | 62.71 | no figure | 58.88 | model |
-| lock_time (us) | at most 20 | 18.09 | no figure | 17.37 | model |
-| ramp_lock_held (drops), ramp_phase_error (ps) | 0, 20 | 0, 2.84 | no figure | 0, 2.53 | model |
-| lock_typical, lock_corners | 1 | 0 | 0 | no figure | schematic |
-| lock_count (cycles) | at most 0 | 0 | 2 | no figure | schematic |
-| lock_correction | at least 1 | +1 | -1 | no figure | schematic |
-| sampler_lv_stress (V) | at most 1.32 | 1.437 | 1.404 | no figure | schematic |
-| power (mW) | at most 55 | 47.37 | | | schematic, met |
-| output_swing (mVppd) | at least 400 | 744.8 | 877.6 | 606.4 | schematic, met |
-| iq_spacing, stretch, 10 samples (deg) | at most 1.5 | 0.34 to 2.49 | | | schematic, stretch missed |
-| logic_bench, logic_unreachable_case, logic_reset | 0, 1, 0 | 1, 1, 0 | | | RTL in Icarus |
+| osc_startup_gain, at -40 / 125 C | at least 2 | 2.51 / 2.49 | 2.12 / 2.11 | 2.82 / 2.79 | schematic, met |
+| loop_bandwidth (MHz) | 4 to 8 | 4.486 | 7.773 | 4.196 | model, met |
+| phase_margin (deg) | at least 50 | 61.98 | 62.49 | 58.78 | model, met |
+| lock_time (us) | at most 20 | 18.09 | 18.09 | 17.37 | model, met |
+| ramp_lock_held (drops), ramp_phase_error (ps) | 0, 20 | 0, 2.85 | 0, 3.11 | 0, 2.49 | model, met |
+| lock_typical, lock_corners | 1 | 0 | 0 | 0 | schematic |
+| lock_count (cycles) | at most 0 | 0 | 0 | 0 | schematic, met |
+| lock_correction | at least 1 | +1 | -1 | -1 | schematic |
+| model_agreement | at most 20% | no figure | no figure | no figure | not built |
+| sampler_lv_stress (V) | at most 1.32 | 1.395 | 1.398 | 1.405 | schematic |
+| power (mW) | at most 55 | 46.47 | | | schematic, met |
+| output_swing (mVppd) | at least 400 | 748.4 | 880.4 | 614.6 | schematic, met |
+| iq_spacing, stretch, 10 samples (deg) | at most 1.5 | 0.20 to 1.53 | | | schematic, stretch missed |
+| logic_bench, logic_unreachable_case, logic_reset | 0, 1, 0 | 0, 1, 0 | | | RTL in Icarus, met |
 | bias_startup | 1 | 1 | 1 | 1 | schematic, met |
 | pump_kd (uA/rad) | 4.5 to 6.7 | 6.14 | 5.69 | 4.97 | schematic, met |
 | pump_offset_span (nA) | at most 1000 | 675 | 807 | 550 | schematic, met |
@@ -47,22 +48,22 @@ All figures below are from schematic simulations in ngspice (no layout is drawn 
 | helper_recovery | 1 | 1 | 1 | 1 | schematic, met |
 | preset_step (mV) | at most 10 | 9.51 | 9.03 | 9.996 | schematic, met |
 
-The model rows are met at typical and fast, and they stay on the pending list for the slow corner. The jitter, spur and flow rows have no bench yet. osc_bands printed no figures in CI. A run of it costs 70 to 84 CPU-minutes, and each of its runs stopped on its first chain with a point that failed its settling checks, because the new amplitude loop settles its last percent over 13 to 15 ns. The model bench stopped at slow for the same reason, on band 15 at 125 C. At fast the loop bench's settling run stopped on "timestep too small" at its operating point. logic_bench has one failure with the regenerated typical parameters, in the case that places its target near the top of the mid bank. Each of these is on the pending list with its reason.
+The model rows are met at every corner. The jitter, spur and flow rows have no bench yet. osc_bands printed no figures in CI, because a run of it needs about 95 CPU-minutes and each of its eleven runs stops at its 15-minute limit. The loop bench caps its settling runs at 20 reference cycles in CI, where the fit runs ask for 164 to 200, so no corner shows lock. At slow and fast the gap between the +e and -e runs closes at a tenth to a quarter of the rate that the fit predicts, and the first correction has the wrong sign there. Each of these is on the pending list with its reason.
 
 Wall time of that run, bench by bench, from each run folder's creation to its last file (runs of one bench overlap, and share the cores with the other benches):
 
 | Bench | Runs | Longest run |
 |---|---|---|
-| loop | 3 | 62 min (settling runs capped at 20 cycles in CI) |
-| model | 3 | 50 min (slow stopped after 9 min) |
-| sampler_pump | 3 | 15 min |
-| osc_bands | 11 (6 temperature ends, 5 samples) | 13 min, each stopped on its first chain, one chain at a time |
-| helper_div | 3 | 10 min |
-| iq | 13 | 9 min |
-| preset_dac | 3 | 7 min |
-| ref_clock, osc_startup, bias_op | 12 | 3 min or less |
-| logic | 1 | 1 min |
-| logic fault | 1 | 59 s |
+| loop | 3 | 52 min (settling runs capped at 20 cycles in CI) |
+| model | 3 | 43 min |
+| osc_bands | 11 (6 temperature ends, 5 samples) | 15 min, each stopped at its limit, one chain at a time |
+| iq | 13 | 7 min |
+| sampler_pump | 3 | 7 min |
+| helper_div | 3 | 6 min |
+| preset_dac | 3 | 4 min |
+| ref_clock, osc_startup, bias_op | 12 | 1 min or less |
+| logic | 1 | under 1 min |
+| logic fault | 1 | 38 s |
 
 ## Use
 
