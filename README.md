@@ -2,7 +2,7 @@
 
 ilmsubsampler is a 12.8 GHz sub-sampling PLL on IHP SG13G2, the clock source of a stacked-DRAM PHY. A CMOS sampler samples the oscillator directly at each edge of the 400 MHz reference, so the loop locks the oscillator to the 32nd harmonic of the reference with no divider in the locked path. The oscillator is a differential common-collector Colpitts-Clapp on npn13G2 whose coarse bank is split equally across C2 and C3, which doubles its tuning effect (Taha, Millimeter-Wave CMOS Digitally Controlled Oscillators for Automotive Radars, Section 2.2.1). An HBT CML divide-by-2 gives the 6.4 GHz I/Q clocks for the PHY's clock spine.
 
-This release adds the control logic with its self-checking bench, the behavioural model with its block measurements, an amplitude loop with a start-up clamp and an error amplifier that keeps its gain at the settled point, local drivers for the sampling switches, a varactor of five isolated slices a side, tuning banks with their bulks on vss or in an isolated well, the preset DAC, and a loop bench whose lock, count and correction verdicts can fail. The amplitude loop now settles to 1% in 10 to 14 ns at every corner and temperature end that osc_tran has run, the model bench settles each oscillator run from block to block and reaches the slow corner, osc_bands starts its chains from one settled snapshot, and the loop bench's fitted deck finds its operating point at fast. On these cells the whole loop does not yet show lock on transistors within CI's time, a run of the oscillator band bench needs about 95 CPU-minutes against its 15-minute limit, and the mid bank misses its drift budget. Every unmet row and every part not built yet is listed in `signoff/pending` with its reason.
+This release adds the control logic with its self-checking bench, the behavioural model with its block measurements, an amplitude loop with a start-up clamp and an error amplifier that keeps its gain at the settled point, local drivers for the sampling switches, a varactor of five isolated slices a side, tuning banks with their bulks on vss or in an isolated well, the preset DAC, and a loop bench whose lock, count and correction verdicts can fail. The amplitude loop now settles to 1% in 10 to 14 ns at every corner and temperature end that osc_tran has run (runs osc-tran-typ, osc-tran-slow and osc-tran-fast of `signoff sim` on the schematic of commit 739b07c, and a scratch run at slow -40 C), the model bench settles each oscillator run from block to block and reaches the slow corner, osc_bands starts its chains from one settled snapshot, and the loop bench's fitted deck finds its operating point at fast. On these cells the whole loop does not yet show lock on transistors within CI's time, a run of the oscillator band bench needs about 95 CPU-minutes against its 15-minute limit (estimated from run bands-typ of `signoff sim` at typical -40 C on the schematic of commit 5eade83, which took 86 CPU-minutes with shorter holds), and the mid bank misses its drift budget. Every unmet row and every part not built yet is listed in `signoff/pending` with its reason.
 
 ```
  ref 400 MHz --> ref_buffer --> sampler --> pump --> loop_filter --> vtune --> varactor
