@@ -51,31 +51,31 @@ C {lab_pin.sym} 900 30 0 0 {name=l12 sig_type=std_logic lab=en}
 T {c1 near 3 c2, sets tank tap} 930 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C3
 model=cap_cmim
-w=1.5e-6
-l=1.5e-6
+w=15e-6
+l=15e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l13 sig_type=std_logic lab=ep}
 C {lab_pin.sym} 1200 30 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {small, the replica coupling takes the rest} 1230 -60 0 0 0.2 0.2 {}
+T {fixed c2, with c5 cut to match: gneg peaks nearer c1 = c2} 1230 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=C4
 model=cap_cmim
-w=1.5e-6
-l=1.5e-6
+w=15e-6
+l=15e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 0 {name=l15 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1500 30 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {small, the replica coupling takes the rest} 1530 -60 0 0 0.2 0.2 {}
+T {same as c3} 1530 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=C5
 model=cap_cmim
-w=8.37e-6
-l=8.37e-6
+w=6.2e-6
+l=6.2e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1800 -30 0 0 {name=l17 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 1800 30 0 0 {name=l18 sig_type=std_logic lab=bn}
-T {fixed c3 for 12.8 ghz at coarse 8} 1830 -60 0 0 0.2 0.2 {}
+T {fixed c3, keeps the band bottom where it was with the larger c2} 1830 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=C6
 model=cparasitic
 C=4f
@@ -382,7 +382,7 @@ C {lab_pin.sym} 320 1560 0 1 {name=l132 sig_type=std_logic lab=vss}
 T {trim, steals the tail reference; a mos gate draws no current from vc, which keeps the pair gain} 330 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 1560 0 0 {name=R16
 w=0.5e-6
-l=0.8e-6
+l=2.8e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -390,7 +390,7 @@ b=0
 m=1}
 C {lab_pin.sym} 600 1530 0 0 {name=l133 sig_type=std_logic lab=es2}
 C {lab_pin.sym} 600 1590 0 0 {name=l134 sig_type=std_logic lab=vss}
-T {short, keeps vc near 1.2 v at full trim} 630 1500 0 0 0.2 0.2 {}
+T {1.6 kohm sets the trim gain over corners; full trim stays below vtop} 630 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 1560 0 0 {name=R17
 w=1e-6
 l=19.08e-6
@@ -605,8 +605,8 @@ model=sg13_hv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 920 2110 0 1 {name=l187 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 880 2080 0 0 {name=l188 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 920 2050 0 1 {name=l189 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 920 2080 0 1 {name=l190 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 920 2050 0 1 {name=l189 sig_type=std_logic lab=vtop}
+C {lab_pin.sym} 920 2080 0 1 {name=l190 sig_type=std_logic lab=vtop}
 T {short mirror, its pole stays near 1 ghz} 930 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2080 0 0 {name=M9
 l=0.5u
@@ -617,8 +617,8 @@ model=sg13_hv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1220 2110 0 1 {name=l191 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 1180 2080 0 0 {name=l192 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 1220 2050 0 1 {name=l193 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 1220 2080 0 1 {name=l194 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1220 2050 0 1 {name=l193 sig_type=std_logic lab=vtop}
+C {lab_pin.sym} 1220 2080 0 1 {name=l194 sig_type=std_logic lab=vtop}
 T {mirror output drives vc} 1230 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 2080 0 0 {name=C17
 model=cap_cmim
@@ -627,8 +627,8 @@ l=8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1500 2050 0 0 {name=l195 sig_type=std_logic lab=vz}
-C {lab_pin.sym} 1500 2110 0 0 {name=l196 sig_type=std_logic lab=vss}
-T {0.1 pf, dominant pole} 1530 2020 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 2110 0 0 {name=l196 sig_type=std_logic lab=vtop}
+T {0.1 pf, dominant pole; on vtop so that vc rises with the supply and the tails start off} 1530 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 2080 0 0 {name=C13
 model=cap_cmim
 w=2.8e-6
@@ -707,3 +707,14 @@ m=1}
 C {lab_pin.sym} 1500 2570 0 0 {name=l311 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 1500 2630 0 0 {name=l312 sig_type=std_logic lab=vz}
 T {10 kohm, zero near 160 mhz with c17; damps the loop and lets vc jump at start-up} 1530 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 2600 0 0 {name=R32
+w=0.5e-6
+l=23.8e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1800 2570 0 0 {name=l313 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1800 2630 0 0 {name=l314 sig_type=std_logic lab=vtop}
+T {12.5 kohm under the pair's 40 ua: vc tops out near full trim, not at vcc} 1830 2540 0 0 0.2 0.2 {}
