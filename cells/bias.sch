@@ -17,9 +17,9 @@ T {cascode, ten units match mn1 density} 1700 350 0 0 0.2 0.2 {}
 T {replica of one tail unit} 1960 350 0 0 0.2 0.2 {}
 T {500 ohm, same as every tail} 140 650 0 0 0.2 0.2 {}
 T {follower drives 40 tail bases} 400 650 0 0 0.2 0.2 {}
-T {follower pull-down, about 17 ua} 660 650 0 0 0.2 0.2 {}
-T {dominant pole of replica loop} 920 650 0 0 0.2 0.2 {}
-T {filters follower noise off tails} 1180 650 0 0 0.2 0.2 {}
+T {follower pull-down, about 160 ua, keeps the vb_tail pole well above the replica loop crossover} 660 650 0 0 0.2 0.2 {}
+T {dominant pole of replica loop, 0.6 pf so that x slews up within a few ns of power-up} 920 650 0 0 0.2 0.2 {}
+T {filters follower noise off tails, small beside the stiffer follower} 1180 650 0 0 0.2 0.2 {}
 T {beta multiplier mirror diode} 1440 650 0 0 0.2 0.2 {}
 T {matches mp4} 1700 650 0 0 0.2 0.2 {}
 T {replica of the pump unit} 1960 650 0 0 0.2 0.2 {}
@@ -32,7 +32,7 @@ T {v_half decoupling} 140 1250 0 0 0.2 0.2 {}
 T {1 kohm thevenin for 50 pf preset} 400 1250 0 0 0.2 0.2 {}
 T {matches rs1} 660 1250 0 0 0.2 0.2 {}
 T {holds v_preset at switch closure} 920 1250 0 0 0.2 0.2 {}
-T {v_amp decoupling} 1700 1250 0 0 0.2 0.2 {}
+T {v_amp decoupling, small so that the amplitude reference follows the ptat core at power-up} 1700 1250 0 0 0.2 0.2 {}
 T {vb_tail wire, 500 um estimated} 1960 1250 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -520 0 0 {name=p1 lab=vb_tail}
 C {iopin.sym} 0 -480 0 0 {name=p2 lab=vb_pump}
@@ -185,7 +185,7 @@ C {lab_pin.sym} 480 630 0 1 {name=l65 sig_type=std_logic lab=vb_tail}
 C {lab_pin.sym} 480 600 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 720 600 0 0 {name=RF
 w=0.5e-6
-l=100e-6
+l=10e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -196,16 +196,16 @@ C {lab_pin.sym} 720 570 0 0 {name=l67 sig_type=std_logic lab=vb_tail}
 C {lab_pin.sym} 720 630 0 0 {name=l68 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 980 600 0 0 {name=CC
 model=cap_cmim
-w=85e-6
-l=85e-6
+w=20e-6
+l=20e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 980 570 0 0 {name=l69 sig_type=std_logic lab=x}
 C {lab_pin.sym} 980 630 0 0 {name=l70 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1240 600 0 0 {name=CT
 model=cap_cmim
-w=30e-6
-l=30e-6
+w=10e-6
+l=10e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1240 570 0 0 {name=l71 sig_type=std_logic lab=vb_tail}
@@ -339,8 +339,8 @@ C {lab_pin.sym} 980 1170 0 0 {name=l115 sig_type=std_logic lab=v_preset}
 C {lab_pin.sym} 980 1230 0 0 {name=l116 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1760 1200 0 0 {name=CA
 model=cap_cmim
-w=30e-6
-l=30e-6
+w=8e-6
+l=8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1760 1170 0 0 {name=l121 sig_type=std_logic lab=v_amp}
@@ -402,3 +402,40 @@ C {lab_pin.sym} 700 300 0 0 {name=l136 sig_type=std_logic lab=vq}
 C {lab_pin.sym} 740 330 0 1 {name=l137 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 300 0 1 {name=l138 sig_type=std_logic lab=vss}
 T {vbe part of v_amp} 750 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1500 0 0 {name=MSU
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 1470 0 1 {name=l139 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 180 1500 0 0 {name=l140 sig_type=std_logic lab=st}
+C {lab_pin.sym} 220 1530 0 1 {name=l141 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 1500 0 1 {name=l142 sig_type=std_logic lab=vss}
+T {start-up pull on pg; weak, a wider one overshoots the ptat current} 230 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 1500 0 0 {name=MSD
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 480 1470 0 1 {name=l143 sig_type=std_logic lab=st}
+C {lab_pin.sym} 440 1500 0 0 {name=l144 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 480 1530 0 1 {name=l145 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 480 1500 0 1 {name=l146 sig_type=std_logic lab=vss}
+T {turns the start-up off once the core carries current} 490 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 720 1500 0 0 {name=RST
+w=0.5e-6
+l=15.6e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 720 1470 0 0 {name=l147 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 720 1530 0 0 {name=l148 sig_type=std_logic lab=st}
+T {50 kohm, st rises within 1 ns of the supply} 750 1440 0 0 0.2 0.2 {}

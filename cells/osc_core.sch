@@ -382,7 +382,7 @@ C {lab_pin.sym} 320 1560 0 1 {name=l132 sig_type=std_logic lab=vss}
 T {trim, steals the tail reference; a mos gate draws no current from vc, which keeps the pair gain} 330 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 1560 0 0 {name=R16
 w=0.5e-6
-l=2.8e-6
+l=0.8e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -390,10 +390,10 @@ b=0
 m=1}
 C {lab_pin.sym} 600 1530 0 0 {name=l133 sig_type=std_logic lab=es2}
 C {lab_pin.sym} 600 1590 0 0 {name=l134 sig_type=std_logic lab=vss}
-T {1.6 kohm sets the trim gain over corners; full trim stays below vtop} 630 1500 0 0 0.2 0.2 {}
+T {short, so that m5 can take the whole reference even while vb_tail overshoots} 630 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 1560 0 0 {name=R17
 w=1e-6
-l=19.08e-6
+l=9.54e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -404,7 +404,7 @@ C {lab_pin.sym} 900 1590 0 0 {name=l136 sig_type=std_logic lab=ctf}
 T {ct at 0.80 of vcc} 930 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 1560 0 0 {name=R18
 w=1e-6
-l=77.11e-6
+l=38.55e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -587,7 +587,7 @@ C {lab_pin.sym} 300 2110 0 0 {name=l184 sig_type=std_logic lab=es}
 T {3 kohm, pair gm about 2.5 times the 10 kohm value} 330 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 600 2080 0 0 {name=R13
 w=0.5e-6
-l=3.6e-6
+l=1.8e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -595,7 +595,7 @@ b=0
 m=1}
 C {lab_pin.sym} 600 2050 0 0 {name=l185 sig_type=std_logic lab=es}
 C {lab_pin.sym} 600 2110 0 0 {name=l186 sig_type=std_logic lab=vss}
-T {12 kohm tail, about 40 ua at the higher es} 630 2020 0 0 0.2 0.2 {}
+T {6 kohm tail, about 80 ua, sets how fast vc slews} 630 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 2080 0 0 {name=M8
 l=0.5u
 w=2u
@@ -605,8 +605,8 @@ model=sg13_hv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 920 2110 0 1 {name=l187 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 880 2080 0 0 {name=l188 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 920 2050 0 1 {name=l189 sig_type=std_logic lab=vtop}
-C {lab_pin.sym} 920 2080 0 1 {name=l190 sig_type=std_logic lab=vtop}
+C {lab_pin.sym} 920 2050 0 1 {name=l189 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 920 2080 0 1 {name=l190 sig_type=std_logic lab=vcc}
 T {short mirror, its pole stays near 1 ghz} 930 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2080 0 0 {name=M9
 l=0.5u
@@ -617,8 +617,8 @@ model=sg13_hv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1220 2110 0 1 {name=l191 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 1180 2080 0 0 {name=l192 sig_type=std_logic lab=d3}
-C {lab_pin.sym} 1220 2050 0 1 {name=l193 sig_type=std_logic lab=vtop}
-C {lab_pin.sym} 1220 2080 0 1 {name=l194 sig_type=std_logic lab=vtop}
+C {lab_pin.sym} 1220 2050 0 1 {name=l193 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1220 2080 0 1 {name=l194 sig_type=std_logic lab=vcc}
 T {mirror output drives vc} 1230 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 2080 0 0 {name=C17
 model=cap_cmim
@@ -627,8 +627,8 @@ l=8e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1500 2050 0 0 {name=l195 sig_type=std_logic lab=vz}
-C {lab_pin.sym} 1500 2110 0 0 {name=l196 sig_type=std_logic lab=vtop}
-T {0.1 pf, dominant pole; on vtop so that vc rises with the supply and the tails start off} 1530 2020 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 2110 0 0 {name=l196 sig_type=std_logic lab=vss}
+T {0.1 pf, dominant pole} 1530 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 2080 0 0 {name=C13
 model=cap_cmim
 w=2.8e-6
@@ -709,12 +709,45 @@ C {lab_pin.sym} 1500 2630 0 0 {name=l312 sig_type=std_logic lab=vz}
 T {10 kohm, zero near 160 mhz with c17; damps the loop and lets vc jump at start-up} 1530 2540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1800 2600 0 0 {name=R32
 w=0.5e-6
-l=23.8e-6
-model=rppd
+l=31e-6
+model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 1800 2570 0 0 {name=l313 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 1800 2630 0 0 {name=l314 sig_type=std_logic lab=vtop}
-T {12.5 kohm under the pair's 40 ua: vc tops out near full trim, not at vcc} 1830 2540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1800 2570 0 0 {name=l313 sig_type=std_logic lab=hg}
+C {lab_pin.sym} 1800 2630 0 0 {name=l314 sig_type=std_logic lab=vss}
+T {100 kohm, hg rises to vcc once m10 carries its 20 ua} 1830 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2900 0 0 {name=M10
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 20 2930 0 1 {name=l315 sig_type=std_logic lab=hg}
+C {lab_pin.sym} -20 2900 0 0 {name=l316 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 20 2870 0 1 {name=l317 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 20 2900 0 1 {name=l318 sig_type=std_logic lab=vcc}
+T {a tenth of m1: hg stays low until the tail reference flows} 30 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 2900 0 0 {name=M11
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 320 2930 0 1 {name=l319 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 280 2900 0 0 {name=l320 sig_type=std_logic lab=hg}
+C {lab_pin.sym} 320 2870 0 1 {name=l321 sig_type=std_logic lab=vh}
+C {lab_pin.sym} 320 2900 0 1 {name=l322 sig_type=std_logic lab=vh}
+T {start-up hold: vc on vh, trim fully on, until the tail reference flows} 330 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 600 2900 0 0 {name=Q16
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 620 2870 0 1 {name=l323 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 580 2900 0 0 {name=l324 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 620 2930 0 1 {name=l325 sig_type=std_logic lab=vh}
+C {lab_pin.sym} 620 2900 0 1 {name=l326 sig_type=std_logic lab=vss}
+T {diode, vh one vbe below vcc: above full trim at every corner} 630 2840 0 0 0.2 0.2 {}
