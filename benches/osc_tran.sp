@@ -3,10 +3,10 @@
 .include ../spice/osc.spice
 
 * every supply ramps up from zero over 1 ns; the oscillator core has its own source for its
-* power figure, and vcc drops 5% at 37.5 ns
+* power figure, and vcc drops 5% at 47.5 ns
 .param vstep={0.95*vcc}
-vcc vcc 0 pwl(0 0 1n {vcc} 37.5n {vcc} 38n {vstep})
-vcc_osc vcc_osc 0 pwl(0 0 1n {vcc} 37.5n {vcc} 38n {vstep})
+vcc vcc 0 pwl(0 0 1n {vcc} 47.5n {vcc} 48n {vstep})
+vcc_osc vcc_osc 0 pwl(0 0 1n {vcc} 47.5n {vcc} 48n {vstep})
 vdd vdd 0 pwl(0 0 1n {vdd})
 
 xbias vb_tail vb_pump v_half v_preset v_amp vcc vdd 0 bias
@@ -99,9 +99,9 @@ xref ref trk trkb pulse strobe clk_logic ref_ok vdd 0 ref_buffer
 xsampler ep en trk trkb hp hn v_half vdd 0 sampler
 xdivider ep en ip in qp qn vb_tail vcc 0 iq_divider
 
-* Loop gain probe: 6 uA into the replica hold from 45 ns lifts the reference by about 20 mV.
+* Loop gain probe: 6 uA into the replica hold from 55 ns lifts the reference by about 20 mV.
 * The error that the loop leaves from it, against the step itself, gives 1 + T.
-iprobe 0 xosc.xcore.pkr pwl(0 0 45n 0 45.5n 6u)
+iprobe 0 xosc.xcore.pkr pwl(0 0 55n 0 55.5n 6u)
 
 * No kick: the sampler's track and hold edges disturb the emitters unequally, which leaves
 * about 0.1 mV across the tank before the tails come on.
@@ -112,50 +112,50 @@ iprobe 0 xosc.xcore.pkr pwl(0 0 45n 0 45.5n 6u)
 .option method=trap rshunt=1e12
 
 * swing in two windows before the vcc step and two after it, each a reference period long
-.meas tran a1max max v(ep) from=32.5n to=35n
-.meas tran a1min min v(ep) from=32.5n to=35n
-.meas tran a2max max v(ep) from=35n to=37.5n
-.meas tran a2min min v(ep) from=35n to=37.5n
-.meas tran b1max max v(ep) from=40n to=42.5n
-.meas tran b1min min v(ep) from=40n to=42.5n
-.meas tran b2max max v(ep) from=42.5n to=45n
-.meas tran b2min min v(ep) from=42.5n to=45n
+.meas tran a1max max v(ep) from=42.5n to=45n
+.meas tran a1min min v(ep) from=42.5n to=45n
+.meas tran a2max max v(ep) from=45n to=47.5n
+.meas tran a2min min v(ep) from=45n to=47.5n
+.meas tran b1max max v(ep) from=50n to=52.5n
+.meas tran b1min min v(ep) from=50n to=52.5n
+.meas tran b2max max v(ep) from=52.5n to=55n
+.meas tran b2min min v(ep) from=52.5n to=55n
 .meas tran swing_before_v param='(a2max-a2min)/2'
 .meas tran swing_after_v param='(b2max-b2min)/2'
 .meas tran steady_before_pct param='100*((a2max-a2min)/(a1max-a1min)-1)'
 .meas tran steady_after_pct param='100*((b2max-b2min)/(b1max-b1min)-1)'
 .meas tran swing_change_pct param='100*(swing_after_v/swing_before_v-1)'
 
-.meas tran t_first when v(ep)=v(en) td=32.5n rise=1
-.meas tran t_last when v(ep)=v(en) td=32.5n rise=61
+.meas tran t_first when v(ep)=v(en) td=42.5n rise=1
+.meas tran t_last when v(ep)=v(en) td=42.5n rise=61
 .meas tran freq_ghz param='60/(t_last-t_first)*1e-9'
 
-.meas tran i_osc avg i(vcc_osc) from=35n to=37.5n
+.meas tran i_osc avg i(vcc_osc) from=45n to=47.5n
 .meas tran osc_power_mw param='-i_osc*vcc*1e3'
-.meas tran vc_v avg v(xosc.xcore.vc) from=35n to=37.5n
+.meas tran vc_v avg v(xosc.xcore.vc) from=45n to=47.5n
 
 * loop gain from the probe: error pkh - pkrh and reference pkrh, before and after it
-.meas tran err_before avg par('v(xosc.xcore.pkh)-v(xosc.xcore.pkrh)') from=42.5n to=45n
-.meas tran err_after avg par('v(xosc.xcore.pkh)-v(xosc.xcore.pkrh)') from=50n to=52.5n
-.meas tran ref_before avg v(xosc.xcore.pkrh) from=42.5n to=45n
-.meas tran ref_after avg v(xosc.xcore.pkrh) from=50n to=52.5n
+.meas tran err_before avg par('v(xosc.xcore.pkh)-v(xosc.xcore.pkrh)') from=52.5n to=55n
+.meas tran err_after avg par('v(xosc.xcore.pkh)-v(xosc.xcore.pkrh)') from=60n to=62.5n
+.meas tran ref_before avg v(xosc.xcore.pkrh) from=52.5n to=55n
+.meas tran ref_after avg v(xosc.xcore.pkrh) from=60n to=62.5n
 .meas tran probe_mv param='1e3*(ref_after-ref_before)'
 .meas tran loop_gain param='-(ref_after-ref_before)/(err_after-err_before)-1'
 
 * collector-emitter mean over the settled window
-.meas tran dc_vce_follower avg par('v(vcc_osc)-v(ep)') from=35n to=37.5n
-.meas tran dc_vce_tail avg par('v(ep)-v(xosc.xcore.tep[0])') from=35n to=37.5n
-.meas tran dc_vce_detector avg par('v(xosc.xcore.dcol)-v(xosc.xcore.pk)') from=35n to=37.5n
+.meas tran dc_vce_follower avg par('v(vcc_osc)-v(ep)') from=45n to=47.5n
+.meas tran dc_vce_tail avg par('v(ep)-v(xosc.xcore.tep[0])') from=45n to=47.5n
+.meas tran dc_vce_detector avg par('v(xosc.xcore.dcol)-v(xosc.xcore.pk)') from=45n to=47.5n
 .meas tran dc_vce_v param='max(max(dc_vce_follower,dc_vce_tail),dc_vce_detector)'
 
 * Settling from power-up. Each cycle of ep-en, from one rising zero crossing to the next,
 * gives a differential amplitude. Windows of whole cycles one reference period long average
-* the sampler's track and hold, and each window is compared with the cycles of 35 to 37.5 ns.
+* the sampler's track and hold, and each window is compared with the cycles of 45 to 47.5 ns.
 * settle_ns is the end of the last window more than 1% away (settle_fine_ns 0.5%), or 0 when
 * every window is within. overshoot_pct is the largest window against the final swing.
 .control
 set num_threads=1
-tran 1.5625p 52.5n 0 1.5625p uic
+tran 1.5625p 62.5n 0 1.5625p uic
 
 * Stress over the whole run from the supply ramp: peak collector-emitter and base-collector
 * voltage of every npn13G2 of the core, and peak voltage between any two terminals of every
@@ -755,8 +755,8 @@ let time_axis = {$tran_plot}.time_axis
 
 * cycle amplitudes
 let npoints = length(diff)
-let cycle_start = vector(3000)*0
-let cycle_amp = vector(3000)*0
+let cycle_start = vector(4000)*0
+let cycle_amp = vector(4000)*0
 let ncycles = 0
 let high = diff[0]
 let low = diff[0]
@@ -787,7 +787,7 @@ let final_sum = 0
 let final_count = 0
 let k = 0
 while k < ncycles - 1
-  if (cycle_start[k] >= 35e-9) and (cycle_start[k + 1] <= 37.5e-9)
+  if (cycle_start[k] >= 45e-9) and (cycle_start[k + 1] <= 47.5e-9)
     let final_sum = final_sum + cycle_amp[k]
     let final_count = final_count + 1
   end
@@ -808,7 +808,7 @@ while k < ncycles - 1
     let window_count = window_count + 1
     let j = j + 1
   end
-  if cycle_start[j] > 37.5e-9
+  if cycle_start[j] > 47.5e-9
     break
   end
   if (window_count > 0) and (final_count > 0)

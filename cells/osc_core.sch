@@ -51,31 +51,31 @@ C {lab_pin.sym} 900 30 0 0 {name=l12 sig_type=std_logic lab=en}
 T {c1 near 3 c2, sets tank tap} 930 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C3
 model=cap_cmim
-w=15e-6
-l=15e-6
+w=1.5e-6
+l=1.5e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l13 sig_type=std_logic lab=ep}
 C {lab_pin.sym} 1200 30 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {fixed c2, with c5 cut to match: gneg peaks nearer c1 = c2} 1230 -60 0 0 0.2 0.2 {}
+T {small, the replica coupling takes the rest} 1230 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=C4
 model=cap_cmim
-w=15e-6
-l=15e-6
+w=1.5e-6
+l=1.5e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 0 {name=l15 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1500 30 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {same as c3} 1530 -60 0 0 0.2 0.2 {}
+T {small, the replica coupling takes the rest} 1530 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=C5
 model=cap_cmim
-w=6.2e-6
-l=6.2e-6
+w=8.37e-6
+l=8.37e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1800 -30 0 0 {name=l17 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 1800 30 0 0 {name=l18 sig_type=std_logic lab=bn}
-T {fixed c3, keeps the band bottom where it was with the larger c2} 1830 -60 0 0 0.2 0.2 {}
+T {fixed c3 for 12.8 ghz at coarse 8} 1830 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=C6
 model=cparasitic
 C=4f
@@ -393,7 +393,7 @@ C {lab_pin.sym} 600 1590 0 0 {name=l134 sig_type=std_logic lab=vss}
 T {short, so that m5 can take the whole reference even while vb_tail overshoots} 630 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 1560 0 0 {name=R17
 w=1e-6
-l=9.54e-6
+l=19.08e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -404,7 +404,7 @@ C {lab_pin.sym} 900 1590 0 0 {name=l136 sig_type=std_logic lab=ctf}
 T {ct at 0.80 of vcc} 930 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 1560 0 0 {name=R18
 w=1e-6
-l=38.55e-6
+l=77.11e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -587,7 +587,7 @@ C {lab_pin.sym} 300 2110 0 0 {name=l184 sig_type=std_logic lab=es}
 T {3 kohm, pair gm about 2.5 times the 10 kohm value} 330 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 600 2080 0 0 {name=R13
 w=0.5e-6
-l=1.8e-6
+l=3.6e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -595,7 +595,7 @@ b=0
 m=1}
 C {lab_pin.sym} 600 2050 0 0 {name=l185 sig_type=std_logic lab=es}
 C {lab_pin.sym} 600 2110 0 0 {name=l186 sig_type=std_logic lab=vss}
-T {6 kohm tail, about 80 ua, sets how fast vc slews} 630 2020 0 0 0.2 0.2 {}
+T {12 kohm tail, about 40 ua at the higher es} 630 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 2080 0 0 {name=M8
 l=0.5u
 w=2u
