@@ -1,7 +1,7 @@
 Amplitude loop and start-up
 ===========================
 
-The oscillator tails are set by an amplitude loop inside osc_core. A peak detector on the emitters is compared with a replica detector that sees no swing, and an error amplifier integrates the difference on vc. vc drives a trim transistor that takes current away from the tail reference. The tail reference is 2.4 times the 200 uA copy of vb_tail, and each side has 16 times that current at most, so the tails start at their full current and the loop trims them down once the swing passes its target of 0.45 V peak a side.
+The oscillator tails are set by an amplitude loop inside osc_core. A peak detector on the emitters is compared with a replica detector that sees no swing, and an error amplifier integrates the difference on vc. vc drives a trim transistor that takes current away from the tail reference. The tail reference is 2.4 times the 200 uA copy of vb_tail, and each side has 16 times that current at most. At power-up a hold keeps the trim fully on until the tail reference flows, and the loop then lets the tails up until the swing reaches its target of 0.45 V peak a side.
 
 Detector and reference
 ----------------------
@@ -58,6 +58,12 @@ vc carries the gate of the trim M5 (sg13_hv_nmos, 40 um by 0.5 um, 0.55 kohm in 
    * - Q13, Q14, Q15, R22
      - Nx=1, 190 kohm
      - start-up clamp, vc at one Vbe
+   * - M10, R32
+     - 2 um by 1 um, 100 kohm rhigh
+     - hg rises once the tail reference flows
+   * - M11, Q16
+     - 2 um by 0.5 um, Nx=1 diode from vcc
+     - power-up hold of vc at vcc less one Vbe
    * - M2
      - 2.4 times M1
      - tail reference of 480 uA at typical, the least for a start-up gain of 2 at slow
@@ -70,11 +76,14 @@ Dynamics
 
 The dominant pole is at vc, where C17 and the gate of M5 meet the output resistance of M4 and M9. From vc the loop runs through M5, the 16-fold tail mirror, the oscillator envelope, the detector hold, the level shifters and the error pair back to vc. The poles outside vc are the detector hold, tb (C10 with Q6 and R4), the level shifters, the mirror and the envelope, which answers a tail step within a few cycles. Together they delay the loop by about 1 ns, which limits how fast the integrator can be made before the loop rings.
 
-The scratch runs named in this section are ngspice runs of the osc_tran deck cut to 12 to 25 ns, on the schematic, with the corner's model sections, supplies and temperature.
+Power-up
+--------
 
-Start-up from the operating point is a large-signal event. The tails start at their full current (16 times 480 uA a side at typical), so the swing grows from the kick to its unregulated value within about 1 ns, long before the detector and vc can act. At slow and 125 C that value is about 0.9 V a side, with emitters from 0.2 to 2.1 V. The swing stays there until the trim has taken the excess current, which at slow and 125 C means moving vc from the clamp (about 0.63 V) to about 1.16 V. During that time the error is 0.15 to 0.2 V and the pair delivers most of its 40 uA, so the pair current and the capacitance at vc set how long the overshoot lasts. An AC probe on vc, in a scratch copy of the osc_startup deck at slow and 125 C with C17 directly on vc, read 0.165 pF. The earlier pair (4 um devices and 10 kohm degeneration) delivered about 10 uA at this error, and vc took about 20 ns to reach its working point.
+Every supply ramps from zero in the bench, so the start-up is a large-signal event that an operating point cannot show. The bias cell starts itself and brings vb_tail and v_amp up 4 to 11 ns after the supply, latest at slow and 125 C. Until then no tail reference flows, and the detector, whose target also comes from v_amp, sees nothing to regulate. While the tail reference is absent, M10 (a tenth of M1) carries no current, R32 holds hg at vss, and M11 holds vc at vh, one Vbe below vcc (1.6 to 1.9 V). That is above the vc at which M5 takes the whole reference at every corner, so the trim is fully on and the tails stay off when the reference arrives. Once M10 carries its 20 uA, hg rises through R32 and M11 lets go. The error amplifier then walks vc down from vh, and the tails come up under the loop's control instead of at their full current.
 
-The present pair has about 2.5 times the transconductance, and R31 adds the pair current times 10 kohm to vc at once. At slow and 125 C vc reaches its working point within about 7 ns in a scratch run. A larger transconductance or a smaller C17 shortens the overshoot further at slow, but the same loop then rings at fast and -40 C, where the trim takes several times more tail current per volt of vc. After the overshoot the swing falls below its target at fast (to about half of its final value near 3 ns in the scratch runs), and the detector, whose replica output sits near 0.1 V there, stops answering until the swing has recovered. The present values balance the two ends.
+The bias cell's PTAT core has a stable state with no current, and its 1 Mohm leak on pg did not lift it out of that state in a 200 ns run from a 1 ns ramp. MSU (sg13_hv_nmos, 1 um by 0.5 um) now pulls pg down while st is high. st is pulled up by RST (50 kohm) and pulled down by MSD once ncas carries the core current, so the start-up device is off in operation. A 4 um MSU started the core 1 ns sooner but overshot the PTAT current by 16% at fast and -40 C. The replica loop's capacitor on x is 0.6 pF instead of 10.8 pF, which slewed on 200 uA for about 100 ns, the vb_tail capacitor is 0.15 pF with a follower pull-down of about 160 uA (10 um rppd) that keeps the vb_tail pole above the loop's crossover, and the v_amp capacitor is 0.1 pF instead of 1.35 pF, which took about 60 ns to charge from 20 uA. At fast and -40 C the PTAT current still overshoots by about 15% after the start and settles over about 30 ns, and v_amp and the swing follow it.
+
+The hold removes the old start from full current, in which the tails started at 16 times 480 uA with vc at its clamp and the swing reached about 0.9 V a side at slow and 125 C. It does not yet make the start clean. The walk of vc from vh to its working point takes most of the time, because the pair delivers only part of its 40 uA at the error that it sees with no swing, and the loop, which is still slewing when the swing crosses its target, carries it past (the overshoot figures below). A pair with twice the current (R13 halved, runs osc-tran8-slow125 and osc-tran8-fast-40, whose final window was 10 ns earlier) overshot by 17% at slow, 125 C and 11% at fast, -40 C against 16% and 14% with the present pair, and twice C17 in a scratch run at slow, 125 C started 5 ns later and still overshot by 17%, so neither is kept.
 
 osc_tran measures the DC loop gain with a probe. From 35 ns a 6 uA current into pkr lifts the reference by about 20 mV, and the bench compares the change of the error (pkh less pkrh) with the change of the reference, both averaged over two reference periods before the probe and at its end. The ratio is 1 + T. Because the error changes by only a fraction of a millivolt, any drift left from the vcc step enters the figure, so it is a coarse figure.
 
@@ -83,40 +92,94 @@ The centre-tap filter (R17, R18 and C18) and the detector common-mode networks w
 Start-up gain
 -------------
 
-``benches/osc_startup.tcl`` sets the largest tank (coarse 15, mid code 64, vtune 0.30 V) with the bias cell, the divider input and the sampler on the emitters. Both the sampler switch and its antiphase dummy are on in this bench, which is the larger of its two loads. The tails run at their full current because the detector sees no swing at the operating point. A differential AC current across the coil ends gives the admittance Ytotal of the whole oscillator, and the same current across a lone osc_coil gives Ycoil. At the frequency where the imaginary part of Ytotal rises through zero, the bench prints
+``benches/osc_startup.tcl`` sets the largest tank (coarse 15, mid code 64, vtune 0.30 V) with the bias cell, the divider input and the sampler on the emitters. Both the sampler switch and its antiphase dummy are on in this bench, which is the larger of its two loads. The tails run at their full current because the detector sees no swing at the operating point and the start-up hold has let go. A differential AC current drives the coil ends.
 
-    loop_gain = 1 - Re(Ytotal) / Re(Ycoil)
+The bench writes osc_core out at the top level and passes every node that a block has on the tank nets (bp, bn, ep, en and ct) through a 0 V source of its own. The blocks are the core, the detector couplings of the core (C11, C12, C19 and C20 and what lies behind them), the coil, the coarse bank, the mid bank, the varactor, the sampler and the divider input. The conductance of a block across the coil ends is twice the real power that it draws, summed over its nodes, divided by the squared differential voltage, so the blocks add up to the real part of the total admittance. At the frequency where the imaginary part of the total admittance rises through zero the bench prints
 
-which is the negative conductance that the core presents across the coil ends (net of the banks and loads) over the coil's own loss conductance, the negative-resistance view of Taha, *Millimeter-Wave CMOS Digitally Controlled Oscillators for Automotive Radars*, Section 3.2. It is 1 at the edge of start-up. The corner's C1 is the corner's cap_cmim, and the corner's own gm and supply apply.
+    loop_gain = Gneg / (Gcoil + Gother)
 
-At slow and -40 C the first Newton step of the operating point meets a singular matrix before gmin stepping solves it, so the bench sets noopiter and goes to gmin stepping at once. The figures below are from ``signoff sim`` runs of osc_startup on the present cells.
+where Gneg is the negative conductance of the core, Gcoil the coil's own loss and Gother the sum of every other block, the usual negative-resistance form (Taha, *Millimeter-Wave CMOS Digitally Controlled Oscillators for Automotive Radars*, Section 3.2). It prints each block's share of the coil's loss as share_NAME, and split_residual, the difference between the blocks' sum and the total over the coil's conductance. A residual above 1% means that a load was left out, and the bench fails. A dead core gives a negative figure.
 
-.. list-table:: osc_startup loop_gain (schematic, build/signoff/osc-start-CORNER)
+At slow and -40 C the first Newton step of the operating point meets a singular matrix before gmin stepping solves it, so the bench sets noopiter and goes to gmin stepping at once. The figures below are ``signoff sim signoff/ilmsubsampler.toml osc_startup --corner X --at temp=T`` runs on the final cells (schematic, run folders build/signoff/osc-startup-X-T).
+
+.. list-table:: osc_startup (schematic)
    :header-rows: 1
 
-   * - Corner
-     - -40 C
-     - 125 C
-   * - typical
-     - 2.51
-     - 2.49
-   * - slow
-     - 2.12
-     - 2.11
-   * - fast
-     - 2.82
-     - 2.79
+   * - Corner, temperature
+     - loop_gain
+     - Gneg / Gcoil
+     - Gother / Gcoil
+     - coarse bank share
+     - resonance (GHz)
+   * - typical, -40 C
+     - 1.856
+     - 3.261
+     - 0.757
+     - 0.548
+     - 13.110
+   * - typical, 125 C
+     - 1.805
+     - 3.328
+     - 0.844
+     - 0.632
+     - 13.069
+   * - slow, -40 C
+     - 1.591
+     - 2.908
+     - 0.828
+     - 0.631
+     - 12.239
+   * - slow, 125 C
+     - 1.560
+     - 2.885
+     - 0.850
+     - 0.664
+     - 12.117
+   * - fast, -40 C
+     - 2.057
+     - 3.538
+     - 0.720
+     - 0.494
+     - 14.053
+   * - fast, 125 C
+     - 1.963
+     - 3.638
+     - 0.853
+     - 0.614
+     - 14.044
 
-With M2 at 2.4 times M1 the slow corner keeps about 0.1 of margin. A scratch copy of the slow, 125 C deck on the earlier core read 2.19 with M2 at 3 times M1, 2.07 at 2.25 times and 1.82 at 1.5 times.
+The row osc_startup_gain is unmet at five of the six ends. The earlier figure, 1 - Re(Ytotal)/Re(Ycoil) = (Gneg - Gother)/Gcoil, read 2.11 at slow and 125 C and passed, which was a false pass of the same circuit. Three changes were run against the slow, 125 C end, on the cells of commit 17c0a10, where the same figure was 1.587:
+
+.. list-table:: Attempts at a start-up gain of 2 at slow and 125 C
+   :header-rows: 1
+
+   * - Change
+     - loop_gain
+     - Run
+   * - M2 at 3 times M1 instead of 2.4 (and 2 times, for the slope)
+     - 1.620 (1.551)
+     - scratch copies of the bench at slow, 125 C with the cell netlist edited, outside the sign-off command
+   * - C1 at 18 um and at 28 um instead of 23.09 um
+     - 1.437, 1.579
+     - the same scratch copies
+   * - fixed C2 (C3, C4) at 15 um and C5 at 6.2 um, so that the band bottom stays within 0.6%
+     - 2.218 (2.22 to 3.13 at the six ends, runs osc-s2-CORNERTEMP)
+     - osc_tran on that core: at slow and 125 C the loop reached no regulation (26.95 mW with the tails at full current, error -22 mV, swing down 9.2% for a 5% vcc step, run osc-tran-slow125), and at fast and -40 C the core oscillated in common mode, emitters 0.84 to 2.43 V with 0.27 V differential (run osc-tran-fast-40, with the centre-tap resistors halved as well, so the two changes were not separated)
+
+More tail current barely moves Gneg, because the followers' transconductance already exceeds the reactance of C1 and C2 in series, where Gneg has its plateau. Moving fixed capacitance from C3 to C2 reaches 2, but it lowers the emitter swing that a given tail current gives and it lets the core oscillate in common mode, so the core keeps its earlier C2 and C3 until a C2 with a common-mode damping of its own is designed. The coarse bank, which dissipates 0.55 to 0.66 of the coil's loss at the slow and typical ends, is the largest load, and its switch resistance is the next lever.
 
 Regulated swing
 ---------------
 
-``benches/osc_tran.sp`` runs coarse 8, mid code 32 and vtune 0.6 V with the bias cell, the reference buffer clocking the sampler, and the divider input on the emitters. It starts from the circuit's own operating point with a small kick on the bases. The swing is taken over 10 to 15 ns and 15 to 20 ns, vcc drops by 5% at 20 ns, and the swing is taken again over 25 to 30 ns and 30 to 35 ns. Each window is two reference periods long, because the sampler's track and hold modulate the swing by about 1% at 400 MHz. The probe starts at 35 ns. The osc_core power is taken from its own vcc source over 15 to 20 ns, and the stress figures over 10 to 20 ns. The settling time is read from the differential swing. Each cycle of ep-en, from one rising zero crossing to the next, gives an amplitude (a quarter of its peak-to-peak value, so that it compares with the swing a side). Windows of whole cycles, each one reference period long, are slid one cycle at a time from the start, and the mean amplitude of each is compared with that of the whole cycles from 17.5 to 20 ns (settle_final_v). settle_ns is the end of the last window more than 1% away from it. Because a window is 2.5 ns long, settle_ns is late by up to a window length against the envelope itself. A run that holds fewer than 200 cycles or fewer than 28 cycles in the final window prints no settling figure, and the bench fails.
+``benches/osc_tran.sp`` runs coarse 8, mid code 32 and vtune 0.6 V with the bias cell, the reference buffer clocking the sampler, and the divider input on the emitters. Every supply ramps from zero over 1 ns and every node starts at zero (uic). The deck needs no kick, because the sampler's track and hold edges disturb the two emitters unequally and leave about 0.1 mV across the tank before the tails come on. At zero supply the sampler's hold node behind its open switch has no DC path, so the deck sets rshunt to 1e12 ohm. The swing is taken over 42.5 to 45 ns and 45 to 47.5 ns, vcc drops by 5% at 47.5 ns, and the swing is taken again over 50 to 52.5 ns and 52.5 to 55 ns. Each window is a reference period long, because the sampler's track and hold modulate the swing by about 1% at 400 MHz. The probe starts at 55 ns and its effect is read over 60 to 62.5 ns. The osc_core power is taken from its own vcc source over 45 to 47.5 ns.
 
-The figures below are schematic figures of osc_tran on the present cells. Typical (27 C), slow (125 C) and fast (-40 C) are ``signoff sim signoff/ilmsubsampler.toml osc_tran --corner X`` runs in build/signoff/osc-tran-typ, osc-tran-slow and osc-tran-fast. Slow at -40 C is an ngspice run of a scratch copy of the slow deck with only its temperature changed. A scratch copy set to fast at 125 C (the fast model sections and supplies, 125 C) stopped at 0.57 ns with a time step too small in the bias cell (xbias.xq1, the replica of one tail unit), during the start-up overshoot. It printed no figures, and the cause has not been found.
+The settling time is read from the differential swing. Each cycle of ep-en, from one rising zero crossing to the next, gives an amplitude (a quarter of its peak-to-peak value, so that it compares with the swing a side). Windows of whole cycles, each one reference period long, are slid one cycle at a time from the start, and the mean amplitude of each is compared with that of the whole cycles from 45 to 47.5 ns (settle_final_v). settle_ns is the end of the last window more than 1% away from it and settle_fine_ns the same for 0.5%, so both are late by up to a window length against the envelope. overshoot_pct is the largest window against the final swing, less one (zero when no window exceeds it). A run with fewer than 150 cycles, or fewer than 28 in the final window, prints no settling figure and fails.
 
-.. list-table:: osc_tran (schematic)
+The stress peaks are taken over the whole run from the supply ramp, in the control section: the collector-emitter and forward base-collector voltage of every npn13G2 of the core (peak_vce_v, peak_bc_fwd_v), and the largest voltage between any two terminals of every sg13_lv device of the coarse bank, the mid bank and the varactor (peak_lv_v) and of the sampler (peak_lv_sampler_v). These lines follow the cells' netlists device by device, so a device added to one of those cells needs its lines in the deck.
+
+The figures below are ``signoff sim signoff/ilmsubsampler.toml osc_tran --corner X [--at temp=T]`` runs on the final cells (schematic, run folders build/signoff/osc-tran9-X with the temperature appended).
+
+.. list-table:: osc_tran from power-up (schematic)
    :header-rows: 1
 
    * - Figure
@@ -124,86 +187,126 @@ The figures below are schematic figures of osc_tran on the present cells. Typica
      - slow, 125 C
      - slow, -40 C
      - fast, -40 C
+     - fast, 125 C
    * - settle_ns
-     - 9.8
-     - 14.3
-     - 10.7
-     - 11.1
+     - 38.0
+     - 38.3
+     - 37.1
+     - 39.6
+     - 30.7
+   * - settle_fine_ns
+     - 42.4
+     - 38.8
+     - 38.7
+     - 42.7
+     - 33.8
    * - settle_final_v
-     - 0.436
-     - 0.442
-     - 0.444
-     - 0.425
+     - 0.440
+     - 0.431
+     - 0.451
+     - 0.430
+     - 0.431
+   * - overshoot_pct
+     - 8.2
+     - 16.2
+     - 0.1
+     - 13.6
+     - 54.7
    * - swing_before_v
-     - 0.455
-     - 0.465
-     - 0.462
-     - 0.444
+     - 0.458
+     - 0.449
+     - 0.468
+     - 0.450
+     - 0.452
    * - steady_before_pct
+     - -0.5
+     - 0.2
+     - -0.1
      - -0.4
-     - -3.2
-     - -0.3
-     - -0.3
+     - 0.7
    * - swing_after_v
-     - 0.455
-     - 0.455
-     - 0.461
-     - 0.444
+     - 0.458
+     - 0.418
+     - 0.406
+     - 0.450
+     - 0.456
    * - steady_after_pct
-     - -0.7
-     - -0.2
-     - -0.2
-     - -1.8
+     - -1.3
+     - 10.0
+     - 12.2
+     - -5.9
+     - -7.0
    * - swing_change_pct (vcc 5% lower)
-     - +0.1
-     - -2.1
      - -0.2
-     - +0.2
+     - -6.8
+     - -13.4
+     - -0.1
+     - +0.7
    * - loop_gain
-     - 102
-     - -19
-     - 70
-     - 44
+     - 58
+     - -2
+     - 8
+     - 117
+     - -42
    * - freq_ghz
-     - 12.492
-     - 12.012
-     - 12.057
-     - 13.060
+     - 12.508
+     - 12.029
+     - 12.081
+     - 13.072
+     - 13.023
    * - osc_power_mw
-     - 17.9
-     - 20.9
-     - 17.9
-     - 16.3
+     - 18.1
+     - 20.2
+     - 18.2
+     - 16.6
+     - 19.4
    * - vc_v
-     - 1.078
-     - 1.162
-     - 0.963
-     - 0.982
+     - 1.110
+     - 1.067
+     - 0.957
+     - 1.021
+     - 1.262
    * - peak_vce_v
-     - 1.70
-     - 1.83
-     - 1.75
-     - 1.73
+     - 2.31
+     - 2.20
+     - 2.23
+     - 2.43
+     - 2.43
    * - dc_vce_v
      - 1.29
-     - 1.37
      - 1.34
-     - 1.45
+     - 1.34
+     - 1.42
+     - 1.35
    * - peak_bc_fwd_v
-     - 0.10
-     - 0.31
-     - 0.37
-     - 0.10
+     - 0.27
+     - 0.33
+     - 0.70
+     - 0.54
+     - 0.74
+   * - peak_lv_v
+     - 1.42
+     - 1.23
+     - 1.57
+     - 1.58
+     - 1.80
+   * - peak_lv_sampler_v
+     - 1.27
+     - 1.20
+     - 1.23
+     - 1.34
+     - 1.39
 
-None of the four reaches the 8 ns aim. Against the earlier core (15, 19 and 13 ns by the earlier measure at typical, slow and fast), the start-up overshoot at slow and 125 C now falls to within 5% of the final swing by about 7 ns instead of lasting past 20 ns, so the stress figures over 10 to 20 ns and the power describe the regulated state. At slow and 125 C the differential swing is within 1% of its value at 10 to 12 ns by about 9 ns (scratch run) but then drifts down by about 2% until 18 ns, which sets settle_ns at 14.3 ns and steady_before_pct at -3.2%. At fast and -40 C the swing falls to about half of its final value after the overshoot and rings for several nanoseconds. The loop gain at slow and 125 C is again negative, because the error drifts by about 1 mV after the vcc step while the probe changes it by a fraction of a millivolt.
+Only slow, -40 C rises without overshoot. The others overshoot by 8 to 16%, and fast, 125 C by 55%, and no end settles within the few nanoseconds aimed at: settle_ns is 31 to 40 ns from the ramp, of which the bias cell takes 4 to 11 ns and the walk of vc from its hold most of the rest. The stress peaks come from the start-up: the followers see 2.20 to 2.43 V, the tails up to 0.74 V forward base-collector, the banks up to 1.80 V and the sampler up to 1.39 V, above the 2.0 V, 0.4 V and 1.32 V limits. The settled swing is 0.430 to 0.451 V a side, inside the 10% band about 0.45 V. The run at fast, 125 C, which stopped at 0.57 ns on its time step in the bias cell when it started from the operating point with the tails at full current, now runs to its end. At slow the swing drops by 6.8% (125 C) and 13.4% (-40 C) in the windows after the 5% vcc step and is still moving there (steady_after_pct 10.0 and 12.2%).
 
-The start-up overshoot itself remains. From the operating point the emitters reach 0.2 to 2.1 V at slow and 125 C for the first few nanoseconds (scratch runs), which puts about 2.2 V across the followers and forward biases the tail base-collector junctions by about 0.8 V while it lasts. osc_tran takes its stress figures from 10 ns on, so they do not show it.
+The loop gain probe is unchanged. From 55 ns a 6 uA current into pkr lifts the reference by 16 to 24 mV, and the bench compares the change of the error (pkh less pkrh) with the change of the reference, both averaged over a reference period. The ratio is 1 + T. At slow, 125 C and fast, 125 C the swing is still moving after the vcc step, so the probe reads a negative figure there (-2 and -42), and the figure holds only where the run has settled before the probe (58 at typical, 117 at fast, -40 C).
 
 Open items
 ----------
 
-* settle_ns is 9.8 to 14.3 ns against the 8 ns aim. The integrator cannot be made faster without ringing at fast and -40 C, because the trim gain of M5 differs by several times between slow and 125 C and fast and -40 C. A trim whose current per volt of vc holds over the corners, or a detector whose replica output does not fall to about 0.1 V at fast and -40 C, is needed before the pair can be made faster.
-* At slow and 125 C the swing drifts by about 2% from 10 to 18 ns. In the scratch runs the centre tap (ctf) fell from about 1.9 V to 1.54 V during the overshoot and recovered at 10 to 15 mV/ns after it, so the centre-tap filter (R17, R18 and C18) is the first suspect. A smaller C18 has not been run.
-* The start-up overshoot (about 2.2 V collector-emitter on the followers and 0.8 V base-collector forward on the tails at slow and 125 C) lasts until vc reaches its working point. It comes from the tails starting at the full current that osc_startup needs.
-* The loop gain figure rests on an error change of a fraction of a millivolt, so it holds only where the run has settled before the probe. At slow and 125 C it reads -19.
-* The osc_core power is 17.9 mW at typical against 13 mW. M2 draws its full 480 uA at every point, and the trim returns the excess to vss.
+* The start from power-up overshoots by up to 16%, and by 55% at fast, 125 C, and settles to 1% only 31 to 40 ns after the supply ramp. The hold makes the tails start from zero, but the loop is still slewing when the swing crosses its target. A hold level nearer the working point of vc, or a loop that leaves its slew before the target, is needed.
+* The trim is still the source-degenerated M5, whose current per volt of vc differs between the corners. A 1.6 kohm source resistor evened the gain out but limited M5 to about 0.6 mA, less than the tail reference reaches at fast, -40 C while vb_tail overshoots after power-up, so R16 is back at 0.55 kohm.
+* The start-up gain by Gneg / (Gcoil + Gother) is below 2 at both ends of slow and typical and at fast, 125 C.
+* The stress peaks during start-up exceed the limits of the specification (osc_tran, table above).
+* At slow the swing is still moving after the vcc step, and the loop gain probe reads a negative figure at slow, 125 C and fast, 125 C.
+* The bias cell's faster follower lowered vb_tail in the oscillator deck at slow, 125 C from 0.862 to 0.840 V (start-up gain 1.587 to 1.560).

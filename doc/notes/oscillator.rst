@@ -34,9 +34,9 @@ Design values
 Amplitude loop
 --------------
 
-Each side has a tail of two Nx=8 halves, 16 times the tail reference diode Q6, which M2 feeds with 2.4 times the 200 uA bias branch (480 uA at typical). A peak detector on the emitters is compared with a replica detector that sees only their common mode, and an error amplifier (hv pmos followers into an hv nmos pair with an hv pmos mirror) integrates the difference on vc, which drives the sg13_hv_nmos trim M5 against the tail reference. Below the target the clamp follower Q13 holds vc just under the trim threshold, so the tails start at their full current, which is the state that osc_startup measures. The loop, its elements and its measured gain, settling and power are described in the amplitude loop notes (Amplitude loop and start-up).
+Each side has a tail of two Nx=8 halves, 16 times the tail reference diode Q6, which M2 feeds with 2.4 times the 200 uA bias branch (480 uA at typical). A peak detector on the emitters is compared with a replica detector that sees only their common mode, and an error amplifier (hv pmos followers into an hv nmos pair with an hv pmos mirror) integrates the difference on vc, which drives the sg13_hv_nmos trim M5 against the tail reference. Below the target the clamp follower Q13 holds vc just under the trim threshold, so the tails run at their full current, which is the state that osc_startup measures. At power-up M11 holds vc one Vbe below vcc, with the trim fully on, until the tail reference flows, and the loop then brings the tails up. The loop, its power-up, its elements and its measured gain, settling and power are described in the amplitude loop notes (Amplitude loop and start-up).
 
-With the present core (wider error pair, a zero in the integrator, faster tail reference and detector holds), osc_tran on the schematic (runs osc-tran-typ, osc-tran-slow and osc-tran-fast of ``signoff sim`` on the cells of commit 739b07c) reads 0.455 V a side before and after the 5% vcc step at typical coarse 8, a loop gain of 102, 17.9 mW of core power and a settling time of 9.8 ns to 1%. At slow 125 C it reads 0.465 and 0.455 V, a settling time of 14.3 ns and no valid loop gain, and at fast -40 C 0.444 V, a loop gain of 44 and 11.1 ns. The amplitude loop notes give the runs and the other corners.
+osc_tran starts from a supply ramp. On the final cells it settles to 0.430 to 0.451 V a side, with a start-up overshoot of up to 16% (55% at fast, 125 C) and a settling time to 1% of 31 to 40 ns from the ramp. The start-up gain by Gneg / (Gcoil + Gother) is 1.56 at slow, 125 C, below the 2 of the specification. The amplitude loop notes give the runs and every corner.
 
 Tuning banks
 ------------
