@@ -707,7 +707,7 @@ m=1}
 C {lab_pin.sym} 1500 2570 0 0 {name=l311 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 1500 2630 0 0 {name=l312 sig_type=std_logic lab=vz}
 T {10 kohm, zero near 160 mhz with c17; damps the loop and lets vc jump at start-up} 1530 2540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 2600 0 0 {name=R32
+C {sg13g2_pr/rhigh.sym} 1800 2600 0 0 {name=R32
 w=0.5e-6
 l=31e-6
 model=rhigh
