@@ -390,7 +390,7 @@ b=0
 m=1}
 C {lab_pin.sym} 600 1530 0 0 {name=l133 sig_type=std_logic lab=es2}
 C {lab_pin.sym} 600 1590 0 0 {name=l134 sig_type=std_logic lab=vss}
-T {short, keeps vc near 1.2 v at full trim} 630 1500 0 0 0.2 0.2 {}
+T {short, so that m5 can take the whole reference even while vb_tail overshoots} 630 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 1560 0 0 {name=R17
 w=1e-6
 l=19.08e-6
@@ -707,3 +707,47 @@ m=1}
 C {lab_pin.sym} 1500 2570 0 0 {name=l311 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 1500 2630 0 0 {name=l312 sig_type=std_logic lab=vz}
 T {10 kohm, zero near 160 mhz with c17; damps the loop and lets vc jump at start-up} 1530 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1800 2600 0 0 {name=R32
+w=0.5e-6
+l=31e-6
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1800 2570 0 0 {name=l313 sig_type=std_logic lab=hg}
+C {lab_pin.sym} 1800 2630 0 0 {name=l314 sig_type=std_logic lab=vss}
+T {100 kohm, hg rises to vcc once m10 carries its 20 ua} 1830 2540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2900 0 0 {name=M10
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 20 2930 0 1 {name=l315 sig_type=std_logic lab=hg}
+C {lab_pin.sym} -20 2900 0 0 {name=l316 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 20 2870 0 1 {name=l317 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 20 2900 0 1 {name=l318 sig_type=std_logic lab=vcc}
+T {a tenth of m1: hg stays low until the tail reference flows} 30 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 2900 0 0 {name=M11
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 320 2930 0 1 {name=l319 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 280 2900 0 0 {name=l320 sig_type=std_logic lab=hg}
+C {lab_pin.sym} 320 2870 0 1 {name=l321 sig_type=std_logic lab=vh}
+C {lab_pin.sym} 320 2900 0 1 {name=l322 sig_type=std_logic lab=vh}
+T {start-up hold: vc on vh, trim fully on, until the tail reference flows} 330 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 600 2900 0 0 {name=Q16
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 620 2870 0 1 {name=l323 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 580 2900 0 0 {name=l324 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 620 2930 0 1 {name=l325 sig_type=std_logic lab=vh}
+C {lab_pin.sym} 620 2900 0 1 {name=l326 sig_type=std_logic lab=vss}
+T {diode, vh one vbe below vcc: above full trim at every corner} 630 2840 0 0 0.2 0.2 {}
