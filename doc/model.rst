@@ -92,16 +92,16 @@ Each file in ``model/params/`` holds plain ``.param`` lines in SI units for one 
      - Measurement
    * - f_band_0 ... f_band_15
      - Hz
-     - oscillator with sampler, reference buffer and divider on its emitters, mid 32, vtune 0.6 V, counted over one reference period once the run has settled (see Oscillator runs). Codes 0 and 15 and the landing code are simulated, the others lie on a line in 1/f\ :sup:`2` between them
+     - oscillator with sampler, reference buffer and divider on its emitters, mid 32, vtune 0.6 V, counted over one reference period once the run has settled and corrected for the trap error (see Oscillator runs). Codes 0 and 15, the root code and the landing code are simulated, the others lie on a line in 1/f\ :sup:`2` between them
    * - mid_unit_hz
      - Hz
-     - landing code run, mid 32 against mid 40 at vtune 0.6 V
+     - landing code, mid 32 against mid 40 at vtune 0.6 V
    * - kvco_hz_v
      - Hz/V
-     - landing code run, vtune 0.55 V against 0.65 V at mid 32
+     - landing code, vtune 0.55 V against 0.65 V at mid 32
    * - tc_hz_k, temp_c
      - Hz/K, C
-     - landing code run at the corner's temperature against a run at 40 K toward the middle of the range (67 C at typical, 85 C at slow, 0 C at fast). The ends themselves are not used, because at slow the bias cell finds no operating point at -40 C
+     - landing code at the corner's temperature against a run at 40 K toward the middle of the range (67 C at typical, 85 C at slow, 0 C at fast). The ends themselves are not used, because at slow the bias cell finds no operating point at -40 C
    * - kd_a_rad, pump_offset_a
      - A/rad, A
      - reference buffer, sampler, pump (trim 4), filter and phase monitor, with the emitters as sine sources at the measured swing and level, 1/16 of a reference cycle off 32 times the reference. The charge of each period against the phase at its sample is fitted near the zero crossings
@@ -110,7 +110,7 @@ Each file in ``model/params/`` holds plain ``.param`` lines in SI units for one 
      - same run: half the held differential amplitude, and the width of the pump pulse at vdd/2
    * - emitter_swing_v, landing_coarse
      - V
-     - landing code run: emitter swing per side, and the coarse code nearest 12.8 GHz
+     - landing code: emitter swing per side, and the coarse code nearest 12.8 GHz
    * - preset_v0, preset_step_v, preset_settle_s
      - V, V, s
      - the preset_dac cell at codes 0 and 63 through the pump's preset switch into the filter (operating point), and the settling to 1 mV at code 30 from vtune 0.3 V. While the bench's netlist holds no preset_dac cell, the bias cell's v_preset stands for code 30 and the step is the 10 mV design step, which the bench says in its output
@@ -126,29 +126,43 @@ Oscillator runs
 
 Every oscillator figure comes from a transistor run of the osc subcircuit with the sampler, reference buffer and divider on its emitters. Each run is an interactive ngspice session, which the bench pauses at the end of every block of 32 cycles (one reference period) to read the run so far. A count spans one reference period because the sampler loads the tank differently in track and hold, and the frequency moves by about 2 MHz between the two halves of a reference cycle. For the same reason the swing per side moves by about 1% within a reference period, so the settling test takes the swing over the whole block.
 
-The first point of a run is counted over the first block whose swing and frequency agree with those of the two blocks before it, within 0.5% and 0.5 MHz. The table ends (band_0 and band_15) use 2 MHz instead, because they only place the band table and their last MHz takes tens of nanoseconds. Blocks are judged from 128 cycles after the start of a run from the operating point, or from 32 cycles in a run that starts from a saved state. A run whose first point has not settled 640 cycles after its start fails, and so does the bench. In run model-slow (schematic, slow corner at 125 C) band_0 met the test from cycle 384 and band_15 from cycle 480, where the fixed schedule of 256 cycles had stopped the CI run of commit ea128a8 on band_15. A later point is stepped in over 100 ps while the session is paused (vtune, or the mid units through their control lines). After a wait of 8 cycles it is counted over the first block that agrees with the block before it within the same tolerances, and it fails when none has done so 160 cycles after the wait. Every counted block must also hold its swing within 2% between its two halves, and the bench fails otherwise.
-
-The table ends start from a small differential ``.ic`` on the bases, with the rest of the circuit at its operating point. From there the amplitude loop and the centre tap settle over 15 to 40 ns. At the end of each table end the bench takes the mean over the counted block of every osc_core net that has a capacitor to vss (the amplitude loop, the tail bias and the filtered centre tap). The landing and warm runs start with those nets set by ``.ic`` to values on a line in the coarse code between the two ends. The warm run starts from the state at the corner's temperature and settles the difference itself. In runs model-typ2 and model-slow the landing run met the test from cycle 192 and 224, and the warm run from cycle 224 and 256. The landing run counts its points in pairs that give one slope each, so that a slow drift adds as little as possible to Kvco and the mid unit.
+The slow nodes are settled once a corner. The root run starts from power-up at the landing code of the corner's committed parameter file (code 8 when there is none), counts its point and saves a snapshot (``snsave``). Every other point of the corner is a run of its own that loads this snapshot with its own code sources (``snload``) and steps from the root's point to its own one period later, so the runs go in parallel, one ngspice thread each. The snapshot keeps the time step and the stop time of the root run, so every oscillator deck is laid out for 2,000 periods and is stopped by the session. The decks carry neither KLU nor rshunt, because a snapshot saved with either crashes ngspice 45 when it is loaded.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Coarse code, temperature
      - Start
-     - Points (vtune in V, mid code)
+     - Point (coarse code, vtune in V, mid code)
+     - Blocks that must agree
+   * - root
+     - power-up, small differential ``.ic`` on the bases
+     - (expected landing code, 0.6, 32)
+     - 3, judged from period 128, at most 640
    * - band_0, band_15
-     - 0 and 15, corner
-     - operating point
-     - (0.6, 32)
-   * - landing
-     - landing code, corner
-     - table ends' state
-     - (0.6, 32), (0.6, 40), (0.55, 32), (0.65, 32)
+     - root snapshot
+     - (0, 0.6, 32), (15, 0.6, 32)
+     - 3 within 2 MHz, at most 480 periods after the step
+   * - root_mid, root_down, root_up
+     - root snapshot
+     - (root code, 0.6, 40), (root code, 0.55, 32), (root code, 0.65, 32)
+     - 2, at most 160 periods after the step
    * - warm
-     - landing code, 40 K toward the middle of the range
-     - table ends' state
-     - (0.6, 32)
+     - power-up at 40 K toward the middle of the range
+     - (root code, 0.6, 32)
+     - 3, judged from period 128, at most 640
+
+Blocks agree when their swing is within 0.5% and their frequency within 0.5 MHz, unless the table says otherwise. The first block of a snapshot's run is judged 8 periods after its step, and every counted block must hold its swing within 2% between its two halves. A run that does not settle within its limit fails, and so does the bench.
+
+The landing code comes from the table of codes 0 and 15 and the root code. Where it is not the root code, the points of the root code are set aside, and a landing run steps from the root snapshot to the landing code, settles as a table end does (three blocks within 0.5 MHz) and saves a snapshot of its own. The mid and vtune points then start from that snapshot, Kd is measured again at the landing swing, and the warm run goes again at the landing code from the landing run's slow nodes (mean over its counted block, by ``.ic``). This costs one more run in series.
+
+Trap at 50 steps a cycle turns the oscillator by 2 atan(ωh/2) a step, so a counted frequency reads about (ωh)\ :sup:`2`/12 low, 1.3e-3 or about 17 MHz at 12.8 GHz. Every counted frequency is raised by the exact inverse,
+
+.. math::
+
+   f = \frac{\tan(\pi f_\mathrm{counted} h)}{\pi h}
+
+before it enters the table, the landing choice or a slope, and the bench prints the correction at the landing point as ``trap_correction_mhz``. The inverse is exact for a sinusoid only. On the oscillator deck it was checked by the step itself (50, 100 and 200 steps a cycle moved the period by 9.93e-4 and 2.52e-4, against 9.87e-4 and 2.47e-4 from the formula). The model bench runs no second step size.
 
 Running the model
 -----------------

@@ -206,23 +206,6 @@ test core-nodes-no-vss {an osc_core without a vss pin fails} -body {
     model::core_nodes ".subckt osc_core vcc gnd bp bn\nXC1 tb gnd cap_cmim w=1e-6 l=1e-6 m=1\n.ends\n"
 } -returnCodes error -match glob -result {*no vss pin*}
 
-test state-between {a third of the way in code is a third of the way in every node, from either end} -body {
-    set zero {tb 1.40 ctf 1.90}
-    set fifteen {tb 1.55 ctf 1.96}
-    set forward [model::state_between $zero 0 $fifteen 15 5]
-    set backward [model::state_between $fifteen 15 $zero 0 5]
-    list [close_to [dict get $forward tb] 1.45 1e-9] [close_to [dict get $forward ctf] 1.92 1e-9] \
-        [close_to [dict get $backward tb] 1.45 1e-9] [close_to [dict get $backward ctf] 1.92 1e-9]
-} -result {1 1 1 1}
-
-test state-between-nodes {states with different nodes fail} -body {
-    model::state_between {tb 1.4} 0 {ctf 1.9} 15 5
-} -returnCodes error -match glob -result {*different nodes*}
-
-test state-between-garbled {a garbled node value fails} -body {
-    model::state_between {tb 1.4} 0 {tb x} 15 5
-} -returnCodes error -match glob -result {*tb*}
-
 test node-means {the mean over the window, not over the whole run} -body {
     set times {0 1e-9 2e-9 3e-9 4e-9}
     set means [model::node_means [dict create time $times values [list {0 0 1 1 1} {2 2 2 0 0}]] {tb ctf} 2e-9 4e-9]
@@ -233,38 +216,113 @@ test node-means-short {a window past the end of the run fails} -body {
     model::node_means [dict create time {0 1e-9} values {{1 1}}] {tb} 0 2e-9
 } -returnCodes error -match glob -result {*span*}
 
-test osc-step {vtune and the eight probe units move over 100 ps from the step time, the rest stay} -body {
-    set commands [model::osc_step {0.6 32} {0.6 40} 2e-8]
-    list [llength $commands] [lindex $commands 0] [lindex $commands end]
-} -result {8 {alter @vmid32[pwl] = [ 0 1.2 2e-08 1.2 2.01e-08 0 ]} {alter @vmid39[pwl] = [ 0 1.2 2e-08 1.2 2.01e-08 0 ]}}
-
-test osc-step-vtune {a vtune step alone, and back} -body {
-    list [model::osc_step {0.6 32} {0.55 32} 1e-8] [model::osc_step {0.55 32} {0.6 32} 1e-8]
-} -result {{{alter @vtune[pwl] = [ 0 0.6 1e-08 0.6 1.01e-08 0.55 ]}} {{alter @vtune[pwl] = [ 0 0.55 1e-08 0.55 1.01e-08 0.6 ]}}}
-
-test osc-deck-state {a run from a saved state sets the core's slow nodes and saves them} -setup {
+proc deck_setup {} {
     set netlist [file join [tcltest::temporaryDirectory] model_core.spice]
     set channel [open $netlist w]
-    puts $channel $core_text
+    puts $channel $::core_text
     close $channel
     set header [file join [tcltest::temporaryDirectory] model_header.spice]
     set channel [open $header w]
     puts $channel ".temp 27"
     close $channel
-    set saved [model::configure]
+    set ::saved [model::configure]
     model::configure netlist $netlist header $header temp 27
-} -body {
-    set text [model::osc_deck landing 4 27 {{0.6 32} {0.6 40}} {tb 1.45 dcol 0.89 ctf 1.92}]
+}
+
+proc deck_cleanup {} {
+    model::configure {*}$::saved
+    file delete [file join [tcltest::temporaryDirectory] model_core.spice] [file join [tcltest::temporaryDirectory] model_header.spice]
+}
+
+test osc-deck-state {a run from a saved state sets the core's slow nodes, saves them and holds every code as a PWL} -setup deck_setup -body {
+    set text [model::osc_deck warm 4 27 {0.6 32} {tb 1.45 dcol 0.89 ctf 1.92}]
     set period [expr {1 / 12.8e9}]
     regexp -line {^\.tran (\S+) (\S+) (\S+) } $text - step stop start
-    list [close_to $step [expr {$period / 50}] 1e-15] [close_to $stop [expr {(640 + 32 + 8 + 160) * $period}] 1e-13] $start \
+    list [close_to $step [expr {$period / 50}] 1e-15] [close_to $stop [expr {2000 * $period}] 1e-13] $start \
         [regexp -line {^\.ic .* v\(xosc\.xcore\.tb\)=1\.45000 v\(xosc\.xcore\.dcol\)=0\.89000 v\(xosc\.xcore\.ctf\)=1\.92000$} $text] \
         [regexp -line {^\.save v\(ep\) v\(en\) v\(xosc\.xcore\.tb\) v\(xosc\.xcore\.dcol\) v\(xosc\.xcore\.ctf\)$} $text] \
-        [regexp -line {^vtune vtune 0 pwl\(0 0.6 1 0.6\)$} $text] [regexp -line {^vmid32 \S+ 0 pwl\(0 1.2 1 1.2\)$} $text]
+        [regexp -line {^vtune vtune 0 pwl\(0 0.6 1 0.6\)$} $text] [regexp -line {^vmid32 \S+ 0 pwl\(0 1.2 1 1.2\)$} $text] \
+        [regexp -line {^vcoarse2 \S+ 0 pwl\(0 1.2 1 1.2\)$} $text] [regexp -line {^vcoarse0 \S+ 0 pwl\(0 0 1 0\)$} $text] \
+        [regexp -nocase {klu|rshunt} $text]
+} -cleanup deck_cleanup -result {1 1 0 1 1 1 1 1 1 0}
+
+test osc-deck-chain-coarse {a chain from code 6 to code 0 steps bits 1 and 2 down after the snapshot, the rest held} -setup deck_setup -body {
+    set text [model::osc_deck band_0 0 27 {0.6 32} {} {1e-08 6 {0.6 32}}]
+    list [regexp -line {^vcoarse1 \S+ 0 pwl\(0 1.2 1e-08 1.2 1.01e-08 0\)$} $text] \
+        [regexp -line {^vcoarse2 \S+ 0 pwl\(0 1.2 1e-08 1.2 1.01e-08 0\)$} $text] \
+        [regexp -line {^vcoarse0 \S+ 0 pwl\(0 0 1 0\)$} $text] [regexp -line {^vcoarse3 \S+ 0 pwl\(0 0 1 0\)$} $text] \
+        [regexp -line {^vtune vtune 0 pwl\(0 0.6 1 0.6\)$} $text] [regexp -all -line {^vmid\d+ \S+ 0 pwl\(0 (0|1.2) 1 (0|1.2)\)$} $text]
+} -cleanup deck_cleanup -result {1 1 1 1 1 64}
+
+test osc-deck-chain-points {a chain to mid 40 steps the eight probe units only, and one to 0.55 V steps vtune only} -setup deck_setup -body {
+    set mid [model::osc_deck root_mid 6 27 {0.6 40} {} {2e-08 6 {0.6 32}}]
+    set down [model::osc_deck root_down 6 27 {0.55 32} {} {2e-08 6 {0.6 32}}]
+    list [regexp -all -line {^vmid\d+ \S+ 0 pwl\(0 1.2 2e-08 1.2 2.01e-08 0\)$} $mid] \
+        [regexp -line {^vmid32 \S+ 0 pwl\(0 1.2 2e-08 1.2 2.01e-08 0\)$} $mid] [regexp -line {^vmid40 \S+ 0 pwl\(0 1.2 1 1.2\)$} $mid] \
+        [regexp -line {^vtune vtune 0 pwl\(0 0.6 1 0.6\)$} $mid] \
+        [regexp -line {^vtune vtune 0 pwl\(0 0.6 2e-08 0.6 2.01e-08 0.55\)$} $down] \
+        [regexp -all -line {^vmid\d+ \S+ 0 pwl\(0 (0|1.2) 1 (0|1.2)\)$} $down]
+} -cleanup deck_cleanup -result {8 1 1 1 1 64}
+
+test level-pwl-zero {a step at time zero fails} -body {
+    model::level_pwl 0 1.2 0
+} -returnCodes error -match glob -result {*after zero*}
+
+test level-pwl-garbled {a garbled level fails} -body {
+    model::level_pwl 0 high 1e-9
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# trap error
+
+test trap-known {12.8 GHz counted at 50 steps a cycle is 16.87 MHz low, about (w h)^2 / 12} -body {
+    set step [expr {1.0 / 12.8e9 / 50}]
+    set correction [expr {[model::trap_corrected 12.8e9 $step] - 12.8e9}]
+    set series [expr {12.8e9 * (2 * $pi / 50) ** 2 / 12}]
+    list [close_to $correction 16.87e6 0.02e6] [close_to $correction $series 0.05e6]
+} -result {1 1}
+
+# The counted frequency of trap on a sinusoid is atan(pi f h) / (pi h). From 50
+# to 100 steps a cycle it moves by 9.85e-4, near the 9.93e-4 that the oscillator
+# deck showed in its period, and both counts correct to the same frequency.
+test trap-two-steps {counts at h and h/2 correct to one frequency, and their gap is the known one} -body {
+    set f 12.8e9
+    set coarse [expr {1.0 / $f / 50}]
+    set fine [expr {$coarse / 2}]
+    set counted_coarse [expr {atan($pi * $f * $coarse) / ($pi * $coarse)}]
+    set counted_fine [expr {atan($pi * $f * $fine) / ($pi * $fine)}]
+    list [close_to [model::trap_corrected $counted_coarse $coarse] $f 1] [close_to [model::trap_corrected $counted_fine $fine] $f 1] \
+        [close_to [expr {($counted_fine - $counted_coarse) / $counted_coarse}] 9.85e-4 0.01e-4]
+} -result {1 1 1}
+
+test trap-garbled {a garbled frequency fails} -body {
+    model::trap_corrected 12.8e9x 1.5625e-12
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test trap-negative-step {a step that is not positive fails} -body {
+    model::trap_corrected 12.8e9 -1.5625e-12
+} -returnCodes error -match glob -result {*no correction*}
+
+test trap-coarse-step {a step of a quarter cycle or more fails} -body {
+    model::trap_corrected 12.8e9 [expr {1.0 / 12.8e9 / 4}]
+} -returnCodes error -match glob -result {*no correction*}
+
+test root-code-missing {a corner without a parameter file starts the root run at code 8} -setup {
+    set saved [model::configure]
+    model::configure corner nokit
+} -body {
+    model::root_code
 } -cleanup {
     model::configure {*}$saved
-    file delete $netlist $header
-} -result {1 1 0 1 1 1 1}
+} -result 8
+
+test root-code-file {the typical root run starts at the landing code of the typical parameter file} -setup {
+    set saved [model::configure]
+    model::configure corner typical
+} -body {
+    expr {[model::root_code] == [dict get [model::read_params [file join $here .. model params typical.spice]] landing_coarse]}
+} -cleanup {
+    model::configure {*}$saved
+} -result 1
 
 test osc-window-unsettled {a window reports both halves and the whole without failing} -body {
     set window [model::osc_window [sine_wave 12.8e9 0.3 0 5e-9 1e-12 0.5] 2.5e-9 5e-9]

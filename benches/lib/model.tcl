@@ -6,6 +6,7 @@ namespace eval model {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable settings [dict create dir . header {} netlist {} vcc 2.5 vdd 1.2 temp 27 corner typical jobs 3]
     variable cpu_total 0.0
+    variable cpu_runs {}
 
     variable f_ref 400e6
     variable f_target 12.8e9
@@ -26,6 +27,11 @@ namespace eval model {
     variable settle_warm 32
     variable settle_limit 640
     variable step_limit 160
+    variable chain_limit 480
+    variable steps_per_cycle 50
+    # a snapshot keeps the stop time of the run that saved it, so every run is
+    # laid out long enough for a root, a chain from it and a chain from that
+    variable run_periods 2000
     # The table ends need only a few MHz, and their last MHz takes tens of
     # nanoseconds from the operating point.
     variable swing_tolerance 0.005
@@ -36,6 +42,7 @@ namespace eval model {
     variable sessions {}
     variable osc_points {}
     variable osc_states {}
+    variable osc_snapshots {}
     variable busy 0
     variable queue {}
     variable granted {}
@@ -526,27 +533,6 @@ proc model::node_means {wave names from to} {
     return $means
 }
 
-# node by node, on a line in the coarse code between two measured states
-proc model::state_between {first code_first second code_second code} {
-    foreach name {code_first code_second code} {
-        number state_between $name [set $name]
-    }
-    if {$code_first == $code_second} {
-        fail state_between "the two states share one code"
-    }
-    if {[lsort [dict keys $first]] ne [lsort [dict keys $second]]} {
-        fail state_between "the two states hold different nodes"
-    }
-    set share [expr {($code - $code_first) / double($code_second - $code_first)}]
-    set state {}
-    dict for {name value} $first {
-        number state_between $name $value
-        number state_between $name [dict get $second $name]
-        dict set state $name [expr {$value + ([dict get $second $name] - $value) * $share}]
-    }
-    return $state
-}
-
 # The swing and frequency of the last few blocks must agree before the last one
 # counts: three from the start of a run, where a single pair can agree by chance
 # while the start-up clamp lets go, and two after a small step. The swing is
@@ -584,39 +570,67 @@ proc model::settled {blocks {frequency_tolerance {}} {count 3}} {
 # The coil is a short at DC, so a small differential .ic on the bases puts the
 # tank near its swing at once. A run from a saved state also starts the core's
 # slow nodes there. The sampler, reference buffer and divider load the emitters
-# as in the loop. vtune and the mid units are PWL sources, so that the session
-# can step them.
-proc model::osc_deck {name coarse temp points {state {}}} {
+# as in the loop. Every code line and vtune is a PWL in every run, so that a
+# chain can load the root run's snapshot with its own sources, which step from
+# the root's point to the chain's at the time given in from.
+proc model::osc_deck {name coarse temp point {state {}} {from {}}} {
     variable period
-    variable settle_limit
-    variable step_periods
-    variable step_limit
-    variable window_periods
+    variable steps_per_cycle
+    variable run_periods
     set vcc [setting vcc]
     set vdd [setting vdd]
-    set mids [lmap point $points {lindex $point 1}]
-    set text "oscillator frequency, coarse $coarse, vtune and mid [join $points {, }] at $temp C\n"
+    lassign $point vtune mid
+    if {$from eq {}} {
+        set from [list 0 $coarse $point]
+    }
+    lassign $from at coarse_from point_from
+    lassign $point_from vtune_from mid_from
+    set text "oscillator frequency, coarse $coarse, vtune $vtune, mid $mid at $temp C\n"
     append text [header $temp] ".include [setting netlist]\n" ".include [file join $model::root spice osc.spice]\n"
-    append text [supplies] [codes $coarse [lindex $mids 0] 4] [reference 0.2n]
-    set text [regsub -all -line {^(vmid(\d+) \S+ 0) (\S+)$} $text {\1 pwl(0 \3 1 \3)}]
+    append text [supplies]
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set levels [lmap code [list $coarse_from $coarse] {expr {($code >> $bit) & 1 ? $vdd : 0}}]
+        append text "vcoarse$bit coarse\[$bit\] 0 [level_pwl {*}$levels $at]\n"
+    }
+    for {set unit 0} {$unit < 64} {incr unit} {
+        set levels [lmap code [list $mid_from $mid] {expr {$unit < $code ? 0 : $vdd}}]
+        append text "vmid$unit mid_n\[$unit\] 0 [level_pwl {*}$levels $at]\n"
+    }
+    for {set bit 0} {$bit < 3} {incr bit} {
+        append text "vtrim$bit trim\[$bit\] 0 [expr {(4 >> $bit) & 1 ? $vdd : 0}]\n"
+    }
+    append text [reference 0.2n]
     append text "xosc vcc vdd 0 ep en vtune [join [bus coarse 4]] [join [bus mid_n 64]] v_amp v_half vb_tail osc\n"
     append text "xref ref trk trkb pulse strobe clk_logic ref_ok vdd 0 ref_buffer\n"
     append text "xsampler ep en trk trkb hp hn v_half vdd 0 sampler\n"
     append text "xdivider ep en ip in qp qn vb_tail vcc 0 iq_divider\n"
-    append text "vtune vtune 0 pwl(0 [lindex $points 0 0] 1 [lindex $points 0 0])\n"
+    append text "vtune vtune 0 [level_pwl $vtune_from $vtune $at]\n"
     set centre [expr {0.793 * $vcc}]
     set ic [format "v(xosc.bp)=%.4f v(xosc.bn)=%.4f" [expr {$centre + 0.01}] [expr {$centre - 0.01}]]
     dict for {node value} $state {
         append ic [format " v(xosc.xcore.%s)=%.5f" $node $value]
     }
     append text ".ic $ic\n"
-    set stop [expr {($settle_limit + $window_periods + ([llength $points] - 1) * ($step_periods + $step_limit)) * $period}]
     set saves [lmap node [core_nodes [read_file [setting netlist]]] {string cat "v(xosc.xcore.$node)"}]
     append text ".save v(ep) v(en) [join $saves]\n"
+    # no KLU and no rshunt: a snapshot saved with either crashes ngspice 45 when loaded
     append text ".option method=trap\n"
-    append text ".tran [format %.4g [expr {$period / 50.0}]] [format %.6g $stop] 0 [format %.4g [expr {$period / 50.0}]]\n"
+    set step [format %.4g [expr {$period / $steps_per_cycle}]]
+    append text ".tran $step [format %.6g [expr {$run_periods * $period}]] 0 $step\n"
     append text ".end\n"
     return $text
+}
+
+# a level held, or moved to another over 100 ps from a time
+proc model::level_pwl {before after at {edge 100e-12}} {
+    foreach name {before after at} { number level_pwl $name [set $name] }
+    if {$before == $after} {
+        return "pwl(0 $before 1 $before)"
+    }
+    if {$at <= 0} {
+        fail level_pwl "a step needs a time after zero: $at"
+    }
+    return "pwl(0 $before [format %.9g $at] $before [format %.9g [expr {$at + $edge}]] $after)"
 }
 
 proc model::read_file {path} {
@@ -626,92 +640,96 @@ proc model::read_file {path} {
     return $text
 }
 
-# alter commands that step vtune and the mid units from one point to the next at a time
-proc model::osc_step {from to at {edge 100e-12}} {
-    set vdd [setting vdd]
-    lassign $from vtune_from mid_from
-    lassign $to vtune_to mid_to
-    set commands {}
-    set times [list 0 [format %.6g $at] [format %.6g [expr {$at + $edge}]]]
-    if {$vtune_to != $vtune_from} {
-        lappend commands "alter @vtune\[pwl\] = \[ [join [list 0 $vtune_from [lindex $times 1] $vtune_from [lindex $times 2] $vtune_to]] \]"
+# Trap turns an oscillator by 2 atan(w h / 2) a step, so a frequency counted at
+# step h reads about (w h)^2 / 12 low. The exact inverse is taken here.
+proc model::trap_corrected {frequency step} {
+    number trap_corrected frequency $frequency
+    number trap_corrected step $step
+    set angle [expr {acos(-1) * $frequency * $step}]
+    if {$frequency <= 0 || $step <= 0 || $angle >= acos(-1) / 4} {
+        fail trap_corrected "no correction for [format %.6g $frequency] Hz at a step of [format %.4g $step] s"
     }
-    for {set unit 0} {$unit < 64} {incr unit} {
-        set before [expr {$unit < $mid_from ? 0 : $vdd}]
-        set after [expr {$unit < $mid_to ? 0 : $vdd}]
-        if {$before != $after} {
-            lappend commands "alter @vmid$unit\[pwl\] = \[ [join [list 0 $before [lindex $times 1] $before [lindex $times 2] $after]] \]"
-        }
-    }
-    return $commands
+    return [expr {tan($angle) / (acos(-1) * $step)}]
 }
 
-# One session a run. The first point is counted once three blocks of one
-# reference period agree, a later point once two agree after a wait from its step.
-proc model::osc_run {name coarse temp points {state {}} {tolerance {}}} {
+# One session a run, from the operating point (with state, the core's slow
+# nodes by .ic) or from the snapshot of the run named in -from, whose point
+# the run's sources hold until they step one period after it. The point is
+# counted once the last blocks of one reference period agree: three from the
+# operating point or after a coarse step, where a single pair can agree by
+# chance while the amplitude loop lets go, and two after a small step of vtune
+# or the mid code. With -save the run leaves a snapshot of its end.
+proc model::osc_run {name coarse temp point args} {
     variable period
+    variable steps_per_cycle
     variable window_periods
     variable step_periods
     variable step_limit
+    variable chain_limit
     variable settle_limit
     variable settle_cold
     variable settle_warm
     variable osc_points
     variable osc_states
+    variable osc_snapshots
+    set options [dict merge {-state {} -tolerance {} -from {} -save 0} $args]
+    set state [dict get $options -state]
     set nodes [core_nodes [read_file [setting netlist]]]
-    set deck [osc_deck $name $coarse $temp $points $state]
-    session_open $name $deck
+    if {[set root [dict get $options -from]] ne {}} {
+        if {![dict exists $osc_snapshots $root]} {
+            fail osc_run "$name: no snapshot of $root"
+        }
+        set snapshot [dict get $osc_snapshots $root]
+        set at [expr {[dict get $snapshot time] + $period}]
+        set from [list $at [dict get $snapshot coarse] [dict get $snapshot point]]
+        set coarse_step [expr {[dict get $snapshot coarse] != $coarse}]
+        set first [expr {$at + $step_periods * $period}]
+        set limit [expr {$first + ($coarse_step ? $chain_limit : $step_limit) * $period}]
+        set count [expr {$coarse_step ? 3 : 2}]
+        set before [dict get $snapshot cpu]
+        set deck [osc_deck $name $coarse $temp $point $state $from]
+        session_open $name $deck [dict get $snapshot path]
+    } else {
+        set at 0.0
+        set before 0
+        set first [expr {([dict size $state] ? $settle_warm : $settle_cold) * $period}]
+        set limit [expr {$settle_limit * $period}]
+        set count 3
+        session_open $name [osc_deck $name $coarse $temp $point $state]
+    }
     set vectors "v(ep,en) v(ep)"
     set block [expr {$window_periods * $period}]
-    set first [expr {[dict size $state] ? $settle_warm : $settle_cold}]
-    set end [expr {$first * $period}]
+    set end $first
     set blocks {}
     while 1 {
         set end [expr {$end + $block}]
-        if {$end > ($settle_limit + $window_periods) * $period * 1.000001} {
+        if {$end > ($limit + $block) * 1.000001} {
             set last [lrange $blocks end-2 end]
-            fail osc_run "$name: not settled within $settle_limit periods, swing [join [lmap b $last {format %.4f [dict get $b swing]}] { then }] V, frequency [join [lmap b $last {format %.3f [expr {[dict get $b frequency] / 1e6}]}] { then }] MHz"
+            fail osc_run "$name: not settled within [expr {round(($limit - $at) / $period)}] periods, swing [join [lmap b $last {format %.4f [dict get $b swing]}] { then }] V, frequency [join [lmap b $last {format %.3f [expr {[dict get $b frequency] / 1e6}]}] { then }] MHz"
         }
         set wave [session_segment $name $end $vectors]
         lappend blocks [osc_window $wave [expr {$end - $block}] $end]
-        if {[settled $blocks $tolerance]} break
+        if {[settled $blocks [dict get $options -tolerance] $count]} break
     }
-    set from [expr {$end - $block}]
-    if {[catch {osc_result $wave $from $end} result]} {
-        fail osc_run "$name point 0: $result"
+    set start [expr {$end - $block}]
+    if {[catch {osc_result $wave $start $end} result]} {
+        fail osc_run "$name: $result"
     }
-    dict set result settled_periods [expr {round($from / $period)}]
+    dict set result counted [dict get $result frequency]
+    dict set result frequency [trap_corrected [dict get $result counted] [expr {$period / $steps_per_cycle}]]
+    dict set result settled_periods [expr {round(($start - $at) / $period)}]
     session_do $name "wrdata ${name}_state.txt [join [lmap node $nodes {string cat "v(xosc.xcore.$node)"}]]"
-    dict set osc_states $name [node_means [wave ${name}_state [llength $nodes]] $nodes $from $end]
-    dict set osc_points $name [list $result]
-    set model::event $name
-
-    set previous [lindex $points 0]
-    foreach point [lrange $points 1 end] {
-        set index [llength [dict get $osc_points $name]]
-        set at $end
-        set end [expr {$at + $step_periods * $period}]
-        set commands [osc_step $previous $point $at]
-        set blocks {}
-        while 1 {
-            set end [expr {$end + $block}]
-            if {$end > $at + ($step_periods + $step_limit) * $period * 1.000001} {
-                fail osc_run "$name point $index: not settled within $step_limit periods of its step"
-            }
-            set wave [session_segment $name $end $vectors $commands]
-            set commands {}
-            lappend blocks [osc_window $wave [expr {$end - $block}] $end]
-            if {[settled $blocks $tolerance 2]} break
-        }
-        if {[catch {osc_result $wave [expr {$end - $block}] $end} result]} {
-            fail osc_run "$name point $index: $result"
-        }
-        dict set result settled_periods [expr {round(($end - $block - $at) / $period)}]
-        dict lappend osc_points $name $result
-        set previous $point
+    dict set osc_states $name [node_means [wave ${name}_state [llength $nodes]] $nodes $start $end]
+    if {[dict get $options -save]} {
+        session_do $name "snsave $name.snap"
     }
-    session_close $name
-    return [dict get $osc_points $name]
+    set seconds [session_close $name $before]
+    if {[dict get $options -save]} {
+        dict set osc_snapshots $name [dict create time [lindex [dict get $wave time] end] coarse $coarse point $point \
+            path $name.snap cpu [expr {$before + $seconds}]]
+    }
+    dict set osc_points $name $result
+    return $result
 }
 
 # tasks
@@ -814,7 +832,8 @@ proc model::stop_all {} {
 
 # interactive runs
 
-proc model::session_open {name deck} {
+# a run from a snapshot loads it with the circuit of its own deck and resumes from it
+proc model::session_open {name deck {snapshot {}}} {
     global env
     variable sessions
     slot_take 0
@@ -830,9 +849,13 @@ proc model::session_open {name deck} {
     fconfigure $channel -buffering line -blocking 0
     set log [open [file join $dir $name.log] w]
     dict set sessions $name [dict create channel $channel log $log open 1 sent 0 seen 0 text {} \
-        ended 0 coroutine [info coroutine] started 0]
+        ended 0 coroutine [info coroutine] started [expr {$snapshot ne {}}]]
     fileevent $channel readable [list model::session_read $name]
-    session_do $name "set num_threads=1\nsource $name.sp"
+    if {$snapshot eq {}} {
+        session_do $name "set num_threads=1\nsource $name.sp"
+    } else {
+        session_do $name "set num_threads=1\nsnload $name.sp $snapshot"
+    }
 }
 
 proc model::session_read {name} {
@@ -890,9 +913,12 @@ proc model::session_segment {name until vectors {commands {}}} {
     return $wave
 }
 
-proc model::session_close {name} {
+# A run from a snapshot reports the analysis time of the run that saved it as
+# well, which is given as before and taken off.
+proc model::session_close {name {before 0}} {
     variable sessions
     variable cpu_total
+    variable cpu_runs
     set text [session_do $name "rusage all"]
     set channel [dict get $sessions $name channel]
     puts $channel quit
@@ -908,9 +934,13 @@ proc model::session_close {name} {
     if {$failed} {
         fail session_close "ngspice failed on $name: $message"
     }
-    if {[regexp {Total analysis time \(seconds\) = (\S+)} $text - seconds]} {
-        set cpu_total [expr {$cpu_total + $seconds}]
+    if {![regexp {Total analysis time \(seconds\) = (\S+)} $text - seconds]} {
+        fail session_close "$name: ngspice gave no analysis time"
     }
+    set seconds [expr {$seconds - $before}]
+    set cpu_total [expr {$cpu_total + $seconds}]
+    dict set cpu_runs $name $seconds
+    return $seconds
 }
 
 # a deck run to its end in batch mode
@@ -1070,6 +1100,8 @@ proc model::check_log {name} {
     }
     if {[regexp {Total analysis time \(seconds\) = (\S+)} $log - seconds]} {
         set cpu_total [expr {$cpu_total + $seconds}]
+        variable cpu_runs
+        dict set cpu_runs $name $seconds
     }
     return $log
 }
@@ -1212,19 +1244,55 @@ proc model::other_end {temp} {
     return [expr {$temp > ($cold + $hot) / 2.0 ? $temp - 40 : $temp + 40}]
 }
 
+# The root run is placed at the landing code of the corner's committed
+# parameter file, which is most often where the loop lands again, so that the
+# landing points can start from its snapshot beside the table ends.
+proc model::root_code {} {
+    variable root
+    set path [file join $root model params [setting corner].spice]
+    if {[catch {read_params $path} params] || ![dict exists $params landing_coarse]} {
+        return 8
+    }
+    set code [dict get $params landing_coarse]
+    if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+        return 8
+    }
+    return $code
+}
+
+# the points of the landing code and the runs that count them, from the snapshot of the named run
+proc model::landing_points {prefix from coarse temp} {
+    variable probe_mid
+    variable vtune_step
+    set low_vtune [format %.4g [expr {0.6 - $vtune_step}]]
+    set high_vtune [format %.4g [expr {0.6 + $vtune_step}]]
+    set runs [dict create mid [list 0.6 $probe_mid] down [list $low_vtune 32] up [list $high_vtune 32]]
+    dict for {label point} $runs {
+        spawn $prefix$label [list model::osc_run $prefix$label $coarse $temp $point -from $from]
+    }
+    return [dict create low_vtune $low_vtune high_vtune $high_vtune names [lmap label [dict keys $runs] {string cat $prefix$label}]]
+}
+
+proc model::kd_run {name centre} {
+    set steps 16
+    lassign [kd_deck $name [dict get $centre amplitude] [dict get $centre level] $steps] text f_walk
+    batch $name $text 0
+    return [kd_result [wave $name 4] $f_walk $steps]
+}
+
 proc model::measure_blocks {} {
     variable f_target
     variable table_codes
     variable probe_mid
-    variable vtune_step
-    variable osc_points
+    variable frequency_tolerance_ends
     variable osc_states
     set temp [setting temp]
+    set other [other_end $temp]
 
-    # table ends first, then the filter, the preset runs and the window ladder in the slots left
-    foreach code $table_codes {
-        spawn band_$code [list model::osc_run band_$code $code $temp {{0.6 32}} {} $model::frequency_tolerance_ends]
-    }
+    # one root run settles from power-up and saves a snapshot; the warm run settles beside it
+    set guess [root_code]
+    spawn root [list model::osc_run root $guess $temp {0.6 32} -save 1]
+    spawn warm [list model::osc_run warm $guess $other {0.6 32}]
     spawn filter [list model::batch filter [filter_deck filter]]
     set dac [has_preset_dac]
     if {$dac} {
@@ -1234,35 +1302,49 @@ proc model::measure_blocks {} {
     } else {
         spawn preset [list model::batch preset [preset_deck preset 3u]]
     }
-    set measured {}
+    lassign [await root] centre
+
+    # Table ends from the snapshot, and the landing points and Kd at the root's
+    # code before the ends are in. They are run again below should the loop land
+    # elsewhere.
+    set ends {}
     foreach code $table_codes {
-        dict set measured $code [dict get [lindex [await band_$code] 0 0] frequency]
+        if {$code == $guess} continue
+        spawn band_$code [list model::osc_run band_$code $code $temp {0.6 32} -from root -tolerance $frequency_tolerance_ends]
+        lappend ends band_$code
     }
-
-    # landing code at vtune 0.6 V, either side of it, then the probe mid code, all
-    # from the table ends' slow nodes placed between them by the landing code
+    set landing [landing_points root_ root $guess $temp]
+    spawn kd [list model::kd_run kd $centre]
+    set measured [dict create $guess [dict get $centre frequency]]
+    foreach code $table_codes {
+        if {$code != $guess} {
+            dict set measured $code [dict get [lindex [await band_$code] 0] frequency]
+        }
+    }
     set coarse [landing_code [band_table $measured] $f_target]
-    lassign $table_codes low high
-    set state [state_between [dict get $osc_states band_$low] $low [dict get $osc_states band_$high] $high $coarse]
-    set low_vtune [format %.4g [expr {0.6 - $vtune_step}]]
-    set high_vtune [format %.4g [expr {0.6 + $vtune_step}]]
-    # each pair that gives a slope is counted back to back, so that a slow drift adds least
-    set points [list {0.6 32} [list 0.6 $probe_mid] [list $low_vtune 32] [list $high_vtune 32]]
-    set other [other_end $temp]
-    spawn landing [list model::osc_run landing $coarse $temp $points $state]
-    spawn warm [list model::osc_run warm $coarse $other {{0.6 32}} $state]
-
-    # phase detector gain at the landing swing, as soon as the centre point is in
-    await landing {dict exists $model::osc_points landing}
-    set centre [lindex [dict get $osc_points landing] 0]
-    set steps 16
-    lassign [kd_deck kd [dict get $centre amplitude] [dict get $centre level] $steps] text f_walk
-    spawn kd [list model::batch kd $text 0]
-
-    lassign [await landing] landing
-    lassign $landing centre mid down up
+    set runs [concat root $ends]
+    if {$coarse == $guess} {
+        set kd_name kd
+        set warm_name warm
+    } else {
+        set discarded [concat [dict get $landing names] kd warm]
+        spawn landing [list model::osc_run landing $coarse $temp {0.6 32} -from root -save 1]
+        lassign [await landing] centre
+        dict set measured $coarse [dict get $centre frequency]
+        set landing [landing_points landing_ landing $coarse $temp]
+        spawn kd_landing [list model::kd_run kd_landing $centre]
+        spawn warm_landing [list model::osc_run warm_landing $coarse $other {0.6 32} -state [dict get $osc_states landing]]
+        set kd_name kd_landing
+        set warm_name warm_landing
+        lappend runs landing
+    }
+    lassign [await [dict get $landing names]] mid down up
+    lappend runs {*}[dict get $landing names] $warm_name
+    if {$coarse != $guess} {
+        await $discarded
+    }
     set f_centre [dict get $centre frequency]
-    set kvco [slope [dict get $down frequency] [dict get $up frequency] $low_vtune $high_vtune]
+    set kvco [slope [dict get $down frequency] [dict get $up frequency] [dict get $landing low_vtune] [dict get $landing high_vtune]]
     if {$kvco <= 0} {
         fail measure_blocks "varactor tunes the wrong way: [format %.2f [expr {$kvco / 1e6}]] MHz/V"
     }
@@ -1270,12 +1352,8 @@ proc model::measure_blocks {} {
     if {$mid_unit <= 0} {
         fail measure_blocks "mid bank raises the frequency: [format %.3f [expr {$mid_unit / 1e6}]] MHz a unit"
     }
-    set f_other [dict get [lindex [await warm] 0 0] frequency]
-    if {$coarse ni $table_codes} {
-        dict set measured $coarse $f_centre
-    }
-    await kd
-    set kd [kd_result [wave kd 4] $f_walk $steps]
+    set f_other [dict get [lindex [await $warm_name] 0] frequency]
+    set kd [lindex [await $kd_name] 0]
 
     set log [lindex [await filter] 0]
     set filter [filter_values 1e3 [echoed $log filter_low 2] 1e9 [echoed $log filter_high 2]]
@@ -1317,12 +1395,10 @@ proc model::measure_blocks {} {
     dict set params window_out_hi $out_hi
     dict set params landing_coarse $coarse
     dict set params emitter_swing_v [dict get $centre amplitude]
-    set settling [lmap name [list {*}[lmap code $table_codes {string cat band_$code}] landing warm] {
-        list $name [dict get [lindex [dict get $osc_points $name] 0] settled_periods]
-    }]
-    set steps [lmap point [lrange $landing 1 end] {dict get $point settled_periods}]
+    variable osc_points
+    set settling [lmap name $runs {list $name [dict get $osc_points $name settled_periods]}]
     return [dict create params $params measured [lsort -integer [dict keys $measured]] preset_level $preset_level dac $dac \
-        settling $settling steps $steps]
+        settling $settling root $guess counted [dict get $centre counted]]
 }
 
 proc model::commit {} {
@@ -1673,7 +1749,11 @@ proc model::bench {} {
     set params [dict get $blocks params]
     write_params [file join $dir params.spice] $params
     puts "note: coarse codes [join [dict get $blocks measured] {, }] simulated at mid 32 and vtune 0.6 V, each counted after the swing settled, the other codes placed on a line in 1/f^2 between them"
-    puts "note: first points counted from period [join [lmap pair [dict get $blocks settling] {join [lreverse $pair] { in }}] {, }], and the later landing points from [join [dict get $blocks steps] {, }] periods after their steps"
+    puts "note: root run at coarse [dict get $blocks root] from power-up, every other point from its snapshot (the warm run from power-up at the other temperature); points counted from period [join [lmap pair [dict get $blocks settling] {join [lreverse $pair] { in }}] {, }], a snapshot's runs counting from their step"
+    set counted [dict get $blocks counted]
+    set step [expr {$model::period / $model::steps_per_cycle}]
+    puts "note: every absolute frequency counted at $model::steps_per_cycle steps a cycle is raised by the trap error as f = tan(pi f_counted h) / (pi h), shown at the landing point; Kvco, the mid unit and tc_hz_k are differences of corrected figures"
+    figure trap_correction_mhz [expr {([trap_corrected $counted $step] - $counted) / 1e6}] %.3f
     if {[dict get $blocks dac]} {
         puts "note: preset levels at codes 0 and 63 and settling at code 30 from the preset_dac cell through the pump's preset switch"
         figure preset_step_mv [expr {[dict get $params preset_step_v] * 1e3}] %.3f
@@ -1759,6 +1839,8 @@ proc model::bench {} {
     figure ramp_lock_drops [dict get $worst drops] %d
     figure ramp_error_ps [expr {[dict get $worst error] * 1e12}] %.2f
 
+    variable cpu_runs
+    puts "note: CPU seconds by run: [join [lmap {name seconds} $cpu_runs {format "%s %.0f" $name $seconds}] {, }]"
     figure cpu_s $cpu_total %.0f
     figure wall_s [expr {([clock milliseconds] - $started) / 1000.0}] %.0f
 }
