@@ -124,7 +124,7 @@ Each file in ``model/params/`` holds plain ``.param`` lines in SI units for one 
 Oscillator runs
 ---------------
 
-Every oscillator figure comes from a transistor run of the osc subcircuit with the sampler, reference buffer and divider on its emitters. Each run is an interactive ngspice session, which the bench pauses at the end of every block of 32 cycles (one reference period) to read the run so far. A count spans one reference period because the sampler loads the tank differently in track and hold, and the frequency moves by about 2 MHz between the two halves of a reference cycle. For the same reason the swing per side moves by about 1% within a reference period, so the settling test takes the swing over the whole block.
+Every oscillator figure comes from a transistor run of the osc subcircuit with the sampler, reference buffer and divider on its emitters. Each run is an interactive ngspice session, which the bench pauses at the end of every block of 32 cycles (one reference period) to read the run so far. A count spans whole reference periods because the sampler loads the tank differently in track and hold, and the frequency moves by about 2 MHz between the two halves of a reference cycle. It spans two of them, and the counts slide on by one reference period, because the frequency also alternates from one reference period to the next, by 0.6 MHz at coarse 8 at typical (run model-fallback), which kept a root run there from meeting the 0.5 MHz test of single periods. The swing per side moves by about 1% within a reference period, so the settling test takes the swing over the whole count.
 
 The slow nodes are settled once a corner. The root run starts from power-up at the landing code of the corner's committed parameter file (code 8 when there is none), counts its point and saves a snapshot (``snsave``). Every other point of the corner is a run of its own that loads this snapshot with its own code sources (``snload``) and steps from the root's point to its own one period later, so the runs go in parallel, one ngspice thread each. The snapshot keeps the time step and the stop time of the root run, so every oscillator deck is laid out for 2,000 periods and is stopped by the session. The decks carry neither KLU nor rshunt, because a snapshot saved with either crashes ngspice 45 when it is loaded.
 
@@ -134,7 +134,7 @@ The slow nodes are settled once a corner. The root run starts from power-up at t
    * - Run
      - Start
      - Point (coarse code, vtune in V, mid code)
-     - Blocks that must agree
+     - Counts that must agree
    * - root
      - power-up, small differential ``.ic`` on the bases
      - (expected landing code, 0.6, 32)
@@ -152,9 +152,9 @@ The slow nodes are settled once a corner. The root run starts from power-up at t
      - (root code, 0.6, 32)
      - 3, judged from period 128, at most 640
 
-Blocks agree when their swing is within 0.5% and their frequency within 0.5 MHz, unless the table says otherwise. The first block of a snapshot's run is judged 8 periods after its step, and every counted block must hold its swing within 2% between its two halves. A run that does not settle within its limit fails, and so does the bench.
+Counts agree when their swing is within 0.5% and their frequency within 0.5 MHz, unless the table says otherwise. The first count of a snapshot's run starts 8 periods after its step, and the count that is kept must hold its swing within 2% between its two reference periods. A run that does not settle within its limit fails, and so does the bench.
 
-The landing code comes from the table of codes 0 and 15 and the root code. Where it is not the root code, the points of the root code are set aside, and a landing run steps from the root snapshot to the landing code, settles as a table end does (three blocks within 0.5 MHz) and saves a snapshot of its own. The mid and vtune points then start from that snapshot, Kd is measured again at the landing swing, and the warm run goes again at the landing code from the landing run's slow nodes (mean over its counted block, by ``.ic``). This costs one more run in series.
+The landing code comes from the table of codes 0 and 15 and the root code. Where it is not the root code, the points of the root code are set aside, and a landing run settles at the landing code from power-up, as the root run does, and saves a snapshot of its own. It takes a slot ahead of any run of the root code that still waits for one. The mid and vtune points then start from its snapshot, Kd is measured again at the landing swing, and the warm run goes again at the landing code from the landing run's slow nodes (mean over its counted window, by ``.ic``). This costs one more run in series. A landing run that stepped from the root snapshot instead (coarse 8 to 5 at typical, run model-fallback2) still crept by about 0.5 MHz a reference period 488 periods after its step, and failed.
 
 Trap at 50 steps a cycle turns the oscillator by 2 atan(ωh/2) a step, so a counted frequency reads about (ωh)\ :sup:`2`/12 low, 1.3e-3 or about 17 MHz at 12.8 GHz. Every counted frequency is raised by the exact inverse,
 
@@ -188,12 +188,11 @@ Model bench
 
 The model bench (``tclsh benches/loop.tcl model``, code in ``benches/lib/model.tcl``) runs the block measurements above at the corner, writes ``params.spice`` into its run folder, and prints each figure as ``name = number``. It runs at most three simulations at once, one thread each, and ``MODEL_JOBS`` sets another count. A run starts as soon as the figures that it needs are in, and the oscillator and phase detector runs take a free slot ahead of the filter and preset runs:
 
-#. band_0 and band_15, with the filter, the preset runs and the window ladder in the slots left
-#. the landing and warm runs from the table ends' state
-#. the phase detector run, once the landing run has counted its first point
+#. the root and warm runs from power-up, with the filter, the preset runs and the window ladder in the slots left
+#. band_0, band_15 and the three landing points from the root run's snapshot, and the phase detector run at the root run's swing
 #. the cold start and the two temperature ramps of the whole model, once every block figure is in
 
-A note gives the cycle from which each oscillator run counted its first point. A failed run stops every other run of the bench.
+A note gives the period from which each oscillator run counted its point, and another the CPU time of every run. A failed run stops every other run of the bench.
 
 The bench then compiles the RTL and runs a 30 us cold start of the whole model at the corner's parameters and temperature, with rst_n released at 51 ns. ``lock_time_us`` is the time from that release to the last rise of lock, which must stay high to the end of the run. Without such a rise the bench prints a note and no lock time. ``cal_fail`` is the flag at the end of the run. The behavioural runs take steps of at most 1 ns, where they took 200 ps before. The pulse and sample edges set most of their steps, so the larger limit saves only about a tenth of the steps. A 30 us cold start on the earlier typical parameter file gave the same lock time (18.092 us) and final vtune with either limit, and the -40 to 125 C ramp of the typical run below, rerun with 200 ps, gave the same first lock (18.143 us), drops (0), peak error (2.629 ps) and mid codes, with 8% more steps.
 

@@ -18,10 +18,13 @@ namespace eval model {
     variable probe_mid 40
     variable vtune_step 0.05
 
-    # Oscillator runs in periods of 12.8 GHz. Blocks of one reference period are
+    # Oscillator runs in periods of 12.8 GHz, read every reference period and
     # judged from settle_cold periods after the operating point, or settle_warm
-    # from a saved state, and a run that has not settled by settle_limit fails.
+    # from a saved state. A run that has not settled by settle_limit fails. The
+    # frequency alternates by up to 0.6 MHz from one reference period to the
+    # next (coarse 8 at typical), so each count spans two and slides by one.
     variable window_periods 32
+    variable count_periods 64
     variable step_periods 8
     variable settle_cold 128
     variable settle_warm 32
@@ -663,6 +666,7 @@ proc model::osc_run {name coarse temp point args} {
     variable period
     variable steps_per_cycle
     variable window_periods
+    variable count_periods
     variable step_periods
     variable step_limit
     variable chain_limit
@@ -672,7 +676,7 @@ proc model::osc_run {name coarse temp point args} {
     variable osc_points
     variable osc_states
     variable osc_snapshots
-    set options [dict merge {-state {} -tolerance {} -from {} -save 0} $args]
+    set options [dict merge {-state {} -tolerance {} -from {} -save 0 -priority 0} $args]
     set state [dict get $options -state]
     set nodes [core_nodes [read_file [setting netlist]]]
     if {[set root [dict get $options -from]] ne {}} {
@@ -688,30 +692,31 @@ proc model::osc_run {name coarse temp point args} {
         set count [expr {$coarse_step ? 3 : 2}]
         set before [dict get $snapshot cpu]
         set deck [osc_deck $name $coarse $temp $point $state $from]
-        session_open $name $deck [dict get $snapshot path]
+        session_open $name $deck [dict get $snapshot path] [dict get $options -priority]
     } else {
         set at 0.0
         set before 0
         set first [expr {([dict size $state] ? $settle_warm : $settle_cold) * $period}]
         set limit [expr {$settle_limit * $period}]
         set count 3
-        session_open $name [osc_deck $name $coarse $temp $point $state]
+        session_open $name [osc_deck $name $coarse $temp $point $state] {} [dict get $options -priority]
     }
     set vectors "v(ep,en) v(ep)"
     set block [expr {$window_periods * $period}]
-    set end $first
+    set span [expr {$count_periods * $period}]
+    set end [expr {$first + $span - $block}]
     set blocks {}
     while 1 {
         set end [expr {$end + $block}]
-        if {$end > ($limit + $block) * 1.000001} {
+        if {$end > ($limit + $span) * 1.000001} {
             set last [lrange $blocks end-2 end]
             fail osc_run "$name: not settled within [expr {round(($limit - $at) / $period)}] periods, swing [join [lmap b $last {format %.4f [dict get $b swing]}] { then }] V, frequency [join [lmap b $last {format %.3f [expr {[dict get $b frequency] / 1e6}]}] { then }] MHz"
         }
         set wave [session_segment $name $end $vectors]
-        lappend blocks [osc_window $wave [expr {$end - $block}] $end]
+        lappend blocks [osc_window $wave [expr {$end - $span}] $end]
         if {[settled $blocks [dict get $options -tolerance] $count]} break
     }
-    set start [expr {$end - $block}]
+    set start [expr {$end - $span}]
     if {[catch {osc_result $wave $start $end} result]} {
         fail osc_run "$name: $result"
     }
@@ -833,10 +838,10 @@ proc model::stop_all {} {
 # interactive runs
 
 # a run from a snapshot loads it with the circuit of its own deck and resumes from it
-proc model::session_open {name deck {snapshot {}}} {
+proc model::session_open {name deck {snapshot {}} {priority 0}} {
     global env
     variable sessions
-    slot_take 0
+    slot_take $priority
     set dir [setting dir]
     set channel [open [file join $dir $name.sp] w]
     puts -nonewline $channel $deck
@@ -1261,22 +1266,22 @@ proc model::root_code {} {
 }
 
 # the points of the landing code and the runs that count them, from the snapshot of the named run
-proc model::landing_points {prefix from coarse temp} {
+proc model::landing_points {prefix from coarse temp {priority 0}} {
     variable probe_mid
     variable vtune_step
     set low_vtune [format %.4g [expr {0.6 - $vtune_step}]]
     set high_vtune [format %.4g [expr {0.6 + $vtune_step}]]
     set runs [dict create mid [list 0.6 $probe_mid] down [list $low_vtune 32] up [list $high_vtune 32]]
     dict for {label point} $runs {
-        spawn $prefix$label [list model::osc_run $prefix$label $coarse $temp $point -from $from]
+        spawn $prefix$label [list model::osc_run $prefix$label $coarse $temp $point -from $from -priority $priority]
     }
     return [dict create low_vtune $low_vtune high_vtune $high_vtune names [lmap label [dict keys $runs] {string cat $prefix$label}]]
 }
 
-proc model::kd_run {name centre} {
+proc model::kd_run {name centre {priority 0}} {
     set steps 16
     lassign [kd_deck $name [dict get $centre amplitude] [dict get $centre level] $steps] text f_walk
-    batch $name $text 0
+    batch $name $text $priority
     return [kd_result [wave $name 4] $f_walk $steps]
 }
 
@@ -1328,12 +1333,15 @@ proc model::measure_blocks {} {
         set warm_name warm
     } else {
         set discarded [concat [dict get $landing names] kd warm]
-        spawn landing [list model::osc_run landing $coarse $temp {0.6 32} -from root -save 1]
+        # From power-up, ahead of the root code's runs that still wait for a slot.
+        # A chain from the root snapshot across three coarse bits still crept by
+        # 0.5 MHz a reference period 488 periods after its step.
+        spawn landing [list model::osc_run landing $coarse $temp {0.6 32} -save 1 -priority -1]
         lassign [await landing] centre
         dict set measured $coarse [dict get $centre frequency]
-        set landing [landing_points landing_ landing $coarse $temp]
-        spawn kd_landing [list model::kd_run kd_landing $centre]
-        spawn warm_landing [list model::osc_run warm_landing $coarse $other {0.6 32} -state [dict get $osc_states landing]]
+        set landing [landing_points landing_ landing $coarse $temp -1]
+        spawn kd_landing [list model::kd_run kd_landing $centre -1]
+        spawn warm_landing [list model::osc_run warm_landing $coarse $other {0.6 32} -state [dict get $osc_states landing] -priority -1]
         set kd_name kd_landing
         set warm_name warm_landing
         lappend runs landing
