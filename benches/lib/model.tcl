@@ -1757,7 +1757,7 @@ proc model::bench {} {
     set params [dict get $blocks params]
     write_params [file join $dir params.spice] $params
     puts "note: coarse codes [join [dict get $blocks measured] {, }] simulated at mid 32 and vtune 0.6 V, each counted after the swing settled, the other codes placed on a line in 1/f^2 between them"
-    puts "note: root run at coarse [dict get $blocks root] from power-up, every other point from its snapshot (the warm run from power-up at the other temperature); points counted from period [join [lmap pair [dict get $blocks settling] {join [lreverse $pair] { in }}] {, }], a snapshot's runs counting from their step"
+    puts "note: root run at coarse [dict get $blocks root] from power-up and saved, the table ends and the landing points from a snapshot; points counted from period [join [lmap pair [dict get $blocks settling] {join [lreverse $pair] { in }}] {, }], a snapshot's runs counting from their step"
     set counted [dict get $blocks counted]
     set step [expr {$model::period / $model::steps_per_cycle}]
     puts "note: every absolute frequency counted at $model::steps_per_cycle steps a cycle is raised by the trap error as f = tan(pi f_counted h) / (pi h), shown at the landing point; Kvco, the mid unit and tc_hz_k are differences of corrected figures"
