@@ -201,53 +201,42 @@ Last, the bench builds the linearised loop and runs an AC analysis on it: the pu
 Bench cost
 ----------
 
-The table lists the runs of the model bench at typical in run model-typ2 (schematic, ``MODEL_JOBS=2``, on a machine shared with other benches). The CPU times are those that ngspice reported, and with the load on the machine they vary by about half.
+The table lists the runs of the model bench at typical in run model-typ (schematic, ``MODEL_JOBS=2``, on a machine shared with other benches at a load average of 6 to 8). The CPU times are those that ngspice reported, less the root run's share that a run from its snapshot reports as well, and with the load on the machine they vary by up to a half.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Simulated
-     - Time points
      - CPU (s)
-   * - band_0
-     - 25.0 ns
-     - 16,225
-     - 323
-   * - band_15
-     - 20.0 ns
-     - 12,915
-     - 249
-   * - landing
-     - 36.9 ns
-     - 23,825
-     - 460
+   * - root
+     - 20.0 ns from power-up
+     - 118
    * - warm
-     - 20.0 ns
-     - 12,923
-     - 275
+     - 22.5 ns from power-up
+     - 139
+   * - band_0, band_15
+     - 23 and 25.5 ns from the snapshot
+     - 118, 131
+   * - root_mid, root_down, root_up
+     - 8.1 ns each from the snapshot
+     - 44, 42, 41
    * - kd
      - 46.7 ns
-     - 11,892
-     - 108
+     - 48
    * - preset
      - 5 us
-     - 5,014
-     - 62
+     - 26
    * - cold
      - 30 us
-     - 658,928
-     - 96
-   * - ramp_rise
-     - 156 us
-     - 3,099,357
-     - 449
-   * - ramp_fall
-     - 156 us
-     - 3,254,299
-     - 468
+     - 55
+   * - ramp_rise, ramp_fall
+     - 156 us each
+     - 282, 275
 
-The filter run is an AC analysis at two frequencies, and the two preset levels are operating points. The whole bench took 1,379 s of wall time and 2,490 s of CPU. At the slow corner (run model-slow, same settings) it took 1,687 s and 2,990 s, because band_0 and band_15 settled later. The two ramps run at once after every block figure is in, and each takes about 8 minutes of one thread, so a corner takes at least that plus the band_0 and landing runs in series.
+The filter run is an AC analysis at two frequencies, and the two preset levels are operating points. The whole bench took 722 s of wall time and 1,320 s of ngspice CPU, where run model-typ2 of the earlier bench took 1,379 s and 2,490 s with the same two slots. The block measurements took 6.2 minutes, of which the root run and band_15 in series are 4.6. The ramps then take 4.7 minutes of one thread each, and with two slots the cold start follows them.
+
+A ramp takes 3.1 million time points, about 50 a reference period, where every reference period carries the reference edges, the sample and the pump pulse, each of which the step must resolve. A 20 us ramp deck with the register port's 29 bridges removed, run side by side with the whole one, took 46.8 s against 48.1 s, so those bridges are not where the time goes. A profile of a 5 us deck (perf) put 68% of the time in ngspice itself and 18% in the kernel, mostly in thread wake-ups from pthread_cond_signal, which is how ngspice hands each step over to the Icarus thread of d_cosim.
 
 Temperature ramps
 -----------------
@@ -277,7 +266,7 @@ Lock transient plot
 Results
 -------
 
-The figures below are from the CI run of commit 1a7a905 (``bash .ci/run`` on a clean clone, ``signoff run`` with the model bench at each corner and its default three runs at once, on eight cores shared with the other benches). The block figures are schematic figures and the loop figures come from the model. The parameter files in ``model/params/`` are the ones that this run wrote.
+The figures below are from runs model-typ, model-slow and model-fast (``signoff sim`` on commit ab9a1a3, ``MODEL_JOBS=2``, one corner after another on a machine shared with other benches). The block figures are schematic figures and the loop figures come from the model. The parameter files in ``model/params/`` are the ones that these runs wrote. The slow and fast files name the commit as dirty, because this document was being edited while they ran; the bench and the cells were those of the commit.
 
 .. list-table::
    :header-rows: 1
@@ -286,22 +275,26 @@ The figures below are from the CI run of commit 1a7a905 (``bash .ci/run`` on a c
      - Typical (27 C)
      - Slow (125 C)
      - Fast (-40 C)
-   * - landing coarse code, band point (GHz)
-     - 6, 12.747
-     - 1, 12.848
-     - 11, 12.778
+   * - root code, landing coarse code, band point (GHz)
+     - 6, 6, 12.764
+     - 1, 2, 12.731
+     - 11, 11, 12.795
+   * - trap_correction_mhz
+     - 16.663
+     - 16.536
+     - 16.784
    * - mid_unit_mhz, kvco_mhz_v, tc_mhz_k
-     - 3.905, 202.78, -0.3393
-     - 4.500, 212.60, -0.5238
-     - 3.184, 194.91, -0.3008
+     - 3.801, 216.29, -0.3360
+     - 4.294, 219.51, -0.4490
+     - 3.245, 195.03, -0.3226
    * - kd_ua_rad (trim 4), trim set by the logic
-     - 4.771, 4
-     - 5.540, 6
-     - 4.934, 4
+     - 4.786, 5
+     - 5.559, 6
+     - 4.958, 5
    * - pulse_ps, amp_v, emitter_swing_v
-     - 256.1, 0.184, 0.439
-     - 356.8, 0.176, 0.458
-     - 187.1, 0.181, 0.425
+     - 256.1, 0.184, 0.444
+     - 356.8, 0.176, 0.460
+     - 187.1, 0.182, 0.428
    * - r_filter_kohm, c_filter_pf, c_filter2_pf
      - 3.141, 49.99, 2.511
      - 3.460, 55.01, 2.762
@@ -311,28 +304,28 @@ The figures below are from the CI run of commit 1a7a905 (``bash .ci/run`` on a c
      - 9.012, 4200
      - 9.994, 2293
    * - crossover_mhz, bw_mhz (limit 4 to 8)
-     - 3.022, 4.486
-     - 4.875, 7.773
-     - 2.829, 4.196
+     - 3.622, 5.440
+     - 5.034, 8.072 (missed)
+     - 3.189, 4.737
    * - pm_deg (limit at least 50)
-     - 61.98
-     - 62.49
-     - 58.78
+     - 63.03
+     - 62.24
+     - 60.26
    * - kd_kvco_rel
-     - 0.883
-     - 1.382
-     - 0.877
+     - 1.223
+     - 1.621
+     - 1.142
    * - lock_time_us (limit 20), cal_fail
      - 18.09, 0
      - 18.09, 0
      - 17.37, 0
    * - ramp_lock_drops (limit 0), ramp_error_ps (limit 20)
-     - 0, 2.85
-     - 0, 3.11
-     - 0, 2.49
+     - 0, 2.84
+     - 0, 2.91
+     - 0, 2.53
    * - wall_s, cpu_s
-     - 2519, 4476
-     - 2265, 4283
-     - 2559, 4810
+     - 722, 1320
+     - 971, 1690
+     - 821, 1518
 
-kd_kvco_rel compares each corner with the typical parameter file that was committed before this run, which was measured on the earlier amplitude loop. The slow corner's bandwidth sits 3% under its upper limit, with the trim that the logic set at 6 and Kd at trim 4 16% above typical (a pump pulse of 357 ps). The fast corner sits 5% over its lower limit, with the trim at 4, Kd 3% above typical and Kvco 4% below it.
+kd_kvco_rel compares each corner with the typical parameter file that was committed before these runs (commit 1a7a905, trim 4). At slow the loop landed on coarse 2 rather than the root code 1, so the bench ran the landing code from power-up as well, which added about four minutes. The slow bandwidth misses its upper limit by 0.9%. Kvco there is 219.5 MHz/V at coarse 2, where the earlier bench read 212.6 MHz/V at coarse 1 from points counted one after another, and the logic sets trim 6 at slow as it did before. At slow the 0.55 V point settled 32 periods later than the 0.65 V point, so a drift of the landing snapshot over those 32 periods still enters the slow Kvco. At fast the ramp from 125 C ends at mid code 64, the end of the bank.
