@@ -92,16 +92,16 @@ Each file in ``model/params/`` holds plain ``.param`` lines in SI units for one 
      - Measurement
    * - f_band_0 ... f_band_15
      - Hz
-     - oscillator with sampler, reference buffer and divider on its emitters, mid 32, vtune 0.6 V, counted over one reference period once the run has settled (see Oscillator runs). Codes 0 and 15 and the landing code are simulated, the others lie on a line in 1/f\ :sup:`2` between them
+     - oscillator with sampler, reference buffer and divider on its emitters, mid 32, vtune 0.6 V, counted over one reference period once the run has settled and corrected for the trap error (see Oscillator runs). Codes 0 and 15, the root code and the landing code are simulated, the others lie on a line in 1/f\ :sup:`2` between them
    * - mid_unit_hz
      - Hz
-     - landing code run, mid 32 against mid 40 at vtune 0.6 V
+     - landing code, mid 32 against mid 40 at vtune 0.6 V
    * - kvco_hz_v
      - Hz/V
-     - landing code run, vtune 0.55 V against 0.65 V at mid 32
+     - landing code, vtune 0.55 V against 0.65 V at mid 32
    * - tc_hz_k, temp_c
      - Hz/K, C
-     - landing code run at the corner's temperature against a run at 40 K toward the middle of the range (67 C at typical, 85 C at slow, 0 C at fast). The ends themselves are not used, because at slow the bias cell finds no operating point at -40 C
+     - landing code at the corner's temperature against a run at 40 K toward the middle of the range (67 C at typical, 85 C at slow, 0 C at fast). The ends themselves are not used, because at slow the bias cell finds no operating point at -40 C
    * - kd_a_rad, pump_offset_a
      - A/rad, A
      - reference buffer, sampler, pump (trim 4), filter and phase monitor, with the emitters as sine sources at the measured swing and level, 1/16 of a reference cycle off 32 times the reference. The charge of each period against the phase at its sample is fitted near the zero crossings
@@ -110,7 +110,7 @@ Each file in ``model/params/`` holds plain ``.param`` lines in SI units for one 
      - same run: half the held differential amplitude, and the width of the pump pulse at vdd/2
    * - emitter_swing_v, landing_coarse
      - V
-     - landing code run: emitter swing per side, and the coarse code nearest 12.8 GHz
+     - landing code: emitter swing per side, and the coarse code nearest 12.8 GHz
    * - preset_v0, preset_step_v, preset_settle_s
      - V, V, s
      - the preset_dac cell at codes 0 and 63 through the pump's preset switch into the filter (operating point), and the settling to 1 mV at code 30 from vtune 0.3 V. While the bench's netlist holds no preset_dac cell, the bias cell's v_preset stands for code 30 and the step is the 10 mV design step, which the bench says in its output
@@ -124,31 +124,45 @@ Each file in ``model/params/`` holds plain ``.param`` lines in SI units for one 
 Oscillator runs
 ---------------
 
-Every oscillator figure comes from a transistor run of the osc subcircuit with the sampler, reference buffer and divider on its emitters. Each run is an interactive ngspice session, which the bench pauses at the end of every block of 32 cycles (one reference period) to read the run so far. A count spans one reference period because the sampler loads the tank differently in track and hold, and the frequency moves by about 2 MHz between the two halves of a reference cycle. For the same reason the swing per side moves by about 1% within a reference period, so the settling test takes the swing over the whole block.
+Every oscillator figure comes from a transistor run of the osc subcircuit with the sampler, reference buffer and divider on its emitters. Each run is an interactive ngspice session, which the bench pauses at the end of every block of 32 cycles (one reference period) to read the run so far. A count spans whole reference periods because the sampler loads the tank differently in track and hold, and the frequency moves by about 2 MHz between the two halves of a reference cycle. It spans two of them, and the counts slide on by one reference period, because the frequency also alternates from one reference period to the next, by 0.6 MHz at coarse 8 at typical (run model-fallback), which kept a root run there from meeting the 0.5 MHz test of single periods. The swing per side moves by about 1% within a reference period, so the settling test takes the swing over the whole count.
 
-The first point of a run is counted over the first block whose swing and frequency agree with those of the two blocks before it, within 0.5% and 0.5 MHz. The table ends (band_0 and band_15) use 2 MHz instead, because they only place the band table and their last MHz takes tens of nanoseconds. Blocks are judged from 128 cycles after the start of a run from the operating point, or from 32 cycles in a run that starts from a saved state. A run whose first point has not settled 640 cycles after its start fails, and so does the bench. In run model-slow (schematic, slow corner at 125 C) band_0 met the test from cycle 384 and band_15 from cycle 480, where the fixed schedule of 256 cycles had stopped the CI run of commit ea128a8 on band_15. A later point is stepped in over 100 ps while the session is paused (vtune, or the mid units through their control lines). After a wait of 8 cycles it is counted over the first block that agrees with the block before it within the same tolerances, and it fails when none has done so 160 cycles after the wait. Every counted block must also hold its swing within 2% between its two halves, and the bench fails otherwise.
-
-The table ends start from a small differential ``.ic`` on the bases, with the rest of the circuit at its operating point. From there the amplitude loop and the centre tap settle over 15 to 40 ns. At the end of each table end the bench takes the mean over the counted block of every osc_core net that has a capacitor to vss (the amplitude loop, the tail bias and the filtered centre tap). The landing and warm runs start with those nets set by ``.ic`` to values on a line in the coarse code between the two ends. The warm run starts from the state at the corner's temperature and settles the difference itself. In runs model-typ2 and model-slow the landing run met the test from cycle 192 and 224, and the warm run from cycle 224 and 256. The landing run counts its points in pairs that give one slope each, so that a slow drift adds as little as possible to Kvco and the mid unit.
+The slow nodes are settled once a corner. The root run starts from power-up at the landing code of the corner's committed parameter file (code 8 when there is none), counts its point and saves a snapshot (``snsave``). Every other point of the corner is a run of its own that loads this snapshot with its own code sources (``snload``) and steps from the root's point to its own one period later, so the runs go in parallel, one ngspice thread each. The snapshot keeps the time step and the stop time of the root run, so every oscillator deck is laid out for 2,000 periods and is stopped by the session. The decks carry neither KLU nor rshunt, because a snapshot saved with either crashes ngspice 45 when it is loaded.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Coarse code, temperature
      - Start
-     - Points (vtune in V, mid code)
+     - Point (coarse code, vtune in V, mid code)
+     - Counts that must agree
+   * - root
+     - power-up, small differential ``.ic`` on the bases
+     - (expected landing code, 0.6, 32)
+     - 3, judged from period 128, at most 640
    * - band_0, band_15
-     - 0 and 15, corner
-     - operating point
-     - (0.6, 32)
-   * - landing
-     - landing code, corner
-     - table ends' state
-     - (0.6, 32), (0.6, 40), (0.55, 32), (0.65, 32)
+     - root snapshot
+     - (0, 0.6, 32), (15, 0.6, 32)
+     - 3 within 2 MHz, at most 480 periods after the step
+   * - root_mid, root_down, root_up
+     - root snapshot
+     - (root code, 0.6, 40), (root code, 0.55, 32), (root code, 0.65, 32)
+     - 2, at most 160 periods after the step
    * - warm
-     - landing code, 40 K toward the middle of the range
-     - table ends' state
-     - (0.6, 32)
+     - power-up at 40 K toward the middle of the range
+     - (root code, 0.6, 32)
+     - 3, judged from period 128, at most 640
+
+Counts agree when their swing is within 0.5% and their frequency within 0.5 MHz, unless the table says otherwise. The first count of a snapshot's run starts 8 periods after its step, and the count that is kept must hold its swing within 2% between its two reference periods. A run that does not settle within its limit fails, and so does the bench.
+
+The landing code comes from the table of codes 0 and 15 and the root code. Where it is not the root code, the points of the root code are set aside, and a landing run settles at the landing code from power-up, as the root run does, and saves a snapshot of its own. It takes a slot ahead of any run of the root code that still waits for one. The mid and vtune points then start from its snapshot, Kd is measured again at the landing swing, and the warm run goes again at the landing code from the landing run's slow nodes (mean over its counted window, by ``.ic``). This costs one more run in series. A landing run that stepped from the root snapshot instead (coarse 8 to 5 at typical, run model-fallback2) still crept by about 0.5 MHz a reference period 488 periods after its step, and failed.
+
+Trap at 50 steps a cycle turns the oscillator by 2 atan(ωh/2) a step, so a counted frequency reads about (ωh)\ :sup:`2`/12 low, 1.3e-3 or about 17 MHz at 12.8 GHz. Every counted frequency is raised by the exact inverse,
+
+.. math::
+
+   f = \frac{\tan(\pi f_\mathrm{counted} h)}{\pi h}
+
+before it enters the table, the landing choice or a slope, and the bench prints the correction at the landing point as ``trap_correction_mhz``. The inverse is exact for a sinusoid only. On the oscillator deck it was checked by the step itself (50, 100 and 200 steps a cycle moved the period by 9.93e-4 and 2.52e-4, against 9.87e-4 and 2.47e-4 from the formula). The model bench runs no second step size.
 
 Running the model
 -----------------
@@ -174,12 +188,11 @@ Model bench
 
 The model bench (``tclsh benches/loop.tcl model``, code in ``benches/lib/model.tcl``) runs the block measurements above at the corner, writes ``params.spice`` into its run folder, and prints each figure as ``name = number``. It runs at most three simulations at once, one thread each, and ``MODEL_JOBS`` sets another count. A run starts as soon as the figures that it needs are in, and the oscillator and phase detector runs take a free slot ahead of the filter and preset runs:
 
-#. band_0 and band_15, with the filter, the preset runs and the window ladder in the slots left
-#. the landing and warm runs from the table ends' state
-#. the phase detector run, once the landing run has counted its first point
+#. the root and warm runs from power-up, with the filter, the preset runs and the window ladder in the slots left
+#. band_0, band_15 and the three landing points from the root run's snapshot, and the phase detector run at the root run's swing
 #. the cold start and the two temperature ramps of the whole model, once every block figure is in
 
-A note gives the cycle from which each oscillator run counted its first point. A failed run stops every other run of the bench.
+A note gives the period from which each oscillator run counted its point, and another the CPU time of every run. A failed run stops every other run of the bench.
 
 The bench then compiles the RTL and runs a 30 us cold start of the whole model at the corner's parameters and temperature, with rst_n released at 51 ns. ``lock_time_us`` is the time from that release to the last rise of lock, which must stay high to the end of the run. Without such a rise the bench prints a note and no lock time. ``cal_fail`` is the flag at the end of the run. The behavioural runs take steps of at most 1 ns, where they took 200 ps before. The pulse and sample edges set most of their steps, so the larger limit saves only about a tenth of the steps. A 30 us cold start on the earlier typical parameter file gave the same lock time (18.092 us) and final vtune with either limit, and the -40 to 125 C ramp of the typical run below, rerun with 200 ps, gave the same first lock (18.143 us), drops (0), peak error (2.629 ps) and mid codes, with 8% more steps.
 
@@ -188,53 +201,42 @@ Last, the bench builds the linearised loop and runs an AC analysis on it: the pu
 Bench cost
 ----------
 
-The table lists the runs of the model bench at typical in run model-typ2 (schematic, ``MODEL_JOBS=2``, on a machine shared with other benches). The CPU times are those that ngspice reported, and with the load on the machine they vary by about half.
+The table lists the runs of the model bench at typical in run model-typ (schematic, ``MODEL_JOBS=2``, on a machine shared with other benches at a load average of 6 to 8). The CPU times are those that ngspice reported, less the root run's share that a run from its snapshot reports as well, and with the load on the machine they vary by up to a half.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Simulated
-     - Time points
      - CPU (s)
-   * - band_0
-     - 25.0 ns
-     - 16,225
-     - 323
-   * - band_15
-     - 20.0 ns
-     - 12,915
-     - 249
-   * - landing
-     - 36.9 ns
-     - 23,825
-     - 460
+   * - root
+     - 20.0 ns from power-up
+     - 118
    * - warm
-     - 20.0 ns
-     - 12,923
-     - 275
+     - 22.5 ns from power-up
+     - 139
+   * - band_0, band_15
+     - 23 and 25.5 ns from the snapshot
+     - 118, 131
+   * - root_mid, root_down, root_up
+     - 8.1 ns each from the snapshot
+     - 44, 42, 41
    * - kd
      - 46.7 ns
-     - 11,892
-     - 108
+     - 48
    * - preset
      - 5 us
-     - 5,014
-     - 62
+     - 26
    * - cold
      - 30 us
-     - 658,928
-     - 96
-   * - ramp_rise
-     - 156 us
-     - 3,099,357
-     - 449
-   * - ramp_fall
-     - 156 us
-     - 3,254,299
-     - 468
+     - 55
+   * - ramp_rise, ramp_fall
+     - 156 us each
+     - 282, 275
 
-The filter run is an AC analysis at two frequencies, and the two preset levels are operating points. The whole bench took 1,379 s of wall time and 2,490 s of CPU. At the slow corner (run model-slow, same settings) it took 1,687 s and 2,990 s, because band_0 and band_15 settled later. The two ramps run at once after every block figure is in, and each takes about 8 minutes of one thread, so a corner takes at least that plus the band_0 and landing runs in series.
+The filter run is an AC analysis at two frequencies, and the two preset levels are operating points. The whole bench took 722 s of wall time and 1,320 s of ngspice CPU, where run model-typ2 of the earlier bench took 1,379 s and 2,490 s with the same two slots. The block measurements took 6.2 minutes, of which the root run and band_15 in series are 4.6. The ramps then take 4.7 minutes of one thread each, and with two slots the cold start follows them.
+
+A ramp takes 3.1 million time points, about 50 a reference period, where every reference period carries the reference edges, the sample and the pump pulse, each of which the step must resolve. A 20 us ramp deck with the register port's 29 bridges removed, run side by side with the whole one, took 46.8 s against 48.1 s, so those bridges are not where the time goes. A profile of a 5 us deck (perf) put 68% of the time in ngspice itself and 18% in the kernel, mostly in thread wake-ups from pthread_cond_signal, which is how ngspice hands each step over to the Icarus thread of d_cosim.
 
 Temperature ramps
 -----------------
@@ -264,7 +266,7 @@ Lock transient plot
 Results
 -------
 
-The figures below are from the CI run of commit 1a7a905 (``bash .ci/run`` on a clean clone, ``signoff run`` with the model bench at each corner and its default three runs at once, on eight cores shared with the other benches). The block figures are schematic figures and the loop figures come from the model. The parameter files in ``model/params/`` are the ones that this run wrote.
+The figures below are from runs model-typ, model-slow and model-fast (``signoff sim`` on commit ab9a1a3, ``MODEL_JOBS=2``, one corner after another on a machine shared with other benches). The block figures are schematic figures and the loop figures come from the model. The parameter files in ``model/params/`` are the ones that these runs wrote. The slow and fast files name the commit as dirty, because this document was being edited while they ran; the bench and the cells were those of the commit.
 
 .. list-table::
    :header-rows: 1
@@ -273,22 +275,26 @@ The figures below are from the CI run of commit 1a7a905 (``bash .ci/run`` on a c
      - Typical (27 C)
      - Slow (125 C)
      - Fast (-40 C)
-   * - landing coarse code, band point (GHz)
-     - 6, 12.747
-     - 1, 12.848
-     - 11, 12.778
+   * - root code, landing coarse code, band point (GHz)
+     - 6, 6, 12.764
+     - 1, 2, 12.731
+     - 11, 11, 12.795
+   * - trap_correction_mhz
+     - 16.663
+     - 16.536
+     - 16.784
    * - mid_unit_mhz, kvco_mhz_v, tc_mhz_k
-     - 3.905, 202.78, -0.3393
-     - 4.500, 212.60, -0.5238
-     - 3.184, 194.91, -0.3008
+     - 3.801, 216.29, -0.3360
+     - 4.294, 219.51, -0.4490
+     - 3.245, 195.03, -0.3226
    * - kd_ua_rad (trim 4), trim set by the logic
-     - 4.771, 4
-     - 5.540, 6
-     - 4.934, 4
+     - 4.786, 5
+     - 5.559, 6
+     - 4.958, 5
    * - pulse_ps, amp_v, emitter_swing_v
-     - 256.1, 0.184, 0.439
-     - 356.8, 0.176, 0.458
-     - 187.1, 0.181, 0.425
+     - 256.1, 0.184, 0.444
+     - 356.8, 0.176, 0.460
+     - 187.1, 0.182, 0.428
    * - r_filter_kohm, c_filter_pf, c_filter2_pf
      - 3.141, 49.99, 2.511
      - 3.460, 55.01, 2.762
@@ -298,28 +304,28 @@ The figures below are from the CI run of commit 1a7a905 (``bash .ci/run`` on a c
      - 9.012, 4200
      - 9.994, 2293
    * - crossover_mhz, bw_mhz (limit 4 to 8)
-     - 3.022, 4.486
-     - 4.875, 7.773
-     - 2.829, 4.196
+     - 3.622, 5.440
+     - 5.034, 8.072 (missed)
+     - 3.189, 4.737
    * - pm_deg (limit at least 50)
-     - 61.98
-     - 62.49
-     - 58.78
+     - 63.03
+     - 62.24
+     - 60.26
    * - kd_kvco_rel
-     - 0.883
-     - 1.382
-     - 0.877
+     - 1.223
+     - 1.621
+     - 1.142
    * - lock_time_us (limit 20), cal_fail
      - 18.09, 0
      - 18.09, 0
      - 17.37, 0
    * - ramp_lock_drops (limit 0), ramp_error_ps (limit 20)
-     - 0, 2.85
-     - 0, 3.11
-     - 0, 2.49
+     - 0, 2.84
+     - 0, 2.91
+     - 0, 2.53
    * - wall_s, cpu_s
-     - 2519, 4476
-     - 2265, 4283
-     - 2559, 4810
+     - 722, 1320
+     - 971, 1690
+     - 821, 1518
 
-kd_kvco_rel compares each corner with the typical parameter file that was committed before this run, which was measured on the earlier amplitude loop. The slow corner's bandwidth sits 3% under its upper limit, with the trim that the logic set at 6 and Kd at trim 4 16% above typical (a pump pulse of 357 ps). The fast corner sits 5% over its lower limit, with the trim at 4, Kd 3% above typical and Kvco 4% below it.
+kd_kvco_rel compares each corner with the typical parameter file that was committed before these runs (commit 1a7a905, trim 4). At slow the loop landed on coarse 2 rather than the root code 1, so the bench ran the landing code from power-up as well, which added about four minutes. The slow bandwidth misses its upper limit by 0.9%. Kvco there is 219.5 MHz/V at coarse 2, where the earlier bench read 212.6 MHz/V at coarse 1 from points counted one after another, and the logic sets trim 6 at slow as it did before. At slow the 0.55 V point settled 32 periods later than the 0.65 V point, so a drift of the landing snapshot over those 32 periods still enters the slow Kvco. At fast the ramp from 125 C ends at mid code 64, the end of the bank.
