@@ -778,4 +778,145 @@ test verdict-garbled {a garbled count fails} -body {
     lockcheck::verdict 1 120 110 x 1
 } -returnCodes error -match glob -result {*not an integer*}
 
+# phase walks of the fit
+
+# errors of a walk from start in count equal steps, with the charges of a sine detector about lock
+proc walk {start step count lock slope offset} {
+    global t_osc
+    set errors {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend errors [expr {$start + $index * $step}]
+    }
+    set shift [expr {2 * acos(-1) * $lock / $t_osc}]
+    return [dict create errors $errors charges [detector $errors $slope $offset $shift]]
+}
+
+# the bench's walks: 0.18 rad a sample, ten samples, the first skipped, about a lock point at -18 ps
+set walk_step [expr {0.18 / (2 * acos(-1)) * $t_osc}]
+set walk_half [expr {4 * $walk_step}]
+set window [expr {0.5 / (2 * acos(-1)) * $t_osc}]
+set half_span [expr {0.35 / (2 * acos(-1)) * $t_osc}]
+proc bench_walks {lock {slope 2e-15} {offset 0}} {
+    global walk_step walk_half
+    list [walk [expr {$lock - $walk_half - $walk_step}] $walk_step 10 $lock $slope $offset] \
+        [walk [expr {$lock + $walk_half + 1.5 * $walk_step}] [expr {-$walk_step}] 10 $lock $slope $offset]
+}
+
+test walk-fit-known {walks either way about -18 ps find it and the 2 fC slope, with at least eight samples} {
+    set result [lockcheck::walk_fit [bench_walks -18e-12] 1 $t_osc $window $half_span 8]
+    list [close_to [dict get $result lock_point] -18e-12 1e-16] [close_to [dict get $result slope] 2e-15 1e-20] \
+        [expr {[dict get $result samples] >= 8}] [expr {[dict get $result span_low] <= -$half_span}] \
+        [expr {[dict get $result span_high] >= $half_span}]
+} {1 1 1 1 1}
+
+test walk-fit-sign {a detector that falls with the error locks half a period away, on the rising zero} {
+    set walks [bench_walks [expr {-18e-12 + $t_osc / 2}] 2e-15 0]
+    set walks [lmap walk $walks {dict set walk charges [lmap value [dict get $walk charges] {expr {-$value}}]}]
+    close_to [dict get [lockcheck::walk_fit [bench_walks -18e-12 2e-15 0] 1 $t_osc $window $half_span 8] lock_point] -18e-12 1e-16
+} 1
+
+test walk-fit-startup-sample {a first sample with a start-up-sized extra charge moves the lock point by less than 1 ps, and kept in the fit it moves it further or leaves the walk short} {
+    set clean [dict get [lockcheck::walk_fit [bench_walks -18e-12] 1 $t_osc $window $half_span 8] lock_point]
+    set walks [lmap walk [bench_walks -18e-12] {
+        dict set walk charges [lreplace [dict get $walk charges] 0 0 [expr {[lindex [dict get $walk charges] 0] + 4e-15}]]
+    }]
+    set kicked [dict get [lockcheck::walk_fit $walks 1 $t_osc $window $half_span 8] lock_point]
+    set kept [expr {[catch {lockcheck::walk_fit $walks 0 $t_osc $window $half_span 8} result]
+        || abs([dict get $result lock_point] - $clean) > 1e-12}]
+    list [expr {abs($kicked - $clean) < 1e-12}] $kept
+} {1 1}
+
+test walk-fit-kick-near-lock {the same extra charge on a sample near the lock point moves it by more than 1 ps} {
+    set walks [bench_walks -18e-12]
+    set walk [lindex $walks 0]
+    dict set walk charges [lreplace [dict get $walk charges] 5 5 [expr {[lindex [dict get $walk charges] 5] + 4e-15}]]
+    set moved [dict get [lockcheck::walk_fit [lreplace $walks 0 0 $walk] 1 $t_osc $window $half_span 8] lock_point]
+    expr {abs($moved + 18e-12) > 1e-12}
+} 1
+
+test walk-fit-order {the walks give the same lock point in either order} {
+    set walks [bench_walks 7e-12 2e-15 -0.5e-15]
+    close_to [dict get [lockcheck::walk_fit $walks 1 $t_osc $window $half_span 8] lock_point] \
+        [dict get [lockcheck::walk_fit [lreverse $walks] 1 $t_osc $window $half_span 8] lock_point] 1e-18
+} 1
+
+test walk-fit-one-side {walks that stay on one side of the lock point fail} -body {
+    set walks [list [walk -10e-12 $walk_step 10 -18e-12 2e-15 0] [walk 12e-12 [expr {-$walk_step}] 10 -18e-12 2e-15 0]]
+    lockcheck::walk_fit $walks 1 $t_osc $window $half_span 8
+} -returnCodes error -match glob -result {*lie within*}
+
+test walk-fit-short-span {a walk that reaches only 0.25 rad either side fails} -body {
+    set short [expr {0.05 / (2 * acos(-1)) * $t_osc}]
+    set walks [list [walk [expr {-18e-12 - 6 * $short}] $short 11 -18e-12 2e-15 0]]
+    lockcheck::walk_fit $walks 1 $t_osc $window $half_span 8
+} -returnCodes error -match glob -result {*short of*}
+
+test walk-fit-dead-pump {no charge at any error fails} -body {
+    set walks [lmap walk [bench_walks -18e-12] {dict set walk charges [lrepeat 10 0.0]}]
+    lockcheck::walk_fit $walks 1 $t_osc $window $half_span 8
+} -returnCodes error -match glob -result {*no detector*}
+
+test walk-fit-garbled {a garbled charge fails} -body {
+    set walks [bench_walks -18e-12]
+    set walk [lindex $walks 0]
+    dict set walk charges [lreplace [dict get $walk charges] 3 3 x]
+    lockcheck::walk_fit [lreplace $walks 0 0 $walk] 1 $t_osc $window $half_span 8
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test walk-fit-missing {a walk without its charges fails} -body {
+    lockcheck::walk_fit [list [dict create errors {1e-12 2e-12 3e-12}]] 1 $t_osc $window $half_span 8
+} -returnCodes error -match glob -result {*errors and charges*}
+
+test walk-fit-ragged {a walk with fewer charges than errors fails} -body {
+    lockcheck::walk_fit [list [dict create errors {1e-12 2e-12 3e-12} charges {1e-15 2e-15}]] 1 $t_osc $window $half_span 8
+} -returnCodes error -match glob -result {*errors for*}
+
+test walk-fit-skipped-away {a walk no longer than its skipped samples fails} -body {
+    lockcheck::walk_fit [list [dict create errors {1e-12} charges {1e-15}]] 1 $t_osc $window $half_span 8
+} -returnCodes error -match glob -result {*leaves none*}
+
+# what the count and the settling verdict each catch
+
+test settling-free-oscillator-mhz {a free oscillator 3 MHz fast, started in lock, fails the settling verdict} {
+    set plus [free_run 12.803e9 5e-12 40]
+    set minus [free_run 12.803e9 -5e-12 40]
+    set result [lockcheck::settling $plus $minus 5e-12 1e-12 10 $t_osc]
+    list [dict get $result locked] [expr {[dict get $result spread] > 1e-12}]
+} {0 1}
+
+test correction-free-oscillator-mhz {the same free oscillator over ten periods counts 320, so the count alone can not see it} {
+    set result [lockcheck::correction [free_run 12.803e9 20e-12 11] [free_run 12.803e9 10e-12 11] 10 $t_osc]
+    list [dict get $result count_error] [dict get $result correction_sign]
+} {0 -1}
+
+# a run in lock that gains one oscillator cycle in its fifth period: its sampled errors do not show it
+proc slipped {run} {
+    global t_osc
+    set samples [dict get $run samples]
+    set oscillator [dict get $run oscillator]
+    set at [expr {[lindex $samples 4] + 10.5 * $t_osc}]
+    set index [lsearch -sorted -real -bisect $oscillator $at]
+    dict set run oscillator [linsert $oscillator [expr {$index + 1}] $at]
+    return $run
+}
+
+test count-slip {a cycle slip within lock fails the count, whichever run holds it} {
+    set good [run_from [decaying 0 5e-12 0.8 11]]
+    set slip [slipped [run_from [decaying 0 -5e-12 0.8 11]]]
+    list [dict get [lockcheck::correction $good $slip 10] count_error] \
+        [dict get [lockcheck::correction $slip $good 10] count_error] \
+        [dict get [lockcheck::correction $good $slip 10] correction_sign]
+} {1 1 1}
+
+test settling-slip {a slip in the judged periods fails the settling verdict through its count} {
+    set plus [run_from [decaying -3e-12 5e-12 0.8 40]]
+    set minus [run_from [decaying -3e-12 -5e-12 0.8 40]]
+    set samples [dict get $minus samples]
+    set at [expr {[lindex $samples 35] + 10.5 * $t_osc}]
+    set oscillator [dict get $minus oscillator]
+    dict set minus oscillator [linsert $oscillator [expr {[lsearch -sorted -real -bisect $oscillator $at] + 1}] $at]
+    set result [lockcheck::settling $plus $minus 5e-12 1e-12 10]
+    list [dict get $result locked] [dict get $result count_error]
+} {0 1}
+
 tcltest::cleanupTests

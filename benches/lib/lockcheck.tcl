@@ -609,3 +609,64 @@ proc lockcheck::next_check {done needed cap step} {
     if {$done < $needed} { return [expr {min($needed, $cap)}] }
     return [expr {min($done + $step, $cap)}]
 }
+
+# lock point and detector slope from phase walks: each walk is a dict of errors and charges, and its
+# first skip samples are dropped, since they carry the handoff from the preset. A first fit over every
+# sample finds the zero, and the second keeps the samples within window of it, which must reach
+# half_span on both sides. Times are in seconds of oscillator phase
+proc lockcheck::walk_fit {walks skip t_osc window half_span min_samples} {
+    foreach {value what} [list $t_osc period $window window $half_span "half span"] {
+        number $value $what
+        if {$value <= 0} { error "lockcheck: $what must be positive, got $value" }
+    }
+    foreach {value what} [list $skip "skipped samples" $min_samples "least samples"] {
+        if {![string is integer -strict $value] || $value < 0} { error "lockcheck: $what is not a count: '$value'" }
+    }
+    if {[llength $walks] == 0} { error "lockcheck: no phase walk to fit" }
+    set errors {}
+    set charges {}
+    foreach walk $walks {
+        if {![dict exists $walk errors] || ![dict exists $walk charges]} {
+            error "lockcheck: a walk needs its errors and charges"
+        }
+        set walk_errors [dict get $walk errors]
+        set walk_charges [dict get $walk charges]
+        if {[llength $walk_errors] != [llength $walk_charges]} {
+            error "lockcheck: a walk has [llength $walk_errors] errors for [llength $walk_charges] charges"
+        }
+        if {[llength $walk_errors] <= $skip} {
+            error "lockcheck: a walk of [llength $walk_errors] samples leaves none after skipping $skip"
+        }
+        lappend errors {*}[lrange $walk_errors $skip end]
+        lappend charges {*}[lrange $walk_charges $skip end]
+    }
+    set centre [dict get [lock_point $errors $charges $t_osc] lock_point]
+
+    set near_errors {}
+    set near_charges {}
+    foreach error $errors charge $charges {
+        set distance [wrap [expr {$error - $centre}] $t_osc]
+        if {abs($distance) <= $window} {
+            lappend near_errors [expr {$centre + $distance}]
+            lappend near_charges $charge
+        }
+    }
+    if {[llength $near_errors] < max(3, $min_samples)} {
+        error "lockcheck: [llength $near_errors] samples lie within $window s of the lock point, the fit needs $min_samples"
+    }
+    set result [lock_point $near_errors $near_charges $t_osc]
+    set lock [dict get $result lock_point]
+    set low Inf
+    set high -Inf
+    foreach error $near_errors {
+        set low [expr {min($low, $error - $lock)}]
+        set high [expr {max($high, $error - $lock)}]
+    }
+    if {$low > -$half_span || $high < $half_span} {
+        error "lockcheck: the walk reaches $low to $high s about the lock point, short of $half_span s either side"
+    }
+    dict set result samples [llength $near_errors]
+    dict set result span_low $low
+    dict set result span_high $high
+    return $result
+}
