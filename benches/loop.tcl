@@ -22,21 +22,33 @@ set t_osc [expr {1.0 / $f_target}]
 set step [expr {$t_osc / 50.0}]
 set fit_step [expr {$t_osc / 25.0}]
 set first_edge 2.5e-9
+set reference_start 0.5e-9
 set start_error 5.5e-12
 set start_offset 2e6
-# cap of the settling runs, which stop once both runs have met; the fit runs give typical a need of
-# about 144 cycles
-set settle_limit 130
+set settle_limit 400
 set judge_cycles 10
 set gain_cycles 40
 set tolerance 1e-12
 set filter {3.3e3 50e-12 2.5e-12}
 set transistor_cycles 10
 set prefix_first 10e-9
-set prefix_window 1.25e-9
-set prefix_limit 20e-9
+set prefix_limit 30e-9
 set prefix_tolerance 0.005
+set count_periods 2
+set kvco_levels {0.55 0.65}
+set release_lead 50e-12
+set trim 4
 set jobs 4
+
+# phase walks of the fit: a coarse walk once round the cycle on the fitted deck, then two walks of the
+# whole deck from the snapshot, in opposite directions about the coarse lock point
+set coarse_samples 17
+set walk_samples 10
+set walk_skip 1
+set walk_step_rad 0.18
+set walk_window_rad 0.5
+set walk_half_span_rad 0.35
+set walk_least 8
 
 # the pump sinks current from vtune while hp is above hn, so the loop settles on the rising crossing of ep-en
 set lock_edge rise
@@ -114,6 +126,7 @@ proc check_log {name} {
         error "$name: no iteration count or elapsed time in the log"
     }
     set ::cpu_total [expr {$::cpu_total + $seconds}]
+    set ::run_seconds($name) $seconds
     return [list $iterations $seconds]
 }
 
@@ -154,8 +167,11 @@ proc control {name saves} {
 }
 
 # decks
-proc deck_head {title {netlist_text ""}} {
+# a deck that saves or loads a snapshot takes no option line, since a snapshot saved with KLU or rshunt
+# crashes ngspice 45 when it is loaded
+proc deck_head {title {netlist_text ""} {top_path ""} {options ".option method=trap klu"}} {
     global env root
+    if {$top_path eq ""} { set top_path $root/spice/ilmsubsampler.spice }
     set lines [list $title ".include $env(SIGNOFF_HEADER)"]
     if {$netlist_text eq ""} {
         lappend lines ".include $env(SIGNOFF_NETLIST)" ".include $root/spice/osc.spice"
@@ -163,7 +179,7 @@ proc deck_head {title {netlist_text ""}} {
     } else {
         lappend lines $netlist_text
     }
-    lappend lines ".include $root/spice/ilmsubsampler.spice" ".option method=trap klu" ""
+    lappend lines ".include $top_path" $options ""
     return [join $lines \n]
 }
 
@@ -207,10 +223,11 @@ proc controls {coarse mid {preset ""}} {
 }
 
 # 50 ohm source with 80 ps 10-90% edges; a linear ramp of 100 ps has 80 ps from 10 to 90%
-proc reference {delay} {
+proc reference {delay {period ""}} {
     global vdd t_ref
-    set high [expr {$t_ref / 2.0 - 100e-12}]
-    return "vrefsource refsource 0 pulse(0 $vdd $delay 100p 100p $high $t_ref)\nrrefsource refsource ref 50\n"
+    if {$period eq ""} { set period $t_ref }
+    set high [expr {$period / 2.0 - 100e-12}]
+    return "vrefsource refsource 0 pulse(0 $vdd $delay 100p 100p $high $period)\nrrefsource refsource ref 50\n"
 }
 
 proc spine {} {
@@ -369,89 +386,57 @@ proc preset_path {code} {
     return $lines
 }
 
-# whole deck with vtune held, the reference running from first_edge
-proc fit_deck {name coarse mid vtune delay} {
-    global step first_edge t_ref
-    set stop [expr {$first_edge + 3.5 * $t_ref}]
-    set text [deck_head "whole deck, vtune held"]
-    append text [supplies] [controls $coarse $mid] [reference $delay] [top]
-    append text "vhold vtune 0 $vtune\n"
-    append text [kick xdut.xosc]
-    append text ".tran $step $stop 0 $step\n"
-    append text [control $name "v(xdut.ep,xdut.en) v(xdut.trk) v(xdut.ep) i(vhold)"]
-    write_deck $name $text
-}
-
-# frequency, swing and level over two reference periods after the first sample, and the error of the first sample
-proc fit_figures {name delay} {
-    global t_osc t_ref first_edge lock_edge vdd
-    set run [lockcheck::read_run [file join $::dir $name.txt] $t_osc $lock_edge [expr {$vdd / 2.0}]]
-    set samples [dict get $run samples]
-    if {[llength $samples] < 4} { fail "$name: [llength $samples] samples, needs 4" }
-    set from [lindex $samples 1]
-    set to [lindex $samples 3]
-    set frequency [measure::frequency [dict get $run oscillator] $from $to]
-    set wave [dict get $run wave]
-    set times [dict get $wave time]
-    lassign [dict get $wave values] difference - emitter current
-
-    # charge over 32 oscillator cycles from the crossing before each sample, so that the varactor's
-    # carrier current through the vtune source cancels and only the pump pulse remains
-    set oscillator [dict get $run oscillator]
-    set charges {}
-    foreach sample [lrange $samples 0 2] {
-        set index [lsearch -sorted -real -bisect $oscillator $sample]
-        if {$index < 0 || $index + 32 >= [llength $oscillator]} { fail "$name: no whole window after $sample" }
-        lappend charges [lockcheck::charge $times $current [lindex $oscillator $index] [lindex $oscillator [expr {$index + 32}]]]
-    }
-    foreach {window start end} [list early $from [lindex $samples 2] late [lindex $samples 2] $to] {
-        set peak 0.0
-        foreach time $times value $difference {
-            if {$time >= $start && $time <= $end} { set peak [expr {max($peak, abs($value))}] }
-        }
-        set swing($window) [expr {$peak / 2.0}]
-    }
-    set level [lockcheck::mean_over $times $emitter $from $to]
-    return [dict create frequency $frequency amplitude $swing(late) drift [expr {$swing(late) / $swing(early) - 1}] \
-        level $level first [expr {[lindex [dict get $run phase] 0] + $delay - $first_edge}] \
-        sample [expr {[lindex $samples 0] - $delay + $first_edge}] \
-        errors [lrange [dict get $run phase] 0 2] charges $charges]
-}
-
-# closed loop from vtune, the reference delayed to set the start error; the deck is read by an
-# interactive run, so it has no control block and its saves are kept for the run
-proc closed_deck {name coarse mid vtune delay stop {fit ""} {preset ""}} {
-    global step fit_step sampler_nets saves
-    set text [deck_head "closed loop from presets" $fit]
+# settling run on the fitted deck, preset until handoff, the reference delayed to set the start error.
+# the deck is read by an interactive run, so it has no control block and its saves are kept for the run
+proc closed_deck {name coarse mid delay stop fit preset} {
+    global fit_step saves
+    set text [deck_head "closed loop from presets, fitted oscillator" $fit]
     append text [supplies] [controls $coarse $mid $preset] [reference $delay] [top]
-    # where the top has a preset DAC it holds vtune and the filter through the pump's preset switch
-    # until handoff, since an .ic on both left the whole deck with no operating point at typical
-    if {$preset eq ""} {
-        append text ".ic v(vtune)=$vtune v(xdut.xfilter.zero)=$vtune\n"
-    }
 
-    # the whole deck at typical found no operating point with the preset DAC on (singular nodes inside
-    # its resistors, then NaN); 1 Tohm from every node, 1 pA a volt, lets it start
+    # the decks with the preset DAC on found no operating point without a shunt (singular nodes inside
+    # its resistors, then NaN); 1 Tohm from every node, 1 pA a volt, lets them start
     append text ".option rshunt=1e12\n"
-    set save "v(xdut.ep,xdut.en) v(xdut.trk) v(vtune)"
-    if {$fit eq ""} {
-        append text [kick xdut.xosc]
-        set tmax $step
-        append save " v(vcc) i(vvcc) v(vdd) i(vvdd) [join [lmap net $sampler_nets {string cat v( $net )}]]"
-    } else {
-        # the phase node integrates a frequency offset, so at DC it would sit at the offset times its
-        # 1e15 ohm leak and leave the carrier phase without precision; hold it at zero for the start
-        append text ".ic v(xdut.xosc.xfit.xph)=0\n"
-        set tmax $fit_step
-    }
-    append text ".tran $tmax $stop 0 $tmax\n"
-    set saves($name) $save
+
+    # the phase node integrates a frequency offset, so at DC it would sit at the offset times its
+    # 1e15 ohm leak and leave the carrier phase without precision; hold it at zero for the start
+    append text ".ic v(xdut.xosc.xfit.xph)=0\n"
+    append text ".tran $fit_step $stop 0 $fit_step\n"
+    set saves($name) "v(xdut.ep,xdut.en) v(xdut.trk) v(vtune)"
     write_deck $name $text
+}
+
+# whole transistor deck from power-up, the preset held until release. The prefix and every run that
+# loads its snapshot share this circuit and differ in their sources only
+proc whole_deck {name code release delay period} {
+    global step whole_stop sensed_top coarse mid saves whole_saves
+    set text [deck_head "whole deck from power-up" "" $sensed_top ""]
+    append text [supplies] [controls $coarse $mid [list $code $release]] [reference $delay $period] [top]
+    append text [kick xdut.xosc]
+    append text ".tran $step $whole_stop 0 $step\n"
+    set saves($name) $whole_saves
+    write_deck $name $text
+}
+
+# the top with a 0 V source in the pump's output, whose current gives the pump charge of each sample
+proc sensed_top {} {
+    set text [read_text $::root/spice/ilmsubsampler.spice]
+    if {[regsub -line {^(xpump(?:[ \t]+\S+){3}[ \t]+)vtune([ \t])} $text {\1vtune_pump\2} text] != 1} {
+        fail "the top has no pump instance with its output on vtune"
+    }
+    if {[regsub -line {^\.ends[ \t]+ilmsubsampler[ \t]*$} $text "vsense_pump vtune_pump vtune 0\n.ends ilmsubsampler" text] != 1} {
+        fail "the top has no .ends ilmsubsampler line"
+    }
+    set path [file join $::dir ilmsubsampler_sensed.spice]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
 }
 
 # interactive runs: each is an ngspice reading commands from the bench, paused at stop times so that
 # the bench can read the run so far and decide how it goes on
 proc session_open {name} {
+    set opening [expr {[info exists ::opening($name)] ? $::opening($name) : "source [file join $::dir $name].sp"}]
     set path [file join $::dir $name]
     set channel [open [list |ngspice -p 2>@1] r+]
     fconfigure $channel -buffering line -blocking 0
@@ -461,7 +446,7 @@ proc session_open {name} {
     set ::session($name,seen) 0
     set ::session($name,text) ""
     set ::session($name,ended) 0
-    session_send $name "set num_threads=1\nsource $path.sp"
+    session_send $name "set num_threads=1\n$opening"
 }
 
 proc session_send {name commands} {
@@ -682,11 +667,14 @@ proc run_figures {name} {
     return [lockcheck::read_run [file join $::dir $name.txt] $t_osc $lock_edge [expr {$vdd / 2.0}]]
 }
 
-# open-loop frequency at fixed codes and vtune, the oscillator with every block that hangs on its emitters
-proc search_deck {coarse mid vtune} {
-    global step t_osc first_edge
-    set name "search_${coarse}_${mid}_[format %.3f $vtune]"
-    set stop [expr {$first_edge + 24 * $t_osc}]
+# open-loop frequency at fixed codes and vtune, the oscillator with every block that hangs on its
+# emitters. The search decks stop 24 cycles after the first edge; a count deck has no stop of its own
+# and is read by an interactive run until its swing has settled
+proc search_deck {coarse mid vtune {name ""}} {
+    global step t_osc first_edge prefix_limit t_ref
+    set count [expr {$name ne ""}]
+    if {!$count} { set name "search_${coarse}_${mid}_[format %.3f $vtune]" }
+    set stop [expr {$count ? $prefix_limit + 2 * $t_ref : $first_edge + 24 * $t_osc}]
     set text [deck_head "open-loop frequency"]
     append text [supplies] [controls $coarse $mid] [reference $first_edge]
     append text "xbias vb_tail vb_pump v_half v_preset v_amp vcc vdd 0 bias\n"
@@ -697,7 +685,11 @@ proc search_deck {coarse mid vtune} {
     append text "vtune vtune 0 $vtune\n"
     append text [kick xosc]
     append text ".tran $step $stop 0 $step\n"
-    append text [control $name "v(ep,en)"]
+    if {$count} {
+        set ::saves($name) "v(ep,en) v(ep)"
+    } else {
+        append text [control $name "v(ep,en)"]
+    }
     write_deck $name $text
     return $name
 }
@@ -709,14 +701,136 @@ proc search_frequency {name} {
     return [measure::frequency $rising $first_edge [expr {$first_edge + 24 * $t_osc}]]
 }
 
+# a run from power-up, lengthened a reference period at a time until the peak swing holds within
+# prefix_tolerance from one period to the next. The prefix then runs on into the low phase of the
+# reference and saves its snapshot there, so that the runs that load it can move the reference edges
+proc settle_run {name kind state} {
+    global t_ref prefix_first prefix_limit prefix_tolerance saves reference_start
+    if {$state eq "start"} {
+        session_segment $name $prefix_first $saves($name) 1
+        return $prefix_first
+    }
+    if {$state eq "saved"} { return done }
+
+    set wave [measure::read_wrdata [file join $::dir $name.txt]]
+    set times [dict get $wave time]
+    set last [lindex $times end]
+    if {$last < $state} { error "$name stopped at $last s, before $state s" }
+    set drift [lockcheck::swing_drift $times [lindex [dict get $wave values] 0] \
+        [expr {$last - 2 * $t_ref}] [expr {$last - $t_ref}] $last]
+    set ::settled_drift($name) $drift
+    if {abs($drift) > $prefix_tolerance} {
+        set next [expr {$state + $t_ref}]
+        if {$next > $prefix_limit} {
+            error "$name: the swing still moves [format %.2f [expr {100 * $drift}]]% a reference period at [format %.2f [expr {$last * 1e9}]] ns"
+        }
+        session_segment $name $next $saves($name)
+        return $next
+    }
+    if {$kind ne "prefix"} { return done }
+
+    set period [expr {floor(($last - $reference_start) / $t_ref)}]
+    set snap [expr {$reference_start + ($period + 0.8) * $t_ref}]
+    if {$snap <= $last} { set snap [expr {$snap + $t_ref}] }
+    session_send $name [join [list "delete all" "stop when time > $snap" resume \
+        "wrdata [file join $::dir $name.txt] $saves($name)" "snsave [file join $::dir $name.snap]"] \n]
+    return saved
+}
+
+# one segment to a fixed end, from the deck's own start or from a snapshot
+proc straight_run {name until state} {
+    if {$state eq "start"} {
+        session_segment $name $until $::saves($name) [expr {![info exists ::opening($name)]}]
+        return end
+    }
+    return done
+}
+
+# settled figures over the last count_periods reference periods of a run: frequency, swing (half the
+# peak difference), emitter level and mean vtune where the run saves them
+proc settled_figures {name {vtune_column ""} {level_column 1}} {
+    global t_ref count_periods
+    set wave [measure::read_wrdata [file join $::dir $name.txt]]
+    set times [dict get $wave time]
+    set columns [dict get $wave values]
+    set end [lindex $times end]
+    set from [expr {$end - $count_periods * $t_ref}]
+    set difference [lindex $columns 0]
+    set crossings [measure::crossings $times $difference 0 rise]
+    set peak 0.0
+    foreach time $times value $difference {
+        if {$time >= $end - $t_ref} { set peak [expr {max($peak, abs($value))}] }
+    }
+    set figures [dict create wave $wave crossings $crossings end $end \
+        frequency [measure::frequency $crossings $from $end] amplitude [expr {$peak / 2.0}] \
+        level [lockcheck::mean_over $times [lindex $columns $level_column] $from $end]]
+    if {$vtune_column ne ""} {
+        dict set figures vtune [lockcheck::mean_over $times [lindex $columns $vtune_column] $from $end]
+    }
+    return $figures
+}
+
+# pump charge of each sample of a run: over 32 oscillator cycles from the crossing before the sample,
+# so that a carrier current in the column cancels
+proc sample_charges {name run column from} {
+    set wave [dict get $run wave]
+    set times [dict get $wave time]
+    set current [lindex [dict get $wave values] $column]
+    set oscillator [dict get $run oscillator]
+    set errors {}
+    set charges {}
+    foreach sample [dict get $run samples] error [dict get $run phase] {
+        if {$sample < $from} continue
+        set index [lsearch -sorted -real -bisect $oscillator $sample]
+        if {$index < 0} { error "$name: no oscillator crossing before the sample at $sample s" }
+        if {$index + 32 >= [llength $oscillator]} break
+        lappend errors $error
+        lappend charges [lockcheck::charge $times $current [lindex $oscillator $index] [lindex $oscillator [expr {$index + 32}]]]
+    }
+    return [dict create errors $errors charges $charges]
+}
+
+# peak between the terminals of the sampler's lv devices over a whole-deck wave
+proc sampler_peak {wave} {
+    global lv_devices sampler_nets sampler_column
+    set times [dict get $wave time]
+    set columns [dict get $wave values]
+    set nodes [dict create 0 [lrepeat [llength $times] 0.0]]
+    foreach net $sampler_nets column [lrange $columns $sampler_column end] {
+        dict set nodes $net $column
+    }
+    return [lockcheck::peak_terminal_v $lv_devices $nodes]
+}
+
+proc report_failures {failures} {
+    foreach {task message} $failures { puts stderr "loop: $message" }
+}
+
+proc stage_time {stage names started} {
+    set seconds 0.0
+    foreach name $names {
+        if {[info exists ::run_seconds($name)]} { set seconds [expr {$seconds + $::run_seconds($name)}] }
+    }
+    puts "${stage}_cpu_s = [format %.0f $seconds]"
+    puts "${stage}_wall_s = [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]]"
+}
+
+if {!$has_preset} { fail "the top has no preset DAC, which the runs start from" }
+set sensed_top [sensed_top]
+set whole_saves "v(xdut.ep,xdut.en) v(xdut.trk) v(vtune) v(xdut.ep) i(v.xdut.vsense_pump) v(vcc) i(vvcc) v(vdd) i(vvdd)"
+set sampler_column 9
+append whole_saves " [join [lmap net $sampler_nets {string cat v( $net )}]]"
+set whole_stop [expr {$prefix_limit + 2 * $t_ref + ([tcl::mathfunc::max $walk_samples $transistor_cycles] + 3) * $t_ref}]
+
 # preset search: each round measures the band and a mid step together
-set trim 4
 set coarse 8
 set mid 32
 set probe_mid 40
+set started [clock milliseconds]
 for {set round 0} {$round < 4} {incr round} {
     set names [list [search_deck $coarse $mid 0.6] [search_deck $coarse $probe_mid 0.6]]
     run_all $names
+    lappend search_names {*}$names
     set measured [search_frequency [lindex $names 0]]
     set mid_step [expr {($measured - [search_frequency [lindex $names 1]]) / ($probe_mid - $mid)}]
     if {$mid_step <= 0} { fail "mid bank moves the wrong way: [expr {$mid_step / 1e6}] MHz a unit" }
@@ -728,56 +842,217 @@ set mid [expr {min(63, max(1, $mid + round(($measured - $f_target) / $mid_step))
 puts "preset_coarse = $coarse"
 puts "preset_mid = $mid"
 puts "mid_step_mhz = [format %.3f [expr {$mid_step / 1e6}]]"
+stage_time search [lsort -unique $search_names] $started
 
-# fit on the whole deck at two vtune levels, the second with its reference half a cycle later so
-# that the two runs sample opposite halves of the detector
-set shift [expr {$t_osc / 2.0}]
-fit_deck fit_0.55 $coarse $mid 0.55 $first_edge
-fit_deck fit_0.65 $coarse $mid 0.65 [expr {$first_edge + $shift}]
-run_all {fit_0.55 fit_0.65}
-set low [fit_figures fit_0.55 $first_edge]
-set high [fit_figures fit_0.65 [expr {$first_edge + $shift}]]
-set kvco [expr {([dict get $high frequency] - [dict get $low frequency]) / 0.1}]
+# oscillator gain from the settled windows of two count runs with vtune held
+set started [clock milliseconds]
+set task_sessions [dict create]
+foreach level $kvco_levels {
+    set name count_[format %.3f $level]
+    search_deck $coarse $mid $level $name
+    dict set task_sessions [list settle_run $name count] [list $name]
+}
+set failures [run_tasks [dict keys $task_sessions]]
+if {[llength $failures]} {
+    report_failures $failures
+    fail "the count runs failed, so there is no oscillator gain"
+}
+lassign $kvco_levels level_low level_high
+set low [settled_figures count_[format %.3f $level_low]]
+set high [settled_figures count_[format %.3f $level_high]]
+set kvco [expr {([dict get $high frequency] - [dict get $low frequency]) / ($level_high - $level_low)}]
 if {$kvco <= 0} { fail "varactor tunes the wrong way: [expr {$kvco / 1e6}] MHz/V" }
-set f_centre [expr {([dict get $high frequency] + [dict get $low frequency]) / 2.0}]
-set amplitude [expr {([dict get $high amplitude] + [dict get $low amplitude]) / 2.0}]
-set level [expr {([dict get $high level] + [dict get $low level]) / 2.0}]
-set fit_lock_vtune [expr {0.6 + ($f_target - $f_centre) / $kvco}]
+puts "kvco_mhz_per_v = [format %.2f [expr {$kvco / 1e6}]]"
+puts "count_drift_pct = [format %.3f [expr {100 * max(abs($settled_drift(count_[format %.3f $level_low])), abs($settled_drift(count_[format %.3f $level_high])))}]]"
+puts "count_settled_ns = [format %.2f [expr {max([dict get $low end], [dict get $high end]) * 1e9}]]"
+stage_time count [concat {*}[dict values $task_sessions]] $started
 
-# the varactor is not linear far from the fitted levels, so the mid code takes up what the search
-# left and vtune locks near 0.6 V; the mid step comes from the search
-set recentre [expr {round(($f_centre - $f_target) / $mid_step)}]
+# the mid code takes up what the search left, so that vtune locks near 0.6 V
+set f_middle [expr {[dict get $low frequency] + $kvco * (0.6 - $level_low)}]
+set recentre [expr {round(($f_middle - $f_target) / $mid_step)}]
 if {$mid + $recentre < 1 || $mid + $recentre > 63} { set recentre 0 }
 set mid [expr {$mid + $recentre}]
-set fit_centre $f_centre
-set f_centre [expr {$f_centre - $recentre * $mid_step}]
-set lock_vtune [expr {0.6 + ($f_target - $f_centre) / $kvco}]
-if {$lock_vtune < 0.3 || $lock_vtune > 0.9} {
-    fail "lock point at vtune [format %.3f $lock_vtune] V is outside the tuning window"
+set f_middle [expr {$f_middle - $recentre * $mid_step}]
+set guess_vtune [expr {0.6 + ($f_target - $f_middle) / $kvco}]
+if {$guess_vtune < 0.3 || $guess_vtune > 0.9} {
+    fail "lock point at vtune [format %.3f $guess_vtune] V is outside the tuning window"
 }
 puts "lock_mid = $mid"
+set amplitude [expr {([dict get $high amplitude] + [dict get $low amplitude]) / 2.0}]
+set level [expr {([dict get $high level] + [dict get $low level]) / 2.0}]
+lassign [preset_levels] preset_v0 preset_step
+puts "preset_step_mv = [format %.3f [expr {$preset_step * 1e3}]]"
+proc code_for {vtune} {
+    return [expr {min(63, max(0, round(($vtune - $::preset_v0) / $::preset_step)))}]
+}
 
-set start_vtune [expr {$lock_vtune + $start_offset / $kvco}]
-puts "kvco_mhz_per_v = [format %.2f [expr {$kvco / 1e6}]]"
-puts "fit_frequency_ghz = [format %.6f [expr {$fit_centre / 1e9}]]"
+# prefix of the whole deck from power-up, preset at the code of the guessed lock point, with the
+# reference running; beside it, a coarse walk once round the cycle on the fitted deck with vtune held,
+# whose oscillator runs at exactly 32 times the reference so that the reference period sets the walk
+proc coarse_deck {name code vtune} {
+    global amplitude level kvco f_target first_edge t_ref t_osc coarse_samples fit_step saves
+    set fit [fitted_netlist $f_target $kvco $vtune [format %.4f $amplitude] [format %.4f $level] $code]
+    set period [expr {$t_ref + $t_osc / ($coarse_samples - 1)}]
+    set text [deck_head "coarse phase walk, fitted oscillator" $fit]
+    append text [supplies] [controls $::coarse $::mid [list $code ""]] [reference $first_edge $period] [top]
+    append text "vhold vtune 0 $vtune\n"
+    append text ".option rshunt=1e12\n"
+    append text ".ic v(xdut.xosc.xfit.xph)=0\n"
+    append text ".tran $fit_step [expr {$first_edge + ($coarse_samples + 1.5) * $period}] 0 $fit_step\n"
+    set saves($name) "v(xdut.ep,xdut.en) v(xdut.trk) i(vhold)"
+    write_deck $name $text
+    return [expr {$first_edge + ($coarse_samples + 1.2) * $period}]
+}
+
+proc prefix_figures {name} {
+    global t_ref vdd reference_start
+    set figures [settled_figures $name 2 3]
+    set wave [dict get $figures wave]
+    set times [dict get $wave time]
+    set samples [measure::crossings $times [lindex [dict get $wave values] 1] [expr {$vdd / 2.0}] fall]
+    set last ""
+    foreach sample $samples {
+        if {$sample > $reference_start && $sample < [dict get $figures end] - $t_ref} { set last $sample }
+    }
+    if {$last eq ""} { error "$name has no sample to time the reference buffer" }
+    set edge [expr {$reference_start + floor(($last - $reference_start) / $t_ref) * $t_ref}]
+    dict set figures latency [expr {$last - $edge}]
+    return $figures
+}
+
+set code [code_for $guess_vtune]
+set started [clock milliseconds]
+set prefix_names {}
+set peak_lv 0.0
+for {set attempt 0} {$attempt < 2} {incr attempt} {
+    set name prefix_$attempt
+    lappend prefix_names $name
+    whole_deck $name $code [expr {$whole_stop + 1e-9}] $reference_start $t_ref
+    set task_sessions [dict create [list settle_run $name prefix] [list $name]]
+    if {$attempt == 0} {
+        set coarse_end [coarse_deck coarse_walk $code $guess_vtune]
+        dict set task_sessions [list straight_run coarse_walk $coarse_end] [list coarse_walk]
+    }
+    set failures [run_tasks [dict keys $task_sessions]]
+    if {[llength $failures]} {
+        report_failures $failures
+        fail "the prefix or the coarse walk failed"
+    }
+    if {[catch {prefix_figures $name} prefix]} { fail $prefix }
+    set peak_lv [expr {max($peak_lv, [sampler_peak [dict get $prefix wave]])}]
+
+    # the preset that the count asks for, as FINE takes it, in DAC steps from the code that ran, since
+    # vtune settles a few millivolts from the DAC's own level; a second prefix runs where it moves the code
+    set wanted_code [expr {min(63, max(0, $code + round(($f_target - [dict get $prefix frequency]) / $kvco / $preset_step)))}]
+    puts "prefix_${attempt}_code = $code"
+    puts "prefix_${attempt}_offset_mhz = [format %.3f [expr {([dict get $prefix frequency] - $f_target) / 1e6}]]"
+    if {$wanted_code == $code} break
+    if {$attempt == 0} {
+        set first_prefix $prefix
+        set code $wanted_code
+    }
+}
+set prefix_name $name
+set snap [dict get $prefix end]
+set v_prefix [dict get $prefix vtune]
+set f_free [dict get $prefix frequency]
+set latency [dict get $prefix latency]
+set amplitude [dict get $prefix amplitude]
+set level [dict get $prefix level]
+set lock_vtune [expr {$v_prefix + ($f_target - $f_free) / $kvco}]
+puts "preset_code = $code"
+puts "prefix_ns = [format %.3f [expr {$snap * 1e9}]]"
+puts "prefix_drift_pct = [format %.3f [expr {100 * abs($settled_drift($prefix_name))}]]"
+puts "free_frequency_ghz = [format %.6f [expr {$f_free / 1e9}]]"
+puts "transistor_start_offset_mhz = [format %.3f [expr {($f_free - $f_target) / 1e6}]]"
+puts "prefix_vtune_v = [format %.4f $v_prefix]"
 puts "fit_amplitude_v = [format %.4f $amplitude]"
 puts "fit_level_v = [format %.4f $level]"
-puts "fit_swing_drift_pct = [format %.2f [expr {100 * max(abs([dict get $low drift]), abs([dict get $high drift]))}]]"
 puts "lock_vtune_v = [format %.4f $lock_vtune]"
+puts "buffer_latency_ps = [format %.2f [expr {$latency * 1e12}]]"
+if {[info exists first_prefix]} {
+    set kvco_prefix [expr {($f_free - [dict get $first_prefix frequency]) / ($v_prefix - [dict get $first_prefix vtune])}]
+    puts "kvco_prefix_mhz_per_v = [format %.2f [expr {$kvco_prefix / 1e6}]]"
+}
+stage_time prefix [concat $prefix_names coarse_walk] $started
 
-# lock point and Kd from the pump charge against the sampled error in both fit runs
-set detector [lockcheck::lock_point [concat [dict get $low errors] [dict get $high errors]] \
-    [concat [dict get $low charges] [dict get $high charges]] $t_osc]
+# coarse lock point from the walk once round the cycle
+if {[catch {
+    set run [run_figures coarse_walk]
+    set walk [sample_charges coarse_walk $run 2 0]
+    if {[llength [dict get $walk errors]] < $coarse_samples} {
+        error "[llength [dict get $walk errors]] samples with a whole window, the walk has $coarse_samples"
+    }
+    set coarse_fit [lockcheck::lock_point [lrange [dict get $walk errors] 1 end] [lrange [dict get $walk charges] 1 end] $t_osc]
+} message]} { fail "coarse walk: $message" }
+set coarse_lock [dict get $coarse_fit lock_point]
+puts "coarse_lock_point_ps = [format %.3f [expr {$coarse_lock * 1e12}]]"
+
+# reference delay whose first edge after the release puts the first sample at the wanted error; the
+# oscillator runs free from the snapshot until then, so its crossings are carried forward
+set release [expr {$snap + $release_lead}]
+set nominal [expr {$release + 0.5 * $t_ref}]
+if {[catch {lockcheck::predicted_error [dict get $prefix crossings] [expr {$nominal + $latency}] 32 $t_osc} predicted]} {
+    fail "prefix: $predicted"
+}
+proc loaded_delay {wanted} {
+    return [lockcheck::aligned_delay $::predicted $::nominal $wanted $::t_osc]
+}
+proc loaded_run {name code delay period until} {
+    global release prefix_name dir
+    whole_deck $name $code $release $delay $period
+    set ::opening($name) "snload [file join $dir $name.sp] [file join $dir $prefix_name.snap]"
+    return [list straight_run $name $until]
+}
+
+# fit: two walks from the snapshot with the preset released, one reference period a little shorter
+# than 32 free-running cycles and one a little longer, about the coarse lock point
+set started [clock milliseconds]
+set walk_delta [expr {$walk_step_rad / (2 * acos(-1)) * $t_osc}]
+set walk_half [expr {$walk_delta * ($walk_samples - $walk_skip - 1) / 2.0}]
+set task_sessions [dict create]
+foreach direction {up down} sign {1 -1} shift {0 0.5} {
+    set period [expr {32.0 / $f_free - $sign * $walk_delta}]
+    set wanted [expr {$coarse_lock - $sign * ($walk_half + $walk_skip * $walk_delta) + $shift * $walk_delta}]
+    set delay [loaded_delay $wanted]
+    set until [expr {$delay + $latency + $walk_samples * $period + 0.3 * $t_ref}]
+    dict set task_sessions [loaded_run fit_$direction $code $delay $period $until] [list fit_$direction]
+}
+set failures [run_tasks [dict keys $task_sessions]]
+if {[llength $failures]} {
+    report_failures $failures
+    fail "the fit walks failed"
+}
+set walks {}
+foreach direction {up down} {
+    if {[catch {
+        set run [run_figures fit_$direction]
+        set peak_lv [expr {max($peak_lv, [sampler_peak [dict get $run wave]])}]
+        set walk [sample_charges fit_$direction $run 4 $release]
+        if {[llength [dict get $walk errors]] < $walk_samples} {
+            error "[llength [dict get $walk errors]] samples, the walk has $walk_samples"
+        }
+        lappend walks $walk
+    } message]} { fail "fit_$direction: $message" }
+}
+set to_time [expr {$t_osc / (2 * acos(-1))}]
+if {[catch {lockcheck::walk_fit $walks $walk_skip $t_osc [expr {$walk_window_rad * $to_time}] \
+        [expr {$walk_half_span_rad * $to_time}] $walk_least} detector]} {
+    fail "fit: $detector"
+}
 set lock_estimate [dict get $detector lock_point]
 set kd [expr {[dict get $detector slope] / $t_ref}]
 puts "lock_point_estimate_ps = [format %.3f [expr {$lock_estimate * 1e12}]]"
+puts "fit_samples = [dict get $detector samples]"
+puts "fit_span_rad = [format %.3f [expr {[dict get $detector span_low] / $to_time}]] [format %.3f [expr {[dict get $detector span_high] / $to_time}]]"
 puts "kd_trim4_ua_per_rad = [format %.3f [expr {$kd * 1e6}]]"
+stage_time fit {fit_up fit_down} $started
 
-# pump trim from the measured loop gain against the planned 5.6 uA/rad and 200 MHz/V; the pump has
-# 3 + trim units, seven at trim 4
-set trim [expr {min(7, max(0, round(7 * 5.6e-6 * 200e6 / ($kd * $kvco)) - 3))}]
-set kd_trimmed [expr {$kd * ($trim + 3) / 7.0}]
+# every run keeps trim 4, which the snapshot fixes; the trim that the logic would set from this loop
+# gain against the planned 5.6 uA/rad and 200 MHz/V is printed beside it (3 + trim pump units)
 puts "trim = $trim"
+puts "trim_from_fit = [expr {min(7, max(0, round(7 * 5.6e-6 * 200e6 / ($kd * $kvco)) - 3))}]"
+set kd_trimmed [expr {$kd * ($trim + 3) / 7.0}]
 puts "kd_kvco_ratio = [format %.3f [expr {$kd_trimmed * $kvco / (5.6e-6 * 200e6)}]]"
 
 # settling run sized from the loop that was measured, on the filter's planned 3.3 kohm, 50 pF and 2.5 pF:
@@ -794,56 +1069,40 @@ if {[catch {lockcheck::settle_estimate $kd_trimmed $kvco {*}$filter $t_ref $f_ta
 }
 puts "settle_limit = $settle_limit"
 
-# the fitted oscillator crosses zero rising at every whole cycle of its own frequency from t = 0,
-# and the reference buffer delays the sample as it does in the whole deck
+# the fitted oscillator crosses zero rising at every whole cycle of its own frequency from t = 0, and
+# the reference buffer delays the sample as it does in the whole deck
 proc fitted_first_error {vtune} {
-    global low f_centre kvco first_edge
-    set frequency [expr {$f_centre + $kvco * ($vtune - 0.6)}]
-    set sample [dict get $low sample]
-    set error [expr {round($sample * $frequency) / $frequency - $sample}]
-    return $error
+    global f_free kvco v_prefix first_edge latency
+    set frequency [expr {$f_free + $kvco * ($vtune - $v_prefix)}]
+    set sample [expr {$first_edge + $latency}]
+    return [expr {round($sample * $frequency) / $frequency - $sample}]
 }
 
-# preset through the preset DAC where the top has one: its two end codes give the step, and the
-# first code at or above the start vtune is held until handoff, half a reference period before the
-# first edge, so that the frequency error is never less than start_offset
-set preset ""
-set lock_preset ""
-set lock_start $lock_vtune
-if {$has_preset} {
-    lassign [preset_levels] preset_v0 preset_step
-    set release [expr {$first_edge - 0.5 * $t_ref}]
-    set code [expr {min(63, max(0, int(ceil(($start_vtune - $preset_v0) / $preset_step - 1e-9))))}]
-    set start_vtune [expr {$preset_v0 + $code * $preset_step}]
-    set preset [list $code $release]
-    puts "preset_code = $code"
-    puts "preset_step_mv = [format %.3f [expr {$preset_step * 1e3}]]"
-
-    # the transistor runs start from the code nearest the lock point
-    set lock_code [expr {min(63, max(0, round(($lock_vtune - $preset_v0) / $preset_step)))}]
-    set lock_start [expr {$preset_v0 + $lock_code * $preset_step}]
-    set lock_preset [list $lock_code $release]
-    puts "lock_preset_code = $lock_code"
-}
+# the settling runs start from the first code at or above the lock point plus start_offset, held until
+# handoff half a reference period before the first edge, so that the frequency error is never less
+# than start_offset
+set settle_release [expr {$first_edge - 0.5 * $t_ref}]
+set start_vtune [expr {$lock_vtune + $start_offset / $kvco}]
+set settle_code [expr {min(63, max(0, int(ceil(($start_vtune - $preset_v0) / $preset_step - 1e-9))))}]
+set start_vtune [expr {$preset_v0 + $settle_code * $preset_step}]
+puts "settle_preset_code = $settle_code"
 puts "start_offset_mhz = [format %.3f [expr {$kvco * ($start_vtune - $lock_vtune) / 1e6}]]"
 
-# settling runs on the fitted oscillator, and ten reference cycles on the whole transistor deck
-# started in lock, each from +e and -e about the lock point
-set fit [fitted_netlist $f_centre $kvco 0.6 [format %.4f $amplitude] [format %.4f $level] [lindex $preset 0]]
+# settling runs on the fitted oscillator, and ten reference cycles on the whole transistor deck from
+# the snapshot, each from +e and -e about the lock point
+set started [clock milliseconds]
+set fit [fitted_netlist $f_free $kvco [format %.5f $v_prefix] [format %.4f $amplitude] [format %.4f $level] $settle_code]
 set fitted_first [fitted_first_error $start_vtune]
-set latency [expr {[dict get $low sample] - $first_edge}]
-set transistor_stop [expr {$prefix_limit + $t_osc + ($transistor_cycles + 1) * $t_ref}]
 set task_sessions [dict create {settle_task} {settle_plus settle_minus}]
 foreach side {plus minus} sign {1 -1} {
     set wanted [expr {$lock_estimate + $sign * $start_error}]
     set settle_delay($side) [aligned_delay $fitted_first $wanted]
-    closed_deck settle_$side $coarse $mid $start_vtune $settle_delay($side) \
-        [expr {$settle_delay($side) + ($settle_limit + 0.2) * $t_ref}] $fit $preset
+    closed_deck settle_$side $coarse $mid $settle_delay($side) \
+        [expr {$settle_delay($side) + ($settle_limit + 0.2) * $t_ref}] $fit [list $settle_code $settle_release]
 
-    # the reference and the preset release wait past the end of the deck until the swing has settled
-    set parked [expr {$transistor_stop + 1e-9}]
-    closed_deck transistor_$side $coarse $mid $lock_start $parked $transistor_stop "" [list [lindex $lock_preset 0] $parked]
-    dict set task_sessions [list transistor_task $side $sign] [list transistor_$side]
+    set delay [loaded_delay $wanted]
+    set until [expr {$delay + $latency + ($transistor_cycles + 0.2) * $t_ref}]
+    dict set task_sessions [loaded_run transistor_$side $code $delay $t_ref $until] [list transistor_$side]
 }
 
 # the settling pair is read at its checkpoints and stops once both runs have met. The first checkpoint
@@ -889,51 +1148,14 @@ proc settle_gain {gaps} {
     }
 }
 
-# a transistor run holds vtune through the preset path with the reference parked until the swing
-# holds within prefix_tolerance from one window to the next; then the preset is released and the
-# reference placed so that its first sample falls at the wanted error
-proc transistor_task {side sign state} {
-    global t_osc t_ref vdd prefix_first prefix_window prefix_limit prefix_tolerance saves
-    set name transistor_$side
-    if {$state eq "start"} {
-        session_segment $name $prefix_first "v(xdut.ep,xdut.en)" 1
-        return $prefix_first
-    }
-    if {$state eq "final"} { return done }
-
-    set wave [measure::read_wrdata [file join $::dir $name.txt]]
-    set times [dict get $wave time]
-    set values [lindex [dict get $wave values] 0]
-    if {[lindex $times end] < $state} { error "$name stopped at [lindex $times end] s, before $state s" }
-    set drift [lockcheck::swing_drift $times $values [expr {$state - 2 * $prefix_window}] [expr {$state - $prefix_window}] $state]
-    set ::prefix_drift($side) $drift
-    set ::prefix_end($side) $state
-    if {abs($drift) > $prefix_tolerance && $state + $prefix_window <= $prefix_limit} {
-        set next [expr {$state + $prefix_window}]
-        session_segment $name $next "v(xdut.ep,xdut.en)"
-        return $next
-    }
-
-    set release [expr {[lindex $times end] + 50e-12}]
-    set nominal [expr {$release + 0.5 * $t_ref}]
-    set crossings [measure::crossings $times $values 0 $::lock_edge]
-    set predicted [lockcheck::predicted_error $crossings [expr {$nominal + $::latency}] 32 $t_osc]
-    set wanted [expr {$::lock_estimate + $sign * $::start_error}]
-    set delay [lockcheck::aligned_delay $predicted $nominal $wanted $t_osc]
-    set high [expr {$t_ref / 2.0 - 100e-12}]
-    session_send $name [join [list \
-        "alter @vpreset_en\[pwl\] = \[ 0 $vdd $release $vdd [expr {$release + 100e-12}] 0 \]" \
-        "alter @vrefsource\[pulse\] = \[ 0 $vdd $delay 100e-12 100e-12 $high $t_ref \]"] \n]
-    session_segment $name [expr {$delay + ($::transistor_cycles + 0.2) * $t_ref}] $saves($name)
-    return final
-}
-
 set failures [run_tasks [dict keys $task_sessions]]
 set failed {}
 foreach {task message} $failures {
     puts stderr "loop: $message"
     lappend failed {*}[dict get $task_sessions $task]
 }
+stage_time settle {settle_plus settle_minus} $started
+stage_time transistor {transistor_plus transistor_minus} $started
 
 # settling runs, printed first so that a failed transistor run still leaves them
 set settled ""
@@ -950,6 +1172,8 @@ if {"settle_plus" ni $failed && "settle_minus" ni $failed} {
     if {[info exists settle_gain]} {
         puts "settle_gain_factor = [format %.3f [dict get $settle_gain factor]]"
         puts "settle_gain_rms_ps = [format %.3f [expr {[dict get $settle_gain rms] * 1e12}]]"
+    } else {
+        puts stderr "loop: note: the settling gaps fit no loop gain, so settle_gain_factor is not printed"
     }
     if {$settle_needed ne "Inf"} { puts "settle_cycles_used = $settle_needed" }
 }
@@ -957,13 +1181,23 @@ if {"transistor_plus" in $failed || "transistor_minus" in $failed} {
     puts "cpu_s = [format %.0f $cpu_total]"
     fail "the transistor runs failed, so there is no count, correction or lock"
 }
-puts "transistor_prefix_ns = [format %.3f [expr {max($prefix_end(plus), $prefix_end(minus)) * 1e9}]]"
-puts "transistor_prefix_drift_pct = [format %.3f [expr {100 * max(abs($prefix_drift(plus)), abs($prefix_drift(minus)))}]]"
 
-# transistor runs
+# transistor runs; their samples before the release belong to the prefix. They start in lock, so
+# their count catches a cycle slip within lock; a free-running oscillator a few MHz off still counts
+# 320 in ten periods, and it is the settling verdict that catches it
 set plus [run_figures transistor_plus]
 set minus [run_figures transistor_minus]
-set correction [lockcheck::correction $plus $minus $transistor_cycles $t_osc]
+foreach side {plus minus} {
+    set run [set $side]
+    set kept {}
+    foreach sample [dict get $run samples] error [dict get $run phase] {
+        if {$sample >= $release} { lappend kept $sample $error }
+    }
+    dict set run samples [lmap {sample error} $kept {set sample}]
+    dict set run phase [lmap {sample error} $kept {set error}]
+    set $side $run
+}
+if {[catch {lockcheck::correction $plus $minus $transistor_cycles $t_osc} correction]} { fail "transistor runs: $correction" }
 set correction_sign [dict get $correction correction_sign]
 set count_error [dict get $correction count_error]
 foreach side {plus minus} run [list $plus $minus] {
@@ -974,10 +1208,10 @@ foreach side {plus minus} run [list $plus $minus] {
     set single($side) [measure::first_correction [list $start($side) $next]]
 }
 
-# whole deck against the fit: mean frequency over the ten cycles against the fit at the mean vtune
+# whole deck against the fit: mean frequency over the ten cycles against the fitted oscillator at the
+# mean vtune. Both sides run at 50 steps a cycle on the same deck, so the step's frequency error cancels
 set offsets {}
 set swing_drifts {}
-set peak_lv 0.0
 foreach side {plus minus} run [list $plus $minus] {
     set wave [dict get $run wave]
     set times [dict get $wave time]
@@ -987,8 +1221,8 @@ foreach side {plus minus} run [list $plus $minus] {
     set to [lindex $samples $transistor_cycles]
     set frequency [measure::frequency [dict get $run oscillator] $from $to]
     set mean_vtune [lockcheck::mean_over $times [lindex $columns 2] $from $to]
-    lappend offsets [expr {$frequency - ($f_centre + $kvco * ($mean_vtune - 0.6))}]
-    set power($side) [lockcheck::power_mw $times [lrange $columns 3 6] $from $to]
+    lappend offsets [expr {$frequency - ($f_free + $kvco * ($mean_vtune - $v_prefix))}]
+    set power($side) [lockcheck::power_mw $times [lrange $columns 5 8] $from $to]
 
     # differential peak in the first and the last judged period, since a swing still moving also moves
     # the frequency
@@ -1001,11 +1235,7 @@ foreach side {plus minus} run [list $plus $minus] {
         set swing($side,$window) $peak
     }
     lappend swing_drifts [expr {$swing($side,last) / $swing($side,first) - 1}]
-    set nodes [dict create 0 [lrepeat [llength $times] 0.0]]
-    foreach net $sampler_nets column [lrange $columns 7 end] {
-        dict set nodes $net $column
-    }
-    set peak_lv [expr {max($peak_lv, [lockcheck::peak_terminal_v $lv_devices $nodes])}]
+    set peak_lv [expr {max($peak_lv, [sampler_peak $wave])}]
 }
 set offset [lindex $offsets 0]
 foreach value $offsets {
