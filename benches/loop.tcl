@@ -976,16 +976,15 @@ if {[info exists first_prefix]} {
 }
 stage_time prefix [concat $prefix_names coarse_walk] $started
 
-# coarse lock point from the walk once round the cycle
+# coarse lock point from the walk once round the cycle, its first sample dropped
 if {[catch {
     set run [run_figures coarse_walk]
     set walk [sample_charges coarse_walk $run 2 0]
     if {[llength [dict get $walk errors]] < $coarse_samples} {
         error "[llength [dict get $walk errors]] samples with a whole window, the walk has $coarse_samples"
     }
-    set coarse_fit [lockcheck::lock_point [lrange [dict get $walk errors] 1 end] [lrange [dict get $walk charges] 1 end] $t_osc]
+    set coarse_lock [lockcheck::rising_zero [lrange [dict get $walk errors] 1 end] [lrange [dict get $walk charges] 1 end] $t_osc]
 } message]} { fail "coarse walk: $message" }
-set coarse_lock [dict get $coarse_fit lock_point]
 puts "coarse_lock_point_ps = [format %.3f [expr {$coarse_lock * 1e12}]]"
 
 # reference delay whose first edge after the release puts the first sample at the wanted error; the

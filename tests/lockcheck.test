@@ -875,6 +875,49 @@ test walk-fit-skipped-away {a walk no longer than its skipped samples fails} -bo
     lockcheck::walk_fit [list [dict create errors {1e-12} charges {1e-15}]] 1 $t_osc $window $half_span 8
 } -returnCodes error -match glob -result {*leaves none*}
 
+# a detector once round the cycle, sixteen samples
+set round_errors [lmap index [lsearch -all [lrepeat 16 x] x] {expr {-$t_osc / 2 + ($index + 0.3) * $t_osc / 16}}]
+proc clipped {errors lock high low} {
+    global t_osc
+    lmap value [detector $errors 20e-15 0 [expr {2 * acos(-1) * $lock / $t_osc}]] {expr {min($high, max($low, $value))}}
+}
+
+test rising-zero-clipped {a detector clipped at +8 and -5.3 fC, zero at -27 ps, reads within 0.3 ps} {
+    close_to [lockcheck::rising_zero $round_errors [clipped $round_errors -27e-12 8e-15 -5.3e-15] $t_osc] -27e-12 0.3e-12
+} 1
+
+test rising-zero-sine {a sine detector reads its rising zero, not its falling one, either side of the wrap} {
+    list [close_to [lockcheck::rising_zero $round_errors [detector $round_errors 2e-15 0 0.5] $t_osc] \
+            [expr {0.5 / (2 * acos(-1)) * $t_osc}] 0.3e-12] \
+        [close_to [lockcheck::rising_zero $round_errors [detector $round_errors 2e-15 0 -2.9] $t_osc] \
+            [expr {-2.9 / (2 * acos(-1)) * $t_osc}] 0.3e-12]
+} {1 1}
+
+test rising-zero-order {the order of the samples does not matter} {
+    set charges [clipped $round_errors 10e-12 6e-15 -6e-15]
+    close_to [lockcheck::rising_zero $round_errors $charges $t_osc] \
+        [lockcheck::rising_zero [lreverse $round_errors] [lreverse $charges] $t_osc] 1e-18
+} 1
+
+test rising-zero-steepest {of two rising zeros the steeper is taken, in either order} {
+    set errors {-30e-12 -20e-12 -10e-12 0 10e-12 20e-12 30e-12}
+    set charges {-1e-15 1e-15 -1e-15 -6e-15 6e-15 2e-15 1e-15}
+    list [close_to [lockcheck::rising_zero $errors $charges $t_osc] 5e-12 1e-16] \
+        [close_to [lockcheck::rising_zero [lreverse $errors] [lreverse $charges] $t_osc] 5e-12 1e-16]
+} {1 1}
+
+test rising-zero-dead {a charge that never crosses zero fails} -body {
+    lockcheck::rising_zero $round_errors [lrepeat 16 1e-15] $t_osc
+} -returnCodes error -match glob -result {*never rises*}
+
+test rising-zero-garbled {a garbled charge fails} -body {
+    lockcheck::rising_zero {1e-12 2e-12 3e-12} {1e-15 x 2e-15} $t_osc
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test rising-zero-ragged {fewer charges than errors fail} -body {
+    lockcheck::rising_zero {1e-12 2e-12 3e-12 4e-12} {1e-15 -1e-15 2e-15} $t_osc
+} -returnCodes error -match glob -result {*errors for*}
+
 # what the count and the settling verdict each catch
 
 test settling-free-oscillator-mhz {a free oscillator 3 MHz fast, started in lock, fails the settling verdict} {

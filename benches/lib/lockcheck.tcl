@@ -670,3 +670,33 @@ proc lockcheck::walk_fit {walks skip t_osc window half_span min_samples} {
     dict set result span_high $high
     return $result
 }
+
+# rising zero of a detector sampled once round the cycle, by straight lines between neighbouring
+# samples in order of error; the detector clips, so a sine fit would be pulled towards its larger side.
+# where noise gives several rising zeros the steepest is taken
+proc lockcheck::rising_zero {errors charges t_osc} {
+    measure::numbers rising_zero errors $errors 3
+    measure::numbers rising_zero charges $charges 3
+    number $t_osc period
+    if {$t_osc <= 0} { error "lockcheck: period must be positive" }
+    if {[llength $errors] != [llength $charges]} {
+        error "lockcheck: [llength $errors] errors for [llength $charges] charges"
+    }
+    set points [lsort -real -index 0 [lmap error $errors charge $charges {
+        list [expr {$error - $t_osc * floor($error / $t_osc)}] $charge
+    }]]
+    lappend points [list [expr {[lindex $points 0 0] + $t_osc}] [lindex $points 0 1]]
+    set best ""
+    foreach left [lrange $points 0 end-1] right [lrange $points 1 end] {
+        lassign $left e0 q0
+        lassign $right e1 q1
+        if {!($q0 < 0 && $q1 >= 0) || $e1 <= $e0} continue
+        set slope [expr {($q1 - $q0) / ($e1 - $e0)}]
+        if {$best eq "" || $slope > $best_slope} {
+            set best [expr {$e0 - $q0 / $slope}]
+            set best_slope $slope
+        }
+    }
+    if {$best eq ""} { error "lockcheck: the charge never rises through zero, so there is no lock point" }
+    return [wrap $best $t_osc]
+}
