@@ -611,9 +611,11 @@ proc lockcheck::next_check {done needed cap step} {
 }
 
 # lock point and detector slope from phase walks: each walk is a dict of errors and charges, and its
-# first skip samples are dropped, since they carry the handoff from the preset. A first fit over every
-# sample finds the zero, and the second keeps the samples within window of it, which must reach
-# half_span on both sides. Times are in seconds of oscillator phase
+# first skip samples are dropped, since they carry the handoff from the preset. The detector clips a
+# few tenths of a radian from its zero, unequally on either side, so no sine is fitted: the lock point
+# is the rising zero between neighbouring samples, and the slope a straight line through the samples
+# within half_span of it. The samples within window of the lock point must number min_samples and
+# reach half_span on both sides. Times are in seconds of oscillator phase, the slope in charge a radian
 proc lockcheck::walk_fit {walks skip t_osc window half_span min_samples} {
     foreach {value what} [list $t_osc period $window window $half_span "half span"] {
         number $value $what
@@ -640,35 +642,37 @@ proc lockcheck::walk_fit {walks skip t_osc window half_span min_samples} {
         lappend errors {*}[lrange $walk_errors $skip end]
         lappend charges {*}[lrange $walk_charges $skip end]
     }
-    set centre [dict get [lock_point $errors $charges $t_osc] lock_point]
+    set lock [rising_zero $errors $charges $t_osc]
 
-    set near_errors {}
-    set near_charges {}
-    foreach error $errors charge $charges {
-        set distance [wrap [expr {$error - $centre}] $t_osc]
-        if {abs($distance) <= $window} {
-            lappend near_errors [expr {$centre + $distance}]
-            lappend near_charges $charge
-        }
-    }
-    if {[llength $near_errors] < max(3, $min_samples)} {
-        error "lockcheck: [llength $near_errors] samples lie within $window s of the lock point, the fit needs $min_samples"
-    }
-    set result [lock_point $near_errors $near_charges $t_osc]
-    set lock [dict get $result lock_point]
+    set count 0
     set low Inf
     set high -Inf
-    foreach error $near_errors {
-        set low [expr {min($low, $error - $lock)}]
-        set high [expr {max($high, $error - $lock)}]
+    foreach name {x y xx xy} { set sum($name) 0.0 }
+    set line 0
+    foreach error $errors charge $charges {
+        set distance [wrap [expr {$error - $lock}] $t_osc]
+        if {abs($distance) > $window} continue
+        incr count
+        set low [expr {min($low, $distance)}]
+        set high [expr {max($high, $distance)}]
+        if {abs($distance) > $half_span} continue
+        incr line
+        foreach name {x y xx xy} value [list $distance $charge [expr {$distance * $distance}] [expr {$distance * $charge}]] {
+            set sum($name) [expr {$sum($name) + $value}]
+        }
+    }
+    if {$count < max(3, $min_samples)} {
+        error "lockcheck: $count samples lie within $window s of the lock point, the fit needs $min_samples"
     }
     if {$low > -$half_span || $high < $half_span} {
         error "lockcheck: the walk reaches $low to $high s about the lock point, short of $half_span s either side"
     }
-    dict set result samples [llength $near_errors]
-    dict set result span_low $low
-    dict set result span_high $high
-    return $result
+    set spread [expr {$line * $sum(xx) - $sum(x) ** 2}]
+    if {$line < 3 || $spread <= 0} { error "lockcheck: too few samples near the lock point for its slope" }
+    set slope [expr {($line * $sum(xy) - $sum(x) * $sum(y)) / $spread}]
+    if {$slope <= 0} { error "lockcheck: the charge does not rise through the lock point" }
+    return [dict create lock_point $lock slope [expr {$slope * $t_osc / (2 * acos(-1))}] \
+        samples $count span_low $low span_high $high]
 }
 
 # rising zero of a detector sampled once round the cycle, by straight lines between neighbouring
