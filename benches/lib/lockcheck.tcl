@@ -609,3 +609,98 @@ proc lockcheck::next_check {done needed cap step} {
     if {$done < $needed} { return [expr {min($needed, $cap)}] }
     return [expr {min($done + $step, $cap)}]
 }
+
+# lock point and detector slope from phase walks: each walk is a dict of errors and charges, and its
+# first skip samples are dropped, since they carry the handoff from the preset. The detector clips a
+# few tenths of a radian from its zero, unequally on either side, so no sine is fitted: the lock point
+# is the rising zero between neighbouring samples, and the slope a straight line through the samples
+# within half_span of it. The samples within window of the lock point must number min_samples and
+# reach half_span on both sides. Times are in seconds of oscillator phase, the slope in charge a radian
+proc lockcheck::walk_fit {walks skip t_osc window half_span min_samples} {
+    foreach {value what} [list $t_osc period $window window $half_span "half span"] {
+        number $value $what
+        if {$value <= 0} { error "lockcheck: $what must be positive, got $value" }
+    }
+    foreach {value what} [list $skip "skipped samples" $min_samples "least samples"] {
+        if {![string is integer -strict $value] || $value < 0} { error "lockcheck: $what is not a count: '$value'" }
+    }
+    if {[llength $walks] == 0} { error "lockcheck: no phase walk to fit" }
+    set errors {}
+    set charges {}
+    foreach walk $walks {
+        if {![dict exists $walk errors] || ![dict exists $walk charges]} {
+            error "lockcheck: a walk needs its errors and charges"
+        }
+        set walk_errors [dict get $walk errors]
+        set walk_charges [dict get $walk charges]
+        if {[llength $walk_errors] != [llength $walk_charges]} {
+            error "lockcheck: a walk has [llength $walk_errors] errors for [llength $walk_charges] charges"
+        }
+        if {[llength $walk_errors] <= $skip} {
+            error "lockcheck: a walk of [llength $walk_errors] samples leaves none after skipping $skip"
+        }
+        lappend errors {*}[lrange $walk_errors $skip end]
+        lappend charges {*}[lrange $walk_charges $skip end]
+    }
+    set lock [rising_zero $errors $charges $t_osc]
+
+    set count 0
+    set low Inf
+    set high -Inf
+    foreach name {x y xx xy} { set sum($name) 0.0 }
+    set line 0
+    foreach error $errors charge $charges {
+        set distance [wrap [expr {$error - $lock}] $t_osc]
+        if {abs($distance) > $window} continue
+        incr count
+        set low [expr {min($low, $distance)}]
+        set high [expr {max($high, $distance)}]
+        if {abs($distance) > $half_span} continue
+        incr line
+        foreach name {x y xx xy} value [list $distance $charge [expr {$distance * $distance}] [expr {$distance * $charge}]] {
+            set sum($name) [expr {$sum($name) + $value}]
+        }
+    }
+    if {$count < max(3, $min_samples)} {
+        error "lockcheck: $count samples lie within $window s of the lock point, the fit needs $min_samples"
+    }
+    if {$low > -$half_span || $high < $half_span} {
+        error "lockcheck: the walk reaches $low to $high s about the lock point, short of $half_span s either side"
+    }
+    set spread [expr {$line * $sum(xx) - $sum(x) ** 2}]
+    if {$line < 3 || $spread <= 0} { error "lockcheck: too few samples near the lock point for its slope" }
+    set slope [expr {($line * $sum(xy) - $sum(x) * $sum(y)) / $spread}]
+    if {$slope <= 0} { error "lockcheck: the charge does not rise through the lock point" }
+    return [dict create lock_point $lock slope [expr {$slope * $t_osc / (2 * acos(-1))}] \
+        samples $count span_low $low span_high $high]
+}
+
+# rising zero of a detector sampled once round the cycle, by straight lines between neighbouring
+# samples in order of error; the detector clips, so a sine fit would be pulled towards its larger side.
+# where noise gives several rising zeros the steepest is taken
+proc lockcheck::rising_zero {errors charges t_osc} {
+    measure::numbers rising_zero errors $errors 3
+    measure::numbers rising_zero charges $charges 3
+    number $t_osc period
+    if {$t_osc <= 0} { error "lockcheck: period must be positive" }
+    if {[llength $errors] != [llength $charges]} {
+        error "lockcheck: [llength $errors] errors for [llength $charges] charges"
+    }
+    set points [lsort -real -index 0 [lmap error $errors charge $charges {
+        list [expr {$error - $t_osc * floor($error / $t_osc)}] $charge
+    }]]
+    lappend points [list [expr {[lindex $points 0 0] + $t_osc}] [lindex $points 0 1]]
+    set best ""
+    foreach left [lrange $points 0 end-1] right [lrange $points 1 end] {
+        lassign $left e0 q0
+        lassign $right e1 q1
+        if {!($q0 < 0 && $q1 >= 0) || $e1 <= $e0} continue
+        set slope [expr {($q1 - $q0) / ($e1 - $e0)}]
+        if {$best eq "" || $slope > $best_slope} {
+            set best [expr {$e0 - $q0 / $slope}]
+            set best_slope $slope
+        }
+    }
+    if {$best eq ""} { error "lockcheck: the charge never rises through zero, so there is no lock point" }
+    return [wrap $best $t_osc]
+}
