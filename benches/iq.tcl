@@ -7,13 +7,20 @@ set vdd $env(SIGNOFF_VDD)
 
 # timing
 set f_osc 12.8e9
+set t_ref 2.5e-9
 set t_out [expr {2.0 / $f_osc}]
 set step [expr {1.0 / ($f_osc * 50.0)}]
-
-# the oscillator settles about 4 ns after its kick, and the divider follows within a nanosecond
-set settle 5.0e-9
 set window_cycles 10
-set stop [expr {$settle + $window_cycles * $t_out}]
+set window [expr {$window_cycles * $t_out}]
+
+# The root run settles the oscillator from its operating point with the helper powered down, and
+# saves its state at settle. Both cases go on from that state side by side: the helper stays down
+# in one, and is released at settle in the other, which waits helper_wait for its bias first. A run
+# loaded from a snapshot writes no point before it, so each window starts after settle.
+set settle 20e-9
+set helper_wait 5e-9
+set edge 50e-12
+set stop [expr {$settle + $helper_wait + $window + 0.2e-9}]
 
 # oscillator codes
 set coarse 8
@@ -53,33 +60,32 @@ proc spine {} {
     return [join $lines \n]
 }
 
-# helper release after the operating point
-set release 200e-12
-set edge 50e-12
-
+# A running Johnson counter has no clean DC state with its clock at mid-rail, so the helper
+# is powered down at the operating point and in the root run.
 proc power_down {helper} {
-    global vdd release edge
-    if {$helper eq "off"} {
-        return "vpd pd 0 $vdd"
+    global vdd settle edge
+    if {$helper eq "on"} {
+        return [format "vpd pd 0 pwl(0 %s %g %s %g 0)" $vdd $settle $vdd [expr {$settle + $edge}]]
     }
-    return [format "vpd pd 0 pwl(0 %s %g %s %g 0)" $vdd $release $vdd [expr {$release + $edge}]]
+    return "vpd pd 0 $vdd"
 }
 
-proc deck {name helper} {
-    global env root vcc vdd step stop dir
+# every run has the same circuit but for the helper's power-down, and the same time step and stop,
+# since a run loaded from a snapshot keeps those of the run that saved it
+proc circuit {helper} {
+    global env root vcc vdd step stop
     set centre [expr {0.793 * $vcc}]
     return [join [list \
         "iq divider on the oscillator, helper $helper" \
         ".include $env(SIGNOFF_HEADER)" \
         ".include $env(SIGNOFF_NETLIST)" \
         ".include $root/spice/osc.spice" \
-        ".option method=trap klu" \
+        "* no KLU: a snapshot saved with it crashes ngspice 45 when loaded" \
+        ".option method=trap" \
         "" \
         "vvcc vcc 0 $vcc" \
         "vvdd vdd 0 $vdd" \
         "vvtune vtune 0 0.6" \
-        "* a running Johnson counter has no clean DC state with its clock at mid-rail, so the helper" \
-        "* starts powered down and is released once the operating point is found" \
         [power_down $helper] \
         [controls] \
         "" \
@@ -100,47 +106,82 @@ proc deck {name helper} {
         "* the coil is a short at DC, so only a small kick around the centre-tap level starts the tank" \
         [format ".ic v(xosc.bp)=%.4f v(xosc.bn)=%.4f" [expr {$centre + 0.01}] [expr {$centre - 0.01}]] \
         ".tran $step $stop 0 $step" \
-        "" \
-        ".control" \
-        "set num_threads=1" \
-        "run" \
-        "rusage all" \
-        "wrdata [file join $dir $name.txt] v(far_i_p,far_i_n) v(far_q_p,far_q_n) i(vvcc)" \
-        ".endc" \
         ".end"] \n]
 }
 
-proc simulate {name helper} {
+proc commands {name end vectors {snapshot ""}} {
+    set lines [list "set num_threads=1"]
+    if {$snapshot eq ""} {
+        lappend lines "source $name.cir"
+    } else {
+        lappend lines "snload $name.cir $snapshot"
+    }
+    lappend lines [format "stop when time > %.6g" $end] [expr {$snapshot eq "" ? "run" : "resume"}] \
+        "set numdgt=7" "wrdata $name.txt $vectors"
+    if {$snapshot eq ""} {
+        lappend lines "snsave $name.snap"
+    }
+    lappend lines quit
+    return [join $lines \n]\n
+}
+
+proc write_file {name text} {
     global dir
-    set path [file join $dir $name.sp]
-    set handle [open $path w]
-    puts $handle [deck $name $helper]
+    set handle [open [file join $dir $name] w]
+    puts -nonewline $handle $text
     close $handle
-    set log [file join $dir $name.log]
-    if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
-        fail "ngspice failed on $name: $message"
+}
+
+# runs at once, one thread each; the shell's times builtin gives each run's CPU seconds
+proc simulate {names} {
+    global dir
+    set channels {}
+    foreach name $names {
+        lappend channels $name [open [list |bash -c "cd $dir && ngspice -p < $name.cmd; status=\$?; times; exit \$status" 2>@1] r]
     }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\M|aborted|timestep too small|no such vector} $line]} {
-            fail "$name: $line"
+    foreach {name channel} $channels {
+        set log [read $channel]
+        set failed [catch {close $channel} message]
+        write_file $name.log $log
+        if {$failed} {
+            fail "ngspice failed on $name: $message"
         }
+        foreach line [split $log \n] {
+            if {[regexp -nocase {^\s*(error|fatal)\M|aborted|timestep too small|no such vector|unable to} $line]} {
+                fail "$name: [string trim $line]"
+            }
+        }
+        set last [string trim [lindex [split [string trim $log] \n] end]]
+        if {![regexp {^(\d+)m([\d.]+)s (\d+)m([\d.]+)s$} $last -> um us sm ss]} {
+            fail "$name: no CPU time at the end of the log"
+        }
+        set ::cpu_total [expr {$::cpu_total + 60 * $um + $us + 60 * $sm + $ss}]
     }
-    if {![regexp {Total analysis time \(seconds\) = (\S+)} $text - seconds]} {
-        fail "$name: no analysis time in the log"
+}
+
+# the root must hold its swing within 1% over its last two reference periods
+proc check_settled {} {
+    global dir settle t_ref
+    set wave [measure::read_wrdata [file join $dir root.txt]]
+    set times [dict get $wave time]
+    set values [lindex [dict get $wave values] 0]
+    set first [iqcheck::swing $times $values [expr {$settle - 2 * $t_ref}] [expr {$settle - $t_ref}]]
+    set last [iqcheck::swing $times $values [expr {$settle - $t_ref}] $settle]
+    set change [expr {$last / $first - 1}]
+    if {abs($change) > 0.01} {
+        fail [format "root run not settled at %.1f ns: swing moved %.2f%% over its last reference period" \
+            [expr {$settle * 1e9}] [expr {100 * $change}]]
     }
-    set ::cpu_total [expr {$::cpu_total + $seconds}]
+    return $change
 }
 
 proc measure_case {name} {
-    global dir window_cycles t_out
+    global dir window_cycles window t_out
     set wave [measure::read_wrdata [file join $dir $name.txt]]
     set times [dict get $wave time]
     lassign [dict get $wave values] i_wave q_wave supply
     set stop [lindex $times end]
-    set from [expr {$stop - $window_cycles * $t_out}]
+    set from [expr {$stop - $window}]
 
     set i_rise [iqcheck::inside [measure::crossings $times $i_wave 0 rise] $from $stop]
     set i_fall [iqcheck::inside [measure::crossings $times $i_wave 0 fall] $from $stop]
@@ -159,10 +200,25 @@ proc measure_case {name} {
         current [expr {-[iqcheck::average $times $supply $from $stop]}]]
 }
 
+# root, then both cases from its snapshot
 set cpu_total 0.0
+set outputs "v(far_i_p,far_i_n) v(far_q_p,far_q_n) i(vvcc)"
+write_file root.cir [circuit off]
+write_file root.cmd [commands root $settle "v(ep,en)"]
+simulate root
+if {[catch {check_settled} root_change]} {
+    fail $root_change
+}
+
+foreach {name helper end} [list helper_off off [expr {$settle + 0.5e-9 + $window}] \
+        helper_on on [expr {$settle + $helper_wait + $window}]] {
+    write_file $name.cir [circuit $helper]
+    write_file $name.cmd [commands $name $end $outputs root.snap]
+}
+simulate {helper_on helper_off}
+
 set cases {}
-foreach {name helper} {helper_on on helper_off off} {
-    simulate $name $helper
+foreach name {helper_on helper_off} {
     if {[catch {measure_case $name} result]} {
         fail "$name: $result"
     }
@@ -179,4 +235,5 @@ puts "iq_error_off_deg = [format %.4f [dict get $off error]]"
 puts "fout_ghz = [format %.5f [expr {[dict get $on frequency] / 1e9}]]"
 puts "i_vcc_ma = [format %.3f [expr {[dict get $on current] * 1e3}]]"
 puts "i_vcc_helper_off_ma = [format %.3f [expr {[dict get $off current] * 1e3}]]"
+puts "root_swing_change_pct = [format %.3f [expr {100 * $root_change}]]"
 puts "cpu_s = [format %.0f $cpu_total]"
