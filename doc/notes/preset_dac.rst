@@ -1,7 +1,7 @@
 Preset DAC
 ==========
 
-The preset DAC sets the level to which the pump's preset gate pulls ``vtune`` while ``preset_en`` is high. It is a string of 126 equal rppd units on ``vdd`` with 64 taps, a binary tree of transmission gates that selects one tap, a pmos header that cuts the string current while ``preset_en`` is low, and a small nmos that then holds the top of the string at ``vss``. The string itself drives the loop filter through the tree and the pump's preset gate. No amplifier is used, because the load draws no DC current, and a follower over 0.28 V to 0.95 V on a 1.14 V supply would need a rail-to-rail input whose offset moves with the code and the corner.
+The preset DAC sets the level to which the pump's preset gate pulls ``vtune`` while ``preset_en`` is high. It is a string of 126 equal rppd units on ``vdd`` with 64 taps, a binary tree of transmission gates that selects one tap, a pmos header that cuts the string current while ``preset_en`` is low, and a small nmos that then holds the top of the string at ``vss``. The string itself drives the loop filter through the tree and the pump's preset gate. No amplifier is used, because the load draws no DC current, and a follower over 0.28 V to 0.94 V on a 1.14 V supply would need a rail-to-rail input whose offset moves with the code and the corner.
 
 Design
 ------
