@@ -11,36 +11,26 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VCC
         fail "$name is not set"
     }
 }
-set osc_path [file join $root spice osc.spice]
-bands::configure dir $env(SIGNOFF_DIR) header $env(SIGNOFF_HEADER) netlist $env(SIGNOFF_NETLIST) \
-    osc $osc_path vcc $env(SIGNOFF_VCC) vdd $env(SIGNOFF_VDD)
 set started [clock milliseconds]
-
-proc constants_of {point} {
-    global env
-    return [dict merge [dict create vcc $env(SIGNOFF_VCC) vdd $env(SIGNOFF_VDD)] [bands::code_levels {*}$point]]
-}
-
-# devices and nodes of the oscillator, from the netlists
-if {[catch {
-    set text {}
-    foreach path [list $env(SIGNOFF_NETLIST) $osc_path] {
-        set handle [open $path]
-        append text [read $handle] \n
-        close $handle
-    }
-    set subckts [bands::read_subckts $text]
-    set osc_nets [list vcc vdd 0 ep en vtune {*}[bands::bus coarse 4] {*}[bands::bus mid_n 64] v_amp v_half vb_tail]
-    set devices [bands::flatten $subckts osc xosc $osc_nets]
-    set bias_devices [bands::flatten $subckts bias xbias [lrange [bands::load_line $subckts bias xbias] 1 end-1]]
-    set state_nodes [bands::slow_nodes [concat $devices $bias_devices] {xosc.xcoarse. xosc.xmid. xosc.xvar.}]
-    set peak_nodes [bands::peak_nodes $devices [constants_of {0 0 0.9}]]
-} message]} {
-    fail $message
-}
-
-# band ends, and the mid unit steps at coarse 0, where the step is largest, at the fast corner that holds them
+set vcc $env(SIGNOFF_VCC)
+set vdd $env(SIGNOFF_VDD)
+set mismatch [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
 set mid_steps [expr {[info exists env(SIGNOFF_CORNER)] && $env(SIGNOFF_CORNER) eq "fast"}]
+bands::configure dir $env(SIGNOFF_DIR) vcc $vcc vdd $vdd
+if {[info exists env(OSC_BANDS_JOBS)]} {
+    bands::configure jobs $env(OSC_BANDS_JOBS)
+}
+
+# Start from the DC operating point with 20 mV between the bases. The lines
+# are the same in every run, since a chain loads the root's snapshot.
+proc start_lines {} {
+    global vcc vdd
+    set centre [expr {0.793 * $vcc}]
+    return [list "vcc vcc 0 $vcc" "vdd vdd 0 $vdd" \
+        [format ".ic v(xosc.bp)=%.4f v(xosc.bn)=%.4f" [expr {$centre + 0.01}] [expr {$centre - 0.01}]]]
+}
+
+# band ends, and the mid unit steps at coarse 0, where the step is largest, at the fast corner
 set points {}
 if {$mid_steps} {
     set points {{0 0 0.60} {0 1 0.60} {0 63 0.60} {0 64 0.60}}
@@ -49,89 +39,32 @@ for {set code 0} {$code < 16} {incr code} {
     lappend points [list $code 0 0.90] [list $code 64 0.30]
 }
 
-# one root run settles the oscillator and saves its state, and the chains continue from it
+# circuit: mid units merged where they carry the same codes (never under
+# mismatch), and the reference buffer cut to what clocks the sampler
 if {[catch {
     lassign [bands::plan $points] root_point chains
     set timings [bands::timing $root_point $chains]
+    set text {}
+    foreach path [list $env(SIGNOFF_NETLIST) [file join $root spice osc.spice]] {
+        set handle [open $path]
+        append text [read $handle] \n
+        close $handle
+    }
+    set subckts [bands::read_subckts $text]
+    if {!$mismatch} {
+        set subckts [bands::merge_units $subckts mid_bank [bands::unit_groups $points]]
+    }
+    set subckts [bands::prune $subckts ref_buffer [dict get $subckts sampler ports]]
+    set subckts [bands::rename [bands::rename $subckts mid_bank mid_bank_bench] ref_buffer ref_buffer_bench]
+    set osc_nets [list vcc vdd 0 ep en vtune {*}[bands::bus coarse 4] {*}[bands::bus mid_n 64] v_amp v_half vb_tail]
+    set pairs [bands::stress_pairs [bands::flatten $subckts osc xosc $osc_nets]]
 } message]} {
     fail $message
 }
-set period [expr {1.0 / [dict get $bands::settings f_nominal]}]
-set stop [expr {[tcl::mathfunc::max {*}[lmap timing $timings {lindex $timing end 2}]] + 2 * $period}]
-set runs [dict create root [list [list $root_point] [lindex $timings 0]]]
-set index 0
-foreach chain $chains timing [lrange $timings 1 end] {
-    dict set runs chain[incr index] [list $chain $timing]
-}
 
-# every chain at once unless OSC_BANDS_JOBS limits the ngspice runs
-bands::configure jobs [expr {[info exists env(OSC_BANDS_JOBS)] ? $env(OSC_BANDS_JOBS) : [llength $chains]}]
-
-proc point_name {point} {
-    lassign $point coarse mid vtune
-    return [format "coarse %2d mid %2d vtune %.2f" $coarse $mid $vtune]
-}
-
-# figures of every point of a finished run, and the failures of its points
-proc run_result {name file points schedule} {
-    global env state_nodes peak_nodes devices
-    set count [expr {1 + [llength $state_nodes] + [llength $peak_nodes]}]
-    set spans [lmap timing $schedule {lrange $timing 1 2}]
-    set waves [bands::read_spans [file join $env(SIGNOFF_DIR) $file.txt] $count $spans]
-    set results {}
-    set failures {}
-    foreach point $points timing $schedule wave $waves {
-        lassign $timing step start end
-        if {[catch {bands::point_result $devices [constants_of $point] $state_nodes $peak_nodes $wave $start $end} result]} {
-            lappend failures [format "%s, windows from %.2f ns in %s: %s" [point_name $point] [expr {$start * 1e9}] $file $result]
-        } else {
-            dict set results $point $result
-        }
-    }
-    return [list $results $failures]
-}
-
-proc print_point {point result} {
-    set point_peaks [dict get $result peaks]
-    puts [format "%s: %.4f GHz (windows %+.1f MHz apart), differential amplitude %.4f V (moved %.2f%%, %s %.1f mV), lv %.3f V on %s" \
-        [point_name $point] [dict get $result freq_ghz] [dict get $result shift_mhz] [dict get $result amplitude_v] [expr {100 * [dict get $result change]}] \
-        [dict get $result drift_node] [expr {1000 * [dict get $result drift_v]}] \
-        [dict get $point_peaks lv] [join [dict get $point_peaks lv_pair] " to "]]
-}
-
-# points and failures are printed as each run ends, so that a run stopped by its time limit still shows them
-proc run_done {file status log} {
-    global runs results failures seconds retry factor
-    set name [lindex [split $file _] 0]
-    if {$status ne "ok"} {
-        if {$factor == 1 && [bands::step_failure $log]} {
-            dict set retry $name 1
-            return ok
-        }
-        lappend failures "$file: $status"
-        puts stderr "osc_bands: $file: $status"
-        return $status
-    }
-    lassign [dict get $runs $name] points schedule
-    if {[catch {
-        set seconds [expr {$seconds + [bands::run_seconds $log]}]
-        lassign [run_result $name $file $points $schedule] run_results run_failures
-    } message]} {
-        lappend failures "$file: $message"
-        puts stderr "osc_bands: $file: $message"
-        return $message
-    }
-    set results [dict merge $results $run_results]
-    lappend failures {*}$run_failures
-    puts [format "%s: %d points, %.0f s in ngspice" $file [llength $points] [bands::run_seconds $log]]
-    dict for {point result} $run_results {
-        print_point $point $result
-    }
-    foreach failure $run_failures {
-        puts stderr "osc_bands: $failure"
-    }
-    flush stdout
-    return [expr {[llength $run_failures] ? "unsettled" : "ok"}]
+proc load_line {cell instance} {
+    global subckts
+    return "$instance [join [lmap port [dict get $subckts $cell ports] {if {$port eq "vss"} {string cat 0} {set port}}]] $cell"
 }
 
 proc write_file {name text} {
@@ -141,93 +74,177 @@ proc write_file {name text} {
     close $handle
 }
 
-# A run stopped for its time step runs once more at twice the steps a cycle,
-# from a root run at the same step, since a snapshot keeps its time step.
+proc circuit {name points schedule steps stop} {
+    global env subckts pairs
+    set step [expr {1.0 / [dict get $bands::settings f_nominal] / $steps}]
+    set period [expr {1.0 / [dict get $bands::settings f_ref]}]
+    set lines [list "oscillator bands, $name" ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
+    foreach cell {mid_bank_bench ref_buffer_bench osc} {
+        lappend lines [bands::subckt_text $subckts $cell]
+    }
+    lappend lines {*}[start_lines] {*}[bands::code_sources $points $schedule]
+    lappend lines [load_line bias xbias]
+    lappend lines "xosc vcc vdd 0 ep en vtune [join [bands::bus coarse 4]] [join [bands::bus mid_n 64]] v_amp v_half vb_tail osc"
+    lappend lines [format "vrefsource refsource 0 pulse(0 %s 0 100p 100p %.6g %.6g)" $env(SIGNOFF_VDD) [expr {$period / 2 - 100e-12}] $period]
+    lappend lines "rrefsource refsource ref 50" [load_line ref_buffer_bench xref] [load_line sampler xsampler] \
+        [load_line iq_divider xdivider]
+    set nodes [lmap node [concat ep en [bands::pair_nodes $pairs]] {format v(%s) $node}]
+    for {set index 0} {$index < [llength $nodes]} {incr index 8} {
+        lappend lines ".save [join [lrange $nodes $index [expr {$index + 7}]]]"
+    }
+    lappend lines [format ".tran %.6g %.6g 0 %.6g" $step $stop $step] .end
+    write_file $name.cir [join $lines \n]\n
+    return $step
+}
+
+proc point_name {point} {
+    return [format "coarse %2d mid %2d vtune %.2f" {*}$point]
+}
+
+# Frequency and amplitude of every point of a finished run, from its
+# settled windows, and its stress peaks over the whole run.
+proc run_done {name status log} {
+    global runs results peaks failures seconds
+    if {$status ne "ok"} {
+        lappend failures "$name: $status"
+        puts stderr "osc_bands: $name: $status"
+        error $status
+    }
+    lassign [dict get $runs $name] run_points schedule step
+    if {[catch {
+        set seconds [expr {$seconds + [bands::cpu_seconds $log]}]
+        set run_peaks [bands::read_peaks $log $::pairs]
+        dict for {kind worst} $run_peaks {
+            if {![dict exists $peaks $kind] || [lindex $worst 0] > [lindex [dict get $peaks $kind] 0]} {
+                dict set peaks $kind $worst
+            }
+        }
+        set wave [measure::read_wrdata [file join $::env(SIGNOFF_DIR) $name.txt] 1]
+        set times [dict get $wave time]
+        set values [lindex [dict get $wave values] 0]
+    } message]} {
+        lappend failures "$name: $message"
+        puts stderr "osc_bands: $name: $message"
+        error $message
+    }
+    puts [format "%s: %d points, %.0f s of CPU, peaks vce %.3f V, forward bc %.3f V, lv %.3f V" $name [llength $run_points] \
+        [bands::cpu_seconds $log] {*}[lmap kind {vce bcf lv} {lindex [dict get $run_peaks $kind] 0}]]
+    foreach point $run_points timing $schedule {
+        lassign $timing -> start end
+        set label "[point_name $point], $name"
+        if {[catch {bands::settled $times $values $start [expr {($end - $start) / 2}] \
+                [dict get $bands::settings window_cycles] [dict get $bands::settings tolerance]} result]} {
+            lappend failures "$label: $result"
+            puts stderr "osc_bands: $label: $result"
+            continue
+        }
+        dict set result step $step
+        dict set results $name $point $result
+        puts [format "%s: %.5f GHz as read (windows %+.2f MHz apart), differential amplitude %.4f V (moved %.2f%%)" \
+            $label [dict get $result freq_ghz] [dict get $result shift_mhz] [dict get $result amplitude_v] \
+            [expr {100 * [dict get $result change]}]]
+    }
+    flush stdout
+    if {$name eq "root"} {
+        return [lrange [dict keys $runs] 2 end]
+    }
+    return {}
+}
+
+# runs: the root and a check of its point at the finer step start together,
+# and the chains start from the root's snapshot as it ends
+set period [expr {1.0 / [dict get $bands::settings f_ref]}]
+set root_end [lindex $timings 0 end 2]
+set stop [expr {[tcl::mathfunc::max {*}[lmap timing $timings {lindex $timing end 2}]] + $period}]
+set runs [dict create]
+if {[catch {
+    set step [circuit root [list $root_point] [lindex $timings 0] [dict get $bands::settings steps_per_cycle] $stop]
+    dict set runs root [list [list $root_point] [lindex $timings 0] $step]
+    write_file root.cmd [bands::commands root $root_end $pairs]
+    set step [circuit check [list $root_point] [lindex $timings 0] [dict get $bands::settings check_steps] [expr {$root_end + $period}]]
+    dict set runs check [list [list $root_point] [lindex $timings 0] $step]
+    write_file check.cmd [bands::commands check $root_end $pairs]
+    set index 0
+    foreach chain $chains timing [lrange $timings 1 end] {
+        set name chain[incr index]
+        set step [circuit $name [list $root_point {*}$chain] [list [lindex $timings 0 0] {*}$timing] \
+            [dict get $bands::settings steps_per_cycle] $stop]
+        dict set runs $name [list $chain $timing $step]
+        write_file $name.cmd [bands::commands $name [lindex $timing end 2] $pairs root.snap]
+    }
+} message]} {
+    fail $message
+}
 set results [dict create]
+set peaks [dict create]
 set failures {}
 set seconds 0.0
-set retry [dict create]
-set count 0
-set pending [lrange [dict keys $runs] 1 end]
-set steps [dict get $bands::settings steps_per_cycle]
-foreach factor {1 2} {
-    bands::configure steps_per_cycle [expr {$steps * $factor}]
-    set suffix [expr {$factor == 1 ? "" : "_fine"}]
-    if {[catch {
-        lassign [dict get $runs root] root_points root_schedule
-        write_file root$suffix.cir [bands::circuit_file $subckts $root_points $root_schedule $state_nodes $peak_nodes $stop]
-        write_file root$suffix.cmd [bands::root_commands root$suffix [lindex $root_schedule end 2] $state_nodes $peak_nodes]
-        foreach name $pending {
-            lassign [dict get $runs $name] chain_points chain_schedule
-            write_file $name$suffix.cir [bands::circuit_file $subckts [list $root_point {*}$chain_points] \
-                [list [lindex $root_schedule 0] {*}$chain_schedule] $state_nodes $peak_nodes $stop]
-            write_file $name$suffix.cmd [bands::chain_commands $name$suffix root$suffix [lindex $chain_schedule end 2] \
-                $state_nodes $peak_nodes]
-        }
-        bands::run_all [list root$suffix] run_done
-        incr count
-        if {[llength $failures] == 0 && ![dict exists $retry root]} {
-            bands::run_all [lmap name $pending {string cat $name $suffix}] run_done
-            incr count [llength $pending]
-        }
-    } message]} {
-        fail $message
-    }
-    if {[llength $failures] || [dict size $retry] == 0} break
-    if {[dict exists $retry root]} {
-        set note "root: time step too small"
-    } else {
-        set pending [dict keys $retry]
-        set note "[join $pending {, }]: time step too small"
-    }
-    puts stderr "osc_bands: $note, run again from a root run at [expr {2 * $steps}] steps a cycle"
-    set retry [dict create]
+if {[catch {bands::run_all {root check} run_done} message]} {
+    fail $message
 }
-if {[dict size $retry]} {
-    lappend failures "[join [dict keys $retry] {, }]: time step too small at [expr {2 * $steps}] steps a cycle"
-}
-bands::configure steps_per_cycle $steps
-
+set wall [expr {([clock milliseconds] - $started) / 1000.0}]
+puts [format "%d ngspice runs, %d at once, %.0f s of CPU, %.0f s of wall time" [dict size $runs] \
+    [dict get $bands::settings jobs] $seconds $wall]
 if {[llength $failures]} {
-    fail "[llength $failures] failures, [dict size $results] of [llength $points] points measured, no figures"
-}
-if {[dict size $results] != [llength $points]} {
-    fail "[dict size $results] of [llength $points] points have results"
+    fail "[llength $failures] failures, no figures"
 }
 
+# figures: absolute frequencies with the integrator's known error removed,
+# differences as read
 if {[catch {
-    set bandlist {}
-    for {set code 0} {$code < 16} {incr code} {
-        lappend bandlist [list $code [dict get $results [list $code 64 0.30] freq_ghz] [dict get $results [list $code 0 0.90] freq_ghz]]
-    }
-    lassign [bands::range $bandlist] fmin fmax
-    set figures [list fmin_ghz $fmin fmax_ghz $fmax overlap_steps [bands::overlap_steps $bandlist]]
-    if {$mid_steps} {
-        set unit_steps [list \
-            [bands::unit_step [dict get $results {0 0 0.60} freq_ghz] [dict get $results {0 1 0.60} freq_ghz] 1] \
-            [bands::unit_step [dict get $results {0 63 0.60} freq_ghz] [dict get $results {0 64 0.60} freq_ghz] 1]]
-        lappend figures mid_step_mhz [bands::largest $unit_steps]
-    }
-    set peaks {vce {} bcf {} lv {}}
-    set amplitudes {}
-    dict for {point result} $results {
-        foreach kind {vce bcf lv} {
-            dict lappend peaks $kind [dict get $result peaks $kind]
+    set read [dict create]
+    set corrected [dict create]
+    dict for {name run_results} $results {
+        if {$name eq "check"} continue
+        dict for {point result} $run_results {
+            dict set read $point [dict get $result freq_ghz]
+            dict set corrected $point [expr {1e-9 * [bands::trap_corrected [expr {1e9 * [dict get $result freq_ghz]}] [dict get $result step]]}]
         }
-        lappend amplitudes [dict get $result amplitude_v]
     }
-    lappend figures \
-        peak_vce_v [bands::largest [dict get $peaks vce]] \
-        peak_bc_fwd_v [bands::largest [dict get $peaks bcf]] \
-        peak_lv_v [bands::largest [dict get $peaks lv]] \
-        amplitude_min_v [tcl::mathfunc::min {*}$amplitudes] \
-        amplitude_max_v [bands::largest $amplitudes]
+    set bands_read {}
+    set bands_corrected {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend bands_read [list $code [dict get $read [list $code 64 0.30]] [dict get $read [list $code 0 0.90]]]
+        lappend bands_corrected [list $code [dict get $corrected [list $code 64 0.30]] [dict get $corrected [list $code 0 0.90]]]
+    }
+    lassign [bands::range $bands_corrected] fmin fmax
+    lassign [bands::range $bands_read] fmin_read fmax_read
+    set figures [list fmin_ghz $fmin fmax_ghz $fmax \
+        fmin_correction_mhz [expr {1000 * ($fmin - $fmin_read)}] fmax_correction_mhz [expr {1000 * ($fmax - $fmax_read)}] \
+        overlap_steps [bands::overlap_steps $bands_read]]
+
+    set check [dict get $results check $root_point]
+    set check_ghz [expr {1e-9 * [bands::trap_corrected [expr {1e9 * [dict get $check freq_ghz]}] [dict get $check step]]}]
+    set difference [expr {1000 * ([dict get $corrected $root_point] - $check_ghz)}]
+    lappend figures check_ghz [dict get $corrected $root_point] check_fine_ghz $check_ghz check_difference_mhz $difference
+
+    if {$mid_steps} {
+        lappend figures mid_step_mhz [bands::largest [list \
+            [bands::unit_step [dict get $read {0 0 0.60}] [dict get $read {0 1 0.60}] 1] \
+            [bands::unit_step [dict get $read {0 63 0.60}] [dict get $read {0 64 0.60}] 1]]]
+    }
+    set amplitudes {}
+    dict for {name run_results} $results {
+        dict for {point result} $run_results {
+            lappend amplitudes [dict get $result amplitude_v]
+        }
+    }
+    lappend figures amplitude_min_v [tcl::mathfunc::min {*}$amplitudes] amplitude_max_v [bands::largest $amplitudes]
+    foreach kind {vce bcf lv} figure {peak_vce_v peak_bc_fwd_v peak_lv_v} {
+        lassign [dict get $peaks $kind] value a b
+        puts [format "%s from %s to %s" $figure $a $b]
+        lappend figures $figure $value
+    }
 } message]} {
     fail $message
 }
 
-puts [format "%d points in a root run and %d chains, %d ngspice runs, %.0f s of wall time, %.0f s in ngspice" [llength $points] \
-    [llength $chains] $count [expr {([clock milliseconds] - $started) / 1000.0}] $seconds]
+# the correction holds only while the 50-step and 200-step figures agree
+if {abs($difference) > 1.0} {
+    fail [format "the corrected frequency at %s reads %.1f MHz apart at %d and %d steps a cycle, so the correction is untrue" \
+        [point_name $root_point] $difference [dict get $bands::settings steps_per_cycle] [dict get $bands::settings check_steps]]
+}
+lappend figures cpu_seconds $seconds wall_seconds $wall
 foreach {figure value} $figures {
-    puts [format "%s = %.4f" $figure $value]
+    puts [format "%s = %.6g" $figure $value]
 }

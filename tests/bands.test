@@ -1,7 +1,15 @@
 package require tcltest
 namespace import ::tcltest::*
 
-source [file join [file dirname [file normalize [info script]]] .. benches lib bands.tcl]
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches lib bands.tcl]
+
+proc read_case {name} {
+    set handle [open [file join $::here cases $name]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
 
 test range-1 {lowest and highest band ends} -body {
     bands::range {{0 13.2 13.6} {1 13.1 13.5} {2 12.4 12.9}}
@@ -105,7 +113,7 @@ test subckt-2 {subcircuit without .ends} -body {
 
 test flatten-1 {ports map to the parent nets, inner nets get the path} -body {
     bands::flatten [bands::read_subckts $netlist] top xt {ep en 0}
-} -result {{xt.xu.xq1 npn13g2 {ep xt.xu.mid xt.xu.e1 0} {nx 2 le 0.9u}} {xt.xu.xm1 sg13_lv_nmos {xt.xu.ctl xt.xu.mid xt.xu.ctl 0} {w 1u l 0.5u}} {xt.xr rppd {ep en 0} {w 1u l 2u}} {xt.l1 inductor {ep en}}}
+} -result {{xt.xu.xq1 npn13g2 {ep xt.xu.mid xt.xu.e1 0}} {xt.xu.xm1 sg13_lv_nmos {xt.xu.ctl xt.xu.mid xt.xu.ctl 0}} {xt.xr rppd {ep en 0}}}
 
 test flatten-2 {wrong net count} -body {
     bands::flatten [bands::read_subckts $netlist] top xt {ep en}
@@ -115,71 +123,138 @@ test flatten-3 {unknown subcircuit} -body {
     bands::flatten [bands::read_subckts $netlist] nokit xt {}
 } -returnCodes error -result {no subcircuit nokit}
 
+test rename-1 {subcircuit and its instances renamed} -body {
+    set subckts [bands::rename [bands::read_subckts $netlist] pair pair_bench]
+    list [dict keys $subckts] [lindex [dict get $subckts top lines] 0]
+} -result {{top pair_bench} {xu p n vss pair_bench}}
+
+# banks
+
+set bank {
+.subckt bank ep en c[2] c[1] c[0] vdd vss
+xcp[2] ep g[2] cap_cmim w=1u l=1u m=1
+xm[2] c[2] g[2] c[2] vss sg13_lv_nmos w=1u l=0.5u
+xcp[1] ep g[1] cap_cmim w=1u l=1u m=2
+xm[1] c[1] g[1] c[1] vss sg13_lv_nmos w=1u l=0.5u
+xcp[0] ep g[0] cap_cmim w=1u l=1u m=1
+xm[0] c[0] g[0] c[0] vss sg13_lv_nmos w=1u l=0.5u
+xrb vdd vg vss rppd w=0.5e-6 l=46e-6 m=1 b=0
+.ends
+}
+
+test merge-1 {first unit of a group carries the group's m, the others are left out} -body {
+    set subckts [bands::merge_units [bands::read_subckts $bank] bank {{1 2} {0}}]
+    lmap words [dict get $subckts bank lines] {join $words}
+} -result {{xcp[1] ep g[1] cap_cmim w=1u l=1u m=4} {xm[1] c[1] g[1] c[1] vss sg13_lv_nmos w=1u l=0.5u m=2} {xcp[0] ep g[0] cap_cmim w=1u l=1u m=1} {xm[0] c[0] g[0] c[0] vss sg13_lv_nmos w=1u l=0.5u m=1} {xrb vdd vg vss rppd w=0.5e-6 l=46e-6 m=1 b=0}}
+
+test merge-2 {unit in no group} -body {
+    bands::merge_units [bands::read_subckts $bank] bank {{1 2}}
+} -returnCodes error -result {unit 0 of bank is in no group}
+
+test merge-3 {garbled m} -body {
+    bands::merge_units [bands::read_subckts [string map {m=2 m=2.5} $bank]] bank {{1 0 2}}
+} -returnCodes error -match glob -result {m of xcp\[1\] is not a positive integer*}
+
+test groups-1 {band ends leave every mid unit alike} -body {
+    bands::configure vdd 1.2
+    set groups [bands::unit_groups {{0 0 0.9} {5 64 0.3}}]
+    list [llength $groups] [llength [lindex $groups 0]]
+} -result {1 64}
+
+test groups-2 {unit steps at either end split off the end units} -body {
+    lmap group [bands::unit_groups {{0 0 0.6} {0 1 0.6} {0 63 0.6} {0 64 0.6}}] {list [lindex $group 0] [llength $group]}
+} -result {{0 1} {1 62} {63 1}}
+
+set buffer {
+.subckt buffer ref out spare vdd vss
+xn0 refb ref vss vss sg13_lv_nmos w=2u l=0.13u
+xp0 refb ref vdd vdd sg13_lv_pmos w=4u l=0.13u
+xn1 out refb vss vss sg13_lv_nmos w=4u l=0.13u
+xn2 chain refb vss vss sg13_lv_nmos w=1u l=0.13u
+xn3 spare chain vss vss sg13_lv_nmos w=1u l=0.13u
+xf1 q fclk vdd vss sg13g2_dfrbp_1
+xc1 out vss cap_cmim w=1u l=1u
+xc2 spare vss cap_cmim w=1u l=1u
+.ends
+}
+
+test prune-1 {only what drives the used net stays, and the gate loads on it} -body {
+    set subckts [bands::prune [bands::read_subckts $buffer] buffer {out vdd vss}]
+    lmap words [dict get $subckts buffer lines] {lindex $words 0}
+} -result {xn0 xp0 xn1 xn2 xc1}
+
+test prune-2 {a used net through a cell keeps the cell} -body {
+    set subckts [bands::prune [bands::read_subckts $buffer] buffer {spare fclk}]
+    lmap words [dict get $subckts buffer lines] {lindex $words 0}
+} -result {xn0 xp0 xn1 xn2 xn3 xf1 xc2}
+
+# stress
+
 test pairs-1 {npn pairs and the distinct lv pairs of a device with tied source and drain} -body {
     bands::stress_pairs [bands::flatten [bands::read_subckts $netlist] top xt {ep en 0}]
-} -result {vce {{ep xt.xu.e1}} bcf {{xt.xu.mid ep}} lv {{0 xt.xu.ctl} {0 xt.xu.mid} {xt.xu.ctl xt.xu.mid}}}
+} -result {{bcf xt.xu.mid ep} {lv 0 xt.xu.ctl} {lv 0 xt.xu.mid} {lv xt.xu.ctl xt.xu.mid} {vce ep xt.xu.e1}}
 
 test pairs-2 {lv device with three terminals} -body {
     bands::stress_pairs {{x1 sg13_lv_nmos {a b c}}}
 } -returnCodes error -match glob -result {*expected 4*}
 
-test nodes-3 {moving nodes of the stress pairs, held nodes left out} -body {
-    set devices [bands::flatten [bands::read_subckts $netlist] top xt {ep en 0}]
-    bands::peak_nodes $devices {xt.xu.ctl 0.6}
-} -result {ep xt.xu.e1 xt.xu.mid}
+test pairs-3 {oscillator without an npn} -body {
+    bands::stress_pairs {{x1 sg13_lv_nmos {a b c d}}}
+} -returnCodes error -result {no npn13G2 device}
 
-test nodes-4 {oscillator without an npn} -body {
-    bands::peak_nodes {{x1 sg13_lv_nmos {a b c d}}} {}
-} -returnCodes error -result {no npn13G2 in the oscillator}
+test peaks-1 {ngspice lines for a pair to ground} -body {
+    bands::peak_commands {{lv 0 x.g[0]}}
+} -result {{let peak_high0 = vecmax(0 - "x.g[0]")} {let peak_low0 = vecmin(0 - "x.g[0]")} {print peak_high0} {print peak_low0}}
 
-# samples before 1 s are skipped; vce peaks at 2.1 V on one sample, not the
-# 2.3 V of the extremes, mid goes 0.2 V above the collector, lv peaks at 1.7 V
-set devices [bands::flatten [bands::read_subckts $netlist] top xt {ep en 0}]
-set times {0 1 2 3}
-set columns {{9 1.5 2.5 1.0} {9 0.2 0.4 1.0} {9 0.5 1.7 1.2}}
+set pairs {{bcf b c} {lv g d} {lv g s} {vce c e}}
 
-test peaks-1 {known peaks} -body {
-    set result [bands::peaks $devices {xt.xu.ctl 0.6} {ep xt.xu.e1 xt.xu.mid} $times $columns 1]
-    lmap kind {vce bcf lv} {format %.2f [dict get $result $kind]}
-} -result {2.10 0.20 1.70}
+# vce 1.45 V, bc 0.35 V forward; lv 1.10 V from g to d, and 1.25 V from s above g
+test peaks-2 {known peaks, lv worst on the negative side} -body {
+    set result [bands::read_peaks [read_case peaks_log.txt] $pairs]
+    lmap kind {vce bcf lv} {list [format %.2f [lindex [dict get $result $kind] 0]] {*}[lrange [dict get $result $kind] 1 2]}
+} -result {{1.45 c e} {0.35 b c} {1.25 g s}}
 
-# with ctl at 2.5 V the worst lv pair is ctl against mid through its least value
-test peaks-2 {worst lv pair on the negative side} -body {
-    set result [bands::peaks $devices {xt.xu.ctl 2.5} {ep xt.xu.e1 xt.xu.mid} $times $columns 1]
-    format %.2f [dict get $result lv]
-} -result 2.50
-
-test peaks-3 {worst lv pair with the held node on the other side} -body {
-    set result [bands::peaks $devices {xt.xu.ctl -1.0} {ep xt.xu.e1 xt.xu.mid} $times $columns 1]
-    format %.2f [dict get $result lv]
-} -result 2.70
+test peaks-3 {worst lv pair picked in the other order} -body {
+    set log [string map {high1 high2 low1 low2 high2 high1 low2 low1} [read_case peaks_log.txt]]
+    dict get [bands::read_peaks $log $pairs] lv
+} -result {1.25 g d}
 
 test peaks-4 {base-collector never forward stays negative} -body {
-    set result [bands::peaks $devices {xt.xu.ctl 0.6} {ep xt.xu.e1 xt.xu.mid} $times {{9 2.5 2.5 2.5} {9 0.2 0.4 1.0} {9 0.5 1.7 1.2}} 1]
-    format %.2f [dict get $result bcf]
-} -result -0.80
+    set log [string map {"peak_high0 = 3.5e-01" "peak_high0 = -8.0e-01"} [read_case peaks_log.txt]]
+    lindex [dict get [bands::read_peaks $log $pairs] bcf] 0
+} -result -0.8
 
-test peaks-5 {missing node} -body {
-    bands::peaks $devices {xt.xu.ctl 0.6} {ep xt.xu.e1} $times [lrange $columns 0 1] 1
-} -returnCodes error -result {no waveform for xt.xu.mid}
+test peaks-5 {missing peak} -body {
+    bands::read_peaks [read_case peaks_log.txt] [concat $pairs {{vce q e}}]
+} -returnCodes error -result {no high peak for vce from q to e}
 
-test peaks-6 {garbled sample} -body {
-    bands::peaks $devices {xt.xu.ctl 0.6} {ep xt.xu.e1 xt.xu.mid} $times {{9 1.5 2.5 2.0} {9 0.2 nan 1.0} {9 0.5 1.7 1.2}} 1
-} -returnCodes error -match glob -result {*not a finite number*}
+test peaks-6 {garbled peak} -body {
+    bands::read_peaks [string map {1.45 1.4x5} [read_case peaks_log.txt]] $pairs
+} -returnCodes error -match glob -result {peak high 3 is not a number*}
 
-test peaks-7 {short column} -body {
-    bands::peaks $devices {xt.xu.ctl 0.6} {ep xt.xu.e1 xt.xu.mid} $times {{9 1.5 2.5 2.0} {9 0.2 1.0} {9 0.5 1.7 1.2}} 1
-} -returnCodes error -match glob -result {node xt.xu.e1 has 3 samples*}
+# integrator
 
-test nodes-1 {drift nodes: large cmim outside the skipped instances, less ground and supplies} -body {
-    bands::slow_nodes {{xo.xcore.c1 cap_cmim {xo.tb 0} {w 20e-6 l 20e-6}} {xo.xcore.c2 cap_cmim {ep xo.xcore.dp} {w 3u l 3u}}
-        {xo.xmid.cb cap_cmim {xo.xmid.vgate 0} {w 20e-6 l 20e-6}} {xb.c3 cap_cmim {v_amp vdd} {w 30u l 30u}}
-        {xb.q1 npn13g2 {vcc v_amp xb.e 0} {nx 1}}} {xo.xmid.}
-} -result {v_amp xo.tb}
+# 50 steps a cycle at 12.8 GHz read 16.87 MHz low, 200 steps 1.05 MHz
+test trap-1 {correction at 50 and 200 steps a cycle} -body {
+    lmap steps {50 200} {format %.2f [expr {([bands::trap_corrected 12.8e9 [expr {1 / (12.8e9 * $steps)}]] - 12.8e9) / 1e6}]}
+} -result {16.87 1.05}
 
-test nodes-2 {cmim without its size} -body {
-    bands::slow_nodes {{xo.c1 cap_cmim {a 0} {m 1}}} {}
-} -returnCodes error -result {xo.c1 has no w and l}
+# a phase of pi/8 read each step stands for tan(pi/8) / (pi/8) of the frequency read
+test trap-2 {exact inverse of the phase error} -body {
+    format %.6f [bands::trap_corrected 1.0 0.125]
+} -result 1.054786
+
+test trap-3 {garbled frequency} -body {
+    bands::trap_corrected 12.8e9x 1e-12
+} -returnCodes error -match glob -result {frequency is not a number*}
+
+test trap-4 {missing step} -body {
+    bands::trap_corrected 12.8e9 {}
+} -returnCodes error -match glob -result {time step is not a number*}
+
+test trap-5 {negative step} -body {
+    bands::trap_corrected 12.8e9 -1e-12
+} -returnCodes error -result {frequency and time step must be positive}
 
 # waveforms
 
@@ -238,18 +313,7 @@ test amplitude-1 {half the peak to peak} -body {
     bands::amplitude {0 1 2 3 4} {0.1 0.5 -0.3 0.2 9} 0 3
 } -result 0.4
 
-# decks
-
-set loads {
-.subckt bias vb_tail vb_pump v_half v_preset v_amp vcc vdd vss
-.ends
-.subckt ref_buffer ref trk trkb pulse strobe clk_logic ref_ok vdd vss
-.ends
-.subckt sampler ep en trk trkb hp hn v_half vdd vss
-.ends
-.subckt iq_divider ep en ip in qp qn vb_tail vcc vss
-.ends
-}
+# codes and schedule
 
 test levels-1 {coarse bits and mid units from the codes} -body {
     bands::configure vdd 1.2
@@ -363,189 +427,37 @@ test sources-3 {schedule of another chain} -body {
     bands::code_sources {{0 0 0.9} {0 1 0.6}} [bands::schedule 0 {4 1 1}]
 } -returnCodes error -result {3 scheduled steps for 2 points}
 
-test circuit-1 {supplies, the sources given and the loads by pin name} -body {
-    bands::configure vdd 1.2 vcc 2.5 header {} netlist {} osc {}
-    set text [join [bands::circuit [bands::read_subckts $loads] {{vtune vtune 0 0.45}}] \n]
-    list [regexp -line {^vcc vcc 0 2.5$} $text] \
-        [regexp -line {^vtune vtune 0 0.45$} $text] \
-        [regexp -line {^xsampler ep en trk trkb hp hn v_half vdd 0 sampler$} $text] \
-        [regexp -line {^rrefsource refsource ref 50$} $text] \
-        [regexp -line {^xbias vb_tail vb_pump v_half v_preset v_amp vcc vdd 0 bias$} $text]
-} -result {1 1 1 1 1}
 
-test circuit-2 {load cell missing from the netlist} -body {
-    bands::circuit {} {}
-} -returnCodes error -result {no subcircuit bias for the oscillator bench}
+# runs
 
-# 50 steps a cycle at 12.8 GHz, saved from one cycle before the root windows at 20 ns
-test circuit-3 {circuit of a chain with its codes, kick, saved nodes and stop, and no option line} -body {
-    bands::configure f_nominal 12.8e9 steps_per_cycle 50 settle_periods 8 window_periods 1 code_delay 10e-12 vcc 2.5
-    set schedule [concat [bands::schedule 0 {8}] [bands::schedule 25e-9 {1}]]
-    set text [bands::circuit_file [bands::read_subckts $loads] {{0 0 0.9} {0 1 0.9}} $schedule {a} {x.g[0] ep} 40e-9]
-    list [regexp -line {^\.tran 1\.5625e-12 4e-08 1\.99219e-08 1\.5625e-12$} $text] \
-        [regexp -line {^vm0 mid_n\[0\] 0 pwl\(0 1\.2 2\.501e-08 1\.2 2\.509e-08 0\)$} $text] \
-        [regexp -line {^\.ic v\(xosc\.bp\)=1\.9925 v\(xosc\.bn\)=1\.9725$} $text] \
-        [regexp -line {^\.save v\(a\) v\(en\) v\(ep\) v\(x\.g\[0\]\)$} $text] \
-        [regexp -line {^\.end$} $text] [regexp -line {^\.(option|control)} $text]
-} -result {1 1 1 1 1 0}
+test commands-1 {root run stops after its point, writes the difference and its peaks, and saves a snapshot} -body {
+    split [bands::commands root 25e-9 {{vce c e}}] \n
+} -result {{set num_threads=1} {source root.cir} {stop when time > 2.5e-08} run {set wr_singlescale} {set numdgt=7} {wrdata root.txt v(ep)-v(en)} {let peak_high0 = vecmax("c" - "e")} {let peak_low0 = vecmin("c" - "e")} {print peak_high0} {print peak_low0} {snsave root.snap} quit {}}
 
-test commands-1 {root run stops after its windows, writes its nodes and saves a snapshot} -body {
-    split [bands::root_commands root 25e-9 {a} {x.g[0]}] \n
-} -result {{set num_threads=1} {source root.cir} {stop when time > 2.5e-08} run {set wr_singlescale} {set numdgt=6} {wrdata root.txt v(ep)-v(en) "a" "x.g[0]"} {snsave root.snap} {rusage totalcputime} quit {}}
+test commands-2 {chain loads the snapshot with its own circuit and saves none} -body {
+    set lines [split [bands::commands chain1 4e-8 {} root.snap] \n]
+    list [lrange $lines 0 3] [lsearch -glob $lines snsave*]
+} -result {{{set num_threads=1} {snload chain1.cir root.snap} {stop when time > 4e-08} resume} -1}
 
-test commands-2 {chain loads the snapshot with its own circuit} -body {
-    lrange [split [bands::chain_commands chain1 root 4e-8 {a} {}] \n] 0 3
-} -result {{set num_threads=1} {snload chain1.cir root.snap} {stop when time > 4e-08} resume}
+test cpu-1 {CPU seconds of the children, user and system} -body {
+    bands::cpu_seconds "ngspice-45 done\n0m0.002s 0m0.001s\n2m3.500s 0m1.250s\n"
+} -result 124.75
 
-# results
-
-# rows at 0 to 10 s, and each span keeps one row either side
-proc write_rows {name rows} {
-    set path [makeFile {} $name]
-    set handle [open $path w]
-    puts -nonewline $handle [join $rows \n]
-    close $handle
-    return $path
-}
-
-test spans-1 {rows of each span with one either side} -setup {
-    set path [write_rows spans_case.txt [lmap k {0 1 2 3 4 5 6 7 8 9 10} {list $k [expr {$k * 10}] [expr {-$k}]}]]
-} -body {
-    set spans [bands::read_spans $path 2 {{2 3} {6.5 7}}]
-    lmap span $spans {list [dict get $span time] [dict get $span values]}
-} -result {{{1 2 3 4} {{10 20 30 40} {-1 -2 -3 -4}}} {{6 7 8} {{60 70 80} {-6 -7 -8}}}} -cleanup {
-    removeFile spans_case.txt
-}
-
-test spans-2 {file ends inside the last span} -setup {
-    set path [write_rows spans_case.txt [lmap k {0 1 2 3} {list $k $k $k}]]
-} -body {
-    bands::read_spans $path 2 {{1 2} {3 5}}
-} -returnCodes error -match glob -result {*ends at 3 s, before the span \[3, 5\] is complete} -cleanup {
-    removeFile spans_case.txt
-}
-
-test spans-3 {garbled value inside a span} -setup {
-    set path [write_rows spans_case.txt {{0 0 0} {1 nan 1} {2 2 2} {3 3 3}}]
-} -body {
-    bands::read_spans $path 2 {{1 2}}
-} -returnCodes error -match glob -result {*not a number: 'nan'} -cleanup {
-    removeFile spans_case.txt
-}
-
-test spans-4 {row with a column missing outside the spans} -setup {
-    set path [write_rows spans_case.txt {{0 0} {1 1 1} {2 2 2} {3 3 3}}]
-} -body {
-    bands::read_spans $path 2 {{1 2}}
-} -returnCodes error -match glob -result {*line 1: not 3 numbers} -cleanup {
-    removeFile spans_case.txt
-}
-
-test spans-5 {overlapping spans} -body {
-    bands::read_spans [info script] 2 {{1 3} {2 4}}
-} -returnCodes error -match glob -result {spans must ascend*}
-
-test spans-6 {missing file} -body {
-    bands::read_spans nofile.txt 2 {{1 2}}
-} -returnCodes error -result {cannot read nofile.txt}
-
-# A point at 12.5 GHz with 0.9 V between the emitters. With ep at 2.0 V plus
-# half of it, e1 at 1.0 V and mid at 1.2 V, vce is 1.45 V, bc -0.35 V and lv 1.2 V.
-proc point_wave {rate drift} {
-    global period
-    lassign [sine 12.5e9 0.9 $rate [expr {80 * $period}]] times values
-    set state [lmap t $times {expr {0.7 + $drift / (32 * $period) * $t}}]
-    set ep [lmap v $values {expr {2.0 + $v / 2}}]
-    set e1 [lmap v $values {expr {1.0}}]
-    set mid [lmap v $values {expr {1.2}}]
-    return [dict create time $times values [list $values $state $ep $e1 $mid]]
-}
-
-test result-1 {settled point, known figures} -body {
-    bands::configure window_cycles 32 tolerance 0.02 drift_rate 3e6
-    set result [bands::point_result $devices {xt.xu.ctl 0.6} {a} {ep xt.xu.e1 xt.xu.mid} [point_wave 0 0] \
-        [expr {10 * $period}] [expr {74 * $period}]]
-    list [format %.4f [dict get $result freq_ghz]] [format %.3f [dict get $result amplitude_v]] \
-        [lmap kind {vce bcf lv} {format %.3f [dict get $result peaks $kind]}]
-} -result {12.5000 0.900 {1.450 -0.350 1.200}}
-
-test result-2 {unsettled point fails} -body {
-    bands::point_result $devices {xt.xu.ctl 0.6} {a} {ep xt.xu.e1 xt.xu.mid} [point_wave [expr {-0.04 / (32 * $period)}] 0] \
-        [expr {10 * $period}] [expr {74 * $period}]
-} -returnCodes error -match glob -result {amplitude not settled*}
-
-# 10 mV a window against 3 mV/ns over 2.56 ns
-test result-3 {drifting slow node fails} -body {
-    bands::point_result $devices {xt.xu.ctl 0.6} {a} {ep xt.xu.e1 xt.xu.mid} [point_wave 0 0.010] \
-        [expr {10 * $period}] [expr {74 * $period}]
-} -returnCodes error -result {a moved 10.0 mV between the windows}
-
-test result-4 {column missing} -body {
-    set wave [point_wave 0 0]
-    dict set wave values [lrange [dict get $wave values] 0 3]
-    bands::point_result $devices {xt.xu.ctl 0.6} {a} {ep xt.xu.e1 xt.xu.mid} $wave [expr {10 * $period}] [expr {74 * $period}]
-} -returnCodes error -match glob -result {4 columns for the reference*}
-
-test seconds-1 {run time from the ngspice log} -body {
-    bands::run_seconds "Total analysis time (seconds) = 1.1\nTotal elapsed time (seconds) = 612.500 \n"
-} -result 612.5
-
-test seconds-2 {log without its run time} -body {
-    bands::run_seconds "Total analysis time (seconds) = 1.1"
-} -returnCodes error -result {no run time in the log}
-
-# a node that ramps by s per second moves s times the window between the window means
-test drift-1 {ramping node, known move} -body {
-    lassign [sine 12.5e9 0.9 0 [expr {80 * $period}]] times values
-    set ramp [lmap t $times {expr {0.7 + 0.010 / (32 * $period) * $t}}]
-    set result [bands::drift $times $values [list $ramp] {xo.vc} [expr {10 * $period}] [expr {32 * $period}]]
-    list [format %.4f [lindex $result 0]] [lindex $result 1]
-} -result {0.0100 xo.vc}
-
-test drift-2 {node swinging in phase with the reference does not move} -body {
-    lassign [sine 12.5e9 0.9 0 [expr {80 * $period}]] times values
-    set swing [lmap v $values {expr {1.2 + 0.5 * $v}}]
-    format %.5f [lindex [bands::drift $times $values [list $swing] {ep} [expr {10 * $period}] [expr {32 * $period}]] 0]
-} -result 0.00000
-
-test drift-3 {worst node picked in either order} -body {
-    lassign [sine 12.5e9 0.9 0 [expr {80 * $period}]] times values
-    set small [lmap t $times {expr {0.7 + 0.002 / (32 * $period) * $t}}]
-    set large [lmap t $times {expr {0.7 - 0.020 / (32 * $period) * $t}}]
-    set t_skip [expr {10 * $period}]
-    set t_window [expr {32 * $period}]
-    list [lindex [bands::drift $times $values [list $small $large] {a b} $t_skip $t_window] 1] \
-        [lindex [bands::drift $times $values [list $large $small] {b a} $t_skip $t_window] 1]
-} -result {b b}
-
-test drift-4 {garbled sample} -body {
-    bands::drift {0 1e-12 2e-12 3e-12} {-1 1 -1 1} {{0.1 abc 0.2 0.3}} {a} 0 1e-12
-} -returnCodes error -match glob -result {*not a finite number*}
-
-test drift-5 {no crossing in the second window} -body {
-    bands::drift {0 1 2 3 4} {-1 1 1 1 1} {{0 0 0 0 0}} {a} 0 2
-} -returnCodes error -result {no zero crossing in one of the windows}
-
-test drift-6 {column count} -body {
-    bands::drift {0 1} {-1 1} {{0 0} {0 0}} {a} 0 1
-} -returnCodes error -result {2 columns for 1 nodes}
-
-test retry-1 {time step failure is run again, other failures are not} -body {
-    list [bands::step_failure "doAnalyses: TRAN:  Timestep too small; time = 1e-10"] \
-        [bands::step_failure "Error: unknown subckt: xq1"]
-} -result {1 0}
+test cpu-2 {log without times} -body {
+    bands::cpu_seconds "ngspice-45 done\n"
+} -returnCodes error -result {no CPU time at the end of the log}
 
 test log-1 {ngspice error line} -body {
-    bands::check_log p "Circuit: x\nError: unknown subckt: xq1\n"
-} -returnCodes error -match glob -result {p: Error: unknown subckt*}
+    bands::check_log "Circuit: x\nError: unknown subckt: xq1\n"
+} -returnCodes error -match glob -result {Error: unknown subckt*}
 
 test log-2 {time step too small} -body {
-    bands::check_log p "doAnalyses: TRAN:  Timestep too small; time = 1e-9"
+    bands::check_log "doAnalyses: TRAN:  Timestep too small; time = 1e-9"
 } -returnCodes error -match glob -result {*Timestep too small*}
 
 test log-3 {snapshot that cannot be read} -body {
-    bands::check_log chain1 "ngspice 2 -> snload chain1.cir root.snap\nUnable to read spice circuit from snapshot.\n"
-} -returnCodes error -match glob -result {chain1: Unable to read*}
+    bands::check_log "ngspice 2 -> snload chain1.cir root.snap\nUnable to read spice circuit from snapshot.\n"
+} -returnCodes error -match glob -result {Unable to read*}
 
 test configure-1 {unknown setting} -body {
     bands::configure colour red
@@ -553,15 +465,24 @@ test configure-1 {unknown setting} -body {
 
 test jobs-1 {pool size must be positive} -body {
     bands::configure jobs 0
-    bands::run_all {}
+    bands::run_all {} {}
 } -returnCodes error -match glob -result {jobs must be*} -cleanup {
     bands::configure jobs 2
 }
 
-test jobs-2 {a failed run drops the runs still queued} -setup {
+# the first run names the next, and a failed run drops the runs still queued
+proc pool_done {name status log} {
+    lappend ::pool_seen $name $status
+    if {$status ne "ok"} {
+        error $status
+    }
+    return [expr {$name eq "first" ? {bad good} : {}}]
+}
+
+test jobs-2 {runs that a finished run names start, and a failure stops the rest} -setup {
     set pool_dir [file join [tcltest::temporaryDirectory] pool]
     file mkdir $pool_dir
-    foreach {name body} {bad "x1 a b nothing\n.end" good "r1 a 0 1\nv1 a 0 1\n.end"} {
+    foreach {name body} {first "r1 a 0 1\nv1 a 0 1\n.end" bad "x1 a b nothing\n.end" good "r1 a 0 1\nv1 a 0 1\n.end"} {
         set handle [open [file join $pool_dir $name.cir] w]
         puts $handle "pool test $name\n$body"
         close $handle
@@ -570,13 +491,14 @@ test jobs-2 {a failed run drops the runs still queued} -setup {
         close $handle
     }
     bands::configure dir $pool_dir jobs 1
+    set pool_seen {}
 } -body {
-    set results [bands::run_all {bad good}]
-    list [dict keys $results] [expr {[lindex [dict get $results bad] 0] ne "ok"}] \
-        [file exists [file join $pool_dir good.log]]
+    set finished [bands::run_all {first} pool_done]
+    list $finished [lindex $pool_seen 0] [lindex $pool_seen 1] [lindex $pool_seen 2] \
+        [expr {[lindex $pool_seen 3] ne "ok"}] [llength $pool_seen] [file exists [file join $pool_dir good.log]]
 } -cleanup {
     file delete -force $pool_dir
-    bands::configure jobs 2
-} -result {bad 1 0}
+    bands::configure jobs 2 dir .
+} -result {0 first ok bad 1 4 0}
 
 cleanupTests

@@ -2,14 +2,25 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval bands {
     variable settings [dict create \
-        dir . header {} netlist {} osc {} vcc 2.5 vdd 1.2 jobs 1 \
-        settle_periods 10 step_periods 1 bit_on_periods 2 swap_periods 4 window_periods 1 window_cycles 16 steps_per_cycle 50 \
-        code_edge 80e-12 tune_ramp 300e-12 code_delay 10e-12 \
-        f_nominal 12.8e9 f_ref 400e6 tolerance 0.02 drift_rate 3e6]
+        dir . vcc 2.5 vdd 1.2 jobs 2 \
+        settle_periods 10 step_periods 1 bit_on_periods 2 swap_periods 4 window_periods 1 window_cycles 16 \
+        steps_per_cycle 50 check_steps 200 code_edge 80e-12 tune_ramp 300e-12 code_delay 10e-12 \
+        f_nominal 12.8e9 f_ref 400e6 tolerance 0.02]
+}
+
+proc bands::configure {args} {
+    variable settings
+    foreach {key value} $args {
+        if {![dict exists $settings $key]} {
+            error "unknown setting '$key'"
+        }
+        dict set settings $key $value
+    }
+    return $settings
 }
 
 proc bands::number {value what} {
-    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+    if {![measure::is_number $value]} {
         error "$what is not a number: '$value'"
     }
     return [expr {double($value)}]
@@ -91,6 +102,22 @@ proc bands::unit_step {f_first f_second units} {
     return [expr {abs($f_first - $f_second) * 1000.0 / $units}]
 }
 
+# Trapezoidal integration at a fixed step h turns a phase advance of w h a
+# step into 2 atan(w h / 2), so a frequency read from the run is low by about
+# (w h)^2 / 12. This returns the frequency that the read one stands for.
+proc bands::trap_corrected {frequency step} {
+    set frequency [number $frequency "frequency"]
+    set step [number $step "time step"]
+    if {$frequency <= 0 || $step <= 0} {
+        error "frequency and time step must be positive"
+    }
+    set x [expr {acos(-1) * $frequency * $step}]
+    if {$x >= 0.5} {
+        error "fewer than 6 steps a cycle"
+    }
+    return [expr {tan($x) / (acos(-1) * $step)}]
+}
+
 # netlists
 
 # subcircuits as name -> {ports lines}, lower case as ngspice has them
@@ -148,7 +175,40 @@ proc bands::read_subckts {text} {
     return $subckts
 }
 
-# leaf devices below one instance as {path model nets params}, nets named as ngspice names them
+# a subcircuit under a new name, and every instance of it
+proc bands::rename {subckts old new} {
+    dict set subckts $new [dict get $subckts $old]
+    dict unset subckts $old
+    dict for {name body} $subckts {
+        dict set subckts $name lines [lmap words [dict get $body lines] {lmap word $words {if {$word eq $old} {set new} {set word}}}]
+    }
+    return $subckts
+}
+
+proc bands::subckt_text {subckts name} {
+    set lines [list ".subckt $name [join [dict get $subckts $name ports]]"]
+    foreach words [dict get $subckts $name lines] {
+        lappend lines [join $words]
+    }
+    lappend lines .ends
+    return [join $lines \n]
+}
+
+# nets, model and parameters of an instance line
+proc bands::instance {words subckts} {
+    set terms {}
+    set params {}
+    foreach word [lrange $words 1 end] {
+        if {[string first = $word] >= 0} {
+            lappend params {*}[split $word =]
+        } elseif {[llength $params] == 0} {
+            lappend terms $word
+        }
+    }
+    return [list [lrange $terms 0 end-1] [lindex $terms end] $params]
+}
+
+# leaf devices below one instance as {path model nets}, nets named as ngspice names them
 proc bands::flatten {subckts name path nets} {
     if {![dict exists $subckts $name]} {
         error "no subcircuit $name"
@@ -163,55 +223,123 @@ proc bands::flatten {subckts name path nets} {
     }
     set devices {}
     foreach words [dict get $subckts $name lines] {
-        set instance [lindex $words 0]
-        set kind [string index $instance 0]
-        if {$kind in {r c l}} {
-            set local {}
-            foreach node [lrange $words 1 2] {
-                if {[dict exists $map $node]} {
-                    lappend local [dict get $map $node]
-                } else {
-                    lappend local $path.$node
-                }
-            }
-            lappend devices [list $path.$instance [dict get {r resistor c capacitor l inductor} $kind] $local]
-            continue
-        }
-        if {$kind ne "x"} {
-            continue
-        }
-        set terms {}
-        set params {}
-        foreach word [lrange $words 1 end] {
-            if {[string first = $word] >= 0} {
-                lappend params {*}[split $word =]
-            } elseif {[llength $params] == 0} {
-                lappend terms $word
-            }
-        }
-        set model [lindex $terms end]
-        set local {}
-        foreach node [lrange $terms 0 end-1] {
-            if {[dict exists $map $node]} {
-                lappend local [dict get $map $node]
-            } else {
-                lappend local $path.$node
-            }
-        }
+        if {[string index [lindex $words 0] 0] ne "x"} continue
+        lassign [instance $words $subckts] terms model
+        set local [lmap node $terms {if {[dict exists $map $node]} {dict get $map $node} {string cat $path . $node}}]
         if {[dict exists $subckts $model]} {
-            lappend devices {*}[flatten $subckts $model $path.$instance $local]
+            lappend devices {*}[flatten $subckts $model $path.[lindex $words 0] $local]
         } else {
-            lappend devices [list $path.$instance $model $local $params]
+            lappend devices [list $path.[lindex $words 0] $model $local]
         }
     }
     return $devices
 }
 
-# stress pairs
+# Units of a bank that carry the same code at every point of a run are
+# merged into one unit with m on each kit device. Unit lines are those that
+# name [i]. A merge is exact only without mismatch.
+proc bands::merge_units {subckts cell groups} {
+    set size [dict create]
+    foreach group $groups {
+        if {[llength $group] == 0} {
+            error "empty group of units"
+        }
+        foreach unit $group {
+            dict set size $unit 0
+        }
+        dict set size [lindex $group 0] [llength $group]
+    }
+    set lines {}
+    foreach words [dict get $subckts $cell lines] {
+        if {![regexp {\[(\d+)\]} $words -> unit]} {
+            lappend lines $words
+            continue
+        }
+        if {![dict exists $size $unit]} {
+            error "unit $unit of $cell is in no group"
+        }
+        set count [dict get $size $unit]
+        if {$count == 0} continue
+        set index [lsearch -glob $words m=*]
+        if {$index < 0} {
+            lappend words m=$count
+        } else {
+            set m [string range [lindex $words $index] 2 end]
+            if {![string is integer -strict $m] || $m < 1} {
+                error "m of [lindex $words 0] is not a positive integer: '$m'"
+            }
+            lset words $index m=[expr {$count * $m}]
+        }
+        lappend lines $words
+    }
+    dict set subckts $cell lines $lines
+    return $subckts
+}
+
+# units of the mid bank grouped by their levels over every point
+proc bands::unit_groups {points} {
+    set groups [dict create]
+    for {set unit 0} {$unit < 64} {incr unit} {
+        set key [lmap point $points {dict get [code_levels {*}$point] "mid_n\[$unit\]"}]
+        dict lappend groups $key $unit
+    }
+    return [dict values $groups]
+}
+
+# Devices that drive none of the nets that the bench uses are left out. A MOS
+# drives through its drain and source, every other device through any pin.
+# The first MOS of a branch that is left out stays as the load on its gate,
+# so that the edges that the bench uses keep their timing.
+proc bands::prune {subckts cell used {supplies {vdd vss vcc 0}}} {
+    set needed [dict create]
+    foreach net $used {
+        if {$net ni $supplies} {
+            dict set needed $net 1
+        }
+    }
+    set lines [dict get $subckts $cell lines]
+    set kept [lrepeat [llength $lines] 0]
+    set changed 1
+    while {$changed} {
+        set changed 0
+        set index 0
+        foreach words $lines {
+            if {![lindex $kept $index]} {
+                lassign [instance $words $subckts] nets model
+                set drives $nets
+                if {[string match sg13_*mos $model]} {
+                    set drives [lmap i {0 2} {lindex $nets $i}]
+                }
+                if {[llength [lmap net $drives {if {[dict exists $needed $net]} {set net} continue}]]} {
+                    lset kept $index 1
+                    set changed 1
+                    foreach net $nets {
+                        if {$net ni $supplies} {
+                            dict set needed $net 1
+                        }
+                    }
+                }
+            }
+            incr index
+        }
+    }
+    set result {}
+    foreach words $lines keep $kept {
+        lassign [instance $words $subckts] nets model
+        if {$keep || ([string match sg13_*mos $model] && [dict exists $needed [lindex $nets 1]])} {
+            lappend result $words
+        }
+    }
+    dict set subckts $cell lines $result
+    return $subckts
+}
+
+# stress
+
+# {kind a b} for every device: vce is v(a)-v(b) from collector to emitter,
+# bcf base to collector, and lv either way between two terminals
 proc bands::stress_pairs {devices} {
-    set vce {}
-    set bc {}
-    set lv {}
+    set pairs {}
     foreach device $devices {
         lassign $device path model nets
         if {[string match npn13g2* $model]} {
@@ -219,108 +347,78 @@ proc bands::stress_pairs {devices} {
                 error "$path has [llength $nets] terminals, expected at least 3"
             }
             lassign $nets collector base emitter
-            lappend vce [list $collector $emitter]
-            lappend bc [list $base $collector]
+            lappend pairs [list vce $collector $emitter] [list bcf $base $collector]
         } elseif {[string match sg13_lv_* $model]} {
             if {[llength $nets] != 4} {
                 error "$path has [llength $nets] terminals, expected 4"
             }
-            for {set i 0} {$i < 4} {incr i} {
-                for {set j [expr {$i + 1}]} {$j < 4} {incr j} {
-                    set a [lindex $nets $i]
-                    set b [lindex $nets $j]
-                    if {$a ne $b} {
-                        lappend lv [lsort [list $a $b]]
-                    }
+            foreach {i j} {0 1 0 2 0 3 1 2 1 3 2 3} {
+                set pair [lsort [list [lindex $nets $i] [lindex $nets $j]]]
+                if {[lindex $pair 0] ne [lindex $pair 1]} {
+                    lappend pairs [list lv {*}$pair]
                 }
             }
         }
     }
-    return [dict create vce [lsort -unique $vce] bcf [lsort -unique $bc] lv [lsort -unique $lv]]
+    set pairs [lsort -unique $pairs]
+    foreach kind {vce lv} name {npn13G2 sg13_lv} {
+        if {[lsearch -index 0 $pairs $kind] < 0} {
+            error "no $name device"
+        }
+    }
+    return $pairs
 }
 
-# nodes of the stress pairs not held by a source
-proc bands::peak_nodes {devices constants} {
-    set pairs [stress_pairs $devices]
-    if {[llength [dict get $pairs vce]] == 0} {
-        error "no npn13G2 in the oscillator"
-    }
-    if {[llength [dict get $pairs lv]] == 0} {
-        error "no sg13_lv device in the oscillator"
-    }
+proc bands::pair_nodes {pairs} {
     set nodes {}
-    dict for {kind list} $pairs {
-        foreach pair $list {
-            foreach node $pair {
-                if {$node ne "0" && ![dict exists $constants $node]} {
-                    lappend nodes $node
-                }
+    foreach pair $pairs {
+        foreach node [lrange $pair 1 2] {
+            if {$node ne "0"} {
+                lappend nodes $node
             }
         }
     }
     return [lsort -unique $nodes]
 }
 
-# peaks from the samples at or after from: vce, bcf (negative while never forward), lv, and the pair of each
-proc bands::peaks {devices constants nodes times columns from} {
-    if {[llength $nodes] != [llength $columns]} {
-        error "[llength $columns] columns for [llength $nodes] nodes"
-    }
-    measure::numbers peaks times $times 2
-    set first -1
+# ngspice lines that print the largest and least difference of every pair
+proc bands::peak_commands {pairs} {
+    set lines {}
     set index 0
-    foreach t $times {
-        if {$t >= $from} {
-            set first $index
-            break
-        }
+    foreach pair $pairs {
+        lassign $pair kind a b
+        set terms [lmap node [list $a $b] {if {$node eq "0"} {string cat 0} {string cat \" $node \"}}]
+        set difference "[lindex $terms 0] - [lindex $terms 1]"
+        lappend lines "let peak_high$index = vecmax($difference)" "let peak_low$index = vecmin($difference)" \
+            "print peak_high$index" "print peak_low$index"
         incr index
     }
-    if {$first < 0} {
-        error "no sample after $from s"
-    }
-    dict set constants 0 0.0
-    set wave [dict create]
-    foreach node $nodes column $columns {
-        if {[llength $column] != [llength $times]} {
-            error "node $node has [llength $column] samples for [llength $times] times"
-        }
-        set column [lrange $column $first end]
-        measure::numbers peaks $node $column
-        dict set wave $node $column
+    return $lines
+}
+
+# worst of each kind from a log of peak_commands, as kind -> {value a b}
+proc bands::read_peaks {log pairs} {
+    set found [dict create]
+    foreach {-> side index value} [regexp -all -inline -line {^peak_(high|low)(\d+) = (\S+)} $log] {
+        dict set found $side$index [number $value "peak $side $index"]
     }
     set result [dict create]
-    dict for {kind list} [stress_pairs $devices] {
-        foreach pair $list {
-            lassign $pair a b
-            set ends {}
-            foreach node $pair {
-                if {[dict exists $constants $node]} {
-                    lappend ends [list [dict get $constants $node]]
-                } elseif {[dict exists $wave $node]} {
-                    lappend ends [dict get $wave $node]
-                } else {
-                    error "no waveform for $node"
-                }
-            }
-            lassign $ends va vb
-            if {[llength $va] == 1} {
-                set most [expr {$va - [tcl::mathfunc::min {*}$vb]}]
-                set least [expr {$va - [tcl::mathfunc::max {*}$vb]}]
-            } elseif {[llength $vb] == 1} {
-                set most [expr {[tcl::mathfunc::max {*}$va] - $vb}]
-                set least [expr {[tcl::mathfunc::min {*}$va] - $vb}]
-            } else {
-                set differences [lmap x $va y $vb {expr {$x - $y}}]
-                set most [tcl::mathfunc::max {*}$differences]
-                set least [tcl::mathfunc::min {*}$differences]
-            }
-            set value [expr {$kind eq "lv" ? max($most, -$least) : $most}]
-            if {![dict exists $result $kind] || $value > [dict get $result $kind]} {
-                dict set result $kind $value
-                dict set result ${kind}_pair $pair
+    set index 0
+    foreach pair $pairs {
+        lassign $pair kind a b
+        foreach side {high low} {
+            if {![dict exists $found $side$index]} {
+                error "no $side peak for $kind from $a to $b"
             }
         }
+        set value [dict get $found high$index]
+        if {$kind eq "lv"} {
+            set value [expr {max($value, -[dict get $found low$index])}]
+        }
+        if {![dict exists $result $kind] || $value > [lindex [dict get $result $kind] 0]} {
+            dict set result $kind [list $value $a $b]
+        }
+        incr index
     }
     return $result
 }
@@ -368,87 +466,7 @@ proc bands::settled {times values t_skip t_window cycles tolerance} {
     return [dict create freq_ghz [expr {$frequency * 1e-9}] amplitude_v $a2 change $change shift_mhz [expr {$shift * 1e-6}]]
 }
 
-# largest move of a node between two windows, each node sampled at the
-# rising zero crossings of the reference, so a swinging node compares in phase
-proc bands::drift {times reference columns nodes t_skip t_window} {
-    if {[llength $columns] != [llength $nodes]} {
-        error "[llength $columns] columns for [llength $nodes] nodes"
-    }
-    set t_mid [expr {$t_skip + $t_window}]
-    set t_end [expr {$t_skip + 2 * $t_window}]
-    set rising [measure::crossings $times $reference 0 rise]
-    set worst 0.0
-    set worst_node {}
-    foreach node $nodes column $columns {
-        if {[llength $column] != [llength $times]} {
-            error "node $node has [llength $column] samples for [llength $times] times"
-        }
-        measure::numbers drift $node $column
-        set sums {0.0 0.0}
-        set counts {0 0}
-        set index 1
-        foreach t $rising {
-            if {$t < $t_skip || $t >= $t_end} continue
-            while {[lindex $times $index] < $t} {
-                incr index
-            }
-            set ta [lindex $times [expr {$index - 1}]]
-            set tb [lindex $times $index]
-            set va [lindex $column [expr {$index - 1}]]
-            set vb [lindex $column $index]
-            set value [expr {$tb > $ta ? $va + ($vb - $va) * ($t - $ta) / ($tb - $ta) : $vb}]
-            set half [expr {$t < $t_mid ? 0 : 1}]
-            lset sums $half [expr {[lindex $sums $half] + $value}]
-            lset counts $half [expr {[lindex $counts $half] + 1}]
-        }
-        if {[lindex $counts 0] == 0 || [lindex $counts 1] == 0} {
-            error "no zero crossing in one of the windows"
-        }
-        set move [expr {abs([lindex $sums 1] / [lindex $counts 1] - [lindex $sums 0] / [lindex $counts 0])}]
-        if {$worst_node eq {} || $move > $worst} {
-            set worst $move
-            set worst_node $node
-        }
-    }
-    return [list $worst $worst_node]
-}
-
-# figures of one point from its span of a chain, whose columns are ep-en,
-# the state nodes and the peak nodes, or an error when it has not settled
-proc bands::point_result {devices constants state_nodes peak_nodes wave start end} {
-    variable settings
-    set times [dict get $wave time]
-    set columns [dict get $wave values]
-    set count [llength $state_nodes]
-    if {[llength $columns] != 1 + $count + [llength $peak_nodes]} {
-        error "[llength $columns] columns for the reference, $count state nodes and [llength $peak_nodes] peak nodes"
-    }
-    set window [expr {($end - $start) / 2.0}]
-    set reference [lindex $columns 0]
-    set result [settled $times $reference $start $window [dict get $settings window_cycles] [dict get $settings tolerance]]
-    lassign [drift $times $reference [lrange $columns 1 $count] $state_nodes $start $window] move node
-    if {$move > [dict get $settings drift_rate] * $window} {
-        error [format "%s moved %.1f mV between the windows" $node [expr {1000 * $move}]]
-    }
-    dict set result drift_v $move
-    dict set result drift_node $node
-    dict set result peaks [peaks $devices $constants $peak_nodes $times [lrange $columns [expr {1 + $count}] end] $start]
-    return $result
-}
-
-# decks
-
-proc bands::configure {args} {
-    variable settings
-    foreach {key value} $args {
-        set key [string trimleft $key -]
-        if {![dict exists $settings $key]} {
-            error "unknown setting '$key'"
-        }
-        dict set settings $key $value
-    }
-    return $settings
-}
+# codes
 
 proc bands::code_check {coarse mid vtune} {
     if {![string is integer -strict $coarse] || $coarse < 0 || $coarse > 15} {
@@ -469,21 +487,6 @@ proc bands::bus {name width} {
         lappend pins "$name\[$bit\]"
     }
     return $pins
-}
-
-# bias or emitter load wired by pin name from its own .subckt line
-proc bands::load_line {subckts cell instance} {
-    if {![dict exists $subckts $cell]} {
-        error "no subcircuit $cell for the oscillator bench"
-    }
-    set nets {}
-    foreach port [dict get $subckts $cell ports] {
-        switch -- $port {
-            vss {lappend nets 0}
-            default {lappend nets $port}
-        }
-    }
-    return "$instance [join $nets] $cell"
 }
 
 # level of every code node at one point, in the order of the sources
@@ -546,62 +549,7 @@ proc bands::code_sources {points schedule} {
     return $lines
 }
 
-# supplies, code sources, bias, oscillator and its loads
-proc bands::circuit {subckts sources} {
-    variable settings
-    set vcc [dict get $settings vcc]
-    set vdd [dict get $settings vdd]
-    set f_ref [dict get $settings f_ref]
-    set lines {}
-    foreach key {header netlist osc} {
-        if {[dict get $settings $key] ne {}} {
-            lappend lines ".include [dict get $settings $key]"
-        }
-    }
-    lappend lines "vcc vcc 0 $vcc" "vdd vdd 0 $vdd" {*}$sources
-    lappend lines [load_line $subckts bias xbias]
-    lappend lines "xosc vcc vdd 0 ep en vtune [join [bus coarse 4]] [join [bus mid_n 64]] v_amp v_half vb_tail osc"
-
-    # reference through 50 ohm with 80 ps 10-90% edges, for the sampler clocks
-    set period [expr {1.0 / $f_ref}]
-    set high [expr {$period / 2.0 - 100e-12}]
-    lappend lines [format "vrefsource refsource 0 pulse(0 %s 0 100p 100p %.6g %.6g)" $vdd $high $period]
-    lappend lines "rrefsource refsource ref 50"
-    lappend lines [load_line $subckts ref_buffer xref]
-    lappend lines [load_line $subckts sampler xsampler]
-    lappend lines [load_line $subckts iq_divider xdivider]
-    return $lines
-}
-
-# Nodes of the large cap_cmim outside the banks hold the slow states that
-# the drift check watches. The limit of 30 um2 takes in the amplitude
-# detector's hold and input nodes.
-proc bands::slow_nodes {devices skipped {min_area 30e-12}} {
-    set nodes {}
-    foreach device $devices {
-        lassign $device path model nets params
-        if {$model ne "cap_cmim"} continue
-        set inside 0
-        foreach prefix $skipped {
-            if {[string match $prefix* $path]} {
-                set inside 1
-            }
-        }
-        if {$inside} continue
-        if {![dict exists $params w] || ![dict exists $params l]} {
-            error "$path has no w and l"
-        }
-        set area [expr {[number [string map {u e-6} [dict get $params w]] "w of $path"]
-            * [number [string map {u e-6} [dict get $params l]] "l of $path"]}]
-        if {$area < $min_area} continue
-        foreach net $nets {
-            if {$net ni {0 vcc vdd}} {
-                lappend nodes $net
-            }
-        }
-    }
-    return [lsort -unique $nodes]
-}
+# schedule
 
 # {step start end} of each point of a run: its codes step at step (none for
 # the first point of the root run), and its two windows run from start to end.
@@ -660,165 +608,6 @@ proc bands::hold_periods {from to} {
     return [expr {[dict get $settings step_periods] + $bit}]
 }
 
-# timing of the root run (settling and its first point) and of each chain that continues from it
-proc bands::timing {root chains} {
-    variable settings
-    set root_timing [schedule 0 [list [dict get $settings settle_periods]]]
-    set begin [lindex $root_timing 0 2]
-    set result [list $root_timing]
-    foreach chain $chains {
-        set holds {}
-        set previous $root
-        foreach point $chain {
-            lappend holds [hold_periods $previous $point]
-            set previous $point
-        }
-        lappend result [schedule $begin $holds]
-    }
-    return $result
-}
-
-# The circuit of one run, with the codes of its points. It carries no .option
-# line: a snapshot saved with KLU or rshunt crashes ngspice 45 when it is
-# loaded, so the runs use the default solver with no shunt.
-proc bands::circuit_file {subckts points schedule state_nodes peak_nodes stop} {
-    variable settings
-    set period [expr {1.0 / [dict get $settings f_nominal]}]
-    set step [expr {$period / [dict get $settings steps_per_cycle]}]
-    set first [lindex $schedule 0 1]
-    set lines [list "oscillator bands from [join [lindex $points 0]] to [join [lindex $points end]]"]
-    lappend lines {*}[circuit $subckts [code_sources $points $schedule]]
-
-    # 20 mV between the bases starts the oscillation from a balanced operating point
-    set centre [expr {0.793 * [dict get $settings vcc]}]
-    lappend lines [format ".ic v(xosc.bp)=%.4f v(xosc.bn)=%.4f" [expr {$centre + 0.01}] [expr {$centre - 0.01}]]
-
-    set nodes [lsort -unique [concat ep en $state_nodes $peak_nodes]]
-    for {set index 0} {$index < [llength $nodes]} {incr index 8} {
-        lappend lines ".save [join [lmap node [lrange $nodes $index [expr {$index + 7}]] {format v(%s) $node}]]"
-    }
-    lappend lines [format ".tran %.6g %.6g %.6g %.6g" $step $stop [expr {max(0.0, $first - $period)}] $step] ".end"
-    return [join $lines \n]\n
-}
-
-proc bands::write_commands {name state_nodes peak_nodes} {
-    return [list "set wr_singlescale" "set numdgt=6" \
-        "wrdata $name.txt v(ep)-v(en) [join [lmap node [concat $state_nodes $peak_nodes] {format {"%s"} $node}]]"]
-}
-
-# The root run settles from the operating point, measures its own point and
-# saves a snapshot that every chain loads, so that no chain starts cold.
-proc bands::root_commands {name end state_nodes peak_nodes} {
-    set lines [list "set num_threads=1" "source $name.cir" [format "stop when time > %.6g" $end] "run"]
-    lappend lines {*}[write_commands $name $state_nodes $peak_nodes] "snsave $name.snap" "rusage totalcputime" "quit"
-    return [join $lines \n]\n
-}
-
-# A snapshot keeps the time step and stop time of the run that saved it, and
-# takes the sources of the circuit that loads it.
-proc bands::chain_commands {name root end state_nodes peak_nodes} {
-    set lines [list "set num_threads=1" "snload $name.cir $root.snap" [format "stop when time > %.6g" $end] "resume"]
-    lappend lines {*}[write_commands $name $state_nodes $peak_nodes] "rusage totalcputime" "quit"
-    return [join $lines \n]\n
-}
-
-# columns of a wr_singlescale file inside each of the ascending spans {t0 t1},
-# with one sample before and after each span, as {time values} dicts
-proc bands::read_spans {path count spans} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "cannot read $path"
-    }
-    if {![string is integer -strict $count] || $count < 1} {
-        error "vector count must be a positive integer: '$count'"
-    }
-    if {[llength $spans] == 0} {
-        error "no spans"
-    }
-    set previous_end -Inf
-    foreach span $spans {
-        lassign $span t0 t1
-        if {!($t0 > $previous_end && $t1 > $t0)} {
-            error "spans must ascend without overlap: '$spans'"
-        }
-        set previous_end $t1
-    }
-    set width [expr {$count + 1}]
-    set handle [open $path]
-    set result {}
-    set index 0
-    set rows {}
-    set before {}
-    set last -Inf
-    set line_number 0
-    try {
-        while {$index < [llength $spans] && [gets $handle line] >= 0} {
-            incr line_number
-            set line [string trim $line]
-            if {$line eq {} || [string index $line 0] eq "#"} continue
-            if {[catch {llength $line} fields] || $fields != $width} {
-                error "$path line $line_number: not $width numbers"
-            }
-            set time [lindex $line 0]
-            if {![measure::is_number $time] || $time < $last} {
-                error "$path line $line_number: time '$time' is not a number after $last"
-            }
-            set last $time
-            while {$index < [llength $spans]} {
-                lassign [lindex $spans $index] t0 t1
-                if {$time < $t0} {
-                    set before $line
-                    break
-                }
-                if {$rows eq {} && $before ne {}} {
-                    lappend rows $before
-                }
-                lappend rows $line
-                if {$time <= $t1} break
-                lappend result [span_columns $path $rows $count]
-                set rows {}
-                set before $line
-                incr index
-            }
-        }
-    } finally {
-        close $handle
-    }
-    if {$index < [llength $spans]} {
-        error "$path ends at $last s, before the span \[[join [lindex $spans $index] {, }]\] is complete"
-    }
-    return $result
-}
-
-proc bands::span_columns {path rows count} {
-    set times {}
-    set values [lrepeat $count {}]
-    foreach row $rows {
-        foreach field $row {
-            if {![measure::is_number $field]} {
-                error "$path: not a number: '$field'"
-            }
-        }
-        lappend times [lindex $row 0]
-        for {set column 0} {$column < $count} {incr column} {
-            lset values $column end+1 [lindex $row [expr {$column + 1}]]
-        }
-    }
-    return [dict create time $times values $values]
-}
-
-# ngspice prints its elapsed time for rusage totalcputime
-proc bands::run_seconds {log} {
-    if {![regexp {Total elapsed time \(seconds\) = (\S+)} $log -> seconds]} {
-        error "no run time in the log"
-    }
-    return [number $seconds "run time"]
-}
-
-# a run that ngspice stopped for its time step is run again with finer steps
-proc bands::step_failure {log} {
-    return [regexp -nocase {timestep too small} $log]
-}
-
 # place of a coarse code in the Gray sequence, in which neighbours differ in one bit
 proc bands::gray_rank {code} {
     if {![string is integer -strict $code] || $code < 0} {
@@ -868,37 +657,83 @@ proc bands::plan {points} {
     return [list $root $chains]
 }
 
+# timing of the root run (settling and its first point) and of each chain that continues from it
+proc bands::timing {root chains} {
+    variable settings
+    set root_timing [schedule 0 [list [dict get $settings settle_periods]]]
+    set begin [lindex $root_timing 0 2]
+    set result [list $root_timing]
+    foreach chain $chains {
+        set holds {}
+        set previous $root
+        foreach point $chain {
+            lappend holds [hold_periods $previous $point]
+            set previous $point
+        }
+        lappend result [schedule $begin $holds]
+    }
+    return $result
+}
+
 # runs
 
-proc bands::check_log {name log} {
+# A snapshot keeps the time step and stop time of the run that saved it and
+# takes the sources of the circuit that loads it. ngspice 45 crashes on a
+# snapshot saved with KLU or rshunt, so no run sets either.
+proc bands::commands {name end pairs {snapshot {}}} {
+    set lines [list "set num_threads=1"]
+    if {$snapshot eq {}} {
+        lappend lines "source $name.cir"
+    } else {
+        lappend lines "snload $name.cir $snapshot"
+    }
+    lappend lines [format "stop when time > %.6g" $end] [expr {$snapshot eq {} ? "run" : "resume"}]
+    lappend lines "set wr_singlescale" "set numdgt=7" "wrdata $name.txt v(ep)-v(en)" {*}[peak_commands $pairs]
+    if {$name eq "root"} {
+        lappend lines "snsave root.snap"
+    }
+    lappend lines quit
+    return [join $lines \n]\n
+}
+
+proc bands::check_log {log} {
     foreach line [split $log \n] {
         if {[regexp -nocase {^\s*(error|fatal)\M|aborted|timestep too small|no such vector|bad v\(\) syntax|unable to} $line]} {
-            error "$name: $line"
+            error [string trim $line]
         }
     }
 }
 
-# pool of ngspice runs, name -> {status log}; done is called as each run ends
-proc bands::run_all {names {done {}}} {
+# CPU seconds of the children from the shell's times builtin
+proc bands::cpu_seconds {log} {
+    set lines [split [string trim $log] \n]
+    if {[llength $lines] < 1 || ![regexp {^(\d+)m([\d.]+)s (\d+)m([\d.]+)s$} [string trim [lindex $lines end]] -> um us sm ss]} {
+        error "no CPU time at the end of the log"
+    }
+    return [expr {60 * $um + $us + 60 * $sm + $ss}]
+}
+
+# pool of ngspice runs; done is called with name, status and log as each ends
+# and returns the runs that may start now
+proc bands::run_all {names done} {
     variable settings
     variable pool
-    set dir [dict get $settings dir]
     set jobs [dict get $settings jobs]
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "jobs must be a positive integer: '$jobs'"
     }
-    set pool [dict create queue $names running 0 results {} done $done]
+    set pool [dict create queue $names running 0 done $done failed 0]
     set here [pwd]
-    cd $dir
+    cd [dict get $settings dir]
     try {
-        while {[dict get $pool running] > 0 || [llength [dict get $pool queue]] > 0} {
-            while {[dict get $pool running] < $jobs && [llength [dict get $pool queue]] > 0} {
+        while {[dict get $pool running] > 0 || ([llength [dict get $pool queue]] > 0 && ![dict get $pool failed])} {
+            while {[dict get $pool running] < $jobs && [llength [dict get $pool queue]] > 0 && ![dict get $pool failed]} {
                 set name [lindex [dict get $pool queue] 0]
                 dict set pool queue [lrange [dict get $pool queue] 1 end]
-                set channel [open "|ngspice -p < $name.cmd 2>@1" r]
+                set channel [open [list |bash -c "ngspice -p < $name.cmd; status=\$?; times; exit \$status" 2>@1] r]
                 fconfigure $channel -blocking 0
                 fileevent $channel readable [list bands::collect $channel $name]
-                dict set pool buffer,$name {}
+                dict set pool log,$name {}
                 dict incr pool running
             }
             vwait bands::pool
@@ -906,41 +741,32 @@ proc bands::run_all {names {done {}}} {
     } finally {
         cd $here
     }
-    return [dict get $pool results]
+    return [expr {![dict get $pool failed]}]
 }
 
 proc bands::collect {channel name} {
     variable pool
-    variable settings
-    append text [read $channel]
-    dict append pool buffer,$name $text
+    dict append pool log,$name [read $channel]
     if {![eof $channel]} {
         return
     }
     fconfigure $channel -blocking 1
-    set status [catch {close $channel} message]
-    set log [dict get $pool buffer,$name]
-    set handle [open [file join [dict get $settings dir] $name.log] w]
+    set log [dict get $pool log,$name]
+    dict unset pool log,$name
+    set handle [open $name.log w]
     puts -nonewline $handle $log
     close $handle
-    if {$status} {
+    if {[catch {close $channel} message]} {
         set status "ngspice failed: $message"
-    } elseif {[catch {check_log $name $log} message]} {
+    } elseif {[catch {check_log $log} message]} {
         set status $message
     } else {
         set status ok
     }
-    dict unset pool buffer,$name
-    dict set pool results $name [list $status $log]
-    set done [dict get $pool done]
-    set verdict $status
-    if {$done ne {}} {
-        set verdict [{*}$done $name $status $log]
-    }
-
-    # one failed run already fails the bench, so the queue is dropped to save the cores
-    if {$verdict ne "ok"} {
-        dict set pool queue {}
+    if {[catch {{*}[dict get $pool done] $name $status $log} next]} {
+        dict set pool failed 1
+    } else {
+        dict lappend pool queue {*}$next
     }
     dict incr pool running -1
 }
