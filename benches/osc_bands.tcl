@@ -106,6 +106,15 @@ proc point_name {point} {
 proc run_done {name status log} {
     global runs results peaks failures seconds
     if {$status ne "ok"} {
+        catch {set seconds [expr {$seconds + [bands::cpu_seconds $log]}]}
+        if {$name eq "root" && $::steps == [dict get $bands::settings steps_per_cycle] && [string match -nocase *timestep* $status]} {
+            set ::steps [expr {2 * $::steps}]
+            regexp {time = (\S+),} $status -> time
+            puts [format "root: ngspice stopped on its time step at %.3f ns, so the root and its chains run again at %d steps a cycle" \
+                [expr {1e9 * $time}] $::steps]
+            write_runs $::steps
+            return root
+        }
         lappend failures "$name: $status"
         puts stderr "osc_bands: $name: $status"
         error $status
@@ -151,40 +160,46 @@ proc run_done {name status log} {
     return {}
 }
 
-# runs: the root and a check of its point at the finer step start together,
-# and the chains start from the root's snapshot as it ends
+# Runs: the root and a check of its point at the finer step start together,
+# and the chains start from the root's snapshot as it ends. A root that meets
+# 'timestep too small' in the start-up overshoot, as at 125 C, runs again at
+# twice the steps a cycle, and its chains with it, since a chain keeps the
+# root's step.
 set period [expr {1.0 / [dict get $bands::settings f_ref]}]
 set root_end [lindex $timings 0 end 2]
 set stop [expr {[tcl::mathfunc::max {*}[lmap timing $timings {lindex $timing end 2}]] + $period}]
-set runs [dict create]
-if {[catch {
-    set step [circuit root [list $root_point] [lindex $timings 0] [dict get $bands::settings steps_per_cycle] $stop]
+
+proc write_runs {steps} {
+    global runs timings root_point chains pairs period stop root_end
+    set step [circuit root [list $root_point] [lindex $timings 0] $steps $stop]
     dict set runs root [list [list $root_point] [lindex $timings 0] $step]
     write_file root.cmd [bands::commands root $root_end $pairs]
-    set step [circuit check [list $root_point] [lindex $timings 0] [dict get $bands::settings check_steps] [expr {$root_end + $period}]]
-    dict set runs check [list [list $root_point] [lindex $timings 0] $step]
-    write_file check.cmd [bands::commands check $root_end $pairs]
+    if {![dict exists $runs check]} {
+        set step [circuit check [list $root_point] [lindex $timings 0] [dict get $bands::settings check_steps] [expr {$root_end + $period}]]
+        dict set runs check [list [list $root_point] [lindex $timings 0] $step]
+        write_file check.cmd [bands::commands check $root_end $pairs]
+    }
     set index 0
     foreach chain $chains timing [lrange $timings 1 end] {
         set name chain[incr index]
-        set step [circuit $name [list $root_point {*}$chain] [list [lindex $timings 0 0] {*}$timing] \
-            [dict get $bands::settings steps_per_cycle] $stop]
+        set step [circuit $name [list $root_point {*}$chain] [list [lindex $timings 0 0] {*}$timing] $steps $stop]
         dict set runs $name [list $chain $timing $step]
         write_file $name.cmd [bands::commands $name [lindex $timing end 2] $pairs root.snap]
     }
-} message]} {
-    fail $message
 }
+
+set runs [dict create]
 set results [dict create]
 set peaks [dict create]
 set failures {}
 set seconds 0.0
-if {[catch {bands::run_all {root check} run_done} message]} {
+set steps [dict get $bands::settings steps_per_cycle]
+if {[catch {write_runs $steps} message] || [catch {bands::run_all {root check} run_done} message]} {
     fail $message
 }
 set wall [expr {([clock milliseconds] - $started) / 1000.0}]
-puts [format "%d ngspice runs, %d at once, %.0f s of CPU, %.0f s of wall time" [dict size $runs] \
-    [dict get $bands::settings jobs] $seconds $wall]
+puts [format "%d points at %d steps a cycle, check at %d, %d ngspice runs at once, %.0f s of CPU, %.0f s of wall time" \
+    [llength $points] $steps [dict get $bands::settings check_steps] [dict get $bands::settings jobs] $seconds $wall]
 if {[llength $failures]} {
     fail "[llength $failures] failures, no figures"
 }

@@ -1,0 +1,94 @@
+Simulation of the oscillator bands
+==================================
+
+The osc_bands bench measures every coarse band of the oscillator at both ends of the mid bank and the ``vtune`` window, the mid unit steps at the fast corner, and the stress on the oscillator's devices. It runs the transistor oscillator with its real loads: the sampler clocked through the reference buffer from a 50 ohm source with 80 ps edges, and the I/Q divider input on the emitters.
+
+Runs
+----
+
+Each corner or mismatch sample is one run of the bench, which starts these ngspice runs, one thread each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Start
+     - Content
+   * - root
+     - power-up
+     - settles the oscillator at coarse 8, mid 0, ``vtune`` 0.9 V for 10 reference periods, measures that point and saves a snapshot
+   * - check
+     - power-up
+     - the root's circuit and point at 200 steps a cycle, for the check of the frequency correction
+   * - chain1
+     - root snapshot
+     - the upper band ends (mid 0, ``vtune`` 0.9 V) in reverse Gray order of the coarse code, then the mid unit steps at ``vtune`` 0.6 V (fast corner only)
+   * - chain2
+     - root snapshot
+     - the lower band ends (mid 64, ``vtune`` 0.3 V) in the same order
+
+At most two runs go at once: the root and the check start together, chain1 starts when the root ends and chain2 when the check ends. Every step of a chain flips one coarse bit, and the next two windows start after a hold of one to five reference periods that grows with the bit's weight and is one period longer when the bit turns on. Each point is read from two windows of one reference period each (32 cycles), so both windows count the same sampler kicks. A point fails the bench when either window holds fewer than 16 rising crossings or when its differential amplitude moves more than 2% between the windows.
+
+The stress figures are the largest values, over every run from its first time point, of the collector-emitter and forward base-collector voltages of every npn13G2 in the oscillator and of the voltage between any two terminals of every sg13_lv device in the oscillator's banks and varactor. ngspice computes them from the saved node voltages after each run (``vecmax`` and ``vecmin`` of each terminal pair), so the start-up of the root and the check runs and every code step of the chains are included.
+
+A snapshot keeps the time step and the stop time of the run that saved it, so the root is written with the stop time of the longest chain and the chains run at the root's step. A snapshot saved with KLU or with ``rshunt`` crashes ngspice 45 when it is loaded, so the runs use neither.
+
+Frequency correction
+--------------------
+
+Trapezoidal integration at a fixed step h turns a phase advance of wh a step into 2 atan(wh/2), so a frequency read from the run is low by about (wh)^2/12, which is 1.3e-3 (about 17 MHz at 12.8 GHz) at 50 steps a cycle and 8.2e-5 (1.05 MHz) at 200. Every absolute frequency that the bench prints (``fmin_ghz``, ``fmax_ghz``, ``check_ghz``, ``check_fine_ghz``) is the read frequency f passed through the exact inverse, tan(pi f h)/(pi h), and the bench prints the correction at each range end (``fmin_correction_mhz``, ``fmax_correction_mhz``). Overlaps and unit steps are differences of frequencies read at the same step and are left as read.
+
+The inverse is exact only for a sinusoid, so the root point is also measured by the check run at 200 steps a cycle with its own correction. The bench prints both corrected figures and their difference (``check_difference_mhz``), and fails when they are more than 1 MHz apart.
+
+Cost
+----
+
+Device evaluation takes most of the time, so the bench removes devices where the result does not change. Each saving was measured on the root circuit of the run at typical, -40 C (``build/signoff/bands-typ-cold``), with the variant made by pointing the ``xmid`` or ``xref`` instance back at the cell's own subcircuit, run by ``ngspice -p`` outside the bench, one thread. The CPU times are from 0 to 4.2 ns, and the frequency and amplitude are read from 2.5 to 4.1 ns, during start-up, where both move fastest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - CPU, 0 to 4.2 ns
+     - Frequency change
+     - Amplitude change
+   * - cells as drawn
+     - 26.3 s
+     -
+     -
+   * - mid units merged
+     - 20.3 s (0.77)
+     - -2.4e-8
+     - -0.001%
+   * - reference buffer pruned
+     - 21.8 s (0.83)
+     - -5.9e-6
+     - -0.013%
+   * - both (the bench)
+     - 10.8 s (0.41)
+     - -6.2e-6
+     - -0.013%
+
+Over the settled windows of the root point (25 to 30 ns), the bench's circuit reads 12.6967282 GHz and 0.876514 V against 12.6966616 GHz and 0.876870 V for the cells as drawn (+5.2e-6 and -0.04%), at 64 s against 187 s of CPU for the 30 ns.
+
+The mid bank is merged by units that carry the same code at every point of the run: every unit at the band ends, and three groups (the first unit, the last unit and the 62 between) at the fast corner, where the unit steps are measured. Every device of the first unit of a group carries its m times the size of the group, and cap_cmim, rppd and sg13_lv_nmos scale exactly with m. A mismatch sample gives every unit its own draw, so the mismatch runs keep every unit.
+
+The reference buffer keeps every device that drives, through a drain or source, a net that the sampler uses (``trk`` and ``trkb``), and the first MOS of every branch that is left out, as the gate load on the net that it hangs on. Without those gate loads the root point moved by +6.5e-5 (0.8 MHz), because ``refb`` then switches faster and the sampler opens earlier.
+
+Solver options were not changed. KLU saves about 10% but its snapshot can not be loaded, and tolerances, gear, ``trtol`` and ``interp`` gain nothing on this circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run of the bench
+     - Root and chains
+     - CPU
+     - Wall
+     - Run folder
+   * - typical, -40 C
+     - 50 steps a cycle
+     - 923 s (root 64, check 183, chain1 327, chain2 349)
+     - 542 s
+     - ``build/signoff/bands-typ-cold``
+
+The wall times are for the bench alone on a quiet machine with two runs at once. At 125 C the root meets 'timestep too small' at about 0.6 ns, in the start-up overshoot, at 50 steps a cycle, and the bench then runs the root and its chains again at 100 steps a cycle, which about doubles the cost of the chains.
