@@ -21,13 +21,15 @@ if {[info exists env(OSC_BANDS_JOBS)]} {
     bands::configure jobs $env(OSC_BANDS_JOBS)
 }
 
-# Start from the DC operating point with 20 mV between the bases. The lines
-# are the same in every run, since a chain loads the root's snapshot.
+# Power-up: the supplies and every code source rise from 0 in 1 ns, and the
+# reference starts after the ramp. The sampler's hold nodes have no DC path
+# while the supplies are at 0, and rshunt, which would give them one, makes a
+# snapshot that ngspice 45 can not load, so each gets its own 1 Tohm.
+set ramp 1e-9
 proc start_lines {} {
     global vcc vdd
-    set centre [expr {0.793 * $vcc}]
-    return [list "vcc vcc 0 $vcc" "vdd vdd 0 $vdd" \
-        [format ".ic v(xosc.bp)=%.4f v(xosc.bn)=%.4f" [expr {$centre + 0.01}] [expr {$centre - 0.01}]]]
+    return [list "vcc vcc 0 pwl(0 0 1n $vcc)" "vdd vdd 0 pwl(0 0 1n $vdd)" \
+        "rshunt_hp xsampler.hp 0 1e12" "rshunt_hn xsampler.hn 0 1e12"]
 }
 
 # band ends, and the mid unit steps at coarse 0, where the step is largest, at the fast corner
@@ -82,17 +84,17 @@ proc circuit {name points schedule steps stop} {
     foreach cell {mid_bank_bench ref_buffer_bench osc} {
         lappend lines [bands::subckt_text $subckts $cell]
     }
-    lappend lines {*}[start_lines] {*}[bands::code_sources $points $schedule]
+    lappend lines {*}[start_lines] {*}[bands::code_sources $points $schedule $::ramp]
     lappend lines [load_line bias xbias]
     lappend lines "xosc vcc vdd 0 ep en vtune [join [bands::bus coarse 4]] [join [bands::bus mid_n 64]] v_amp v_half vb_tail osc"
-    lappend lines [format "vrefsource refsource 0 pulse(0 %s 0 100p 100p %.6g %.6g)" $env(SIGNOFF_VDD) [expr {$period / 2 - 100e-12}] $period]
+    lappend lines [format "vrefsource refsource 0 pulse(0 %s %.6g 100p 100p %.6g %.6g)" $env(SIGNOFF_VDD) $::ramp [expr {$period / 2 - 100e-12}] $period]
     lappend lines "rrefsource refsource ref 50" [load_line ref_buffer_bench xref] [load_line sampler xsampler] \
         [load_line iq_divider xdivider]
     set nodes [lmap node [concat ep en [bands::pair_nodes $pairs]] {format v(%s) $node}]
     for {set index 0} {$index < [llength $nodes]} {incr index 8} {
         lappend lines ".save [join [lrange $nodes $index [expr {$index + 7}]]]"
     }
-    lappend lines [format ".tran %.6g %.6g 0 %.6g" $step $stop $step] .end
+    lappend lines [format ".tran %.6g %.6g 0 %.6g uic" $step $stop $step] .end
     write_file $name.cir [join $lines \n]\n
     return $step
 }

@@ -416,6 +416,14 @@ test sources-1 {steps at the scheduled times, vtune as a ramp, unchanged codes a
         [lsearch -inline $lines {vm0 *}] [lsearch -inline $lines {vm1 *}] [llength $lines]
 } -result {{vtune vtune 0 pwl(0 0.9 1.501e-08 0.9 1.531e-08 0.6 2.251e-08 0.6 2.281e-08 0.9)} {vc1 coarse[1] 0 pwl(0 0 2.251e-08 0 2.259e-08 1.2)} {vc0 coarse[0] 0 0} {vm0 mid_n[0] 0 pwl(0 1.2 1.501e-08 1.2 1.509e-08 0)} {vm1 mid_n[1] 0 1.2} 69}
 
+# at power-up every source above 0 rises from 0 over the ramp before its steps
+test sources-4 {power-up ramp on the levels above 0} -body {
+    set points {{8 0 0.9} {9 0 0.9}}
+    set lines [bands::code_sources $points [concat [bands::schedule 0 {4}] [bands::schedule 15e-9 {1}]] 1e-9]
+    list [lsearch -inline $lines {vc3 *}] [lsearch -inline $lines {vc0 *}] [lsearch -inline $lines {vc1 *}] \
+        [lsearch -inline $lines {vtune *}]
+} -result {{vc3 coarse[3] 0 pwl(0 0 1e-09 1.2)} {vc0 coarse[0] 0 pwl(0 0 1.501e-08 0 1.509e-08 1.2)} {vc1 coarse[1] 0 0} {vtune vtune 0 pwl(0 0 1e-09 0.9)}}
+
 test sources-2 {vtune ramp longer than a reference period} -body {
     bands::configure tune_ramp 3e-9
     bands::code_sources {{0 0 0.9} {0 1 0.6}} [concat [bands::schedule 0 {4}] [bands::schedule 15e-9 {1}]]

@@ -3,7 +3,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval bands {
     variable settings [dict create \
         dir . vcc 2.5 vdd 1.2 jobs 2 \
-        settle_periods 10 step_periods 3 bit_on_periods 2 swap_periods 4 window_periods 1 window_cycles 16 \
+        settle_periods 12 step_periods 3 bit_on_periods 2 swap_periods 4 window_periods 1 window_cycles 16 \
         steps_per_cycle 50 check_steps 200 code_edge 80e-12 tune_ramp 300e-12 code_delay 10e-12 \
         f_nominal 12.8e9 f_ref 400e6 tolerance 0.02]
 }
@@ -514,8 +514,9 @@ proc bands::source_name {node} {
     return $node
 }
 
-# code and vtune sources that step from point to point at the times of the schedule
-proc bands::code_sources {points schedule} {
+# code and vtune sources that rise from 0 over ramp at power-up and step
+# from point to point at the times of the schedule
+proc bands::code_sources {points schedule {ramp 0}} {
     variable settings
     if {[llength $points] == 0} {
         error "no points"
@@ -524,8 +525,8 @@ proc bands::code_sources {points schedule} {
         error "[llength $schedule] scheduled steps for [llength $points] points"
     }
     set edge [dict get $settings code_edge]
-    set ramp [dict get $settings tune_ramp]
-    if {[dict get $settings code_delay] + max($edge, $ramp) >= 1.0 / [dict get $settings f_ref]} {
+    set tune_ramp [dict get $settings tune_ramp]
+    if {[dict get $settings code_delay] + max($edge, $tune_ramp) >= 1.0 / [dict get $settings f_ref]} {
         error "code edge and vtune ramp must end within the reference period after a step"
     }
     set levels [lmap point $points {code_levels {*}$point}]
@@ -533,12 +534,13 @@ proc bands::code_sources {points schedule} {
     foreach node [dict keys [lindex $levels 0]] {
         set values [lmap level $levels {dict get $level $node}]
         set name [source_name $node]
-        if {[llength [lsort -unique -real $values]] == 1} {
-            lappend lines "$name $node 0 [lindex $values 0]"
+        set first [lindex $values 0]
+        if {[llength [lsort -unique -real $values]] == 1 && ($ramp == 0 || $first == 0)} {
+            lappend lines "$name $node 0 $first"
             continue
         }
-        set rise [expr {$node eq "vtune" ? $ramp : $edge}]
-        set pwl [list 0 [lindex $values 0]]
+        set rise [expr {$node eq "vtune" ? $tune_ramp : $edge}]
+        set pwl [expr {$ramp > 0 && $first != 0 ? [list 0 0 [format %.6g $ramp] $first] : [list 0 $first]}]
         foreach previous [lrange $values 0 end-1] value [lrange $values 1 end] timing [lrange $schedule 1 end] {
             if {$value == $previous} continue
             set time [lindex $timing 0]
