@@ -3,7 +3,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval bands {
     variable settings [dict create \
         dir . vcc 2.5 vdd 1.2 jobs 2 \
-        settle_periods 12 step_periods 3 bit_on_periods 3 swap_periods 4 window_periods 1 window_cycles 16 \
+        settle_periods 20 step_periods 3 bit_on_periods 3 swap_periods 4 window_periods 1 window_cycles 16 \
         steps_per_cycle 50 check_steps 200 code_edge 80e-12 tune_ramp 300e-12 code_delay 10e-12 \
         f_nominal 12.8e9 f_ref 400e6 tolerance 0.02]
 }

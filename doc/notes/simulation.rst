@@ -16,7 +16,7 @@ Each corner or mismatch sample is one run of the bench, which starts these ngspi
      - Content
    * - root
      - power-up
-     - settles the oscillator at coarse 8, mid 0, ``vtune`` 0.9 V for 10 reference periods, measures that point and saves a snapshot
+     - settles the oscillator at coarse 8, mid 0, ``vtune`` 0.9 V for 20 reference periods, measures that point and saves a snapshot
    * - check
      - power-up
      - the root's circuit and point at 200 steps a cycle, for the check of the frequency correction
@@ -27,11 +27,13 @@ Each corner or mismatch sample is one run of the bench, which starts these ngspi
      - root snapshot
      - the lower band ends (mid 64, ``vtune`` 0.3 V) in the same order
 
-At most two runs go at once: the root and the check start together, chain1 starts when the root ends and chain2 when the check ends. Every step of a chain flips one coarse bit, and the next two windows start after a hold of one to five reference periods that grows with the bit's weight and is one period longer when the bit turns on. Each point is read from two windows of one reference period each (32 cycles), so both windows count the same sampler kicks. A point fails the bench when either window holds fewer than 16 rising crossings or when its differential amplitude moves more than 2% between the windows.
+At most two runs go at once: the root and the check start together, chain1 starts when the root ends and chain2 when the check ends. Every step of a chain flips one coarse bit, and the next two windows start after a hold of three to six reference periods, which grows with the bit's weight because the amplitude loop rings for longer after a larger step. Each point is read from two windows of one reference period each (32 cycles), so both windows count the same sampler kicks. A point fails the bench when either window holds fewer than 16 rising crossings or when its differential amplitude moves more than 2% between the windows.
 
 The stress figures are the largest values, over every run from its first time point, of the collector-emitter and forward base-collector voltages of every npn13G2 in the oscillator and of the voltage between any two terminals of every sg13_lv device in the oscillator's banks and varactor. ngspice computes them from the saved node voltages after each run (``vecmax`` and ``vecmin`` of each terminal pair), so the start-up of the root and the check runs and every code step of the chains are included.
 
-A snapshot keeps the time step and the stop time of the run that saved it, so the root is written with the stop time of the longest chain and the chains run at the root's step. A snapshot saved with KLU or with ``rshunt`` crashes ngspice 45 when it is loaded, so the runs use neither.
+Power-up starts every run that does not load a snapshot. The supplies and every code source above 0 rise from 0 in 1 ns, and the reference starts after the ramp. The bias cell starts itself, and the swing appears about 15 ns after the ramp at typical and fast, 125 C, and about 22 ns after it at slow, 125 C, where it is still 2.8% short of its settled value at 32.5 ns. The root therefore settles for 20 reference periods (50 ns) before its windows. With the supplies at 0 the sampler's hold nodes behind their open switches have no DC path, and ngspice stops on a singular matrix at the first time point. The ``rshunt`` option removes that, but a snapshot saved with it crashes ngspice 45 when it is loaded, so the bench puts a 1 Tohm resistor from each hold node to ground instead (a time constant of milliseconds on the hold capacitor).
+
+A snapshot keeps the time step and the stop time of the run that saved it, so the root is written with the stop time of the longest chain and the chains run at the root's step. A snapshot saved with KLU crashes ngspice 45 in the same way, so the runs use the default solver.
 
 Frequency correction
 --------------------
@@ -77,18 +79,59 @@ The reference buffer keeps every device that drives, through a drain or source, 
 
 Solver options were not changed. KLU saves about 10% but its snapshot can not be loaded, and tolerances, gear, ``trtol`` and ``interp`` gain nothing on this circuit.
 
+The runs of the bench below were made by ``signoff sim signoff/ilmsubsampler.toml osc_bands --corner CORNER --at temp=T --samples 0 --out build/signoff/FOLDER``, alone on a quiet machine with two ngspice runs at once. The first five ran on the cells of commit 17c0a10, with the start from the operating point and a 20 mV kick between the bases and 10 periods of settling, and shorter holds than the bench now has. The others ran on the soft-start core and bias cell, from power-up with 12 periods of settling (20 at slow).
+
 .. list-table::
    :header-rows: 1
 
-   * - Run of the bench
-     - Root and chains
+   * - Folder
+     - Corner
+     - Holds (bit on, bit off)
+     - Steps a cycle
      - CPU
      - Wall
-     - Run folder
-   * - typical, -40 C
-     - 50 steps a cycle
-     - 923 s (root 64, check 183, chain1 327, chain2 349)
+     - Result
+   * - bands-typ-cold
+     - typical, -40 C
+     - 2 and 1, plus the bit
+     - 50
+     - 923 s
      - 542 s
-     - ``build/signoff/bands-typ-cold``
+     - every point settled
+   * - bands-typ-hot
+     - typical, 125 C
+     - 2 and 1, plus the bit
+     - 100
+     - 1,273 s
+     - 720 s
+     - coarse 1 moved 3.7% and 3.0%
+   * - bands-typ-hot2
+     - typical, 125 C
+     - 2 and 2, plus the bit
+     - 100
+     - 1,405 s
+     - 780 s
+     - coarse 0 moved 2.8% and 2.2%
+   * - bands-typ-hot3
+     - typical, 125 C
+     - 2 and 3, plus the bit
+     - 100
+     - 1,473 s
+     - 808 s
+     - every point settled
+   * - bands-fast-hot
+     - fast, 125 C
+     - 2 and 3, plus the bit
+     - 100
+     - 1,729 s
+     - 913 s
+     - coarse 0 moved 3.4%, 3.0% and 2.2%
+   * - bands-nc-fast-hot
+     - fast, 125 C
+     - 2 and 3, plus the bit
+     - 50
+     - 1,191 s
+     - 639 s
+     - coarse 7 (lower end) moved 2.4%
 
-The wall times are for the bench alone on a quiet machine with two runs at once. At 125 C the root meets 'timestep too small' at about 0.6 ns, in the start-up overshoot, at 50 steps a cycle, and the bench then runs the root and its chains again at 100 steps a cycle, which about doubles the cost of the chains.
+On the cells of commit 17c0a10 the root met 'timestep too small' at about 0.6 ns at 125 C, in the start-up overshoot, at 50 steps a cycle. The bench then runs the root and its chains again at 100 steps a cycle, which about doubles the cost of the chains. The soft-start core has not met it.
