@@ -3,7 +3,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval bands {
     variable settings [dict create \
         dir . vcc 2.5 vdd 1.2 jobs 2 \
-        settle_periods 20 step_periods 3 bit_on_periods 3 swap_periods 4 window_periods 1 window_cycles 16 \
+        settle_periods 20 step_periods 4 bit_on_periods 4 swap_periods 6 window_periods 1 window_cycles 16 \
         steps_per_cycle 50 check_steps 200 code_edge 80e-12 tune_ramp 300e-12 code_delay 10e-12 \
         f_nominal 12.8e9 f_ref 400e6 tolerance 0.02]
 }
@@ -582,9 +582,10 @@ proc bands::schedule {begin holds} {
 # Reference periods between a step and the first window. Every coarse bit
 # holds one period more for each bit of weight, since the swing rings for
 # longer after a larger step. A bit that turns on comes in as its switch
-# nodes discharge through their 20 kohm. Three periods is the least that
-# settled the top bands at 125 C, where the amplitude loop rings longest. A
-# step in vtune or in many mid units takes the long hold.
+# nodes discharge through their 20 kohm. With three periods, points in the
+# top half of the bands still moved 2.2% to 2.7% between the windows at slow
+# and fast, 125 C, where the amplitude loop settles slowest. A step in vtune
+# or in many mid units takes the long hold.
 proc bands::hold_periods {from to} {
     variable settings
     lassign $from coarse mid vtune

@@ -27,7 +27,7 @@ Each corner or mismatch sample is one run of the bench, which starts these ngspi
      - root snapshot
      - the lower band ends (mid 64, ``vtune`` 0.3 V) in the same order
 
-At most two runs go at once: the root and the check start together, chain1 starts when the root ends and chain2 when the check ends. Every step of a chain flips one coarse bit, and the next two windows start after a hold of three to six reference periods, which grows with the bit's weight because the amplitude loop rings for longer after a larger step. Each point is read from two windows of one reference period each (32 cycles), so both windows count the same sampler kicks. A point fails the bench when either window holds fewer than 16 rising crossings or when its differential amplitude moves more than 2% between the windows.
+At most two runs go at once: the root and the check start together, chain1 starts when the root ends and chain2 when the check ends. Every step of a chain flips one coarse bit, and the next two windows start after a hold of four to seven reference periods (six after a step in vtune or in many mid units), which grows with the bit's weight because the amplitude loop rings for longer after a larger step. Each point is read from two windows of one reference period each (32 cycles), so both windows count the same sampler kicks. A point fails the bench when either window holds fewer than 16 rising crossings or when its differential amplitude moves more than 2% between the windows.
 
 The stress figures are the largest values, over every run from its first time point, of the collector-emitter and forward base-collector voltages of every npn13G2 in the oscillator and of the voltage between any two terminals of every sg13_lv device in the oscillator's banks and varactor. ngspice computes them from the saved node voltages after each run (``vecmax`` and ``vecmin`` of each terminal pair), so the start-up of the root and the check runs and every code step of the chains are included.
 
