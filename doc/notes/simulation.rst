@@ -31,7 +31,7 @@ At most two runs go at once: the root and the check start together, chain1 start
 
 The stress figures are the largest values, over every run from its first time point, of the collector-emitter and forward base-collector voltages of every npn13G2 in the oscillator and of the voltage between any two terminals of every sg13_lv device in the oscillator's banks and varactor. ngspice computes them from the saved node voltages after each run (``vecmax`` and ``vecmin`` of each terminal pair), so the start-up of the root and the check runs and every code step of the chains are included.
 
-Power-up starts every run that does not load a snapshot. The supplies and every code source above 0 rise from 0 in 1 ns, and the reference starts after the ramp. The bias cell starts itself, and the swing appears about 15 ns after the ramp at typical and fast, 125 C, and about 22 ns after it at slow, 125 C, where it is still 2.8% short of its settled value at 32.5 ns. The root therefore settles for 20 reference periods (50 ns) before its windows. With the supplies at 0 the sampler's hold nodes behind their open switches have no DC path, and ngspice stops on a singular matrix at the first time point. The ``rshunt`` option removes that, but a snapshot saved with it crashes ngspice 45 when it is loaded, so the bench puts a 1 Tohm resistor from each hold node to ground instead (a time constant of milliseconds on the hold capacitor).
+Power-up starts every run that does not load a snapshot. The supplies and every code source above 0 rise from 0 in 1 ns, and the reference starts after the ramp. The bias cell starts itself, and the swing appears about 15 ns after the ramp at typical, 27 C and at fast, 125 C, and about 22 ns after it at slow, 125 C, where it still grew 2.8% between windows at 27.5 to 32.5 ns. The root therefore settles for 20 reference periods (50 ns) before its windows. With the supplies at 0 the sampler's hold nodes behind their open switches have no DC path, and ngspice stops on a singular matrix at the first time point. The ``rshunt`` option removes that, but a snapshot saved with it crashes ngspice 45 when it is loaded, so the bench puts a 1 Tohm resistor from each hold node to ground instead (a time constant of milliseconds on the hold capacitor).
 
 A snapshot keeps the time step and the stop time of the run that saved it, so the root is written with the stop time of the longest chain and the chains run at the root's step. A snapshot saved with KLU crashes ngspice 45 in the same way, so the runs use the default solver.
 
@@ -79,7 +79,7 @@ The reference buffer keeps every device that drives, through a drain or source, 
 
 Solver options were not changed. KLU saves about 10% but its snapshot can not be loaded, and tolerances, gear, ``trtol`` and ``interp`` gain nothing on this circuit.
 
-The runs of the bench below were made by ``signoff sim signoff/ilmsubsampler.toml osc_bands --corner CORNER --at temp=T --samples 0 --out build/signoff/FOLDER``, alone on a quiet machine with two ngspice runs at once. The first five ran on the cells of commit 17c0a10, with the start from the operating point and a 20 mV kick between the bases and 10 periods of settling, and shorter holds than the bench now has. The others ran on the soft-start core and bias cell, from power-up with 12 periods of settling (20 at slow).
+The runs of the bench below were made by ``signoff sim signoff/ilmsubsampler.toml osc_bands --corner CORNER --at temp=T --samples 0 --out build/signoff/FOLDER``, alone on a quiet machine with two ngspice runs at once. The first five ran on the cells of commit 17c0a10, with the start from the operating point and a 20 mV kick between the bases and 10 periods of settling, and shorter holds than the bench now has. The last two ran on the soft-start core and bias cell, from power-up with 12 periods of settling at fast and 20 at slow.
 
 .. list-table::
    :header-rows: 1
@@ -133,5 +133,16 @@ The runs of the bench below were made by ``signoff sim signoff/ilmsubsampler.tom
      - 1,191 s
      - 639 s
      - coarse 7 (lower end) moved 2.4%
+   * - bands-nc-slow-hot
+     - slow, 125 C
+     - 3 and 3, plus the bit
+     - 50
+     - 1,105 s
+     - 689 s
+     - coarse 5 (upper end) moved 2.7%
+
+The holds of four periods and one more for each bit of weight that the bench now has were set from the last two runs and have not been run at a corner.
 
 On the cells of commit 17c0a10 the root met 'timestep too small' at about 0.6 ns at 125 C, in the start-up overshoot, at 50 steps a cycle. The bench then runs the root and its chains again at 100 steps a cycle, which about doubles the cost of the chains. The soft-start core has not met it.
+
+The amplitude check does not hold the frequency. On the soft-start core at fast, 125 C, points whose swing moved less than 2% read frequencies up to 38 MHz apart between their two windows (coarse 2, lower end), and the figure of such a point is the mean over both windows. Each point's line in the bench's log gives that difference.
