@@ -111,9 +111,8 @@ proc run_done {name status log} {
         catch {set seconds [expr {$seconds + [bands::cpu_seconds $log]}]}
         if {$name eq "root" && $::steps == [dict get $bands::settings steps_per_cycle] && [string match -nocase *timestep* $status]} {
             set ::steps [expr {2 * $::steps}]
-            regexp {time = (\S+),} $status -> time
-            puts [format "root: ngspice stopped on its time step at %.3f ns, so the root and its chains run again at %d steps a cycle" \
-                [expr {1e9 * $time}] $::steps]
+            set where [expr {[regexp {time = (\S+),} $status -> time] ? [format " at %.3f ns" [expr {1e9 * $time}]] : ""}]
+            puts "root: ngspice stopped on its time step$where, so the root and its chains run again at $::steps steps a cycle"
             write_runs $::steps
             return root
         }
