@@ -140,8 +140,15 @@ The runs of the bench below were made by ``signoff sim signoff/ilmsubsampler.tom
      - 1,105 s
      - 689 s
      - coarse 5 (upper end) moved 2.7%
+   * - bands-nc-mm1
+     - typical, 27 C, mismatch sample 1
+     - 4 and 4, plus the bit
+     - 50
+     - 2,665 s
+     - 1,687 s
+     - coarse 0, 1, 4 and 6 (upper ends) and 0 and 1 (lower ends) moved 2.0% to 3.9%
 
-The holds of four periods and one more for each bit of weight that the bench now has were set from the last two runs and have not been run at a corner.
+The mismatch sample keeps every mid unit, which doubles the cost of its runs. ``signoff sim`` takes no single sample (``--samples`` is 0, or 2 or more), so it was run as ``tclsh benches/osc_bands.tcl`` with the environment that the sign-off command sets for sample 1 (mismatch sections of the kit's models, ``.option seed=1``, ``SIGNOFF_SEED=1``). The holds of four periods and one more for each bit of weight were run only on that sample.
 
 On the cells of commit 17c0a10 the root met 'timestep too small' at about 0.6 ns at 125 C, in the start-up overshoot, at 50 steps a cycle. The bench then runs the root and its chains again at 100 steps a cycle, which about doubles the cost of the chains. The soft-start core has not met it.
 
