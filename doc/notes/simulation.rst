@@ -1,0 +1,155 @@
+Simulation of the oscillator bands
+==================================
+
+The osc_bands bench measures every coarse band of the oscillator at both ends of the mid bank and the ``vtune`` window, the mid unit steps at the fast corner, and the stress on the oscillator's devices. It runs the transistor oscillator with its real loads: the sampler clocked through the reference buffer from a 50 ohm source with 80 ps edges, and the I/Q divider input on the emitters.
+
+Runs
+----
+
+Each corner or mismatch sample is one run of the bench, which starts these ngspice runs, one thread each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Start
+     - Content
+   * - root
+     - power-up
+     - settles the oscillator at coarse 8, mid 0, ``vtune`` 0.9 V for 20 reference periods, measures that point and saves a snapshot
+   * - check
+     - power-up
+     - the root's circuit and point at 200 steps a cycle, for the check of the frequency correction
+   * - chain1
+     - root snapshot
+     - the upper band ends (mid 0, ``vtune`` 0.9 V) in reverse Gray order of the coarse code, then the mid unit steps at ``vtune`` 0.6 V (fast corner only)
+   * - chain2
+     - root snapshot
+     - the lower band ends (mid 64, ``vtune`` 0.3 V) in the same order
+
+At most two runs go at once: the root and the check start together, chain1 starts when the root ends and chain2 when the check ends. Every step of a chain flips one coarse bit, and the next two windows start after a hold of four to seven reference periods (six after a step in vtune or in many mid units), which grows with the bit's weight because the amplitude loop rings for longer after a larger step. Each point is read from two windows of one reference period each (32 cycles), so both windows count the same sampler kicks. A point fails the bench when either window holds fewer than 16 rising crossings or when its differential amplitude moves more than 2% between the windows.
+
+The stress figures are the largest values, over every run from its first time point, of the collector-emitter and forward base-collector voltages of every npn13G2 in the oscillator and of the voltage between any two terminals of every sg13_lv device in the oscillator's banks and varactor. ngspice computes them from the saved node voltages after each run (``vecmax`` and ``vecmin`` of each terminal pair), so the start-up of the root and the check runs and every code step of the chains are included.
+
+Power-up starts every run that does not load a snapshot. The supplies and every code source above 0 rise from 0 in 1 ns, and the reference starts after the ramp. The bias cell starts itself, and the swing appears about 15 ns after the ramp at typical, 27 C and at fast, 125 C, and about 22 ns after it at slow, 125 C, where it still grew 2.8% between windows at 27.5 to 32.5 ns. The root therefore settles for 20 reference periods (50 ns) before its windows. With the supplies at 0 the sampler's hold nodes behind their open switches have no DC path, and ngspice stops on a singular matrix at the first time point. The ``rshunt`` option removes that, but a snapshot saved with it crashes ngspice 45 when it is loaded, so the bench puts a 1 Tohm resistor from each hold node to ground instead (a time constant of milliseconds on the hold capacitor).
+
+A snapshot keeps the time step and the stop time of the run that saved it, so the root is written with the stop time of the longest chain and the chains run at the root's step. A snapshot saved with KLU crashes ngspice 45 in the same way, so the runs use the default solver.
+
+Frequency correction
+--------------------
+
+Trapezoidal integration at a fixed step h turns a phase advance of wh a step into 2 atan(wh/2), so a frequency read from the run is low by about (wh)^2/12, which is 1.3e-3 (about 17 MHz at 12.8 GHz) at 50 steps a cycle and 8.2e-5 (1.05 MHz) at 200. Every absolute frequency that the bench prints (``fmin_ghz``, ``fmax_ghz``, ``check_ghz``, ``check_fine_ghz``) is the read frequency f passed through the exact inverse, tan(pi f h)/(pi h), and the bench prints the correction at each range end (``fmin_correction_mhz``, ``fmax_correction_mhz``). Overlaps and unit steps are differences of frequencies read at the same step and are left as read.
+
+The inverse is exact only for a sinusoid, so the root point is also measured by the check run at 200 steps a cycle with its own correction. The bench prints both corrected figures and their difference (``check_difference_mhz``), and fails when they are more than 1 MHz apart.
+
+Cost
+----
+
+Device evaluation takes most of the time, so the bench removes devices where the result does not change. Each saving was measured on the root circuit of the run at typical, -40 C (``build/signoff/bands-typ-cold``), with the variant made by pointing the ``xmid`` or ``xref`` instance back at the cell's own subcircuit, run by ``ngspice -p`` outside the bench, one thread. The CPU times are from 0 to 4.2 ns, and the frequency and amplitude are read from 2.5 to 4.1 ns, during start-up, where both move fastest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - CPU, 0 to 4.2 ns
+     - Frequency change
+     - Amplitude change
+   * - cells as drawn
+     - 26.3 s
+     -
+     -
+   * - mid units merged
+     - 20.3 s (0.77)
+     - -2.4e-8
+     - -0.001%
+   * - reference buffer pruned
+     - 21.8 s (0.83)
+     - -5.9e-6
+     - -0.013%
+   * - both (the bench)
+     - 10.8 s (0.41)
+     - -6.2e-6
+     - -0.013%
+
+Over the settled windows of the root point (25 to 30 ns), the bench's circuit reads 12.6967282 GHz and 0.876514 V against 12.6966616 GHz and 0.876870 V for the cells as drawn (+5.2e-6 and -0.04%), at 64 s against 187 s of CPU for the 30 ns.
+
+The mid bank is merged by units that carry the same code at every point of the run: every unit at the band ends, and three groups (the first unit, the last unit and the 62 between) at the fast corner, where the unit steps are measured. Every device of the first unit of a group carries its m times the size of the group, and cap_cmim, rppd and sg13_lv_nmos scale exactly with m. A mismatch sample gives every unit its own draw, so the mismatch runs keep every unit.
+
+The reference buffer keeps every device that drives, through a drain or source, a net that the sampler uses (``trk`` and ``trkb``), and the first MOS of every branch that is left out, as the gate load on the net that it hangs on. Without those gate loads the root point moved by +6.5e-5 (0.8 MHz), because ``refb`` then switches faster and the sampler opens earlier.
+
+Solver options were not changed. KLU saves about 10% but its snapshot can not be loaded, and tolerances, gear, ``trtol`` and ``interp`` gain nothing on this circuit.
+
+The runs of the bench below were made by ``signoff sim signoff/ilmsubsampler.toml osc_bands --corner CORNER --at temp=T --samples 0 --out build/signoff/FOLDER``, alone on a quiet machine with two ngspice runs at once. The first five ran on the cells of commit 17c0a10, with the start from the operating point and a 20 mV kick between the bases and 10 periods of settling, and shorter holds than the bench now has. The last two ran on the soft-start core and bias cell, from power-up with 12 periods of settling at fast and 20 at slow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Folder
+     - Corner
+     - Holds (bit on, bit off)
+     - Steps a cycle
+     - CPU
+     - Wall
+     - Result
+   * - bands-typ-cold
+     - typical, -40 C
+     - 2 and 1, plus the bit
+     - 50
+     - 923 s
+     - 542 s
+     - every point settled
+   * - bands-typ-hot
+     - typical, 125 C
+     - 2 and 1, plus the bit
+     - 100
+     - 1,273 s
+     - 720 s
+     - coarse 1 moved 3.7% and 3.0%
+   * - bands-typ-hot2
+     - typical, 125 C
+     - 2 and 2, plus the bit
+     - 100
+     - 1,405 s
+     - 780 s
+     - coarse 0 moved 2.8% and 2.2%
+   * - bands-typ-hot3
+     - typical, 125 C
+     - 2 and 3, plus the bit
+     - 100
+     - 1,473 s
+     - 808 s
+     - every point settled
+   * - bands-fast-hot
+     - fast, 125 C
+     - 2 and 3, plus the bit
+     - 100
+     - 1,729 s
+     - 913 s
+     - coarse 0 moved 3.4%, 3.0% and 2.2%
+   * - bands-nc-fast-hot
+     - fast, 125 C
+     - 2 and 3, plus the bit
+     - 50
+     - 1,191 s
+     - 639 s
+     - coarse 7 (lower end) moved 2.4%
+   * - bands-nc-slow-hot
+     - slow, 125 C
+     - 3 and 3, plus the bit
+     - 50
+     - 1,105 s
+     - 689 s
+     - coarse 5 (upper end) moved 2.7%
+   * - bands-nc-mm1
+     - typical, 27 C, mismatch sample 1
+     - 4 and 4, plus the bit
+     - 50
+     - 2,665 s
+     - 1,687 s
+     - coarse 0, 1, 4 and 6 (upper ends) and 0 and 1 (lower ends) moved 2.0% to 3.9%
+
+The mismatch sample keeps every mid unit, which doubles the cost of its runs. ``signoff sim`` takes no single sample (``--samples`` is 0, or 2 or more), so it was run as ``tclsh benches/osc_bands.tcl`` with the environment that the sign-off command sets for sample 1 (mismatch sections of the kit's models, ``.option seed=1``, ``SIGNOFF_SEED=1``). The holds of four periods and one more for each bit of weight were run only on that sample.
+
+On the cells of commit 17c0a10 the root met 'timestep too small' at about 0.6 ns at 125 C, in the start-up overshoot, at 50 steps a cycle. The bench then runs the root and its chains again at 100 steps a cycle, which about doubles the cost of the chains. The soft-start core has not met it.
+
+The amplitude check does not hold the frequency. On the soft-start core at fast, 125 C, points whose swing moved less than 2% read frequencies up to 38 MHz apart between their two windows (coarse 2, lower end), and the figure of such a point is the mean over both windows. Each point's line in the bench's log gives that difference.
