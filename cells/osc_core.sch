@@ -750,10 +750,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 620 2930 0 1 {name=lm12d sig_type=std_logic lab=vf}
-C {lab_pin.sym} 580 2900 0 0 {name=lm12g sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 2900 0 0 {name=lm12g sig_type=std_logic lab=hg}
 C {lab_pin.sym} 620 2870 0 1 {name=lm12s sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 620 2900 0 1 {name=lm12b sig_type=std_logic lab=vcc}
-T {always on: vh must stay above vc in operation, or the junctions of m11 pull vc down to vh} 630 2840 0 0 0.2 0.2 {}
+T {feeds the hold level only while hg is low, so it costs no power in operation} 630 2840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 900 2900 0 0 {name=R33
 w=1e-6
 l=4e-6
