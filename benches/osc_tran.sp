@@ -163,7 +163,7 @@ tran 1.5625p 62.5n 0 1.5625p uic
 * netlists device by device, so a device added to one of them needs its lines here. Node
 * names are quoted because a bracket in a name reads as an index.
 * npn13G2 of the core
-let stress_vce = vector(15)
+let stress_vce = vector(16)
 let stress_vce[0] = vecmax("vcc_osc"-"ep")
 let stress_vce[1] = vecmax("vcc_osc"-"en")
 let stress_vce[2] = vecmax("ep"-"xosc.xcore.tep[1]")
@@ -179,6 +179,7 @@ let stress_vce[11] = vecmax("xosc.xcore.dcol"-"xosc.xcore.pkr")
 let stress_vce[12] = vecmax("vcc_osc"-"xosc.xcore.vc")
 let stress_vce[13] = vecmax("xosc.xcore.vfl"-"xosc.xcore.vfm")
 let stress_vce[14] = vecmax("xosc.xcore.vfm")
+let stress_vce[15] = vecmax("vcc_osc"-"xosc.xcore.vh")
 let stress_bc = vector(12)
 let stress_bc[0] = vecmax("xosc.bp"-"vcc_osc")
 let stress_bc[1] = vecmax("xosc.bn"-"vcc_osc")

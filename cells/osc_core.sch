@@ -732,7 +732,7 @@ C {lab_pin.sym} 20 2900 0 1 {name=l318 sig_type=std_logic lab=vcc}
 T {a tenth of m1: hg stays low until the tail reference flows} 30 2840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 2900 0 0 {name=M11
 l=0.5u
-w=10u
+w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -741,80 +741,13 @@ C {lab_pin.sym} 320 2930 0 1 {name=l319 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 280 2900 0 0 {name=l320 sig_type=std_logic lab=hg}
 C {lab_pin.sym} 320 2870 0 1 {name=l321 sig_type=std_logic lab=vh}
 C {lab_pin.sym} 320 2900 0 1 {name=l322 sig_type=std_logic lab=vh}
-T {start-up hold: vc on vh until the tail reference flows; wide, because vh is only about 1.2 v above hg} 330 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 2900 0 0 {name=M12
-l=0.5u
-w=4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 620 2930 0 1 {name=lm12d sig_type=std_logic lab=vf}
-C {lab_pin.sym} 580 2900 0 0 {name=lm12g sig_type=std_logic lab=hg}
-C {lab_pin.sym} 620 2870 0 1 {name=lm12s sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 620 2900 0 1 {name=lm12b sig_type=std_logic lab=vcc}
-T {feeds the hold level only while hg is low, so it costs no power in operation} 630 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 900 2900 0 0 {name=R33
-w=1e-6
-l=4e-6
-model=rhigh
-body=vss
+T {start-up hold: vc on vh, trim fully on, until the tail reference flows} 330 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 600 2900 0 0 {name=Q16
+model=npn13G2
 spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 900 2870 0 0 {name=lr33a sig_type=std_logic lab=vf}
-C {lab_pin.sym} 900 2930 0 0 {name=lr33b sig_type=std_logic lab=vh}
-T {about 7 kohm with m12, a quarter of the reference plus margin into m13} 930 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2900 0 0 {name=M13
-l=0.5u
-w=10u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 1220 2870 0 1 {name=lm13d sig_type=std_logic lab=vh}
-C {lab_pin.sym} 1180 2900 0 0 {name=lm13g sig_type=std_logic lab=vh}
-C {lab_pin.sym} 1220 2930 0 1 {name=lm13s sig_type=std_logic lab=er0}
-C {lab_pin.sym} 1220 2900 0 1 {name=lm13b sig_type=std_logic lab=vss}
-T {one finger of m5: vh sits just above the full-trim point of m5 at every corner} 1230 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 2900 0 0 {name=R34
-w=0.5e-6
-l=0.8e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 1500 2870 0 0 {name=lr34a sig_type=std_logic lab=er0}
-C {lab_pin.sym} 1500 2930 0 0 {name=lr34b sig_type=std_logic lab=er1}
-T {four of r16 in series under one finger of m5} 1530 2840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 2900 0 0 {name=R35
-w=0.5e-6
-l=0.8e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 1800 2870 0 0 {name=lr35a sig_type=std_logic lab=er1}
-C {lab_pin.sym} 1800 2930 0 0 {name=lr35b sig_type=std_logic lab=er2}
-C {sg13g2_pr/rppd.sym} 2100 2900 0 0 {name=R36
-w=0.5e-6
-l=0.8e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 2100 2870 0 0 {name=lr36a sig_type=std_logic lab=er2}
-C {lab_pin.sym} 2100 2930 0 0 {name=lr36b sig_type=std_logic lab=er3}
-C {sg13g2_pr/rppd.sym} 2400 2900 0 0 {name=R37
-w=0.5e-6
-l=0.8e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 2400 2870 0 0 {name=lr37a sig_type=std_logic lab=er3}
-C {lab_pin.sym} 2400 2930 0 0 {name=lr37b sig_type=std_logic lab=vss}
+Nx=1}
+C {lab_pin.sym} 620 2870 0 1 {name=l323 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 580 2900 0 0 {name=l324 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 620 2930 0 1 {name=l325 sig_type=std_logic lab=vh}
+C {lab_pin.sym} 620 2900 0 1 {name=l326 sig_type=std_logic lab=vss}
+T {diode, vh one vbe below vcc: above full trim at every corner} 630 2840 0 0 0.2 0.2 {}
