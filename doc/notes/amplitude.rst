@@ -83,7 +83,7 @@ Every supply ramps from zero in the bench, so the start-up is a large-signal eve
 
 The bias cell's PTAT core has a stable state with no current, and its 1 Mohm leak on pg did not lift it out of that state in a 200 ns run from a 1 ns ramp. MSU (sg13_hv_nmos, 1 um by 0.5 um) now pulls pg down while st is high. st is pulled up by RST (50 kohm) and pulled down by MSD once ncas carries the core current, so the start-up device is off in operation. A 4 um MSU started the core 1 ns sooner but overshot the PTAT current by 16% at fast and -40 C. The replica loop's capacitor on x is 0.6 pF instead of 10.8 pF, which slewed on 200 uA for about 100 ns, the vb_tail capacitor is 0.15 pF with a follower pull-down of about 160 uA (10 um rppd) that keeps the vb_tail pole above the loop's crossover, and the v_amp capacitor is 0.1 pF instead of 1.35 pF, which took about 60 ns to charge from 20 uA. At fast and -40 C the PTAT current still overshoots by about 15% after the start and settles over about 30 ns, and v_amp and the swing follow it.
 
-The hold removes the old start from full current, in which the tails started at 16 times 480 uA with vc at its clamp and the swing reached about 0.9 V a side at slow and 125 C. It does not yet make the start clean. The walk of vc from vh to its working point takes most of the time, because the pair delivers only part of its 40 uA at the error that it sees with no swing, and the loop, which is still slewing when the swing crosses its target, carries it past (the overshoot figures below). A pair with twice the current (R13 halved, runs osc-tran8-slow125 and osc-tran8-fast-40, whose final window was 10 ns earlier) overshot by 17% at slow, 125 C and 11% at fast, -40 C against 16% and 14% with the present pair, and twice C17 in a scratch run at slow, 125 C started 5 ns later and still overshot by 17%, so neither is kept.
+The hold removes the old start from full current, in which the tails started at 16 times 480 uA with vc at its clamp and the swing reached about 0.9 V a side at slow and 125 C. It does not yet make the start clean. The loop is still slewing when the swing crosses its target and carries it past (the overshoot figures below). At typical the swing first reaches its target about 22 ns after the ramp, but v_amp then falls from 0.93 to 0.88 V over the next 20 ns and vb_tail wanders by about 4%, and the windowed swing moves by about 1% with them, so the 0.5% point comes only at 42 ns (scratch run of the osc_tran deck, cut at 47.5 ns, with the same settling figures as the bench). A hold level taken from one finger of M5, just above the full-trim point, brought the first rise forward by about 7 ns at typical in a scratch run, but in osc_tran settle_fine_ns moved by less than 0.2 ns at typical and at fast, -40 C, fell by 3.5 ns at slow, -40 C and 5.5 ns at slow, 125 C, and the overshoot rose to 21% at slow, 125 C and 58% at fast, 125 C, so that hold is not kept. A pair with twice the current (R13 halved, runs osc-tran8-slow125 and osc-tran8-fast-40, whose final window was 10 ns earlier) overshot by 17% at slow, 125 C and 11% at fast, -40 C against 16% and 14% with the present pair, and twice C17 in a scratch run at slow, 125 C started 5 ns later and still overshot by 17%, so neither is kept.
 
 osc_tran measures the DC loop gain with a probe. From 35 ns a 6 uA current into pkr lifts the reference by about 20 mV, and the bench compares the change of the error (pkh less pkrh) with the change of the reference, both averaged over two reference periods before the probe and at its end. The ratio is 1 + T. Because the error changes by only a fraction of a millivolt, any drift left from the vcc step enters the figure, so it is a coarse figure.
 
@@ -304,7 +304,7 @@ The loop gain probe is unchanged. From 55 ns a 6 uA current into pkr lifts the r
 Open items
 ----------
 
-* The start from power-up overshoots by up to 16%, and by 55% at fast, 125 C, and settles to 1% only 31 to 40 ns after the supply ramp. The hold makes the tails start from zero, but the loop is still slewing when the swing crosses its target. A hold level nearer the working point of vc, or a loop that leaves its slew before the target, is needed.
+* The start from power-up overshoots by up to 16%, and by 55% at fast, 125 C, and settles to 1% only 31 to 40 ns after the supply ramp. The hold makes the tails start from zero, but the loop is still slewing when the swing crosses its target. The late part of the settling follows a drift of v_amp and vb_tail over about 20 ns after the first rise, whose source in the bias cell is not yet known, so a hold nearer the working point of vc alone does not shorten it.
 * The trim is still the source-degenerated M5, whose current per volt of vc differs between the corners. A 1.6 kohm source resistor evened the gain out but limited M5 to about 0.6 mA, less than the tail reference reaches at fast, -40 C while vb_tail overshoots after power-up, so R16 is back at 0.55 kohm.
 * The start-up gain by Gneg / (Gcoil + Gother) is below 2 at both ends of slow and typical and at fast, 125 C.
 * The stress peaks during start-up exceed the limits of the specification (osc_tran, table above).
