@@ -775,3 +775,339 @@ Runs of ``signoff sim`` on one corner at a time, or scratch decks run with ngspi
    * - At 125 C the cold root run of osc_bands stops with 'timestep too small' at 50 steps a cycle (typical at 0.93 ns in xosc.xcore.xq7, fast at 0.52 to 0.64 ns in xbias or xdivider).
      - The swing reaches about 2.2 V differential within 0.3 ns while the loop integrator is still at its clamp. Correcting the kick's common mode and raising itl4 did not help.
      - The root run is retried at 100 steps a cycle, at about twice the CPU. Open as osc_bands_125c, since the real fix is a softer start of the amplitude loop.
+
+Oscillator start-up and start-up gain
+-------------------------------------
+
+**The start-up gain read high by its definition.** osc_startup printed 1 - Re(Ytotal)/Re(Ycoil), which is (Gneg - Gother)/Gcoil and exceeds the usual Gneg/(Gcoil + Gother) whenever both exceed 1. The bench now passes every block's nodes on the tank nets through 0 V sources and takes each block's conductance across the coil ends from the power that it draws. On the final cells the usual figure is 1.56 at slow, 125 C (coarse bank 0.66 of the coil's loss), 1.59 at slow, -40 C, 1.81 and 1.86 at typical and 1.96 and 2.06 at fast, so the earlier passes at slow and typical were false. More tail current did not help (M2 at 3 times M1: 1.62), because the follower transconductance already exceeds the reactance of C1 and C2 in series and Gneg has reached its plateau, and C1 at 18 or 28 um read 1.44 and 1.58. Moving fixed capacitance from C3 to C2 (C3 and C4 at 15 um, C5 at 6.2 um) read 2.22 to 3.13 over the six ends, but in the power-up transient the loop could not reach its target at slow, 125 C (26.95 mW with the tails at full current) and the core oscillated in common mode at fast, -40 C (emitters 0.84 to 2.43 V, 0.27 V differential). The core keeps its earlier C2 and C3, and the row is unmet.
+
+**The bias cell did not start from a supply ramp.** With every node starting from zero and vcc rising in 1 ns, the PTAT core stayed in its zero-current state for the whole of a 200 ns run at slow, 125 C and at fast, -40 C (scratch runs of the bias cell with its tail loads). The 1 Mohm leak on pg could not lift it, because the PTAT mirror sat at its threshold with about 2 uA. A 1 um nmos (MSU) now pulls pg down while st is high, st is pulled up by 50 kohm, and MSD turns st off once ncas carries the core current. A 4 um start-up device started the core 1 ns earlier but overshot the PTAT current by 16% at fast, -40 C, and the 1 um one still overshoots it by about 15% there. Even once started, vb_tail took about 100 ns to rise because the replica loop's 10.8 pF slewed on 200 uA, and v_amp about 60 ns because its 1.35 pF charged from 20 uA. The replica loop capacitor is now 0.6 pF, the vb_tail capacitor 0.15 pF with a 160 uA follower pull-down, and the v_amp capacitor 0.1 pF. vb_tail and v_amp then come up 5 to 11 ns after the supply, and the PTAT current settles over about 30 ns after an overshoot at fast, which the swing follows.
+
+**The first time point of a power-up run was singular.** With the supplies at zero the sampler's hold node behind an open switch has no DC path, and ngspice stopped on a singular matrix at ``xsampler.hp``, with the operating point and with uic alike. An ``.ic`` on the hold nodes did not help. osc_tran runs with ``rshunt=1e12``, which ngspice accepts, and saves no snapshot, since a snapshot saved with rshunt cannot be loaded.
+
+**Tails on before the centre tap held the emitters at ground.** In a run where only the core's supply ramped, with the bias cell already up, the tails drew their current within 1.5 ns while the centre-tap filter (5 and 20 kohm with 0.5 pF, and the tank capacitance behind it) was still charging. The tails saturated, the emitters sat at 17 mV for several nanoseconds, the detector saw no swing and the loop pulled vc to its clamp, so that when the bases came up the core ran at full current with 0.69 V a side and no regulation (43.8 mW). A hold now keeps the trim fully on until the tail reference flows: M10, a tenth of M1, raises hg through 100 kohm once the reference flows, and until then M11 holds vc one Vbe below vcc. The tail reference itself arrives 4 to 11 ns after the supply, by which time the centre tap is up.
+
+**A hold at the replica's full-trim level let go too early.** A hold whose level came from a replica of M5 fed by a fifth of the tail reference had no level before the reference flowed, and it released with the reference. vc sat at its clamp, and in scratch runs of the core with the larger C2 the swing overshot by 26% at slow, 125 C and reached 0.75 V a side at fast, -40 C. The hold level is one Vbe below vcc, present from the ramp.
+
+**A degenerated trim could not take the whole reference.** With 1.6 kohm under M5 the trim gain varied less over the corners, but M5 can take at most about tb/R16, 0.6 mA, and at fast, -40 C the tail reference reached 1.4 mA while vb_tail overshot after power-up. The tails ran at full current with vc at the top of its range. R16 is back at 0.55 kohm.
+
+**A supply resistor above the error amplifier starved it at slow.** Feeding the M8 and M9 mirror from vcc through 12.5 kohm, so that vc could not rise far above full trim, left M3 in triode at slow, 125 C. The loop lost its gain and vc fell to its clamp while the error showed too much swing. The mirror is back on vcc.
+
+**The start from power-up still overshoots.** With the hold, the swing rises from zero, but the loop is still slewing when it crosses its target: 16% at slow, 125 C, 14% at fast, -40 C and 8% at typical, while slow, -40 C rises without overshoot. A pair with twice the current (R13 halved) read 17% at slow, 125 C and 11% at fast, -40 C (runs osc-tran8-slow125 and osc-tran8-fast-40), so it is not kept.
+
+**The bias cell's faster follower lowered vb_tail at slow, 125 C.** With the 5 kohm follower pull-down that the smaller vb_tail capacitor needs, vb_tail in the oscillator deck at slow, 125 C is 0.840 V against 0.862 V before, and the start-up gain there fell from 1.587 to 1.560. A 16 kohm pull-down found a wrong operating point in a scratch run of the bias cell (x at 0.30 V) and was not kept.
+
+**ngspice allows 99 calls of par() in a deck.** The stress peaks of every device written as .meas lines stopped ngspice with 'More than 99 function calls to par()'. They are taken in the control section with vecmax, and node names with brackets are quoted there, because an unquoted bracket reads as an index.
+
+Oscillator power-up settling, second pass
+-----------------------------------------
+
+**A hold at the trim's full-trim point did not shorten the settling.** The power-up hold of vc (M11 on vh, one Vbe below vcc) was replaced by a level taken from the trim device itself: M13, one 10 um finger of M5, with four of R16 in series under it, fed from vcc through R33 (rhigh, 1 um by 4 um) and a 4 um pmos, and M11 widened to 10 um because vh sits only about 1.2 V above hg. During the hold vh sat at 1.24 to 1.29 V at typical and at fast, -40 C, just above the vc at which the tails came on (1.27 and 1.29 V). Two versions were run through osc_tran (schematic, run folders ``build/signoff/osc2-tran1-*`` and ``osc2-tran2-*``).
+
+.. list-table:: osc_tran from power-up with the replica hold
+   :header-rows: 1
+
+   * - Version and end
+     - settle_ns
+     - settle_fine_ns
+     - overshoot_pct
+     - settle_final_v
+     - osc_power_mw
+   * - present cells, typical 27 C
+     - 38.0
+     - 42.4
+     - 8.2
+     - 0.440
+     - 18.1
+   * - feed off after the hold, slow 125 C
+     - 34.4
+     - 39.6
+     - 11.5
+     - 0.446
+     - 20.7
+   * - feed off after the hold, fast 125 C
+     - 39.8
+     - 43.0
+     - 42.6
+     - 0.495
+     - 21.4
+   * - feed always on, typical 27 C
+     - 38.1
+     - 42.2
+     - 2.0
+     - 0.441
+     - 18.6
+   * - feed always on, slow 125 C
+     - 32.8
+     - 33.3
+     - 21.0
+     - 0.433
+     - 20.5
+   * - feed always on, slow -40 C
+     - 33.6
+     - 35.2
+     - 0.2
+     - 0.452
+     - 18.5
+   * - feed always on, fast -40 C
+     - 39.6
+     - 42.8
+     - 5.0
+     - 0.430
+     - 17.1
+   * - feed always on, fast 125 C
+     - 29.1
+     - 33.0
+     - 58.2
+     - 0.432
+     - 20.0
+
+On the present cells the same figures are 38.3, 38.8 and 16.2% at slow, 125 C, 37.1, 38.7 and 0.1% at slow, -40 C, 39.6, 42.7 and 13.6% at fast, -40 C and 30.7, 33.8 and 54.7% at fast, 125 C (osc_tran runs ``osc-tran9-*``).
+
+With the feed switched off once the hold let go, vh fell to about 0.5 V through M13 while vc stayed near 1.2 V. The drain junction of M11 on the vc side was then forward biased into its well on vh and pulled vc down, which moved the settled swing at fast, 125 C to 0.517 V a side (swing_before_v) and cut the loop gain there to 5. The feed must stay on so that vh stays above vc in operation, which costs about 0.5 mW.
+
+With the feed always on the overshoot fell at typical (8.2 to 2.0%) and at fast, -40 C (13.6 to 5.0%) but rose at slow, 125 C (16.2 to 21.0%) and at fast, 125 C (54.7 to 58.2%), and the forward base-collector peak at typical rose from 0.27 to 0.43 V. settle_fine_ns moved by less than 0.2 ns at typical and at fast, -40 C. The cells were not kept.
+
+**The settling time is set by a slow drift after the swing has risen, not by the walk of vc.** A scratch run of the osc_tran deck on the present cells at typical, cut at 47.5 ns and dumping the envelope, gives the same settle_ns, settle_fine_ns and overshoot as the bench (38.0 ns, 42.4 ns, 8.2%). The swing first reaches its target at about 22 ns. From 24 to 46 ns v_amp falls from 0.928 to 0.883 V and vb_tail wanders between 0.912 and 0.953 V, and the windowed swing wanders by about 1% with them, so the 0.5% point comes at 42 ns. A start nearer the full-trim point moves only the first rise, which explains why the replica hold left settle_fine_ns unchanged at typical and at fast, -40 C. The source of the 20 ns drift in the bias cell (PTAT core settling or the self-heating of its npn13G2 devices) was not isolated.
+
+**At 125 C the swing overshoots because vc walks past the threshold while the swing builds.** Scratch runs of the osc_tran deck on the present cells, cut at 35 ns, show vc walking down at 60 to 95 mV/ns from the hold. At fast, 125 C the swing appears at 20 ns with vc at 1.09 V, 0.13 V below its settled 1.22 V, and its first cycles reach 0.76 V a side. At slow, 125 C it appears at 29 ns with vc at 1.06 V against a settled 1.16 V, and reaches 0.57 V. The envelope takes 1 to 2 ns to build at these ends, and the integrator keeps walking through that time. v_amp also dips by about 7% a few nanoseconds before the swing appears (0.81 to 0.75 V at fast, 125 C, 0.83 to 0.77 V at slow, 125 C), whose cause was not traced. A start closer to the threshold does not change this, which is why the replica hold made the hot ends worse. The walk has to slow down near the threshold before the overshoot can fall.
+
+**A larger proportional step in the integrator did not stop the first overshoot.** With R31 at 20 kohm instead of 10 kohm (scratch runs of the osc_tran deck on the present cells otherwise, cut at 35 ns), the first cycles still reached 0.78 V a side at fast, 125 C (0.76 V with 10 kohm) and 0.58 V at slow, 125 C (0.57 V), and at fast, 125 C the swing then rang between 0.32 and 0.53 V for 4 ns. R31 stays at 10 kohm.
+
+Oscillator band bench
+---------------------
+
+The osc_bands bench was rebuilt around one settled snapshot a run. A root run starts from power-up, settles the oscillator for 12 reference periods, measures its own point and saves a snapshot, and two chains of points continue from it. A check run measures the root's point again at 200 steps a cycle. Two ngspice runs go at once. The runs below on the core of commit 17c0a10 started from the operating point with a 20 mV kick between the bases and settled for 10 periods.
+
+**Pruned reference buffer moved the frequency.** The first pruned reference buffer left out every device that drives no net used by the sampler, the gate loads on ``refb`` of the delay line, strobe and logic-clock branches included. The root point then read +6.5e-5 (0.8 MHz at 12.66 GHz) off the cells as drawn at typical, -40 C, because ``refb`` switched faster and the sampler opened earlier. The prune now keeps the first MOS of every branch that it leaves out as the load on its gate, and the root point reads -6.2e-6 off during start-up and +5.2e-6 off over the settled windows.
+
+**The 125 C start still stops on its time step.** With the start from the operating point, the root run at typical, 125 C stops with 'timestep too small' at 0.595 ns in ``xosc.xcore.xq2`` at 50 steps a cycle, while the swing overshoots. The check run of the same circuit at 200 steps a cycle passes. The bench therefore runs the root and its chains again at 100 steps a cycle when the root stops on its time step, which about doubles the cost of the chains at 125 C.
+
+**Stress from the start-up overshoot and from the lower band ends.** At typical, -40 C the root run reads 2.11 V collector-emitter on the core's tail transistors (``ep`` to ``xosc.xcore.tep[0]``), 0.78 V forward base-collector on the followers (``xosc.bp`` to ``vcc``) and 1.58 V on the coarse bank's bit 2 switch, all during start-up. The chains alone, which start from the settled snapshot, still read 1.98 V, 0.55 V and 1.43 V (``vtune`` to the varactor gate ``xosc.xvar.gn0``) on the lower band ends, at mid 64 and ``vtune`` 0.3 V, so the soft start alone will not meet osc_bc_forward and osc_lv_stress.
+
+**One mismatch sample can not be asked of the sign-off command.** ``signoff sim --samples 1`` is refused (0, or 2 or more), and a plain ``signoff sim`` of osc_bands also runs the five mismatch samples of osc_band_overlap_mismatch, each with its own runs. Single corners were run with ``--samples 0``.
+
+**Holds after a coarse bit turned off were too short at 125 C.** On the core of commit 17c0a10 the amplitude loop rings for several reference periods after a coarse step, and longest in the top bands (coarse 0 to 3). With one period of hold after a bit turned off (two after bit 1), coarse 1 moved its swing 3.7% and 3.0% between the windows at typical, 125 C (``build/signoff/bands-typ-hot``). With two periods plus one for each bit of weight coarse 0 moved 2.8% and 2.2% (``bands-typ-hot2``), and with three periods plus one for each bit every point settled at typical, 125 C (``bands-typ-hot3``). At fast, 125 C coarse 0 still moved 3.4%, 3.0% and 2.2% with three periods (``bands-fast-hot``).
+
+**Power-up needs a DC path on the sampler's hold nodes.** With the supplies ramping from 0, the hold nodes behind the sampler's open switches have no DC path at the first time point. The soft-start core's own bench uses ``rshunt=1e12``, which makes a snapshot that ngspice 45 can not load. The bench puts a 1 Tohm resistor from each hold node to ground instead, and its snapshots load.
+
+**The soft-start core needs longer settling and longer holds.** On the core and bias cell of commit ceaa419 (whose raised fixed C2 was later dropped) the swing appeared about 22 ns after the supply ramp at slow, 125 C, and the root point still grew 2.8% between its windows after 12 reference periods (a run stopped early in ``build/signoff/bands-nc-slow-hot``), so the root now settles for 20 periods. After coarse steps the swing moved up to 2.4% (fast, 125 C, coarse 7, three periods after bit 1 turned on) and 2.7% (slow, 125 C, coarse 5, three periods after bit 0 turned on) between the windows, and the frequency of points that passed the 2% check moved up to 38 MHz between the windows at fast, 125 C. The holds are now four periods and one more for each bit of weight, which has not been run at a corner. The amplitude loop's settling after a coarse step, not the bench, sets this cost.
+
+**The soft-start core's swing and frequency still move after 50 ns.** In one mismatch sample at typical (seed 1, ``build/signoff/bands-nc-mm1``) the root point's frequency moved 37.7 MHz between its windows after 20 reference periods of settling, and the check run at 200 steps a cycle read 34.0 MHz, so the two corrected figures came about 2 MHz apart where the correction itself is good to about 0.2 MHz. With holds of four periods and one more for each bit of weight, coarse 4, 6, 1 and 0 (upper ends) still grew their swing 2.0% to 3.9% between the windows.
+
+Model bench: series oscillator runs and a late landing chain
+------------------------------------------------------------
+
+The model bench took 38 to 43 minutes a corner in CI (commit 1a7a905). Its oscillator runs each started from their own power-up, and the landing run waited for both table ends before it settled from the ends' state and then counted its four points one after another in one session. The critical path was band_0, then the landing chain, then the 156 us temperature ramps of the model.
+
+The bench now settles one root run a corner from power-up at the landing code of the corner's committed parameter file, saves a snapshot, and starts the table ends and the three landing points from it in parallel (``snload`` with each run's own code sources, which step one period after the snapshot). At typical with two runs at once (run model-typ, schematic) the block measurements took 6.2 minutes and the whole bench 12.0 minutes, against 23 minutes for run model-typ2 of the earlier bench with the same two slots.
+
+Counting the vtune points from one snapshot moved Kvco at typical from 202.8 to 216.1 MHz/V. The earlier chain counted 0.55 V and 0.65 V back to back after the mid point, so a drift of the slow nodes between them entered the slope. A longer scratch chain from the same snapshot read 214 to 223 MHz/V block by block over six reference periods, so the new figure stands, and the pump trim that the logic sets at typical moved from 4 to 5.
+
+Trap error in the tuning table
+------------------------------
+
+Every frequency that the model took from the transistor oscillator was counted at 50 steps a cycle and read about 17 MHz low, which moved the band table, the landing choice and the ramps' band plan by that much. The bench now raises every counted frequency by the exact trap inverse f = tan(pi f h) / (pi h) and prints the correction (16.66 MHz at the typical landing point in run model-dev1). Slopes are taken between corrected figures.
+
+Oscillator counts of one reference period
+-----------------------------------------
+
+With the root run at coarse 8 at typical (run model-fallback, a scratch run with the typical parameter file's landing code set to 8 and not committed), the root run never met its settling test. Its frequency alternated between 12492.8 and 12492.25 MHz from one reference period to the next from period 160 to 448 while the swing held within 0.5%, so no three counts of one reference period agreed within 0.5 MHz and the run would have stopped at its limit of 640 periods. Each count now spans two reference periods and the counts slide on by one. Run model-fallback2 then settled the same root run from period 192.
+
+Landing run from the root snapshot across three coarse bits
+-----------------------------------------------------------
+
+Where the loop lands off the root code, the first form of the bench stepped a landing run from the root snapshot. In run model-fallback2 (root at coarse 8, landing at coarse 5, typical) that run still crept by about 0.5 MHz a reference period 488 periods after its step (12863.8, 12864.5 and 12864.9 MHz in its last three counts) and failed its 0.5 MHz test, in line with the slow coarse-step settling of the bank's switch bias. The landing run now settles from power-up, as the root run does, and takes a slot ahead of the root code's waiting runs. Run model-fallback3 measured the landing code that way, with 10.1 minutes of block measurements at two runs at once against 5.4 minutes when the loop lands on the root code. The table ends from the root snapshot use a 2 MHz test and agreed with the earlier power-up runs within 2.5 MHz at typical once the trap correction is taken off.
+
+Slow loop bandwidth over its limit
+----------------------------------
+
+With Kvco counted from one snapshot, the slow corner of run model-slow reads 219.5 MHz/V at coarse 2 and a bandwidth of 8.072 MHz, over the specification's 8 MHz. The earlier bench read 212.6 MHz/V at coarse 1 from points counted one after another in one drifting run and 7.773 MHz. The logic's FINE sets trim 6 at slow, where the design's code is 4. The design review traces that to the preset path, which settles in 4.2 us against FINE's dwell of 0.96 us a level, so FINE reads Kvco low. The preset path was then rebuilt (see the preset path settling below). With it, run preset-model-slow settles the preset in 1.26 us, FINE sets trim 4, and the slow bandwidth is 6.26 MHz.
+
+Model bench on the soft-started core
+------------------------------------
+
+Run model-softstart2 ran the model bench at typical with osc_core and bias taken from the soft-start commit ceaa419, whose raised fixed C2 was later dropped, and today's start, a small differential ``.ic`` on the bases. Its root run at coarse 6 (the landing code of the typical parameter file) settled its swing at 0.482 V a side by period 200, but its frequency, about 12.26 GHz where the earlier cells gave 12.764 GHz, moved from one reference period to the next by up to 47 MHz (12234, 12282, 12236, 12265, 12265, 12234 MHz), repeating about every three reference periods, which fits the sampler's pull at 30.65 times the reference. No two counts agreed within 0.5 MHz, and the run failed at its limit of 640 periods after 5.1 minutes. The table ends, far from 32 times the reference, would meet the same pull with either form of the bench. The power-up sequence of that commit needs rshunt, with which a snapshot cannot be loaded, so it was not tried in the bench.
+
+Loop bench from one settled snapshot
+------------------------------------
+
+The loop bench now settles the whole transistor deck once a corner and runs every transistor run of
+its fit and its verdict from that state. The failures below were met while building it, at the
+typical corner, in runs ``loop-typ`` and ``loop-typ2`` of ``signoff sim`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The fit runs gave the lock point and Kd from samples 0 to 2, the first at about 2.5 ns, while
+       the swing was 1.8 to 2.2 times its settled value. A lock point error of 16.6 ps at slow and
+       18.4 ps at fast gave exactly the settling loop gains of 0.235 and 0.093 of the fit.
+     - The fit decks started cold and stopped 3.5 reference periods after the first edge.
+     - A prefix from power-up runs until the peak swing holds within 0.5% from one reference period to
+       the next, and saves a snapshot. Two phase walks of ten samples start from it with the preset
+       released, one with a reference period 2.24 ps shorter than 32 free-running cycles and one
+       2.24 ps longer, so that each walks 0.18 rad a sample. The first sample of each walk is dropped,
+       and the lock point and Kd come from a sine fit to the samples within 0.5 rad of the lock point,
+       which must number at least eight and reach 0.35 rad on both sides.
+   * - The lock point lies near -28 ps at typical (coarse walk), beyond any walk of a few tenths of a
+       radian about the trk edge.
+     - Switch turn-off and track lag in the sampler and the reference buffer.
+     - A coarse walk once round the cycle (17 samples, the first dropped) on the fitted deck, with
+       vtune held and the fitted oscillator at exactly 32 times the reference, runs beside the prefix
+       and places the two walks of the whole deck.
+   * - The transistor runs started 5.67, 11.46 and 3.37 MHz from the lock frequency (typical, slow,
+       fast), since their preset came from the fit's frequency and Kvco.
+     - The fit's frequency was read from the start-up transient.
+     - The prefix counts the free-running frequency over its last two reference periods with the
+       preset held, and the code that the count asks for is taken as FINE takes it. Where it differs
+       from the code that ran, a second prefix runs at the new code. At typical the first prefix (code
+       31, from the count runs) ran -4.42 MHz off and the second (code 33) -0.107 MHz.
+   * - The second prefix first landed one code past the lock point (+2.07 MHz at code 34).
+     - vtune settles 5 to 6 mV above the DAC's own level while the preset holds against the pump, and
+       the code was taken from the DAC's absolute level.
+     - The new code is taken in DAC steps from the code that ran.
+   * - At slow (run ``loop-slow``) the fit stopped with the walks reaching -0.47 rad to +0.33 rad about
+       the lock point, short of 0.35 rad, though the walks ran from -15.2 ps to +8.3 ps about a
+       charge zero near -4.8 ps.
+     - The pump charge clips at about +7.7 fC and -5.0 fC only 0.3 rad from its zero, so a sine fitted
+       to the samples within 0.5 rad put the lock point about 2 ps from the zero of the charge, and
+       the window about it fell short on one side. The coarse walk's sine fit at typical was 1.3 ps
+       off in the same way.
+     - The lock point is the rising zero between neighbouring samples (coarse and fine walks alike),
+       and Kd the slope of a straight line through the samples within 0.35 rad of it. Read from the
+       run files of ``loop-slow`` and ``loop-typ2``, the walks then give -4.890 ps and 5.014 uA/rad at
+       slow (11 samples, -0.471 to +0.496 rad) and -26.690 ps and 4.770 uA/rad at typical, against
+       -26.596 ps and 4.980 uA/rad that the sine fit printed at typical.
+   * - The coarse walk's last sample stopped the bench with no whole charge window after it.
+     - The deck ends a fifth of a period after the last sample, short of the 32-cycle window.
+     - A sample without a whole window ends the list, and each walk checks that it has all of its
+       samples.
+
+The settling runs slip a cycle before they lock. At typical both fitted runs, started 2.87 MHz fast
+(the first preset code at least 2 MHz from the lock point) at +5.5 ps and -5.5 ps from the lock point
+of -26.6 ps, were carried past the half-period wrap by the frequency step within 30 to 40 reference
+cycles, and came back to the lock point from the other side about 130 cycles later. The loop needs
+about 12.7 mV on the 52.5 pF of the filter to take up 2.87 MHz, about 0.67 pC, and the clipped pump
+gives at most 8 fC a sample, so the phase error must run far past the detector's linear range while
+the filter charges. The gap between the two runs therefore does not follow the linear model of the
+fit, and the loop gain that the gaps show (settle_gain_factor) is not a measure of the fit's Kd Kvco
+on such a run.
+
+The sampler's lv stress on the whole deck now includes the prefix from power-up. In run ``loop-typ2``
+its peak of 1.662 V lies 2.1 ns after power-up, between the source and drain nets of the sampling
+switch (``sn`` and ``dn``), during the start-up overshoot of the oscillator that the kick starts.
+From the snapshot on, every fit and transistor run peaks at 1.257 to 1.263 V, on the switch driver's
+gate node. These per-run peaks were read from the run files with lockcheck::peak_terminal_v, and the
+bench prints only their maximum.
+
+The detector clips. The coarse walk at typical read the pump charge saturating at about +8.0 fC and
+-5.3 fC a sample beyond about 0.4 rad from the lock point, so a start error of 5.5 ps sits at the edge
+of its linear range.
+
+The count row catches cycle slips within lock. A free-running oscillator a few MHz off counts 320
+over ten reference periods of a run started in lock (test correction-free-oscillator-mhz), and it is
+the settling verdict that catches it (test settling-free-oscillator-mhz). A slip within lock fails the
+count in either run (tests count-slip and settling-slip).
+
+Results at typical
+^^^^^^^^^^^^^^^^^^
+
+Run ``loop-typ2`` of ``signoff sim signoff/ilmsubsampler.toml loop --corner typical`` on the schematic,
+two runs at a time (LOOP_JOBS=2), with the bench of commit a8c4a02 (the coarse lock point then came
+from a sine fit once round the cycle).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - locked
+     - 1
+   * - count_error
+     - 0
+   * - correction_sign
+     - 1 (gap 11.002 ps to 6.529 ps over ten cycles)
+   * - settle_cycles (needed)
+     - 210 (120)
+   * - settle_gain_factor
+     - 0.338 (rms 1.708 ps), outside 0.8 to 1.25 because both runs slipped a cycle
+   * - whole_deck_offset_mhz
+     - -0.419
+   * - transistor_start_offset_mhz
+     - -0.107
+   * - lock_point_estimate_ps (settling runs' lock point)
+     - -26.596 (-25.635)
+   * - kd_trim4_ua_per_rad, kvco_mhz_per_v, kd_kvco_ratio
+     - 4.980, 226.40, 1.007
+   * - peak_lv_v
+     - 1.662
+   * - power_mw
+     - 46.44
+
+.. list-table:: Time of one corner (seconds, one thread a run)
+   :header-rows: 1
+
+   * - Stage
+     - Runs
+     - CPU
+     - Wall
+   * - preset search
+     - 4 search decks
+     - 99
+     - 50
+   * - count runs
+     - 2 oscillator decks to 17.5 ns
+     - 195
+     - 99
+   * - prefix and coarse walk
+     - 2 whole-deck prefixes to 17.5 ns, one fitted walk of 17 samples
+     - 739
+     - 640
+   * - fit
+     - 2 whole-deck walks of ten samples from the snapshot
+     - 854
+     - 452
+   * - settling pair
+     - 2 fitted runs of 210 reference cycles
+     - 2,655
+     - 1,779 (with the transistor pair queued behind it)
+   * - transistor pair
+     - 2 whole-deck runs of ten cycles from the snapshot
+     - 899
+     - about 500
+   * - whole bench
+     -
+     - 5,441
+     - 3,049
+
+At slow, run ``loop-slow2`` on the bench of commit a445104 printed its search, count, prefix and fit
+figures (first prefix at code 35 ran -1.425 MHz off, the second at code 36 +0.703 MHz; Kvco
+226.59 MHz/V from the count runs and 224.89 MHz/V from the two prefixes; lock point -4.890 ps, Kd
+5.014 uA/rad, Kd Kvco 1.014 of the plan, 119 settling cycles asked, settling start 3.264 MHz fast)
+and was stopped during its settling runs, so it has no verdict. Its settling files, read after 119
+cycles, showed both runs 15 to 18 ps below the lock point and coming back at about 0.15 ps a cycle,
+the same large excursion as at typical. The fast corner was not run.
+
+The fitted oscillator still runs at 25 steps a cycle. The check against the 50-step form that 12.5
+steps would need has not been run.
+
+Preset path settling
+--------------------
+
+The preset path was rebuilt with 16 um string units, a wider transmission-gate tree and a wider preset gate in the pump, so that ``vtune`` settles within the 0.96 us that FINE waits on a level at slow. The failures below were met on the schematic with ``signoff sim`` of the preset_dac bench and with scratch decks cut from its run folders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the string units and the header both scaled by four (header 192 um), the fast corner printed a largest step of 10.021 mV against the 10 mV limit (run ``preset-fast`` of the first sizing). The fit put the levels at 0.25036 and 0.75104 of ``vdd``, so the taps spanned more than half the supply with the header in series.
+     - The 16 um units do not keep the ratio of the 4 um units to the header, and the header that set the fast step 0.04% under 10 mV no longer did.
+     - Operating points of the fast deck with the header at 192, 96 and 64 um gave fitted steps of 10.014, 9.988 and 9.962 mV. The header is 64 um, and the fast corner prints 9.969 mV. The top level at slow fell from 0.8520 V to 0.8482 V.
+   * - Settling at the full path reduction was well short of the aim. With the path at slow cut from about 10.8 kohm to about 1.7 kohm at code 30, the model bench's own definition (1 mV from a 0.3 V start at code 30) still took 1.29 us in a scratch transient at slow, against an aim of 0.6 us.
+     - The loop filter's series resistor (3.46 kohm at slow) charges its 55 pF, so the step settles with a time constant of at least 190 ns whatever the path, and the path only sets how much of the step appears on ``vtune`` at once.
+     - None in the preset cell. Reaching 0.6 us needs a path of about 0.3 kohm, about 2 mW in a passive string, or a buffer. The tree was widened by 1.5 more, which took the bench's full-scale settling at slow from 851 to 813 ns (820 ns with the final header).
