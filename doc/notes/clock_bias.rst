@@ -67,13 +67,13 @@ The pulse width spans 0.73 to 1.39 of its typical value across the corners. Beca
 Bias
 ----
 
-The PTAT core is a delta-Vbe cell on vcc. QA (Nx=1) and QB (Nx=8) are forced to equal currents by an sg13_hv_pmos mirror, which sets 20 uA through RP. Two sg13_hv_nmos cascodes, biased by a diode stacked on QA, keep the collector of QB near one Vbe, so no npn13G2 sees more than about 0.8 V VCE. Ten copies of the mirror feed 200 uA into a replica tail (Q1, Nx=1, 500 ohm rppd), again cascoded. An sg13_hv_nmos follower closes the loop and drives vb_tail, so the replica collector current is 200 uA whatever the base current of the load. The replica loop is compensated by 10.8 pF on its high-impedance node.
+The PTAT core is a delta-Vbe cell on vcc. QA (Nx=1) and QB (Nx=8) are forced to equal currents by an sg13_hv_pmos mirror, which sets 20 uA through RP. Two sg13_hv_nmos cascodes, biased by a diode stacked on QA, keep the collector of QB near one Vbe, so no npn13G2 sees more than about 0.8 V VCE. Ten copies of the mirror feed 200 uA into a replica tail (Q1, Nx=1, 500 ohm rppd), again cascoded. An sg13_hv_nmos follower closes the loop and drives vb_tail, so the replica collector current is 200 uA whatever the base current of the load. The replica loop is compensated by 0.6 pF on its high-impedance node, and vb_tail has 0.15 pF with a follower pull-down of about 160 uA, which keeps the vb_tail pole well above the loop's crossover. The capacitors were cut from 10.8 pF and 1.35 pF so that vb_tail comes up within a few nanoseconds of a supply ramp, where the larger ones took about 100 ns.
 
 vb_pump comes from a constant-gm (beta multiplier) core on vdd. Its diode is the pump unit itself (sg13_lv_nmos, w=1u l=1u), and four such units with RG set the gm. v_half and v_preset are rppd dividers on vdd with cap_cmim decoupling, so they scale with vdd. v_preset has a 1 kohm Thevenin resistance.
 
-v_amp is the amplitude reference of osc_core. MBG copies the PTAT current into RBG (8.8 kohm) and a diode (QBG, Nx=1), so v_amp is one Vbe plus a PTAT drop, about 0.91 V at typical, falling about 0.5 mV/K. That slope offsets the PTAT rectification loss of the detector (see the amplitude notes). osc_core loads it with about 1.5 uA.
+v_amp is the amplitude reference of osc_core. MBG copies the PTAT current into RBG (8.8 kohm) and a diode (QBG, Nx=1), so v_amp is one Vbe plus a PTAT drop, about 0.87 V at typical with the osc_core load, falling about 0.5 mV/K. That slope offsets the PTAT rectification loss of the detector (see the amplitude notes). osc_core loads it with about 5.4 uA. Its decoupling is 0.1 pF, so that it follows the PTAT core within a few nanoseconds of power-up.
 
-Each core is started by a 1 Mohm rhigh leak from its mirror gate (pg, pgm) to vss. The leak draws about 1 uA through the diode of the mirror at all times, so neither core has a state with no current. RP and RG are longer than the leak-free values by 10% and 7%, so the currents stay at 200 uA and 10 uA at typical.
+Each core has a 1 Mohm rhigh leak from its mirror gate (pg, pgm) to vss. The leak draws about 1 uA through the diode of the mirror at all times. RP and RG are longer than the leak-free values by 10% and 7%, so the currents stay at 200 uA and 10 uA at typical. From a supply ramp the leak alone did not lift the PTAT core out of its zero-current state, so a static start-up was added: RST (50 kohm) pulls st up with the supply, MSU (1 um) then pulls pg down, and MSD turns st off once the cascode carries the core current. The PTAT core starts 4 to 11 ns after the ramp. A wider MSU starts it 1 ns sooner but overshoots the PTAT current by 16% at fast and -40 C.
 
 .. list-table:: bias_op bench (schematic)
    :header-rows: 1
@@ -83,13 +83,13 @@ Each core is started by a 1 Mohm rhigh leak from its mirror gate (pg, pgm) to vs
      - slow
      - fast
    * - vb_tail_v
-     - 0.912
-     - 0.860
+     - 0.910
+     - 0.835
      - 0.944
    * - itail_ua
-     - 201.3
-     - 226.7
-     - 182.3
+     - 198.6
+     - 193.6
+     - 181.8
    * - vb_pump_v
      - 0.507
      - 0.583
@@ -103,13 +103,13 @@ Each core is started by a 1 Mohm rhigh leak from its mirror gate (pg, pgm) to vs
      - 0.570
      - 0.630
    * - v_amp_v
-     - 0.907
-     - 0.856
-     - 0.938
+     - 0.866
+     - 0.813
+     - 0.895
    * - i_vcc_ma
-     - 0.288
-     - 0.345
-     - 0.259
+     - 0.490
+     - 0.480
+     - 0.497
    * - i_vdd_ma
      - 0.337
      - 0.292
@@ -123,7 +123,7 @@ Each core is started by a 1 Mohm rhigh leak from its mirror gate (pg, pgm) to vs
      - 817
      - 421
 
-These are from ``signoff sim`` runs of bias_op at each corner on the present schematic. The bench loads vb_tail with 40 tail units and v_amp with the osc_core detector divider, ramps both supplies from zero over 1 us, and reports started = 1 when the tail, pump and v_amp values 5 us later agree with the operating point within 10%, 10% and 2%. preset_ns is the time for vtune to come within 5% of v_preset through a 4 um sg13_lv_nmos switch and the loop filter. It is dominated by the filter's own 3.3 kohm and 50 pF, not by the divider.
+These are from run iq-blocks of ``signoff sim`` (bias_op at every corner) on the present schematic, with the start-up and the smaller capacitors. The bench loads vb_tail with 40 tail units and v_amp with the osc_core detector divider, ramps both supplies from zero over 1 us, and reports started = 1 when the tail, pump and v_amp values 5 us later agree with the operating point within 10%, 10% and 2%. preset_ns is the time for vtune to come within 5% of v_preset through a 4 um sg13_lv_nmos switch and the loop filter. It is dominated by the filter's own 3.3 kohm and 50 pF, not by the divider.
 
 Operating point failures
 ------------------------

@@ -48,7 +48,7 @@ The output was switched at the drains before, with the currents steered into a d
 
 The tail current is taken from a reference branch of sg13_lv_nmos units (w 1 um, l 2 um) at ``vb_pump``. The branch holds three fixed units, and ``trim[2:0]`` adds 4, 2 and 1 units, so code 4 gives 7 units and each code step changes the current by 1/7 of nominal. Because the pair is in moderate inversion, gm changes by a little less than that, roughly 10% a step. The tail (MT, w 3.2 um) mirrors 0.8 of the reference branch, which places Kd at trim 4 near the middle of its row with the present held amplitude.
 
-While ``preset_en`` is high, a transmission gate (nmos w 4 um, l 0.3 um, and pmos w 8 um, l 0.13 um) ties ``vtune`` to ``v_preset`` from the preset DAC. The nmos alone could not pass levels near 0.9 V. The preset DAC is described in its own note.
+While ``preset_en`` is high, a transmission gate (nmos w 32 um, l 0.13 um, and pmos w 128 um, l 0.13 um, sized so that the whole preset path settles within FINE's dwell) ties ``vtune`` to ``v_preset`` from the preset DAC. The nmos alone could not pass levels near 0.9 V. The preset DAC is described in its own note.
 
 Loop filter
 -----------
