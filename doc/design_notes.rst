@@ -1111,3 +1111,28 @@ The preset path was rebuilt with 16 um string units, a wider transmission-gate t
    * - Settling at the full path reduction was well short of the aim. With the path at slow cut from about 10.8 kohm to about 1.7 kohm at code 30, the model bench's own definition (1 mV from a 0.3 V start at code 30) still took 1.29 us in a scratch transient at slow, against an aim of 0.6 us.
      - The loop filter's series resistor (3.46 kohm at slow) charges its 55 pF, so the step settles with a time constant of at least 190 ns whatever the path, and the path only sets how much of the step appears on ``vtune`` at once.
      - None in the preset cell. Reaching 0.6 us needs a path of about 0.3 kohm, about 2 mW in a passive string, or a buffer. The tree was widened by 1.5 more, which took the bench's full-scale settling at slow from 851 to 813 ns (820 ns with the final header).
+
+Sign-off run of the soft-start core
+-----------------------------------
+
+Failures met in the CI run of commit 4fa2c2d (schematic, ``bash .ci/run`` on a clean clone), and in operating-point decks cut from its loop run folders and run with ngspice outside the sign-off command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The loop bench stopped in its fit at typical and slow: the walks reached -5.76 to +4.32 ps and -5.95 to +4.25 ps about the coarse lock point, where 4.35 ps (0.35 rad) is asked on each side.
+     - Only samples within 0.5 rad of the lock point count, and the walks step 0.18 rad a sample, more than the 0.15 rad between 0.35 and 0.5 rad. With the coarse lock point about 0.8 ps off, no sample of either walk fell in that band on the positive side.
+     - Open (loop_walk_step): a step under 0.15 rad with two more samples a walk keeps the span and always puts a sample in the band.
+   * - At fast the loop bench's prefix stopped before its first time point: the whole deck's operating point met a NaN in the HBT self-heating at its first Newton step, and gmin stepping, source stepping and the transient operating point all failed.
+     - The resized preset DAC. The same operating-point deck converges with the earlier preset DAC and the new pump, and fails with the new DAC and the earlier pump. A .nodeset on the bias outputs, vtune and v_preset, noopiter, gmin of 1e-10, and the DAC disabled with vtune held by .ic did not help.
+     - Open (loop_fast_op). The preset_dac bench and the model bench's preset runs solve at fast, so the trouble is the Newton path of the whole deck, not a missing solution.
+   * - osc_bands at fast and 125 C ran coarse 0 to 3 at 1.0 to 1.5 V differential, and those points moved 2.2% to 7.9% between windows.
+     - Not traced. The swing sits well above its target there, which points at the trim reaching the end of its range; osc_tran at fast and 125 C read a start-up overshoot of 55% and a negative loop-gain probe.
+     - Open (amp_range_fast_hot).
+   * - Mismatch samples 1 and 2 of osc_bands stopped at the bench's 60-minute limit, while samples 3 to 5 ended at 57 minutes.
+     - A sample keeps every mid unit (about 3,450 CPU-seconds), and the first two ran beside the six corner runs with two ngspice runs each, 16 processes on 8 cores.
+     - Open (osc_bands_cpu).

@@ -182,3 +182,78 @@ The first landed loop was read in the same way: the cell netlists, the benches, 
      - major
      - Find the cause, measure Kd at every corner with the real reference buffer and oscillator, and hold Kd Kvco inside the bandwidth row's window.
      - pump_kd at every corner and the +e and -e transistor runs of the loop bench (pending)
+
+Review of the logic, model and corners landings
+-----------------------------------------------
+
+After three landings on the logic, model and corners, the netlists, the benches and the CI figures were read again, osc_startup and the logic bench were rerun, short whole decks were run at slow and fast from the loop bench's own fit deck, the lock-point fit and the count were tried on synthetic runs, and the oscillator, fitted and whole decks were timed side by side. Findings 34, 36, 38 and 39 belong to the sampler, the model's detector and the logic at every corner, and where they are not yet closed the part is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The loop bench fitted its lock point and Kd from samples 0 to 2 of a run that stopped 3.5 reference periods after the first edge, while the swing was 1.8 to 2.2 times its settled value. A lock-point error of 16.6 and 18.4 ps gives exactly the settling gain factors of 0.235 and 0.093 printed at slow and fast.
+     - blocker
+     - The fit runs start from the same settled snapshot as the transistor runs and walk the phase over at least +/-0.35 rad with eight or more settled samples, and Kvco comes from settled windows.
+     - a test in tests/lockcheck.test that feeds the fit a first sample with a start-up-sized extra charge; settle_gain_factor was printed in run loop-typ2 (0.338, both settling runs slip a cycle from a 2.87 MHz start), and in the CI run of commit 4fa2c2d the fit stopped at typical and slow because its walks step too coarsely (loop_walk_step, pending)
+   * - 33
+     - The transistor runs took their start vtune from the fit's frequency and Kvco, so the settled whole deck ran -5.67, +11.46 and +3.37 MHz off at typical, slow and fast, drifting 2.24 ps a reference period at slow.
+     - major
+     - The free-running frequency is counted at the end of the settled prefix and the preset is taken from it, as FINE does.
+     - transistor_start_offset_mhz of the prefix, -0.047 and +0.347 MHz at typical and slow in the CI run of commit 4fa2c2d; lock_correction has no figure yet (pending)
+   * - 34
+     - The sampler's 5 um switch dumps its channel charge onto about 9 fF of hold node with no compensation, so the hold nodes fall below ground during the pump pulse, the detector clips near +/-0.25 V held, and the whole deck's Kd at slow is about 3.0 uA/rad against sampler_pump's 5.69.
+     - blocker
+     - Compensate the switch charge on the hold side and size the hold capacitance and common mode so that both hold nodes stay above ground over the whole held range.
+     - not yet closed: the hold path belongs to the next change of the sampler (sampler_hold, pending)
+   * - 35
+     - The amplitude loop started at full tail current and settled by slewing, so at slow and 125 C the swing was 0.99 V a side at 2.8 ns and the sampler's lv devices saw 1.467 V during start-up.
+     - major
+     - A hold keeps the trim fully on until the tail reference flows, and the bias cell starts itself from a supply ramp, so the swing rises from zero. The overshoot and the settling time are not yet within the plan (amp_settling, pending).
+     - osc_vce, osc_bc_forward and osc_lv_stress from osc_bands, read over the whole run from the supply ramp (still over their limits in the CI run of commit 4fa2c2d, pending), and settle_ns and overshoot_pct from osc_tran
+   * - 36
+     - The model took Kd from ideal sines through 20 ohm, not from the sampler on the oscillator, and met its rows on a loop gain that the transistor deck contradicts.
+     - blocker
+     - Kd from the deck's own hold path at the settled swing, and the detector's measured curve in the model.
+     - not yet closed: model_agreement (pending)
+   * - 37
+     - The start-up gain was printed as 1 - Re(Ytotal)/Re(Ycoil), which is (Gneg - Gother)/Gcoil. At slow and 125 C it read 2.11 where Gneg/(Gcoil + Gother) is 1.59.
+     - major
+     - osc_startup prints Gneg/(Gcoil + Gother) from a per-block split of the power drawn at the coil ends. Three recorded attempts (more tail current, a larger C1, fixed capacitance moved from C3 to C2) did not reach 2 at slow and 125 C, so the row is pending, and its earlier figures were a false pass.
+     - osc_startup_gain at both temperature ends of every corner (the CI run of commit 4fa2c2d: 1.560 to 2.057, pending), and a hand network with a known answer in tests/startup.test
+   * - 38
+     - The logic bench ran the typical parameter file alone. With the slow file the preset settled in 4.2 us against FINE's dwell of 0.96 us a level, Kvco was read low and the trim landed at 6.
+     - major
+     - The preset path settles within FINE's dwell at slow, and the logic bench runs every corner's parameter file.
+     - not yet closed for the logic: the preset path now settles in 1.26 us at slow and FINE sets trim 4 there, so the slow bandwidth is 6.457 MHz in the CI run of commit 4fa2c2d; the logic bench still runs the typical parameter file alone (logic_corners, pending)
+   * - 39
+     - No circuit fault was entered, and its pending reason said the trim might absorb a quarter-width pump tail, but the trim restores at most 10/7 of the loop gain.
+     - major
+     - A model bench of about 10 minutes a corner, and the fault entered.
+     - not yet closed: the model bench takes 20 to 28 minutes a corner in the CI run of commit 4fa2c2d (model_bench_time, pending), so the fault is not entered (fault_circuit_model, pending, with the corrected reason)
+   * - 40
+     - The transistor runs start in lock, so an open loop slips a count in ten cycles only if it runs more than about 7 MHz fast or 30 MHz slow.
+     - minor
+     - The count row is described as catching slips within lock, and the settling verdict as catching a free oscillator.
+     - tests in tests/lockcheck.test: a slip fails the count, and a free oscillator a few MHz off fails the settling verdict
+   * - 41
+     - osc_bands needed about 95 CPU-minutes a run against its 15-minute limit, and the loop bench's settling runs were capped at 20 cycles where 164 were needed.
+     - blocker
+     - Every transistor bench settles once a corner from the supply ramp, saves a snapshot and runs its points in parallel from it. osc_bands merges the mid units at their end codes and leaves out the reference buffer's idle branches. The loop settling runs go to their verdict.
+     - not yet closed: in the CI run of commit 4fa2c2d osc_bands printed every figure at typical and slow but none at fast, two mismatch samples stopped at the 60-minute limit, and the loop bench stopped in its fit; each bench's core-minutes are in the README (ci_time, osc_bands_cpu, pending)
+   * - 42
+     - Trap at 50 steps a cycle reads an oscillator's frequency (omega h)^2/12 low, about 17 MHz at 12.8 GHz.
+     - major
+     - The known error is removed from every absolute frequency in osc_bands and the model bench, and each osc_bands run measures one point again at 200 steps a cycle.
+     - the two corrected figures of each osc_bands run that printed agreed within 0.49 MHz in the CI run of commit 4fa2c2d, and known-answer tests in tests/bands.test and tests/model.test
+   * - 43
+     - Pending reasons quoted runs on cells that had changed since.
+     - minor
+     - Every reason names the run that it comes from, on the cells that CI runs.
+     - signoff/pending after the CI run of commit 4fa2c2d

@@ -74,97 +74,11 @@ The mid units and the varactor slices use the plain sg13_lv_nmos model (rfmode=0
 Benches
 -------
 
-``benches/osc_tran.sp`` runs 512 cycles at coarse 8, mid code 32 and vtune 0.6 V and takes its figures from the last 64 cycles.
+``benches/osc_tran.sp`` starts from a supply ramp at coarse 8, mid code 32 and vtune 0.6 V. Its windows, settling figures and stress peaks are described in the amplitude notes.
 
 ``benches/osc_bands.tcl`` measures settled oscillation at 32 points: every coarse code at mid code 0 with vtune 0.90 V (band top) and at mid code 64 with vtune 0.30 V (band bottom), and at the fast corner also the mid unit step at both ends of the mid range at coarse 0 and vtune 0.6 V (36 points). The emitters carry the real ref_buffer, sampler and iq_divider cells, with the reference running from a 50 ohm source with 80 ps edges, so the sampler switches as it does in the loop. The bias is the bias cell.
 
-The bench settles the oscillator once and measures every point from that settled state. A root run starts from the operating point at coarse 8, mid code 0 and vtune 0.9 V, with the bases kicked 20 mV apart, settles for 10 reference periods (25 ns) and then measures its own point. In a scratch run from the operating point at coarse 0 (typical, -40 C, schematic) the differential amplitude was about 2.2 V over the first two reference periods and 0.87 V over the third, rose to 0.96 V over the fifth, and stayed within 0.5% of 0.897 V from 17.5 ns on. At the end of the root run ngspice saves a snapshot of the whole circuit state (``snsave``), which holds every node and every device state, including the loop integrator, the detector holds, the centre-tap filter, the bias nodes and the loaded cells. Each chain loads that snapshot (``snload``) with a circuit file of its own, whose sources repeat the root's codes up to the snapshot and then step through the chain's points, so no chain starts cold and no slow state is left behind. A mismatch sample loads with the same drawn devices, because the loaded circuit is drawn again from the same seed (a scratch deck of two mismatched sg13_lv_nmos continued from a snapshot exactly as in a straight run). The upper band ends form one chain, followed at the fast corner by the mid steps. The lower band ends form the other, which starts with the step from the root to coarse 8, mid code 64 and vtune 0.3 V. ``OSC_BANDS_JOBS`` sets how many chains run at once.
-
-Each chain takes the coarse codes in reverse Gray order from code 8 (9, 11, 10, 14, 15, 13, 12, 4, 5, 7, 6, 2, 3, 1, 0), so every step flips one bit and the eight-unit bit never turns on. A bit that turns off leaves at once, while a bit that turns on comes in as its switch nodes discharge through their 20 kohm. The table gives the frequency in the four reference periods after single-bit steps at mid code 0 and vtune 0.9 V, from a scratch chain that loaded a snapshot taken after 25 ns of settling at coarse 0, mid code 0 and vtune 0.9 V (typical, -40 C, schematic, 10 ns a step).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Step
-     - Period 1 (GHz)
-     - Period 2 (GHz)
-     - Period 3 (GHz)
-     - Period 4 (GHz)
-   * - coarse 0 to 1, bit 0 turns on
-     - 13.6702
-     - 13.6442
-     - 13.6414
-     - 13.6421
-   * - coarse 1 to 3, bit 1 turns on
-     - 13.4476
-     - 13.3831
-     - 13.3746
-     - 13.3742
-   * - coarse 3 to 2, bit 0 turns off
-     - 13.4918
-     - 13.4889
-     - 13.4902
-     - 13.4903
-   * - coarse 2 to 6, bit 2 turns on
-     - 13.1758
-     - 13.0045
-     - 12.9769
-     - 12.9698
-   * - coarse 6 to 14, bit 3 turns on
-     - 12.6179
-     - 12.2639
-     - 12.1727
-     - 12.1329
-
-A bit that turns off disturbs the swing instead. The step that turned bit 0 off moved the differential amplitude by 3.9% in its first period (0.9225 V, then 0.8961 V), and with one period of hold the windows after bit 1, bit 2 and bit 3 turned off still moved 2.4 to 2.9%, 6.6% and 15.4% (run bands-typ, first chain, see below). In a second scratch chain from the same snapshot, a step of vtune from 0.9 to 0.6 V read 7 MHz above its settled frequency in the first period and 0.5 MHz in the second, and a step of 63 mid units lifted the amplitude by 16% in the first period and settled within two. Each point therefore waits a whole number of reference periods after its step before its windows:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Step
-     - Hold (reference periods)
-   * - one mid unit moves
-     - 1
-   * - coarse bit b turns off
-     - 1 + b
-   * - coarse bit b turns on
-     - 2 + b
-   * - vtune, more than one mid unit, or more than one bit
-     - 4
-
-A scratch chain with these holds, loaded from the root snapshot of run bands-typ (coarse 8, then 12, 4, 6, 2, 3 and 1 at mid code 0 and vtune 0.9 V), moved its amplitude by 0.2 to 1.3% between the windows of every point, including those after bit 3 and bit 2 turned off.
-
-The two windows are one reference period each (2.5 ns, 27 to 36 cycles), so the frequency is counted over at least 55 cycles. Every step falls 10 ps after a reference edge and every window spans whole reference periods, so each window sees the same sampler kicks and the 10 MHz peak-to-peak pull of the sampler within a reference period averages out. A point is settled when its differential amplitude (half the peak-to-peak of ep-en) moves less than 2% from one window to the next, when every slow node (both ends of every cap_cmim of 30 um2 or more outside the banks), sampled at the rising zero crossings of ep-en and averaged over each window, moves by less than 3 mV/ns between the windows, and when each window holds at least 16 cycles. A point that is not settled fails the bench. The bench prints the frequency difference between the windows of every point.
-
-The circuit files carry no ``.option`` line. In ngspice 45 a snapshot saved with KLU or with rshunt crashes ngspice when it is loaded, so the runs use the default solver without the shunt, which finds the operating point at every corner and temperature. A snapshot also keeps the time step and the stop time of the run that saved it, whatever the loaded circuit file says, so the root run carries the stop time of the longest chain and each chain stops itself after its last window.
-
-At 125 C the cold start stops ngspice with "Timestep too small" at 50 steps a cycle (fast between 0.52 and 0.64 ns in xbias.xqa, xbias.xq1 or xdivider.xqmc1 depending on the code and the kick, typical at 0.93 ns in xosc.xcore.xq7, scratch decks), because the swing grows to about 2.2 V differential within 0.3 ns while the loop integrator sits at its clamp. A root run stopped for its time step therefore runs again at 100 steps a cycle, and its chains follow at the same step. In a scratch run of the bench's own decks at fast and 125 C with three points, the root run stopped at 0.52 ns in xdivider.xqmc1, ran again at 100 steps a cycle and settled at coarse 8 (13.2026 GHz, 0.8918 V, 0.17% between the windows, 641 s for 30 ns), and both chains continued from its snapshot and settled (coarse 9 at mid code 0, coarse 8 at mid code 64). A chain stopped for its time step runs again at 100 steps a cycle from a root run at that step. A run that ngspice stops a second time fails the bench.
-
-The stress figures come from the netlist, not from a list of devices. The bench flattens osc (and the cells below it) from ``$SIGNOFF_NETLIST`` and ``spice/osc.spice`` and takes every npn13G2 and every sg13_lv device it finds. Each point writes every moving node of those devices, and the peaks are taken over both windows: the collector-emitter and base-collector voltage of every npn13G2, and the voltage between every two terminals of every sg13_lv device.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Meaning
-   * - fmin_ghz, fmax_ghz
-     - lowest band bottom and highest band top
-   * - overlap_steps
-     - least overlap of adjacent bands, in band steps (the step is the mean shift of the two band ends)
-   * - mid_step_mhz
-     - larger of the two mid unit steps at coarse 0
-   * - peak_vce_v
-     - largest collector-emitter voltage of any npn13G2 of the oscillator
-   * - peak_bc_fwd_v
-     - largest base-collector voltage of any npn13G2 of the oscillator, negative while no junction goes forward
-   * - peak_lv_v
-     - largest voltage between two terminals of any sg13_lv device of the oscillator
-   * - amplitude_min_v, amplitude_max_v
-     - least and largest settled differential amplitude over the points
-
-Run bands-typ (``signoff sim`` of osc_bands at typical and -40 C with ``OSC_BANDS_JOBS=2``, schematic, on the cells of commit 5eade83, before the present amplitude loop) was made with one period of hold after every bit that turned off. Its root run took 472 s of ngspice time for 30 ns and its chains 2244 s for 140 ns and 2468 s for 155 ns, about 16 s a nanosecond with every core of the machine busy. The whole run took 50 minutes of wall time, of which 78 s went to reading the 277 MB written by the longer chain. Of its 32 points, 24 settled. The other 8 followed bit 1, bit 2 or bit 3 turning off in either chain, which led to the hold of 1 + b periods for those steps. With the holds in the table a run simulates 360 ns (405 ns at the fast corner), about 95 minutes of ngspice time at that rate, or about 55 minutes of wall time with both chains at once. One chain at a time needs about 100 minutes on a loaded machine. The bench's time limit stays at 15 minutes, the time that eleven runs can take in CI, so in CI every run stops at that limit and prints no figure. The holds and the settling are settings of ``benches/lib/bands.tcl`` (``settle_periods``, ``step_periods``, ``bit_on_periods``, ``swap_periods``), so the run shortens when the amplitude loop recovers faster from a coarse step.
-
-The deck pieces come from ``benches/lib/bands.tcl`` (``bands::plan``, ``bands::hold_periods``, ``bands::timing``, ``bands::circuit_file``, ``bands::root_commands``, ``bands::chain_commands``), and its measurement procedures (``bands::settled``, ``bands::drift``, ``bands::peaks``, ``bands::read_spans``, ``bands::range``, ``bands::overlap_steps``) are tested in ``tests/bands.test``.
+Each run of the bench settles the oscillator once from a supply ramp, saves a snapshot and measures its points in chains that start from it. Its runs, the savings that let it run inside CI, the correction of the integrator's frequency error and the table of its runs are described in the note *Simulation of the oscillator bands*. The measurement procedures of ``benches/lib/bands.tcl`` are tested in ``tests/bands.test``.
 
 Tuning range
 ------------

@@ -2,7 +2,7 @@
 
 ilmsubsampler is a 12.8 GHz sub-sampling PLL on IHP SG13G2, the clock source of a stacked-DRAM PHY. A CMOS sampler samples the oscillator directly at each edge of the 400 MHz reference, so the loop locks the oscillator to the 32nd harmonic of the reference with no divider in the locked path. The oscillator is a differential common-collector Colpitts-Clapp on npn13G2 whose coarse bank is split equally across C2 and C3, which doubles its tuning effect (Taha, Millimeter-Wave CMOS Digitally Controlled Oscillators for Automotive Radars, Section 2.2.1). An HBT CML divide-by-2 gives the 6.4 GHz I/Q clocks for the PHY's clock spine.
 
-This release adds the control logic with its self-checking bench, the behavioural model with its block measurements, an amplitude loop with a start-up clamp and an error amplifier that keeps its gain at the settled point, local drivers for the sampling switches, a varactor of five isolated slices a side, tuning banks with their bulks on vss or in an isolated well, the preset DAC, and a loop bench whose lock, count and correction verdicts can fail. The amplitude loop now settles to 1% in 10 to 14 ns at every corner and temperature end that osc_tran has run (runs osc-tran-typ, osc-tran-slow and osc-tran-fast of `signoff sim` on the schematic of commit 739b07c, and a scratch run at slow -40 C), the model bench settles each oscillator run from block to block and reaches the slow corner, osc_bands starts its chains from one settled snapshot, and the loop bench's fitted deck finds its operating point at fast. On these cells the whole loop does not yet show lock on transistors within CI's time, a run of the oscillator band bench needs about 95 CPU-minutes against its 15-minute limit (estimated from run bands-typ of `signoff sim` at typical -40 C on the schematic of commit 5eade83, which took 86 CPU-minutes with shorter holds), and the mid bank misses its drift budget. Every unmet row and every part not built yet is listed in `signoff/pending` with its reason.
+This release starts the oscillator from a supply ramp: the bias cell starts itself, and a hold keeps the amplitude loop's trim fully on until the tail reference flows, so the swing rises from zero. osc_startup prints the start-up gain as Gneg/(Gcoil + Gother) from a per-block split of the power drawn at the coil ends. Every bench that runs the transistor oscillator settles it once a corner and starts its points from a snapshot: osc_bands runs its chains from a root run that starts at the supply ramp, with merged mid units and a pruned reference buffer, reads the stress over every run from the ramp, and removes the trapezoidal integrator's known frequency error, checked at 200 steps a cycle; the model bench and the iq bench run their points side by side from one settled run; the loop bench fits its lock point from two slow phase walks after a settled prefix and presets its transistor runs from the prefix's count. The preset path was rebuilt so that it settles within FINE's dwell at the slow corner. osc_bands now prints its figures at typical and slow, and the model rows are met at every corner; the start-up gain misses 2 by the usual definition, the swing still overshoots at start-up, the stress rows miss, and the loop bench has no verdict in CI (its fit walks step too coarsely, and the whole deck's operating point fails at fast). Every unmet row and every part not built yet is listed in `signoff/pending` with its reason.
 
 ```
  ref 400 MHz --> ref_buffer --> sampler --> pump --> loop_filter --> vtune --> varactor
@@ -20,50 +20,51 @@ The control logic `pll_ctrl` (rtl/) runs the start-up sequence, the coarse, mid 
 
 ## Results
 
-All figures below are from schematic simulations in ngspice (no layout is drawn yet) and from the behavioural model where the row says model, made by one `bash .ci/run` on a clean clone of commit 1a7a905 with an empty HOME, on 8 cores. That run took 73 minutes of wall time (4,370 s), of which the spec check took 4,206 s, and it ended `SIGNOFF OPEN`: 18 of 38 spec rows were met, every other row was on the pending list, and the logic fault was caught. After that run only the pending list, the documents, the plot and the model parameter files (copied from that run's model bench) were changed. Where a bench stopped at one corner, signoff takes no figure from it, and the table says why.
+All figures below are from schematic simulations in ngspice (no layout is drawn yet) and from the behavioural model where the row says model, made by one `bash .ci/run` on a clean clone of commit 4fa2c2d with ../shared beside it and an empty HOME, on 8 cores. That run took 93 minutes of wall time (5,572 s), of which the spec check took 5,492 s. It ended `SIGNOFF FAIL` because two rows, lock_count and power, had no figure and were not on the pending list: the loop bench stopped in its fit. Both were added to the pending list after the run. 15 of 38 spec rows were met, every other failing row was on the pending list, and the logic fault was caught. After that run only the pending list and the documents were changed. Where a bench stopped at one corner, signoff takes no figure from it, and the table says why.
 
-| Row | Limit | Typical | Slow (125 C) | Fast (-40 C) | Source |
+| Row | Limit | Typical (-40 / 125 C for the oscillator) | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| osc_range_low, osc_range_high, osc_band_overlap, mid_unit_step | 12.55 / 13.05 GHz, 0.25 steps, 6 MHz | no figure | no figure | no figure | schematic |
-| osc_band_overlap_mismatch, 5 samples | at least 0.25 steps | no figure | | | schematic |
-| osc_vce, osc_bc_forward, osc_lv_stress | 2.0, 0.4, 1.32 V | no figure | no figure | no figure | schematic |
-| osc_startup_gain, at -40 / 125 C | at least 2 | 2.51 / 2.49 | 2.12 / 2.11 | 2.82 / 2.79 | schematic, met |
-| loop_bandwidth (MHz) | 4 to 8 | 4.486 | 7.773 | 4.196 | model, met |
-| phase_margin (deg) | at least 50 | 61.98 | 62.49 | 58.78 | model, met |
+| osc_range_low (GHz) | at most 12.55 | 11.761 / 11.741 | 11.345 / 11.322 | no figure | schematic |
+| osc_range_high (GHz) | at least 13.05 | 13.789 / 13.697 | 13.284 / 13.195 | no figure | schematic |
+| osc_band_overlap (band steps) | at least 0.25 | 1.25 / 1.14 | 1.15 / 1.09 | no figure | schematic |
+| osc_band_overlap_mismatch, 5 samples | at least 0.25 | 1.17, 1.21, 1.22; samples 1 and 2 stopped at 60 min | | | schematic |
+| mid_unit_step (MHz) | at most 6 at fast | | | no figure | schematic |
+| osc_vce (V) | at most 2.0 | 2.331 / 2.315 | 2.232 / 2.198 | no figure | schematic |
+| osc_bc_forward (V) | at most 0.4 | 0.592 / 0.542 | 0.709 / 0.406 | no figure | schematic |
+| osc_lv_stress (V) | at most 1.32 | 1.577 / 1.522 | 1.582 / 1.350 | no figure | schematic |
+| osc_startup_gain, Gneg/(Gcoil + Gother) | at least 2 | 1.856 / 1.805 | 1.591 / 1.560 | 2.057 / 1.963 | schematic |
+| loop_bandwidth (MHz) | 4 to 8 | 4.706 | 6.457 | 4.098 | model, met |
+| phase_margin (deg) | at least 50 | 62.32 | 63.38 | 58.45 | model, met |
 | lock_time (us) | at most 20 | 18.09 | 18.09 | 17.37 | model, met |
-| ramp_lock_held (drops), ramp_phase_error (ps) | 0, 20 | 0, 2.85 | 0, 3.11 | 0, 2.49 | model, met |
-| lock_typical, lock_corners | 1 | 0 | 0 | 0 | schematic |
-| lock_count (cycles) | at most 0 | 0 | 0 | 0 | schematic, met |
-| lock_correction | at least 1 | +1 | -1 | -1 | schematic |
+| ramp_lock_held (drops), ramp_phase_error (ps) | 0, 20 | 0, 2.83 | 0, 3.26 | 0, 2.57 | model, met |
+| lock_typical, lock_corners, lock_count, lock_correction | 1, 1, 0, 1 | no figure | no figure | no figure | schematic |
 | model_agreement | at most 20% | no figure | no figure | no figure | not built |
-| sampler_lv_stress (V) | at most 1.32 | 1.395 | 1.398 | 1.405 | schematic |
-| power (mW) | at most 55 | 46.47 | | | schematic, met |
-| output_swing (mVppd) | at least 400 | 748.4 | 880.4 | 614.6 | schematic, met |
-| iq_spacing, stretch, 10 samples (deg) | at most 1.5 | 0.20 to 1.53 | | | schematic, stretch missed |
+| sampler_lv_stress (V), power (mW) | 1.32, 55 | no figure | no figure | no figure | schematic |
+| output_swing (mVppd) | at least 400 | 745.0 | 728.7 | 620.7 | schematic, met |
+| iq_spacing, stretch, 10 samples (deg) | at most 1.5 | 0.04 to 2.40 | | | schematic, stretch missed |
 | logic_bench, logic_unreachable_case, logic_reset | 0, 1, 0 | 0, 1, 0 | | | RTL in Icarus, met |
 | bias_startup | 1 | 1 | 1 | 1 | schematic, met |
 | pump_kd (uA/rad) | 4.5 to 6.7 | 6.14 | 5.69 | 4.97 | schematic, met |
-| pump_offset_span (nA) | at most 1000 | 675 | 807 | 550 | schematic, met |
+| pump_offset_span (nA) | at most 1000 | 550 to 814 over the corners | | | schematic, met |
 | ref_ok_drop (ns) | 10 to 100 | 48.0 | 51.4 | 37.9 | schematic, met |
 | helper_recovery | 1 | 1 | 1 | 1 | schematic, met |
-| preset_step (mV) | at most 10 | 9.51 | 9.03 | 9.996 | schematic, met |
+| preset_step (mV) | at most 10 | 9.47 | 9.03 | 9.97 | schematic, met |
 
-The model rows are met at every corner. The jitter, spur and flow rows have no bench yet. osc_bands printed no figures in CI, because a run of it needs about 95 CPU-minutes and each of its eleven runs stops at its 15-minute limit. The loop bench caps its settling runs at 20 reference cycles in CI, where the fit runs ask for 164 to 200, so no corner shows lock. At slow and fast the gap between the +e and -e runs closes at a tenth to a quarter of the rate that the fit predicts, and the first correction has the wrong sign there. Each of these is on the pending list with its reason.
+The model rows are met at every corner, now with the preset path settling within FINE's dwell at slow (1.26 us, trim 4). osc_bands printed every figure at typical and slow. At fast it printed none: at -40 C one point of the mid-step chain moved its swing 2.1% between windows, and at 125 C the top bands ran at 1.0 to 1.5 V differential, where the amplitude loop runs out of trim. Two of the five mismatch samples stopped at the bench's 60-minute limit. The stress peaks are read over the whole run from the supply ramp and exceed their limits, during the start-up overshoot and on the lower band ends. The start-up gain by the usual definition is under 2 at five of six temperature ends, so its earlier figures were a false pass. The loop bench stopped in its fit at typical and slow (its walks step too coarsely to reach 0.35 rad on both sides) and in its prefix's operating point at fast. The jitter, spur and flow rows have no bench yet. Each miss is on the pending list with its reason.
 
-Wall time of that run, bench by bench, from each run folder's creation to its last file (runs of one bench overlap, and share the cores with the other benches):
+Core-minutes and wall time of that run, bench by bench. CPU time was read from /proc every 3 s for every process of a run folder, so processes shorter than that are undercounted; the wall time is from the first to the last process of a run. The machine also ran about 24 core-minutes of operating-point decks outside CI during that run.
 
-| Bench | Runs | Longest run |
-|---|---|---|
-| loop | 3 | 52 min (settling runs capped at 20 cycles in CI) |
-| model | 3 | 43 min |
-| osc_bands | 11 (6 temperature ends, 5 samples) | 15 min, each stopped at its limit, one chain at a time |
-| iq | 13 | 7 min |
-| sampler_pump | 3 | 7 min |
-| helper_div | 3 | 6 min |
-| preset_dac | 3 | 4 min |
-| ref_clock, osc_startup, bias_op | 12 | 1 min or less |
-| logic | 1 | under 1 min |
-| logic fault | 1 | 38 s |
+| Bench | Runs | Core-minutes | Longest run |
+|---|---|---|---|
+| osc_bands | 11 (6 temperature ends, 5 samples) | 449 | 60 min (mismatch samples 1 and 2, stopped at the limit) |
+| loop | 3 | 85 | 38 min (stopped in the fit) |
+| model | 3 | 85 (the bench's own cpu_s sums to 155) | 28 min |
+| iq | 13 | 48 | 7 min |
+| sampler_pump | 3 | 10 | 6 min |
+| helper_div | 3 | 7 | 3 min |
+| preset_dac | 3 | 6 | 3 min |
+| ref_clock, osc_startup, bias_op | 12 | 3 | 1 min or less |
+| logic, and the logic fault | 2 | 1 | under 1 min |
 
 ## Use
 
