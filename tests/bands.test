@@ -447,6 +447,87 @@ test commands-2 {chain loads the snapshot with its own circuit and saves none} -
     list [lrange $lines 0 3] [lsearch -glob $lines snsave*]
 } -result {{{set num_threads=1} {snload chain1.cir root.snap} {stop when time > 4e-08} resume} -1}
 
+test commands-3 {root saves a snapshot before its windows and goes on to its end} -body {
+    set lines [split [bands::commands root 55e-9 {} {} {49.8e-9 windows.snap}] \n]
+    lrange $lines 1 8
+} -result {{source root.cir} {stop when time > 4.98e-08} run {snsave windows.snap} {delete all} {stop when time > 5.5e-08} resume {set wr_singlescale}}
+
+test commands-4 {check loads its snapshot and saves none} -body {
+    set lines [split [bands::commands check 55e-9 {} check.snap] \n]
+    list [lrange $lines 1 3] [lsearch -glob $lines snsave*]
+} -result {{{snload check.cir check.snap} {stop when time > 5.5e-08} resume} -1}
+
+# A snapshot as ngspice 45 writes it holds stop, step and largest step twice,
+# here at 668 and 1732, and the step alone in its history of steps.
+proc snapshot_case {name places {stop 3.3e-07} {step 1.5625e-12}} {
+    set data [string repeat \x5a 2000]
+    set data [string replace $data 116 155 [binary format q5 [lrepeat 5 $step]]]
+    foreach at $places {
+        set data [string replace $data $at [expr {$at + 23}] [binary format q3 [list $stop $step $step]]]
+    }
+    set path [file join [tcltest::temporaryDirectory] $name]
+    set handle [open $path wb]
+    puts -nonewline $handle $data
+    close $handle
+    return $path
+}
+
+proc snapshot_cleanup {} {
+    file delete {*}[lmap name {root.snap check.snap} {file join [tcltest::temporaryDirectory] $name}]
+}
+
+proc read_doubles {path at count} {
+    set handle [open $path rb]
+    set data [read $handle]
+    close $handle
+    binary scan $data @${at}q$count values
+    return [list [string length $data] {*}[lmap value $values {format %.6g $value}]]
+}
+
+test refine-1 {both copies of the step a quarter, the history of steps and the size kept} -body {
+    set source [snapshot_case root.snap {668 1732}]
+    set target [file join [tcltest::temporaryDirectory] check.snap]
+    set fine [bands::refine_snapshot $source $target 3.3e-07 1.5625e-12 4]
+    list [format %.6g $fine] [read_doubles $target 668 3] [lrange [read_doubles $target 1732 3] 1 end] \
+        [lrange [read_doubles $target 116 5] 1 end] [read_doubles $source 668 3]
+} -result {3.90625e-13 {2000 3.3e-07 3.90625e-13 3.90625e-13} {3.3e-07 3.90625e-13 3.90625e-13} {1.5625e-12 1.5625e-12 1.5625e-12 1.5625e-12 1.5625e-12} {2000 3.3e-07 1.5625e-12 1.5625e-12}} -cleanup snapshot_cleanup
+
+test refine-2 {step of another run} -body {
+    bands::refine_snapshot [snapshot_case root.snap {668 1732}] [file join [tcltest::temporaryDirectory] check.snap] 3.3e-07 7.8125e-13 4
+} -returnCodes error -result {snapshot root.snap holds its stop time 3.3e-07 and step 7.8125e-13 0 times, not twice} -cleanup snapshot_cleanup
+
+test refine-3 {stop and step three times} -body {
+    bands::refine_snapshot [snapshot_case root.snap {300 668 1732}] [file join [tcltest::temporaryDirectory] check.snap] 3.3e-07 1.5625e-12 4
+} -returnCodes error -match glob -result {*3 times, not twice} -cleanup snapshot_cleanup
+
+test refine-4 {factor that is no refinement} -body {
+    bands::refine_snapshot [snapshot_case root.snap {668 1732}] [file join [tcltest::temporaryDirectory] check.snap] 3.3e-07 1.5625e-12 1
+} -returnCodes error -result {stop time and step must be positive and the factor above 1} -cleanup snapshot_cleanup
+
+test refine-5 {garbled step} -body {
+    bands::refine_snapshot [snapshot_case root.snap {668 1732}] [file join [tcltest::temporaryDirectory] check.snap] 3.3e-07 1.5625e-1x 4
+} -returnCodes error -match glob -result {time step is not a number*} -cleanup snapshot_cleanup
+
+test refine-6 {missing snapshot} -body {
+    bands::refine_snapshot [file join [tcltest::temporaryDirectory] none.snap] [file join [tcltest::temporaryDirectory] check.snap] 3.3e-07 1.5625e-12 4
+} -returnCodes error -match glob -result {couldn't open*} -cleanup snapshot_cleanup
+
+test largest-1 {largest step inside the window, the wide one first or last} -body {
+    list [bands::largest_step {0 1 3 4 4.5 8} 1 4.5] [bands::largest_step {0 0.5 1 1.5 2 4 9} 1 4]
+} -result {2 2}
+
+test largest-2 {steps outside the window do not count} -body {
+    bands::largest_step {0 5 6 6.5 7 20} 5 7
+} -result 1
+
+test largest-3 {one point in the window} -body {
+    bands::largest_step {0 1 5 9} 4 6
+} -returnCodes error -match glob -result {fewer than two time points*}
+
+test largest-4 {garbled time} -body {
+    bands::largest_step {0 1 2x 3} 0 3
+} -returnCodes error -match glob -result {*not a finite number*}
+
 test cpu-1 {CPU seconds of the children, user and system} -body {
     bands::cpu_seconds "ngspice-45 done\n0m0.002s 0m0.001s\n2m3.500s 0m1.250s\n"
 } -result 124.75

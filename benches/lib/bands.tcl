@@ -683,21 +683,83 @@ proc bands::timing {root chains} {
 
 # A snapshot keeps the time step and stop time of the run that saved it and
 # takes the sources of the circuit that loads it. ngspice 45 crashes on a
-# snapshot saved with KLU or rshunt, so no run sets either.
-proc bands::commands {name end pairs {snapshot {}}} {
+# snapshot saved with KLU or rshunt, so no run sets either. Early, when
+# given, is {time file}: the run saves a snapshot there on its way to end.
+# A stop condition stays met once it has been, so it is deleted before the
+# next one is set.
+proc bands::commands {name end pairs {snapshot {}} {early {}}} {
     set lines [list "set num_threads=1"]
     if {$snapshot eq {}} {
         lappend lines "source $name.cir"
+        set go run
     } else {
         lappend lines "snload $name.cir $snapshot"
+        set go resume
     }
-    lappend lines [format "stop when time > %.6g" $end] [expr {$snapshot eq {} ? "run" : "resume"}]
+    if {[llength $early]} {
+        lassign $early time file
+        lappend lines [format "stop when time > %.6g" $time] $go "snsave $file" "delete all"
+        set go resume
+    }
+    lappend lines [format "stop when time > %.6g" $end] $go
     lappend lines "set wr_singlescale" "set numdgt=7" "wrdata $name.txt v(ep)-v(en)" {*}[peak_commands $pairs]
     if {$name eq "root"} {
         lappend lines "snsave root.snap"
     }
     lappend lines quit
     return [join $lines \n]\n
+}
+
+# ngspice 45 writes the stop time, time step and largest step of the run
+# into a snapshot twice, as three doubles in a row (once for the circuit and
+# once for its transient job). A copy with both steps divided by factor
+# continues from the saved state at the finer step.
+proc bands::refine_snapshot {source target stop step factor} {
+    set stop [number $stop "stop time"]
+    set step [number $step "time step"]
+    set factor [number $factor "step factor"]
+    if {$stop <= 0 || $step <= 0 || $factor <= 1} {
+        error "stop time and step must be positive and the factor above 1"
+    }
+    set handle [open $source rb]
+    set data [read $handle]
+    close $handle
+    set old [binary format q3 [list $stop $step $step]]
+    set fine [expr {$step / $factor}]
+    set new [binary format q3 [list $stop $fine $fine]]
+    set places {}
+    for {set at [string first $old $data]} {$at >= 0} {set at [string first $old $data [expr {$at + 1}]]} {
+        lappend places $at
+    }
+    if {[llength $places] != 2} {
+        error [format "snapshot %s holds its stop time %.6g and step %.6g %d times, not twice" \
+            [file tail $source] $stop $step [llength $places]]
+    }
+    foreach at $places {
+        set data [string replace $data $at [expr {$at + 23}] $new]
+    }
+    set handle [open $target wb]
+    puts -nonewline $handle $data
+    close $handle
+    return $fine
+}
+
+# largest time step between t0 and t1, to confirm the step that a run was written for
+proc bands::largest_step {times t0 t1} {
+    measure::numbers largest_step times $times 2
+    set largest {}
+    set previous {}
+    foreach t $times {
+        if {$t > $t1} break
+        if {$previous ne {} && $previous >= $t0 && ($largest eq {} || $t - $previous > $largest)} {
+            set largest [expr {$t - $previous}]
+        }
+        set previous $t
+    }
+    if {$largest eq {}} {
+        error "fewer than two time points in \[$t0, $t1\]"
+    }
+    return $largest
 }
 
 proc bands::check_log {log} {
