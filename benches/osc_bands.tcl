@@ -78,7 +78,7 @@ proc write_file {name text} {
 
 proc circuit {name points schedule steps stop} {
     global env subckts pairs
-    set step [expr {1.0 / [dict get $bands::settings f_nominal] / $steps}]
+    set step [format %.6g [expr {1.0 / [dict get $bands::settings f_nominal] / $steps}]]
     set period [expr {1.0 / [dict get $bands::settings f_ref]}]
     set lines [list "oscillator bands, $name" ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
     foreach cell {mid_bank_bench ref_buffer_bench osc} {
@@ -123,6 +123,11 @@ proc run_done {name status log} {
     lassign [dict get $runs $name] run_points schedule step
     if {[catch {
         set seconds [expr {$seconds + [bands::cpu_seconds $log]}]
+        if {$name eq "root"} {
+            set fine [bands::refine_snapshot [file join $::env(SIGNOFF_DIR) windows.snap] [file join $::env(SIGNOFF_DIR) check.snap] \
+                $::stop $step [expr {double([dict get $bands::settings check_steps]) / $::steps}]]
+            dict set runs check [lreplace [dict get $runs check] 2 2 $fine]
+        }
         set run_peaks [bands::read_peaks $log $::pairs]
         dict for {kind worst} $run_peaks {
             if {![dict exists $peaks $kind] || [lindex $worst 0] > [lindex [dict get $peaks $kind] 0]} {
@@ -142,8 +147,14 @@ proc run_done {name status log} {
     foreach point $run_points timing $schedule {
         lassign $timing -> start end
         set label "[point_name $point], $name"
-        if {[catch {bands::settled $times $values $start [expr {($end - $start) / 2}] \
-                [dict get $bands::settings window_cycles] [dict get $bands::settings tolerance]} result]} {
+        if {[catch {
+            set largest [bands::largest_step $times $start $end]
+            if {abs($largest / $step - 1) > 0.05} {
+                error [format "ran at steps up to %.4g s where %.4g s was asked" $largest $step]
+            }
+            bands::settled $times $values $start [expr {($end - $start) / 2}] \
+                [dict get $bands::settings window_cycles] [dict get $bands::settings tolerance]
+        } result]} {
             lappend failures "$label: $result"
             puts stderr "osc_bands: $label: $result"
             continue
@@ -156,30 +167,34 @@ proc run_done {name status log} {
     }
     flush stdout
     if {$name eq "root"} {
-        return [lrange [dict keys $runs] 2 end]
+        return [concat [lrange [dict keys $runs] 2 end] check]
     }
     return {}
 }
 
-# Runs: the root and a check of its point at the finer step start together,
-# and the chains start from the root's snapshot as it ends. A root that meets
-# 'timestep too small' in the start-up overshoot, as at 125 C, runs again at
-# twice the steps a cycle, and its chains with it, since a chain keeps the
-# root's step.
+# Runs: the root settles from power-up and saves a snapshot just before its
+# windows and another at its end. The chains continue from the second, and
+# the check runs the root's windows again from the first at the finer step,
+# through a copy of the snapshot with that step written in, since a snapshot
+# keeps the step of the run that saved it. A root that meets 'timestep too
+# small' in the start-up overshoot, as at 125 C on earlier cores, runs again
+# at twice the steps a cycle, and its chains with it.
 set period [expr {1.0 / [dict get $bands::settings f_ref]}]
 set root_end [lindex $timings 0 end 2]
-set stop [expr {[tcl::mathfunc::max {*}[lmap timing $timings {lindex $timing end 2}]] + $period}]
+# the check's snapshot is taken at the reference's last falling edge before
+# the windows, where ngspice has a time point already, so that stopping
+# there leaves the root's own steps as they were
+set check_start [expr {$ramp + $period / 2 + floor(([lindex $timings 0 end 1] - $ramp - $period / 2) / $period - 1e-6) * $period}]
+set stop [format %.6g [expr {[tcl::mathfunc::max {*}[lmap timing $timings {lindex $timing end 2}]] + $period}]]
 
 proc write_runs {steps} {
-    global runs timings root_point chains pairs period stop root_end
+    global runs timings root_point chains pairs period stop root_end check_start
     set step [circuit root [list $root_point] [lindex $timings 0] $steps $stop]
     dict set runs root [list [list $root_point] [lindex $timings 0] $step]
-    write_file root.cmd [bands::commands root $root_end $pairs]
-    if {![dict exists $runs check]} {
-        set step [circuit check [list $root_point] [lindex $timings 0] [dict get $bands::settings check_steps] [expr {$root_end + $period}]]
-        dict set runs check [list [list $root_point] [lindex $timings 0] $step]
-        write_file check.cmd [bands::commands check $root_end $pairs]
-    }
+    write_file root.cmd [bands::commands root $root_end $pairs {} [list $check_start windows.snap]]
+    circuit check [list $root_point] [lindex $timings 0] $steps $stop
+    dict set runs check [list [list $root_point] [lindex $timings 0] {}]
+    write_file check.cmd [bands::commands check $root_end $pairs check.snap]
     set index 0
     foreach chain $chains timing [lrange $timings 1 end] {
         set name chain[incr index]
@@ -195,7 +210,7 @@ set peaks [dict create]
 set failures {}
 set seconds 0.0
 set steps [dict get $bands::settings steps_per_cycle]
-if {[catch {write_runs $steps} message] || [catch {bands::run_all {root check} run_done} message]} {
+if {[catch {write_runs $steps} message] || [catch {bands::run_all root run_done} message]} {
     fail $message
 }
 set wall [expr {([clock milliseconds] - $started) / 1000.0}]
