@@ -16,10 +16,10 @@ Each corner or mismatch sample is one run of the bench, which starts these ngspi
      - Content
    * - root
      - power-up
-     - settles the oscillator at coarse 8, mid 0, ``vtune`` 0.9 V for 20 reference periods, measures that point and saves a snapshot
+     - settles the oscillator at coarse 8, mid 0, ``vtune`` 0.9 V for 20 reference periods, saves a snapshot 0.25 ns before its windows (``windows.snap``), measures that point and saves a snapshot at its end (``root.snap``)
    * - check
-     - power-up
-     - the root's circuit and point at 200 steps a cycle, for the check of the frequency correction
+     - ``windows.snap``, at the finer step
+     - the root's point again at 200 steps a cycle, over the root's own windows, for the check of the frequency correction
    * - chain1
      - root snapshot
      - the upper band ends (mid 0, ``vtune`` 0.9 V) in reverse Gray order of the coarse code, then the mid unit steps at ``vtune`` 0.6 V (fast corner only)
@@ -27,9 +27,9 @@ Each corner or mismatch sample is one run of the bench, which starts these ngspi
      - root snapshot
      - the lower band ends (mid 64, ``vtune`` 0.3 V) in the same order
 
-At most two runs go at once: the root and the check start together, chain1 starts when the root ends and chain2 when the check ends. Every step of a chain flips one coarse bit, and the next two windows start after a hold of four to seven reference periods (six after a step in vtune or in many mid units), which grows with the bit's weight because the amplitude loop rings for longer after a larger step. Each point is read from two windows of one reference period each (32 cycles), so both windows count the same sampler kicks. A point fails the bench when either window holds fewer than 16 rising crossings or when its differential amplitude moves more than 2% between the windows.
+At most two runs go at once: the root runs alone, chain1 and chain2 start when it ends, and the check starts when the first chain ends. Every step of a chain flips one coarse bit, and the next two windows start after a hold of four to seven reference periods (six after a step in vtune or in many mid units), which grows with the bit's weight because the amplitude loop rings for longer after a larger step. Each point is read from two windows of one reference period each (32 cycles), so both windows count the same sampler kicks. A point fails the bench when either window holds fewer than 16 rising crossings or when its differential amplitude moves more than 2% between the windows.
 
-The stress figures are the largest values, over every run from its first time point, of the collector-emitter and forward base-collector voltages of every npn13G2 in the oscillator and of the voltage between any two terminals of every sg13_lv device in the oscillator's banks and varactor. ngspice computes them from the saved node voltages after each run (``vecmax`` and ``vecmin`` of each terminal pair), so the start-up of the root and the check runs and every code step of the chains are included.
+The stress figures are the largest values, over every run from its first time point, of the collector-emitter and forward base-collector voltages of every npn13G2 in the oscillator and of the voltage between any two terminals of every sg13_lv device in the oscillator's banks and varactor. ngspice computes them from the saved node voltages after each run (``vecmax`` and ``vecmin`` of each terminal pair), so the start-up of the root and every code step of the chains are included.
 
 Power-up starts every run that does not load a snapshot. The supplies and every code source above 0 rise from 0 in 1 ns, and the reference starts after the ramp. The bias cell starts itself, and the swing appears about 15 ns after the ramp at typical, 27 C and at fast, 125 C, and about 22 ns after it at slow, 125 C, where it still grew 2.8% between windows at 27.5 to 32.5 ns. The root therefore settles for 20 reference periods (50 ns) before its windows. With the supplies at 0 the sampler's hold nodes behind their open switches have no DC path, and ngspice stops on a singular matrix at the first time point. The ``rshunt`` option removes that, but a snapshot saved with it crashes ngspice 45 when it is loaded, so the bench puts a 1 Tohm resistor from each hold node to ground instead (a time constant of milliseconds on the hold capacitor).
 
@@ -41,6 +41,12 @@ Frequency correction
 Trapezoidal integration at a fixed step h turns a phase advance of wh a step into 2 atan(wh/2), so a frequency read from the run is low by about (wh)^2/12, which is 1.3e-3 (about 17 MHz at 12.8 GHz) at 50 steps a cycle and 8.2e-5 (1.05 MHz) at 200. Every absolute frequency that the bench prints (``fmin_ghz``, ``fmax_ghz``, ``check_ghz``, ``check_fine_ghz``) is the read frequency f passed through the exact inverse, tan(pi f h)/(pi h), and the bench prints the correction at each range end (``fmin_correction_mhz``, ``fmax_correction_mhz``). Overlaps and unit steps are differences of frequencies read at the same step and are left as read.
 
 The inverse is exact only for a sinusoid, so the root point is also measured by the check run at 200 steps a cycle with its own correction. The bench prints both corrected figures and their difference (``check_difference_mhz``), and fails when they are more than 1 MHz apart.
+
+The check continues the root from the snapshot that the root saves 0.25 ns before its windows, and reads the same two windows, so both figures come from the same state of the oscillator and a drift of the frequency between the windows drops out of the difference. A snapshot keeps the step of the run that saved it, so the bench loads a copy (``check.snap``) in which the step is a quarter of the root's. ngspice 45 writes the stop time, the time step and the largest step into a snapshot twice, once for the circuit and once for its transient job, as three doubles in a row, and the copy carries the finer step in both. The bench fails when it finds that triple other than exactly twice. Every point also fails when the largest time step in its windows is more than 5% off the step that its run was written for, so a check that kept the root's step can not pass.
+
+The root stops for that snapshot at the start of the reference's falling edge, where the pulse source already puts a time point. A stop anywhere else adds a time point, after which ngspice restarts its integration with a first-order step. In a trial that stopped at 49.8 ns (``build/signoff/bands-typ-cold``, typical, -40 C, cells of commit 4fa2c2d) the root's waveform left the earlier run's from that time point on, and the root point read 0.8863 V against 0.8862 V at the same frequency (12.69968 GHz as read).
+
+The two forms of the check agree. At typical, -40 C the check from power-up in the CI run of commit 4fa2c2d read 12.71547 GHz at 200 steps a cycle over the windows at 50 to 55 ns, and the check from the snapshot read 12.71537 GHz (``bands-typ-cold``), 0.10 MHz (7.9e-6) apart. The corrected figures at 50 and 200 steps were -0.344 MHz and -0.247 MHz apart in the two runs. The check from the snapshot took 29 s of CPU against 396 s from power-up.
 
 Cost
 ----
@@ -76,6 +82,46 @@ Over the settled windows of the root point (25 to 30 ns), the bench's circuit re
 The mid bank is merged by units that carry the same code at every point of the run: every unit at the band ends, and three groups (the first unit, the last unit and the 62 between) at the fast corner, where the unit steps are measured. Every device of the first unit of a group carries its m times the size of the group, and cap_cmim, rppd and sg13_lv_nmos scale exactly with m. A mismatch sample gives every unit its own draw, so the mismatch runs keep every unit.
 
 The reference buffer keeps every device that drives, through a drain or source, a net that the sampler uses (``trk`` and ``trkb``), and the first MOS of every branch that is left out, as the gate load on the net that it hangs on. Without those gate loads the root point moved by +6.5e-5 (0.8 MHz), because ``refb`` then switches faster and the sampler opens earlier.
+
+A mismatch sample costs about twice a corner because it keeps every mid unit. The root deck of typical, 27 C and of mismatch sample 1 (the decks of the CI run of commit 4fa2c2d with their own headers) was run from 0 to 4 ns by ``ngspice -p``, one thread, two at once, with ``rusage all``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Models
+     - Mid bank
+     - Equations
+     - Time points
+     - Newton iterations
+     - CPU, 0 to 4 ns
+   * - typical
+     - merged (the corner's deck)
+     - 1,661
+     - 2,591
+     - 6,908
+     - 7.27 s
+   * - typical
+     - every unit
+     - 2,921
+     - 2,591
+     - 6,908
+     - 13.49 s (1.86)
+   * - sample 1
+     - merged
+     - 1,661
+     - 2,591
+     - 6,863
+     - 6.77 s (0.93)
+   * - sample 1
+     - every unit (the sample's deck)
+     - 2,921
+     - 2,591
+     - 6,843
+     - 13.68 s (1.88)
+
+The 63 extra units (126 sg13_lv_nmos, 126 rppd and 126 cap_cmim, 20 equations a unit) double the matrix load time. The mismatch models cost nothing by themselves: the kit draws mismatch as instance parameters of the same models (w, l, ``delvto``, ``factuo``), and the time points and Newton iterations are the same. Nothing in the units can be cut exactly while each keeps its own draw.
+
+Holds and settling were read from the waveforms of the CI run of commit 4fa2c2d, with the two windows of each point placed one or more reference periods earlier, as a shorter hold would place them. One period less of hold moves the swing by up to 1.74% (four periods, typical), 5.44% (four, fast, 125 C), 2.19% (five, fast, -40 C) and 1.06% (six, fast, 125 C) between the windows, so none of those holds is cut. The seven-period hold after bit 3 (coarse 12 to 4) moves at most 1.22% with three periods less, but it comes once a chain and would save about 5 ns of about 300. The root's settling could be 15 periods at every corner by the 2% check (0.41% at slow, 125 C, 4.2% with 14), but the frequency of the root point then still drifts by up to 4.1 MHz between its windows (slow, -40 C) against 0.3 MHz with 20 periods, and every chain starts from that state, so the settling stays at 20 periods.
 
 Solver options were not changed. KLU saves about 10% but its snapshot can not be loaded, and tolerances, gear, ``trtol`` and ``interp`` gain nothing on this circuit.
 
@@ -149,6 +195,51 @@ The runs of the bench below were made by ``signoff sim signoff/ilmsubsampler.tom
      - coarse 0, 1, 4 and 6 (upper ends) and 0 and 1 (lower ends) moved 2.0% to 3.9%
 
 The mismatch sample keeps every mid unit, which doubles the cost of its runs. ``signoff sim`` takes no single sample (``--samples`` is 0, or 2 or more), so it was run as ``tclsh benches/osc_bands.tcl`` with the environment that the sign-off command sets for sample 1 (mismatch sections of the kit's models, ``.option seed=1``, ``SIGNOFF_SEED=1``). The holds of four periods and one more for each bit of weight were run only on that sample.
+
+The runs below are on the cells of commit 4fa2c2d, with the check from the root's snapshot, on a machine shared with other runs (load average 5 to 7 on 8 cores) and two ngspice runs of the bench at once. ``bands-typ-cold`` is the trial that stopped the root for its snapshot at 49.8 ns, and the others stop at the reference's falling edge. ``bands-typ`` ran both temperatures of the typical corner one after the other (``--corner typical --samples 0 -j 1``), in 1,364 s of wall time, and ``bands-mm1`` ran as ``tclsh benches/osc_bands.tcl`` with the environment of sample 1, as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Folder
+     - Corner
+     - Root
+     - Check
+     - Chains
+     - CPU
+     - Wall
+   * - bands-typ-cold
+     - typical, -40 C
+     - 104 s
+     - 29 s
+     - 523 s and 584 s
+     - 1,240 s
+     - 701 s
+   * - bands-typ
+     - typical, -40 C
+     - 118 s
+     - 35 s
+     - 554 s and 620 s
+     - 1,328 s
+     - 753 s
+   * - bands-typ
+     - typical, 125 C
+     - 91 s
+     - 36 s
+     - 455 s and 502 s
+     - 1,084 s
+     - 611 s
+   * - bands-mm1
+     - typical, 27 C, mismatch sample 1
+     - 187 s
+     - 61 s
+     - 855 s and 946 s
+     - 2,049 s
+     - 1,148 s
+
+In the CI run of commit 4fa2c2d, on a more heavily loaded machine, the same runs took 146, 396, 580 and 618 s (1,740 s of CPU) at typical, -40 C, 122, 376, 467 and 475 s (1,439 s) at typical, 125 C, and 267, 774 and 1,017 s for the root, the check and chain1 of sample 1, whose chain2 stopped at the bench's limit. The check now takes 7% to 10% of its former CPU, a run at a corner about 76% of its former CPU, and sample 1 about 60% of the 3,409 to 3,484 s that samples 3 to 5 took. The root, the chains and every figure but those of the check are as before: at both temperatures of ``bands-typ`` every point and every figure of the CI run reads the same to every printed digit, and so do the 16 points of sample 1 that both runs measured. The trial at typical, -40 C read within 7.8e-7 and 0.1 mV of them, with ``overlap_steps`` at 1.25326 against 1.25323. A sample costs 1.5 to 1.9 times the CPU of a corner.
+
+The corrected figures at 50 and 200 steps a cycle came -0.251 MHz apart at typical, -40 C, -0.071 MHz at 125 C and -0.142 MHz in sample 1, against -0.344 and -0.410 MHz with the check from power-up. At 125 C the two forms of the check read 12.65818 and 12.65852 GHz at 200 steps a cycle, 0.34 MHz (2.7e-5) apart: the check from power-up ran its own start-up at the finer step and reached a slightly different state, whose windows were 0.62 MHz apart against 0.35 MHz in the root.
 
 On the cells of commit 17c0a10 the root met 'timestep too small' at about 0.6 ns at 125 C, in the start-up overshoot, at 50 steps a cycle. The bench then runs the root and its chains again at 100 steps a cycle, which about doubles the cost of the chains. The soft-start core has not met it.
 
