@@ -229,6 +229,13 @@ The runs below are on the cells of commit 4fa2c2d, with the check from the root'
      - 455 s and 502 s
      - 1,084 s
      - 611 s
+   * - bands-slow-hot
+     - slow, 125 C
+     - 101 s
+     - 35 s
+     - 463 s and 508 s
+     - 1,107 s
+     - 626 s
    * - bands-mm1
      - typical, 27 C, mismatch sample 1
      - 187 s
@@ -237,9 +244,9 @@ The runs below are on the cells of commit 4fa2c2d, with the check from the root'
      - 2,049 s
      - 1,148 s
 
-In the CI run of commit 4fa2c2d, on a more heavily loaded machine, the same runs took 146, 396, 580 and 618 s (1,740 s of CPU) at typical, -40 C, 122, 376, 467 and 475 s (1,439 s) at typical, 125 C, and 267, 774 and 1,017 s for the root, the check and chain1 of sample 1, whose chain2 stopped at the bench's limit. The check now takes 7% to 10% of its former CPU, a run at a corner about 76% of its former CPU, and sample 1 about 60% of the 3,409 to 3,484 s that samples 3 to 5 took. The root, the chains and every figure but those of the check are as before: at both temperatures of ``bands-typ`` every point and every figure of the CI run reads the same to every printed digit, and so do the 16 points of sample 1 that both runs measured. The trial at typical, -40 C read within 7.8e-7 and 0.1 mV of them, with ``overlap_steps`` at 1.25326 against 1.25323. A sample costs 1.5 to 1.9 times the CPU of a corner.
+In the CI run of commit 4fa2c2d, on a more heavily loaded machine, the same runs took 146, 396, 580 and 618 s (1,740 s of CPU) at typical, -40 C, 122, 376, 467 and 475 s (1,439 s) at typical, 125 C, 119, 376, 456 and 472 s (1,422 s) at slow, 125 C, and 267, 774 and 1,017 s for the root, the check and chain1 of sample 1, whose chain2 stopped at the bench's limit. The check now takes 7% to 10% of its former CPU, a run at a corner 75% to 78% of its former CPU, and sample 1 about 60% of the 3,409 to 3,484 s that samples 3 to 5 took. The root, the chains and every figure but those of the check are as before: in ``bands-typ`` and ``bands-slow-hot`` every point and every figure of the CI run reads the same to every printed digit, and so do the 16 points of sample 1 that both runs measured. The trial at typical, -40 C read within 7.8e-7 and 0.1 mV of them, with ``overlap_steps`` at 1.25326 against 1.25323. A sample costs 1.5 to 1.9 times the CPU of a corner.
 
-The corrected figures at 50 and 200 steps a cycle came -0.251 MHz apart at typical, -40 C, -0.071 MHz at 125 C and -0.142 MHz in sample 1, against -0.344 and -0.410 MHz with the check from power-up. At 125 C the two forms of the check read 12.65818 and 12.65852 GHz at 200 steps a cycle, 0.34 MHz (2.7e-5) apart: the check from power-up ran its own start-up at the finer step and reached a slightly different state, whose windows were 0.62 MHz apart against 0.35 MHz in the root.
+The corrected figures at 50 and 200 steps a cycle came -0.251 MHz apart at typical, -40 C, -0.071 MHz at typical, 125 C, -0.074 MHz at slow, 125 C and -0.142 MHz in sample 1, against -0.344, -0.410 and -0.344 MHz with the check from power-up. At 125 C the two forms of the check read 12.65818 and 12.65852 GHz (typical) and 12.19262 and 12.19289 GHz (slow) at 200 steps a cycle, 0.34 and 0.27 MHz apart: the check from power-up ran its own start-up at the finer step and reached a slightly different state, whose windows read -0.62 and -0.55 MHz apart, against -0.35 and +0.22 MHz for the check from the snapshot.
 
 On the cells of commit 17c0a10 the root met 'timestep too small' at about 0.6 ns at 125 C, in the start-up overshoot, at 50 steps a cycle. The bench then runs the root and its chains again at 100 steps a cycle, which about doubles the cost of the chains. The soft-start core has not met it.
 
