@@ -43,9 +43,11 @@ set jobs 4
 # phase walks of the fit: a coarse walk once round the cycle on the fitted deck, then two walks of the
 # whole deck from the snapshot, in opposite directions about the coarse lock point
 set coarse_samples 17
-set walk_samples 10
+# a step under the 0.15 rad between walk_half_span_rad and walk_window_rad keeps a sample of each walk
+# in that band on both sides; the walk spans 12 steps past its skipped sample
+set walk_samples 14
 set walk_skip 1
-set walk_step_rad 0.18
+set walk_step_rad 0.12
 set walk_window_rad 0.5
 set walk_half_span_rad 0.35
 set walk_least 8

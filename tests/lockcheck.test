@@ -791,15 +791,20 @@ proc walk {start step count lock slope offset} {
     return [dict create errors $errors charges [detector $errors $slope $offset $shift]]
 }
 
-# the bench's walks: 0.18 rad a sample, ten samples, the first skipped, about a lock point at -18 ps
-set walk_step [expr {0.18 / (2 * acos(-1)) * $t_osc}]
-set walk_half [expr {4 * $walk_step}]
+# the bench's walks: 0.12 rad a sample, fourteen samples, the first skipped, about a lock point at -18 ps
+set walk_samples 14
+set walk_step [expr {0.12 / (2 * acos(-1)) * $t_osc}]
+set walk_half [expr {6 * $walk_step}]
 set window [expr {0.5 / (2 * acos(-1)) * $t_osc}]
 set half_span [expr {0.35 / (2 * acos(-1)) * $t_osc}]
-proc bench_walks {lock {slope 2e-15} {offset 0}} {
-    global walk_step walk_half
-    list [walk [expr {$lock - $walk_half - $walk_step}] $walk_step 10 $lock $slope $offset] \
-        [walk [expr {$lock + $walk_half + 1.5 * $walk_step}] [expr {-$walk_step}] 10 $lock $slope $offset]
+proc bench_walks {lock {slope 2e-15} {offset 0} {centre ""} {step ""} {samples ""}} {
+    global walk_step walk_half walk_samples
+    if {$centre eq ""} { set centre $lock }
+    if {$step eq ""} { set step $walk_step }
+    if {$samples eq ""} { set samples $walk_samples }
+    set half [expr {$step * ($samples - 2) / 2.0}]
+    list [walk [expr {$centre - $half - $step}] $step $samples $lock $slope $offset] \
+        [walk [expr {$centre + $half + 1.5 * $step}] [expr {-$step}] $samples $lock $slope $offset]
 }
 
 test walk-fit-known {walks either way about -18 ps find it and the 2 fC a radian slope within 5%, with at least eight samples} {
@@ -835,7 +840,7 @@ test walk-fit-clipped {a detector clipped at +8 and -5.3 fC a third of a radian 
 test walk-fit-kick-near-lock {the same extra charge on a sample near the lock point moves it by more than 1 ps} {
     set walks [bench_walks -18e-12]
     set walk [lindex $walks 0]
-    dict set walk charges [lreplace [dict get $walk charges] 4 4 [expr {[lindex [dict get $walk charges] 4] + 4e-15}]]
+    dict set walk charges [lreplace [dict get $walk charges] 6 6 [expr {[lindex [dict get $walk charges] 6] + 4e-15}]]
     set moved [dict get [lockcheck::walk_fit [lreplace $walks 0 0 $walk] 1 $t_osc $window $half_span 8] lock_point]
     expr {abs($moved + 18e-12) > 1e-12}
 } 1
@@ -846,8 +851,33 @@ test walk-fit-order {the walks give the same lock point in either order} {
         [dict get [lockcheck::walk_fit [lreverse $walks] 1 $t_osc $window $half_span 8] lock_point] 1e-18
 } 1
 
+test walk-fit-off-centre {either walk alone, centred anywhere within 2 ps of the lock point, reaches 0.35 rad on both sides} {
+    set missed {}
+    for {set index -8} {$index <= 8} {incr index} {
+        set centre [expr {-18e-12 + $index * 0.25e-12}]
+        foreach walk [bench_walks -18e-12 2e-15 0 $centre] {
+            if {[catch {lockcheck::walk_fit [list $walk] 1 $t_osc $window $half_span 8}]} { lappend missed $index }
+        }
+    }
+    set missed
+} {}
+
+test walk-fit-coarse-step {a walk of 0.18 rad a sample misses one side for some centres} {
+    set step [expr {0.18 / (2 * acos(-1)) * $t_osc}]
+    set missed 0
+    for {set index -8} {$index <= 8} {incr index} {
+        set centre [expr {-18e-12 + $index * 0.25e-12}]
+        set walk [lindex [bench_walks -18e-12 2e-15 0 $centre $step 10] 0]
+        if {[catch {lockcheck::walk_fit [list $walk] 1 $t_osc $window $half_span 3} message]
+                && [string match {*short of*} $message]} {
+            incr missed
+        }
+    }
+    expr {$missed > 0}
+} 1
+
 test walk-fit-one-side {walks that stay on one side of the lock point fail} -body {
-    set walks [list [walk -10e-12 $walk_step 10 -18e-12 2e-15 0] [walk 12e-12 [expr {-$walk_step}] 10 -18e-12 2e-15 0]]
+    set walks [list [walk -10e-12 $walk_step $walk_samples -18e-12 2e-15 0] [walk 12e-12 [expr {-$walk_step}] $walk_samples -18e-12 2e-15 0]]
     lockcheck::walk_fit $walks 1 $t_osc $window $half_span 8
 } -returnCodes error -match glob -result {*lockcheck:*}
 
@@ -858,7 +888,7 @@ test walk-fit-short-span {a walk that reaches only 0.25 rad either side fails} -
 } -returnCodes error -match glob -result {*short of*}
 
 test walk-fit-dead-pump {no charge at any error fails} -body {
-    set walks [lmap walk [bench_walks -18e-12] {dict set walk charges [lrepeat 10 0.0]}]
+    set walks [lmap walk [bench_walks -18e-12] {dict set walk charges [lrepeat $walk_samples 0.0]}]
     lockcheck::walk_fit $walks 1 $t_osc $window $half_span 8
 } -returnCodes error -match glob -result {*never rises*}
 
