@@ -20,7 +20,7 @@ set t_ref [expr {1.0 / $f_ref}]
 set f_target [expr {32 * $f_ref}]
 set t_osc [expr {1.0 / $f_target}]
 set step [expr {$t_osc / 50.0}]
-set fit_step [expr {$t_osc / 25.0}]
+set fit_step [expr {$t_osc / 12.5}]
 set first_edge 2.5e-9
 set reference_start 0.5e-9
 set start_error 5.5e-12
@@ -411,12 +411,19 @@ proc closed_deck {name coarse mid delay stop fit preset} {
 # loads its snapshot share this circuit and differ in their sources only
 proc whole_deck {name code release delay period} {
     global step whole_stop sensed_top coarse mid saves whole_saves
-    set text [deck_head "whole deck from power-up" "" $sensed_top ""]
+    set text [deck_head "whole deck from power-up" [whole_netlist $code] $sensed_top ""]
     append text [supplies] [controls $coarse $mid [list $code $release]] [reference $delay $period] [top]
     append text [kick xdut.xosc]
     append text ".tran $step $whole_stop 0 $step\n"
     set saves($name) $whole_saves
     write_deck $name $text
+}
+
+# cells of the whole deck, with the preset DAC cut to the path of its code. With the whole tree the
+# operating point at fast, -40 C found no solution (gmin and source stepping failed)
+proc whole_netlist {code} {
+    set text [regsub -line -nocase "^\\.subckt preset_dac\\M" $::netlist ".subckt preset_dac_unused"]
+    return [join [list $text ".include $::root/spice/osc.spice" {*}[preset_path $code]] \n]
 }
 
 # the top with a 0 V source in the pump's output, whose current gives the pump charge of each sample
