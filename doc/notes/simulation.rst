@@ -153,3 +153,138 @@ The mismatch sample keeps every mid unit, which doubles the cost of its runs. ``
 On the cells of commit 17c0a10 the root met 'timestep too small' at about 0.6 ns at 125 C, in the start-up overshoot, at 50 steps a cycle. The bench then runs the root and its chains again at 100 steps a cycle, which about doubles the cost of the chains. The soft-start core has not met it.
 
 The amplitude check does not hold the frequency. On the soft-start core at fast, 125 C, points whose swing moved less than 2% read frequencies up to 38 MHz apart between their two windows (coarse 2, lower end), and the figure of such a point is the mean over both windows. Each point's line in the bench's log gives that difference.
+
+Simulation of the loop bench
+============================
+
+The loop bench judges lock at each corner from two kinds of run: settling runs on the fitted deck (the transistor cells with the oscillator replaced by a phase-domain model fitted at that corner) and ten reference cycles of the whole transistor deck. Both start from preset codes with a phase error of 5.5 ps either side of the lock point.
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Deck
+     - Runs
+     - Content
+   * - search
+     - oscillator with the blocks on its emitters, ``vtune`` held at 0.6 V
+     - two a round, up to four rounds
+     - coarse band and mid step, 24 cycles from the operating point
+   * - count
+     - as the search
+     - two
+     - Kvco from ``vtune`` at 0.55 and 0.65 V, each run lengthened a reference period at a time until its swing holds
+   * - prefix
+     - whole deck, preset held
+     - one or two, one at a time
+     - free-running frequency, swing and buffer latency once the swing holds within 0.5% a period, then a snapshot; a second prefix runs where the count asks for another preset code
+   * - coarse walk
+     - fitted deck, ``vtune`` held
+     - one, beside the first prefix
+     - pump charge once round the cycle (17 samples), which places the fit walks
+   * - fit
+     - whole deck from the snapshot
+     - two at once
+     - walks of 0.12 rad a sample over 14 samples in opposite directions about the coarse lock point, giving the lock point and Kd
+   * - settle
+     - fitted deck, preset until handoff
+     - two at once
+     - from +e and -e until both have met, read every 10 periods after the length that the measured loop needs, capped at 400 periods
+   * - transistor
+     - whole deck from the snapshot
+     - two, beside the settling pair
+     - ten reference periods from +e and -e, for the count and the sign of the correction
+
+LOOP_JOBS sets how many ngspice runs go at once (4 by default, each run one thread). The settling pair counts as two, so with 4 both transistor runs go beside it.
+
+Fitted deck step
+----------------
+
+The fitted decks run at 12.5 steps a cycle (6.25 ps). The check was run on the bench's fitted deck of the typical corner (the coarse walk deck of the CI run of commit 4fa2c2d, with the ``vtune`` source removed and the preset released 1.25 ns into the run, as the settling decks do), for 10 ns at 12.5 and at 25 steps a cycle, one thread each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - 25 steps
+     - 12.5 steps
+     - Difference
+   * - frequency, 5 to 10 ns
+     - 12.800805 GHz
+     - 12.800719 GHz
+     - -6.8e-6
+   * - frequency, 7.5 to 10 ns
+     - 12.800444 GHz
+     - 12.800271 GHz
+     - -1.36e-5
+   * - mean ``vtune``, 5 to 10 ns
+     - 0.597720 V
+     - 0.597724 V
+     - 3.8 uV
+   * - mean ``vtune``, 7.5 to 10 ns
+     - 0.596134 V
+     - 0.596135 V
+     - 0.6 uV
+   * - rising crossings of ep-en after 1.5 ns
+     -
+     -
+     - at most 0.046 ps, 0.023 ps on average
+   * - CPU
+     - 24.5 s
+     - 14.5 s
+     - 0.59
+
+Over two reference periods the frequency meets 1e-5 and ``vtune`` 10 uV. Over a single period the frequency differs by 1.36e-5, which is a crossing read 0.035 ps apart at the ends of a 2.5 ns window. The settling verdict reads the phase at each crossing, where the two steps agree within 0.05 ps against the 1 ps tolerance.
+
+Preset DAC in the whole deck
+----------------------------
+
+The whole deck carries the preset DAC cut to the path of its code, as the fitted deck does: the selected path of the switch tree, the off switches beside it with their far ends on their ladder taps, the ladder, the bit inverters and the enable. With the whole tree the operating point at fast, -40 C fails. The cut takes 168 of the 396 devices of the DAC. The operating point of the typical prefix deck at code 31 reads 0.5915802 V on ``vtune`` with the cut against 0.5915759 V with the whole DAC (4.3 uV), and the same supply currents to six digits. Every prefix and every run that loads its snapshot carries the cut of the same code, so a snapshot always loads into the circuit that saved it.
+
+Cost
+----
+
+Measured with ``signoff sim signoff/ilmsubsampler.toml loop --corner typical --out build/signoff/loop-typ`` at LOOP_JOBS=3, on a machine shared with up to five other ngspice runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Runs
+     - CPU
+     - Wall
+   * - search
+     - 4 of 24 cycles
+     - 92 s
+     - 47 s
+   * - count
+     - 2 of 15 ns
+     - 172 s
+     - 90 s
+   * - prefix and coarse walk
+     - 2 of 20 ns (228 and 211 s), coarse walk of 49 ns (69 s)
+     - 508 s
+     - 454 s
+   * - fit
+     - 2 of about 35 ns (387 and 391 s)
+     - 778 s
+     - 417 s
+   * - settle
+     - 2 of 400 periods (1,443 s each)
+     - 2,887 s
+     - 1,444 s
+   * - transistor
+     - 2 of about 26 ns (263 and 314 s), beside the settling pair
+     - 577 s
+     -
+   * - whole bench
+     -
+     - 5,014 s
+     - 2,476 s
+
+The whole deck takes about 11 s of CPU a nanosecond and the fitted deck about 3.6 s a reference period. The settling pair ran to its cap of 400 periods because both runs slipped a cycle on the way in, and it takes more than half of the time. A pair that locks without a slip stops at the length that the measured loop needs (117 periods at typical), about 420 s.
+
+The second prefix costs one whole-deck prefix (211 s of CPU at typical). It cannot be replaced by continuing the first prefix at the new code: a code step settles on ``vtune`` through the loop filter's series resistor into its 50 pF, with a time constant of at least 170 ns at typical and 190 ns at slow (Preset DAC notes, design), while a prefix from its operating point starts with the filter charged. It is skipped where the count's code is right. At typical the first code was one step low (-2.10 MHz) and at fast two steps low (-3.46 MHz in the first fast run), so the count decks, which leave out the pump, filter, buffers and helper, read 2 to 3.5 MHz above the whole deck.
