@@ -285,6 +285,6 @@ Measured with ``signoff sim signoff/ilmsubsampler.toml loop --corner typical --o
      - 5,014 s
      - 2,476 s
 
-The whole deck takes about 11 s of CPU a nanosecond and the fitted deck about 3.6 s a reference period. The settling pair ran to its cap of 400 periods because both runs slipped a cycle on the way in, and it takes more than half of the time. A pair that locks without a slip stops at the length that the measured loop needs (117 periods at typical), about 420 s.
+At fast (``--out build/signoff/loop-fast``, the same sharing) the bench took 6,391 s of CPU and 2,959 s of wall, with the settling pair again at 400 periods (1,744 s each) and the fit walks at 599 and 604 s on a more loaded machine. The whole deck takes about 11 s of CPU a nanosecond and the fitted deck about 3.6 s a reference period. The settling pair ran to its cap of 400 periods because both runs slipped a cycle on the way in, and it takes more than half of the time. A pair that locks without a slip stops at the length that the measured loop needs (117 periods at typical), about 420 s.
 
-The second prefix costs one whole-deck prefix (211 s of CPU at typical). It cannot be replaced by continuing the first prefix at the new code: a code step settles on ``vtune`` through the loop filter's series resistor into its 50 pF, with a time constant of at least 170 ns at typical and 190 ns at slow (Preset DAC notes, design), while a prefix from its operating point starts with the filter charged. It is skipped where the count's code is right. At typical the first code was one step low (-2.10 MHz) and at fast two steps low (-3.46 MHz in the first fast run), so the count decks, which leave out the pump, filter, buffers and helper, read 2 to 3.5 MHz above the whole deck.
+The second prefix costs one whole-deck prefix (211 s of CPU at typical). It cannot be replaced by continuing the first prefix at the new code: a code step settles on ``vtune`` through the loop filter's series resistor into its 50 pF, with a time constant of at least 170 ns at typical and 190 ns at slow (Preset DAC notes, design), while a prefix from its operating point starts with the filter charged. It is skipped where the count's code is right. At typical the first code was one step low (-2.10 MHz) and at fast two steps low (-3.46 MHz), so the count decks, which leave out the pump, filter, buffers and helper, read 2 to 3.5 MHz above the whole deck.
