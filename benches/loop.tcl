@@ -26,6 +26,7 @@ set reference_start 0.5e-9
 set start_error 5.5e-12
 set start_offset 2e6
 set settle_limit 400
+set settle_margin 1.5
 set judge_cycles 10
 set gain_cycles 40
 set tolerance 1e-12
@@ -1113,6 +1114,14 @@ foreach side {plus minus} sign {1 -1} {
     dict set task_sessions [loaded_run transistor_$side $code $delay $t_ref $until] [list transistor_$side]
 }
 
+# a pair that has not settled within half as long again as the measured loop asks is not locked, so
+# it stops there rather than at the hard cap
+proc settle_cap {} {
+    global settle_limit settle_needed settle_margin
+    if {$settle_needed eq "Inf"} { return $settle_limit }
+    return [expr {min($settle_limit, int(ceil($settle_margin * $settle_needed)))}]
+}
+
 # the settling pair is read at its checkpoints and stops once both runs have met. The first checkpoint
 # comes after gain_cycles, where the gap between the runs shows the loop gain that sizes the run
 proc settle_task {state} {
@@ -1127,7 +1136,8 @@ proc settle_task {state} {
         settle_gain [lockcheck::run_gaps $plus $minus $::t_osc]
         if {[dict get $::settling locked] && $done >= $settle_needed} { return done }
     }
-    set next [lockcheck::next_check $done $settle_needed $settle_limit $judge_cycles]
+    set cap [settle_cap]
+    set next [lockcheck::next_check $done $settle_needed $cap $judge_cycles]
     if {$first && $next ne ""} { set next [expr {min($next, $gain_cycles)}] }
     if {$next eq ""} { return done }
     foreach side {plus minus} {
@@ -1184,6 +1194,7 @@ if {"settle_plus" ni $failed && "settle_minus" ni $failed} {
         puts stderr "loop: note: the settling gaps fit no loop gain, so settle_gain_factor is not printed"
     }
     if {$settle_needed ne "Inf"} { puts "settle_cycles_used = $settle_needed" }
+    puts "settle_cap = [settle_cap]"
 }
 if {"transistor_plus" in $failed || "transistor_minus" in $failed} {
     puts "cpu_s = [format %.0f $cpu_total]"

@@ -290,7 +290,7 @@ Runs
    * - settle
      - fitted deck, preset until handoff
      - two at once
-     - from +e and -e until both have met, read every 10 periods after the length that the measured loop needs, capped at 400 periods
+     - from +e and -e until both have met, read every 10 periods after the length that the measured loop needs, and stopped unlocked at one and a half times that length (400 periods at most)
    * - transistor
      - whole deck from the snapshot
      - two, beside the settling pair
