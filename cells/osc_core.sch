@@ -462,7 +462,7 @@ C {lab_pin.sym} 620 1820 0 1 {name=l154 sig_type=std_logic lab=vss}
 T {two vbe, so the clamp sits one vbe up} 630 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 900 1820 0 0 {name=R22
 w=0.5e-6
-l=60e-6
+l=94.6e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -470,7 +470,7 @@ b=0
 m=1}
 C {lab_pin.sym} 900 1790 0 0 {name=l155 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 900 1850 0 0 {name=l156 sig_type=std_logic lab=vfl}
-T {about 190 kohm, 6 ua, clamp just below the trim threshold} 930 1760 0 0 0.2 0.2 {}
+T {about 300 kohm, 4 ua; m4 sinks less at no swing with the 9 kohm pair resistors, and the lower vfl keeps the clamp where it was} 930 1760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1300 0 0 {name=M6
 l=1u
 w=4u
@@ -565,7 +565,7 @@ C {lab_pin.sym} 2120 1300 0 1 {name=l180 sig_type=std_logic lab=vss}
 T {error pair, 20 ua a side; wide for a low vgs and a high gm} 2130 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 2080 0 0 {name=R20
 w=0.5e-6
-l=0.9e-6
+l=2.78e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -573,10 +573,10 @@ b=0
 m=1}
 C {lab_pin.sym} 0 2050 0 0 {name=l181 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 0 2110 0 0 {name=l182 sig_type=std_logic lab=es}
-T {3 kohm, pair gm about 2.5 times the 10 kohm value} 30 2020 0 0 0.2 0.2 {}
+T {9 kohm; at 3 kohm the loop ran a 290 mhz limit cycle at coarse 0, fast, 125 c} 30 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 2080 0 0 {name=R21
 w=0.5e-6
-l=0.9e-6
+l=2.78e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -584,10 +584,10 @@ b=0
 m=1}
 C {lab_pin.sym} 300 2050 0 0 {name=l183 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 300 2110 0 0 {name=l184 sig_type=std_logic lab=es}
-T {3 kohm, pair gm about 2.5 times the 10 kohm value} 330 2020 0 0 0.2 0.2 {}
+T {9 kohm; at 3 kohm the loop ran a 290 mhz limit cycle at coarse 0, fast, 125 c} 330 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 600 2080 0 0 {name=R13
 w=0.5e-6
-l=3.6e-6
+l=2.7e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -595,7 +595,7 @@ b=0
 m=1}
 C {lab_pin.sym} 600 2050 0 0 {name=l185 sig_type=std_logic lab=es}
 C {lab_pin.sym} 600 2110 0 0 {name=l186 sig_type=std_logic lab=vss}
-T {12 kohm tail, about 40 ua at the higher es} 630 2020 0 0 0.2 0.2 {}
+T {9 kohm, keeps 40 ua with the larger source resistors} 630 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 2080 0 0 {name=M8
 l=0.5u
 w=2u
