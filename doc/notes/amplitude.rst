@@ -15,7 +15,7 @@ The detector collectors sit on dcol, an rppd divider at about 0.55 of vcc, inste
 Error amplifier and trim
 ------------------------
 
-pk and pkr sit at 0.1 to 0.3 V, which leaves no room for an amplifier that works from them directly. The earlier PMOS pair with its gates on pk and pkr could only drive its output to about one threshold above pk (near 1.1 V), so at the settled vc it left saturation and its gain fell to about 3. Two sg13_hv_pmos source followers (M6 and M7, 20 uA each from 50 kohm) with 10 kohm in series lift pk and pkr by about 1.3 V to pkh and pkrh. An sg13_hv_nmos pair (M3 and M4, 12 um by 1 um, 20 uA a side, 3 kohm degeneration) compares them, and an sg13_hv_pmos mirror (M8 and M9) folds the difference onto vc. The pair takes its 40 uA through R13 (12 kohm) from es. vc can swing from the clamp to within a few hundred millivolts of vcc.
+pk and pkr sit at 0.1 to 0.3 V, which leaves no room for an amplifier that works from them directly. The earlier PMOS pair with its gates on pk and pkr could only drive its output to about one threshold above pk (near 1.1 V), so at the settled vc it left saturation and its gain fell to about 3. Two sg13_hv_pmos source followers (M6 and M7, 20 uA each from 50 kohm) with 10 kohm in series lift pk and pkr by about 1.3 V to pkh and pkrh. An sg13_hv_nmos pair (M3 and M4, 12 um by 1 um, 20 uA a side, 9 kohm degeneration) compares them, and an sg13_hv_pmos mirror (M8 and M9) folds the difference onto vc. The pair takes its 40 uA through R13 (9 kohm) from es. vc can swing from the clamp to within a few hundred millivolts of vcc.
 
 vc carries the gate of the trim M5 (sg13_hv_nmos, 40 um by 0.5 um, 0.55 kohm in its source) and the integrating capacitor C17 (0.1 pF) behind R31 (10 kohm). R31 places a zero near 160 MHz, which damps the loop, and it lets vc jump by the pair current times 10 kohm as soon as the error appears. Below the target pk is lower than pkr, the pair pulls vc down until the clamp follower Q13 holds it one Vbe above vss, just below the trim threshold, and the tails run at their full current. Above it vc rises and M5 takes current from the tail reference node tb. M5 can take the whole reference, which turns the tails fully off.
 
@@ -44,7 +44,7 @@ vc carries the gate of the trim M5 (sg13_hv_nmos, 40 um by 0.5 um, 0.55 kohm in 
      - 4 um by 1 um, 10 and 50 kohm
      - level shift of pk and pkr, 20 uA each
    * - M3, M4, R20, R21, R13
-     - 12 um by 1 um, 3 kohm, 3 kohm, 12 kohm
+     - 12 um by 1 um, 9 kohm, 9 kohm, 9 kohm
      - error pair, 40 uA tail
    * - M8, M9
      - 2 um by 0.5 um
@@ -56,7 +56,7 @@ vc carries the gate of the trim M5 (sg13_hv_nmos, 40 um by 0.5 um, 0.55 kohm in 
      - 40 um by 0.5 um, 0.55 kohm
      - trim of the tail reference
    * - Q13, Q14, Q15, R22
-     - Nx=1, 190 kohm
+     - Nx=1, 300 kohm
      - start-up clamp, vc at one Vbe
    * - M10, R32
      - 2 um by 1 um, 100 kohm rhigh
@@ -75,6 +75,10 @@ Dynamics
 --------
 
 The dominant pole is at vc, where C17 and the gate of M5 meet the output resistance of M4 and M9. From vc the loop runs through M5, the 16-fold tail mirror, the oscillator envelope, the detector hold, the level shifters and the error pair back to vc. The poles outside vc are the detector hold, tb (C10 with Q6 and R4), the level shifters, the mirror and the envelope, which answers a tail step within a few cycles. Together they delay the loop by about 1 ns, which limits how fast the integrator can be made before the loop rings.
+
+The loop gain is highest in the top bands at the fast corner and 125 C, because at coarse 0 the emitters carry the least capacitance and the swing per unit of tail current is largest (the tails settle about 30% lower there than at coarse 8). With 3 kohm in the pair's sources the loop ran a limit cycle at coarse 0, mid code 0 and vtune 0.9 V at fast, 125 C, in a scratch copy of the osc_bands root deck run for 80 ns outside the sign-off command. The differential swing rose and fell between 0.17 and 1.58 V every 3.5 ns (about 290 MHz), and vc, tb and the emitter common mode moved with it, while typical, 125 C settled at the same code. This oscillation lies above the 160 MHz zero of R31 and C17, where the loop gain is set by the pair's transconductance and R31, and where the detector hold, tb, the level shifters and the envelope together reach 180 degrees. The pair's source resistors (R20 and R21) are therefore 9 kohm, which halves the pair's transconductance and with it the loop gain at every frequency, and R13 is 9 kohm so that the pair keeps its 40 uA and its slew rate. In the same deck the swing then settled at 0.908 V differential, within 0.3% between reference periods. A lower R31 alone, a faster detector hold (R7 and R8 at 10 kohm) and half the gain taken in R31 and C17 instead were run in the same deck and are listed in the design notes. The last one removed the limit cycle but left a ringing of about 2% with a period near 25 ns.
+
+With the larger source resistors the pair no longer switches fully at no swing, where pkrh lies only about 90 mV above pkh. M4 then sinks less current, so the clamp follower Q13 carried less and vc at the clamp rose by 12 mV at typical, -40 C. M5 takes about 50 uA of the tail reference even at the clamp, so the tail base and the start-up gain fell slightly. R22 is 300 kohm instead of 190 kohm, which lowers vfl and puts the clamp back where it was.
 
 Power-up
 --------
@@ -100,7 +104,7 @@ The bench writes osc_core out at the top level and passes every node that a bloc
 
 where Gneg is the negative conductance of the core, Gcoil the coil's own loss and Gother the sum of every other block, the usual negative-resistance form (Taha, *Millimeter-Wave CMOS Digitally Controlled Oscillators for Automotive Radars*, Section 3.2). It prints each block's share of the coil's loss as share_NAME, and split_residual, the difference between the blocks' sum and the total over the coil's conductance. A residual above 1% means that a load was left out, and the bench fails. A dead core gives a negative figure.
 
-At slow and -40 C the first Newton step of the operating point meets a singular matrix before gmin stepping solves it, so the bench sets noopiter and goes to gmin stepping at once. The figures below are ``signoff sim signoff/ilmsubsampler.toml osc_startup --corner X --at temp=T`` runs on the final cells (schematic, run folders build/signoff/osc-startup-X-T).
+At slow and -40 C the first Newton step of the operating point meets a singular matrix before gmin stepping solves it, so the bench sets noopiter and goes to gmin stepping at once. The figures below are ``signoff sim signoff/ilmsubsampler.toml osc_startup --corner X --at temp=T`` runs on the final cells (schematic, run folders build/signoff/amp-startup-XT, for example amp-startup-slow125). Each takes a few seconds.
 
 .. list-table:: osc_startup (schematic)
    :header-rows: 1
@@ -112,11 +116,11 @@ At slow and -40 C the first Newton step of the operating point meets a singular 
      - coarse bank share
      - resonance (GHz)
    * - typical, -40 C
-     - 1.856
-     - 3.261
-     - 0.757
-     - 0.548
-     - 13.110
+     - 1.857
+     - 3.265
+     - 0.759
+     - 0.549
+     - 13.115
    * - typical, 125 C
      - 1.805
      - 3.328
@@ -124,29 +128,31 @@ At slow and -40 C the first Newton step of the operating point meets a singular 
      - 0.632
      - 13.069
    * - slow, -40 C
-     - 1.591
-     - 2.908
-     - 0.828
-     - 0.631
-     - 12.239
+     - 1.592
+     - 2.911
+     - 0.829
+     - 0.632
+     - 12.242
    * - slow, 125 C
      - 1.560
-     - 2.885
+     - 2.886
      - 0.850
-     - 0.664
+     - 0.665
      - 12.117
    * - fast, -40 C
      - 2.057
-     - 3.538
-     - 0.720
-     - 0.494
-     - 14.053
+     - 3.542
+     - 0.722
+     - 0.495
+     - 14.062
    * - fast, 125 C
-     - 1.963
-     - 3.638
-     - 0.853
-     - 0.614
-     - 14.044
+     - 1.964
+     - 3.636
+     - 0.851
+     - 0.613
+     - 14.040
+
+With 3 kohm pair source resistors and a 190 kohm clamp feed the same bench read 1.8562, 1.8050, 1.5911, 1.5596, 2.0571 and 1.9634 in the order of the table, against 1.8565, 1.8049, 1.5917, 1.5598, 2.0565 and 1.9637 now.
 
 The row osc_startup_gain is unmet at five of the six ends. The earlier figure, 1 - Re(Ytotal)/Re(Ycoil) = (Gneg - Gother)/Gcoil, read 2.11 at slow and 125 C and passed, which was a false pass of the same circuit. Three changes were run against the slow, 125 C end, on the cells of commit 17c0a10, where the same figure was 1.587:
 
@@ -177,7 +183,7 @@ The settling time is read from the differential swing. Each cycle of ep-en, from
 
 The stress peaks are taken over the whole run from the supply ramp, in the control section: the collector-emitter and forward base-collector voltage of every npn13G2 of the core (peak_vce_v, peak_bc_fwd_v), and the largest voltage between any two terminals of every sg13_lv device of the coarse bank, the mid bank and the varactor (peak_lv_v) and of the sampler (peak_lv_sampler_v). These lines follow the cells' netlists device by device, so a device added to one of those cells needs its lines in the deck.
 
-The figures below are ``signoff sim signoff/ilmsubsampler.toml osc_tran --corner X [--at temp=T]`` runs on the final cells (schematic, run folders build/signoff/osc-tran9-X with the temperature appended).
+The figures below are ``signoff sim signoff/ilmsubsampler.toml osc_tran --corner X [--at temp=T]`` runs on the final cells (schematic, run folders build/signoff/amp-tran-typical, amp-tran-slow125, amp-tran-slow-40, amp-tran-fast-40 and amp-tran-fast125). Each took about 6 minutes of one core.
 
 .. list-table:: osc_tran from power-up (schematic)
    :header-rows: 1
@@ -189,124 +195,124 @@ The figures below are ``signoff sim signoff/ilmsubsampler.toml osc_tran --corner
      - fast, -40 C
      - fast, 125 C
    * - settle_ns
-     - 38.0
-     - 38.3
-     - 37.1
-     - 39.6
-     - 30.7
+     - 33.1
+     - 46.3
+     - 46.5
+     - 26.1
+     - 33.0
    * - settle_fine_ns
-     - 42.4
-     - 38.8
-     - 38.7
-     - 42.7
-     - 33.8
+     - 35.0
+     - 46.8
+     - 46.9
+     - 39.8
+     - 35.8
    * - settle_final_v
-     - 0.440
-     - 0.431
-     - 0.451
-     - 0.430
-     - 0.431
+     - 0.434
+     - 0.443
+     - 0.427
+     - 0.421
+     - 0.428
    * - overshoot_pct
-     - 8.2
-     - 16.2
-     - 0.1
-     - 13.6
-     - 54.7
-   * - swing_before_v
-     - 0.458
-     - 0.449
-     - 0.468
-     - 0.450
-     - 0.452
-   * - steady_before_pct
-     - -0.5
      - 0.2
+     - 5.3
+     - 0 (-0.1)
+     - 1.0
+     - 44.2
+   * - swing_before_v
+     - 0.452
+     - 0.464
+     - 0.444
+     - 0.441
+     - 0.446
+   * - steady_before_pct
+     - 0.4
+     - -1.4
+     - 3.3
      - -0.1
-     - -0.4
-     - 0.7
-   * - swing_after_v
-     - 0.458
-     - 0.418
-     - 0.406
-     - 0.450
-     - 0.456
-   * - steady_after_pct
-     - -1.3
-     - 10.0
-     - 12.2
-     - -5.9
-     - -7.0
-   * - swing_change_pct (vcc 5% lower)
      - -0.2
-     - -6.8
-     - -13.4
-     - -0.1
-     - +0.7
+   * - swing_after_v
+     - 0.443
+     - 0.379
+     - 0.348
+     - 0.443
+     - 0.453
+   * - steady_after_pct
+     - 3.7
+     - 12.3
+     - 18.2
+     - -4.0
+     - -3.4
+   * - swing_change_pct (vcc 5% lower)
+     - -2.1
+     - -18.1
+     - -21.6
+     - +0.6
+     - +1.6
    * - loop_gain
-     - 58
+     - -6
      - -2
-     - 8
-     - 117
-     - -42
+     - -4
+     - 41
+     - 62
    * - freq_ghz
      - 12.508
      - 12.029
-     - 12.081
+     - 12.089
      - 13.072
-     - 13.023
+     - 13.022
    * - osc_power_mw
-     - 18.1
-     - 20.2
-     - 18.2
-     - 16.6
-     - 19.4
+     - 18.0
+     - 20.4
+     - 17.6
+     - 16.3
+     - 19.3
    * - vc_v
-     - 1.110
-     - 1.067
-     - 0.957
-     - 1.021
-     - 1.262
+     - 1.113
+     - 1.062
+     - 0.969
+     - 1.024
+     - 1.263
    * - peak_vce_v
-     - 2.31
-     - 2.20
-     - 2.23
+     - 2.33
+     - 2.22
+     - 2.24
      - 2.43
      - 2.43
    * - dc_vce_v
      - 1.29
+     - 1.32
      - 1.34
-     - 1.34
-     - 1.42
+     - 1.43
      - 1.35
    * - peak_bc_fwd_v
-     - 0.27
-     - 0.33
-     - 0.70
-     - 0.54
-     - 0.74
+     - 0.22
+     - 0.31
+     - 0.53
+     - 0.19
+     - 0.68
    * - peak_lv_v
-     - 1.42
-     - 1.23
-     - 1.57
-     - 1.58
-     - 1.80
+     - 1.35
+     - 1.20
+     - 1.49
+     - 1.46
+     - 1.60
    * - peak_lv_sampler_v
      - 1.27
      - 1.20
-     - 1.23
-     - 1.34
-     - 1.39
+     - 1.21
+     - 1.33
+     - 1.35
 
-Only slow, -40 C rises without overshoot. The others overshoot by 8 to 16%, and fast, 125 C by 55%, and no end settles within the few nanoseconds aimed at: settle_ns is 31 to 40 ns from the ramp, of which the bias cell takes 4 to 11 ns and the walk of vc from its hold most of the rest. The stress peaks come from the start-up: the followers see 2.20 to 2.43 V, the tails up to 0.74 V forward base-collector, the banks up to 1.80 V and the sampler up to 1.39 V, above the 2.0 V, 0.4 V and 1.32 V limits. The settled swing is 0.430 to 0.451 V a side, inside the 10% band about 0.45 V. The run at fast, 125 C, which stopped at 0.57 ns on its time step in the bias cell when it started from the operating point with the tails at full current, now runs to its end. At slow the swing drops by 6.8% (125 C) and 13.4% (-40 C) in the windows after the 5% vcc step and is still moving there (steady_after_pct 10.0 and 12.2%).
+The overshoot from the supply ramp is 0.2% at typical, 5.3% at slow, 125 C and 1.0% at fast, -40 C, against 8.2%, 16.2% and 13.6% with 3 kohm in the pair's sources (runs osc-tran9 of the earlier cells), and 44% at fast, 125 C against 55%. Slow, -40 C still rises without overshoot. The halved loop gain settles the fast and typical ends sooner (settle_fine_ns 35.0 to 39.8 ns against 33.8 to 42.7 ns) but the slow ends later. At slow the swing is still moving in the final window (settle_ns 46.3 and 46.5 ns against 38.3 and 37.1 ns, steady_before_pct 3.3% at slow, -40 C), and it drops by 18% and 22% after the 5% vcc step instead of 7% and 13%. The stress peaks come from the start-up. The largest collector-emitter voltage is 2.22 to 2.43 V, 0.01 to 0.02 V more than before at typical and slow and the same at fast, while the forward base-collector peak (0.19 to 0.68 V against 0.27 to 0.74 V), the banks (1.20 to 1.60 V against 1.23 to 1.80 V) and the sampler (1.20 to 1.35 V against 1.20 to 1.39 V) fell. All of them are still above the 2.0 V, 0.4 V and 1.32 V limits. The settled swing is 0.421 to 0.443 V a side, inside the 10% band about 0.45 V, against 0.430 to 0.451 V before, and the cause of the lower swing at fast, -40 C was not traced.
 
-The loop gain probe is unchanged. From 55 ns a 6 uA current into pkr lifts the reference by 16 to 24 mV, and the bench compares the change of the error (pkh less pkrh) with the change of the reference, both averaged over a reference period. The ratio is 1 + T. At slow, 125 C and fast, 125 C the swing is still moving after the vcc step, so the probe reads a negative figure there (-2 and -42), and the figure holds only where the run has settled before the probe (58 at typical, 117 at fast, -40 C).
+The loop gain probe is unchanged. From 55 ns a 6 uA current into pkr lifts the reference by 15 to 24 mV, and the bench compares the change of the error (pkh less pkrh) with the change of the reference, both averaged over a reference period. The ratio is 1 + T. Where the swing is still moving after the vcc step the probe reads the drift and a negative figure (typical and both slow ends), and the figure holds only where the run has settled before the probe (41 at fast, -40 C and 62 at fast, 125 C).
 
 Open items
 ----------
 
-* The start from power-up overshoots by up to 16%, and by 55% at fast, 125 C, and settles to 1% only 31 to 40 ns after the supply ramp. The hold makes the tails start from zero, but the loop is still slewing when the swing crosses its target. The late part of the settling follows a drift of v_amp and vb_tail over about 20 ns after the first rise, whose source in the bias cell is not yet known, so a hold nearer the working point of vc alone does not shorten it.
+* The start from power-up overshoots by up to 5% and by 44% at fast, 125 C, and settles to 1% only 26 to 47 ns after the supply ramp. The hold makes the tails start from zero, but the loop is still slewing when the swing crosses its target. The late part of the settling follows a drift of v_amp and vb_tail over about 20 ns after the first rise, whose source in the bias cell is not yet known, so a hold nearer the working point of vc alone does not shorten it.
 * The trim is still the source-degenerated M5, whose current per volt of vc differs between the corners. A 1.6 kohm source resistor evened the gain out but limited M5 to about 0.6 mA, less than the tail reference reaches at fast, -40 C while vb_tail overshoots after power-up, so R16 is back at 0.55 kohm.
 * The start-up gain by Gneg / (Gcoil + Gother) is below 2 at both ends of slow and typical and at fast, 125 C.
 * The stress peaks during start-up exceed the limits of the specification (osc_tran, table above).
-* At slow the swing is still moving after the vcc step, and the loop gain probe reads a negative figure at slow, 125 C and fast, 125 C.
+* The loop gain varies with the band and the corner. It is halved everywhere so that the top bands at fast, 125 C do not run a limit cycle, and at slow the swing is then still moving in the final window of osc_tran and after the vcc step, where the loop gain probe reads a negative figure at typical and at both slow ends. A loop gain that holds over bands and corners (a trim whose current per volt of vc holds, or a detector gain that follows the envelope gain) would let the slow corner run faster again.
 * The bias cell's faster follower lowered vb_tail in the oscillator deck at slow, 125 C from 0.862 to 0.840 V (start-up gain 1.587 to 1.560).

@@ -36,7 +36,7 @@ Amplitude loop
 
 Each side has a tail of two Nx=8 halves, 16 times the tail reference diode Q6, which M2 feeds with 2.4 times the 200 uA bias branch (480 uA at typical). A peak detector on the emitters is compared with a replica detector that sees only their common mode, and an error amplifier (hv pmos followers into an hv nmos pair with an hv pmos mirror) integrates the difference on vc, which drives the sg13_hv_nmos trim M5 against the tail reference. Below the target the clamp follower Q13 holds vc just under the trim threshold, so the tails run at their full current, which is the state that osc_startup measures. At power-up M11 holds vc one Vbe below vcc, with the trim fully on, until the tail reference flows, and the loop then brings the tails up. The loop, its power-up, its elements and its measured gain, settling and power are described in the amplitude loop notes (Amplitude loop and start-up).
 
-osc_tran starts from a supply ramp. On the final cells it settles to 0.430 to 0.451 V a side, with a start-up overshoot of up to 16% (55% at fast, 125 C) and a settling time to 1% of 31 to 40 ns from the ramp. The start-up gain by Gneg / (Gcoil + Gother) is 1.56 at slow, 125 C, below the 2 of the specification. The amplitude loop notes give the runs and every corner.
+osc_tran starts from a supply ramp. On the final cells it settles to 0.421 to 0.443 V a side, with a start-up overshoot of up to 5% (44% at fast, 125 C) and a settling time to 1% of 26 to 47 ns from the ramp, longest at slow. The error pair is degenerated so that the loop does not run a limit cycle in the top bands at fast, 125 C, where its gain is highest. The start-up gain by Gneg / (Gcoil + Gother) is 1.56 at slow, 125 C, below the 2 of the specification. The amplitude loop notes give the runs and every corner.
 
 Tuning banks
 ------------
@@ -148,6 +148,8 @@ The figures below come from scratch transients run with ngspice outside the sign
      - 4.94
 
 The runs at typical and fast at 125 C stop with "Timestep too small" in the bias cell while it starts (xbias.xq1 at 1.4 ns, xbias.xqa at 0.52 ns) at 50 steps a cycle. The typical one was run again at 100 steps a cycle with the coarse 0 points and the bottom of coarse 15 only. Its bottom of coarse 15 came straight after the step from coarse 0 and was still falling (11.95 GHz in the last window, with the swing still growing by 15%), so only its upper bound is given. The fast, 125 C row has no figure. By the direction of the drift both rows lie between the two binding ends, since every band at 125 C sits below the same band at -40 C and every band at slow below the same band at fast.
+
+osc_bands, run on the cells with the degenerated error pair of the amplitude loop, reads the bottom of coarse 15 and the top of coarse 0 at 12.272 and 14.262 GHz at fast, 125 C and at 12.288 and 14.359 GHz at fast, -40 C, with the integrator's frequency error removed (schematic, run folders build/signoff/amp-bands-fh and amp-bands-fc). Every one of its 36 points settled there.
 
 Not every point settled to the 2% of osc_bands. At slow the top of coarse 0 still fell by 11% between its windows at 16 ns, although its frequency moved only 17 MHz. The bottom of coarse 15 at fast, -40 C moved 7% and 7 MHz. After the large code steps the swing at slow was still recovering by 9 to 39% one to three nanoseconds later, and the top of band 8 at slow moved by up to 270 MHz between windows, so the overlap of bands 7 and 8 at slow has no figure. Only bands 7 and 8 were run for overlap. Their step is 1.3 to 1.45 times the mean step, and the overlap there is still more than a band step. Even the narrowest band (coarse 15, about 305 MHz wide at fast, -40 C) would overlap its neighbour by 0.9 band steps across a step that large.
 
