@@ -76,7 +76,7 @@ Dynamics
 
 The dominant pole is at vc, where C17 and the gate of M5 meet the output resistance of M4 and M9. From vc the loop runs through M5, the 16-fold tail mirror, the oscillator envelope, the detector hold, the level shifters and the error pair back to vc. The poles outside vc are the detector hold, tb (C10 with Q6 and R4), the level shifters, the mirror and the envelope, which answers a tail step within a few cycles. Together they delay the loop by about 1 ns, which limits how fast the integrator can be made before the loop rings.
 
-The loop gain is highest in the top bands at the fast corner and 125 C, because at coarse 0 the emitters carry the least capacitance and the swing per unit of tail current is largest (the tails settle about 30% lower there than at coarse 8). With 3 kohm in the pair's sources the loop ran a limit cycle at coarse 0, mid code 0 and vtune 0.9 V at fast, 125 C, in a scratch copy of the osc_bands root deck run for 80 ns outside the sign-off command. The differential swing rose and fell between 0.17 and 1.58 V every 3.5 ns (about 290 MHz), and vc, tb and the emitter common mode moved with it, while typical, 125 C settled at the same code. This oscillation lies above the 160 MHz zero of R31 and C17, where the loop gain is set by the pair's transconductance and R31, and where the detector hold, tb, the level shifters and the envelope together reach 180 degrees. The pair's source resistors (R20 and R21) are therefore 9 kohm, which halves the pair's transconductance and with it the loop gain at every frequency, and R13 is 9 kohm so that the pair keeps its 40 uA and its slew rate. In the same deck the swing then settled at 0.908 V differential, within 0.3% between reference periods. A lower R31 alone, a faster detector hold (R7 and R8 at 10 kohm) and half the gain taken in R31 and C17 instead were run in the same deck and are listed in the design notes. The last one removed the limit cycle but left a ringing of about 2% with a period near 25 ns.
+The loop gain is highest in the top bands at the fast corner and 125 C, because at coarse 0 the emitters carry the least capacitance and the swing per unit of tail current is largest (the tails settle about 30% lower there than at coarse 8). With 3 kohm in the pair's sources the loop ran a limit cycle at coarse 0, mid code 0 and vtune 0.9 V at fast, 125 C, in a scratch copy of the osc_bands root deck run for 80 ns outside the sign-off command. The differential swing rose and fell between 0.17 and 1.58 V every 3.5 ns (about 290 MHz), and vc, tb and the emitter common mode moved with it, while typical, 125 C settled at the same code. This oscillation lies above the 160 MHz zero of R31 and C17, where the loop gain is set by the pair's transconductance and R31, and where the detector hold, tb, the level shifters and the envelope together reach 180 degrees. The pair's source resistors (R20 and R21) are therefore 9 kohm, which halves the pair's transconductance and with it the loop gain at every frequency, and R13 is 9 kohm so that the pair keeps its 40 uA and its slew rate. In the same deck the swing then settled at 0.908 V differential, within 0.4% between reference periods from 55 ns on. A lower R31 alone, a faster detector hold (R7 and R8 at 10 kohm) and half the gain taken in R31 and C17 instead were run in the same deck and are listed in the design notes. The last one removed the limit cycle but left a ringing of about 2% with a period near 25 ns.
 
 With the larger source resistors the pair no longer switches fully at no swing, where pkrh lies only about 90 mV above pkh. M4 then sinks less current, so the clamp follower Q13 carried less and vc at the clamp rose by 12 mV at typical, -40 C. M5 takes about 50 uA of the tail reference even at the clamp, so the tail base and the start-up gain fell slightly. R22 is 300 kohm instead of 190 kohm, which lowers vfl and puts the clamp back where it was.
 
