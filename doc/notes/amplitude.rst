@@ -303,7 +303,7 @@ The figures below are ``signoff sim signoff/ilmsubsampler.toml osc_tran --corner
      - 1.33
      - 1.35
 
-The overshoot from the supply ramp is 0.2% at typical, 5.3% at slow, 125 C and 1.0% at fast, -40 C, against 8.2%, 16.2% and 13.6% with 3 kohm in the pair's sources (runs osc-tran9 of the earlier cells), and 44% at fast, 125 C against 55%. Slow, -40 C still rises without overshoot. The halved loop gain settles the fast and typical ends sooner (settle_fine_ns 35.0 to 39.8 ns against 33.8 to 42.7 ns) but the slow ends later. At slow the swing is still moving in the final window (settle_ns 46.3 and 46.5 ns against 38.3 and 37.1 ns, steady_before_pct 3.3% at slow, -40 C), and it drops by 18% and 22% after the 5% vcc step instead of 7% and 13%. The stress peaks come from the start-up. The largest collector-emitter voltage is 2.22 to 2.43 V, 0.01 to 0.02 V more than before at typical and slow and the same at fast (at slow, 125 C it is now the clamp follower Q13 from vcc to vc at the clamp level, which R22 lowered by about 17 mV there, at 2.215 V against 2.198 V before, which is what Q5 reads in the new run), while the forward base-collector peak (0.19 to 0.68 V against 0.27 to 0.74 V), the banks (1.20 to 1.60 V against 1.23 to 1.80 V) and the sampler (1.20 to 1.35 V against 1.20 to 1.39 V) fell. All of them are still above the 2.0 V, 0.4 V and 1.32 V limits. The settled swing is 0.421 to 0.443 V a side, inside the 10% band about 0.45 V, against 0.430 to 0.451 V before, and the cause of the lower swing at fast, -40 C was not traced.
+The overshoot from the supply ramp is 0.2% at typical, 5.3% at slow, 125 C and 1.0% at fast, -40 C, against 8.2%, 16.2% and 13.6% with 3 kohm in the pair's sources (runs osc-tran9 of the earlier cells), and 44% at fast, 125 C against 55%. Slow, -40 C still rises without overshoot. With the halved loop gain settle_fine_ns falls at typical (35.0 against 42.4 ns) and at fast, -40 C (39.8 against 42.7 ns), rises a little at fast, 125 C (35.8 against 33.8 ns) and rises at both slow ends. At slow the swing is still moving in the final window (settle_ns 46.3 and 46.5 ns against 38.3 and 37.1 ns, steady_before_pct 3.3% at slow, -40 C), and it drops by 18% and 22% after the 5% vcc step instead of 7% and 13%. The stress peaks come from the start-up. The largest collector-emitter voltage is 2.22 to 2.43 V, 0.01 to 0.02 V more than before at typical and slow and the same at fast (at slow, 125 C it is now the clamp follower Q13 from vcc to vc at the clamp level, which R22 lowered by about 17 mV there, at 2.215 V against 2.198 V before, which is what Q5 reads in the new run), while the forward base-collector peak (0.19 to 0.68 V against 0.27 to 0.74 V), the banks (1.20 to 1.60 V against 1.23 to 1.80 V) and the sampler (1.20 to 1.35 V against 1.20 to 1.39 V) fell. All of them are still above the 2.0 V, 0.4 V and 1.32 V limits. The settled swing is 0.421 to 0.443 V a side, inside the 10% band about 0.45 V, against 0.430 to 0.451 V before, and the cause of the lower swing at fast, -40 C was not traced.
 
 The loop gain probe is unchanged. From 55 ns a 6 uA current into pkr lifts the reference by 15 to 24 mV, and the bench compares the change of the error (pkh less pkrh) with the change of the reference, both averaged over a reference period. The ratio is 1 + T. Where the swing is still moving after the vcc step the probe reads the drift and a negative figure (typical and both slow ends), and the figure holds only where the run has settled before the probe (41 at fast, -40 C and 62 at fast, 125 C).
 
