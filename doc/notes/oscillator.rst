@@ -149,7 +149,7 @@ The figures below come from scratch transients run with ngspice outside the sign
 
 The runs at typical and fast at 125 C stop with "Timestep too small" in the bias cell while it starts (xbias.xq1 at 1.4 ns, xbias.xqa at 0.52 ns) at 50 steps a cycle. The typical one was run again at 100 steps a cycle with the coarse 0 points and the bottom of coarse 15 only. Its bottom of coarse 15 came straight after the step from coarse 0 and was still falling (11.95 GHz in the last window, with the swing still growing by 15%), so only its upper bound is given. The fast, 125 C row has no figure. By the direction of the drift both rows lie between the two binding ends, since every band at 125 C sits below the same band at -40 C and every band at slow below the same band at fast.
 
-osc_bands, run on the cells with the degenerated error pair of the amplitude loop, reads the bottom of coarse 15 and the top of coarse 0 at 12.272 and 14.262 GHz at fast, 125 C and at 12.288 and 14.359 GHz at fast, -40 C, with the integrator's frequency error removed (schematic, run folders build/signoff/amp-bands-fh and amp-bands-fc). Every one of its 36 points settled there. At slow, 125 C the same cells read 11.322 and 13.195 GHz, as before within 0.1 MHz (run build/signoff/amp-bands-sh).
+osc_bands, run on the cells with the degenerated error pair of the amplitude loop, reads the bottom of coarse 15 and the top of coarse 0 at 12.272 and 14.262 GHz at fast, 125 C and at 12.288 and 14.359 GHz at fast, -40 C, with the integrator's frequency error removed (schematic, run folders build/signoff/amp-bands-fh and amp-bands-fc). Every one of its 36 points settled there. At slow, 125 C the same cells read 11.322 and 13.195 GHz and at typical, 125 C 11.740 and 13.697 GHz, as before within 0.4 MHz (runs build/signoff/amp-bands-sh and amp-bands-th).
 
 Not every point settled to the 2% of osc_bands. At slow the top of coarse 0 still fell by 11% between its windows at 16 ns, although its frequency moved only 17 MHz. The bottom of coarse 15 at fast, -40 C moved 7% and 7 MHz. After the large code steps the swing at slow was still recovering by 9 to 39% one to three nanoseconds later, and the top of band 8 at slow moved by up to 270 MHz between windows, so the overlap of bands 7 and 8 at slow has no figure. Only bands 7 and 8 were run for overlap. Their step is 1.3 to 1.45 times the mean step, and the overlap there is still more than a band step. Even the narrowest band (coarse 15, about 305 MHz wide at fast, -40 C) would overlap its neighbour by 0.9 band steps across a step that large.
 
