@@ -685,7 +685,9 @@ proc search_deck {coarse mid vtune {name ""}} {
     set count [expr {$name ne ""}]
     if {!$count} { set name "search_${coarse}_${mid}_[format %.3f $vtune]" }
     set stop [expr {$count ? $prefix_limit + 2 * $t_ref : $first_edge + 24 * $t_osc}]
-    set text [deck_head "open-loop frequency"]
+    # no KLU: with it the transient operating point under the kick failed at typical and slow, and it
+    # solves without
+    set text [deck_head "open-loop frequency" "" "" ".option method=trap"]
     append text [supplies] [controls $coarse $mid] [reference $first_edge]
     append text "xbias vb_tail vb_pump v_half v_preset v_amp vcc vdd 0 bias\n"
     append text "xosc [join [lmap pin $::osc_pins {expr {$pin eq {vss} ? 0 : $pin}}]] osc\n"
