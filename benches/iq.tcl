@@ -17,7 +17,7 @@ set window [expr {$window_cycles * $t_out}]
 # saves its state at settle. Both cases go on from that state side by side: the helper stays down
 # in one, and is released at settle in the other, which waits helper_wait for its bias first. A run
 # loaded from a snapshot writes no point before it, so each window starts after settle.
-set settle 20e-9
+set settle 40e-9
 set helper_wait 5e-9
 set edge 50e-12
 set stop [expr {$settle + $helper_wait + $window + 0.2e-9}]
