@@ -877,7 +877,7 @@ With the feed always on the overshoot fell at typical (8.2 to 2.0%) and at fast,
 Oscillator band bench
 ---------------------
 
-The osc_bands bench was rebuilt around one settled snapshot a run. A root run starts from power-up, settles the oscillator for 12 reference periods, measures its own point and saves a snapshot, and two chains of points continue from it. A check run measures the root's point again at 200 steps a cycle. Two ngspice runs go at once. The runs below on the core of commit 17c0a10 started from the operating point with a 20 mV kick between the bases and settled for 10 periods.
+The osc_bands bench was rebuilt around one settled snapshot a run. A root run starts from power-up, settles the oscillator for 12 reference periods, measures its own point and saves a snapshot, and two chains of points continue from it. A check run measures the root's point again at 200 steps a cycle (from power-up at first, now from the root's snapshot, as the section on the osc_bands check run and cost below describes). Two ngspice runs go at once. The runs below on the core of commit 17c0a10 started from the operating point with a 20 mV kick between the bases and settled for 10 periods.
 
 **Pruned reference buffer moved the frequency.** The first pruned reference buffer left out every device that drives no net used by the sampler, the gate loads on ``refb`` of the delay line, strobe and logic-clock branches included. The root point then read +6.5e-5 (0.8 MHz at 12.66 GHz) off the cells as drawn at typical, -40 C, because ``refb`` switched faster and the sampler opened earlier. The prune now keeps the first MOS of every branch that it leaves out as the load on its gate, and the root point reads -6.2e-6 off during start-up and +5.2e-6 off over the settled windows.
 
@@ -1136,3 +1136,129 @@ Failures met in the CI run of commit 4fa2c2d (schematic, ``bash .ci/run`` on a c
    * - Mismatch samples 1 and 2 of osc_bands stopped at the bench's 60-minute limit, while samples 3 to 5 ended at 57 minutes.
      - A sample keeps every mid unit (about 3,450 CPU-seconds), and the first two ran beside the six corner runs with two ngspice runs each, 16 processes on 8 cores.
      - Open (osc_bands_cpu).
+
+Amplitude loop limit cycle in the top bands
+-------------------------------------------
+
+The failures below were met on the cells of commit c0b0a4b at the fast corner. The scratch decks are copies of the osc_bands root deck of the CI run of commit 4fa2c2d (fast, 125 C, with the bias cell, the real ref_buffer, sampler and iq_divider loads and the reference from 50 ohm), set to coarse 0, mid code 0 and vtune 0.9 V and run by ``ngspice -p`` for 80 ns from the supply ramp at 100 steps a cycle, one thread each, with osc_core swapped for the variant named (folders in ``build/amp``). Each took 239 to 283 s of CPU (the coarse 8 deck, at 50 steps a cycle, 137 s).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At fast, 125 C osc_bands printed no figures. The top bands (coarse 0 to 3) read 1.0 to 1.5 V differential against about 0.87 V elsewhere, their swing moved 2.2% to 7.9% between windows, and the windows of coarse 0 differed by up to 85 MHz.
+     - The amplitude loop ran a limit cycle, not out of trim. In the scratch deck (``c0f125``) the differential swing rose and fell between 0.17 and 1.58 V every 3.5 ns (about 290 MHz), with vc moving between 1.27 and 1.37 V, tb between 0.68 and 0.81 V and the emitter common mode between 1.28 and 1.59 V in step with it. At typical, 125 C the same deck settled at 0.92 V (``c0t125``), and at fast, 125 C coarse 8 settled at 0.88 V (``c8f125``). At coarse 0 the emitters carry the least capacitance, so the swing per unit of tail current is largest (the tails settle about 30% lower than at coarse 8), and at the fast corner the loop gain above the 160 MHz zero of R31 and C17 stayed above 1 where the detector hold, tb, the level shifters and the envelope reach 180 degrees.
+     - R20 and R21 are 9 kohm instead of 3 kohm, which halves the error pair's transconductance and the loop gain at every frequency. R13 is 9 kohm, so the pair keeps its 40 uA and its slew. In the scratch deck (``c0f125E``) the swing settled at 0.908 V differential, within 0.4% between reference periods from 55 ns on. osc_bands at fast, 125 C then printed every figure (``build/signoff/amp-bands-fh``).
+   * - With R20 and R21 at 9 kohm the start-up gain fell by up to 0.0014 (1.5582 against 1.5596 at slow, 125 C).
+     - At no swing pkrh lies only 87 mV above pkh, which the more degenerated pair no longer switches fully. M4 then sinks less, Q13 carries less and the clamp lifted vc from 0.774 to 0.786 V at typical, -40 C. M5 already takes about 50 uA of the tail reference at the clamp, so the tail base fell by 4 mV. A smaller R13 (about 6 and 3 kohm) moved the tail base by less than 1 mV.
+     - R22 is 300 kohm instead of 190 kohm, so Q14 and Q15 run at about 4 uA and vfl sits lower by the same log ratio. osc_startup then reads within 0.0006 of the earlier cells at every end.
+
+The changes run against the limit cycle in the scratch deck are listed below. The swing is the differential amplitude averaged over each reference period from 60 to 77.5 ns, and a spread of more than a few percent between those periods means that the limit cycle remained.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Swing from 60 to 77.5 ns (V differential)
+     - Deck
+   * - none (R20 and R21 3 kohm, R13 12 kohm, R31 10 kohm, C17 0.1 pF, R7 and R8 20 kohm)
+     - 1.469 to 1.589, swing between 0.17 and 1.59 within each 3.5 ns
+     - ``c0f125``
+   * - R31 at 5 kohm (zero at 320 MHz)
+     - 1.128 to 1.225
+     - ``c0f125D``
+   * - R7 and R8 at 10 kohm (detector hold pole about twice as high)
+     - 1.318 to 1.494
+     - ``c0f125B``
+   * - R31 at 5 kohm and C17 at 0.2 pF (half the gain, same zero)
+     - 0.914 to 0.928, still ringing by about 2% with a period near 25 ns
+     - ``c0f125C``
+   * - R20 and R21 at 6 kohm, R13 at 10.5 kohm
+     - 0.889 to 0.956, ringing by about 4%
+     - ``c0f125F``
+   * - R20 and R21 at 9 kohm, R13 at 12 kohm
+     - 0.893 to 0.896
+     - ``c0f125A``
+   * - R20, R21 and R13 at 9 kohm (kept)
+     - 0.907 to 0.910
+     - ``c0f125E``
+
+With R13 left at 12 kohm the pair ran at about 30 uA and the settled swing at coarse 8 fell from 0.8767 to 0.8565 V differential in osc_bands at fast, 125 C (``build/signoff/amp-bands-fh-A``, which otherwise printed every figure), so R13 was lowered with the source resistors.
+
+**The halved loop gain slows the slow corner.** The error pair's 9 kohm source resistors halve the loop gain at every corner and band, not only where it was too high. In osc_tran (schematic, runs ``build/signoff/amp-tran-*``) the swing at slow is still moving in the final window (settle_ns 46.3 ns at 125 C and 46.5 ns at -40 C, against 38.3 and 37.1 ns) and drops by 18% and 22% after the 5% vcc step instead of 7% and 13%. The start-up overshoot fell at every end (0.2% at typical, 5.3% at slow, 125 C, 1.0% at fast, -40 C and 44% at fast, 125 C, against 8.2%, 16.2%, 13.6% and 55%). osc_bands at slow, 125 C (``build/signoff/amp-bands-sh``) printed every figure and read every chain point within 0.6 MHz of the CI run of commit 4fa2c2d (fmin_ghz 11.3215 and fmax_ghz 13.1952 against 11.3215 and 13.1953). Its root point at coarse 8 was still settling after 20 reference periods (moved 0.45% against 0.13%) and read 3.1 MHz lower, and overlap_steps fell from 1.094 to 1.065 with it. Its stress peaks rose slightly: peak_vce_v 2.215 against 2.198 V, peak_bc_fwd_v 0.410 against 0.406 V (tails, lower band ends) and peak_lv_v 1.353 against 1.350 V (varactor, lower band ends). At typical, 125 C (``build/signoff/amp-bands-th``) osc_bands read fmin_ghz 11.7402, fmax_ghz 13.6965 and overlap_steps 1.139 against 11.7405, 13.6969 and 1.137, with peak_vce_v 2.3151 against 2.3149 V, peak_bc_fwd_v 0.473 against 0.542 V and peak_lv_v 1.425 against 1.522 V. Not fixed. A loop gain that holds over bands and corners would let the slow corner run faster again.
+
+**The clamp follower's peak collector-emitter voltage rose at slow, 125 C.** With R22 at 300 kohm the clamp sits about 17 mV lower at slow, 125 C, and Q13 (vcc less vc) now sets the peak collector-emitter voltage during start-up there: 2.215 V in osc_tran (a copy of the run printing every device's peak, ``build/amp/vce-new``) and in the osc_bands root, against 2.198 V on the earlier cells. Q5 reads 2.198 V in the new run, so it most likely set the earlier peak. A feed of about 233 kohm would restore the clamp at slow, 125 C, but 240 kohm left the start-up gain up to 0.0008 under the earlier cells (1.5903 against 1.5911 at slow, -40 C). Not fixed.
+
+osc_bands check run and cost
+----------------------------
+
+The failures below were met on the cells of commit 4fa2c2d, in the CI run of that commit, in runs of the bench at typical, -40 C (``build/signoff/bands-typ-cold``) and mismatch sample 1 (``build/signoff/bands-mm1``), and in a scratch LC deck run by ``ngspice -p``, one thread each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The 200-step check of the frequency correction took 376 to 432 s of CPU at a corner and 774 to 837 s in a mismatch sample, about a quarter of each run.
+     - A snapshot keeps the time step of the run that saved it, so the check could only run at its own step from power-up, 55 ns at four times the steps of the root.
+     - The root saves a second snapshot 0.25 ns before its windows, and the check loads a copy of it in which the step and the largest step are a quarter of the root's. ngspice 45 stores stop time, step and largest step twice as three doubles in a row, and the bench fails when it finds them other than twice. The check then reads the root's own windows in 29 s of CPU at typical, -40 C, and every point fails when its largest time step is more than 5% off the step asked of its run.
+   * - A run that stops for a snapshot and is then given a later stop stopped again at once.
+     - A ``stop when`` condition stays met once it has been met.
+     - ``delete all`` between the two stops. The saved vectors run on over the whole run.
+   * - With the check's snapshot taken at 49.8 ns, the root point read 0.8863 V against 0.8862 V in the run before, at the same frequency.
+     - The stop adds a time point, after which ngspice restarts its integration with a first-order step, so the root's waveform left the earlier one from 49.8 ns on.
+     - The root stops at the start of the reference's falling edge (49.75 ns), where the pulse source already puts a time point.
+   * - Mismatch samples 1 and 2 stopped at the bench's 60-minute limit in the CI run.
+     - A sample keeps every mid unit, 1,260 more equations than a corner's merged bank. On the root deck from 0 to 4 ns that doubles the load time (13.68 s against 7.27 s of CPU), with the same time points and Newton iterations, and the mismatch models alone cost nothing (6.77 s with the bank merged).
+     - The units stay, each with its own draw. The cheaper check saves about a quarter of a sample's CPU, and the bench's limit follows the measured cost.
+
+Loop bench fit walks and fast operating point
+---------------------------------------------
+
+The failures below were met in the CI run of commit 4fa2c2d and in runs of ``signoff sim`` on the schematic (``loop-typ`` and ``loop-fast``), with scratch copies of the fast prefix deck run as ``op`` alone, one thread each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - At typical and slow the fit stopped with the walks reaching -5.76 to +4.32 ps (typical) and -5.95 to +4.25 ps (slow) about the lock point, short of the 4.35 ps (0.35 rad) asked on each side.
+     - The walks stepped 0.18 rad a sample, more than the 0.15 rad band between the 0.35 rad asked and the 0.5 rad window, so the samples of a walk can all miss that band on one side.
+     - The walks step 0.12 rad a sample over fourteen samples (the first dropped), which spans the same 1.44 rad. Either walk alone then reaches 0.35 rad on both sides for any centre within 2 ps of the lock point (lockcheck test ``walk-fit-off-centre``), and a walk of 0.18 rad misses for some centres (``walk-fit-coarse-step``).
+   * - At fast (-40 C) the whole deck's operating point failed (dynamic and true gmin stepping, source stepping and the transient operating point all failed). The same deck with the DAC of the earlier landing converged.
+     - The widened switch tree of the preset DAC. Every operating point of these decks, at every corner and in the bias cell's own bench, reaches NaN in the npn13G2 self-heating at its first Newton step and converges through dynamic gmin stepping, so the NaN is not the cause. With the new DAC at fast, gmin stepping failed. With the earlier DAC it converged, with the earlier pump alone it did not, and with the new DAC but the earlier sizes in only its first tree level, or in only its top three levels, it converged, so the failure is a marginal convergence of the whole tree rather than one node. The earlier string or header alone did not restore it. A 1 Tohm or 10 Gohm resistor from each of the 62 tree nodes to vss, ``rshunt=1e12``, no ``.ic`` on the bases and the preset held off each failed gmin and source stepping as well (those copies were stopped during their transient operating point).
+     - The whole deck takes the DAC cut to the path of its code, as the fitted deck does (the selected path, the off switches beside it with their far ends on their ladder taps, the ladder, the bit inverters and the enable). That operating point converges at fast at codes 27, 29, 31 and 33. At typical the cut moves the operating point's ``vtune`` by 4.3 uV (0.5915759 V against 0.5915802 V at code 31) and leaves the supply currents unchanged to six digits. The DAC itself is unchanged, and the preset_dac bench still runs it whole. The bench's fast run (``loop-fast``) then solved both prefixes (codes 29 and 31) and ran to its verdict.
+   * - At typical (run ``loop-typ``) the settling verdict failed (``fit_locked = 0``) although both runs ended within 0.167 ps of each other and held within 0.161 ps over the judged periods. Both runs, started 3.73 MHz fast at +6.07 and -4.88 ps from the fitted lock point of -26.78 ps, drifted about 0.4 to 0.8 ps a period, slipped one cycle between periods 80 and 110, and came back to about -24.4 ps by period 400, still moving by 1 to 3 ps every ten periods near the end. The plus run therefore started only 3.71 ps above the final point, short of the 4.4 ps (0.8 e) that the verdict asks.
+     - The sampler's detector clips a few tenths of a radian from its zero, so the pump gives at most about +8 and -5.3 fC a sample (earlier typical run ``loop-typ2``) and the loop slews through the 3.73 MHz start offset (the first preset code at least 2 MHz above the lock point). The gaps then fit no loop gain near the model's (``settle_gain_factor`` 0.053, rms 4.1 ps).
+     - Open, with the sampler's hold path. The bench ran the pair to its cap of 400 periods and printed no lock.
+   * - At fast (run ``loop-fast``) the settling pair, started 2.78 MHz fast at +5.38 and -5.62 ps from the fitted lock point of 36.2 ps, slipped a cycle between periods 110 and 140 and was still 21.4 ps apart at its cap of 400 periods (``settle_gain_factor`` 0.398, ``kd_kvco_ratio`` 0.616 at trim 4).
+     - As at typical, with a lower loop gain (Kd 3.50 uA/rad at trim 4 against 5.14 at typical).
+     - Open, with the sampler's hold path.
+
+Sign-off run of the degenerated amplitude loop
+----------------------------------------------
+
+The CI run of commit 79246e5 (clean clone, 8 cores, schematic) ran the cells above with the osc_bands check from the root's snapshot and the loop bench's finer walks. osc_bands printed every figure in all eleven runs, and the range, overlap and mid-step rows were met at every corner, temperature end and sample. The failures below were met in that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The loop bench stopped at typical and slow in its first search decks: the transient operating point failed (gmin and source stepping), with singular-matrix warnings on ``xosc.xcore.ctf``. At fast it ran on.
+     - KLU together with the 20 mV kick on the oscillator's bases (``.ic``). Copies of the failing decks solved without KLU, with the kick, at typical and slow, and solved with KLU without the kick. The same copies solved with gmin at 1e-10, which moves ``vc`` by 7e-7 V, and that option is not used.
+     - The open-loop frequency decks run without KLU. The bench's runs at typical and slow on the present cells (``loop-typical-k``, ``loop-slow-k``) then passed the search, the counts and the prefixes.
+   * - The iq bench stopped at slow: the root run's swing moved -2.28% over its last reference period at 20 ns.
+     - The error pair's 9 kohm source resistors halve the amplitude loop's gain, and at slow the swing still moves 20 ns after the operating point.
+     - The root settles 40 ns. At slow the swing then moves -0.019% over its last period and the output swing is 728.84 mV (run ``iq-slow-40``).
+   * - The mismatch samples settle the swing at 0.754 to 0.981 V differential (0.377 to 0.490 V a side) on their bands, against 0.83 to 0.92 V at the corners.
+     - Not traced. The replica and peak detector pairs and the trim set the target, and their mismatch is not trimmed.
+     - Open (amp_target).
