@@ -201,12 +201,12 @@ After three landings on the logic, model and corners, the netlists, the benches 
      - The loop bench fitted its lock point and Kd from samples 0 to 2 of a run that stopped 3.5 reference periods after the first edge, while the swing was 1.8 to 2.2 times its settled value. A lock-point error of 16.6 and 18.4 ps gives exactly the settling gain factors of 0.235 and 0.093 printed at slow and fast.
      - blocker
      - The fit runs start from the same settled snapshot as the transistor runs and walk the phase over at least +/-0.35 rad with eight or more settled samples, and Kvco comes from settled windows.
-     - a test in tests/lockcheck.test that feeds the fit a first sample with a start-up-sized extra charge; settle_gain_factor was printed in run loop-typ2 (0.338, both settling runs slip a cycle from a 2.87 MHz start), and in the CI run of commit 4fa2c2d the fit stopped at typical and slow because its walks step too coarsely (loop_walk_step, pending)
+     - a test in tests/lockcheck.test that feeds the fit a first sample with a start-up-sized extra charge, and tests of walks of 0.12 and 0.18 rad a sample (walk-fit-off-centre, walk-fit-coarse-step); the fit printed its lock point and Kd at fast in the CI run of commit 79246e5 and at typical and slow in runs loop-typical-k and loop-slow-k, and settle_gain_factor reads 0.402 / 0.405 / 0.285 there (loop_fit_settling, pending, through the sampler's clipping detector)
    * - 33
      - The transistor runs took their start vtune from the fit's frequency and Kvco, so the settled whole deck ran -5.67, +11.46 and +3.37 MHz off at typical, slow and fast, drifting 2.24 ps a reference period at slow.
      - major
      - The free-running frequency is counted at the end of the settled prefix and the preset is taken from it, as FINE does.
-     - transistor_start_offset_mhz of the prefix, -0.047 and +0.347 MHz at typical and slow in the CI run of commit 4fa2c2d; lock_correction has no figure yet (pending)
+     - transistor_start_offset_mhz of the prefix, +0.632 / +0.010 / -0.137 MHz at typical / slow / fast (runs loop-typical-k, loop-slow-k, the CI run of commit 79246e5), and lock_correction met at every corner; whole_deck_offset_mhz reads -0.835 / -0.693 / +0.272 MHz
    * - 34
      - The sampler's 5 um switch dumps its channel charge onto about 9 fF of hold node with no compensation, so the hold nodes fall below ground during the pump pulse, the detector clips near +/-0.25 V held, and the whole deck's Kd at slow is about 3.0 uA/rad against sampler_pump's 5.69.
      - blocker
@@ -216,7 +216,7 @@ After three landings on the logic, model and corners, the netlists, the benches 
      - The amplitude loop started at full tail current and settled by slewing, so at slow and 125 C the swing was 0.99 V a side at 2.8 ns and the sampler's lv devices saw 1.467 V during start-up.
      - major
      - A hold keeps the trim fully on until the tail reference flows, and the bias cell starts itself from a supply ramp, so the swing rises from zero. The overshoot and the settling time are not yet within the plan (amp_settling, pending).
-     - osc_vce, osc_bc_forward and osc_lv_stress from osc_bands, read over the whole run from the supply ramp (still over their limits in the CI run of commit 4fa2c2d, pending), and settle_ns and overshoot_pct from osc_tran
+     - osc_vce, osc_bc_forward and osc_lv_stress from osc_bands, read over the whole run from the supply ramp (still over their limits in the CI run of commit 79246e5, pending), and settle_ns and overshoot_pct from osc_tran (overshoot 0 to 5.3% except 44% at fast, 125 C, runs amp-tran-*)
    * - 36
      - The model took Kd from ideal sines through 20 ohm, not from the sampler on the oscillator, and met its rows on a loop gain that the transistor deck contradicts.
      - blocker
@@ -246,14 +246,14 @@ After three landings on the logic, model and corners, the netlists, the benches 
      - osc_bands needed about 95 CPU-minutes a run against its 15-minute limit, and the loop bench's settling runs were capped at 20 cycles where 164 were needed.
      - blocker
      - Every transistor bench settles once a corner from the supply ramp, saves a snapshot and runs its points in parallel from it. osc_bands merges the mid units at their end codes and leaves out the reference buffer's idle branches. The loop settling runs go to their verdict.
-     - not yet closed: in the CI run of commit 4fa2c2d osc_bands printed every figure at typical and slow but none at fast, two mismatch samples stopped at the 60-minute limit, and the loop bench stopped in its fit; each bench's core-minutes are in the README (ci_time, osc_bands_cpu, pending)
+     - partly closed: in the CI run of commit 79246e5 osc_bands printed every figure in all eleven runs and the loop bench ran to its verdict at fast (typical and slow in runs loop-typical-k and loop-slow-k); CI took 108 minutes with two loop corners stopped early, and a full run needs about 830 core-minutes, so it is over its 100 minutes; each bench's core-minutes are in the README (ci_time, osc_bands_cpu, pending)
    * - 42
      - Trap at 50 steps a cycle reads an oscillator's frequency (omega h)^2/12 low, about 17 MHz at 12.8 GHz.
      - major
      - The known error is removed from every absolute frequency in osc_bands and the model bench, and each osc_bands run measures one point again at 200 steps a cycle.
-     - the two corrected figures of each osc_bands run that printed agreed within 0.49 MHz in the CI run of commit 4fa2c2d, and known-answer tests in tests/bands.test and tests/model.test
+     - the two corrected figures of every osc_bands run agreed within 0.11 to 0.36 MHz in the CI run of commit 79246e5, the check continuing from a copy of the root's snapshot at a quarter of its step, and known-answer tests in tests/bands.test and tests/model.test
    * - 43
      - Pending reasons quoted runs on cells that had changed since.
      - minor
      - Every reason names the run that it comes from, on the cells that CI runs.
-     - signoff/pending after the CI run of commit 4fa2c2d
+     - signoff/pending after the CI run of commit 79246e5 and the runs named in it

@@ -2,7 +2,7 @@
 
 ilmsubsampler is a 12.8 GHz sub-sampling PLL on IHP SG13G2, the clock source of a stacked-DRAM PHY. A CMOS sampler samples the oscillator directly at each edge of the 400 MHz reference, so the loop locks the oscillator to the 32nd harmonic of the reference with no divider in the locked path. The oscillator is a differential common-collector Colpitts-Clapp on npn13G2 whose coarse bank is split equally across C2 and C3, which doubles its tuning effect (Taha, Millimeter-Wave CMOS Digitally Controlled Oscillators for Automotive Radars, Section 2.2.1). An HBT CML divide-by-2 gives the 6.4 GHz I/Q clocks for the PHY's clock spine.
 
-This release starts the oscillator from a supply ramp: the bias cell starts itself, and a hold keeps the amplitude loop's trim fully on until the tail reference flows, so the swing rises from zero. osc_startup prints the start-up gain as Gneg/(Gcoil + Gother) from a per-block split of the power drawn at the coil ends. Every bench that runs the transistor oscillator settles it once a corner and starts its points from a snapshot: osc_bands runs its chains from a root run that starts at the supply ramp, with merged mid units and a pruned reference buffer, reads the stress over every run from the ramp, and removes the trapezoidal integrator's known frequency error, checked at 200 steps a cycle; the model bench and the iq bench run their points side by side from one settled run; the loop bench fits its lock point from two slow phase walks after a settled prefix and presets its transistor runs from the prefix's count. The preset path was rebuilt so that it settles within FINE's dwell at the slow corner. osc_bands now prints its figures at typical and slow, and the model rows are met at every corner; the start-up gain misses 2 by the usual definition, the swing still overshoots at start-up, the stress rows miss, and the loop bench has no verdict in CI (its fit walks step too coarsely, and the whole deck's operating point fails at fast). Every unmet row and every part not built yet is listed in `signoff/pending` with its reason.
+This release starts the oscillator from a supply ramp: the bias cell starts itself, and a hold keeps the amplitude loop's trim fully on until the tail reference flows, so the swing rises from zero. The amplitude loop's error pair is degenerated (9 kohm source resistors), which ends a 290 MHz limit cycle in the top bands at the fast corner. osc_startup prints the start-up gain as Gneg/(Gcoil + Gother) from a per-block split of the power drawn at the coil ends. Every bench that runs the transistor oscillator settles it once a corner and starts its points from a snapshot: osc_bands runs its chains from a root run that starts at the supply ramp, with merged mid units and a pruned reference buffer, reads the stress over every run from the ramp, and removes the trapezoidal integrator's known frequency error, checked at 200 steps a cycle from a finer copy of the root's snapshot; the model bench and the iq bench run their points side by side from one settled run; the loop bench fits its lock point from two phase walks of 0.12 rad a sample after a settled prefix, presets its transistor runs from the prefix's count, and runs its settling pair to a verdict. osc_bands now prints every figure at every corner and sample, and the range rows are met; the model rows are met where the model bench finished; the loop locks at typical. The start-up gain misses 2 by the usual definition, the stress rows miss, the loop misses lock at slow and fast through the sampler's clipping detector, and CI takes more than its 100 minutes. Every unmet row and every part not built yet is listed in `signoff/pending` with its reason.
 
 ```
  ref 400 MHz --> ref_buffer --> sampler --> pump --> loop_filter --> vtune --> varactor
@@ -20,49 +20,47 @@ The control logic `pll_ctrl` (rtl/) runs the start-up sequence, the coarse, mid 
 
 ## Results
 
-All figures below are from schematic simulations in ngspice (no layout is drawn yet) and from the behavioural model where the row says model, made by one `bash .ci/run` on a clean clone of commit 4fa2c2d with ../shared beside it and an empty HOME, on 8 cores. That run took 93 minutes of wall time (5,572 s), of which the spec check took 5,492 s. It ended `SIGNOFF FAIL` because two rows, lock_count and power, had no figure and were not on the pending list: the loop bench stopped in its fit. Both were added to the pending list after the run. 15 of 38 spec rows were met, every other failing row was on the pending list, and the logic fault was caught. After that run only the pending list and the documents were changed. Where a bench stopped at one corner, signoff takes no figure from it, and the table says why.
+All figures below are from schematic simulations in ngspice (no layout is drawn yet) and from the behavioural model where the row says model. They come from one `bash .ci/run` on a clean clone of commit 79246e5, with ../shared beside it and an empty HOME, on 8 cores, except where a run is named. That run took 108 minutes (6,488 s) and ended `SIGNOFF FAIL`. Its loop bench stopped in its first search deck at typical and slow (the transient operating point under the kick failed with KLU), its iq bench stopped at slow (the root run had not settled at 20 ns), and its model bench did not finish at slow within its 35-minute limit. The search decks now run without KLU, the iq root settles 40 ns and the model bench's limit is 60 minutes. The loop bench at typical and slow was then run alone on commit bc48bc7 (`signoff sim signoff/ilmsubsampler.toml loop --corner typical` and `--corner slow`, runs loop-typical-k and loop-slow-k), and the iq bench at slow on commit 3b6c17a (run iq-slow-40). The pending list names the run of each miss.
 
 | Row | Limit | Typical (-40 / 125 C for the oscillator) | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| osc_range_low (GHz) | at most 12.55 | 11.761 / 11.741 | 11.345 / 11.322 | no figure | schematic |
-| osc_range_high (GHz) | at least 13.05 | 13.789 / 13.697 | 13.284 / 13.195 | no figure | schematic |
-| osc_band_overlap (band steps) | at least 0.25 | 1.25 / 1.14 | 1.15 / 1.09 | no figure | schematic |
-| osc_band_overlap_mismatch, 5 samples | at least 0.25 | 1.17, 1.21, 1.22; samples 1 and 2 stopped at 60 min | | | schematic |
-| mid_unit_step (MHz) | at most 6 at fast | | | no figure | schematic |
-| osc_vce (V) | at most 2.0 | 2.331 / 2.315 | 2.232 / 2.198 | no figure | schematic |
-| osc_bc_forward (V) | at most 0.4 | 0.592 / 0.542 | 0.709 / 0.406 | no figure | schematic |
-| osc_lv_stress (V) | at most 1.32 | 1.577 / 1.522 | 1.582 / 1.350 | no figure | schematic |
-| osc_startup_gain, Gneg/(Gcoil + Gother) | at least 2 | 1.856 / 1.805 | 1.591 / 1.560 | 2.057 / 1.963 | schematic |
-| loop_bandwidth (MHz) | 4 to 8 | 4.706 | 6.457 | 4.098 | model, met |
-| phase_margin (deg) | at least 50 | 62.32 | 63.38 | 58.45 | model, met |
-| lock_time (us) | at most 20 | 18.09 | 18.09 | 17.37 | model, met |
-| ramp_lock_held (drops), ramp_phase_error (ps) | 0, 20 | 0, 2.83 | 0, 3.26 | 0, 2.57 | model, met |
-| lock_typical, lock_corners, lock_count, lock_correction | 1, 1, 0, 1 | no figure | no figure | no figure | schematic |
+| osc_range_low (GHz) | at most 12.55 | 11.760 / 11.740 | 11.345 / 11.322 | 12.288 / 12.272 | schematic, met |
+| osc_range_high (GHz) | at least 13.05 | 13.790 / 13.697 | 13.284 / 13.195 | 14.359 / 14.262 | schematic, met |
+| osc_band_overlap (band steps) | at least 0.25 | 1.25 / 1.14 | 1.16 / 1.07 | 1.27 / 1.09 | schematic, met |
+| osc_band_overlap_mismatch, 5 samples | at least 0.25 | 1.23, 1.19, 1.17, 1.21, 1.22 | | | schematic, met |
+| mid_unit_step (MHz) | at most 6 at fast | | | 4.85 / 5.47 | schematic, met |
+| osc_vce (V) | at most 2.0 | 2.338 / 2.315 | 2.239 / 2.215 | 2.427 / 2.432 | schematic, pending |
+| osc_bc_forward (V) | at most 0.4 | 0.528 / 0.473 | 0.537 / 0.410 | 0.510 / 0.693 | schematic, pending |
+| osc_lv_stress (V) | at most 1.32 | 1.487 / 1.425 | 1.498 / 1.353 | 1.479 / 1.647 | schematic, pending |
+| osc_startup_gain, Gneg/(Gcoil + Gother) | at least 2 | 1.857 / 1.805 | 1.592 / 1.560 | 2.057 / 1.964 | schematic, pending |
+| loop_bandwidth (MHz) | 4 to 8 | 4.770 | no figure (time-out) | 4.059 | model |
+| phase_margin (deg) | at least 50 | 62.40 | no figure | 58.31 | model |
+| lock_time (us) | at most 20 | 18.09 | no figure | 17.37 | model |
+| ramp_lock_held (drops), ramp_phase_error (ps) | 0, 20 | 0, 2.86 | no figure | 0, 2.58 | model |
+| lock_typical, lock_corners | 1 | 1 (loop-typical-k) | 0 (loop-slow-k) | 0 | schematic, slow and fast pending |
+| lock_count, lock_correction | 0, 1 | 0, 1 (loop-typical-k) | 1, 1 (loop-slow-k) | 0, 1 | schematic, count at slow pending |
+| settle_gain_factor (0.8 to 1.25 asked) | | 0.402 | 0.405 | 0.285 | schematic, pending |
+| whole_deck_offset_mhz (0.5 asked) | | -0.835 | -0.693 | +0.272 | schematic |
 | model_agreement | at most 20% | no figure | no figure | no figure | not built |
-| sampler_lv_stress (V), power (mW) | 1.32, 55 | no figure | no figure | no figure | schematic |
-| output_swing (mVppd) | at least 400 | 745.0 | 728.7 | 620.7 | schematic, met |
+| sampler_lv_stress (V) | at most 1.32 | 1.683 (loop-typical-k) | 1.652 (loop-slow-k) | 1.451 | schematic, pending |
+| power (mW) | at most 55 | 46.98 (loop-typical-k) | | | schematic, met |
+| output_swing (mVppd) | at least 400 | 744.9 | 728.8 (iq-slow-40) | 620.6 | schematic, met |
 | iq_spacing, stretch, 10 samples (deg) | at most 1.5 | 0.04 to 2.40 | | | schematic, stretch missed |
 | logic_bench, logic_unreachable_case, logic_reset | 0, 1, 0 | 0, 1, 0 | | | RTL in Icarus, met |
-| bias_startup | 1 | 1 | 1 | 1 | schematic, met |
-| pump_kd (uA/rad) | 4.5 to 6.7 | 6.14 | 5.69 | 4.97 | schematic, met |
-| pump_offset_span (nA) | at most 1000 | 550 to 814 over the corners | | | schematic, met |
-| ref_ok_drop (ns) | 10 to 100 | 48.0 | 51.4 | 37.9 | schematic, met |
-| helper_recovery | 1 | 1 | 1 | 1 | schematic, met |
-| preset_step (mV) | at most 10 | 9.47 | 9.03 | 9.97 | schematic, met |
 
-The model rows are met at every corner, now with the preset path settling within FINE's dwell at slow (1.26 us, trim 4). osc_bands printed every figure at typical and slow. At fast it printed none: at -40 C one point of the mid-step chain moved its swing 2.1% between windows, and at 125 C the top bands ran at 1.0 to 1.5 V differential, where the amplitude loop runs out of trim. Two of the five mismatch samples stopped at the bench's 60-minute limit. The stress peaks are read over the whole run from the supply ramp and exceed their limits, during the start-up overshoot and on the lower band ends. The start-up gain by the usual definition is under 2 at five of six temperature ends, so its earlier figures were a false pass. The loop bench stopped in its fit at typical and slow (its walks step too coarsely to reach 0.35 rad on both sides) and in its prefix's operating point at fast. The jitter, spur and flow rows have no bench yet. Each miss is on the pending list with its reason.
+The block rows (bias_startup, pump_kd, pump_offset_span, ref_ok_drop, helper_recovery, preset_step) were met at every corner in the same run, and the logic fault was caught. osc_bands printed every figure in all eleven runs, with the frequency check at 200 steps a cycle within -0.11 to -0.36 MHz of the corrected 50-step figure. The stress peaks are read from the supply ramp on, and they exceed their limits during the start of the root runs, where the clamp follower, the core bases and the varactor gates see the supply before the swing settles. The loop locks at typical. At slow one of the ten-cycle transistor runs counts one cycle off, and at fast the settling pair slips a cycle, because the sampler's detector clips and the loop slews through its start offset. The jitter, spur and flow rows have no bench yet. Each miss is on the pending list with its reason.
 
-Core-minutes and wall time of that run, bench by bench. CPU time was read from /proc every 3 s for every process of a run folder, so processes shorter than that are undercounted; the wall time is from the first to the last process of a run. The machine also ran about 24 core-minutes of operating-point decks outside CI during that run.
+Core-minutes and wall time by bench in that CI run, read from /proc every 3 s for every process of a run folder (processes shorter than that are undercounted). The loop bench at typical and slow and the iq bench at slow come from the runs named above, which ran beside the CI run from its 69th minute.
 
-| Bench | Runs | Core-minutes | Longest run |
+| Bench | Runs | Core-minutes | Longest run (wall) |
 |---|---|---|---|
-| osc_bands | 11 (6 temperature ends, 5 samples) | 449 | 60 min (mismatch samples 1 and 2, stopped at the limit) |
-| loop | 3 | 85 | 38 min (stopped in the fit) |
-| model | 3 | 85 (the bench's own cpu_s sums to 155) | 28 min |
-| iq | 13 | 48 | 7 min |
+| osc_bands | 11 (6 temperature ends, 5 samples) | 412 | 53 min (mismatch sample 2) |
+| loop | 3 | 89 at fast; 71 and 69 at typical and slow (loop-typical-k, loop-slow-k) | 55 min (fast) |
+| model | 3 | 96 | 35 min (slow, stopped at the limit) |
+| iq | 13 | 46, and 8 for slow (iq-slow-40) | 7 min |
 | sampler_pump | 3 | 10 | 6 min |
-| helper_div | 3 | 7 | 3 min |
-| preset_dac | 3 | 6 | 3 min |
+| helper_div | 3 | 8 | 4 min |
+| preset_dac | 3 | 7 | 4 min |
 | ref_clock, osc_startup, bias_op | 12 | 3 | 1 min or less |
 | logic, and the logic fault | 2 | 1 | under 1 min |
 
