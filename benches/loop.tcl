@@ -1120,8 +1120,7 @@ foreach side {plus minus} sign {1 -1} {
 # it stops there rather than at the hard cap
 proc settle_cap {} {
     global settle_limit settle_needed settle_margin
-    if {$settle_needed eq "Inf"} { return $settle_limit }
-    return [expr {min($settle_limit, int(ceil($settle_margin * $settle_needed)))}]
+    return [lockcheck::settle_cap $settle_needed $settle_limit $settle_margin]
 }
 
 # the settling pair is read at its checkpoints and stops once both runs have met. The first checkpoint

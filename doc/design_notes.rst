@@ -1259,6 +1259,9 @@ The CI run of commit 79246e5 (clean clone, 8 cores, schematic) ran the cells abo
    * - The iq bench stopped at slow: the root run's swing moved -2.28% over its last reference period at 20 ns.
      - The error pair's 9 kohm source resistors halve the amplitude loop's gain, and at slow the swing still moves 20 ns after the operating point.
      - The root settles 40 ns. At slow the swing then moves -0.019% over its last period and the output swing is 728.84 mV (run ``iq-slow-40``).
+   * - The model bench did not finish at slow within its 35-minute limit, so loop_bandwidth, phase_margin, lock_time and both ramp rows have no slow figure in that run. Typical and fast took 23 and 25 minutes.
+     - About 16 ngspice processes shared the 8 cores for the first hour (osc_bands at two runs at once in eight slots), and osc_bands took about a third more CPU a run than on a lightly loaded machine (run bands-typ against the CI run). The slow bench's own cause of its longer run was not traced.
+     - The model bench's limit is 60 minutes, and CI runs osc_bands one ngspice run at a time (at slow, 125 C: 946 s of CPU and 971 s of wall time on an idle machine, every figure as in the CI run, run bands-j1). Neither has been through a CI run.
    * - The mismatch samples settle the swing at 0.754 to 0.981 V differential (0.377 to 0.490 V a side) on their bands, against 0.83 to 0.92 V at the corners.
      - Not traced. The replica and peak detector pairs and the trim set the target, and their mismatch is not trimmed.
      - Open (amp_target).

@@ -731,6 +731,21 @@ test standby-load-no-tail {a cell with nothing on vb_tail fails} -body {
 
 # checkpoints of a settling run
 
+test settle-cap {half as long again as the loop needs, within the limit} {
+    list [lockcheck::settle_cap 130 400 1.5] [lockcheck::settle_cap 300 400 1.5] [lockcheck::settle_cap Inf 400 1.5]
+} {195 400 400}
+
+test settle-cap-garbled {a garbled length or a margin under 1 fails} -body {
+    list [catch {lockcheck::settle_cap 13x 400 1.5}] [catch {lockcheck::settle_cap 130 400 0.5}] \
+        [catch {lockcheck::settle_cap 130 {} 1.5}]
+} -result {1 1 1}
+
+test settle-cap-slow-loop {a pair still apart at its cap stops there and is not locked} {
+    set cap [lockcheck::settle_cap 130 400 1.5]
+    list [lockcheck::next_check 190 130 $cap 10] [lockcheck::next_check $cap 130 $cap 10] \
+        [lockcheck::verdict 0 $cap 130 0 1]
+} {195 {} 0}
+
 test next-check {first at the needed length, then every ten cycles, never past the cap} {
     list [lockcheck::next_check 0 116 200 10] [lockcheck::next_check 116 116 200 10] \
         [lockcheck::next_check 195 116 200 10] [lockcheck::next_check 200 116 200 10]

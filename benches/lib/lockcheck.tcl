@@ -596,6 +596,16 @@ proc lockcheck::standby_load {devices pins} {
     return $lines
 }
 
+# cap of a settling run: margin times the length that the measured loop needs, never past limit; a
+# run with no estimate goes to limit
+proc lockcheck::settle_cap {needed limit margin} {
+    if {![string is integer -strict $limit] || $limit < 1} { error "lockcheck: limit is not a count: '$limit'" }
+    if {![string is double -strict $margin] || $margin < 1} { error "lockcheck: margin must be 1 or more: '$margin'" }
+    if {$needed eq "Inf"} { return $limit }
+    if {![string is integer -strict $needed] || $needed < 1} { error "lockcheck: needed length is not a count: '$needed'" }
+    return [expr {min($limit, int(ceil($margin * $needed)))}]
+}
+
 # next reference cycle at which a settling run is read: none before the length that the loop needs,
 # then every step cycles, never past the cap; empty once the cap is reached
 proc lockcheck::next_check {done needed cap step} {
