@@ -814,6 +814,19 @@ proc sampler_peak {wave} {
     return [lockcheck::peak_terminal_v $lv_devices $nodes]
 }
 
+# lowest of the two hold nodes over a whole-deck wave, from a time on
+proc hold_lowest {wave from} {
+    global sampler_nets sampler_column sampler_pin_map
+    set columns [dict get $wave values]
+    set holds {}
+    foreach pin {hp hn} {
+        set index [lsearch -exact $sampler_nets [dict get $sampler_pin_map $pin]]
+        if {$index < 0} { error "the sampler's $pin is not among the saved nets" }
+        lappend holds [lindex $columns [expr {$sampler_column + $index}]]
+    }
+    return [lockcheck::lowest_over [dict get $wave time] $holds $from]
+}
+
 proc report_failures {failures} {
     foreach {task message} $failures { puts stderr "loop: $message" }
 }
@@ -952,6 +965,7 @@ for {set attempt 0} {$attempt < 2} {incr attempt} {
     }
     if {[catch {prefix_figures $name} prefix]} { fail $prefix }
     set peak_lv [expr {max($peak_lv, [sampler_peak [dict get $prefix wave]])}]
+    if {[catch {hold_lowest [dict get $prefix wave] 0} hold_prefix]} { fail "$name: $hold_prefix" }
 
     # the preset that the count asks for, as FINE takes it, in DAC steps from the code that ran, since
     # vtune settles a few millivolts from the DAC's own level; a second prefix runs where it moves the code
@@ -1035,10 +1049,12 @@ if {[llength $failures]} {
     fail "the fit walks failed"
 }
 set walks {}
+set hold_lows {}
 foreach direction {up down} {
     if {[catch {
         set run [run_figures fit_$direction]
         set peak_lv [expr {max($peak_lv, [sampler_peak [dict get $run wave]])}]
+        lappend hold_lows [hold_lowest [dict get $run wave] 0]
         set walk [sample_charges fit_$direction $run 4 $release]
         if {[llength [dict get $walk errors]] < $walk_samples} {
             error "[llength [dict get $walk errors]] samples, the walk has $walk_samples"
@@ -1256,6 +1272,8 @@ foreach side {plus minus} run [list $plus $minus] {
     }
     lappend swing_drifts [expr {$swing($side,last) / $swing($side,first) - 1}]
     set peak_lv [expr {max($peak_lv, [sampler_peak $wave])}]
+    if {[catch {hold_lowest $wave 0} low]} { fail "transistor_$side: $low" }
+    lappend hold_lows $low
 }
 set offset [lindex $offsets 0]
 foreach value $offsets {
@@ -1265,6 +1283,10 @@ foreach value $offsets {
 puts "transistor_gap_start_ps = [format %.3f [expr {[dict get $correction gap_start] * 1e12}]]"
 puts "transistor_gap_end_ps = [format %.3f [expr {[dict get $correction gap_end] * 1e12}]]"
 puts "whole_deck_offset_mhz = [format %.3f [expr {$offset / 1e6}]]"
+puts "whole_deck_offset_plus_mhz = [format %.3f [expr {[lindex $offsets 0] / 1e6}]]"
+puts "whole_deck_offset_minus_mhz = [format %.3f [expr {[lindex $offsets 1] / 1e6}]]"
+puts "hold_min_prefix_v = [format %.3f $hold_prefix]"
+puts "hold_min_v = [format %.3f [tcl::mathfunc::min {*}$hold_lows]]"
 puts "transistor_swing_drift_pct = [format %.2f [expr {100 * [lindex [lsort -real -decreasing [lmap value $swing_drifts {expr {abs($value)}}]] 0]}]]"
 puts "transistor_start_plus_ps = [format %.3f [expr {$start(plus) * 1e12}]]"
 puts "transistor_end_plus_ps = [format %.3f [expr {$end(plus) * 1e12}]]"

@@ -57,6 +57,27 @@ test mean-over-garbled {a garbled value fails} -body {
     lockcheck::mean_over {0 1 2} {1 x 3} 0 2
 } -returnCodes error -match glob -result {*not a number*}
 
+test lowest-over {the lower of two waveforms after the start, whichever holds it} {
+    list [lockcheck::lowest_over {0 1 2 3} {{-5 0.4 0.3 0.2} {1 0.1 0.5 0.6}} 1] \
+        [lockcheck::lowest_over {0 1 2 3} {{1 0.1 0.5 0.6} {-5 0.4 0.3 0.2}} 1]
+} {0.1 0.1}
+
+test lowest-over-negative {a node below ground reads negative} {
+    lockcheck::lowest_over {0 1 2} {{0.3 -0.09 0.2}} 0
+} -0.09
+
+test lowest-over-late {a start past the last sample fails} -body {
+    lockcheck::lowest_over {0 1 2} {{1 2 3}} 2.5
+} -returnCodes error -match glob -result {*no sample*}
+
+test lowest-over-ragged {a waveform shorter than its times fails} -body {
+    lockcheck::lowest_over {0 1 2} {{1 2}} 0
+} -returnCodes error -match glob -result {*differ in length*}
+
+test lowest-over-garbled {a garbled value fails} -body {
+    lockcheck::lowest_over {0 1 2} {{1 x 3}} 0
+} -returnCodes error -match glob -result {*not a number*}
+
 # runs
 
 # oscillator crossings that give exactly the listed error at each sample, 32 cycles a period

@@ -49,6 +49,23 @@ proc lockcheck::mean_over {times values from to} {
     return [expr {$sum / $count}]
 }
 
+# lowest value of several waveforms on one time axis, from a time on
+proc lockcheck::lowest_over {times waves from} {
+    number $from start
+    if {[llength $waves] == 0} { error "lockcheck: lowest_over needs at least one waveform" }
+    set lowest ""
+    foreach values $waves {
+        if {[llength $values] != [llength $times]} { error "lockcheck: a waveform and its times differ in length" }
+        foreach time $times value $values {
+            if {$time < $from} continue
+            set value [number $value value]
+            if {$lowest eq "" || $value < $lowest} { set lowest $value }
+        }
+    }
+    if {$lowest eq ""} { error "lockcheck: no sample at or after $from" }
+    return $lowest
+}
+
 # one closed-loop run from its wrdata file: the oscillator difference first, the sampling clock second
 proc lockcheck::read_run {path t_osc edge clock_level} {
     set wave [measure::read_wrdata $path]
