@@ -25,7 +25,7 @@ T {pulse inverter} 1460 -290 0 0 0.2 0.2 {}
 T {pulse inverter} 160 -110 0 0 0.2 0.2 {}
 T {sink switch in the source, drain stays on vtune} 420 -110 0 0 0.2 0.2 {}
 T {source switch in the source, drain stays on vtune} 680 -110 0 0 0.2 0.2 {}
-T {nmos half of the preset gate, 32 um, with the pmos about 130 ohm at mid-rail} 940 70 0 0 0.2 0.2 {}
+T {nmos half of the preset gate, 16 um: its channel charge offsets the pmos's at release} 940 70 0 0 0.2 0.2 {}
 C {ipin.sym} 0 -1000 0 0 {name=p1 lab=hp}
 C {ipin.sym} 0 -960 0 0 {name=p2 lab=hn}
 C {ipin.sym} 0 -920 0 0 {name=p3 lab=pulse}
@@ -290,8 +290,8 @@ C {lab_pin.sym} 740 -190 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 -160 0 1 {name=l84 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 20 0 0 {name=MP
 l=0.13e-6
-w=32e-6
-ng=4
+w=16e-6
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -300,13 +300,13 @@ C {lab_pin.sym} 1000 -10 0 1 {name=l109 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 960 20 0 0 {name=l110 sig_type=std_logic lab=preset_en}
 C {lab_pin.sym} 1000 50 0 1 {name=l111 sig_type=std_logic lab=v_preset}
 C {lab_pin.sym} 1000 20 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {preset pmos 128 um, the nmos fades above 0.6 v} 1200 70 0 0 0.2 0.2 {}
+T {preset pmos 24 um, leaves 1.4 mV or less on vtune at release} 1200 70 0 0 0.2 0.2 {}
 T {preset_en inverter} 1460 70 0 0 0.2 0.2 {}
 T {preset_en inverter} 160 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 20 0 0 {name=MPP
 l=0.13e-6
-w=128e-6
-ng=16
+w=24e-6
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
