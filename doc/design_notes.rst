@@ -1265,3 +1265,42 @@ The CI run of commit 79246e5 (clean clone, 8 cores, schematic) ran the cells abo
    * - The mismatch samples settle the swing at 0.754 to 0.981 V differential (0.377 to 0.490 V a side) on their bands, against 0.83 to 0.92 V at the corners.
      - Not traced. The replica and peak detector pairs and the trim set the target, and their mismatch is not trimmed.
      - Open (amp_target).
+
+Whole-deck offset, preset release and hold nodes
+------------------------------------------------
+
+Run ``loop-typ-a`` (``signoff sim signoff/ilmsubsampler.toml loop --corner typical`` on commit cf6f87d, schematic, four runs at a time) printed the same figures as ``loop-typical-k``: ``locked`` 1, ``whole_deck_offset_mhz`` -0.835, ``transistor_start_offset_mhz`` +0.632 at preset code 34, ``kd_trim4_ua_per_rad`` 4.745 from the fit walks on the whole deck. The offset was split by reading the two ten-cycle runs' files window by window (2.5 ns each).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The whole deck runs 0.835 MHz below the frequency that the prefix and Kvco give at its mean vtune, over 0.5 MHz.
+     - The two runs differ at the same vtune. The plus run (start +6.18 ps) sits 0.16 to 0.23 MHz below the prediction in every window from 25 to 45 ns, and the minus run (start -4.83 ps) 0.73 to 0.75 MHz below, so the sampling instant pulls the oscillator by about 0.55 MHz over 11 ps (0.86 rad) of sampling phase. The fitted oscillator has no such pull, and the prefix counts its frequency at the sampling phase where it happened to stop. The hold nodes fall to -0.09 V in the fit walks and -0.07 V in the minus run, which points to the sampler's charge at the sampling instant (finding 34); that has not been run apart from the rest of the deck.
+     - Open, with the sampler's hold path. The bench now prints the offset of each run (``whole_deck_offset_plus_mhz``, ``whole_deck_offset_minus_mhz``) and the hold nodes' lowest level from power-up (``hold_min_prefix_v``) and from the snapshot (``hold_min_v``).
+   * - At the preset's release vtune steps from 0.621 V to 0.638 V within 0.3 ns, and decays back over about 9 ns, so every run from the snapshot starts with a frequency step of about +3.6 MHz that shifts its phase by about 2.5 ps over the first ten periods.
+     - The preset switch in the pump (32 um nmos and 128 um pmos) dumps about 55 fC into vtune as it opens (the pump's sense source reads 250 uA over 0.3 ns), most of it the pmos channel, onto the 2.5 pF of C2. It then shares with C1 through R1.
+     - See the preset path notes.
+
+The release step was reproduced in a scratch deck of the pump's preset gate alone (its inverter, the 32 um nmos and 128 um pmos, the loop filter, and the DAC as 300 ohm to a fixed level, typical): 10.5 / 14.6 / 27.2 mV at 0.3 / 0.62 / 0.9 V. The pmos channel dominates. Equal widths of 32 um give -5.1 / -2.1 / -1.0 mV, 8 um nmos with 16 um pmos -0.12 / +0.75 / +1.47 mV, and 8 um each -1.41 / -0.59 / -0.36 mV (run folder lead-release).
+
+The preset gate is now 16 um nmos and 24 um pmos. In the same scratch deck its release leaves -1.31 / +0.31 / +1.38 mV at typical, -0.77 / +0.36 / +1.19 mV at slow and -2.14 / +0.07 / +1.80 mV at fast (0.3 / 0.62 / 0.9 V), against 9.5 to 32.4 mV with the 32 and 128 um gate. The preset_dac bench at slow then printed preset_settle_ns 889.85 (run lead-preset-slow; 820 ns with the wide gate in the earlier notes) and preset_step_max_mv 9.028, and sampler_pump at fast kd_ua_per_rad 4.974 and pump_offset_span_na 549.6 (run lead-sp-fast).
+
+At slow (run ``loop-slow-a``, commit 3c7e319, before the preset gate change, three runs at a time) the whole deck read -0.562 MHz in the plus run and -0.693 MHz in the minus run, the hold nodes fell to -0.314 V from power-up and to -0.095 V from the snapshot, ``kd_trim4_ua_per_rad`` was 5.001 and ``count_error`` 1 again (``fit_locked`` 1 at 168 periods, ``settle_gain_factor`` 0.405). The bench took 2,965 CPU-s and 1,566 s of wall time.
+
+After the preset gate change, run ``loop-typ-b`` (commit 1188115, typical, schematic) printed ``locked`` 1, ``count_error`` 0, ``correction_sign`` 1, ``settle_gain_factor`` 0.473, and ``whole_deck_offset_mhz`` -0.909 (-0.356 in the plus run, -0.909 in the minus run), with the hold nodes at -0.171 V from power-up and -0.090 V from the snapshot. Both ten-cycle runs now make their first correction the right way (``first_correction_minus`` 1, against -1 in ``loop-typ-a``), but the offset is not smaller, so the release step was not its cause. The offset stays on the pending list with these two attempts (the preset from the prefix's count, and the quiet release), and its cause, the pull of the sampling instant, goes with the hold path.
+
+Preset path bypass, first attempt
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The preset settled to 1 mV at code 30 in 1.26 us at slow (model bench run preset-model-slow), longer than FINE's 0.96 us dwell, bounded by the filter's R1 (3.46 kohm) in series with C1 (about 55 pF). A pass gate across R1 (16 um nmos, 64 um pmos, on preset_en and its inverse, which gives the filter the pins preset_en and vdd) was tried on a branch. A scratch deck at slow (code 30 from 0.3 V, DAC, pump and filter on the schematic, run folder logic-hand-preset) settled to 1 mV in 565 ns with a step of +1.42 mV at release, and the preset_dac bench at slow printed a full-scale settling of 341.8 ns to 5 mV and a largest step of 9.03 mV (run logic-preset_dac-slow). R1 then no longer bounds the settling. The DAC's own output resistance does (1.16 kohm at code 30 at slow, about 100 ns on 57.5 pF), so half the dwell needs that resistance under about 0.9 kohm or a driver on the DAC's output. The bypass was not merged, since the model bench's decks instantiate the filter with its two pins and were not changed and run with it.
+
+Sampler switch driver above its rail
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The whole deck's ten-cycle run at typical (run loop-typ-a, transistor_plus) was read from 46.0 to 47.0 ns. Two effects lift ``gate_s`` above vdd. During track it ripples from 1.180 to 1.216 V at twice the oscillator frequency, because the emitters carry a common-mode second harmonic (about 1.16 to 1.28 V) that the two main switches couple onto their shared gate, and the 3 um MBP holds that gate only through its on-resistance. The sampler_pump bench drives the emitters differentially and cannot show it. At the end of track ``gate_s`` peaks at 1.260 V about 25 ps after ``trk`` falls: ``trk_n`` rises slowly (0.66 V in 40 ps) into the 20 um MBN, which kicks ``mid_s`` from 0.81 to 1.00 V through its gate-drain overlap, and ``gate_s`` rises through MBP's overlap as MBP turns off. A faster first stage into ``trk_n``, a smaller or later pull-down and a clamp on ``gate_s`` are the candidates, none tried yet.
+
+The leak devices MLP, MLN, MLDP and MLDN have gate and source on ``vcm``, so they conduct strongly once a hold node is a threshold below ``vcm``, and a held swing of 0.4 V turns them on even without the switch charge. The sampler_pump walk at typical reached a held difference of only -0.337 to +0.375 V (run sampler-base-typ), so the bench needs a larger walk to show the 0.4 V range.
