@@ -20,7 +20,7 @@ The control logic `pll_ctrl` (rtl/) runs the start-up sequence, the coarse, mid 
 
 ## Results
 
-The latest `bash .ci/run` ran on a clean clone of commit 1188115, with ../shared beside it and an empty HOME, on 8 cores. It took 92 minutes (5,523 s) and ended `SIGNOFF OPEN`: 23 of 38 rows were met, and every miss is on the pending list. All figures are from schematic simulations in ngspice, or from the behavioural model where the row says model. The tables of the earlier CI run of commit 79246e5 (osc_bands, osc_startup, iq) still hold for cells that this commit did not change; the pending list names the run of each figure.
+The latest `bash .ci/run` ran on a clean clone of commit 1188115, with ../shared beside it and an empty HOME, on 8 cores. It took 92 minutes (5,523 s) and ended `SIGNOFF OPEN`: 23 of 38 rows were met, and every miss is on the pending list. All figures are from schematic simulations in ngspice, or from the behavioural model where the row says model. The pending list names the run of each miss.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
@@ -28,6 +28,16 @@ The latest `bash .ci/run` ran on a clean clone of commit 1188115, with ../shared
 | phase_margin (deg) | at least 50 | 62.47 | 63.39 | 58.63 | model |
 | lock_time (us) | at most 20 | 18.09 | 18.09 | 17.37 | model |
 | ramp_lock_held (drops), ramp_phase_error (ps) | 0, 20 | 0, 2.85 | 0, 3.25 | 0, 2.55 | model |
+| osc_range_low (GHz), -40 / 125 C | at most 12.55 | 11.760 / 11.740 | 11.345 / 11.322 | 12.288 / 12.272 | schematic, met |
+| osc_range_high (GHz) | at least 13.05 | 13.790 / 13.697 | 13.284 / 13.195 | 14.359 / 14.262 | schematic, met |
+| osc_band_overlap (band steps) | at least 0.25 | 1.25 / 1.14 | 1.16 / 1.07 | 1.27 / 1.09 | schematic, met |
+| osc_band_overlap_mismatch, 5 samples | at least 0.25 | 1.23, 1.19, 1.17, 1.21, 1.22 | | | schematic, met |
+| mid_unit_step (MHz) | at most 6 at fast | | | 4.85 / 5.47 | schematic, met |
+| osc_vce (V) | at most 2.0 | 2.338 / 2.315 | 2.239 / 2.215 | 2.427 / 2.432 | schematic, pending |
+| osc_bc_forward (V) | at most 0.4 | 0.528 / 0.473 | 0.537 / 0.410 | 0.510 / 0.693 | schematic, pending |
+| osc_lv_stress (V) | at most 1.32 | 1.487 / 1.425 | 1.498 / 1.353 | 1.479 / 1.647 | schematic, pending |
+| output_swing (mVppd) | at least 400 | 744.9 | 728.8 | 620.5 | schematic, met |
+| iq_spacing, stretch, 10 samples (deg) | at most 1.5 | 0.04 to 2.41 | | | schematic, stretch missed |
 | locked | 1 | 1 | 0 | 0 | schematic, slow and fast pending |
 | count_error, correction_sign | 0, 1 | 0, 1 | 1, 1 | 0, 1 | schematic, slow count pending |
 | settle_gain_factor (0.8 to 1.25 asked) | | 0.473 | 0.522 | 0.374 | schematic, pending |
@@ -38,7 +48,7 @@ The latest `bash .ci/run` ran on a clean clone of commit 1188115, with ../shared
 | power (mW) | at most 55 | 46.98 | | | schematic, met |
 | osc_startup_gain | at least 2 | 1.857 / 1.805 | 1.592 / 1.560 | 2.057 / 1.964 | schematic, pending |
 
-Core-minutes by bench in that run, read from /proc every 3 s for each process of a run folder: osc_bands 289, loop 214 (wall time 45, 46 and 51 minutes at typical, slow and fast), model 72 (wall time 12, 19 and 14 minutes), iq 70, the rest under 10.
+Core-minutes by bench in that run, read from /proc every 3 s for each process of a run folder: osc_bands 289, loop 214 (wall time 45, 46 and 51 minutes at typical, slow and fast, from the bench's own wall_s), model 72 (wall time 12, 19 and 14 minutes), iq 70, logic 1. The monitor did not see the deck benches (sampler_pump, helper_div, preset_dac, ref_clock, osc_tran, monitor_window, bias_op), whose processes carry no run-folder variable; in the CI run of commit 79246e5 they took about 28 core-minutes together. osc_bands and iq print no wall time of their own.
 
 ## Use
 
