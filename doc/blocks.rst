@@ -74,7 +74,7 @@ Cells and pins
      - CML master-slave divide-by-2 clocked from the emitters through its own coupling
    * - out_buffer
      - inp inn outp outn vb_tail vcc vss
-     - CML buffer with emitter followers, each output pin drives the spine load
+     - CML buffer with emitter followers. Each output pin drives the spine load of 100 fF at the pin, then 50 ohm into 200 fF, with no DC path.
    * - freq_helper
      - ip in qp qn pd johnson[3:0] vb_tail vcc vdd vss
      - CML divide-by-8 of I, matching dummy input on Q, TSPC Johnson divide-by-8; pd high powers it down, leaving each CML tail a standby current of a few uA from a divider on its bias

@@ -257,3 +257,8 @@ After three landings on the logic, model and corners, the netlists, the benches 
      - minor
      - Every reason names the run that it comes from, on the cells that CI runs.
      - signoff/pending after the CI run of commit 79246e5 and the runs named in it
+   * - 44
+     - The documents named no spine load for output_swing, and the helper's miscount at slow, -40 C was not recorded.
+     - minor
+     - The load is stated with the out_buffer cell and the README row, and the miscount in the CML notes.
+     - corner_crossings (pending)

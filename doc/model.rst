@@ -60,7 +60,7 @@ Pins
      - 400 MHz reference, 0 to 1.2 V, threshold 0.6 V
    * - outi_p, outi_n, outq_p, outq_n
      - out
-     - 6.4 GHz I and Q, 50 ohm each
+     - 6.4 GHz I and Q, each a level behind 50 ohm of source resistance (the model's output, not the spine load of the out_buffer cell)
    * - lock
      - out
      - 0 or 1.2 V, high while locked

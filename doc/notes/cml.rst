@@ -47,6 +47,6 @@ The figures below come from an earlier form of the iq bench, a deck driven by a 
      -
 
 The divider loads each oscillator emitter with about 12 fF (peak 12.8 GHz current at 0.5 V), not the 20 fF that was planned.
-The 10-sample mismatch run of iq and the slow and fast runs of helper_div were not made.
+The 10-sample mismatch run of iq and the fast run of helper_div were not made. At slow, -40 C the helper miscounts, because the clock that its CML-to-CMOS converter gives the TSPC ring does not reach the rails there, so the ring misses steps or leaves its table of states.
 
 The design failures met on this block are in the design notes.

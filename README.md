@@ -36,7 +36,7 @@ The latest `bash .ci/run` ran on a clean clone of commit 1188115, with ../shared
 | osc_vce (V) | at most 2.0 | 2.338 / 2.315 | 2.239 / 2.215 | 2.427 / 2.432 | schematic, pending |
 | osc_bc_forward (V) | at most 0.4 | 0.528 / 0.473 | 0.537 / 0.410 | 0.510 / 0.693 | schematic, pending |
 | osc_lv_stress (V) | at most 1.32 | 1.487 / 1.425 | 1.498 / 1.353 | 1.479 / 1.647 | schematic, pending |
-| output_swing (mVppd) | at least 400 | 744.9 | 728.8 | 620.5 | schematic, met |
+| output_swing (mVppd), at the far end of the spine load on each pin (100 fF, then 50 ohm into 200 fF, no DC path) | at least 400 | 744.9 | 728.8 | 620.5 | schematic, met |
 | iq_spacing, stretch, 10 samples (deg) | at most 1.5 | 0.04 to 2.41 | | | schematic, stretch missed |
 | locked | 1 | 1 | 0 | 0 | schematic, slow and fast pending |
 | count_error, correction_sign | 0, 1 | 0, 1 | 1, 1 | 0, 1 | schematic, slow count pending |
