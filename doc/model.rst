@@ -27,9 +27,9 @@ where A is the sampled amplitude per side (``amp_v``). A switch tracks this volt
 
 .. math::
 
-   g_m = \frac{K_d T_\mathrm{ref}}{2 A T_p} \cdot \frac{\mathrm{trim} + 3}{7}
+   g_m = \frac{K_d T_\mathrm{ref}}{2 A T_p} \, G(\mathrm{trim})
 
-so that the charge per reference period is K_d T_ref per radian of oscillator phase at trim 4. The current leaves vtune while the held voltage is positive, which is negative feedback. The filter is ``r_filter`` in series with ``c_filter``, with ``c_filter2`` across. The preset is a switch from vtune to ``preset_v0 + preset * preset_step_v`` with a resistance r_p that reproduces ``preset_settle_s``, the cell's settling to 1 mV from a 0.3 V step. Because ``r_filter`` lies in series with ``c_filter``, the slow part of that step response decays with (r_p + R) C1 + r_p C2 and starts at 0.3 V r_p / (r_p + R), so
+so that the charge per reference period is K_d T_ref per radian of oscillator phase at trim 4. G is the pump cell's own gain at each trim code against trim 4 (``pump_gain_0`` to ``pump_gain_7``), which the B source takes as a ``pwl()`` of the pump units (trim + 3). It is not proportional to the units: at fast it runs from 0.714 at trim 0 to 1.109 at trim 7, where (trim + 3)/7 would give 0.429 and 1.429. The current leaves vtune while the held voltage is positive, which is negative feedback. The filter is ``r_filter`` in series with ``c_filter``, with ``c_filter2`` across. The preset is a switch from vtune to ``preset_v0 + preset * preset_step_v`` with a resistance r_p that reproduces ``preset_settle_s``, the cell's settling to 1 mV from a 0.3 V step. Because ``r_filter`` lies in series with ``c_filter``, the slow part of that step response decays with (r_p + R) C1 + r_p C2 and starts at 0.3 V r_p / (r_p + R), so
 
 .. math::
 
@@ -92,7 +92,7 @@ Each file in ``model/params/`` holds plain ``.param`` lines in SI units for one 
      - Measurement
    * - f_band_0 ... f_band_15
      - Hz
-     - oscillator with sampler, reference buffer and divider on its emitters, mid 32, vtune 0.6 V, counted over one reference period once the run has settled and corrected for the trap error (see Oscillator runs). Codes 0 and 15, the root code and the landing code are simulated, the others lie on a line in 1/f\ :sup:`2` between them
+     - oscillator with sampler, reference buffer and divider on its emitters and the pump and phase monitor on the hold nodes, mid 32, vtune 0.6 V, counted over one reference period once the run has settled and corrected for the trap error (see Oscillator runs). Codes 0 and 15, the root code and the landing code are simulated, the others lie on a line in 1/f\ :sup:`2` between them
    * - mid_unit_hz
      - Hz
      - landing code, mid 32 against mid 40 at vtune 0.6 V
@@ -102,12 +102,18 @@ Each file in ``model/params/`` holds plain ``.param`` lines in SI units for one 
    * - tc_hz_k, temp_c
      - Hz/K, C
      - landing code at the corner's temperature against a run at 40 K toward the middle of the range (67 C at typical, 85 C at slow, 0 C at fast). The ends themselves are not used, because at slow the bias cell finds no operating point at -40 C
-   * - kd_a_rad, pump_offset_a
-     - A/rad, A
-     - reference buffer, sampler, pump (trim 4), filter and phase monitor, with the emitters as sine sources at the measured swing and level, 1/16 of a reference cycle off 32 times the reference. The charge of each period against the phase at its sample is fitted near the zero crossings
+   * - kd_a_rad
+     - A/rad
+     - the transistor oscillator at the landing point driving the sampler and the pump (trim 4), in a walk of the reference phase from the landing run's snapshot (see Phase detector gain)
+   * - pump_offset_a
+     - A
+     - reference buffer, sampler, pump (trim 4), filter and phase monitor, with the emitters as sine sources at the measured swing and level, 1/16 of a reference cycle off 32 times the reference. The mean charge of the 16 periods
    * - amp_v, pulse_s
      - V, s
      - same run: half the held differential amplitude, and the width of the pump pulse at vdd/2
+   * - pump_gain_0 ... pump_gain_7
+     - 1
+     - bias cell and pump alone, operating points at each trim code with hp and hn 5 mV either side of 0.3 V and then the other way round, pulse at vdd and vtune at 0.6 V. The transconductance at each code against that at trim 4
    * - emitter_swing_v, landing_coarse
      - V
      - landing code: emitter swing per side, and the coarse code nearest 12.8 GHz
@@ -124,7 +130,7 @@ Each file in ``model/params/`` holds plain ``.param`` lines in SI units for one 
 Oscillator runs
 ---------------
 
-Every oscillator figure comes from a transistor run of the osc subcircuit with the sampler, reference buffer and divider on its emitters. Each run is an interactive ngspice session, which the bench pauses at the end of every block of 32 cycles (one reference period) to read the run so far. A count spans whole reference periods because the sampler loads the tank differently in track and hold, and the frequency moves by about 2 MHz between the two halves of a reference cycle. It spans two of them, and the counts slide on by one reference period, because the frequency also alternates from one reference period to the next, by 0.6 MHz at coarse 8 at typical (run model-fallback), which kept a root run there from meeting the 0.5 MHz test of single periods. The swing per side moves by about 1% within a reference period, so the settling test takes the swing over the whole count.
+Every oscillator figure comes from a transistor run of the osc subcircuit with the sampler, reference buffer and divider on its emitters. The pump (trim 4, preset off, pulse from the reference buffer) and the phase monitor load the hold nodes as in the loop, and the pump's output reaches the vtune node, which a source holds, through a 0 V probe. Every run therefore carries the loop's load on the hold nodes, and every snapshot holds the circuit that the Kd walk needs. Each run is an interactive ngspice session, which the bench pauses at the end of every block of 32 cycles (one reference period) to read the run so far. A count spans whole reference periods because the sampler loads the tank differently in track and hold, and the frequency moves by about 2 MHz between the two halves of a reference cycle. It spans two of them, and the counts slide on by one reference period, because the frequency also alternates from one reference period to the next, by 0.6 MHz at coarse 8 at typical (run model-fallback), which kept a root run there from meeting the 0.5 MHz test of single periods. The swing per side moves by about 1% within a reference period, so the settling test takes the swing over the whole count.
 
 The slow nodes are settled once a corner. The root run starts from power-up at the landing code of the corner's committed parameter file (code 8 when there is none), counts its point and saves a snapshot (``snsave``). Every other point of the corner is a run of its own that loads this snapshot with its own code sources (``snload``) and steps from the root's point to its own one period later, so the runs go in parallel, one ngspice thread each. The snapshot keeps the time step and the stop time of the root run, so every oscillator deck is laid out for 2,000 periods and is stopped by the session. The decks carry neither KLU nor rshunt, because a snapshot saved with either crashes ngspice 45 when it is loaded.
 
@@ -151,6 +157,10 @@ The slow nodes are settled once a corner. The root run starts from power-up at t
      - power-up at 40 K toward the middle of the range
      - (root code, 0.6, 32)
      - 3, judged from period 128, at most 640
+   * - kd_walk
+     - snapshot at the landing code
+     - (landing code, 0.6, 32), reference period stepped
+     - none, runs to its last sample
 
 Counts agree when their swing is within 0.5% and their frequency within 0.5 MHz, unless the table says otherwise. The first count of a snapshot's run starts 8 periods after its step, and the count that is kept must hold its swing within 2% between its two reference periods. A run that does not settle within its limit fails, and so does the bench.
 
@@ -163,6 +173,29 @@ Trap at 50 steps a cycle turns the oscillator by 2 atan(ωh/2) a step, so a coun
    f = \frac{\tan(\pi f_\mathrm{counted} h)}{\pi h}
 
 before it enters the table, the landing choice or a slope, and the bench prints the correction at the landing point as ``trap_correction_mhz``. The inverse is exact for a sinusoid only. On the oscillator deck it was checked by the step itself (50, 100 and 200 steps a cycle moved the period by 9.93e-4 and 2.52e-4, against 9.87e-4 and 2.47e-4 from the formula). The model bench runs no second step size.
+
+Phase detector gain
+-------------------
+
+Kd is measured with the transistor oscillator driving the sampler and the pump, because the pump's charge per sample saturates unevenly and the stable zero lies on the weak side, where the slope is lower than the one that sine sources on the emitters give. In a walk at fast the charge reached +7.1 fC 43 degrees before the stable zero but only -3.5 fC 51 degrees after it. At fast the walk gives 3.771 uA/rad and the sine run 4.848 uA/rad.
+
+The walk (run kd_walk) is a chain from the snapshot of the run at the landing code, root or landing. It holds that run's codes and vtune and replaces the reference source by one whose period turns the oscillator by 4.5 degrees a sample, in the direction of the sine run's walk:
+
+.. math::
+
+   T_\mathrm{walk} = \frac{32 + 4.5/360}{f_\mathrm{counted}}
+
+f_counted is the run's counted frequency, without the trap correction, because that is the frequency the simulator runs at. The first edge comes at least 0.2 ns after the snapshot. One sample is skipped, because the source changes at the snapshot, and 19 samples are counted. The first counted sample is placed 40 degrees before the stable zero from three facts: the phase of the stable zero in the sine run, the delay from the reference edge to the fall of trk in that run, and the last rising zero crossing of v(ep,en) and the period at the end of the run that saved the snapshot. The walk then spans about 40 degrees either side of the zero and runs for 21 trk falls, about 51 ns from the snapshot.
+
+The phase of each sample is the oscillator phase at the fall of trk, from the rising crossings of v(ep) - v(en) either side of it, so phase 0 is the rising crossing as in the sine run. The charge of a sample is the integral of the probe current from its trk fall to the next. The probe current is positive into vtune. A phase that rises from one sample to the next means an oscillator that runs fast, so with Kvco positive the stable zero is the crossing at which the charge falls as the phase rises. In this convention it lies near 195 degrees at fast, in the sine run as well as in the walk. A cubic is fitted to the samples within 30 degrees of that crossing, and
+
+.. math::
+
+   K_d = \frac{1}{T_\mathrm{ref}} \left| \frac{dQ}{d\phi} \right|_{Q = 0}
+
+at the zero of the cubic, with T_ref = 2.5 ns. The bench fails when the walk does not cross the stable zero, when the cubic rises through its zero, or when fewer than 5 samples lie on either side of the zero within the window. The 5 samples need a step under 6 degrees. The oscillator's own step is not exactly the planned one: in a walk planned at 5.5 degrees at fast it grew from 5.6 to 6.1 degrees from the first sample to the last, which left exactly 5 samples on each side, so the step is 4.5 degrees.
+
+The sine run stays for ``pulse_s``, ``amp_v`` and ``pump_offset_a``, and its Kd is printed as ``kd_sine_ua_rad``. Its stable zero is the falling crossing of its 16 charges taken once round the cycle, and the bench fails when there is not exactly one.
 
 Running the model
 -----------------
@@ -188,15 +221,16 @@ Model bench
 
 The model bench (``tclsh benches/loop.tcl model``, code in ``benches/lib/model.tcl``) runs the block measurements above at the corner, writes ``params.spice`` into its run folder, and prints each figure as ``name = number``. It runs at most three simulations at once, one thread each, and ``MODEL_JOBS`` sets another count. A run starts as soon as the figures that it needs are in, and the oscillator and phase detector runs take a free slot ahead of the filter and preset runs:
 
-#. the root and warm runs from power-up, with the filter, the preset runs and the window ladder in the slots left
-#. band_0, band_15 and the three landing points from the root run's snapshot, and the phase detector run at the root run's swing
+#. the root and warm runs from power-up, with the filter, the pump gain deck, the preset runs and the window ladder in the slots left
+#. the sine phase detector run at the root run's swing, ahead of band_0, band_15 and the three landing points from the root run's snapshot
+#. the Kd walk from the snapshot at the landing code, ahead of the others, once the landing code and the sine run are in
 #. the cold start and the two temperature ramps of the whole model, once every block figure is in
 
 A note gives the period from which each oscillator run counted its point, and another the CPU time of every run. A failed run stops every other run of the bench.
 
 The bench then compiles the RTL and runs a 30 us cold start of the whole model at the corner's parameters and temperature, with rst_n released at 51 ns. ``lock_time_us`` is the time from that release to the last rise of lock, which must stay high to the end of the run. Without such a rise the bench prints a note and no lock time. ``cal_fail`` is the flag at the end of the run. The behavioural runs take steps of at most 1 ns, where they took 200 ps before. The pulse and sample edges set most of their steps, so the larger limit saves only about a tenth of the steps. A 30 us cold start on the earlier typical parameter file gave the same lock time (18.092 us) and final vtune with either limit, and the -40 to 125 C ramp of the typical run below, rerun with 200 ps, gave the same first lock (18.143 us), drops (0), peak error (2.629 ps) and mid codes, with 8% more steps.
 
-Last, the bench builds the linearised loop and runs an AC analysis on it: the pump as a transconductance on the phase error, the filter, the Verilog-A oscillator and a delay of half a reference period for the sample and hold. The pump trim is the one that the logic set at the end of the cold start (``trim``), read from the pump units of the model, so the figures hold the loop as FINE leaves it. The bench also prints in a note the trim that the measured Kvco would give at the design's 200 MHz/V (code 4 there, one unit a code), because FINE measures Kvco through the preset DAC and its step moves with the corner. ``bw_mhz`` is the -3 dB frequency of the closed loop against its gain at 10 kHz, and ``pm_deg`` is 180 degrees plus the open-loop phase where the open-loop gain falls through one. ``kd_kvco_rel`` is Kd Kvco at that trim against the same product from ``model/params/typical.spice``, at the trim that file records (``pump_trim``) or, for a file without it, at the trim from its Kvco. The bench adds ``pump_trim`` to its own ``params.spice`` once the cold start has run.
+Last, the bench builds the linearised loop and runs an AC analysis on it: the pump as a transconductance on the phase error, the filter, the Verilog-A oscillator and a delay of half a reference period for the sample and hold. The pump trim is the one that the logic set at the end of the cold start (``trim``), read from the pump units of the model, so the figures hold the loop as FINE leaves it. The bench also prints in a note the trim that the measured Kvco would give at the design's 200 MHz/V (FINE's round(7 x 200 MHz/V / Kvco) - 3), because FINE measures Kvco through the preset DAC and its step moves with the corner. The linearised pump takes ``kd_a_rad`` times the table's ``pump_gain`` at that trim. ``bw_mhz`` is the -3 dB frequency of the closed loop against its gain at 10 kHz, and ``pm_deg`` is 180 degrees plus the open-loop phase where the open-loop gain falls through one. ``kd_kvco_rel`` is Kd Kvco at that trim against the same product from ``model/params/typical.spice``, at the trim that file records (``pump_trim``) or, for a file without it, at the trim from its Kvco. A typical file without the pump gain table gives no ``kd_kvco_rel``, and the bench says so in a note. The bench adds ``pump_trim`` to its own ``params.spice`` once the cold start has run.
 
 Bench cost
 ----------
@@ -234,7 +268,7 @@ The table lists the runs of the model bench at typical in run model-typ (schemat
      - 156 us each
      - 282, 275
 
-The filter run is an AC analysis at two frequencies, and the two preset levels are operating points. The whole bench took 722 s of wall time and 1,320 s of ngspice CPU, where run model-typ2 of the earlier bench took 1,379 s and 2,490 s with the same two slots. The block measurements took 6.2 minutes, of which the root run and band_15 in series are 4.6. The ramps then take 4.7 minutes of one thread each, and with two slots the cold start follows them.
+The filter run is an AC analysis at two frequencies, and the two preset levels and the pump gain deck are operating points (16 in the pump gain deck, about 2 s). The Kd walk came after this table. At fast (``MODEL_JOBS=3``) it simulated 50.7 ns from the root snapshot in 393 s of CPU, the longest oscillator run of the bench, and the whole bench took 1,073 s of wall time and 2,003 s of ngspice CPU. The whole bench took 722 s of wall time and 1,320 s of ngspice CPU, where run model-typ2 of the earlier bench took 1,379 s and 2,490 s with the same two slots. The block measurements took 6.2 minutes, of which the root run and band_15 in series are 4.6. The ramps then take 4.7 minutes of one thread each, and with two slots the cold start follows them.
 
 A ramp takes 3.1 million time points, about 50 a reference period, where every reference period carries the reference edges, the sample and the pump pulse, each of which the step must resolve. A 20 us ramp deck with the register port's 29 bridges removed, run side by side with the whole one, took 46.8 s against 48.1 s, so those bridges are not where the time goes. A profile of a 5 us deck (perf) put 68% of the time in ngspice itself and 18% in the kernel, mostly in thread wake-ups from pthread_cond_signal, which is how ngspice hands each step over to the Icarus thread of d_cosim.
 
@@ -287,7 +321,7 @@ The figures below are from runs model-typ, model-slow and model-fast (``signoff 
      - 3.801, 216.29, -0.3360
      - 4.294, 219.51, -0.4490
      - 3.245, 195.03, -0.3226
-   * - kd_ua_rad (trim 4), trim set by the logic
+   * - kd_sine_ua_rad (trim 4, sine sources on the emitters), trim set by the logic
      - 4.786, 5
      - 5.559, 6
      - 4.958, 5

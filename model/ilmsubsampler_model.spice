@@ -115,8 +115,10 @@ ssample signal held sample vss sample_switch
 .model sample_switch sw vt=0.5 vh=0.01 ron=1 roff=1e12
 chold held vss 1p
 
-* pump, filter and preset
-bpump vtune vss i = gm_pump * v(pump_units) / 7 * v(held) * v(pulse)
+* pump, filter and preset. The pump cell's gain per trim code is a table against trim 4, on
+* pump_units (trim + 3).
+bpump vtune vss i = gm_pump * pwl(v(pump_units), 3, pump_gain_0, 4, pump_gain_1, 5, pump_gain_2,
++ 6, pump_gain_3, 7, pump_gain_4, 8, pump_gain_5, 9, pump_gain_6, 10, pump_gain_7) * v(held) * v(pulse)
 rfilter vtune zero {r_filter}
 cfilter zero vss {c_filter}
 cfilter2 vtune vss {c_filter2}

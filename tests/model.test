@@ -240,7 +240,7 @@ test osc-deck-state {a run from a saved state sets the core's slow nodes, saves 
     regexp -line {^\.tran (\S+) (\S+) (\S+) } $text - step stop start
     list [close_to $step [expr {$period / 50}] 1e-15] [close_to $stop [expr {2000 * $period}] 1e-13] $start \
         [regexp -line {^\.ic .* v\(xosc\.xcore\.tb\)=1\.45000 v\(xosc\.xcore\.dcol\)=0\.89000 v\(xosc\.xcore\.ctf\)=1\.92000$} $text] \
-        [regexp -line {^\.save v\(ep\) v\(en\) v\(xosc\.xcore\.tb\) v\(xosc\.xcore\.dcol\) v\(xosc\.xcore\.ctf\)$} $text] \
+        [regexp -line {^\.save v\(ep\) v\(en\) v\(xosc\.xcore\.tb\) v\(xosc\.xcore\.dcol\) v\(xosc\.xcore\.ctf\) v\(trk\) i\(vprobe\)$} $text] \
         [regexp -line {^vtune vtune 0 pwl\(0 0.6 1 0.6\)$} $text] [regexp -line {^vmid32 \S+ 0 pwl\(0 1.2 1 1.2\)$} $text] \
         [regexp -line {^vcoarse2 \S+ 0 pwl\(0 1.2 1 1.2\)$} $text] [regexp -line {^vcoarse0 \S+ 0 pwl\(0 0 1 0\)$} $text] \
         [regexp -nocase {klu|rshunt} $text]
@@ -319,7 +319,7 @@ test root-code-file {the typical root run starts at the landing code of the typi
     set saved [model::configure]
     model::configure corner typical
 } -body {
-    expr {[model::root_code] == [dict get [model::read_params [file join $here .. model params typical.spice]] landing_coarse]}
+    expr {[model::root_code] == [dict get [model::parse_params [file join $here .. model params typical.spice]] landing_coarse]}
 } -cleanup {
     model::configure {*}$saved
 } -result 1
@@ -378,6 +378,225 @@ test kd-ragged {phases and charges of different length fail} -body {
 test kd-garbled {a garbled charge fails} -body {
     model::kd_fit {0 1 2 3 4 5 6 7} {0 1 2 x 4 5 6 7} 2.5e-9
 } -returnCodes error -match glob -result {*not a finite number*}
+
+test kd-zero-sine {the sine run's stable zero is the falling crossing, wherever the walk starts} -body {
+    lassign [walk 16 {{phase} {expr {-10e-15 * sin($phase - 2.0) + 2e-15}}}] phases charges
+    close_to [model::cycle_zero $phases $charges] [expr {2.0 + asin(0.2)}] 0.03
+} -result 1
+
+test kd-zero-flat {a charge that never changes sign has no stable zero} -body {
+    lassign [walk 16 {{phase} {expr {12e-15 + 10e-15 * sin($phase)}}}] phases charges
+    model::cycle_zero $phases $charges
+} -returnCodes error -match glob -result {*0 falling zero crossings*}
+
+# Kd walk from the oscillator
+
+proc cubic_walk {zero step count first {scale 1.0}} {
+    set phases {}
+    set charges {}
+    for {set k 0} {$k < $count} {incr k} {
+        set phase [expr {$first + $k * $step}]
+        set x [expr {$phase - $zero}]
+        lappend phases $phase
+        lappend charges [expr {$scale * (-10e-15 * $x + 4e-15 * $x * $x - 3e-15 * $x ** 3)}]
+    }
+    return [list $phases $charges]
+}
+
+proc degrees {value} {
+    expr {$value * $::pi / 180}
+}
+
+test cubic-known {a cubic comes back from its values} -body {
+    set xs {-0.5 -0.3 -0.1 0.0 0.2 0.4 0.5}
+    set ys [lmap x $xs {expr {1.5 - 2.0 * $x + 0.5 * $x * $x + 3.0 * $x ** 3}}]
+    lmap value [model::cubic_fit $xs $ys] expected {1.5 -2.0 0.5 3.0} {close_to $value $expected 1e-9}
+} -result {1 1 1 1}
+
+test cubic-short {three points do not make a cubic} -body {
+    model::cubic_fit {0 1 2} {0 1 4}
+} -returnCodes error -match glob -result {*needs at least 4*}
+
+test walk-known {a slope of 10 fC/rad at the zero is 4 uA/rad at a 2.5 ns period, with the curvature of an uneven pump} -body {
+    lassign [cubic_walk 0.7 [degrees 5.5] 17 [expr {0.7 - [degrees 44]}]] phases charges
+    set fit [model::kd_walk_fit $phases $charges 2.5e-9]
+    list [close_to [dict get $fit kd] 4e-6 0.01e-6] [close_to [dict get $fit zero] 0.7 1e-6] [dict get $fit below] [dict get $fit above]
+} -result {1 1 5 6}
+
+test walk-scaled {twice the charge is twice the gain} -body {
+    lassign [cubic_walk 0.7 [degrees 5.5] 17 [expr {0.7 - [degrees 44]}] 2.0] phases charges
+    close_to [dict get [model::kd_walk_fit $phases $charges 2.5e-9] kd] 8e-6 0.02e-6
+} -result 1
+
+test walk-swapped {a pump wired the other way has no stable zero on the walk} -body {
+    lassign [cubic_walk 0.7 [degrees 5.5] 17 [expr {0.7 - [degrees 44]}] -1.0] phases charges
+    model::kd_walk_fit $phases $charges 2.5e-9
+} -returnCodes error -match glob -result {*does not cross the stable zero*}
+
+test walk-missed {a walk that stops short of the zero fails} -body {
+    lassign [cubic_walk 0.7 [degrees 5.5] 17 [expr {0.7 - [degrees 100]}]] phases charges
+    model::kd_walk_fit $phases $charges 2.5e-9
+} -returnCodes error -match glob -result {*does not cross the stable zero*}
+
+test walk-one-sided {a walk that just crosses the zero has too few samples past it} -body {
+    lassign [cubic_walk 0.7 [degrees 5.5] 17 [expr {0.7 - [degrees 80]}]] phases charges
+    model::kd_walk_fit $phases $charges 2.5e-9
+} -returnCodes error -match glob -result {*5 samples below and 2 above*needs 5 on each side*}
+
+test walk-sparse {a walk of 9 degrees a sample leaves too few samples within 30 degrees} -body {
+    lassign [cubic_walk 0.7 [degrees 9] 15 [expr {0.7 - [degrees 58]}]] phases charges
+    model::kd_walk_fit $phases $charges 2.5e-9
+} -returnCodes error -match glob -result {*3 samples below and 3 above*}
+
+test walk-garbled {a garbled charge fails} -body {
+    lassign [cubic_walk 0.7 [degrees 5.5] 17 [expr {0.7 - [degrees 44]}]] phases charges
+    lset charges 3 nan
+    model::kd_walk_fit $phases $charges 2.5e-9
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test walk-ragged {phases and charges of different length fail} -body {
+    lassign [cubic_walk 0.7 [degrees 5.5] 17 [expr {0.7 - [degrees 44]}]] phases charges
+    model::kd_walk_fit $phases [lrange $charges 1 end] 2.5e-9
+} -returnCodes error -match glob -result {*17 phases but 16 charges*}
+
+test walk-empty {no samples at all fail} -body {
+    model::kd_walk_fit {} {} 2.5e-9
+} -returnCodes error -match glob -result {*has 0 values*}
+
+# A chain's waveform: the emitters at 12.8 GHz, trk falling through vdd/2 once a
+# walk period, and a raised-cosine pump pulse after each fall that carries the
+# charge for the oscillator phase at that fall.
+proc walk_wave {step_deg count first_phase charge_of} {
+    set f_osc 12.8e9
+    set t_walk [expr {(32 + $step_deg / 360.0) / $f_osc}]
+    set t_fall [expr {(floor(10e-9 * $f_osc) + $first_phase / (2 * $::pi)) / $f_osc - $t_walk}]
+    set stop [expr {$t_fall + ($count + 1.2) * $t_walk}]
+    set falls {}
+    for {set n 0} {$n <= $count + 1} {incr n} { lappend falls [expr {$t_fall + $n * $t_walk}] }
+    set times {}
+    set differential {}
+    set track {}
+    set current {}
+    set width 400e-12
+    for {set t [expr {$t_fall - 0.5e-9}]} {$t < $stop} {set t [expr {$t + 10e-12}]} {
+        lappend times $t
+        lappend differential [expr {0.8 * sin(2 * $::pi * $f_osc * $t)}]
+        lappend track [expr {0.6 + 0.6 * sin(2 * $::pi * ($t - $t_fall) / $t_walk + $::pi)}]
+        set n [expr {int(floor(($t - $t_fall) / $t_walk))}]
+        set value 0.0
+        if {$n >= 0 && $n < [llength $falls]} {
+            set s [expr {$t - [lindex $falls $n] - 100e-12}]
+            if {$s > 0 && $s < $width} {
+                set phase [expr {2 * $::pi * fmod($f_osc * [lindex $falls $n], 1.0)}]
+                set value [expr {[apply $charge_of $phase] * (1 - cos(2 * $::pi * $s / $width)) / $width}]
+            }
+        }
+        lappend current $value
+    }
+    set wave [dict create time $times values [list $differential $track $current]]
+    return [list $wave [dict create first [expr {$t_fall - 0.2e-9}] skip 1 samples $count]]
+}
+
+test walk-wave {the phase at each trk fall and the charge after it give the slope at the stable zero} -setup {
+    set saved [model::configure]
+    model::configure vdd 1.2
+} -body {
+    lassign [walk_wave 5.5 17 [expr {1.0 - [degrees 44]}] {{phase} {expr {-10e-15 * sin($phase - 1.0)}}}] wave plan
+    set fit [model::kd_walk_result $wave $plan 2.5e-9]
+    list [close_to [dict get $fit kd] 4e-6 0.04e-6] [close_to [dict get $fit zero] 1.0 0.01] [llength [dict get $fit phases]]
+} -cleanup {
+    model::configure {*}$saved
+} -result {1 1 17}
+
+test walk-wave-both {a walk once round the cycle crosses zero both ways, and the falling crossing is taken from either start} -setup {
+    set saved [model::configure]
+    model::configure vdd 1.2
+} -body {
+    set results {}
+    foreach start {-0.3 2.6} {
+        lassign [walk_wave 4 91 $start {{phase} {expr {-10e-15 * sin($phase - 1.0) + 2e-15}}}] wave plan
+        set fit [model::kd_walk_result $wave $plan 2.5e-9]
+        set zero [expr {fmod([dict get $fit zero], 2 * $::pi)}]
+        lappend results [close_to $zero [expr {1.0 + asin(0.2)}] 0.01] \
+            [close_to [dict get $fit kd] [expr {4e-6 * cos(asin(0.2))}] 0.05e-6]
+    }
+    set results
+} -cleanup {
+    model::configure {*}$saved
+} -result {1 1 1 1}
+
+test walk-wave-short {a chain that stops before its last sample fails} -setup {
+    set saved [model::configure]
+    model::configure vdd 1.2
+} -body {
+    lassign [walk_wave 5.5 17 0.3 {{phase} {expr {-10e-15 * sin($phase - 1.0)}}}] wave plan
+    dict set plan samples 20
+    model::kd_walk_result $wave $plan 2.5e-9
+} -cleanup {
+    model::configure {*}$saved
+} -returnCodes error -match glob -result {*samples in the walk, needs 22*}
+
+test walk-plan {the first counted sample falls 40 degrees before the zero, after the snapshot, and the walk turns 4.5 degrees a sample} -body {
+    set f 12.78e9
+    set period [expr {1 / 12.781e9}]
+    set plan [model::kd_walk_plan 20e-9 19.97e-9 $period $f 1.2 1.3e-9]
+    set sample [expr {[dict get $plan first] + 1.3e-9 + [dict get $plan period]}]
+    set cycles [expr {($sample - 19.97e-9) / $period}]
+    set phase [expr {2 * $::pi * ($cycles - floor($cycles))}]
+    set step [expr {360 * ($f * [dict get $plan period] - 32)}]
+    list [close_to $phase [expr {1.2 - [degrees 40]}] 1e-6] [expr {[dict get $plan first] > 20.2e-9}] \
+        [expr {[dict get $plan first] < 20.2e-9 + $period}] [close_to $step 4.5 1e-9] \
+        [close_to [dict get $plan stop] [expr {[dict get $plan first] + 1.3e-9 + 20 * [dict get $plan period] + 0.2e-9}] 1e-15]
+} -result {1 1 1 1 1}
+
+test walk-plan-garbled {a garbled crossing fails} -body {
+    model::kd_walk_plan 20e-9 x 78e-12 12.8e9 1.2 1.3e-9
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test reference-period {a chain's reference keeps its edges and takes its own period} -body {
+    model::reference 2.02e-08 2.5012e-09
+} -result "vrefsource refsource 0 pulse(0 1.2 2.02e-08 100p 100p 1.1506e-09 2.5012e-09)\nrrefsource refsource ref 50\n"
+
+# pump gain per trim code
+
+proc pump_log {gains {skip {}}} {
+    set log "Doing analysis\n"
+    foreach gain $gains trim {0 1 2 3 4 5 6 7} {
+        if {$trim eq $skip} continue
+        append log "pump_plus_$trim = [expr {0.2e-6 - $gain * 1.5e-6}]\nDoing analysis\n"
+        append log "pump_minus_$trim = [expr {0.2e-6 + $gain * 1.5e-6}]\n"
+    }
+    return $log
+}
+
+test pump-gains-known {gm per code against trim 4, whatever the offset} -body {
+    set result [model::pump_gains [pump_log {0.71 0.8 0.87 0.93 1.0 1.04 1.08 1.11}]]
+    list [lmap gain [dict get $result gains] expected {0.71 0.8 0.87 0.93 1.0 1.04 1.08 1.11} {close_to $gain $expected 1e-9}] \
+        [close_to [dict get $result gm] -150e-6 1e-12]
+} -result {{1 1 1 1 1 1 1 1} 1}
+
+test pump-gains-missing {a log without one code fails} -body {
+    model::pump_gains [pump_log {0.71 0.8 0.87 0.93 1.0 1.04 1.08 1.11} 6]
+} -returnCodes error -match glob -result {*no pump_plus_6 line*}
+
+test pump-gains-sign {a code that pumps the other way fails} -body {
+    model::pump_gains [pump_log {0.71 -0.8 0.87 0.93 1.0 1.04 1.08 1.11}]
+} -returnCodes error -match glob -result {*trim 1 has the other sign*}
+
+test pump-gains-dead {a pump without gain at trim 4 fails} -body {
+    model::pump_gains [pump_log {0.71 0.8 0.87 0.93 0 1.04 1.08 1.11}]
+} -returnCodes error -match glob -result {*no gain at trim 4*}
+
+test pump-gains-garbled {a garbled current fails} -body {
+    model::pump_gains [string map {"pump_minus_2 = " "pump_minus_2 = x"} [pump_log {0.71 0.8 0.87 0.93 1.0 1.04 1.08 1.11}]]
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test pump-gain-deck {sixteen operating points, each echoing the probe current, with 10 mV either way} -setup deck_setup -body {
+    set text [model::pump_gain_deck]
+    list [regexp -all -line {^op$} $text] [regexp -all -line {^echo pump_(plus|minus)_[0-7] = \$&current$} $text] \
+        [regexp -line {^vhp hp 0 0.305$} $text] [regexp -line {^vhn hn 0 0.295$} $text] \
+        [regexp -line {^xpump hp hn pulse pump_out v_preset 0 } $text] [regexp -line {^vtune vtune 0 0.6$} $text]
+} -cleanup deck_cleanup -result {16 16 1 1 1 1}
 
 test integral-known {a 2 uA pulse of 250 ps with 10 ps edges carries 0.502 fC} -body {
     set times {0 1e-10 1.01e-10 3.51e-10 3.52e-10 1e-9}
@@ -497,6 +716,10 @@ test params-missing {a parameter file without the pump gain fails} -body {
     model::read_params [file join $here cases model_params_no_kd.spice]
 } -returnCodes error -match glob -result {*has no kd_a_rad*}
 
+test params-no-gain {a parameter file without one code of the pump gain table fails} -body {
+    model::read_params [file join $here cases model_params_no_gain.spice]
+} -returnCodes error -match glob -result {*has no pump_gain_5*}
+
 test params-garbled {a parameter file with a stray line fails} -body {
     model::read_params [file join $here cases model_params_garbled.spice]
 } -returnCodes error -match glob -result {*not a .param line*}
@@ -510,7 +733,8 @@ test params-round-trip {written parameters read back} -body {
     set params {}
     foreach name {f_band_0 f_band_15 mid_unit_hz kvco_hz_v tc_hz_k temp_c kd_a_rad pulse_s amp_v
                   preset_v0 preset_step_v preset_settle_s r_filter c_filter c_filter2
-                  window_out_lo window_in_lo window_in_hi window_out_hi} {
+                  window_out_lo window_in_lo window_in_hi window_out_hi
+                  pump_gain_0 pump_gain_1 pump_gain_2 pump_gain_3 pump_gain_4 pump_gain_5 pump_gain_6 pump_gain_7} {
         dict set params $name 1.25
     }
     dict set params kd_a_rad 5.6e-6
@@ -540,9 +764,66 @@ test echoed-short {a line with one value where two are due fails} -body {
     model::echoed "filter_low = 3.2e-10\n" filter_low 2
 } -returnCodes error -match glob -result {*1 values, not 2*}
 
-test loop-gain-trim {loop gain at the FINE trim: 280 MHz/V takes trim 2, five units of seven} -body {
-    set gain [model::loop_gain {kd_a_rad 7e-6 kvco_hz_v 280e6}]
-    close_to $gain [expr {7e-6 * 5 / 7.0 * 280e6}] 1e-3
+proc gain_table {} {
+    set params {kd_a_rad 7e-6 kvco_hz_v 280e6}
+    foreach trim {0 1 2 3 4 5 6 7} gain {0.714 0.798 0.872 0.932 1.0 1.042 1.079 1.109} {
+        dict set params pump_gain_$trim $gain
+    }
+    return $params
+}
+
+# trim law
+
+test trim-law-linear {a pump whose gain follows its units departs by nothing} -body {
+    close_to [model::trim_law_error [lmap trim {0 1 2 3 4 5 6 7} {expr {($trim + 3) / 7.0}}]] 0 1e-9
+} -result 1
+
+test trim-law-single-pair {a pair trimmed by its tail alone, 0.714 at code 0, departs by 67%} -body {
+    close_to [model::trim_law_error {0.7141 0.7980 0.8717 0.9320 1 1.0419 1.0790 1.1092}] 66.62 0.05
+} -result 1
+
+test trim-law-worst-either-end {the worst code counts wherever it lies, low or high} -body {
+    set low {0.3857 0.5714 0.7143 0.8571 1 1.1571 1.2857 1.4286}
+    set high {0.4243 0.5714 0.7143 0.8571 1 1.1429 1.2857 1.5714}
+    list [close_to [model::trim_law_error $low] 10.0 0.02] [close_to [model::trim_law_error $high] 10.0 0.02]
+} -result {1 1}
+
+test trim-law-order {a 5% and a 2% departure give 5% in either order} -body {
+    set a {0.45 0.5714 0.7143 0.8571 1 1.1429 1.2857 1.4571}
+    set b {0.4371 0.5714 0.7143 0.8571 1 1.1429 1.2857 1.5}
+    list [close_to [model::trim_law_error $a] 5.0 0.02] [close_to [model::trim_law_error $b] 5.0 0.02]
+} -result {1 1}
+
+test trim-law-short {seven gains fail} -body {
+    model::trim_law_error {0.43 0.57 0.71 0.86 1 1.14 1.29}
+} -returnCodes error -match glob -result {*needs at least 8*}
+
+test trim-law-garbled {a garbled gain fails} -body {
+    model::trim_law_error {0.43 0.57 0.71 x 1 1.14 1.29 1.43}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test loop-gain-trim {loop gain at the FINE trim: 280 MHz/V takes trim 2, at the table's gain for it} -body {
+    set gain [model::loop_gain [gain_table]]
+    close_to $gain [expr {7e-6 * 0.872 * 280e6}] 1e-3
+} -result 1
+
+test loop-gain-no-table {parameters without the gain of the trim fail} -body {
+    model::loop_gain [dict remove [gain_table] pump_gain_2]
+} -returnCodes error -match glob -result {*no pump_gain_2*}
+
+test loop-gain-bad-trim {a trim outside 0 to 7 fails} -body {
+    model::loop_gain [gain_table] 8
+} -returnCodes error -match glob -result {*0 to 7*}
+
+test ac-deck-table {the linearised pump takes Kd times the table's gain at the trim} -setup {
+    set params [gain_table]
+    for {set code 0} {$code < 16} {incr code} { dict set params f_band_$code 12.8e9 }
+    dict set params landing_coarse 6
+    foreach name {mid_unit_hz tc_hz_k temp_c r_filter c_filter c_filter2} { dict set params $name 1 }
+} -body {
+    set text [model::ac_deck loop_ac $params osc.osdi 6]
+    regexp -line {^bpump_open 0 vtune_open i = (\S+) \*} $text - kd
+    close_to $kd [expr {7e-6 * 1.079}] 1e-12
 } -result 1
 
 test trim-logic {pump units 7 are trim 4, and 3 are trim 0} -body {
@@ -557,8 +838,8 @@ test trim-logic-range {units past the trim's range fail} -body {
     list [catch {model::logic_trim 2.0}] [catch {model::logic_trim 11.0}]
 } -result {1 1}
 
-test loop-gain-given {a given trim overrides FINE's: 280 MHz/V at trim 4 is seven units} -body {
-    set gain [model::loop_gain {kd_a_rad 7e-6 kvco_hz_v 280e6} 4]
+test loop-gain-given {a given trim overrides FINE's: trim 4 is the gain that Kd was measured at} -body {
+    set gain [model::loop_gain [gain_table] 4]
     close_to $gain [expr {7e-6 * 280e6}] 1e-3
 } -result 1
 

@@ -53,6 +53,20 @@ namespace eval model {
     variable batches {}
     variable ticket 0
 
+    # Kd walk from the oscillator. Five samples on each side of the stable zero
+    # within the fit window need a step under 6 degrees, and the oscillator's
+    # own step grew from 5.6 to 6.1 degrees over a walk set to 5.5 at fast.
+    variable walk_step_deg 4.5
+    variable walk_start_deg -40
+    variable walk_skip 1
+    variable walk_samples 19
+    variable walk_window_deg 30
+    variable walk_least 5
+
+    # hp and hn of the pump gain deck, either side of this level
+    variable pump_level 0.3
+    variable pump_split 0.005
+
     # Largest step of the behavioural runs. The pulse and sample edges set most
     # steps, and a cold start and a ramp at 200 ps gave the same figures.
     variable model_step 1n
@@ -465,12 +479,14 @@ proc model::stepped {values steps {edge 100e-12}} {
 }
 
 # 50 ohm source with 80 ps 10-90% edges, a linear ramp of 100 ps
-proc model::reference {delay} {
+proc model::reference {delay {t_ref {}}} {
     variable f_ref
     set vdd [setting vdd]
-    set t_ref [expr {1.0 / $f_ref}]
-    set high [expr {$t_ref / 2.0 - 100e-12}]
-    return "vrefsource refsource 0 pulse(0 $vdd $delay 100p 100p $high $t_ref)\nrrefsource refsource ref 50\n"
+    if {$t_ref eq {}} {
+        set t_ref [expr {1.0 / $f_ref}]
+    }
+    set high [format %.9g [expr {$t_ref / 2.0 - 100e-12}]]
+    return "vrefsource refsource 0 pulse(0 $vdd $delay 100p 100p $high [format %.9g $t_ref])\nrrefsource refsource ref 50\n"
 }
 
 proc model::control {name stop step saves {start 0}} {
@@ -573,10 +589,12 @@ proc model::settled {blocks {frequency_tolerance {}} {count 3}} {
 # The coil is a short at DC, so a small differential .ic on the bases puts the
 # tank near its swing at once. A run from a saved state also starts the core's
 # slow nodes there. The sampler, reference buffer and divider load the emitters
-# as in the loop. Every code line and vtune is a PWL in every run, so that a
-# chain can load the root run's snapshot with its own sources, which step from
-# the root's point to the chain's at the time given in from.
-proc model::osc_deck {name coarse temp point {state {}} {from {}}} {
+# as in the loop, and the pump (trim 4) and phase monitor load the hold nodes,
+# with the pump's output on the held vtune through a probe. Every code line and
+# vtune is a PWL in every run, so that a chain can load the root run's snapshot
+# with its own sources, which step from the root's point to the chain's at the
+# time given in from. A chain can also bring its own reference source.
+proc model::osc_deck {name coarse temp point {state {}} {from {}} {source {}}} {
     variable period
     variable steps_per_cycle
     variable run_periods
@@ -602,11 +620,14 @@ proc model::osc_deck {name coarse temp point {state {}} {from {}}} {
     for {set bit 0} {$bit < 3} {incr bit} {
         append text "vtrim$bit trim\[$bit\] 0 [expr {(4 >> $bit) & 1 ? $vdd : 0}]\n"
     }
-    append text [reference 0.2n]
+    append text [expr {$source eq {} ? [reference 0.2n] : $source}]
     append text "xosc vcc vdd 0 ep en vtune [join [bus coarse 4]] [join [bus mid_n 64]] v_amp v_half vb_tail osc\n"
     append text "xref ref trk trkb pulse strobe clk_logic ref_ok vdd 0 ref_buffer\n"
     append text "xsampler ep en trk trkb hp hn v_half vdd 0 sampler\n"
     append text "xdivider ep en ip in qp qn vb_tail vcc 0 iq_divider\n"
+    append text "xpump hp hn pulse pump_out v_preset 0 [join [bus trim 3]] vb_pump vdd 0 pump\n"
+    append text "vprobe pump_out vtune 0\n"
+    append text "xmonitor hp hn strobe beat_hi beat_lo v_half vdd 0 phase_monitor\n"
     append text "vtune vtune 0 [level_pwl $vtune_from $vtune $at]\n"
     set centre [expr {0.793 * $vcc}]
     set ic [format "v(xosc.bp)=%.4f v(xosc.bn)=%.4f" [expr {$centre + 0.01}] [expr {$centre - 0.01}]]
@@ -615,7 +636,7 @@ proc model::osc_deck {name coarse temp point {state {}} {from {}}} {
     }
     append text ".ic $ic\n"
     set saves [lmap node [core_nodes [read_file [setting netlist]]] {string cat "v(xosc.xcore.$node)"}]
-    append text ".save v(ep) v(en) [join $saves]\n"
+    append text ".save v(ep) v(en) [join $saves] v(trk) i(vprobe)\n"
     # no KLU and no rshunt: a snapshot saved with either crashes ngspice 45 when loaded
     append text ".option method=trap\n"
     set step [format %.4g [expr {$period / $steps_per_cycle}]]
@@ -723,6 +744,9 @@ proc model::osc_run {name coarse temp point args} {
     dict set result counted [dict get $result frequency]
     dict set result frequency [trap_corrected [dict get $result counted] [expr {$period / $steps_per_cycle}]]
     dict set result settled_periods [expr {round(($start - $at) / $period)}]
+    set rising [measure::crossings [dict get $wave time] [lindex [dict get $wave values] 0] 0 rise]
+    dict set result last_rise [lindex $rising end]
+    dict set result end_period [expr {([lindex $rising end] - [lindex $rising end-32]) / 32.0}]
     session_do $name "wrdata ${name}_state.txt [join [lmap node $nodes {string cat "v(xosc.xcore.$node)"}]]"
     dict set osc_states $name [node_means [wave ${name}_state [llength $nodes]] $nodes $start $end]
     if {[dict get $options -save]} {
@@ -1208,7 +1232,295 @@ proc model::kd_result {wave f_walk steps} {
     set fit [kd_fit $phases $charges $t_ref]
     dict set fit amplitude [expr {[fundamental $phases $holds] / 2.0}]
     dict set fit pulse [pulse_width $times $pulse [expr {$vdd / 2.0}]]
+    dict set fit zero [cycle_zero $phases $charges]
+    set delays [lmap sample [lrange $samples end-$steps end] {expr {fmod($sample - 0.2e-9, $t_ref)}}]
+    dict set fit delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
     return $fit
+}
+
+# stable zero of a walk once round the cycle, in [0, 2 pi)
+proc model::cycle_zero {phases charges} {
+    set pi2 [expr {2 * acos(-1)}]
+    set pairs [lsort -real -index 0 [lmap phase $phases charge $charges {list $phase $charge}]]
+    lappend pairs [list [expr {[lindex $pairs 0 0] + $pi2}] [lindex $pairs 0 1]]
+    set zeros [falling_zeros [lmap pair $pairs {lindex $pair 0}] [lmap pair $pairs {lindex $pair 1}]]
+    if {[llength $zeros] != 1} {
+        fail cycle_zero "[llength $zeros] falling zero crossings once round the cycle, not one"
+    }
+    return [expr {fmod([lindex $zeros 0], $pi2)}]
+}
+
+# crossings at which the charge falls as the phase rises, interpolated, on phases in rising order
+proc model::falling_zeros {phases charges} {
+    set zeros {}
+    foreach p0 [lrange $phases 0 end-1] q0 [lrange $charges 0 end-1] p1 [lrange $phases 1 end] q1 [lrange $charges 1 end] {
+        if {$q0 > 0 && $q1 <= 0} {
+            lappend zeros [expr {$p0 + ($p1 - $p0) * $q0 / ($q0 - $q1)}]
+        }
+    }
+    return $zeros
+}
+
+# least-squares cubic, coefficients from the constant up
+proc model::cubic_fit {xs ys} {
+    measure::numbers cubic_fit x $xs 4
+    measure::numbers cubic_fit y $ys 4
+    if {[llength $xs] != [llength $ys]} {
+        fail cubic_fit "[llength $xs] abscissas but [llength $ys] values"
+    }
+    set rows {}
+    for {set i 0} {$i < 4} {incr i} {
+        set row {}
+        for {set j 0} {$j < 4} {incr j} {
+            lappend row [tcl::mathop::+ {*}[lmap x $xs {expr {$x ** ($i + $j)}}]]
+        }
+        lappend row [tcl::mathop::+ {*}[lmap x $xs y $ys {expr {$y * $x ** $i}}]]
+        lappend rows $row
+    }
+    for {set col 0} {$col < 4} {incr col} {
+        set pivot $col
+        for {set row [expr {$col + 1}]} {$row < 4} {incr row} {
+            if {abs([lindex $rows $row $col]) > abs([lindex $rows $pivot $col])} { set pivot $row }
+        }
+        if {abs([lindex $rows $pivot $col]) < 1e-300} {
+            fail cubic_fit "the abscissas do not determine a cubic"
+        }
+        set swap [lindex $rows $col]
+        lset rows $col [lindex $rows $pivot]
+        lset rows $pivot $swap
+        for {set row 0} {$row < 4} {incr row} {
+            if {$row == $col} continue
+            set factor [expr {[lindex $rows $row $col] / [lindex $rows $col $col]}]
+            lset rows $row [lmap a [lindex $rows $row] b [lindex $rows $col] {expr {$a - $factor * $b}}]
+        }
+    }
+    set coefficients [lmap row $rows index {0 1 2 3} {expr {[lindex $row 4] / [lindex $row $index]}}]
+    foreach value $coefficients { number cubic_fit coefficient $value }
+    return $coefficients
+}
+
+# Slope of the charge at the stable zero of a walk in rising phase, from a
+# cubic within the window either side of it. The stable zero is the falling
+# crossing nearest the middle of the walk.
+proc model::kd_walk_fit {phases charges t_ref {window {}} {least {}}} {
+    variable walk_window_deg
+    variable walk_least
+    if {$window eq {}} { set window [expr {$walk_window_deg * acos(-1) / 180}] }
+    if {$least eq {}} { set least $walk_least }
+    measure::numbers kd_walk_fit phases $phases 4
+    measure::numbers kd_walk_fit charges $charges 4
+    number kd_walk_fit t_ref $t_ref
+    if {[llength $phases] != [llength $charges]} {
+        fail kd_walk_fit "[llength $phases] phases but [llength $charges] charges"
+    }
+    measure::ascending kd_walk_fit phases $phases
+    set zeros [falling_zeros $phases $charges]
+    if {[llength $zeros] == 0} {
+        fail kd_walk_fit "the walk does not cross the stable zero"
+    }
+    set middle [expr {([lindex $phases 0] + [lindex $phases end]) / 2.0}]
+    set zero [lindex $zeros 0]
+    foreach candidate $zeros {
+        if {abs($candidate - $middle) < abs($zero - $middle)} { set zero $candidate }
+    }
+
+    set xs {}
+    set ys {}
+    set below 0
+    set above 0
+    set scale [tcl::mathfunc::max {*}[lmap charge $charges {expr {abs($charge)}}]]
+    foreach phase $phases charge $charges {
+        set x [expr {$phase - $zero}]
+        if {abs($x) > $window} continue
+        if {$x < 0} { incr below } else { incr above }
+        lappend xs $x
+        lappend ys [expr {$charge / $scale}]
+    }
+    if {$below < $least || $above < $least} {
+        fail kd_walk_fit "$below samples below and $above above the stable zero within [format %.0f [expr {$window * 180 / acos(-1)}]] degrees, needs $least on each side"
+    }
+    lassign [cubic_fit $xs $ys] a0 a1 a2 a3
+
+    # zero of the cubic itself, by Newton from the interpolated one
+    set x 0.0
+    for {set step 0} {$step < 20} {incr step} {
+        set slope [expr {$a1 + 2 * $a2 * $x + 3 * $a3 * $x * $x}]
+        if {$slope == 0} break
+        set x [expr {$x - ($a0 + $a1 * $x + $a2 * $x * $x + $a3 * $x ** 3) / $slope}]
+        if {abs($x) > $window} {
+            fail kd_walk_fit "the fitted cubic has no zero within the window"
+        }
+    }
+    set slope [expr {($a1 + 2 * $a2 * $x + 3 * $a3 * $x * $x) * $scale}]
+    if {$slope >= 0} {
+        fail kd_walk_fit "the fitted charge rises through the zero"
+    }
+    return [dict create kd [expr {-$slope / $t_ref}] zero [expr {$zero + $x}] points [llength $xs] below $below above $above]
+}
+
+# Reference period and first edge of the Kd walk from a snapshot. The period
+# turns the oscillator, at the frequency that the simulator runs, by the walk
+# step a sample. The first edge comes after the snapshot and puts the first
+# counted sample the walk's start before the stable zero, from the last rising
+# crossing and period of the run that saved it.
+proc model::kd_walk_plan {t_snap last_rise osc_period f_counted zero delay} {
+    variable walk_step_deg
+    variable walk_start_deg
+    variable walk_skip
+    variable walk_samples
+    foreach name {t_snap last_rise osc_period f_counted zero delay} { number kd_walk_plan $name [set $name] }
+    if {$osc_period <= 0 || $f_counted <= 0} {
+        fail kd_walk_plan "period and frequency must be positive"
+    }
+    set t_walk [expr {(32 + $walk_step_deg / 360.0) / $f_counted}]
+    set target [expr {$zero / (2 * acos(-1)) + $walk_start_deg / 360.0}]
+    set base [expr {$last_rise - $delay - $walk_skip * $t_walk + $target * $osc_period}]
+    set cycles [expr {ceil(($t_snap + 0.2e-9 - $base) / $osc_period)}]
+    set first [expr {$base + $cycles * $osc_period}]
+    set stop [expr {$first + $delay + ($walk_skip + $walk_samples) * $t_walk + 0.2e-9}]
+    return [dict create first $first period $t_walk stop $stop skip $walk_skip samples $walk_samples]
+}
+
+# oscillator phase at each trk fall of the walk, from the rising crossings of
+# the emitters either side of it, and the charge to the next fall
+proc model::kd_walk_result {wave plan t_ref} {
+    set vdd [setting vdd]
+    set times [dict get $wave time]
+    lassign [dict get $wave values] differential track current
+    set rising [measure::crossings $times $differential 0 rise]
+    set falls [lmap fall [measure::crossings $times $track [expr {$vdd / 2.0}] fall] {
+        if {$fall > [dict get $plan first]} { set fall } else continue
+    }]
+    set skip [dict get $plan skip]
+    set count [dict get $plan samples]
+    if {[llength $falls] < $skip + $count + 1} {
+        fail kd_walk_result "[llength $falls] samples in the walk, needs [expr {$skip + $count + 1}]"
+    }
+    set pi2 [expr {2 * acos(-1)}]
+    set phases {}
+    set charges {}
+    set turns 0.0
+    foreach start [lrange $falls $skip [expr {$skip + $count - 1}]] end [lrange $falls $skip+1 [expr {$skip + $count}]] {
+        set after [lsearch -sorted -real -bisect $rising $start]
+        if {$after < 0 || $after + 1 >= [llength $rising]} {
+            fail kd_walk_result "no emitter crossing either side of the sample at $start s"
+        }
+        set t0 [lindex $rising $after]
+        set t1 [lindex $rising $after+1]
+        set phase [expr {$pi2 * ($start - $t0) / ($t1 - $t0) + $turns}]
+        if {[llength $phases] > 0 && $phase < [lindex $phases end] - acos(-1)} {
+            set turns [expr {$turns + $pi2}]
+            set phase [expr {$phase + $pi2}]
+        }
+        lappend phases $phase
+        lappend charges [integral $times $current $start $end]
+    }
+    set fit [kd_walk_fit $phases $charges $t_ref]
+    dict set fit phases $phases
+    dict set fit charges $charges
+    return $fit
+}
+
+# Kd with the transistor oscillator on the sampler and pump: a chain from the
+# snapshot of the named run, whose reference steps by the walk's period. It
+# waits for the sine run, which places the start.
+proc model::kd_chain {name from sine temp {priority 0}} {
+    variable f_ref
+    variable osc_points
+    variable osc_snapshots
+    variable tasks
+    while {[dict get $tasks $sine state] eq "running"} {
+        after 500 [list model::wake [info coroutine]]
+        yield
+    }
+    if {[dict get $tasks $sine state] eq "failed"} {
+        fail kd_chain "$name: the sine run failed"
+    }
+    set kd [dict get $tasks $sine result]
+    set snapshot [dict get $osc_snapshots $from]
+    set point [dict get $osc_points $from]
+    set plan [kd_walk_plan [dict get $snapshot time] [dict get $point last_rise] [dict get $point end_period] \
+        [dict get $point counted] [dict get $kd zero] [dict get $kd delay]]
+    set source [reference [format %.9g [dict get $plan first]] [dict get $plan period]]
+    set deck [osc_deck $name [dict get $snapshot coarse] $temp [dict get $snapshot point] {} {} $source]
+    session_open $name $deck [dict get $snapshot path] $priority
+    set wave [session_segment $name [dict get $plan stop] "v(ep,en) v(trk) i(vprobe)"]
+    session_close $name [dict get $snapshot cpu]
+    set fit [kd_walk_result $wave $plan [expr {1.0 / $f_ref}]]
+    dict set fit sine $kd
+    return $fit
+}
+
+# pump gain per trim code
+
+# an operating point per trim code and sign of hp - hn, each echoing the probe current
+proc model::pump_gain_deck {} {
+    variable pump_level
+    variable pump_split
+    set vdd [setting vdd]
+    set high [expr {$pump_level + $pump_split}]
+    set low [expr {$pump_level - $pump_split}]
+    set text "pump gain per trim code\n"
+    append text [header [setting temp]] ".include [setting netlist]\n"
+    append text [supplies]
+    for {set bit 0} {$bit < 3} {incr bit} {
+        append text "vtrim$bit trim\[$bit\] 0 0\n"
+    }
+    append text "vhp hp 0 $high\nvhn hn 0 $low\nvpulse pulse 0 $vdd\n"
+    append text "xpump hp hn pulse pump_out v_preset 0 [join [bus trim 3]] vb_pump vdd 0 pump\n"
+    append text "vprobe pump_out vtune 0\nvtune vtune 0 0.6\n"
+    append text ".control\nset num_threads=1\n"
+    for {set trim 0} {$trim < 8} {incr trim} {
+        for {set bit 0} {$bit < 3} {incr bit} {
+            append text "alter vtrim$bit dc = [expr {($trim >> $bit) & 1 ? $vdd : 0}]\n"
+        }
+        foreach {label hp hn} [list plus $high $low minus $low $high] {
+            append text "alter vhp dc = $hp\nalter vhn dc = $hn\nop\nlet current = i(vprobe)\necho pump_${label}_$trim = \$&current\n"
+        }
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# gm of each trim code against trim 4, from the deck's echoed currents
+proc model::pump_gains {log} {
+    variable pump_split
+    set gm {}
+    for {set trim 0} {$trim < 8} {incr trim} {
+        set plus [echoed $log pump_plus_$trim 1]
+        set minus [echoed $log pump_minus_$trim 1]
+        lappend gm [expr {($plus - $minus) / (4 * $pump_split)}]
+    }
+    set reference [lindex $gm 4]
+    if {$reference == 0} {
+        fail pump_gains "the pump has no gain at trim 4"
+    }
+    set gains {}
+    set trim 0
+    foreach value $gm {
+        set gain [expr {$value / $reference}]
+        if {$gain <= 0} {
+            fail pump_gains "gain at trim $trim has the other sign from trim 4"
+        }
+        lappend gains $gain
+        incr trim
+    }
+    return [dict create gains $gains gm $reference]
+}
+
+# largest departure, in percent, of the gain at any code from (3 + trim)/7 of code 4, the law of FINE's trim
+proc model::trim_law_error {gains} {
+    measure::numbers trim_law_error gains $gains 8
+    if {[llength $gains] != 8} {
+        fail trim_law_error "[llength $gains] gains, not one for each of the 8 codes"
+    }
+    set worst 0.0
+    set trim 0
+    foreach gain $gains {
+        set worst [expr {max($worst, abs($gain * 7.0 / ($trim + 3) - 1))}]
+        incr trim
+    }
+    return [expr {100 * $worst}]
 }
 
 proc model::value_at {times values at} {
@@ -1255,7 +1567,7 @@ proc model::other_end {temp} {
 proc model::root_code {} {
     variable root
     set path [file join $root model params [setting corner].spice]
-    if {[catch {read_params $path} params] || ![dict exists $params landing_coarse]} {
+    if {[catch {parse_params $path} params] || ![dict exists $params landing_coarse]} {
         return 8
     }
     set code [dict get $params landing_coarse]
@@ -1299,6 +1611,7 @@ proc model::measure_blocks {} {
     spawn root [list model::osc_run root $guess $temp {0.6 32} -save 1]
     spawn warm [list model::osc_run warm $guess $other {0.6 32}]
     spawn filter [list model::batch filter [filter_deck filter]]
+    spawn pump [list model::batch pump [pump_gain_deck]]
     set dac [has_preset_dac]
     if {$dac} {
         spawn preset [list model::batch preset [preset_deck preset 5u 30]]
@@ -1319,7 +1632,7 @@ proc model::measure_blocks {} {
         lappend ends band_$code
     }
     set landing [landing_points root_ root $guess $temp]
-    spawn kd [list model::kd_run kd $centre]
+    spawn kd [list model::kd_run kd $centre -1]
     set measured [dict create $guess [dict get $centre frequency]]
     foreach code $table_codes {
         if {$code != $guess} {
@@ -1329,7 +1642,8 @@ proc model::measure_blocks {} {
     set coarse [landing_code [band_table $measured] $f_target]
     set runs [concat root $ends]
     if {$coarse == $guess} {
-        set kd_name kd
+        spawn kd_walk [list model::kd_chain kd_walk root kd $temp -1]
+        set kd_name kd_walk
         set warm_name warm
     } else {
         set discarded [concat [dict get $landing names] kd warm]
@@ -1340,9 +1654,10 @@ proc model::measure_blocks {} {
         lassign [await landing] centre
         dict set measured $coarse [dict get $centre frequency]
         set landing [landing_points landing_ landing $coarse $temp -1]
-        spawn kd_landing [list model::kd_run kd_landing $centre -1]
+        spawn kd_landing [list model::kd_run kd_landing $centre -2]
+        spawn kd_walk [list model::kd_chain kd_walk landing kd_landing $temp -2]
         spawn warm_landing [list model::osc_run warm_landing $coarse $other {0.6 32} -state [dict get $osc_states landing] -priority -1]
-        set kd_name kd_landing
+        set kd_name kd_walk
         set warm_name warm_landing
         lappend runs landing
     }
@@ -1382,10 +1697,15 @@ proc model::measure_blocks {} {
     dict set params kvco_hz_v $kvco
     dict set params tc_hz_k [slope $f_centre $f_other $temp $other]
     dict set params temp_c $temp
+    set sine [dict get $kd sine]
     dict set params kd_a_rad [dict get $kd kd]
-    dict set params pulse_s [dict get $kd pulse]
-    dict set params amp_v [dict get $kd amplitude]
-    dict set params pump_offset_a [dict get $kd offset]
+    dict set params pulse_s [dict get $sine pulse]
+    dict set params amp_v [dict get $sine amplitude]
+    dict set params pump_offset_a [dict get $sine offset]
+    set pump [pump_gains [lindex [await pump] 0]]
+    foreach gain [dict get $pump gains] trim {0 1 2 3 4 5 6 7} {
+        dict set params pump_gain_$trim $gain
+    }
     if {$dac} {
         set low [lindex [echoed [lindex [await preset_low] 0] preset_level 1] 0]
         set high [lindex [echoed [lindex [await preset_high] 0] preset_level 1] 0]
@@ -1406,7 +1726,7 @@ proc model::measure_blocks {} {
     variable osc_points
     set settling [lmap name $runs {list $name [dict get $osc_points $name settled_periods]}]
     return [dict create params $params measured [lsort -integer [dict keys $measured]] preset_level $preset_level dac $dac \
-        settling $settling root $guess counted [dict get $centre counted]]
+        settling $settling root $guess counted [dict get $centre counted] kd $kd pump_gm [dict get $pump gm]]
 }
 
 proc model::commit {} {
@@ -1433,6 +1753,22 @@ proc model::write_params {path params} {
 
 # plain .param lines, as the parameter files hold them
 proc model::read_params {path} {
+    set params [parse_params $path]
+    set names {f_band_0 f_band_15 mid_unit_hz kvco_hz_v tc_hz_k temp_c kd_a_rad pulse_s amp_v
+               preset_v0 preset_step_v preset_settle_s r_filter c_filter c_filter2
+               window_out_lo window_in_lo window_in_hi window_out_hi}
+    for {set trim 0} {$trim < 8} {incr trim} {
+        lappend names pump_gain_$trim
+    }
+    foreach name $names {
+        if {![dict exists $params $name]} {
+            fail read_params "$path has no $name"
+        }
+    }
+    return $params
+}
+
+proc model::parse_params {path} {
     if {![file readable $path]} {
         fail read_params "cannot read \"$path\""
     }
@@ -1450,13 +1786,6 @@ proc model::read_params {path} {
         }
         number read_params "$name on line $number" $value
         dict set params $name $value
-    }
-    foreach name {f_band_0 f_band_15 mid_unit_hz kvco_hz_v tc_hz_k temp_c kd_a_rad pulse_s amp_v
-                  preset_v0 preset_step_v preset_settle_s r_filter c_filter c_filter2
-                  window_out_lo window_in_lo window_in_hi window_out_hi} {
-        if {![dict exists $params $name]} {
-            fail read_params "$path has no $name"
-        }
     }
     return $params
 }
@@ -1491,13 +1820,24 @@ proc model::logic_trim {units} {
     return $trim
 }
 
+# pump gain at a trim code against trim 4, from the parameters
+proc model::pump_gain {params trim} {
+    if {![string is integer -strict $trim] || $trim < 0 || $trim > 7} {
+        fail pump_gain "trim must be 0 to 7: \"$trim\""
+    }
+    if {![dict exists $params pump_gain_$trim]} {
+        fail pump_gain "no pump_gain_$trim in the parameters"
+    }
+    return [number pump_gain pump_gain_$trim [dict get $params pump_gain_$trim]]
+}
+
 # at the trim given, else at the one that FINE would set from the measured Kvco
 proc model::loop_gain {params {trim {}}} {
     set kvco [dict get $params kvco_hz_v]
     if {$trim eq {}} {
         set trim [fine_trim $kvco]
     }
-    return [expr {[dict get $params kd_a_rad] * ($trim + 3) / 7.0 * $kvco}]
+    return [expr {[dict get $params kd_a_rad] * [pump_gain $params $trim] * $kvco}]
 }
 
 proc model::osc_model_line {name params f_nominal} {
@@ -1520,7 +1860,7 @@ proc model::osc_model_line {name params f_nominal} {
 proc model::ac_deck {name params osdi trim} {
     variable f_ref
     set coarse [dict get $params landing_coarse]
-    set kd [expr {[dict get $params kd_a_rad] * ($trim + 3) / 7.0}]
+    set kd [expr {[dict get $params kd_a_rad] * [pump_gain $params $trim]}]
     set lines [list "linearised phase-domain loop" \
         [osc_model_line osc_model $params [dict get $params f_band_$coarse]] \
         "vphref phref 0 dc 0 ac 1" "vcoarse coarse 0 $coarse" "vmid mid 0 32" "vtemp temp 0 [dict get $params temp_c]" \
@@ -1774,7 +2114,16 @@ proc model::bench {} {
     figure mid_unit_mhz [expr {[dict get $params mid_unit_hz] / 1e6}] %.3f
     figure kvco_mhz_v [expr {[dict get $params kvco_hz_v] / 1e6}] %.2f
     figure tc_mhz_k [expr {[dict get $params tc_hz_k] / 1e6}] %.4f
+    set kd [dict get $blocks kd]
+    set degrees [expr {180 / acos(-1)}]
+    puts "note: kd_ua_rad is the slope at the stable zero of a cubic through [dict get $kd points] samples within $model::walk_window_deg degrees of it, from the oscillator's own walk of [llength [dict get $kd phases]] samples at $model::walk_step_deg degrees a sample (zero at [format %.1f [expr {fmod([dict get $kd zero], 2 * acos(-1)) * $degrees}]] degrees); kd_sine_ua_rad is the same sampler and pump driven by sine sources (zero at [format %.1f [expr {[dict get $kd sine zero] * $degrees}]] degrees)"
     figure kd_ua_rad [expr {[dict get $params kd_a_rad] * 1e6}] %.4f
+    figure kd_sine_ua_rad [expr {[dict get $kd sine kd] * 1e6}] %.4f
+    figure pump_gm_ua_v [expr {abs([dict get $blocks pump_gm]) * 1e6}] %.3f
+    for {set trim 0} {$trim < 8} {incr trim} {
+        figure pump_gain_$trim [dict get $params pump_gain_$trim]
+    }
+    figure pump_trim_law_error_pct [trim_law_error [lmap trim {0 1 2 3 4 5 6 7} {dict get $params pump_gain_$trim}]] %.2f
     figure pump_offset_na [expr {[dict get $params pump_offset_a] * 1e9}] %.2f
     figure pulse_ps [expr {[dict get $params pulse_s] * 1e12}] %.1f
     figure amp_v [dict get $params amp_v]
@@ -1829,9 +2178,12 @@ proc model::bench {} {
     figure crossover_mhz [expr {[dict get $loop crossover] / 1e6}] %.3f
     figure bw_mhz [expr {[dict get $loop bandwidth] / 1e6}] %.3f
     figure pm_deg [dict get $loop margin] %.2f
-    set typical [read_params [file join $root model params typical.spice]]
-    set typical_trim [expr {[dict exists $typical pump_trim] ? [dict get $typical pump_trim] : {}}]
-    figure kd_kvco_rel [expr {[loop_gain $params $trim] / [loop_gain $typical $typical_trim]}] %.4f
+    if {[catch {read_params [file join $root model params typical.spice]} typical]} {
+        puts "note: kd_kvco_rel is not printed: $typical"
+    } else {
+        set typical_trim [expr {[dict exists $typical pump_trim] ? [dict get $typical pump_trim] : {}}]
+        figure kd_kvco_rel [expr {[loop_gain $params $trim] / [loop_gain $typical $typical_trim]}] %.4f
+    }
 
     set results {}
     foreach {ramp from to} $ramps {

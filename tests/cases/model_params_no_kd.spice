@@ -17,3 +17,11 @@
 .param window_in_lo = 1
 .param window_in_hi = 1
 .param window_out_hi = 1
+.param pump_gain_0 = 1
+.param pump_gain_1 = 1
+.param pump_gain_2 = 1
+.param pump_gain_3 = 1
+.param pump_gain_4 = 1
+.param pump_gain_5 = 1
+.param pump_gain_6 = 1
+.param pump_gain_7 = 1
