@@ -1075,10 +1075,10 @@ puts "fit_span_rad = [format %.3f [expr {[dict get $detector span_low] / $to_tim
 puts "kd_trim4_ua_per_rad = [format %.3f [expr {$kd * 1e6}]]"
 stage_time fit {fit_up fit_down} $started
 
-# every run keeps trim 4, which the snapshot fixes; the trim that the logic would set from this loop
-# gain against the planned 5.6 uA/rad and 200 MHz/V is printed beside it (3 + trim pump units)
+# every run keeps trim 4, which the snapshot fixes; the trim that FINE would set from this Kvco is
+# printed beside it (3 + trim pump units)
 puts "trim = $trim"
-puts "trim_from_fit = [expr {min(7, max(0, round(7 * 5.6e-6 * 200e6 / ($kd * $kvco)) - 3))}]"
+puts "trim_from_fit = [expr {min(7, max(0, round(7 * 200e6 / $kvco) - 3))}]"
 set kd_trimmed [expr {$kd * ($trim + 3) / 7.0}]
 puts "kd_kvco_ratio = [format %.3f [expr {$kd_trimmed * $kvco / (5.6e-6 * 200e6)}]]"
 

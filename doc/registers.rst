@@ -252,7 +252,7 @@ The crossing lies round(2 ``level_step`` b_c / S) codes below the centre for a f
 
 A crossing more than 27 codes from the centre is beyond the preset's safe reach. FINE then moves the mid code toward it by b_c / 16 units (at least one), which never passes the target for units of up to 6.25 MHz, and runs again from the centre with its own centre count, three passes at most. A crossing within 27 codes is taken as it is, even outside the inner window, because drift tracking recentres vtune once locked. The preset then goes to the crossing and settles for one and a half settling times before HANDOFF.
 
-While the preset holds vtune the pump stays at trim 0. The pump runs with every reference cycle and its pull through the preset resistance shortens the beats near the crossing, less so at its smallest current. The pump trim is then set to round(7 ``kvco_ref`` / S) - 3, limited to 0 to 7, so that Kd Kvco stays at its value for trim 4 at the expected Kvco. The default ``kvco_ref`` of 102 corresponds to 200 MHz/V over 20 codes of 10 mV.
+While the preset holds vtune the pump stays at trim 0. The pump runs with every reference cycle and its pull through the preset resistance shortens the beats near the crossing, less so at its smallest current. The pump trim is then set to round(7 ``kvco_ref`` / S) - 3, limited to 0 to 7, so that Kd Kvco stays at its value for trim 4 at the expected Kvco. This holds because the pump's gain follows its 3 + trim units: the pump is trimmed in slices at one current density, and the model bench holds its gain at every code within 3% of (3 + trim)/7 of code 4 at each corner (row pump_trim_law). The default ``kvco_ref`` of 102 corresponds to 200 MHz/V over 20 codes of 10 mV.
 
 Each phase monitor output toggles a flip-flop on its own rising edge, and the toggles are synchronised to ``clk_logic``. A pulse shorter than a clock period is therefore still seen. A change of side is counted only when the other comparator fired last, so a comparator that chatters on its threshold adds nothing. Both toggles changing within one clock count as one change, which under-counts beat frequencies above about 50 MHz.
 

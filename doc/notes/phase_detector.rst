@@ -42,13 +42,182 @@ The cascode keeps the Miller step of the pull-down's gate off the switch gate. W
 Pump
 ----
 
-The pump is a pmos differential pair (w 2 um, l 0.2 um) with an nmos and pmos mirror chain, so that the output is I(hp side) minus I(hn side). The core runs all the time. The two output devices (M8 from ``vdd`` and M6 to ``vss``) have their drains on ``vtune`` at all times, and the pulse switches their sources. While ``pulse`` is low, MS8 and MS6 are open, the source nodes float to the point where M8 and M6 cut off, and no current reaches ``vtune``. While ``pulse`` is high the sources are tied to the rails and the mirror currents flow into ``vtune``. When the held hp-hn is positive, current flows out of ``vtune`` and vtune falls. With Kvco positive, the loop therefore locks on the zero crossing where hp-hn rises with oscillator phase.
+The pump is a pmos differential pair with an nmos and pmos mirror chain, so that the output is I(hp side) minus I(hn side). The core runs all the time. The two output devices (M8 from ``vdd`` and M6 to ``vss``) have their drains on ``vtune`` at all times, and the pulse switches their sources. While ``pulse`` is low, MS8 and MS6 are open, the source nodes float to the point where M8 and M6 cut off, and no current reaches ``vtune``. While ``pulse`` is high the sources are tied to the rails and the mirror currents flow into ``vtune``. When the held hp-hn is positive, current flows out of ``vtune`` and vtune falls. With Kvco positive, the loop therefore locks on the zero crossing where hp-hn rises with oscillator phase.
 
 The output was switched at the drains before, with the currents steered into a dump node held near 0.6 V by a pair of diodes while ``pulse`` was low. Each pulse then shared about 17 fF of output node charge between the dump node and ``vtune``, which gave a pump offset of +1.94 uA at vtune 0.3 V and -2.12 uA at 0.9 V (typical), about 0.4 rad of static phase error at the window ends. With the switches in the sources, the drain nodes never leave ``vtune``, and what remains is the charge of the two source nodes, which does not depend on ``vtune``. MS6 is driven from ``pulse`` through an always-on pass gate and MS8 from the local inverter, so that both switches move at the same time.
 
-The tail current is taken from a reference branch of sg13_lv_nmos units (w 1 um, l 2 um) at ``vb_pump``. The branch holds three fixed units, and ``trim[2:0]`` adds 4, 2 and 1 units, so code 4 gives 7 units and each code step changes the current by 1/7 of nominal. Because the pair is in moderate inversion, gm changes by a little less than that, roughly 10% a step. The tail (MT, w 3.2 um) mirrors 0.8 of the reference branch, which places Kd at trim 4 near the middle of its row with the present held amplitude.
+The pair is built from four slices, each a series switch, a tail and a pair, all at the same current density. The base slice is always on, and ``trim[2:0]`` switches in slices of 4, 2 and 1 units, so the gain follows 3 + trim units and code 4 gives 7. A slice is switched off by its series pmos in the tail source, driven from a local inverter of its trim bit. The tails and the reference diode MR are drawn from one finger (w 9 um, l 3 um), five fingers to a unit, and MR has an always-on switch (MRS) at the density of the slice switches, so every tail mirrors the reference at the same source voltage. The tails and the reference diode have their bulks on their own sources.
 
-While ``preset_en`` is high, a transmission gate (nmos w 32 um, l 0.13 um, and pmos w 128 um, l 0.13 um, sized so that the whole preset path settles within FINE's dwell) ties ``vtune`` to ``v_preset`` from the preset DAC. The nmos alone could not pass levels near 0.9 V. The preset DAC is described in its own note.
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Per unit (l)
+     - Base, 2.2 units
+     - trim[0], trim[1], trim[2]
+   * - switch, pmos
+     - w 4 um (0.13 um)
+     - w 8.8 um, 2 fingers
+     - w 4, 8 and 16 um
+   * - tail, pmos
+     - 5 fingers of w 9 um (3 um)
+     - 11 fingers, w 99 um
+     - 5, 10 and 20 fingers
+   * - each pair device, pmos
+     - w 0.32 um (0.13 um)
+     - w 0.704 um, 2 fingers
+     - w 0.32, 0.64 and 1.28 um
+
+The reference is MU (nmos w 2 um, l 2 um, 2 fingers at ``vb_pump``), MR (32 tail fingers, w 288 um) and MRS (pmos w 28 um, l 0.13 um, 7 fingers, gate on ``vss``). MU draws 13.3, 14.0 and 14.1 uA at typical, slow and fast, and a tail finger carries the current of a reference finger within 1%. The switches drop about 3 mV.
+
+The held common mode moves with the oscillator phase, because the emitters carry a common-mode second harmonic. The pump current must not follow it, or the charge against phase is skewed and Kd falls at the stable zero. Every tail is therefore kept in saturation for hp and hn between 0.15 and 0.45 V at every corner. The tails are wide for a low saturation voltage (0.12, 0.15 and 0.09 V at typical, slow and fast) and 3 um long for a high output resistance. The limit of the stack is the slow corner at 0.45 V, where 0.18 V is left across the tails below a pair source at 0.96 V.
+
+The pair is at the minimum length with 0.6 of the gate area of the 0.2 um pair it replaced, which lowers its gate-source voltage and leaves that room for the tails. Driven in opposite phase at 1 GHz, each hold node sees 3.9, 3.7 and 4.2 fF of pump input at typical, slow and fast, against 6.0 fF with the 0.2 um pair and 4.6 fF for the cell with a single trimmed tail (both at typical).
+
+The gain and total tail current at code 4 against the held common mode are given below, with hp-hn at plus and minus 5 mV. The change is the spread over seven points from 0.15 to 0.45 V against the value at 0.3 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain at 0.15, 0.3, 0.45 V (uA/V)
+     - Change
+     - Tail current at 0.15, 0.3, 0.45 V (uA)
+     - Change
+   * - typical
+     - 94.4, 96.8, 97.8
+     - 3.5%
+     - 12.93, 12.86, 12.74
+     - 1.5%
+   * - slow (125 C)
+     - 81.1, 83.4, 84.0
+     - 3.4%
+     - 13.62, 13.55, 13.39
+     - 1.7%
+   * - fast (-40 C)
+     - 114.1, 117.2, 118.6
+     - 3.8%
+     - 13.82, 13.73, 13.61
+     - 1.5%
+
+The tail current holds within 2%, against 33%, 51% and 14% for the slices of 1 um tails that ran below saturation. Between 0.2 and 0.45 V the gain holds within 2.6%, and the rest of its change lies below 0.2 V. There the pair drain sits at the diode voltage of M3 and M4, only 0.27 to 0.31 V below the pair source, and the gm of a 0.13 um device still rises with its drain voltage. In a trial with M3 to M6 at 8/0.6 um the change fell under 3%, but the output current took 296 ps to reach half of a step at typical, against 124 ps with the present mirrors in the same trial. The pulse rises 14 to 38 ps after the hold and lasts 187 ps at fast, so the mirrors were kept at 2/0.3 um. At the present current the output reaches half of a step in 170 ps at typical and 148 ps at fast (108 and 90 ps with the 1 um tails).
+
+The base slice is 2.2 units and not 3, because the small-signal gain of the mirror chain falls as its current rises. M5 drives the diode M7, and its output conductance takes a larger share of the current at high codes. With a base of 2.4 units code 0 gave 0.443 of code 4 at slow, against 3/7 (0.429). With 2.2 units the steps stay within 2% of (3 + trim)/7 at every corner.
+
+MS4 and MS7 are always-on copies of MS6 and MS8 in the sources of the diodes M4 and M7. The pulse switches drop a voltage that grows with the current, and without the copies the output mirrors lost between 6% and 21% of their gain from code 0 to code 7 at typical.
+
+While ``preset_en`` is high, a transmission gate (MP, nmos w 16 um, and MPP, pmos w 24 um, both l 0.13 um) ties ``vtune`` to ``v_preset`` from the preset DAC. The nmos alone could not pass levels near 0.9 V. The preset DAC is described in its own note.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size (w/l, um)
+     - Purpose
+   * - M3, M4, M5, M6
+     - 2/0.3 nmos
+     - mirrors, short for speed
+   * - M7, M8
+     - 4/0.3 pmos
+     - mirror and hp side output
+   * - MS6, MS4
+     - 2/0.13 nmos
+     - pulse switch, always-on copy
+   * - MS8, MS7
+     - 4/0.13 pmos
+     - pulse switch, always-on copy
+   * - MIP, MIN
+     - 1/0.13 pmos, 0.5/0.13 nmos
+     - pulse inverter
+   * - MDLP, MDLN
+     - 1/0.13 pmos, 0.5/0.13 nmos
+     - always-on pass gate, delay of the inverter
+   * - MI0P to MI2N
+     - 1/0.13 pmos, 0.5/0.13 nmos
+     - trim inverters
+
+The gain below is the pump output current per volt of hp-hn at DC, with hp and hn at 0.3 V plus and minus 5 mV, ``pulse`` high, ``vtune`` at 0.6 V and ``vb_pump`` from the bias cell. It is given as a ratio to code 4, with the target (3 + trim)/7 in the first row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - trim
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - target
+     - 0.429
+     - 0.571
+     - 0.714
+     - 0.857
+     - 1
+     - 1.143
+     - 1.286
+     - 1.429
+   * - typical
+     - 0.422
+     - 0.575
+     - 0.720
+     - 0.861
+     - 1
+     - 1.137
+     - 1.272
+     - 1.405
+   * - slow (125 C)
+     - 0.425
+     - 0.575
+     - 0.720
+     - 0.861
+     - 1
+     - 1.137
+     - 1.273
+     - 1.407
+   * - fast (-40 C)
+     - 0.423
+     - 0.575
+     - 0.720
+     - 0.862
+     - 1
+     - 1.136
+     - 1.270
+     - 1.403
+
+At code 4 the gain is 97, 83 and 117 uA/V at typical, slow and fast, which is 0.82, 0.97 and 0.78 times that of the cell with a single trimmed tail (118, 86 and 151 uA/V). That cell gave 0.73 to 1.08 of code 4 over the codes, because its trim changed the current of a pair in moderate inversion and left its width alone.
+
+The pump draws 52, 51 and 59 uW at code 4 with ``pulse`` high, against 137, 112 and 166 uW with the 1 um tails. From operating points at ``vtune`` 0.3 and 0.9 V, weighted by the pulse duty, the pump offset changes by 429, 578 and 344 nA over that range at typical, slow and fast.
+
+The model bench measures Kd with the transistor oscillator driving the sampler and pump. Its runs on this cell (``MODEL_JOBS=2``, one corner each, three at a time) printed the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow (125 C)
+     - Fast (-40 C)
+   * - kd_ua_rad, kd_sine_ua_rad (uA/rad)
+     - 8.086, 5.683
+     - 7.633, 5.157
+     - 7.804, 5.153
+   * - pump_gm_ua_v, amp_v
+     - 96.80, 0.1959
+     - 83.39, 0.1840
+     - 117.19, 0.1976
+   * - kvco_mhz_v, trim
+     - 219.45, 4
+     - 228.68, 4
+     - 195.45, 4
+   * - bw_mhz, pm_deg
+     - 8.277, 62.80
+     - 9.035, 61.34
+     - 6.406, 62.49
+
+The bandwidth is above its row at typical and slow. The transistor Kd no longer follows the DC gain. With the pair at 0.52/0.13 um and 14 reference fingers, 1.87 times the present gain, the same bench gave kd_ua_rad of 10.96, 10.15 and 10.06 and bw_mhz of 11.48, 12.08 and 8.29, so Kd fell by only 22% to 26% for a 47% cut in gain. The cell with a single trimmed tail gave 3.77 uA/rad (sine-driven 4.85) and 3.37 MHz at fast on the same walk.
 
 Loop filter
 -----------
@@ -140,18 +309,18 @@ The start phase of the walk is set from the sampling instant of the stress run, 
      - 0.298
      - 0.261
      - 0.284
-   * - kd_ua_per_rad, trim 4 (uA/rad)
-     - 6.14
-     - 5.69
-     - 4.97
-   * - gm_ms (mS)
-     - 0.201
-     - 0.153
-     - 0.234
-   * - pulse_ps (ps)
-     - 256
-     - 357
-     - 187
+   * - kd_ua_per_rad, trim 4 (uA/rad), sliced pump
+     - not run
+     - not run
+     - not run
+   * - gm_ms (mS), sliced pump
+     - not run
+     - not run
+     - not run
+   * - pulse_ps (ps), sliced pump
+     - not run
+     - not run
+     - not run
    * - pulse_after_hold_ps, pulse rise after ``gate_s`` falls (ps)
      - 23
      - 38
