@@ -1304,3 +1304,40 @@ Sampler switch driver above its rail
 The whole deck's ten-cycle run at typical (run loop-typ-a, transistor_plus) was read from 46.0 to 47.0 ns. Two effects lift ``gate_s`` above vdd. During track it ripples from 1.180 to 1.216 V at twice the oscillator frequency, because the emitters carry a common-mode second harmonic (about 1.16 to 1.28 V) that the two main switches couple onto their shared gate, and the 3 um MBP holds that gate only through its on-resistance. The sampler_pump bench drives the emitters differentially and cannot show it. At the end of track ``gate_s`` peaks at 1.260 V about 25 ps after ``trk`` falls: ``trk_n`` rises slowly (0.66 V in 40 ps) into the 20 um MBN, which kicks ``mid_s`` from 0.81 to 1.00 V through its gate-drain overlap, and ``gate_s`` rises through MBP's overlap as MBP turns off. A faster first stage into ``trk_n``, a smaller or later pull-down and a clamp on ``gate_s`` are the candidates, none tried yet.
 
 The leak devices MLP, MLN, MLDP and MLDN have gate and source on ``vcm``, so they conduct strongly once a hold node is a threshold below ``vcm``, and a held swing of 0.4 V turns them on even without the switch charge. The sampler_pump walk at typical reached a held difference of only -0.337 to +0.375 V (run sampler-base-typ), so the bench needs a larger walk to show the 0.4 V range.
+
+Loop gain at the fast corner
+----------------------------
+
+The model bench printed bw_mhz 4.150 at fast in the CI run of commit 1188115 while the cells gave a narrower loop. Runs ``fast2`` (model bench at fast, schematic, with the bench changes of commit a9a6c27 on the cells of commit 6377d6f), ``r1-*`` and ``r2-*`` (model bench on trial pumps) and the pump's DC decks (operating points of the bias cell and the pump with hp and hn at 0.3 V plus and minus 5 mV, pulse high, vtune 0.6 V) are the runs named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model bench's Kd at fast was 4.848 uA/rad, where the transistor oscillator driving the same sampler and pump gave 3.771 (run fast2).
+     - Kd was taken from sine sources on the emitters, fitted over 16 samples of 22.5 degrees. The transistor oscillator's common-mode second harmonic moved the held common mode with phase, the pump's tails were below saturation, and the charge curve was skewed (+7.1 fC and -3.5 fC either side of the zero at fast) with the stable zero on its weak side.
+     - Kd comes from a walk of the transistor oscillator across the stable zero, 4.5 degrees a sample, with a cubic through the samples within 30 degrees. The tails are now saturated (below).
+   * - The pump's gain at trim 0 was 0.714 of trim 4 at fast, and 1.109 at trim 7, where FINE's trim and the model take (trim + 3)/7.
+     - The trim switched units into the reference of a single pair in moderate inversion, so it changed the current and left the width alone.
+     - The pump is trimmed in slices of switch, tail and pair at one density on a fixed reference. The gain holds within 2% of (3 + trim)/7 (DC decks), and the new row pump_trim_law holds it within 3%.
+   * - With slices, the output mirrors lost 6% to 21% of their gain from code 0 to code 7 at typical.
+     - The pulse switches in the output devices' sources drop a voltage that grows with the current and degenerate the outputs but not the diodes.
+     - Always-on copies of the pulse switches in the diodes' sources.
+   * - Code 0 gave 0.469 of code 4 with a base slice of 3 units, against 0.429.
+     - The mirror chain's small-signal gain falls as its current rises, because M5's output conductance works against the diode M7.
+     - A base slice of 2.2 units.
+   * - The pump's tail current moved by 33%, 51% and 14% over a held common mode of 0.15 to 0.45 V at typical, slow and fast with 1 um tails.
+     - The tails ran below saturation (0.25 V across them at slow).
+     - Tails of 9/3 um fingers with the pair at minimum length. The tail current now moves by 1.5% to 1.7%, and the walk's Kd matches or exceeds the sine run's.
+   * - With saturated tails and the pair at 0.52/0.13 um the loop ran at 11.5, 12.1 and 8.3 MHz (runs r1-typical, r1-slow, r1-fast). A 47% cut of the DC gain (runs r2-*) lowered the walk's Kd by only 22% to 26%, to 8.3, 9.0 and 6.4 MHz.
+     - The walk's Kd does not follow the pair's DC gain. The cause was not run apart from the rest of the deck.
+     - The output devices and their pulse switches are drawn at 3/4 of the diodes, which scales every current that reaches vtune by exactly that ratio.
+   * - The pump gain deck echoed one value where two were due.
+     - Each op opens a new plot, so a vector made after the first op was no longer found after the second.
+     - Each probe current is echoed straight after its own op.
+   * - In a walk planned at 5.5 degrees a sample, the oscillator's own step grew from 5.6 to 6.1 degrees and left exactly 5 samples on each side of the zero.
+     - The plan takes the frequency counted before the snapshot, and the oscillator's own step in the walk differed from it. The cause was not run apart.
+     - 4.5 degrees a sample, 19 samples.

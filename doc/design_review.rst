@@ -262,3 +262,8 @@ After three landings on the logic, model and corners, the netlists, the benches 
      - minor
      - The load is stated with the out_buffer cell and the README row, and the miscount in the CML notes.
      - corner_crossings (pending)
+   * - 45
+     - Kd from sine sources and a (trim + 3)/7 law hid a 3.4 MHz loop at fast.
+     - major
+     - Kd walked on the transistor oscillator, the pump's measured gain per code, a sliced pump with saturated tails.
+     - loop_bandwidth, phase_margin, pump_trim_law, every corner

@@ -29,7 +29,7 @@ where A is the sampled amplitude per side (``amp_v``). A switch tracks this volt
 
    g_m = \frac{K_d T_\mathrm{ref}}{2 A T_p} \, G(\mathrm{trim})
 
-so that the charge per reference period is K_d T_ref per radian of oscillator phase at trim 4. G is the pump cell's own gain at each trim code against trim 4 (``pump_gain_0`` to ``pump_gain_7``), which the B source takes as a ``pwl()`` of the pump units (trim + 3). It is not proportional to the units: at fast it runs from 0.714 at trim 0 to 1.109 at trim 7, where (trim + 3)/7 would give 0.429 and 1.429. The current leaves vtune while the held voltage is positive, which is negative feedback. The filter is ``r_filter`` in series with ``c_filter``, with ``c_filter2`` across. The preset is a switch from vtune to ``preset_v0 + preset * preset_step_v`` with a resistance r_p that reproduces ``preset_settle_s``, the cell's settling to 1 mV from a 0.3 V step. Because ``r_filter`` lies in series with ``c_filter``, the slow part of that step response decays with (r_p + R) C1 + r_p C2 and starts at 0.3 V r_p / (r_p + R), so
+so that the charge per reference period is K_d T_ref per radian of oscillator phase at trim 4. G is the pump cell's own gain at each trim code against trim 4 (``pump_gain_0`` to ``pump_gain_7``), which the B source takes as a ``pwl()`` of the pump units (trim + 3). The pump is trimmed in slices at one current density, so G follows (trim + 3)/7 within 2% at every corner, and the model bench's row pump_trim_law holds it within 3%. The current leaves vtune while the held voltage is positive, which is negative feedback. The filter is ``r_filter`` in series with ``c_filter``, with ``c_filter2`` across. The preset is a switch from vtune to ``preset_v0 + preset * preset_step_v`` with a resistance r_p that reproduces ``preset_settle_s``, the cell's settling to 1 mV from a 0.3 V step. Because ``r_filter`` lies in series with ``c_filter``, the slow part of that step response decays with (r_p + R) C1 + r_p C2 and starts at 0.3 V r_p / (r_p + R), so
 
 .. math::
 
@@ -177,7 +177,7 @@ before it enters the table, the landing choice or a slope, and the bench prints 
 Phase detector gain
 -------------------
 
-Kd is measured with the transistor oscillator driving the sampler and the pump, because the pump's charge per sample saturates unevenly and the stable zero lies on the weak side, where the slope is lower than the one that sine sources on the emitters give. In a walk at fast the charge reached +7.1 fC 43 degrees before the stable zero but only -3.5 fC 51 degrees after it. At fast the walk gives 3.771 uA/rad and the sine run 4.848 uA/rad.
+Kd is measured with the transistor oscillator driving the sampler and the pump, because the oscillator's emitters carry a common-mode second harmonic that sine sources lack, and because the charge curve clips about 25 degrees either side of its zero, which the sine run's 22.5 degree samples cannot resolve. On a pump whose tails followed the held common mode the walk read 3.771 uA/rad at fast against 4.848 from the sines (run fast2), and on the present pump it reads 5.829 against 3.946 (run params-fast).
 
 The walk (run kd_walk) is a chain from the snapshot of the run at the landing code, root or landing. It holds that run's codes and vtune and replaces the reference source by one whose period turns the oscillator by 4.5 degrees a sample, in the direction of the sine run's walk:
 
@@ -300,7 +300,7 @@ Lock transient plot
 Results
 -------
 
-The figures below are from runs model-typ, model-slow and model-fast (``signoff sim`` on commit ab9a1a3, ``MODEL_JOBS=2``, one corner after another on a machine shared with other benches). The block figures are schematic figures and the loop figures come from the model. The parameter files in ``model/params/`` are the ones that these runs wrote. The slow and fast files name the commit as dirty, because this document was being edited while they ran; the bench and the cells were those of the commit.
+The parameter files in ``model/params/`` were written by runs params-typical, params-slow and params-fast (``signoff sim`` of the model bench on commit 0e4314e in a clean clone, ``MODEL_JOBS=2``, the three corners side by side, schematic block figures and model loop figures). They printed bw_mhz 6.095, 6.613 and 4.867, pm_deg 63.29, 63.30 and 60.54, kd_ua_rad 6.038, 5.688 and 5.829, lock_time_us 18.09, 18.09 and 17.37 and ramp_error_ps 2.61, 3.22 and 2.39 with no lock drops, at trim 4 at every corner, in 1,011, 1,361 and 1,145 s of wall time. Their pump figures are in the phase detector notes. The table below is from the earlier runs model-typ, model-slow and model-fast (``signoff sim`` on commit ab9a1a3, ``MODEL_JOBS=2``), on the pump with a single trimmed tail and with Kd from sine sources, and is kept for its oscillator figures.
 
 .. list-table::
    :header-rows: 1

@@ -7,6 +7,7 @@ namespace eval params {
         mid_unit_hz kvco_hz_v tc_hz_k temp_c kd_a_rad pulse_s amp_v
         preset_v0 preset_step_v preset_settle_s r_filter c_filter c_filter2
         window_out_lo window_in_lo window_in_hi window_out_hi
+        pump_gain_0 pump_gain_1 pump_gain_2 pump_gain_3 pump_gain_4 pump_gain_5 pump_gain_6 pump_gain_7
     }
 
     # SPICE scale suffixes, longest first; letters after a suffix are units

@@ -31,6 +31,13 @@ module standin (
         f_band[12] = f_band_12; f_band[13] = f_band_13; f_band[14] = f_band_14; f_band[15] = f_band_15;
     end
 
+    // pump gain at each trim code against trim 4, as the model bench measured it
+    real pump_gain [0:7];
+    initial begin
+        pump_gain[0] = pump_gain_0; pump_gain[1] = pump_gain_1; pump_gain[2] = pump_gain_2; pump_gain[3] = pump_gain_3;
+        pump_gain[4] = pump_gain_4; pump_gain[5] = pump_gain_5; pump_gain[6] = pump_gain_6; pump_gain[7] = pump_gain_7;
+    end
+
     // test knobs
     real offset_hz   = 0.0;
     real temperature = temp_c;
@@ -90,7 +97,7 @@ module standin (
         // r_preset is taken implicitly, since r_preset c_filter2 can be shorter than the step
         v_preset = preset_v0 + preset * preset_step_v;
         g_preset = preset_en ? dt / (r_preset * c_filter2) : 0.0;
-        current  = reference_on ? -kd_a_rad * (trim + 3) / 7.0 * $sin(phase) : 0.0;
+        current  = reference_on ? -kd_a_rad * pump_gain[trim] * $sin(phase) : 0.0;
         i_r      = (vtune - v_c1) / r_filter;
         vtune    = (vtune + dt * (current - i_r) / c_filter2 + g_preset * v_preset) / (1.0 + g_preset);
         v_c1     = v_c1 + dt * i_r / c_filter;

@@ -41,6 +41,8 @@ proc parameter_text {} {
 .param window_in_lo = 0.45
 .param window_in_hi = 0.75
 .param window_out_hi = 0.90
+.param pump_gain_0 = 0.43 pump_gain_1 = 0.57 pump_gain_2 = 0.71 pump_gain_3 = 0.86
+.param pump_gain_4 = 1 pump_gain_5 = 1.14 pump_gain_6 = 1.29 pump_gain_7 = 1.43
 }
     return $text
 }
@@ -80,6 +82,11 @@ test read-missing {a missing name fails and is named} -body {
     params::read_spice [write_text missing.spice $text]
 } -returnCodes error -match glob -result {*missing kd_a_rad}
 
+test read-missing-gain {a file without the pump's gain at one code fails and names it} -body {
+    regsub { pump_gain_6 = 1.29} [parameter_text] {} text
+    params::read_spice [write_text missing_gain.spice $text]
+} -returnCodes error -match glob -result {*missing pump_gain_6}
+
 test read-garbled {a garbled value fails} -body {
     regsub {kvco_hz_v=236e6} [parameter_text] {kvco_hz_v={236e6*2}} text
     params::read_spice [write_text garbled.spice $text]
@@ -106,7 +113,7 @@ test write-sv {the include file holds one real localparam for each name} -body {
     close $channel
     list [llength [regexp -all -inline -line {^localparam real \w+ = \S+;$} $text]] \
         [regexp -inline -line {^localparam real mid_unit_hz = .*$} $text]
-} -result {33 {{localparam real mid_unit_hz = 5.000000000000e+06;}}}
+} -result {41 {{localparam real mid_unit_hz = 5.000000000000e+06;}}}
 
 # figures of the bench log
 

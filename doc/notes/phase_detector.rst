@@ -114,18 +114,24 @@ While ``preset_en`` is high, a transmission gate (MP, nmos w 16 um, and MPP, pmo
    * - Device
      - Size (w/l, um)
      - Purpose
-   * - M3, M4, M5, M6
+   * - M3, M4, M5
      - 2/0.3 nmos
      - mirrors, short for speed
-   * - M7, M8
+   * - M6
+     - 1.5/0.3 nmos
+     - hn side output, 3/4 of M4
+   * - M7
      - 4/0.3 pmos
-     - mirror and hp side output
-   * - MS6, MS4
-     - 2/0.13 nmos
-     - pulse switch, always-on copy
-   * - MS8, MS7
-     - 4/0.13 pmos
-     - pulse switch, always-on copy
+     - mirror diode
+   * - M8
+     - 3/0.3 pmos
+     - hp side output, 3/4 of M7
+   * - MS4, MS6
+     - 2/0.13 and 1.5/0.13 nmos
+     - always-on copy, pulse switch
+   * - MS7, MS8
+     - 4/0.13 and 3/0.13 pmos
+     - always-on copy, pulse switch
    * - MIP, MIN
      - 1/0.13 pmos, 0.5/0.13 nmos
      - pulse inverter
@@ -136,62 +142,11 @@ While ``preset_en`` is high, a transmission gate (MP, nmos w 16 um, and MPP, pmo
      - 1/0.13 pmos, 0.5/0.13 nmos
      - trim inverters
 
-The gain below is the pump output current per volt of hp-hn at DC, with hp and hn at 0.3 V plus and minus 5 mV, ``pulse`` high, ``vtune`` at 0.6 V and ``vb_pump`` from the bias cell. It is given as a ratio to code 4, with the target (3 + trim)/7 in the first row.
+The output devices M6 and M8 and their pulse switches are drawn at 3/4 of the diodes M4 and M7 and of MS4 and MS7, so every current that reaches ``vtune`` is 3/4 of the current in the diodes. This ratio sets the loop gain. The slices set the gain per code and the common-mode behaviour, and the walk's Kd does not follow the pair's DC gain in proportion: with the outputs at the diodes' width, a pair of 0.52/0.13 um on 14 reference fingers gave 1.87 times the DC gain of the present pair and current but only 1.29 to 1.36 times its Kd (model bench runs r1-* and r2-*, where the loop ran at 11.5, 12.1 and 8.3 MHz and at 8.3, 9.0 and 6.4 MHz at typical, slow and fast). The common-mode table above and the operating points below were taken with the outputs at the diodes' width, so their output currents are 4/3 of the cell's.
 
-.. list-table::
-   :header-rows: 1
+The pump draws 52, 51 and 59 uW at code 4 with ``pulse`` high (outputs at the diodes' width). From operating points at ``vtune`` 0.3 and 0.9 V, weighted by the pulse duty, the pump offset changes by 429, 578 and 344 nA over that range at typical, slow and fast with those outputs, and sampler_pump reads 580 and 572 nA at typical and fast on the cell.
 
-   * - trim
-     - 0
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-     - 7
-   * - target
-     - 0.429
-     - 0.571
-     - 0.714
-     - 0.857
-     - 1
-     - 1.143
-     - 1.286
-     - 1.429
-   * - typical
-     - 0.422
-     - 0.575
-     - 0.720
-     - 0.861
-     - 1
-     - 1.137
-     - 1.272
-     - 1.405
-   * - slow (125 C)
-     - 0.425
-     - 0.575
-     - 0.720
-     - 0.861
-     - 1
-     - 1.137
-     - 1.273
-     - 1.407
-   * - fast (-40 C)
-     - 0.423
-     - 0.575
-     - 0.720
-     - 0.862
-     - 1
-     - 1.136
-     - 1.270
-     - 1.403
-
-At code 4 the gain is 97, 83 and 117 uA/V at typical, slow and fast, which is 0.82, 0.97 and 0.78 times that of the cell with a single trimmed tail (118, 86 and 151 uA/V). That cell gave 0.73 to 1.08 of code 4 over the codes, because its trim changed the current of a pair in moderate inversion and left its width alone.
-
-The pump draws 52, 51 and 59 uW at code 4 with ``pulse`` high, against 137, 112 and 166 uW with the 1 um tails. From operating points at ``vtune`` 0.3 and 0.9 V, weighted by the pulse duty, the pump offset changes by 429, 578 and 344 nA over that range at typical, slow and fast.
-
-The model bench measures Kd with the transistor oscillator driving the sampler and pump. Its runs on this cell (``MODEL_JOBS=2``, one corner each, three at a time) printed the following.
+The model bench measures the pump's gain at each code (operating points with hp and hn 5 mV either side of 0.3 V, ``pulse`` high, ``vtune`` 0.6 V, bias cell) and Kd with the transistor oscillator driving the sampler and pump. Its runs on this cell at commit 0e4314e (``MODEL_JOBS=2``, the three corners side by side, runs params-typical, params-slow and params-fast, schematic) printed the following. FINE set trim 4 at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -200,24 +155,34 @@ The model bench measures Kd with the transistor oscillator driving the sampler a
      - Typical
      - Slow (125 C)
      - Fast (-40 C)
+   * - pump_gain_0 to pump_gain_7, against code 4
+     - 0.420, 0.573, 0.719, 0.861, 1, 1.137, 1.273, 1.407
+     - 0.422, 0.573, 0.719, 0.861, 1, 1.138, 1.274, 1.409
+     - 0.422, 0.574, 0.720, 0.861, 1, 1.136, 1.271, 1.404
+   * - pump_trim_law_error_pct, against (3 + trim)/7
+     - 1.92
+     - 1.49
+     - 1.71
+   * - pump_gm_ua_v, code 4 (uA/V of hp-hn)
+     - 71.61
+     - 61.65
+     - 87.08
    * - kd_ua_rad, kd_sine_ua_rad (uA/rad)
-     - 8.086, 5.683
-     - 7.633, 5.157
-     - 7.804, 5.153
-   * - pump_gm_ua_v, amp_v
-     - 96.80, 0.1959
-     - 83.39, 0.1840
-     - 117.19, 0.1976
-   * - kvco_mhz_v, trim
-     - 219.45, 4
-     - 228.68, 4
-     - 195.45, 4
+     - 6.038, 4.345
+     - 5.688, 3.917
+     - 5.829, 3.946
+   * - kvco_mhz_v
+     - 219.45
+     - 228.68
+     - 195.43
    * - bw_mhz, pm_deg
-     - 8.277, 62.80
-     - 9.035, 61.34
-     - 6.406, 62.49
+     - 6.095, 63.29
+     - 6.613, 63.30
+     - 4.867, 60.54
 
-The bandwidth is above its row at typical and slow. The transistor Kd no longer follows the DC gain. With the pair at 0.52/0.13 um and 14 reference fingers, 1.87 times the present gain, the same bench gave kd_ua_rad of 10.96, 10.15 and 10.06 and bw_mhz of 11.48, 12.08 and 8.29, so Kd fell by only 22% to 26% for a 47% cut in gain. The cell with a single trimmed tail gave 3.77 uA/rad (sine-driven 4.85) and 3.37 MHz at fast on the same walk.
+The gain at code 4 is 0.61, 0.72 and 0.58 of that of the cell with a single trimmed tail (118, 86 and 151 uA/V in the DC decks), whose gain ran from 0.73 to 1.08 of code 4 over the codes, because its trim changed the current of a pair in moderate inversion and left its width alone.
+
+The walk of the transistor oscillator and the sine run agree on the phase of the stable zero, but the sine run reads a lower Kd. Its 16 samples of 22.5 degrees leave one or two samples on the steep part of the charge curve, which clips about 25 degrees either side of the zero, and its straight-line fit takes in clipped samples. The walk's 4.5 degree samples and cubic fit read the slope at the zero. The cell with a single trimmed tail gave 3.771 uA/rad on the walk against 4.848 from the sines, with 3.371 MHz of bandwidth at fast (run fast2).
 
 Loop filter
 -----------
@@ -274,7 +239,7 @@ Pins
 Results
 -------
 
-The figures of ``sampler_pump`` are schematic figures from ``signoff sim signoff/ilmsubsampler.toml sampler_pump --corner CORNER -j 1`` runs of the present cells at each corner, one core each, with wall times of 6.6, 6.5 and 9.1 minutes at typical, slow and fast. The ``monitor_window`` figures are from earlier runs, made before commit 619634f on the same monitor and window cells.
+The figures of ``sampler_pump`` are schematic figures from ``signoff sim signoff/ilmsubsampler.toml sampler_pump --corner CORNER -j 1`` runs at typical and fast on the sliced pump of commit 0e4314e (runs sp-typical and sp-fast, one core each). The slow column is from the run of the cells before it, with the pump of a single trimmed tail, and is marked where the pump bears on the figure. The ``monitor_window`` figures are from earlier runs, made before commit 619634f on the same monitor and window cells.
 
 ``benches/sampler_pump.sp`` takes its clocks from ``ref_buffer``, driven by a 0 to 1.2 V reference from 50 ohm with 80 ps edges, and its ``vb_pump`` and ``v_half`` from the bias cell. The emitters are driven through 50 ohm around 1.24 V, the settled emitter level of the oscillator at typical, at 12.8 GHz plus 400 MHz/32, so the sampled phase advances 2 pi/32 a reference cycle. The phase monitor hangs on the hold nodes, and ``vtune`` is held through 1 ohm, with the pump charge of each cycle taken through a 0 V probe. The deck makes five runs:
 
@@ -307,48 +272,48 @@ The start phase of the walk is set from the sampling instant of the stress run, 
      - Fast (-40 C)
    * - a_v, held amplitude per side (V)
      - 0.298
-     - 0.261
+     - 0.261 (single tail)
      - 0.284
-   * - kd_ua_per_rad, trim 4 (uA/rad), sliced pump
+   * - kd_ua_per_rad, trim 4 (uA/rad)
+     - 5.786
      - not run
+     - 5.025
+   * - gm_ms (mS)
+     - 0.189
      - not run
-     - not run
-   * - gm_ms (mS), sliced pump
-     - not run
-     - not run
-     - not run
-   * - pulse_ps (ps), sliced pump
-     - not run
-     - not run
-     - not run
+     - 0.236
+   * - pulse_ps (ps)
+     - 256
+     - 357
+     - 187
    * - pulse_after_hold_ps, pulse rise after ``gate_s`` falls (ps)
-     - 23
+     - 22
      - 38
      - 14
    * - pump_offset at vtune 0.3, 0.45, 0.6, 0.75, 0.9 V (nA)
-     - 765, 586, 420, 258, 90
-     - 726, 520, 332, 148, -82
-     - 823, 676, 539, 407, 273
+     - 361, 199, 55, -81, -219
+     - not run
+     - 315, 151, 9, -124, -256
    * - pump_offset_span_na, 0.3 to 0.9 V (nA)
-     - 675
-     - 807
-     - 550
+     - 580
+     - not run
+     - 572
    * - sampler_lv_peak_v, at 0.6 V of emitter swing (V)
      - 1.272
      - 1.208
      - 1.311
    * - emitter_load_ff and track_hold_df_ff (fF)
-     - 17.53 and 0.53
-     - 16.82 and 0.18
-     - 17.62 and 0.83
+     - 17.41 and 0.41
+     - 16.82 and 0.18 (single tail)
+     - 17.51 and 0.72
    * - power_vdd_uw, bias cell, reference buffer, sampler and pump (uW)
-     - 939
-     - 801
-     - 1106
+     - 862
+     - 801 (single tail)
+     - 1017
 
-Kd meets its row at every corner. The local switch drivers raised the held amplitude by 49% at the slow corner and by 17% at typical, so the spread of a_v over the corners fell from 1.54 to 1.14 (largest over smallest). The pump tail was then cut to 0.8 of the reference branch to bring Kd back inside the row at typical. The held amplitude is still a little below its 0.3 to 0.4 V budget at every corner, and the trim can raise Kd by up to 1.43 times if the logic sets it from the measured loop gain.
+Kd meets its row at typical and fast, and slow was not run on the sliced pump. This Kd comes from sine sources on the emitters, and the loop's own Kd is the model bench's walk of the transistor oscillator (Pump, above), which reads 6.04 and 5.83 uA/rad at typical and fast. The local switch drivers raised the held amplitude by 49% at the slow corner and by 17% at typical, so the spread of a_v over the corners fell from 1.54 to 1.14 (largest over smallest). The held amplitude is still a little below its 0.3 to 0.4 V budget at every corner.
 
-The supply power of the cells on the bench rose by 91 uW at typical (939 against 848 uW), mostly in the switch drivers and net of the smaller pump tail. The emitter load fell by about 0.6 fF a side at every corner against the cell with the switch gates on ``trk`` (18.15, 17.35 and 18.23 fF at typical, slow and fast), because the switch gates now sit on a low-impedance driver. The sampling instant moved later by the two driver stages, so the pump pulse now rises 23 ps after ``gate_s`` falls at typical and 14 ps at fast, against 84 and 58 ps before. The hold node is settled by then, since the switch is open well before ``gate_s`` reaches half ``vdd``.
+The supply power of the cells on the bench is 862 uW at typical and 1017 uW at fast with the sliced pump. The emitter load fell by about 0.6 fF a side at every corner against the cell with the switch gates on ``trk`` (18.15, 17.35 and 18.23 fF at typical, slow and fast), because the switch gates now sit on a low-impedance driver. The sampling instant moved later by the two driver stages, so the pump pulse now rises 22 ps after ``gate_s`` falls at typical and 14 ps at fast, against 84 and 58 ps before. The hold node is settled by then, since the switch is open well before ``gate_s`` reaches half ``vdd``.
 
 The largest stress at 0.6 V of emitter swing is 1.311 V at the fast corner, from a driver node (``gate_s`` or ``trk_n``) to ground, where the node steps about 50 mV above ``vdd`` (1.26 V) at a clock edge. The margin to 1.32 V is small and will not cover a swing or an edge much larger than the bench's.
 
