@@ -20,14 +20,15 @@ The control logic `pll_ctrl` (rtl/) runs the start-up sequence, the coarse, mid 
 
 ## Results
 
-The latest `bash .ci/run` ran on a clean clone of commit 1188115, with ../shared beside it and an empty HOME, on 8 cores. It took 92 minutes (5,523 s) and ended `SIGNOFF OPEN`: 23 of 38 rows were met, and every miss is on the pending list. All figures are from schematic simulations in ngspice, or from the behavioural model where the row says model. The pending list names the run of each miss.
+The latest `bash .ci/run` ran on a clean clone of commit 1188115, with ../shared beside it and an empty HOME, on 8 cores. It took 92 minutes (5,523 s) and ended `SIGNOFF OPEN`: 23 of 38 rows were met, and every miss is on the pending list. All figures are from schematic simulations in ngspice, or from the behavioural model where the row says model. The model rows and the pump row come from `signoff sim` runs of the model bench on commit 0e4314e (params-typical, params-slow, params-fast, 17, 23 and 19 minutes of wall time side by side), after the pump was rebuilt; the other rows are from that CI run, on the pump before it, and CI has not yet run on the rebuilt pump. The pending list names the run of each miss.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| loop_bandwidth (MHz) | 4 to 8 | 4.829 | 6.443 | 4.150 | model |
-| phase_margin (deg) | at least 50 | 62.47 | 63.39 | 58.63 | model |
-| lock_time (us) | at most 20 | 18.09 | 18.09 | 17.37 | model |
-| ramp_lock_held (drops), ramp_phase_error (ps) | 0, 20 | 0, 2.85 | 0, 3.25 | 0, 2.55 | model |
+| loop_bandwidth (MHz) | 4 to 8 | 6.095 | 6.613 | 4.867 | model, runs params-* on commit 0e4314e |
+| phase_margin (deg) | at least 50 | 63.29 | 63.30 | 60.54 | model, runs params-* on commit 0e4314e |
+| lock_time (us) | at most 20 | 18.09 | 18.09 | 17.37 | model, runs params-* on commit 0e4314e |
+| ramp_lock_held (drops), ramp_phase_error (ps) | 0, 20 | 0, 2.61 | 0, 3.22 | 0, 2.39 | model, runs params-* on commit 0e4314e |
+| kd_ua_rad (transistor walk), pump_trim_law_error_pct (at most 3) | | 6.038, 1.92 | 5.688, 1.49 | 5.829, 1.71 | schematic, runs params-* on commit 0e4314e |
 | osc_range_low (GHz), -40 / 125 C | at most 12.55 | 11.760 / 11.740 | 11.345 / 11.322 | 12.288 / 12.272 | schematic, met |
 | osc_range_high (GHz) | at least 13.05 | 13.790 / 13.697 | 13.284 / 13.195 | 14.359 / 14.262 | schematic, met |
 | osc_band_overlap (band steps) | at least 0.25 | 1.25 / 1.14 | 1.16 / 1.07 | 1.27 / 1.09 | schematic, met |
